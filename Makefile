@@ -1,0 +1,48 @@
+# KRAB: the layout-primitive library, the sub-1V reference and their sign-off.
+#   make                 builds the gallery of every kit with an adapter and signs it off (the main job)
+#   make test            the project's own tests, then the sign-off of every configuration
+#   make gallery KIT=k   one kit's gallery: build/<k>/{mag,gds,xschem,netlist}
+#   make tests           the project's own tests only (tests/run.tcl inside Magic)
+#   make signoff         signoff run on every configuration; only a last line SIGNOFF PASS is signed off
+SHELL    := /bin/bash
+PDK_ROOT ?= /opt/pdk
+KIT      ?= sky130
+KITS     := sky130
+CONFIGS  := prims_sky130
+
+# Magic's tech per kit (architecture section 2, "Kits")
+magicrc_sky130 := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+magicrc_sg13g2 := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+MAGIC := magic -dnull -noconsole
+# $(call timed,STEP,COMMANDS): runs COMMANDS, then prints the step's seconds (docs/budget.md reads them)
+timed = t=$$(date +%s); ( $(2) ); rc=$$?; echo "ci-step $(1): $$(( $$(date +%s) - t )) s"; exit $$rc
+
+.PHONY: all gallery galleries tests test signoff clean
+all: galleries signoff
+
+# The gallery is rebuilt from nothing each time, so no file of an older run is signed off.
+gallery:
+	@case "$(KIT)" in sky130|sg13g2) ;; *) echo "KIT must be sky130 or sg13g2, not '$(KIT)'"; exit 1;; esac
+	@$(call timed,gallery $(KIT),set -e; rm -rf build/$(KIT); \
+	  $(MAGIC) -rcfile $(magicrc_$(KIT)) prims/gallery/$(KIT).tcl </dev/null; \
+	  prims/netlist.sh $(KIT) $$(cd build/$(KIT)/xschem && ls *.sch | sed 's/\.sch$$//'))
+
+galleries:
+	@for k in $(KITS); do $(MAKE) --no-print-directory gallery KIT=$$k || exit 1; done
+
+# One Magic process runs every tests/test_*.tcl (the generators need Magic's commands).
+# Magic may exit 0 on a script it could not run, so the summary line must be there too.
+summary_re := ^[0-9]+ passed, [0-9]+ failed$$
+tests:
+	@mkdir -p build
+	@$(call timed,tests,set -o pipefail; $(MAGIC) -rcfile $(magicrc_sky130) tests/run.tcl </dev/null \
+	  | tee build/tests.out && grep -Eq '$(summary_re)' build/tests.out \
+	  || { echo "tests: the runner failed or printed no summary line"; exit 1; })
+
+test: galleries tests signoff
+
+signoff:
+	@rc=0; for c in $(CONFIGS); do ( $(call timed,signoff $$c,signoff run signoff/$$c.toml) ) || rc=1; done; exit $$rc
+
+clean:
+	rm -rf build

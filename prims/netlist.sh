@@ -1,0 +1,160 @@
+#!/bin/sh
+# prims/netlist.sh KIT CELL...
+#
+# Netlists each primitive schematic build/<kit>/xschem/CELL.sch (written by prims/xschem.tcl) into
+# build/<kit>/netlist/CELL.spice, the schematic netlist that LVS reads (SPICE/CDL). xschem runs in
+# batch with the kit's own xschemrc and `set lvs_netlist 1`, so each device is written with its
+# symbol's lvs_format (no simulation-only area and perimeter terms) and the top level is
+#
+#   .subckt CELL <ports in the order of CELL.sym>
+#   <one line per device>
+#   .ends
+#
+# KIT is sky130 (PDK sky130A) or sg13g2 (PDK ihp-sg13g2). build/<kit>/xschem is on the symbol search
+# path (XSCHEM_USER_LIBRARY_PATH, read by both kits' xschemrc), so a schematic may place another
+# primitive's CELL.sym. KRAB_BUILD, when set, replaces the build folder (tests use a scratch one).
+#
+# xschem exits 0 even when a symbol is missing (it writes a "* ... IS MISSING" comment instead of
+# the device), so every netlist is checked, and the script fails (exit 1, a message on stderr, no
+# CELL.spice left) when: xschem is not on PATH, PDK_ROOT or the kit's xschemrc is missing, CELL.sch
+# or CELL.sym is missing, xschem exits non-zero or writes no file, the netlist has no
+# `.subckt CELL` line or its ports differ from CELL.sym's pins, there is no `.ends` after it, a
+# symbol is reported missing, or the top .subckt has fewer device lines than CELL.sch has device
+# instances (every `C {...}` element whose symbol is not from xschem's own devices/ folder, which
+# holds the pins and labels). All cells are tried; the exit status is 1 if any failed.
+# xschem needs a writable $HOME/.xschem folder: it is created when missing.
+
+set -u
+
+me=netlist.sh
+fail() { echo "$me: $*" >&2; exit 1; }
+
+[ $# -ge 2 ] || fail "usage: prims/netlist.sh KIT CELL...  (KIT is sky130 or sg13g2)"
+kit=$1
+shift
+case $kit in
+    sky130) pdk=sky130A ;;
+    sg13g2) pdk=ihp-sg13g2 ;;
+    *) fail "unknown kit '$kit': the kit is sky130 or sg13g2" ;;
+esac
+
+command -v xschem >/dev/null 2>&1 || fail "xschem is not on PATH: no netlist can be written"
+[ -n "${PDK_ROOT:-}" ] || fail "PDK_ROOT is not set"
+rc=$PDK_ROOT/$pdk/libs.tech/xschem/xschemrc
+[ -f "$rc" ] || fail "the $kit xschemrc $rc does not exist"
+[ -n "${HOME:-}" ] || fail "HOME is not set (xschem needs \$HOME/.xschem)"
+mkdir -p "$HOME/.xschem" || fail "cannot create $HOME/.xschem"
+
+root=$(cd "$(dirname "$0")/.." && pwd) || fail "cannot find the repository folder"
+build=${KRAB_BUILD:-$root/build}
+schdir=$build/$kit/xschem
+netdir=$build/$kit/netlist
+mkdir -p "$netdir" || fail "cannot create $netdir"
+
+tmp=$(mktemp -d "${TMPDIR:-/tmp}/krab_netlist.XXXXXX") || fail "cannot make a scratch folder"
+trap 'rm -rf "$tmp"' EXIT
+trap 'exit 1' HUP INT TERM
+
+# The pin names of a symbol file in netlist order: the pin boxes (B 5 ... {name=... }) in file
+# order, or sorted by sim_pinnumber (stable) when every pin has one, as xschem orders them.
+sym_ports() {
+    awk '
+        /^B 5 / {
+            a = $0; sub(/^[^{]*\{/, "", a)
+            name = ""; num = ""
+            if (match(a, /(^|[ \t])name=[^ \t}]+/)) { name = substr(a, RSTART, RLENGTH); sub(/.*name=/, "", name) }
+            if (match(a, /(^|[ \t])sim_pinnumber=[0-9.]+/)) { num = substr(a, RSTART, RLENGTH); sub(/.*=/, "", num) }
+            n++; nm[n] = name; pn[n] = num; if (num == "") all = 0
+        }
+        BEGIN { all = 1 }
+        END {
+            if (all && n > 0) {
+                for (i = 2; i <= n; i++) {
+                    j = i; while (j > 1 && pn[j - 1] + 0 > pn[j] + 0) {
+                        t = pn[j]; pn[j] = pn[j - 1]; pn[j - 1] = t
+                        t = nm[j]; nm[j] = nm[j - 1]; nm[j - 1] = t; j--
+                    }
+                }
+            }
+            s = ""; for (i = 1; i <= n; i++) s = s (i > 1 ? " " : "") nm[i]
+            print s
+        }' "$1"
+}
+
+# netlist_one CELL: returns 0 and leaves build/<kit>/netlist/CELL.spice, or prints why and returns 1.
+netlist_one() {
+    cell=$1
+    out=$netdir/$cell.spice
+    rm -f "$out"
+    case $cell in
+        ''|[0-9]*|*[!A-Za-z0-9_]*) echo "$me: $cell: a cell name is letters, digits and _, not starting with a digit" >&2; return 1 ;;
+    esac
+    sch=$schdir/$cell.sch
+    sym=$schdir/$cell.sym
+    [ -f "$sch" ] || { echo "$me: $cell: schematic $sch does not exist" >&2; return 1; }
+    [ -f "$sym" ] || { echo "$me: $cell: symbol $sym does not exist (it gives the .subckt pin order)" >&2; return 1; }
+    ports=$(sym_ports "$sym")
+    [ -n "$ports" ] || { echo "$me: $cell: $sym has no pins" >&2; return 1; }
+    ndev=$(grep -c '^C {' "$sch")
+    nlib=$(grep -c '^C {devices/' "$sch")
+    ndev=$((ndev - nlib))
+
+    log=$tmp/$cell.log
+    # run in the scratch folder: a kit xschemrc may name folders relative to the working folder
+    (cd "$tmp" && PDK=$pdk XSCHEM_USER_LIBRARY_PATH=$schdir \
+        xschem -n -s -q -x --rcfile "$rc" --tcl 'set lvs_netlist 1; set undo_type memory' \
+            -o "$tmp" -N "$cell.spice" "$sch") >"$log" 2>&1
+    status=$?
+    if [ $status -ne 0 ]; then
+        echo "$me: $cell: xschem exited with status $status:" >&2; cat "$log" >&2; return 1
+    fi
+    net=$tmp/$cell.spice
+    [ -s "$net" ] || { echo "$me: $cell: xschem wrote no netlist:" >&2; cat "$log" >&2; return 1; }
+
+    if grep -q 'IS MISSING' "$net"; then
+        echo "$me: $cell: xschem did not find a symbol:" >&2; grep 'IS MISSING' "$net" >&2; return 1
+    fi
+    # the top .subckt with continuation (+) lines joined: its line, its device line count, its .ends
+    result=$(awk -v cell="$cell" '
+        { line = $0; sub(/\r$/, "", line) }
+        /^\+/ { if (n) { cur = cur " " substr(line, 2) }; next }
+        { if (n) flush(); cur = line; n = 1 }
+        END { if (n) flush(); print (sub_line == "" ? "NOSUBCKT" : sub_line) "\t" devs "\t" (ends ? "ENDS" : "NOENDS") }
+        function flush(  w, l) {
+            l = cur; gsub(/[ \t]+/, " ", l); sub(/^ /, "", l); sub(/ $/, "", l)
+            if (state == 0 && tolower(l) ~ /^\.subckt /) {
+                split(l, w, " ")
+                if (w[2] == cell) { sub_line = l; state = 1 }
+            } else if (state == 1) {
+                if (tolower(l) ~ /^\.ends( |$)/) { ends = 1; state = 2 }
+                else if (l != "" && l !~ /^[*.]/) devs++
+            }
+        }
+        BEGIN { devs = 0; state = 0; ends = 0 }' "$net")
+    subline=$(printf '%s\n' "$result" | cut -f1)
+    ndevline=$(printf '%s\n' "$result" | cut -f2)
+    ends=$(printf '%s\n' "$result" | cut -f3)
+    if [ "$subline" = NOSUBCKT ]; then
+        echo "$me: $cell: the netlist has no '.subckt $cell' line:" >&2; cat "$net" >&2; return 1
+    fi
+    if [ "$subline" != ".subckt $cell $ports" ]; then
+        echo "$me: $cell: the netlist's '$subline' differs from '.subckt $cell $ports' (the pins of $cell.sym)" >&2
+        return 1
+    fi
+    if [ "$ends" != ENDS ]; then
+        echo "$me: $cell: no .ends after '.subckt $cell' in the netlist" >&2; return 1
+    fi
+    if [ "$ndevline" -lt "$ndev" ]; then
+        echo "$me: $cell: fewer device lines in the netlist ($ndevline) than devices in $cell.sch ($ndev):" >&2
+        cat "$net" >&2; return 1
+    fi
+    mv "$net" "$out" || { echo "$me: $cell: cannot write $out" >&2; return 1; }
+    echo "$me: wrote $out ($ndevline devices, .subckt $cell $ports)"
+    return 0
+}
+
+failed=0
+for cell in "$@"; do
+    netlist_one "$cell" || failed=1
+done
+exit $failed

@@ -1,0 +1,796 @@
+# Tests of the primitive generators krab::mirror, krab::pair and krab::guardring (prims/*.tcl)
+# against their contract, architecture section 4 ("The primitive library"):
+#   - every option's bad value, one grid step (0.005 um) or one count past each limit, fails with
+#     an error naming the option and writes no file;
+#   - a made-up kit and the sg13g2 kit (no adapter yet) fail with a message that says so;
+#   - each gallery-like cell's ports, in order, are the .sym's pins (by sim_pinnumber), the
+#     returned dict's keys and the .mag's port labels;
+#   - an interdigitated and a common-centroid mirror of the same units have the same device count
+#     and total width per branch, counted in the drawn .mag and in the .sch;
+#   - the branch centroids of a common-centroid cell, from the drawn unit instances (.mag
+#     transforms and the device cell's bbox centre, not the pattern string), agree within 0.005 um;
+#   - the same arguments give the same bytes.
+# The generators draw with Magic's Tcl commands, so this file runs inside Magic:
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc tests/run.tcl
+# Run under plain tclsh, the case prims_inside_magic fails and so do the cases that draw.
+# Outputs go to a scratch build folder (krab::build is set for this file and restored at its end).
+
+namespace eval krab::test::prims {
+    variable here [file dirname [file normalize [info script]]]
+    variable root [file dirname $here]
+    variable tmp [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] \
+                      krab_test_prims_[pid]]
+    variable build [file join $tmp build]
+    variable kit sky130
+    # um per .mag unit: Magic's sky130A tech has lambda 0.01 um, and "magscale 1 2" halves it
+    variable um 0.005
+    variable grid 0.005
+    # the cells the cases share: cell -> generator call; made on first use (krab::test::prims::need)
+    variable calls {
+        nfet_mirror_interdigitated {krab::mirror sky130 nfet_mirror_interdigitated -device nmos -w 2 -l 1 -nf 2 -ratio 1:1 -units 2 -pattern interdigitated}
+        pfet_lvt_mirror_1_1_3      {krab::mirror sky130 pfet_lvt_mirror_1_1_3 -device pmos_lvt -w 2 -l 1 -nf 2 -ratio 1:1:3 -units 2 -pattern centroid -rows 2}
+        nfet_pair_abba             {krab::pair sky130 nfet_pair_abba -device nmos -w 2 -l 1 -nf 2 -units 2 -pattern ABBA}
+        nfet_pair_1_8              {krab::pair sky130 nfet_pair_1_8 -device nmos -w 2 -l 1 -nf 2 -units 1 -ratio 8 -share gate}
+        guard_ring                 {krab::guardring sky130 guard_ring -type p -box {0 0 10 6}}
+        nfet_mirror_1_1_centroid   {krab::mirror sky130 nfet_mirror_1_1_centroid -device nmos -w 2 -l 1 -nf 2 -ratio 1:1 -units 2 -pattern centroid}
+        nfet_mirror_1_3_interdigitated {krab::mirror sky130 nfet_mirror_1_3_interdigitated -device nmos -w 2 -l 1 -nf 2 -ratio 1:3 -units 2 -pattern interdigitated}
+        nfet_mirror_1_3_centroid   {krab::mirror sky130 nfet_mirror_1_3_centroid -device nmos -w 2 -l 1 -nf 2 -ratio 1:3 -units 2 -pattern centroid}
+    }
+    variable results [dict create]
+    variable saved_build ""
+}
+file delete -force $krab::test::prims::tmp
+file mkdir $krab::test::prims::tmp
+
+foreach g {guardring mirror pair} {
+    source [file join $krab::test::prims::root prims $g.tcl]
+}
+set krab::test::prims::saved_build $krab::build
+set krab::build $krab::test::prims::build
+
+# ---------------------------------------------------------------------------------------------
+# Helpers.
+
+# The generator call of CELL (from calls), run once; returns its dict or raises its error again.
+proc krab::test::prims::need {cell} {
+    variable calls
+    variable results
+    if {![dict exists $results $cell]} {
+        if {[catch {uplevel #0 [dict get $calls $cell]} r]} {
+            dict set results $cell [list error $r]
+        } else {
+            dict set results $cell [list ok $r]
+        }
+    }
+    lassign [dict get $results $cell] how r
+    if {$how eq "error"} { error "generator call for $cell failed: $r" }
+    return $r
+}
+
+proc krab::test::prims::magfile {cell} {
+    variable build; variable kit
+    return [file join $build $kit mag $cell.mag]
+}
+proc krab::test::prims::symfile {cell} {
+    variable build; variable kit
+    return [file join $build $kit xschem $cell.sym]
+}
+proc krab::test::prims::schfile {cell} {
+    variable build; variable kit
+    return [file join $build $kit xschem $cell.sch]
+}
+
+# Every file under DIR (recursive), sorted; the snapshot the no-file checks compare.
+proc krab::test::prims::listing {{dir ""}} {
+    variable build
+    if {$dir eq ""} { set dir $build }
+    set out {}
+    foreach p [glob -nocomplain -directory $dir *] {
+        if {[file isdirectory $p]} { lappend out {*}[listing $p] } else { lappend out $p }
+    }
+    return [lsort $out]
+}
+
+# The files of CELL that exist, under any kit folder of the build.
+proc krab::test::prims::files_of {cell} {
+    variable build
+    set out {}
+    foreach k [glob -nocomplain -directory $build -tails *] {
+        foreach f [list [file join $build $k mag $cell.mag] [file join $build $k xschem $cell.sym] \
+                        [file join $build $k xschem $cell.sch]] {
+            if {[file exists $f]} { lappend out $f }
+        }
+    }
+    return $out
+}
+
+# Runs SCRIPT, which must fail with an error matching PATTERN, and checks that it wrote no file:
+# no .mag/.sym/.sch of CELL and no change to the build folder's listing.
+proc krab::test::prims::fails_clean {cell script pattern} {
+    set before [listing]
+    set msg [krab::test::expect_error [list uplevel #0 $script] $pattern]
+    set have [files_of $cell]
+    krab::test::check {![llength $have]} "the failing call wrote: $have"
+    set after [listing]
+    set new {}
+    foreach f $after { if {$f ni $before} { lappend new $f } }
+    krab::test::check {$before eq $after} "the failing call changed the build folder (new files: $new)"
+    return $msg
+}
+
+# A bad-value case: the generator call ARGS (a list: proc kit cell options...) fails naming OPT.
+proc krab::test::prims::bad {name opt call} {
+    krab::test::case $name [list krab::test::prims::fails_clean [lindex $call 2] $call "option -$opt:*"]
+}
+
+proc krab::test::prims::lines {file} {
+    if {![file readable $file]} { error "no file $file" }
+    return [split [krab::test::read_file $file] \n]
+}
+
+# The pins of an xschem symbol: the `B 5 x1 y1 x2 y2 {attrs}` lines. Returns a list of
+# {name sim_pinnumber cx cy} in file order; a B 5 line that does not parse is an error.
+proc krab::test::prims::sym_boxes {file} {
+    set out {}
+    foreach line [lines $file] {
+        if {![string match "B 5 *" $line]} continue
+        if {![regexp {^B 5 (\S+) (\S+) (\S+) (\S+) \{([^{}]*)\}\s*$} $line -> x1 y1 x2 y2 attrs]} {
+            error "$file: unparsed pin line: $line"
+        }
+        if {![regexp {(?:^|\s)name=(\S+)} $attrs -> name]} { error "$file: pin without name: $line" }
+        set pn ""
+        regexp {(?:^|\s)sim_pinnumber=(\S+)} $attrs -> pn
+        lappend out [list $name $pn [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
+    }
+    return $out
+}
+
+# The pins of a primitive's .sym in netlist order: by sim_pinnumber, which every pin must carry,
+# as the integers 1..N.
+proc krab::test::prims::sym_pins {file} {
+    set boxes [sym_boxes $file]
+    if {![llength $boxes]} { error "$file: no pin (B 5) lines" }
+    set numbers {}
+    foreach b $boxes {
+        lassign $b name pn
+        if {![string is integer -strict $pn]} { error "$file: pin $name has no integer sim_pinnumber" }
+        lappend numbers $pn
+    }
+    set want {}
+    for {set k 1} {$k <= [llength $boxes]} {incr k} { lappend want $k }
+    if {[lsort -integer $numbers] ne $want} { error "$file: sim_pinnumbers are $numbers, not 1..[llength $boxes]" }
+    return [lmap b [lsort -integer -index 1 $boxes] {lindex $b 0}]
+}
+
+# The port labels of a .mag, in port number order: a list of {name layer {x1 y1 x2 y2}} in um.
+proc krab::test::prims::mag_ports {file} {
+    variable um
+    set ports {}
+    set pending ""
+    foreach line [lines $file] {
+        if {[regexp {^rlabel (\S+) (-?\d+) (-?\d+) (-?\d+) (-?\d+) \d+ (\S+)$} $line -> layer a b c d name]} {
+            set pending [list $name $layer [lmap v [list $a $b $c $d] {expr {$v * $um}}]]
+        } elseif {[regexp {^port (\d+) } $line -> n]} {
+            if {$pending eq ""} { error "$file: a port line without its label: $line" }
+            lappend ports [list $n {*}$pending]
+            set pending ""
+        } else {
+            set pending ""
+        }
+    }
+    return [lmap p [lsort -integer -index 0 $ports] {lrange $p 1 end}]
+}
+
+# The unit instances of a .mag: each `use CELL NAME` block must hold a `transform a b c d e f` and
+# a `box x1 y1 x2 y2` line (the child's bbox in its own coordinates). Returns a list of
+# {name cell x y} with (x, y) the centre of the child's bbox placed by the transform, in um.
+proc krab::test::prims::mag_uses {file} {
+    variable um
+    set lines [lines $file]
+    if {[lsearch -exact $lines "tech sky130A"] < 0 || [lsearch -exact $lines "magscale 1 2"] < 0} {
+        error "$file: not a sky130A .mag with magscale 1 2 (the unit of 0.005 um is not known)"
+    }
+    set out {}
+    set cur ""
+    foreach line [concat $lines [list "<< end >>"]] {
+        if {[regexp {^use (\S+)\s+(\S+)} $line -> cell name] || [string match "<<*" $line]} {
+            if {$cur ne ""} {
+                lassign $cur cname cell tr bx
+                if {$tr eq ""} { error "$file: instance $cname has no transform line" }
+                if {$bx eq ""} { error "$file: instance $cname has no box line" }
+                lassign $tr a b c d e f
+                lassign $bx x1 y1 x2 y2
+                set cx [expr {($x1 + $x2) / 2.0}]
+                set cy [expr {($y1 + $y2) / 2.0}]
+                lappend out [list $cname $cell [expr {($a * $cx + $b * $cy + $c) * $um}] \
+                                                [expr {($d * $cx + $e * $cy + $f) * $um}]]
+                set cur ""
+            }
+            if {[string match "use *" $line]} { set cur [list $name $cell "" ""] }
+            continue
+        }
+        if {$cur eq ""} continue
+        if {[string match "transform*" $line]} {
+            if {![regexp {^transform (-?\d+) (-?\d+) (-?\d+) (-?\d+) (-?\d+) (-?\d+)$} $line -> a b c d e f]} {
+                error "$file: unparsed transform line: $line"
+            }
+            lset cur 2 [list $a $b $c $d $e $f]
+        } elseif {[string match "box*" $line]} {
+            if {![regexp {^box (-?\d+) (-?\d+) (-?\d+) (-?\d+)$} $line -> x1 y1 x2 y2]} {
+                error "$file: unparsed box line: $line"
+            }
+            lset cur 3 [list $x1 $y1 $x2 $y2]
+        } elseif {[string match "array*" $line]} {
+            error "$file: instance [lindex $cur 0] is an array (not a unit instance)"
+        }
+    }
+    return $out
+}
+
+# Unit instances by branch: dict NET -> list of {x y cell}; instance names are NET_ROW_COL
+# (krab::unit_array) and dummies dummy_ROW_COL. Any other instance name is an error.
+# Also returns the dummy count under the key "" (as a list of its instances).
+proc krab::test::prims::units_by_net {file} {
+    set out [dict create]
+    foreach u [mag_uses $file] {
+        lassign $u name cell x y
+        if {[regexp {^dummy_\d+_\d+$} $name]} {
+            dict lappend out "" [list $x $y $cell]
+        } elseif {[regexp {^(.+)_(\d+)_(\d+)$} $name -> net]} {
+            dict lappend out $net [list $x $y $cell]
+        } else {
+            error "$file: instance $name is neither NET_ROW_COL nor dummy_ROW_COL"
+        }
+    }
+    return $out
+}
+
+# The branch centroids of a .mag: dict NET -> {x y n}, the mean of its unit instances' centres (um).
+proc krab::test::prims::centroids {file} {
+    set out [dict create]
+    dict for {net us} [units_by_net $file] {
+        if {$net eq ""} continue
+        set sx 0.0; set sy 0.0
+        foreach u $us { set sx [expr {$sx + [lindex $u 0]}]; set sy [expr {$sy + [lindex $u 1]}] }
+        set n [llength $us]
+        dict set out $net [list [expr {$sx / $n}] [expr {$sy / $n}] $n]
+    }
+    if {![dict size $out]} { error "$file: no unit instance" }
+    return $out
+}
+
+# Largest distance, in x and in y separately, between the centroids of NETS: {dx dy}.
+proc krab::test::prims::spread {cent nets} {
+    set xs {}; set ys {}
+    foreach n $nets {
+        if {![dict exists $cent $n]} { error "no unit instance of branch $n (have [dict keys $cent])" }
+        lappend xs [lindex [dict get $cent $n] 0]
+        lappend ys [lindex [dict get $cent $n] 1]
+    }
+    return [list [expr {[tcl::mathfunc::max {*}$xs] - [tcl::mathfunc::min {*}$xs]}] \
+                 [expr {[tcl::mathfunc::max {*}$ys] - [tcl::mathfunc::min {*}$ys]}]]
+}
+
+# The drawn gates of a device cell (build mag folder): the rectangles of its transistor layers
+# (nmos*, pmos*), each {length width} in um, with the gate length along x.
+proc krab::test::prims::gates {cell} {
+    variable um
+    set layer ""
+    set out {}
+    foreach line [lines [magfile $cell]] {
+        if {[regexp {^<< (\S+) >>} $line -> layer]} continue
+        if {[regexp {^[np]mos} $layer] && [regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)$} $line -> a b c d]} {
+            lappend out [list [expr {($c - $a) * $um}] [expr {($d - $b) * $um}]]
+        }
+    }
+    if {![llength $out]} { error "device cell $cell: no transistor (nmos*/pmos*) rectangle" }
+    return $out
+}
+
+# Drawn units per branch of a mirror or pair cell: dict NET -> {count width} with width the sum of
+# the drawn gate widths (um) of its units; key "" holds the dummies. L is checked on every gate.
+proc krab::test::prims::layout_branches {cell l} {
+    set out [dict create]
+    set wcache [dict create]
+    dict for {net us} [units_by_net [magfile $cell]] {
+        set w 0.0
+        foreach u $us {
+            set dev [lindex $u 2]
+            if {![dict exists $wcache $dev]} {
+                set sum 0.0
+                foreach g [gates $dev] {
+                    if {abs([lindex $g 0] - $l) > 1e-6} { error "device cell $dev: a gate of length [lindex $g 0], not $l" }
+                    set sum [expr {$sum + [lindex $g 1]}]
+                }
+                dict set wcache $dev $sum
+            }
+            set w [expr {$w + [dict get $wcache $dev]}]
+        }
+        dict set out $net [list [llength $us] $w]
+    }
+    return $out
+}
+
+# Kit symbol pins: dict PIN -> {x y} (centres), read from the kit's xschem folder.
+proc krab::test::prims::kit_pins {symbol} {
+    set f [file join $::env(PDK_ROOT) sky130A libs.tech xschem $symbol]
+    set out [dict create]
+    foreach b [sym_boxes $f] {
+        lassign $b name pn x y
+        dict set out $name [list $x $y]
+    }
+    if {![dict size $out]} { error "kit symbol $symbol has no pins" }
+    return $out
+}
+
+# Key=value attributes of a schematic instance's braced string (no quoting used by the writer).
+proc krab::test::prims::attrs {s line} {
+    set out [dict create]
+    foreach tok [regexp -all -inline {\S+} $s] {
+        if {![regexp {^([^=]+)=(.*)$} $tok -> k v]} { error "unparsed attribute '$tok' in: $line" }
+        dict set out $k $v
+    }
+    return $out
+}
+
+# The devices of a primitive's .sch, by the net on their D pin found from the lab_pin labels placed
+# on the pins: dict NET -> {count width} with width the sum of W x mult (um; the kit symbol's W is
+# the total of all fingers); key "" holds devices with every pin on BULK (the dummies).
+# Also checks every device's L and that each device pin has one label.
+proc krab::test::prims::sch_branches {cell bulk l} {
+    set labels [dict create]
+    set devs {}
+    foreach line [lines [schfile $cell]] {
+        if {![string match "C *" $line]} continue
+        if {![regexp {^C \{([^{}]+)\} (\S+) (\S+) (\S+) (\S+) \{(.*)\}$} $line -> sym x y rot flip a]} {
+            error "[schfile $cell]: unparsed instance line: $line"
+        }
+        set at [attrs $a $line]
+        switch -- $sym {
+            devices/iopin.sym {}
+            devices/lab_pin.sym {
+                set key [format "%.3f %.3f" $x $y]
+                if {[dict exists $labels $key]} { error "[schfile $cell]: two labels at $key" }
+                dict set labels $key [dict get $at lab]
+            }
+            default {
+                if {$rot != 0 || $flip != 0} { error "[schfile $cell]: device rotated or flipped: $line" }
+                lappend devs [list $sym $x $y $at]
+            }
+        }
+    }
+    set out [dict create]
+    set pincache [dict create]
+    foreach d $devs {
+        lassign $d sym x y at
+        if {![dict exists $pincache $sym]} { dict set pincache $sym [kit_pins $sym] }
+        set nets [dict create]
+        dict for {pin xy} [dict get $pincache $sym] {
+            set key [format "%.3f %.3f" [expr {$x + [lindex $xy 0]}] [expr {$y + [lindex $xy 1]}]]
+            if {![dict exists $labels $key]} { error "[schfile $cell]: device [dict get $at name] pin $pin has no label" }
+            dict set nets $pin [dict get $labels $key]
+        }
+        if {abs([dict get $at L] - $l) > 1e-6} { error "[schfile $cell]: device [dict get $at name] has L=[dict get $at L], not $l" }
+        set mult [expr {[dict exists $at mult] ? [dict get $at mult] : 1}]
+        set w [expr {[dict get $at W] * $mult}]
+        set all_bulk 1
+        dict for {pin n} $nets { if {$n ne $bulk} { set all_bulk 0 } }
+        set net [expr {$all_bulk ? "" : [dict get $nets D]}]
+        if {[dict exists $out $net]} {
+            lassign [dict get $out $net] c ws
+            dict set out $net [list [expr {$c + 1}] [expr {$ws + $w}]]
+        } else {
+            dict set out $net [list 1 $w]
+        }
+    }
+    return $out
+}
+
+# Rounds the widths of a branches dict for comparison and printing.
+proc krab::test::prims::rounded {br} {
+    set out [dict create]
+    foreach net [lsort [dict keys $br]] {
+        lassign [dict get $br $net] c w
+        dict set out $net [list $c [format %.3f $w]]
+    }
+    return $out
+}
+
+# ---------------------------------------------------------------------------------------------
+# The file runs inside Magic.
+
+krab::test::case prims_inside_magic {
+    krab::test::check {[llength [info commands ::magic::*]] > 0} \
+        "no magic:: commands: these tests draw with Magic and must run inside it (magic -dnull -noconsole -rcfile \$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc tests/run.tcl)"
+    krab::test::check {[tech name] eq "sky130A"} "Magic runs the [tech name] tech, the sky130 tests need sky130A"
+}
+
+# ---------------------------------------------------------------------------------------------
+# Kits.
+
+krab::test::case prims_kit_nokit_fails {
+    foreach gen {krab::mirror krab::pair krab::guardring} {
+        set msg [krab::test::prims::fails_clean nokit_cell [list $gen nokit nokit_cell] "*nokit*"]
+        krab::test::check {[string match *sky130* $msg] && [string match *sg13g2* $msg]} \
+            "$gen nokit: the message does not name sky130 and sg13g2: $msg"
+    }
+}
+
+krab::test::case prims_kit_sg13g2_not_built {
+    foreach gen {krab::mirror krab::pair krab::guardring} {
+        krab::test::prims::fails_clean sg13g2_cell [list $gen sg13g2 sg13g2_cell] "*sg13g2*not built yet*"
+    }
+}
+
+# ---------------------------------------------------------------------------------------------
+# Bad option values: one grid step (0.005 um) or one count past each limit, and the malformed ones.
+# Limits: adapter prims/kit/sky130.tcl (nmos wmin 0.42 lmin 0.15, pmos_lvt lmin 0.35, ring_min
+# 0.41) and the krab::options calls of each generator (w .. 50, l .. 20, nf 1 .. 16, ...).
+
+namespace eval krab::test::prims {
+    foreach {name opt call} {
+        mirror_bad_w_under_min       w       {krab::mirror sky130 bad_m -w 0.415}
+        mirror_bad_w_over_max        w       {krab::mirror sky130 bad_m -w 50.005}
+        mirror_bad_w_off_grid        w       {krab::mirror sky130 bad_m -w 2.003}
+        mirror_bad_w_zero            w       {krab::mirror sky130 bad_m -w 0}
+        mirror_bad_w_negative        w       {krab::mirror sky130 bad_m -w -1}
+        mirror_bad_w_not_number      w       {krab::mirror sky130 bad_m -w 2u}
+        mirror_bad_w_pmos_under_min  w       {krab::mirror sky130 bad_m -device pmos -w 0.415}
+        mirror_bad_l_nmos_under_min  l       {krab::mirror sky130 bad_m -l 0.145}
+        mirror_bad_l_pmos_lvt_under_min l    {krab::mirror sky130 bad_m -device pmos_lvt -l 0.345}
+        mirror_bad_l_over_max        l       {krab::mirror sky130 bad_m -l 20.005}
+        mirror_bad_nf_zero           nf      {krab::mirror sky130 bad_m -nf 0}
+        mirror_bad_nf_17             nf      {krab::mirror sky130 bad_m -nf 17}
+        mirror_bad_nf_not_integer    nf      {krab::mirror sky130 bad_m -nf 2.5}
+        mirror_bad_units_zero        units   {krab::mirror sky130 bad_m -units 0}
+        mirror_bad_units_17          units   {krab::mirror sky130 bad_m -units 17}
+        mirror_bad_ratio_51          ratio   {krab::mirror sky130 bad_m -ratio 1:51}
+        mirror_bad_ratio_zero_branch ratio   {krab::mirror sky130 bad_m -ratio 1:0}
+        mirror_bad_ratio_9_branches  ratio   {krab::mirror sky130 bad_m -ratio 1:1:1:1:1:1:1:1:1}
+        mirror_bad_ratio_1_branch    ratio   {krab::mirror sky130 bad_m -ratio 1}
+        mirror_bad_ratio_garbled     ratio   {krab::mirror sky130 bad_m -ratio 1/3}
+        mirror_bad_rows_zero         rows    {krab::mirror sky130 bad_m -pattern centroid -rows 0}
+        mirror_bad_rows_3            rows    {krab::mirror sky130 bad_m -pattern centroid -rows 3}
+        mirror_bad_rows_interdigitated rows  {krab::mirror sky130 bad_m -ratio 1:1 -units 2 -pattern interdigitated -rows 2}
+        mirror_bad_dummies_3         dummies {krab::mirror sky130 bad_m -dummies 3}
+        mirror_bad_dummies_negative  dummies {krab::mirror sky130 bad_m -dummies -1}
+        mirror_bad_diode_2           diode   {krab::mirror sky130 bad_m -diode 2}
+        mirror_bad_ring_under_min    ring    {krab::mirror sky130 bad_m -ring 0.405}
+        mirror_bad_ring_over_max     ring    {krab::mirror sky130 bad_m -ring 5.005}
+        mirror_bad_pattern_abba_1_3  pattern {krab::mirror sky130 bad_m -ratio 1:3 -pattern ABBA}
+        mirror_bad_pattern_rows_counts pattern {krab::mirror sky130 bad_m -ratio 1:1 -units 2 -pattern ABBA/BAAB}
+        mirror_bad_pattern_rows_lengths pattern {krab::mirror sky130 bad_m -ratio 1:1 -units 3 -pattern ABBA/BA}
+        mirror_bad_pattern_foreign_letter pattern {krab::mirror sky130 bad_m -ratio 1:1 -units 2 -pattern ABCA}
+        mirror_bad_pattern_lowercase pattern {krab::mirror sky130 bad_m -ratio 1:1 -units 2 -pattern abba}
+        mirror_bad_pattern_centroid_two_odd pattern {krab::mirror sky130 bad_m -ratio 1:1 -units 1 -pattern centroid}
+        mirror_bad_pattern_centroid_rows2_odd pattern {krab::mirror sky130 bad_m -ratio 1:3 -units 1 -pattern centroid -rows 2}
+        mirror_bad_device            device  {krab::mirror sky130 bad_m -device nfet}
+        mirror_bad_unknown_option    foo     {krab::mirror sky130 bad_m -foo 1}
+        mirror_bad_missing_value     nf      {krab::mirror sky130 bad_m -w 2 -nf}
+        pair_bad_ratio_51            ratio   {krab::pair sky130 bad_p -ratio 51}
+        pair_bad_ratio_zero          ratio   {krab::pair sky130 bad_p -ratio 0}
+        pair_bad_units_17            units   {krab::pair sky130 bad_p -units 17}
+        pair_bad_units_zero          units   {krab::pair sky130 bad_p -units 0}
+        pair_bad_w_under_min         w       {krab::pair sky130 bad_p -w 0.415}
+        pair_bad_l_under_min         l       {krab::pair sky130 bad_p -l 0.145}
+        pair_bad_nf_17               nf      {krab::pair sky130 bad_p -nf 17}
+        pair_bad_share               share   {krab::pair sky130 bad_p -share drain}
+        pair_bad_pattern_ratio       pattern {krab::pair sky130 bad_p -units 2 -ratio 3 -pattern ABBA}
+        pair_bad_device              device  {krab::pair sky130 bad_p -device npn}
+        pair_bad_unknown_option      fingers {krab::pair sky130 bad_p -fingers 2}
+        pair_bad_missing_value       ratio   {krab::pair sky130 bad_p -ratio}
+        guardring_bad_type           type    {krab::guardring sky130 bad_g -type x}
+        guardring_bad_box_x2_eq_x1   box     {krab::guardring sky130 bad_g -box {5 0 5 10}}
+        guardring_bad_box_x2_lt_x1   box     {krab::guardring sky130 bad_g -box {6 0 5 10}}
+        guardring_bad_box_y2_eq_y1   box     {krab::guardring sky130 bad_g -box {0 5 10 5}}
+        guardring_bad_box_three      box     {krab::guardring sky130 bad_g -box {0 0 10}}
+        guardring_bad_box_off_grid   box     {krab::guardring sky130 bad_g -box {0 0 10.003 10}}
+        guardring_bad_width_under_min width  {krab::guardring sky130 bad_g -width 0.405}
+        guardring_bad_width_over_max width   {krab::guardring sky130 bad_g -width 5.005}
+        guardring_bad_net            net     {krab::guardring sky130 bad_g -net 1B}
+        guardring_bad_unknown_option ring    {krab::guardring sky130 bad_g -ring 0.5}
+        guardring_bad_missing_value  width   {krab::guardring sky130 bad_g -width}
+    } {
+        bad $name $opt $call
+    }
+}
+
+# ---------------------------------------------------------------------------------------------
+# Ports: the returned dict's keys, the .sym's pins (by sim_pinnumber) and the .mag's port labels
+# (by port number) are the same list, the one the generator's header documents; each port's layer
+# and rectangle in the dict are those of its label in the .mag.
+
+proc krab::test::prims::ports_case {cell want} {
+    set r [need $cell]
+    set keys [dict keys [dict get $r ports]]
+    set sym [sym_pins [symfile $cell]]
+    set mag [mag_ports [magfile $cell]]
+    set magnames [lmap p $mag {lindex $p 0}]
+    krab::test::check {$keys eq $want} "$cell: the dict's ports are {$keys}, the documented ports {$want}"
+    krab::test::check {$sym eq $keys} "$cell: the .sym's pins are {$sym}, the dict's ports {$keys}"
+    krab::test::check {$magnames eq $keys} "$cell: the .mag's port labels are {$magnames}, the dict's ports {$keys}"
+    foreach p $mag {
+        lassign $p name layer rect
+        set d [dict get $r ports $name]
+        krab::test::check {[dict get $d layer] eq $layer} "$cell: port $name is on [dict get $d layer] in the dict, on $layer in the .mag"
+        foreach a [dict get $d rect] b $rect {
+            krab::test::check {abs($a - $b) < 1e-6} "$cell: port $name is at {[dict get $d rect]} in the dict, at {$rect} in the .mag"
+        }
+    }
+}
+
+krab::test::case mirror_ports_interdigitated {
+    krab::test::prims::ports_case nfet_mirror_interdigitated {D0 D1 S B}
+}
+krab::test::case mirror_ports_1_1_3_rows2 {
+    krab::test::prims::ports_case pfet_lvt_mirror_1_1_3 {D0 D1 D2 S B}
+}
+krab::test::case pair_ports_share_source {
+    krab::test::prims::ports_case nfet_pair_abba {D1 D2 G1 G2 S B}
+}
+krab::test::case pair_ports_share_gate {
+    krab::test::prims::ports_case nfet_pair_1_8 {G D1 D2 S1 S2 B}
+}
+krab::test::case guardring_ports {
+    krab::test::prims::ports_case guard_ring {B}
+}
+
+# ---------------------------------------------------------------------------------------------
+# Device totals: interdigitated and common-centroid mirrors of the same units, counted in the drawn
+# layout (unit instances and their gates) and in the schematic (devices by the net on their D pin).
+
+proc krab::test::prims::totals_case {cell_id cell_cc counts} {
+    set w 2.0; set l 1.0; set nf 2
+    need $cell_id
+    need $cell_cc
+    set want [dict create "" [list 2 [format %.3f [expr {2 * $w * $nf}]]]]
+    set i 0
+    foreach c $counts {
+        dict set want D$i [list $c [format %.3f [expr {$c * $w * $nf}]]]
+        incr i
+    }
+    set want [rounded $want]
+    foreach cell [list $cell_id $cell_cc] {
+        set lay [rounded [layout_branches $cell $l]]
+        set sch [rounded [sch_branches $cell B $l]]
+        krab::test::check {$lay eq $want} "$cell: drawn units per branch {count width}: $lay, expected $want"
+        krab::test::check {$sch eq $want} "$cell: schematic devices per branch {count width}: $sch, expected $want"
+    }
+}
+
+krab::test::case mirror_totals_1_1_units2 {
+    krab::test::prims::totals_case nfet_mirror_interdigitated nfet_mirror_1_1_centroid {2 2}
+}
+krab::test::case mirror_totals_1_3_units2 {
+    krab::test::prims::totals_case nfet_mirror_1_3_interdigitated nfet_mirror_1_3_centroid {2 6}
+}
+
+# ---------------------------------------------------------------------------------------------
+# Centroids from the drawn unit instances. First the computation itself on a hand-written .mag
+# (tests/cases/prims_centroid.mag): D0_0_1 at (1000, 200) with a box centred on its origin;
+# D0_0_3 mirrored in x (transform -1 0 3000 0 1 200) with box centre (20, 0) -> (2980, 200);
+# D1_0_2 rotated (transform 0 -1 2000 1 0 600) with box centre (0, 50) -> (1950, 600); the dummy
+# is left out. In um (0.005 um a unit): D0 (9.95, 1.0) of 2 units, D1 (9.75, 3.0) of 1 unit.
+
+krab::test::case prims_centroid_known_mag {
+    set c [krab::test::prims::centroids [file join $krab::test::prims::here cases prims_centroid.mag]]
+    krab::test::check {[lsort [dict keys $c]] eq {D0 D1}} "branches [dict keys $c], expected D0 D1"
+    foreach {net x y n} {D0 9.95 1.0 2 D1 9.75 3.0 1} {
+        lassign [dict get $c $net] cx cy cn
+        krab::test::check {abs($cx - $x) < 1e-9 && abs($cy - $y) < 1e-9 && $cn == $n} \
+            "$net: centroid ($cx, $cy) of $cn units, expected ($x, $y) of $n"
+    }
+}
+
+krab::test::case prims_centroid_garbled_mag_fails {
+    krab::test::expect_error {
+        krab::test::prims::centroids [file join $krab::test::prims::here cases prims_centroid_garbled.mag]
+    } "*D1_0_2 has no transform*"
+}
+
+# Common-centroid cells: every pair of branches within one grid step, in x and in y.
+proc krab::test::prims::centroid_case {cell nets counts} {
+    variable grid
+    need $cell
+    set c [centroids [magfile $cell]]
+    foreach net $nets n $counts {
+        krab::test::check {[dict exists $c $net] && [lindex [dict get $c $net] 2] == $n} \
+            "$cell: branch $net has [expr {[dict exists $c $net] ? [lindex [dict get $c $net] 2] : 0}] drawn units, expected $n"
+    }
+    lassign [spread $c $nets] dx dy
+    set text [join [lmap net $nets {format "%s (%.4f, %.4f)" $net {*}[lrange [dict get $c $net] 0 1]}] ", "]
+    puts "# $cell centroids (um): $text; spread dx [format %.4f $dx] dy [format %.4f $dy]"
+    krab::test::check {$dx <= $grid + 1e-9 && $dy <= $grid + 1e-9} \
+        "$cell: branch centroids differ by dx $dx dy $dy um (over $grid): $text"
+}
+
+krab::test::case mirror_centroid_1_1_units2 {
+    krab::test::prims::centroid_case nfet_mirror_1_1_centroid {D0 D1} {2 2}
+}
+krab::test::case mirror_centroid_1_3_units2 {
+    krab::test::prims::centroid_case nfet_mirror_1_3_centroid {D0 D1} {2 6}
+}
+krab::test::case mirror_centroid_1_1_3_rows2 {
+    krab::test::prims::centroid_case pfet_lvt_mirror_1_1_3 {D0 D1 D2} {2 2 6}
+}
+krab::test::case pair_centroid_abba {
+    krab::test::prims::centroid_case nfet_pair_abba {D1 D2} {2 2}
+}
+krab::test::case pair_centroid_1_8 {
+    krab::test::prims::centroid_case nfet_pair_1_8 {D1 D2} {1 8}
+}
+
+# Interdigitated is not common-centroid: its offsets are computed and printed, not bounded.
+krab::test::case mirror_centroid_interdigitated_report {
+    foreach {cell counts} {nfet_mirror_interdigitated {2 2} nfet_mirror_1_3_interdigitated {2 6}} {
+        krab::test::prims::need $cell
+        set c [krab::test::prims::centroids [krab::test::prims::magfile $cell]]
+        lassign [krab::test::prims::spread $c {D0 D1}] dx dy
+        set text [join [lmap net {D0 D1} {format "%s (%.4f, %.4f)" $net {*}[lrange [dict get $c $net] 0 1]}] ", "]
+        puts "# $cell centroids (um): $text; offset dx [format %.4f $dx] dy [format %.4f $dy] (not bounded)"
+        foreach net {D0 D1} n $counts {
+            krab::test::check {[lindex [dict get $c $net] 2] == $n} "$cell: branch $net has [lindex [dict get $c $net] 2] drawn units, expected $n"
+        }
+    }
+}
+
+# ---------------------------------------------------------------------------------------------
+# Same arguments, same bytes. A second Magic process runs three of the calls above into a second
+# build folder; the cell's .mag, .sym, .sch and the device cell's .mag must equal the first run's.
+
+krab::test::case prims_same_bytes_second_process {
+    set cells {nfet_mirror_interdigitated nfet_pair_abba guard_ring}
+    foreach cell $cells { krab::test::prims::need $cell }
+    set magic [auto_execok magic]
+    krab::test::check {$magic ne ""} "magic is not on PATH: the second run cannot be made"
+    set rc [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
+    set b2 [file join $krab::test::prims::tmp build_second_process]
+    file delete -force $b2
+    set script [file join $krab::test::prims::tmp second_process.tcl]
+    set f [open $script w]
+    puts $f "foreach g {guardring mirror pair} { source [list [file join $krab::test::prims::root prims]]/\$g.tcl }"
+    puts $f "set krab::build [list $b2]"
+    puts $f "if {\[catch {"
+    foreach cell $cells { puts $f "    [dict get $krab::test::prims::calls $cell]" }
+    puts $f "} msg\]} { puts \"SECOND_RUN_ERROR \$msg\"; exit 1 }"
+    puts $f "puts SECOND_RUN_DONE"
+    puts $f "quit -noprompt"
+    close $f
+    set failed [catch {exec {*}$magic -dnull -noconsole -rcfile $rc $script < /dev/null 2>@1} out]
+    krab::test::check {!$failed && [string match *SECOND_RUN_DONE* $out]} \
+        "the second Magic run failed: [string range $out end-600 end]"
+    set compared {}
+    foreach cell $cells {
+        set files [list mag/$cell.mag xschem/$cell.sym xschem/$cell.sch]
+        foreach u [krab::test::prims::mag_uses [krab::test::prims::magfile $cell]] {
+            set dev mag/[lindex $u 1].mag
+            if {$dev ni $files} { lappend files $dev }
+        }
+        foreach rel $files {
+            if {$rel in $compared} continue
+            set a [file join $krab::test::prims::build sky130 $rel]
+            set b [file join $b2 sky130 $rel]
+            krab::test::check {[file exists $b]} "the second run wrote no $rel"
+            krab::test::check {[krab::test::read_file $a] eq [krab::test::read_file $b]} "$rel differs between the two runs"
+            lappend compared $rel
+        }
+    }
+    puts "# same bytes in two runs: [join $compared {, }]"
+}
+
+# The same call twice in one Magic session: it either fails or leaves the three files with the first
+# call's bytes; it never returns a dict without its files. (Run last: it rewrites guard_ring.)
+krab::test::case prims_same_bytes_same_session {
+    set cell guard_ring
+    krab::test::prims::need $cell
+    set first {}
+    foreach f [list [krab::test::prims::magfile $cell] [krab::test::prims::symfile $cell] [krab::test::prims::schfile $cell]] {
+        lappend first $f [krab::test::read_file $f]
+    }
+    if {![catch {uplevel #0 [dict get $krab::test::prims::calls $cell]} r]} {
+        foreach {f data} $first {
+            krab::test::check {[file exists $f]} "the second call returned a dict but [file tail $f] does not exist"
+            krab::test::check {[krab::test::read_file $f] eq $data} "[file tail $f] differs from the first call's"
+        }
+    } else {
+        puts "# the second call failed: $r"
+    }
+}
+
+# A caller may set krab::build before generating (architecture section 4): a second build folder in
+# the same session gets the cell and its device cell, even when the same device was drawn before.
+krab::test::case prims_second_build_folder {
+    krab::test::prims::need nfet_mirror_interdigitated
+    set b3 [file join $krab::test::prims::tmp build_second_folder]
+    file delete -force $b3
+    set krab::build $b3
+    set failed [catch {krab::mirror sky130 nfet_mirror_second_folder -device nmos -w 2 -l 1 -nf 2 -ratio 1:1 -units 2 -pattern interdigitated} r]
+    set krab::build $krab::test::prims::build
+    krab::test::check {!$failed} "the call in a second build folder failed: $r"
+    set mag [file join $b3 sky130 mag nfet_mirror_second_folder.mag]
+    krab::test::check {[file exists $mag]} "no $mag"
+    foreach u [krab::test::prims::mag_uses $mag] {
+        set dev [file join $b3 sky130 mag [lindex $u 1].mag]
+        krab::test::check {[file exists $dev]} "the device cell [lindex $u 1] is not in the second build folder"
+    }
+}
+
+# ---------------------------------------------------------------------------------------------
+# The guard ring alone has no device, so signoff's lvs can't judge it (pending row
+# prims_sky130:lvs:guard_ring, a 'tool:' row); this check stands in: the ring's tap, contact and
+# metal1 each run unbroken all round the ring (along the centre line of each of its four sides) and
+# each forms one piece, and its one port B is a metal1 label on the ring.
+
+# The length of [A, B] that the intervals IVS (a list of {lo hi}) leave uncovered.
+proc krab::test::prims::uncovered {ivs a b} {
+    set at $a
+    set gap 0.0
+    foreach iv [lsort -real -index 0 $ivs] {
+        lassign $iv lo hi
+        if {$lo > $at + 1e-9} { set gap [expr {$gap + min($lo, $b) - $at}] }
+        if {$hi > $at} { set at $hi }
+        if {$at >= $b - 1e-9} break
+    }
+    if {$at < $b - 1e-9} { set gap [expr {$gap + $b - $at}] }
+    return $gap
+}
+
+# Errors unless the rectangles of LAYERS (one conductor: in a .mag a contact area is a type of its
+# own, so a tap is its diffusion and its contact together) in the .mag FILE cover the four side
+# centre lines of a ring of outer box BOX and width WIDTH (um) end to end, in one piece.
+proc krab::test::prims::closed_ring {file layers box width} {
+    if {![file readable $file]} { error "closed_ring: no file $file" }
+    set rects {}
+    dict for {l rs} [krab::mag_rects $file $layers] { lappend rects {*}$rs }
+    set layer [join $layers +]
+    if {![llength $rects]} { error "closed_ring: no $layer in [file tail $file]" }
+    lassign $box x1 y1 x2 y2
+    set h [expr {$width / 2.0}]
+    # side: name, fixed coordinate, axis of the line (x: horizontal), span
+    foreach {side axis c a b} [list bottom x [expr {$y1 + $h}] $x1 $x2  top x [expr {$y2 - $h}] $x1 $x2 \
+                                     left y [expr {$x1 + $h}] $y1 $y2   right y [expr {$x2 - $h}] $y1 $y2] {
+        set ivs {}
+        foreach r $rects {
+            lassign $r rx1 ry1 rx2 ry2
+            if {$axis eq "x" && $ry1 <= $c && $c <= $ry2} { lappend ivs [list $rx1 $rx2] }
+            if {$axis eq "y" && $rx1 <= $c && $c <= $rx2} { lappend ivs [list $ry1 $ry2] }
+        }
+        set cut [krab::test::prims::uncovered $ivs [expr {$a + $h}] [expr {$b - $h}]]
+        if {$cut > 1e-9} { error "closed_ring: $layer is broken on the $side side ([format %.3f $cut] um uncovered)" }
+    }
+    set n [llength [krab::pieces $rects]]
+    if {$n != 1} { error "closed_ring: $layer is in $n pieces" }
+}
+
+krab::test::case prims_guardring_closed_one_net {
+    set r [krab::test::prims::need guard_ring]
+    set mag [krab::test::prims::magfile guard_ring]
+    # the gallery ring: -box {0 0 10 6}, the adapter's ring width, drawn outside the box
+    set w [krab::kit::rule ring_width]
+    set box [list [expr {-$w}] [expr {-$w}] [expr {10 + $w}] [expr {6 + $w}]]
+    # tap, its contacts, local interconnect, its vias, metal1
+    foreach layers {{psubdiff psubdiffcont} psubdiffcont {locali psubdiffcont viali} viali {metal1 viali}} {
+        krab::test::prims::closed_ring $mag $layers $box $w
+    }
+    krab::test::check {[dict keys [dict get $r ports]] eq {B}} "ports [dict keys [dict get $r ports]], not B"
+    krab::test::check {[dict get $r ports B layer] eq "metal1"} "port B is not on metal1"
+}
+
+# The check itself: a hand-written ring (tests/cases/ring_closed.mag) passes; the same ring with a
+# 0.005 um gap in its top side fails; a ring missing a side fails; a missing file fails.
+krab::test::case prims_closed_ring_check_cases {
+    set d [file join $krab::test::prims::here cases]
+    set box {0 0 10 6}
+    krab::test::prims::closed_ring [file join $d ring_closed.mag] metal1 $box 0.5
+    krab::test::expect_error {krab::test::prims::closed_ring [file join $d ring_gap.mag] metal1 $box 0.5} \
+        "*broken on the top side (0.005 um*"
+    krab::test::expect_error {krab::test::prims::closed_ring [file join $d ring_open_side.mag] metal1 $box 0.5} \
+        "*broken on the left side*"
+    krab::test::expect_error {krab::test::prims::closed_ring [file join $d no_such_ring.mag] metal1 $box 0.5} \
+        "*no file*"
+    krab::test::expect_error {krab::test::prims::closed_ring [file join $d ring_closed.mag] psubdiff $box 0.5} \
+        "*no psubdiff*"
+}
+
+set krab::build $krab::test::prims::saved_build
+file delete -force $krab::test::prims::tmp

@@ -1,0 +1,31 @@
+# KRAB
+
+One layout-primitive library in Magic Tcl for SKY130 and IHP SG13G2 (current mirrors, matched pairs,
+unit-resistor arrays, 1:N bipolar arrays, guard rings; each generator also writes its xschem symbol
+and schematic), and from it a duty-cycled sub-1V bandgap reference on both kits, then a
+charge-sensitive amplifier. The plan is in the project's architecture document; what is not built or
+not met yet is listed in signoff/pending.
+
+## The two commands
+
+    make         builds every gallery (layouts, GDS, schematics, netlists) and runs the sign-off
+    make test    runs the project's own tests, then the sign-off of every configuration
+
+On a fresh machine, `.ci/run` installs what is missing and runs `make test` (with a temporary HOME
+holding the .xschem folder that xschem needs), then prints signoff/pending.
+
+## Tools the project needs
+
+Magic, xschem, ngspice, netgen, KLayout and the process kits under `$PDK_ROOT` (sky130A, ihp-sg13g2),
+and `signoff`, the sign-off command of this machine. `signoff run signoff/NAME.toml` runs DRC, LVS,
+extraction, the benches and the faults of one configuration. Only a run whose last line is
+`SIGNOFF PASS` is signed off; `SIGNOFF OPEN`, `PARTIAL`, `FAIL` and `ERROR` are not.
+
+## Layout
+
+    prims/            the generators (one per file, kit first), kit adapters in prims/kit/, xschem writer
+    prims/gallery/    one script per kit placing each primitive; `make gallery KIT=sky130`
+    signoff/          one NAME.toml per configuration, locked NAME.limits.toml copies, pending
+    tests/            the own tests (tests/run.tcl), inputs in tests/cases/, deliberate-bug patches in tests/faults/
+    docs/             review table, budget, known misses
+    build/            everything generated (not committed)
