@@ -353,8 +353,8 @@ proc krab::unit_array {u space rows bulk type ring order} {
     set colx [dict create]
     set k 0
     foreach net $order { dict set colx $net [krab::gsnap [expr {$colx0 + $k * $cp}]]; incr k }
-    set xr_in [krab::gsnap [expr {ceil(($colx0 + ($ncol - 1) * $cp + $cw / 2.0 + $mg) / $rp) * $rp}]]
-    set W [expr {$xr_in + $ring}]
+    # the cell's width and height are whole route pitches, so cells abut on the route grid
+    set W [krab::gsnap [expr {ceil(($colx0 + ($ncol - 1) * $cp + $cw / 2.0 + $mg + $ring) / $rp - 1e-9) * $rp}]]
 
     # y, per row from the bottom: source/drain buses, the devices, the gate buses
     set y [krab::gsnap [expr {ceil(($ring + $mg + $bw / 2.0) / $rp) * $rp}]]
@@ -425,8 +425,7 @@ proc krab::unit_array {u space rows bulk type ring order} {
         }
         incr r
     }
-    set ytop_in [krab::gsnap [expr {$y - $rp + $mg}]]
-    set H [expr {$ytop_in + $ring}]
+    set H [krab::gsnap [expr {ceil(($y - $rp + $mg + $ring) / $rp - 1e-9) * $rp}]]
 
     # buses: one metal2 track per (net, y), from its leftmost via to its column
     set tracks [dict create]

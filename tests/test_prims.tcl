@@ -792,5 +792,35 @@ krab::test::case prims_closed_ring_check_cases {
         "*no psubdiff*"
 }
 
+# ---------------------------------------------------------------------------------------------
+# Route grid (architecture section 4): a generated array's width and height are whole route
+# pitches and each metal3 port stub is centred on a route-grid column, so cells abut and route
+# without jogs.
+proc krab::test::prims::on_pitch {v p} {
+    return [expr {abs($v / $p - round($v / $p)) < 1e-6}]
+}
+krab::test::case prims_ports_on_route_grid {
+    set rp [krab::kit::rule route_pitch]
+    foreach cell {nfet_mirror_interdigitated pfet_lvt_mirror_1_1_3 nfet_pair_abba nfet_pair_1_8} {
+        set r [krab::test::prims::need $cell]
+        lassign [dict get $r bbox] x1 y1 x2 y2
+        krab::test::check {$x1 == 0 && $y1 == 0} "$cell: bbox starts at $x1 $y1, not 0 0"
+        krab::test::check {[krab::test::prims::on_pitch $x2 $rp] && [krab::test::prims::on_pitch $y2 $rp]} \
+            "$cell: size $x2 x $y2 um is not whole $rp um pitches"
+        dict for {net p} [dict get $r ports] {
+            if {[dict get $p layer] ne "metal3"} continue
+            lassign [dict get $p rect] a b c d
+            set xc [expr {($a + $c) / 2.0}]
+            krab::test::check {[krab::test::prims::on_pitch $xc $rp]} "$cell: port $net centred at x $xc, off the $rp um grid"
+            krab::test::check {abs($d - $y2) < 1e-9} "$cell: port $net stub ends at y $d, not the top edge $y2"
+        }
+    }
+}
+krab::test::case prims_on_pitch_cases {
+    krab::test::check {[krab::test::prims::on_pitch 24.64 0.56]} "24.64 is 44 pitches of 0.56"
+    krab::test::check {![krab::test::prims::on_pitch 24.645 0.56]} "24.645 is one grid step off the pitch"
+    krab::test::check {![krab::test::prims::on_pitch 24.635 0.56]} "24.635 is one grid step off the pitch"
+}
+
 set krab::build $krab::test::prims::saved_build
 file delete -force $krab::test::prims::tmp

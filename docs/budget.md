@@ -1,0 +1,122 @@
+# CI budget: ngspice invocations times measured seconds
+
+For design review finding DR-9 and architecture section 11 ("Build, CI and budgets"): each
+configuration is budgeted as ngspice invocations times the measured seconds of one invocation,
+against the 60-minute CI limit on 2 cores. Renewed by each issue that adds runs.
+
+commit: (filled by the lead at commit)
+
+## 1. Seconds per ngspice invocation (model load)
+
+Command: `tests/cases/budget/measure.sh 5` from the project's root (decks, stand-in configurations and
+script in tests/cases/budget/). Each deck is one nfet and an `.op`, so the run is almost all model
+loading. `ngspice -b` (ngspice-45), one thread (OMP_NUM_THREADS=1, `set num_threads=1`), a fresh
+folder per run with the kit's spinit (SKY130) or .spiceinit (SG13G2, PDK=ihp-sg13g2) as .spiceinit,
+timed by `/usr/bin/time -v`; 5 repeats, no warm-up run dropped, files already in the page cache. The
+`signoff_*` rows run `signoff sim CONFIG op --schematic` on a stand-in configuration pinned to one
+core (`taskset -c 0`) and divide its whole time, signoff's own included, by the runs it made.
+Machine: 8 cores (a virtual machine).
+
+| case | models loaded | wall per run, median (min..max), s | user CPU per run, median (min..max), s |
+|---|---|---|---|
+| sky130_combined_lib | `.lib` combined/sky130.lib.spice tt | 2.73 (2.24..2.94) | 2.58 (2.13..2.78) |
+| sky130_combined_files | the 13 files of that tt section, `.include` each | 0.12 (0.10..0.12) | 0.10 (0.09..0.11) |
+| sky130_ngspice_lib | `.lib` ngspice/sky130.lib.spice tt | 11.72 (8.42..11.91) | 11.43 (8.17..11.59) |
+| sky130_ngspice_files | the 4 files of that tt section, `.include` each | 2.02 (1.74..2.12) | 1.92 (1.69..2.00) |
+| sg13g2_lib | `.lib` cornerMOSlv mos_tt, cornerHBT hbt_typ, cornerRES res_typ, cornerCAP cap_typ | 0.12 (0.10..0.12) | 0.09 (0.07..0.10) |
+| signoff_sky130 | signoff sim, sky130: 5 corners x 3 temperatures = 15 runs | 0.243 (0.217..0.282) | 0.185 (0.165..0.204) |
+| signoff_sg13g2 | signoff sim, ihp-sg13g2: 5 corners x 3 temperatures = 15 runs | 0.190 (0.175..0.200) | 0.147 (0.139..0.157) |
+| signoff_sky130_mc | signoff sim, sky130: 40 mismatch samples at tt | 0.169 (0.154..0.210) | 0.126 (0.122..0.157) |
+
+Notes:
+- `.lib FILE tt` costs about 20 times more than including the same section's files one by one
+  (2.73 s against 0.12 s on the combined library): with `.lib`, ngspice opened 204 files of the
+  kit, among them the other corners' model files; with the section's files it opened 118 (counted
+  once with `strace -f -e trace=openat`). signoff's run decks (`run.sp` in each run folder) include
+  the combined tt section's files one by one, so a signed-off SKY130 run loads its models in about
+  0.1 s, and takes about 0.24 s per run with signoff's own work. The 4.3 s of the design review is
+  the `.lib` load of the kit's ngspice library; here it measured 8.4 to 11.9 s.
+- An earlier run of the script, ten minutes before and without the signoff_sky130_mc row, gave
+  medians of 8.98 s for sky130_ngspice_lib and 0.191 s for signoff_sky130: runs on this machine
+  differ by up to 30 %.
+- These are model-load seconds. The simulation time of the reference's benches (105 transients per
+  configuration, below) is not in them and is not measured yet: there is no circuit.
+
+## 2. Planned invocations per configuration
+
+Source: the locked limits of the reference (identical row structure on both kits: 5 corners, the
+rows and `at` conditions below) and `signoff help spec`. How signoff turns rows into runs, as seen
+once with stand-in configurations in a scratch folder (not committed): each row runs at every
+corner, once for each combination of its `at` values; rows on the same bench with the same
+conditions share their runs; `samples = N` adds N runs at the typical corner only.
+
+Per bgr configuration (bgr_sky130 and bgr_sg13g2 alike):
+
+| row | bench, analysis | corners | runs per corner | runs |
+|---|---|---|---|---|
+| vref_tc | tc, .dc temp | 5 | 3 (vmin, vnom, vmax) | 15 |
+| line_sens | line, .dc supply | 5 | 3 (-20, 27, 100 C) | 15 |
+| idd | dc, .op | 5 | 2 (vmin, vmax at 27 C) | 10 |
+| mc_3sigma (stretch) | dc, .op, 40 mismatch samples | tt only | 40 (27 C, the corner's vdd) | 40 |
+| startup_supply | start_supply, .tran (10 us ramp) | 5 | 6 (2 supplies x 3 temperatures) | 30 |
+| startup_supply_slow | start_supply, .tran (1 ms ramp) | 5 | 3 (vmin x 3 temperatures) | 15 |
+| startup_enable | start_enable, .tran | 5 | 6 (2 supplies x 3 temperatures) | 30 |
+| ipd | pd, .op | 5 | 2 (vmin, vmax at 27 C) | 10 |
+| psrr_1k (stretch) | psrr, .ac | 5 | 2 (vmin, vmax at 27 C) | 10 |
+| noise (stretch) | noise, .noise | 5 | 1 (the corner's vdd and 27 C) | 5 |
+| area | none (from the layout) | | | 0 |
+| **rows** | | | | **180 (75 .tran)** |
+| fault q1_one_emitter | must fail spec:vref_tc; re-runs that row | 5 | 3 | 15 |
+| fault cp_m7_open | must fail spec:startup_supply; re-runs that row | 5 | 6 | 30 (.tran) |
+| fault r2_segment_short | must fail lvs | | | 0 |
+| fault mirror_finger_spacing | must fail drc | | | 0 |
+| fault guard_ring_removed | must fail the project's guard-ring check (a command) | | | 0 |
+| **configuration** | | | | **225 (105 .tran)** |
+
+Galleries (prims_sky130, prims_sg13g2): no spec rows now, so 0 ngspice runs; DRC, extraction and LVS
+of each cell, and the mirror_finger_spacing fault (drc). The mirror bench (step 11 of the order of
+work) is assumed to add 1 run at each of the gallery's 3 corners plus 40 mismatch samples at tt:
+43 runs per gallery. The CSA has its own line and no count: its limits are locked when its step
+starts.
+
+Minutes of model loading, runs x the signoff row of section 1 (wall per run on one core; 2 cores
+assumed to halve it, as signoff runs ngspice side by side):
+
+| configuration | ngspice runs | s per run | minutes, 1 core | minutes, 2 cores |
+|---|---|---|---|---|
+| bgr_sky130 | 225 | 0.243 | 0.91 | 0.46 |
+| bgr_sg13g2 | 225 | 0.190 | 0.71 | 0.36 |
+| prims_sky130 (now; with the mirror bench) | 0; 43 | 0.243 | 0; 0.17 | 0; 0.09 |
+| prims_sg13g2 (now; with the mirror bench) | 0; 43 | 0.190 | 0; 0.14 | 0; 0.07 |
+| csa_sky130, csa_sg13g2 | not planned yet | | | |
+| **all, with the mirror benches** | **536** | | **1.93** | **0.97** |
+
+Against the 60-minute CI limit, model loading under signoff is under 1 minute on 2 cores. Were the
+benches to load the SKY130 models through `.lib` (outside signoff, for example an own test or a
+study), the 268 SKY130 runs would cost 12.2 minutes (6.1 on 2 cores) with the combined library and
+52.3 minutes (26.2 on 2 cores) with the kit's ngspice library.
+
+Assumptions, stated plainly:
+- After the layout lands each row is simulated on the extracted netlist only (`signoff help spec`:
+  the ROW/schematic item holds the schematic until the layout exists). Were both run, the 180 row
+  runs would double.
+- startup_enable's two events (from a settled power-down, and after toff = 2 us) are one deck, one
+  run; as two runs it adds 30 transients per configuration.
+- A spec fault re-runs its one row at all 5 corners and every condition (the help says it
+  "simulates that row alone"; whether it stops at the first failing run was not checked).
+- Each fault also rebuilds the patched copy: 5 rebuilds per bgr configuration, 2 more extractions
+  (q1_one_emitter, cp_m7_open), one extraction and LVS (r2_segment_short), one DRC
+  (mirror_finger_spacing), one guard-ring check. None of these is timed here, nor are DRC (KLayout,
+  and Magic's full rules on SKY130), extraction, LVS, the kit's KLayout LVS on SG13G2 (`make lvs-kit`),
+  or the simulation time of the benches; they are measured when those parts exist.
+- The per-run seconds of an SG13G2 mismatch run are taken equal to its nominal run (only SKY130's
+  mismatch runs were measured). `make mc` and `make corners` do not gate CI and are not counted.
+
+## 3. CI steps (minutes)
+
+| step | minutes |
+|---|---|
+| apt/pip installs | to be measured by .ci/run |
+| make (gallery build + netlists) | to be measured by .ci/run |
+| own tests | to be measured by .ci/run |
+| signoff run prims_sky130 | to be measured by .ci/run |
