@@ -13,11 +13,16 @@ CONFIGS  := prims_sky130
 # Magic's tech per kit (architecture section 2, "Kits")
 magicrc_sky130 := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 magicrc_sg13g2 := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+# xschem's kit setup per kit, and the gallery's benches (xschem testbenches in prims/bench/)
+pdk_sky130      := sky130A
+pdk_sg13g2      := ihp-sg13g2
+benches_sky130  := tb_mirror_ratio
+benches_sg13g2  :=
 MAGIC := magic -dnull -noconsole
 # $(call timed,STEP,COMMANDS): runs COMMANDS, then prints the step's seconds (docs/budget.md reads them)
 timed = t=$$(date +%s); ( $(2) ); rc=$$?; echo "ci-step $(1): $$(( $$(date +%s) - t )) s"; exit $$rc
 
-.PHONY: all gallery galleries tests test signoff clean
+.PHONY: all gallery galleries benches tests test signoff clean
 all: galleries signoff
 
 # The gallery is rebuilt from nothing each time, so no file of an older run is signed off.
@@ -25,7 +30,25 @@ gallery:
 	@case "$(KIT)" in sky130|sg13g2) ;; *) echo "KIT must be sky130 or sg13g2, not '$(KIT)'"; exit 1;; esac
 	@$(call timed,gallery $(KIT),set -e; rm -rf build/$(KIT); \
 	  $(MAGIC) -rcfile $(magicrc_$(KIT)) prims/gallery/$(KIT).tcl </dev/null; \
-	  prims/netlist.sh $(KIT) $$(cd build/$(KIT)/xschem && ls *.sch | sed 's/\.sch$$//'))
+	  prims/netlist.sh $(KIT) $$(cd build/$(KIT)/xschem && ls *.sch | sed 's/\.sch$$//'); \
+	  $(MAKE) --no-print-directory benches KIT=$(KIT))
+
+# Each bench prims/bench/TB.sch netlisted to the plain ngspice deck build/<kit>/bench/TB.spice
+# (signoff supplies the models, the cells, {vdd} and the temperature). The gallery's generated
+# symbols are on xschem's search path through XSCHEM_USER_LIBRARY_PATH (read by the kit's
+# xschemrc). xschem exits 0 when a symbol is missing, so each deck is checked for its comment.
+benches:
+	@set -e; for tb in $(benches_$(KIT)); do \
+	  mkdir -p build/$(KIT)/bench "$$HOME/.xschem"; rm -f build/$(KIT)/bench/$$tb.spice; \
+	  PDK=$(pdk_$(KIT)) XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/build/$(KIT)/xschem \
+	    xschem -n -s -q -x --rcfile $(PDK_ROOT)/$(pdk_$(KIT))/libs.tech/xschem/xschemrc \
+	    --tcl 'set undo_type memory' -o $(CURDIR)/build/$(KIT)/bench -N $$tb.spice \
+	    $(CURDIR)/prims/bench/$$tb.sch </dev/null >build/$(KIT)/bench/$$tb.log 2>&1 || \
+	    { cat build/$(KIT)/bench/$$tb.log; exit 1; }; \
+	  test -s build/$(KIT)/bench/$$tb.spice || { echo "benches: xschem wrote no $$tb.spice"; exit 1; }; \
+	  if grep -q 'IS MISSING' build/$(KIT)/bench/$$tb.spice; then \
+	    echo "benches: $$tb: a symbol is missing:"; grep 'IS MISSING' build/$(KIT)/bench/$$tb.spice; exit 1; fi; \
+	  echo "benches: wrote build/$(KIT)/bench/$$tb.spice"; done
 
 galleries:
 	@for k in $(KITS); do $(MAKE) --no-print-directory gallery KIT=$$k || exit 1; done

@@ -1,0 +1,187 @@
+# Tests of the mirror bench prims/bench/tb_mirror_ratio.sch (the mirror bench note): its wiring and
+# its arithmetic, err = 100 (I(Dk) / (k I(D0)) - 1) per output k and its absolute value, the figure
+# that the rows limit to 1 %. The bench is netlisted with xschem against symbols of the gallery's
+# two ports lists (written by prims/xschem.tcl), the cells are replaced by the ideal stand-ins of
+# tests/cases/mirror_bench_fixture.spice whose output currents are set exactly, and ngspice runs it.
+# xschem and ngspice must be on PATH (a check that can't run fails).
+# (prims/xschem.tcl is sourced only when no other test file has: sourcing it again resets its variables)
+if {[info commands krab::xschem::write] eq ""} {
+    source [file join [file dirname [file normalize [info script]]] .. prims xschem.tcl]
+}
+
+namespace eval krab::test::mbench {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable tmp [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] \
+                      krab_test_mbench_[pid]]
+    variable n 0
+    variable body {}
+}
+file delete -force $krab::test::mbench::tmp
+file mkdir $krab::test::mbench::tmp
+
+# The bench netlisted by xschem with the sky130 xschemrc, the gallery's symbols replaced by
+# device-less symbols with the same ports; the .subckt copies that xschem appends are dropped (as
+# signoff drops a deck's own cells). Netlisted once per run.
+proc krab::test::mbench::body {} {
+    variable body
+    variable tmp
+    variable root
+    if {$body ne ""} { return $body }
+    foreach tool {xschem ngspice} {
+        if {[auto_execok $tool] eq ""} { error "$tool is not on PATH: the mirror bench cannot be checked" }
+    }
+    if {![info exists ::env(PDK_ROOT)]} { error "PDK_ROOT is not set" }
+    set lib [file join $tmp symbols]
+    file mkdir $lib
+    krab::xschem::write $lib nfet_mirror_interdigitated {D0 D1 S B} {}
+    krab::xschem::write $lib pfet_lvt_mirror_1_1_3 {D0 D1 D2 S B} {}
+    set home [file join $tmp home]
+    file mkdir [file join $home .xschem]
+    set saved {}
+    foreach v {HOME PDK XSCHEM_USER_LIBRARY_PATH} { if {[info exists ::env($v)]} { dict set saved $v $::env($v) } }
+    set ::env(HOME) $home
+    set ::env(PDK) sky130A
+    set ::env(XSCHEM_USER_LIBRARY_PATH) $lib
+    set rc [file join $::env(PDK_ROOT) sky130A libs.tech xschem xschemrc]
+    set failed [catch {exec xschem -n -s -q -x --rcfile $rc --tcl {set undo_type memory} -o $tmp \
+                           -N tb_mirror_ratio.spice [file join $root prims bench tb_mirror_ratio.sch] 2>@1} msg]
+    foreach v {HOME PDK XSCHEM_USER_LIBRARY_PATH} {
+        if {[dict exists $saved $v]} { set ::env($v) [dict get $saved $v] } else { unset ::env($v) }
+    }
+    if {$failed} { error "xschem failed on the bench: $msg" }
+    set file [file join $tmp tb_mirror_ratio.spice]
+    if {![file isfile $file]} { error "xschem wrote no bench deck: $msg" }
+    set text [krab::test::read_file $file]
+    if {[string match "*IS MISSING*" $text]} { error "xschem did not find a symbol of the bench:\n$text" }
+    # drop the first (title) line and the appended cell copies
+    set out {}
+    set skip 0
+    foreach l [lrange [split $text \n] 1 end] {
+        if {[regexp -nocase {^\.subckt\s+(nfet_mirror_interdigitated|pfet_lvt_mirror_1_1_3)\s} $l]} { set skip 1 }
+        if {!$skip} { lappend out $l }
+        if {$skip && [regexp -nocase {^\.ends} $l]} { set skip 0 }
+    }
+    set body [join $out \n]
+    return $body
+}
+
+# Runs the bench at vdd = 1.8 V on the stand-ins with PARAMS (kn1 kp1 kp2 gout; FIXTURE 0 leaves
+# the cells out, EDIT a list of string-map pairs applied to the bench) and returns a dict of every
+# printed 'name = number'. Figures printed without a number are left out.
+proc krab::test::mbench::run {params {fixture 1} {edit {}}} {
+    variable tmp
+    variable root
+    variable n
+    incr n
+    set dir [file join $tmp run$n]
+    file mkdir $dir
+    set p [dict merge {kn1 1 kp1 1 kp2 3 gout 0} $params]
+    set deck "* mirror bench on ideal stand-ins\n.param vdd=1.8"
+    dict for {k v} $p { append deck " $k=$v" }
+    append deck \n
+    if {$fixture} { append deck ".include [file join $root tests cases mirror_bench_fixture.spice]\n" }
+    append deck [string map $edit [body]] \n
+    set f [open [file join $dir deck.spice] w]
+    puts -nonewline $f $deck
+    close $f
+    catch {exec ngspice -b [file join $dir deck.spice] 2>@1} log
+    set figures {}
+    foreach l [split $log \n] {
+        if {[regexp {^(\w+) = ([-+0-9.eE]+)\s*$} $l -> name value] && [string is double -strict $value]} {
+            dict set figures $name $value
+        }
+    }
+    return $figures
+}
+
+# check that FIGURES holds NAME within 1e-6 of WANT (percent figures are set to 1e-4 % here)
+proc krab::test::mbench::near {figures name want} {
+    if {![dict exists $figures $name]} { error "$name was not printed (printed: [dict keys $figures])" }
+    set got [dict get $figures $name]
+    if {abs($got - $want) > 1e-6 * max(1.0, abs($want))} { error "$name = $got, expected $want" }
+}
+
+set krab::test::mbench::eq_figures {nmirror_d1_err pmirror_d1_err pmirror_d2_err}
+
+krab::test::case mirror_bench_wiring {
+    set b [krab::test::mbench::body]
+    foreach want {
+        {xn_eq n_d0 n_d1 0 0 nfet_mirror_interdigitated}
+        {xn_half nh_d0 nh_d1 0 0 nfet_mirror_interdigitated}
+        {xp_eq p_d0 p_d1 p_d2 vdd vdd pfet_lvt_mirror_1_1_3}
+        {xp_half ph_d0 ph_d1 ph_d2 vdd vdd pfet_lvt_mirror_1_1_3}
+        {En_d1 n_copy 0 n_d0 0 1}
+        {Ep_d0 p_copy 0 p_d0 0 1}
+    } {
+        krab::test::check {[string first $want $b] >= 0} "the bench has no line '$want'"
+    }
+    krab::test::check {![regexp -nocase {\n\.(lib|include)\s} $b]} "the bench carries its own models or cells"
+}
+
+# an output 1.1 % high: just past the 1 % limit, positive
+krab::test::case mirror_bench_err_just_past_limit_high {
+    set f [krab::test::mbench::run {kn1 1.011 kp1 1.011 kp2 3.033}]
+    foreach r $krab::test::mbench::eq_figures {
+        krab::test::mbench::near $f ${r}_pct 1.1
+        krab::test::mbench::near $f ${r}_abs_pct 1.1
+    }
+}
+
+# an output 1.1 % low: the signed figure is negative, the limited one is not
+krab::test::case mirror_bench_err_just_past_limit_low {
+    set f [krab::test::mbench::run {kn1 0.989 kp1 0.989 kp2 2.967}]
+    foreach r $krab::test::mbench::eq_figures {
+        krab::test::mbench::near $f ${r}_pct -1.1
+        krab::test::mbench::near $f ${r}_abs_pct 1.1
+    }
+}
+
+krab::test::case mirror_bench_err_inside_limit {
+    set f [krab::test::mbench::run {kn1 1.009 kp1 0.991 kp2 3.027}]
+    krab::test::mbench::near $f nmirror_d1_err_abs_pct 0.9
+    krab::test::mbench::near $f pmirror_d1_err_abs_pct 0.9
+    krab::test::mbench::near $f pmirror_d2_err_abs_pct 0.9
+}
+
+# unequal errors on D1 and D2, in both orders: each figure follows its own branch, and the 1:3
+# branch is divided by 3
+krab::test::case mirror_bench_d1_d2_not_swapped {
+    set f [krab::test::mbench::run {kp1 1.02 kp2 2.97}]
+    krab::test::mbench::near $f pmirror_d1_err_pct 2.0
+    krab::test::mbench::near $f pmirror_d2_err_pct -1.0
+    krab::test::mbench::near $f pmirror_d2_ratio 2.97
+    set f [krab::test::mbench::run {kp1 0.99 kp2 3.06}]
+    krab::test::mbench::near $f pmirror_d1_err_pct -1.0
+    krab::test::mbench::near $f pmirror_d2_err_pct 2.0
+    krab::test::mbench::near $f pmirror_d2_ratio 3.06
+}
+
+# an output whose current grows with its drain voltage: nothing at v(D0), and at vdd/2 (0.3 V
+# past the 0.6 V diode) 100 gout 0.3 V / 10 uA = +3 % on every branch of both mirrors
+krab::test::case mirror_bench_halfvdd_sign_and_size {
+    set f [krab::test::mbench::run {gout 1e-6}]
+    foreach r $krab::test::mbench::eq_figures { krab::test::mbench::near $f ${r}_pct 0 }
+    foreach r {nmirror_d1 pmirror_d1 pmirror_d2} {
+        krab::test::mbench::near $f ${r}_halfvdd_err_pct 3.0
+        krab::test::mbench::near $f ${r}_halfvdd_err_abs_pct 3.0
+    }
+    krab::test::mbench::near $f nmirror_vgs0_v 0.6
+    krab::test::mbench::near $f pmirror_vsg0_v 0.6
+    krab::test::mbench::near $f nmirror_iref_ua 10
+    krab::test::mbench::near $f pmirror_iref_ua 10
+}
+
+# no cells: ngspice stops and no figure is printed
+krab::test::case mirror_bench_missing_cells_print_nothing {
+    set f [krab::test::mbench::run {} 0]
+    krab::test::check {[dict size $f] == 0} "figures printed without the cells: $f"
+}
+
+# no reference current (a garbled bench): no error figure may be printed as a number
+krab::test::case mirror_bench_no_reference_prints_no_error {
+    set f [krab::test::mbench::run {} 1 {{.param iref=10u} {.param iref=0}}]
+    foreach r $krab::test::mbench::eq_figures {
+        krab::test::check {![dict exists $f ${r}_abs_pct]} "${r}_abs_pct printed with no reference current: $f"
+    }
+}
+file delete -force $krab::test::mbench::tmp

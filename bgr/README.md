@@ -18,6 +18,6 @@ are in doc/design_review.rst):
 3. On state: every enabled DC, AC and noise bench (tc, line, dc, psrr, noise) starts from on-state
    nodesets, and its run fails when VREF or the generator current at any sweep point lies outside a
    stated on-state range.
-4. Load: the maximum DC load current and load capacitance of VREF are stated here and in the
+4. Load: the maximum DC load current and load capacitance of VREF are to be stated here and in the
    datasheet, every bench runs with VREF at those loads, and the CSA senses VREF with a
    high-impedance input.

@@ -73,10 +73,11 @@ Per bgr configuration (bgr_sky130 and bgr_sg13g2 alike):
 | fault guard_ring_removed | must fail the project's guard-ring check (a command) | | | 0 |
 | **configuration** | | | | **225 (105 .tran)** |
 
-Galleries (prims_sky130, prims_sg13g2): no spec rows now, so 0 ngspice runs; DRC, extraction and LVS
-of each cell, and the mirror_finger_spacing fault (drc). The mirror bench (step 11 of the order of
-work) is assumed to add 1 run at each of the gallery's 3 corners plus 40 mismatch samples at tt:
-43 runs per gallery. The CSA has its own line and no count: its limits are locked when its step
+Galleries (prims_sky130, prims_sg13g2): prims_sky130 has the DC mirror ratio bench
+(tb_mirror_ratio, docs/mirror_bench.md), one deck at each of the gallery's 3 corners: 3 runs; DRC,
+extraction and LVS of each cell, and the mirror_finger_spacing fault (drc). The mismatch mirror
+bench (step 11 of the order of work) is assumed to add 40 mismatch samples at tt: 43 runs per
+gallery. The CSA has its own line and no count: its limits are locked when its step
 starts.
 
 Minutes of model loading, runs x the signoff row of section 1 (wall per run on one core; 2 cores
@@ -86,7 +87,7 @@ assumed to halve it, as signoff runs ngspice side by side):
 |---|---|---|---|---|
 | bgr_sky130 | 225 | 0.243 | 0.91 | 0.46 |
 | bgr_sg13g2 | 225 | 0.190 | 0.71 | 0.36 |
-| prims_sky130 (now; with the mirror bench) | 0; 43 | 0.243 | 0; 0.17 | 0; 0.09 |
+| prims_sky130 (now; with the mismatch bench) | 3; 43 | 0.243 | 0.01; 0.17 | 0.01; 0.09 |
 | prims_sg13g2 (now; with the mirror bench) | 0; 43 | 0.190 | 0; 0.14 | 0; 0.07 |
 | csa_sky130, csa_sg13g2 | not planned yet | | | |
 | **all, with the mirror benches** | **536** | | **1.93** | **0.97** |
