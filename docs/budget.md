@@ -4,7 +4,9 @@ For design review finding DR-9 and architecture section 11 ("Build, CI and budge
 configuration is budgeted as ngspice invocations times the measured seconds of one invocation,
 against the 60-minute CI limit on 2 cores. Renewed by each issue that adds runs.
 
-commit: (filled by the lead at commit)
+Figures: section 1 by `tests/cases/budget/measure.sh 5` in a clean clone of commit 48caf9c (2 min 7 s
+in all); section 2 computed from section 1 and the locked limits; section 3 by `.ci/run` in a clean
+clone of commit 48caf9c with HOME=/nonexistent.
 
 ## 1. Seconds per ngspice invocation (model load)
 
@@ -19,26 +21,26 @@ Machine: 8 cores (a virtual machine).
 
 | case | models loaded | wall per run, median (min..max), s | user CPU per run, median (min..max), s |
 |---|---|---|---|
-| sky130_combined_lib | `.lib` combined/sky130.lib.spice tt | 2.73 (2.24..2.94) | 2.58 (2.13..2.78) |
-| sky130_combined_files | the 13 files of that tt section, `.include` each | 0.12 (0.10..0.12) | 0.10 (0.09..0.11) |
-| sky130_ngspice_lib | `.lib` ngspice/sky130.lib.spice tt | 11.72 (8.42..11.91) | 11.43 (8.17..11.59) |
-| sky130_ngspice_files | the 4 files of that tt section, `.include` each | 2.02 (1.74..2.12) | 1.92 (1.69..2.00) |
-| sg13g2_lib | `.lib` cornerMOSlv mos_tt, cornerHBT hbt_typ, cornerRES res_typ, cornerCAP cap_typ | 0.12 (0.10..0.12) | 0.09 (0.07..0.10) |
-| signoff_sky130 | signoff sim, sky130: 5 corners x 3 temperatures = 15 runs | 0.243 (0.217..0.282) | 0.185 (0.165..0.204) |
-| signoff_sg13g2 | signoff sim, ihp-sg13g2: 5 corners x 3 temperatures = 15 runs | 0.190 (0.175..0.200) | 0.147 (0.139..0.157) |
-| signoff_sky130_mc | signoff sim, sky130: 40 mismatch samples at tt | 0.169 (0.154..0.210) | 0.126 (0.122..0.157) |
+| sky130_combined_lib | `.lib` combined/sky130.lib.spice tt | 2.62 (2.31..2.81) | 2.52 (2.22..2.68) |
+| sky130_combined_files | the 13 files of that tt section, `.include` each | 0.13 (0.11..0.16) | 0.12 (0.09..0.13) |
+| sky130_ngspice_lib | `.lib` ngspice/sky130.lib.spice tt | 8.14 (7.74..9.97) | 7.91 (7.59..9.74) |
+| sky130_ngspice_files | the 4 files of that tt section, `.include` each | 1.22 (1.21..1.43) | 1.19 (1.18..1.40) |
+| sg13g2_lib | `.lib` cornerMOSlv mos_tt, cornerHBT hbt_typ, cornerRES res_typ, cornerCAP cap_typ | 0.08 (0.07..0.09) | 0.07 (0.06..0.08) |
+| signoff_sky130 | signoff sim, sky130: 5 corners x 3 temperatures = 15 runs | 0.198 (0.163..0.211) | 0.147 (0.131..0.164) |
+| signoff_sg13g2 | signoff sim, ihp-sg13g2: 5 corners x 3 temperatures = 15 runs | 0.169 (0.159..0.176) | 0.128 (0.125..0.140) |
+| signoff_sky130_mc | signoff sim, sky130: 40 mismatch samples at tt | 0.189 (0.151..0.194) | 0.142 (0.117..0.147) |
 
 Notes:
 - `.lib FILE tt` costs about 20 times more than including the same section's files one by one
-  (2.73 s against 0.12 s on the combined library): with `.lib`, ngspice opened 204 files of the
+  (2.62 s against 0.13 s on the combined library): with `.lib`, ngspice opened 204 files of the
   kit, among them the other corners' model files; with the section's files it opened 118 (counted
   once with `strace -f -e trace=openat`). signoff's run decks (`run.sp` in each run folder) include
   the combined tt section's files one by one, so a signed-off SKY130 run loads its models in about
-  0.1 s, and takes about 0.24 s per run with signoff's own work. The 4.3 s of the design review is
-  the `.lib` load of the kit's ngspice library; here it measured 8.4 to 11.9 s.
-- An earlier run of the script, ten minutes before and without the signoff_sky130_mc row, gave
-  medians of 8.98 s for sky130_ngspice_lib and 0.191 s for signoff_sky130: runs on this machine
-  differ by up to 30 %.
+  0.1 s, and takes about 0.2 s per run with signoff's own work. The 4.3 s of the design review is
+  the `.lib` load of the kit's ngspice library; here it measured 7.7 to 10.0 s.
+- Earlier runs of the same script on the working tree before commit f279a73 gave medians of 8.98 s
+  and 11.72 s for sky130_ngspice_lib and 0.191 s and 0.243 s for signoff_sky130: runs on this
+  machine differ by up to 45 %.
 - These are model-load seconds. The simulation time of the reference's benches (105 transients per
   configuration, below) is not in them and is not measured yet: there is no circuit.
 
@@ -85,17 +87,17 @@ assumed to halve it, as signoff runs ngspice side by side):
 
 | configuration | ngspice runs | s per run | minutes, 1 core | minutes, 2 cores |
 |---|---|---|---|---|
-| bgr_sky130 | 225 | 0.243 | 0.91 | 0.46 |
-| bgr_sg13g2 | 225 | 0.190 | 0.71 | 0.36 |
-| prims_sky130 (now; with the mismatch bench) | 3; 43 | 0.243 | 0.01; 0.17 | 0.01; 0.09 |
-| prims_sg13g2 (now; with the mirror bench) | 0; 43 | 0.190 | 0; 0.14 | 0; 0.07 |
+| bgr_sky130 | 225 | 0.198 | 0.74 | 0.37 |
+| bgr_sg13g2 | 225 | 0.169 | 0.63 | 0.32 |
+| prims_sky130 (now; with the mismatch bench) | 3; 43 | 0.198 | 0.01; 0.14 | 0.01; 0.07 |
+| prims_sg13g2 (with the mismatch bench) | 43 | 0.169 | 0.12 | 0.06 |
 | csa_sky130, csa_sg13g2 | not planned yet | | | |
-| **all, with the mirror benches** | **536** | | **1.93** | **0.97** |
+| **all, with the mismatch benches** | **536** | | **1.63** | **0.82** |
 
 Against the 60-minute CI limit, model loading under signoff is under 1 minute on 2 cores. Were the
 benches to load the SKY130 models through `.lib` (outside signoff, for example an own test or a
-study), the 268 SKY130 runs would cost 12.2 minutes (6.1 on 2 cores) with the combined library and
-52.3 minutes (26.2 on 2 cores) with the kit's ngspice library.
+study), the 268 SKY130 runs would cost 11.7 minutes (5.9 on 2 cores) with the combined library and
+36.4 minutes (18.2 on 2 cores) with the kit's ngspice library.
 
 Assumptions, stated plainly:
 - After the layout lands each row is simulated on the extracted netlist only (`signoff help spec`:
@@ -115,9 +117,17 @@ Assumptions, stated plainly:
 
 ## 3. CI steps (minutes)
 
-| step | minutes |
-|---|---|
-| apt/pip installs | to be measured by .ci/run |
-| make (gallery build + netlists) | to be measured by .ci/run |
-| own tests | to be measured by .ci/run |
-| signoff run prims_sky130 | to be measured by .ci/run |
+From the `ci-step` lines that `.ci/run` and the Makefile print (whole seconds), one run in a clean
+clone of commit 48caf9c, HOME=/nonexistent, on this machine (8 cores; signoff runs its checks side
+by side). Nothing was missing, so no package was installed.
+
+| step | seconds | minutes |
+|---|---|---|
+| apt/pip installs (checks only) | 0 | 0.0 |
+| make gallery KIT=sky130 (layouts, GDS, schematics, netlists, bench deck) | 0 to 1 | 0.0 |
+| own tests (tests/run.tcl in Magic, 122 cases) | 3 | 0.05 |
+| signoff run signoff/prims_sky130.toml (DRC, LVS, extraction, 3 bench runs, 1 fault) | 8 | 0.13 |
+| **.ci/run in all** | **11** | **0.2** |
+
+Not measured: the same on a 2-core machine (the faults and DRC run side by side under signoff, so
+expect up to about twice as long), and any step of the reference, which is not built.

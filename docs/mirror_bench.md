@@ -2,7 +2,7 @@
 
 The DC ratio bench of the gallery's two mirrors ("Architecture: KRAB analog primitives and the
 sub-1V reference", section 4 "The primitive library", the gallery; section 7 "Specification and
-benches"). Commit: filled by the lead.
+benches"). Figures: commit 48caf9c, commands below.
 
 | file | what |
 |---|---|
@@ -43,52 +43,51 @@ Monte Carlo bench of section 7.
 
 ## Figures
 
-`signoff sim signoff/prims_sky130.toml tb_mirror_ratio --corner C` (extracted), and with
-`--schematic`. The "c" rows were made with parasitics "c" on every cell (a working copy of the
-configuration before wire resistance was turned on); the "rc" rows with `parasitics = "rc"` on the
-two mirrors, as signoff/prims_sky130.toml now sets it, so the gated rows see the mirrors' wiring.
-err in %, signed.
+Made at commit 48caf9c (a clean clone, after `make gallery`) by
+`signoff sim signoff/prims_sky130.toml tb_mirror_ratio --corner C` on the extracted netlists, with
+`parasitics = "rc"` on the two mirrors as the configuration sets it ("rc"), and the same with
+`--schematic`. err in %, signed.
 
 | figure | tt 1.8 V 27 C | ss_hot 1.62 V 100 C | ff_cold 1.98 V -20 C |
 |---|---|---|---|
-| nmirror_vgs0_v (V) | 0.67206 | 0.65664 | 0.67874 |
-| pmirror_vsg0_v (V) | 0.64522 | 0.62276 | 0.63190 |
-| nmirror_d1_err_pct, c | -4.1e-12 | -4.1e-12 | -7.3e-11 |
-| pmirror_d1_err_pct, c | 3.1e-11 | -3.9e-11 | 6.5e-11 |
-| pmirror_d2_err_pct, c | 3.1e-11 | -1.6e-11 | 7.7e-11 |
-| nmirror_d1_err_pct, rc | 0.01991 | 0.01740 | 0.02214 |
-| pmirror_d1_err_pct, rc | -0.00265 | -0.00241 | -0.00284 |
-| pmirror_d2_err_pct, rc | 0.00410 | 0.00361 | 0.00441 |
-| pmirror_d2_ratio, c / rc | 3 / 3.0001 | 3 / 3.0001 | 3 / 3.0001 |
-| nmirror_d1_halfvdd_err_pct, c | 2.4193 | 1.5416 | 3.5089 |
-| pmirror_d1_halfvdd_err_pct, c | 3.0536 | 2.2350 | 4.4519 |
-| pmirror_d2_halfvdd_err_pct, c | 3.0536 | 2.2350 | 4.4519 |
+| nmirror_vgs0_v (V), rc | 0.67256 | 0.65714 | 0.67924 |
+| pmirror_vsg0_v (V), rc | 0.64618 | 0.62372 | 0.63285 |
+| nmirror_d1_err_pct, rc | 0.01991 | 0.017398 | 0.022139 |
+| pmirror_d1_err_pct, rc | -0.0026467 | -0.0024101 | -0.0028364 |
+| pmirror_d2_err_pct, rc | 0.0040988 | 0.0036126 | 0.0044058 |
+| pmirror_d2_ratio, rc | 3.0001 | 3.0001 | 3.0001 |
+| nmirror_d1_err_pct, schematic | -3.9e-11 | -3.9e-11 | -3.9e-11 |
+| pmirror_d2_err_pct, schematic | 1.9e-11 | 7.7e-11 | 1.7e-10 |
+| nmirror_d1_halfvdd_err_pct, rc | 2.4235 | 1.5484 | 3.5082 |
+| pmirror_d1_halfvdd_err_pct, rc | 3.025 | 2.2127 | 4.4134 |
+| pmirror_d2_halfvdd_err_pct, rc | 3.0323 | 2.2192 | 4.4214 |
 | nmirror_d1_halfvdd_err_pct, schematic | 2.4193 | 1.5548 | 3.4937 |
 | pmirror_d1_halfvdd_err_pct, schematic | 3.0536 | 2.2592 | 4.4299 |
 
-With "c" no wire resistance is extracted, so the equal-VDS error is numerical noise (schematic:
-1e-11 % too) and the rows see only a unit that is missing or miswired; LVS sees those as well. With
-"rc" the figure is the wiring's (0.02 % at most). `signoff run signoff/prims_sky130.toml --only
-spec -v` passes on both. A full `signoff run signoff/prims_sky130.toml` ends SIGNOFF OPEN: only
-lvs on guard_ring, which has its own 'tool:' pending row, is open.
+On the schematic the equal-VDS error is numerical noise; on the extracted mirrors it is their
+wiring's resistance (0.022 % at most). An earlier working copy with parasitics "c" on every cell
+(no wire resistance; not a commit) gave the same noise-level error on the extracted netlists, which
+is why the configuration turns "rc" on for the mirrors. `signoff run signoff/prims_sky130.toml` at
+48caf9c ends SIGNOFF OPEN: spec passes; only lvs on guard_ring, which has its own 'tool:' pending
+row, is open.
 
 ## Check
 
-Run at tt, 1.8 V, 27 C, by `(cd build/sky130/bench && cp $PDK_ROOT/sky130A/libs.tech/ngspice/spinit
+Run at tt, 1.8 V, 27 C, at commit 48caf9c after `make gallery`, by `(cd build/sky130/bench && cp $PDK_ROOT/sky130A/libs.tech/ngspice/spinit
 .spiceinit && ngspice -b ../../../prims/bench/mirror_clm_check.spice)`, which is not the bench: one
 output unit at VDS = VDS(D0), its gds/Id from the model's operating point, and the first-order
 channel-length modulation err ~ 100 (gds/Id) (VDS - VDS(D0)).
 
-| quantity | hand / second simulation | bench (extracted, c) | ratio |
+| quantity | hand / second simulation | bench (extracted, rc) | ratio |
 |---|---|---|---|
 | nfet: gds/Id (1/V), VDS - VDS(D0) (V) | 0.1146, 0.2279 | | |
 | nmirror_d1_halfvdd_err_pct | +2.61 | +2.42 | 1.08 |
 | pfet lvt: gds/Id (1/V), VSD - VSD(D0) (V) | 0.1373, 0.2548 | | |
-| pmirror_d1_halfvdd_err_pct | +3.50 | +3.05 | 1.15 |
-| pmirror_d2_ratio (drawn 3: 12 D2 fingers, 4 D0 fingers in the extracted netlist) | 3 | 3 (c), 3.0001 (rc) | 1.00 |
-| equal-VDS err, schematic vs extracted (c) | 1e-11 % | 1e-11 % | |
+| pmirror_d1_halfvdd_err_pct | +3.50 | +3.03 | 1.16 |
+| pmirror_d2_ratio (drawn 3: 12 D2 fingers, 4 D0 fingers in the extracted netlist) | 3 | 3.0001 | 1.00 |
+| equal-VDS err, schematic vs extracted | 1e-11 % (schematic) | 0.02 % (rc wiring) | |
 
-The first-order estimate is 8 % (nfet) and 15 % (pfet) above the bench (as expected if gds/Id
+The first-order estimate is 8 % (nfet) and 16 % (pfet) above the bench (as expected if gds/Id
 falls as VDS grows; not simulated apart);
 a factor of 2 or a swapped sign in the bench would stand out, and so would D1 and D2 swapped
 (ratio 1/3) or the 1:3 branch not divided by 3. The tests (tests/test_mirror_bench.tcl) hold the
