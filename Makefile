@@ -5,7 +5,9 @@
 #   make tests           the project's own tests only (tests/run.tcl inside Magic)
 #   make signoff         signoff run on every configuration; only a last line SIGNOFF PASS is signed off
 SHELL    := /bin/bash
-PDK_ROOT ?= /opt/pdk
+ifeq ($(PDK_ROOT),)
+$(error PDK_ROOT is not set: it names the folder that holds the kits sky130A and ihp-sg13g2)
+endif
 KIT      ?= sky130
 KITS     := sky130
 CONFIGS  := prims_sky130

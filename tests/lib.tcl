@@ -43,3 +43,13 @@ proc krab::test::read_file {path} {
     close $f
     return $data
 }
+
+# scratch NAME: a new, empty scratch folder of this run (under TMPDIR or /tmp, one per test file
+# and process), for a test file's outputs.
+proc krab::test::scratch {name} {
+    set base [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}]
+    set dir [file join $base krab_test_${name}_[pid]]
+    file delete -force $dir
+    file mkdir $dir
+    return $dir
+}

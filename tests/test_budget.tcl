@@ -5,11 +5,8 @@
 
 namespace eval krab::test::budget {
     variable sh [file join [file dirname [file normalize [info script]]] cases budget measure.sh]
-    variable tmp [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] \
-                      krab_test_budget_[pid]]
+    variable tmp [krab::test::scratch budget]
 }
-file delete -force $krab::test::budget::tmp
-file mkdir $krab::test::budget::tmp
 
 # run ARGS...: measure.sh's output; an error carrying its message if it exits non-zero.
 # TMPDIR points into the run's scratch folder, so a failed run's folder is removed with it.
@@ -65,11 +62,17 @@ krab::test::case budget_repeats_zero_fails {
     krab::test::expect_error {krab::test::budget::run 0} "*REPEATS*"
 }
 
-krab::test::case budget_missing_deck_fails {
-    set dir [krab::test::budget::decks [file join $krab::test::budget::tmp empty] {}]
+# one_run DIR: measure.sh --one sg13g2_lib with its decks taken from DIR; returns {rc message}.
+proc krab::test::budget::one_run {dir} {
     set ::env(BUDGET_DECKS) $dir
     set rc [catch {krab::test::budget::run --one sg13g2_lib} msg]
     unset ::env(BUDGET_DECKS)
+    return [list $rc $msg]
+}
+
+krab::test::case budget_missing_deck_fails {
+    set dir [krab::test::budget::decks [file join $krab::test::budget::tmp empty] {}]
+    lassign [krab::test::budget::one_run $dir] rc msg
     krab::test::check {$rc && [string match "*deck*is missing*" $msg]} "a missing deck gave: $msg"
 }
 
@@ -77,9 +80,7 @@ krab::test::case budget_deck_with_ngspice_error_fails {
     set dir [krab::test::budget::decks [file join $krab::test::budget::tmp garbled] {
         sg13g2_lib_tt.spice "* a device with no model\nvd d 0 1\nxm1 d d 0 0 nosuchmodel\n.control\nop\n.endc\n.end"
     }]
-    set ::env(BUDGET_DECKS) $dir
-    set rc [catch {krab::test::budget::run --one sg13g2_lib} msg]
-    unset ::env(BUDGET_DECKS)
+    lassign [krab::test::budget::one_run $dir] rc msg
     krab::test::check {$rc && [string match "*ngspice exited*" $msg]} "a deck ngspice refuses gave: $msg"
 }
 
@@ -87,9 +88,7 @@ krab::test::case budget_deck_without_figure_fails {
     set dir [krab::test::budget::decks [file join $krab::test::budget::tmp nofigure] {
         sg13g2_lib_tt.spice "* runs, prints nothing\nvd d 0 1\nr1 d 0 1k\n.control\nop\n.endc\n.end"
     }]
-    set ::env(BUDGET_DECKS) $dir
-    set rc [catch {krab::test::budget::run --one sg13g2_lib} msg]
-    unset ::env(BUDGET_DECKS)
+    lassign [krab::test::budget::one_run $dir] rc msg
     krab::test::check {$rc && [string match "*printed no id_a*" $msg]} "a deck with no figure gave: $msg"
 }
 

@@ -11,13 +11,10 @@ if {[info commands krab::xschem::write] eq ""} {
 
 namespace eval krab::test::mbench {
     variable root [file dirname [file dirname [file normalize [info script]]]]
-    variable tmp [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] \
-                      krab_test_mbench_[pid]]
+    variable tmp [krab::test::scratch mbench]
     variable n 0
     variable body {}
 }
-file delete -force $krab::test::mbench::tmp
-file mkdir $krab::test::mbench::tmp
 
 # The bench netlisted by xschem with the sky130 xschemrc, the gallery's symbols replaced by
 # device-less symbols with the same ports; the .subckt copies that xschem appends are dropped (as

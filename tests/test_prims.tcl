@@ -18,8 +18,7 @@
 namespace eval krab::test::prims {
     variable here [file dirname [file normalize [info script]]]
     variable root [file dirname $here]
-    variable tmp [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] \
-                      krab_test_prims_[pid]]
+    variable tmp [krab::test::scratch prims]
     variable build [file join $tmp build]
     variable kit sky130
     # um per .mag unit: Magic's sky130A tech has lambda 0.01 um, and "magscale 1 2" halves it
@@ -39,8 +38,6 @@ namespace eval krab::test::prims {
     variable results [dict create]
     variable saved_build ""
 }
-file delete -force $krab::test::prims::tmp
-file mkdir $krab::test::prims::tmp
 
 foreach g {guardring mirror pair} {
     source [file join $krab::test::prims::root prims $g.tcl]

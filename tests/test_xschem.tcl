@@ -7,13 +7,10 @@ source [file join [file dirname [file normalize [info script]]] .. prims xschem.
 namespace eval krab::test::xschem {
     variable netlist_sh [file join [file dirname [file dirname [file normalize [info script]]]] \
                              prims netlist.sh]
-    variable tmp [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] \
-                      krab_test_xschem_[pid]]
+    variable tmp [krab::test::scratch xschem]
     variable n 0
     variable home {}
 }
-file delete -force $krab::test::xschem::tmp
-file mkdir $krab::test::xschem::tmp
 
 # A fresh, not yet created folder under the run's scratch folder.
 proc krab::test::xschem::fresh {} {

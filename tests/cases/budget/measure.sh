@@ -17,7 +17,7 @@ set -u
 root=$(cd "$(dirname "${BASH_SOURCE[0]}")/../../.." && pwd)
 # BUDGET_DECKS: the folder of the decks (default: this script's folder; the tests point it elsewhere)
 here=${BUDGET_DECKS:-$root/tests/cases/budget}
-: "${PDK_ROOT:=/opt/pdk}"
+: "${PDK_ROOT:?PDK_ROOT is not set: it names the folder that holds the kits}"
 export PDK_ROOT OMP_NUM_THREADS=1
 
 # case | deck, or signoff:CONFIG:RUNS for a stand-in under signoff that makes RUNS runs | the kit's init file for
