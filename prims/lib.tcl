@@ -539,7 +539,8 @@ proc krab::unit_devices {role w l nf rows bulk} {
     return $devices
 }
 
-# No file of CELL may stand from an earlier run once a generator fails: removes them.
+# Removes CELL's files of an earlier run before a generator draws, so a failure while drawing
+# leaves none of them; a bad option fails before this, and writes and removes nothing.
 proc krab::remove_outputs {kit cell} {
     foreach f [list [file join $krab::build $kit mag $cell.mag] \
                     [file join $krab::build $kit xschem $cell.sym] \
