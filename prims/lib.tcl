@@ -394,12 +394,13 @@ proc krab::unit_array {u space rows bulk type ring order} {
                 set sx2 [expr {$xc + [lindex [lindex $sd end] 2]}]
                 krab::paint metal1 $sx1 [expr {$yd + $sdy2 - 0.05}] $sx2 [expr {$yd + $gy2}]
                 krab::paint metal1 [expr {$xc + $gx1}] [expr {$yd + $gy1}] [expr {$xc + $gx2}] [expr {$yd + $gy2}]
-                if {$k == 0} {
+                # to the ring on its side, across the dummies (also on the bulk net) between
+                if {[lsearch -exact -not [lrange $row 0 $k] dummy] < 0} {
                     krab::paint metal1 [expr {$ring / 2.0}] [expr {$yd + $gy1}] $sx2 [expr {$yd + $gy2}]
-                } elseif {$k == $nunits - 1} {
+                } elseif {[lsearch -exact -not [lrange $row $k end] dummy] < 0} {
                     krab::paint metal1 $sx1 [expr {$yd + $gy1}] [expr {$W - $ring / 2.0}] [expr {$yd + $gy2}]
                 } else {
-                    error "unit_array: a dummy that is not at a row end"
+                    error "unit_array: a dummy with active units on both sides"
                 }
             } else {
                 dict set units $name [list net [dict get $t d] x $xc y $yd]

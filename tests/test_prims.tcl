@@ -773,6 +773,32 @@ krab::test::case prims_guardring_closed_one_net {
     krab::test::check {[dict get $r ports B layer] eq "metal1"} "port B is not on metal1"
 }
 
+# The gallery's other rings: n tap in an n-well on net VDD, and the minimum ring (0.41 um around a
+# 0.5 um box). Each conductor closed, the n-well over the whole ring, the one port on metal1.
+krab::test::case prims_guardring_n_and_min_closed {
+    foreach {cell call box w tap net} {
+        guard_ring_n_vdd {krab::guardring sky130 guard_ring_n_vdd -type n -box {0 0 3 2} -net VDD} {0 0 3 2} 0.5 nsubdiff VDD
+        guard_ring_min   {krab::guardring sky130 guard_ring_min -type p -box {0 0 0.5 0.5} -width 0.41} {0 0 0.5 0.5} 0.41 psubdiff B
+    } {
+        set r [uplevel #0 $call]
+        set mag [krab::test::prims::magfile $cell]
+        lassign $box x1 y1 x2 y2
+        set outer [list [expr {$x1 - $w}] [expr {$y1 - $w}] [expr {$x2 + $w}] [expr {$y2 + $w}]]
+        foreach layers [list [list $tap ${tap}cont] ${tap}cont [list locali ${tap}cont viali] viali {metal1 viali}] {
+            krab::test::prims::closed_ring $mag $layers $outer $w
+        }
+        krab::test::check {[dict keys [dict get $r ports]] eq [list $net]} "$cell: ports [dict keys [dict get $r ports]], not $net"
+        krab::test::check {[dict get $r ports $net layer] eq "metal1"} "$cell: port $net is not on metal1"
+        if {$tap eq "nsubdiff"} {
+            set wells [krab::pieces [dict get [krab::mag_rects $mag nwell] nwell]]
+            krab::test::check {[llength $wells] == 1} "$cell: the n-well is in [llength $wells] pieces"
+            lassign [lindex $wells 0] a b c d
+            lassign $outer p q u v
+            krab::test::check {$a <= $p && $b <= $q && $c >= $u && $d >= $v} "$cell: the n-well $a $b $c $d does not cover the ring $outer"
+        }
+    }
+}
+
 # The check itself: a hand-written ring (tests/cases/ring_closed.mag) passes; the same ring with a
 # 0.005 um gap in its top side fails; a ring missing a side fails; a missing file fails.
 krab::test::case prims_closed_ring_check_cases {
