@@ -37,7 +37,8 @@ proc krab::guardring {kit cell args} {
     }
     lassign $outer ox1 oy1 ox2 oy2
     set lr [list [expr {$ox1 + $width}] [expr {$oy2 - $width / 2.0 - 0.1}] [expr {$ox1 + $width + 1.0}] [expr {$oy2 - $width / 2.0 + 0.1}]]
-    krab::label $net metal1 {*}$lr
-    set geo [dict create bbox $outer ports [dict create $net [list layer metal1 rect $lr]]]
+    set L1 [krab::kit::layer m1]
+    krab::label $net $L1 {*}$lr
+    set geo [dict create bbox $outer ports [dict create $net [list layer $L1 rect $lr]]]
     return [krab::finish $kit $cell [list $net] {} $geo]
 }

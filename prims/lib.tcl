@@ -62,6 +62,17 @@ proc krab::kit::mos {role} {
     return [dict get $m $role]
 }
 proc krab::kit::call {name args} { return [[ns]::$name {*}$args] }
+# The kit's layer for a generator's own wiring: m1, m2 or m3.
+proc krab::kit::layer {name} {
+    set l [set [ns]::layers]
+    if {![dict exists $l $name]} { error "kit: the [namespace tail [ns]] adapter has no layer '$name'" }
+    return [dict get $l $name]
+}
+# The kit's value VAR (devlib, unit_layers, ...).
+proc krab::kit::get {var} {
+    if {![info exists [ns]::$var]} { error "kit: the [namespace tail [ns]] adapter has no '$var'" }
+    return [set [ns]::$var]
+}
 proc krab::kit::symdir {} {
     return [file join $::env(PDK_ROOT) [set [ns]::pdk] libs.tech xschem]
 }
@@ -257,8 +268,7 @@ proc krab::pieces {rects} {
 proc krab::mos_unit {role w l nf magdir} {
     set m [krab::kit::mos $role]
     set dev [dict get $m gencell]
-    set lib [namespace tail [krab::kit::ns]]
-    set lib [expr {$lib eq "sky130" ? "sky130" : "sg13g2"}]
+    set lib [krab::kit::get devlib]
     set params [dict merge [${lib}::${dev}_defaults] [krab::kit::call mos_params $role $w $l $nf]]
     set params [${lib}::${dev}_check $params]
     set name ${dev}_[magic::get_gencell_hash $params]
@@ -281,16 +291,19 @@ proc krab::mos_unit {role w l nf magdir} {
         load $here
     }
     addpath $magdir
-    set r [krab::mag_rects [file join $magdir $name].mag {metal1 poly ndiff pdiff nsd psd}]
+    set ul [krab::kit::get unit_layers]
+    set r [krab::mag_rects [file join $magdir $name].mag [lsort -unique [concat [dict get $ul m1] [dict get $ul outline]]]]
     set all {}
-    foreach l {metal1 poly ndiff pdiff} { lappend all {*}[dict get $r $l] }
+    foreach l [dict get $ul outline] { lappend all {*}[dict get $r $l] }
+    set m1rects {}
+    foreach l [dict get $ul m1] { lappend m1rects {*}[dict get $r $l] }
     set bb [lindex [krab::pieces $all] 0]
     foreach p [lrange [krab::pieces $all] 1 end] {
         lassign $bb a b c d; lassign $p e f g h
         set bb [list [expr {min($a,$e)}] [expr {min($b,$f)}] [expr {max($c,$g)}] [expr {max($d,$h)}]]
     }
     set sd {}; set gates {}
-    set m1 [krab::pieces [dict get $r metal1]]
+    set m1 [krab::pieces $m1rects]
     # the gate pads lie above every source/drain stripe (botc 0: top contacts only)
     set ymid [expr {([lindex $bb 1] + [lindex $bb 3]) / 2.0}]
     foreach p $m1 {
@@ -326,7 +339,11 @@ proc krab::unit_array {u space rows bulk type ring order} {
     set cw   [krab::kit::rule col_w]
     set cp   [krab::kit::rule col_pitch]
     set mg   [krab::kit::rule margin]
-    set m1w  0.23
+    set m1w  [krab::kit::rule riser_w]
+    set ov   [krab::kit::rule m1_overlap]
+    set L1 [krab::kit::layer m1]
+    set L2 [krab::kit::layer m2]
+    set L3 [krab::kit::layer m3]
     lassign [dict get $u bbox] ux1 uy1 ux2 uy2
     set uw [expr {$ux2 - $ux1}]
     set pitch [krab::gsnap [expr {$uw + $space}]]
@@ -392,22 +409,22 @@ proc krab::unit_array {u space rows bulk type ring order} {
                 # fully shorted: stripes and pads joined over the top band, then to the ring
                 set sx1 [expr {$xc + [lindex [lindex $sd 0] 0]}]
                 set sx2 [expr {$xc + [lindex [lindex $sd end] 2]}]
-                krab::paint metal1 $sx1 [expr {$yd + $sdy2 - 0.05}] $sx2 [expr {$yd + $gy2}]
-                krab::paint metal1 [expr {$xc + $gx1}] [expr {$yd + $gy1}] [expr {$xc + $gx2}] [expr {$yd + $gy2}]
+                krab::paint $L1 $sx1 [expr {$yd + $sdy2 - $ov}] $sx2 [expr {$yd + $gy2}]
+                krab::paint $L1 [expr {$xc + $gx1}] [expr {$yd + $gy1}] [expr {$xc + $gx2}] [expr {$yd + $gy2}]
                 # to the ring on its side, across the dummies (also on the bulk net) between
                 if {[lsearch -exact -not [lrange $row 0 $k] dummy] < 0} {
-                    krab::paint metal1 [expr {$ring / 2.0}] [expr {$yd + $gy1}] $sx2 [expr {$yd + $gy2}]
+                    krab::paint $L1 [expr {$ring / 2.0}] [expr {$yd + $gy1}] $sx2 [expr {$yd + $gy2}]
                 } elseif {[lsearch -exact -not [lrange $row $k end] dummy] < 0} {
-                    krab::paint metal1 $sx1 [expr {$yd + $gy1}] [expr {$W - $ring / 2.0}] [expr {$yd + $gy2}]
+                    krab::paint $L1 $sx1 [expr {$yd + $gy1}] [expr {$W - $ring / 2.0}] [expr {$yd + $gy2}]
                 } else {
                     error "unit_array: a dummy with active units on both sides"
                 }
             } else {
                 dict set units $name [list net [dict get $t d] x $xc y $yd]
                 # gate: pads joined, riser to the gate bus
-                krab::paint metal1 [expr {$xc + $gx1}] [expr {$yd + $gy1}] [expr {$xc + $gx2}] [expr {$yd + $gy2}]
+                krab::paint $L1 [expr {$xc + $gx1}] [expr {$yd + $gy1}] [expr {$xc + $gx2}] [expr {$yd + $gy2}]
                 set gb [dict get $gbusy [dict get $t g]]
-                krab::paint metal1 [expr {$xc - $m1w / 2}] [expr {$yd + $gy1}] [expr {$xc + $m1w / 2}] $gb
+                krab::paint $L1 [expr {$xc - $m1w / 2}] [expr {$yd + $gy1}] [expr {$xc + $m1w / 2}] $gb
                 krab::kit::call via1 $xc $gb
                 lappend buses [list [dict get $t g] $gb $xc]
                 # sources and drains: stripes alternate s d s d ... (left to right)
@@ -416,7 +433,7 @@ proc krab::unit_array {u space rows bulk type ring order} {
                     set net [expr {$j % 2 == 0 ? [dict get $t s] : [dict get $t d]}]
                     set sxc [expr {$xc + ([lindex $s 0] + [lindex $s 2]) / 2.0}]
                     set by [dict get $busy $net]
-                    krab::paint metal1 [expr {$xc + [lindex $s 0]}] $by [expr {$xc + [lindex $s 2]}] [expr {$yd + [lindex $s 1]}]
+                    krab::paint $L1 [expr {$xc + [lindex $s 0]}] $by [expr {$xc + [lindex $s 2]}] [expr {$yd + [lindex $s 1]}]
                     krab::kit::call via1 $sxc $by
                     lappend buses [list $net $by $sxc]
                     incr j
@@ -444,7 +461,7 @@ proc krab::unit_array {u space rows bulk type ring order} {
         lassign $key net by
         set bx [dict get $tracks $key]
         set cx [dict get $colx $net]
-        krab::paint metal2 [expr {$bx - $bw / 2}] [expr {$by - $bw / 2}] [expr {$cx + $bw / 2}] [expr {$by + $bw / 2}]
+        krab::paint $L2 [expr {$bx - $bw / 2}] [expr {$by - $bw / 2}] [expr {$cx + $bw / 2}] [expr {$by + $bw / 2}]
         krab::kit::call via2 $cx $by
         if {![dict exists $coly $net] || $by < [dict get $coly $net]} { dict set coly $net $by }
     }
@@ -454,10 +471,10 @@ proc krab::unit_array {u space rows bulk type ring order} {
     foreach net $order {
         set cx [dict get $colx $net]
         if {![dict exists $coly $net]} { error "unit_array: net $net has no bus" }
-        krab::paint metal3 [expr {$cx - $cw / 2}] [expr {[dict get $coly $net] - $bw / 2}] [expr {$cx + $cw / 2}] $top
+        krab::paint $L3 [expr {$cx - $cw / 2}] [expr {[dict get $coly $net] - $bw / 2}] [expr {$cx + $cw / 2}] $top
         set pr [list [expr {$cx - $cw / 2}] [expr {$top - $rp}] [expr {$cx + $cw / 2}] $top]
-        krab::label $net metal3 {*}$pr
-        dict set ports $net [list layer metal3 rect $pr]
+        krab::label $net $L3 {*}$pr
+        dict set ports $net [list layer $L3 rect $pr]
     }
     # guard ring around everything, on the bulk net: p tap around n units; n tap and an n-well
     # over p units
@@ -467,8 +484,8 @@ proc krab::unit_array {u space rows bulk type ring order} {
         krab::kit::call nwell {*}[krab::grow $box [krab::kit::rule nwell_over]]
     }
     set br [list $ring [expr {$H - $ring / 2.0 - 0.1}] [expr {$ring + 1.0}] [expr {$H - $ring / 2.0 + 0.1}]]
-    krab::label $bulk metal1 {*}$br
-    dict set ports $bulk [list layer metal1 rect $br]
+    krab::label $bulk $L1 {*}$br
+    dict set ports $bulk [list layer $L1 rect $br]
     return [dict create bbox [list 0 0 $W $top] ports $ports units $units]
 }
 

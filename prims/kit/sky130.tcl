@@ -4,9 +4,21 @@
 # rules as Magic's sky130A tech file states them (section "drc" of that file); each is the minimum
 # the generators space by, with the margin named where one is added.
 namespace eval ::krab::kit::sky130 {
-    # Magic tech the adapter draws with, and the kit's folders under $PDK_ROOT
+    # Magic tech the adapter draws with, the kit's folders under $PDK_ROOT, and the Tcl namespace
+    # of the kit's Magic device procedures (sky130::<device>_defaults, _check, _draw)
     variable tech sky130A
     variable pdk sky130A
+    variable devlib sky130
+
+    # Layers the generators draw their own wiring on: metal1 (device stripes, rings), metal2 (buses),
+    # metal3 (columns and port stubs), as Magic's sky130A tech names them.
+    variable layers {m1 metal1 m2 metal2 m3 metal3}
+    # Layers of a unit device cell as its .mag stores them: m1, everything that is metal1 (a
+    # contact's area is stored as the contact's type); outline, what sets the device's extent.
+    variable unit_layers {
+        m1      {metal1 viali}
+        outline {metal1 viali poly ndiff pdiff ndiffc pdiffc}
+    }
 
     # MOS roles a generator may ask for (-device); gencell = Magic device procedure of the kit,
     # symbol/model = the kit's xschem symbol and model name, wmin/lmin = the kit's minimum sizes.
@@ -37,6 +49,8 @@ namespace eval ::krab::kit::sky130 {
         col_w       0.40
         col_pitch   1.12
         margin      0.60
+        riser_w     0.23
+        m1_overlap  0.05
     }
     # unit_space: diffusion to diffusion (difftap.3) between two unit devices of a row.
     # tap_space: diffusion to tap (difftap.3); the ring keeps `margin` (more than this) to the devices.
@@ -46,6 +60,8 @@ namespace eval ::krab::kit::sky130 {
     # bus_w: width of every m2 bus and m3 column stub, over a via1 (0.26 + 2 x 0.03, via.4a) and a
     #   via2 (0.28 + 2 x 0.045, via2.4); route_pitch: bus pitch, bus_w + m2 spacing with margin.
     # col_w / col_pitch: m3 columns (met3.1 0.30, met3.2 0.30) on twice the route pitch.
+    # riser_w: metal1 from a gate pad to its bus, as wide as the device's own metal1 stripes;
+    #   m1_overlap: how far a dummy's shorting metal1 reaches down into its stripes.
 }
 
 # The device cell of the kit for ROLE with finger width W, length L and NF fingers, with a
