@@ -18,7 +18,7 @@ magicrc_sg13g2 := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 # xschem's kit setup per kit, and the gallery's benches (xschem testbenches in prims/bench/)
 pdk_sky130      := sky130A
 pdk_sg13g2      := ihp-sg13g2
-benches_sky130  := tb_mirror_ratio
+benches_sky130  := tb_mirror_ratio tb_pair_ratio
 benches_sg13g2  :=
 MAGIC := magic -dnull -noconsole
 # $(call timed,STEP,COMMANDS): runs COMMANDS, then prints the step's seconds (docs/budget.md reads them)

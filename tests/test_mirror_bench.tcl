@@ -1,7 +1,7 @@
-# Tests of the mirror bench prims/bench/tb_mirror_ratio.sch (the mirror bench note): its wiring and
-# its arithmetic, err = 100 (I(Dk) / (k I(D0)) - 1) per output k and its absolute value, the figure
+# Tests of the mirror bench prims/bench/tb_mirror_ratio.sch (the mirror and pair bench note): its wiring
+# and its arithmetic, err = 100 (I(Dk) / (k I(D0)) - 1) per output k and its absolute value, the figure
 # that the rows limit to 1 %. The bench is netlisted with xschem against symbols of the gallery's
-# two ports lists (written by prims/xschem.tcl), the cells are replaced by the ideal stand-ins of
+# mirrors' ports lists (written by prims/xschem.tcl), the cells are replaced by the ideal stand-ins of
 # tests/cases/mirror_bench_fixture.spice whose output currents are set exactly, and ngspice runs it.
 # xschem and ngspice must be on PATH (a check that can't run fails).
 # (prims/xschem.tcl is sourced only when no other test file has: sourcing it again resets its variables)
@@ -32,6 +32,11 @@ proc krab::test::mbench::body {} {
     file mkdir $lib
     krab::xschem::write $lib nfet_mirror_interdigitated {D0 D1 S B} {}
     krab::xschem::write $lib pfet_lvt_mirror_1_1_3 {D0 D1 D2 S B} {}
+    foreach cell {nfet_mirror_1_1_min nfet_mirror_1_2_dummies2 pfet_hvt_mirror_2_1_centroid
+                  pfet_mirror_rows2_ring_min pfet_lvt_mirror_1_3_min} {
+        krab::xschem::write $lib $cell {D0 D1 S B} {}
+    }
+    krab::xschem::write $lib nfet_lvt_mirror_1_2_3_4_gate {G D0 D1 D2 D3 S B} {}
     set home [file join $tmp home]
     file mkdir [file join $home .xschem]
     set saved {}
@@ -54,7 +59,7 @@ proc krab::test::mbench::body {} {
     set out {}
     set skip 0
     foreach l [lrange [split $text \n] 1 end] {
-        if {[regexp -nocase {^\.subckt\s+(nfet_mirror_interdigitated|pfet_lvt_mirror_1_1_3)\s} $l]} { set skip 1 }
+        if {[regexp -nocase {^\.subckt\s+(nfet|pfet)_\w*mirror\w*\s} $l]} { set skip 1 }
         if {!$skip} { lappend out $l }
         if {$skip && [regexp -nocase {^\.ends} $l]} { set skip 0 }
     }
@@ -62,7 +67,8 @@ proc krab::test::mbench::body {} {
     return $body
 }
 
-# Runs the bench at vdd = 1.8 V on the stand-ins with PARAMS (kn1 kp1 kp2 gout; FIXTURE 0 leaves
+# Runs the bench at vdd = 1.8 V on the stand-ins with PARAMS (kn1 kp1 kp2 gout and the factors of the
+# other mirrors, variable others; FIXTURE 0 leaves
 # the cells out, EDIT a list of string-map pairs applied to the bench) and returns a dict of every
 # printed 'name = number'. Figures printed without a number are left out.
 proc krab::test::mbench::run {params {fixture 1} {edit {}}} {
@@ -72,7 +78,10 @@ proc krab::test::mbench::run {params {fixture 1} {edit {}}} {
     incr n
     set dir [file join $tmp run$n]
     file mkdir $dir
-    set p [dict merge {kn1 1 kp1 1 kp2 3 gout 0} $params]
+    variable others
+    set p {kn1 1 kp1 1 kp2 3 gout 0}
+    foreach {fig k nominal} $others { dict set p $k $nominal }
+    set p [dict merge $p $params]
     set deck "* mirror bench on ideal stand-ins\n.param vdd=1.8"
     dict for {k v} $p { append deck " $k=$v" }
     append deck \n
@@ -100,6 +109,27 @@ proc krab::test::mbench::near {figures name want} {
 
 set krab::test::mbench::eq_figures {nmirror_d1_err pmirror_d1_err pmirror_d2_err}
 
+# The generators' other mirrors: figure prefix, the stand-in's factor and the drawn ratio k of the
+# output to D0 (the factor that gives err = 0).
+set krab::test::mbench::others {
+    nfet_mirror_1_1_min_d1             knmin1  1
+    nfet_mirror_1_2_dummies2_d1        kn12_1  2
+    nfet_lvt_mirror_1_2_3_4_gate_d1    knlvt1  2
+    nfet_lvt_mirror_1_2_3_4_gate_d2    knlvt2  3
+    nfet_lvt_mirror_1_2_3_4_gate_d3    knlvt3  4
+    pfet_hvt_mirror_2_1_centroid_d1    kphvt1  0.5
+    pfet_mirror_rows2_ring_min_d1      kprows1 1
+    pfet_lvt_mirror_1_3_min_d1         kpmin1  3
+}
+
+# the factors of the other mirrors, each its drawn ratio times (1 + PCT/100)
+proc krab::test::mbench::others_at {pct} {
+    variable others
+    set p {}
+    foreach {fig k nominal} $others { dict set p $k [expr {$nominal * (1 + $pct / 100.0)}] }
+    return $p
+}
+
 krab::test::case mirror_bench_wiring {
     set b [krab::test::mbench::body]
     foreach want {
@@ -109,6 +139,17 @@ krab::test::case mirror_bench_wiring {
         {xp_half ph_d0 ph_d1 ph_d2 vdd vdd pfet_lvt_mirror_1_1_3}
         {En_d1 n_copy 0 n_d0 0 1}
         {Ep_d0 p_copy 0 p_d0 0 1}
+        {xnmin nmin_d0 nmin_d1 0 0 nfet_mirror_1_1_min}
+        {Enmin_d0 nmin_copy 0 nmin_d0 0 1}
+        {Vnmin_d1 nmin_copy nmin_d1 0}
+        {xn12 n12_d0 n12_d1 0 0 nfet_mirror_1_2_dummies2}
+        {xnlvt nlvt_d0 nlvt_d0 nlvt_d1 nlvt_d2 nlvt_d3 0 0 nfet_lvt_mirror_1_2_3_4_gate}
+        {Vnlvt_d3 nlvt_copy nlvt_d3 0}
+        {xphvt phvt_d0 phvt_d1 vdd vdd pfet_hvt_mirror_2_1_centroid}
+        {Vphvt_d1 phvt_d1 phvt_copy 0}
+        {xprows prows_d0 prows_d1 vdd vdd pfet_mirror_rows2_ring_min}
+        {xpmin pmin_d0 pmin_d1 vdd vdd pfet_lvt_mirror_1_3_min}
+        {Epmin_d0 pmin_copy 0 pmin_d0 0 1}
     } {
         krab::test::check {[string first $want $b] >= 0} "the bench has no line '$want'"
     }
@@ -117,19 +158,27 @@ krab::test::case mirror_bench_wiring {
 
 # an output 1.1 % high: just past the 1 % limit, positive
 krab::test::case mirror_bench_err_just_past_limit_high {
-    set f [krab::test::mbench::run {kn1 1.011 kp1 1.011 kp2 3.033}]
+    set f [krab::test::mbench::run [dict merge {kn1 1.011 kp1 1.011 kp2 3.033} [krab::test::mbench::others_at 1.1]]]
     foreach r $krab::test::mbench::eq_figures {
         krab::test::mbench::near $f ${r}_pct 1.1
         krab::test::mbench::near $f ${r}_abs_pct 1.1
+    }
+    foreach {r k nominal} $krab::test::mbench::others {
+        krab::test::mbench::near $f ${r}_err_pct 1.1
+        krab::test::mbench::near $f ${r}_err_abs_pct 1.1
     }
 }
 
 # an output 1.1 % low: the signed figure is negative, the limited one is not
 krab::test::case mirror_bench_err_just_past_limit_low {
-    set f [krab::test::mbench::run {kn1 0.989 kp1 0.989 kp2 2.967}]
+    set f [krab::test::mbench::run [dict merge {kn1 0.989 kp1 0.989 kp2 2.967} [krab::test::mbench::others_at -1.1]]]
     foreach r $krab::test::mbench::eq_figures {
         krab::test::mbench::near $f ${r}_pct -1.1
         krab::test::mbench::near $f ${r}_abs_pct 1.1
+    }
+    foreach {r k nominal} $krab::test::mbench::others {
+        krab::test::mbench::near $f ${r}_err_pct -1.1
+        krab::test::mbench::near $f ${r}_err_abs_pct 1.1
     }
 }
 
@@ -138,6 +187,10 @@ krab::test::case mirror_bench_err_inside_limit {
     krab::test::mbench::near $f nmirror_d1_err_abs_pct 0.9
     krab::test::mbench::near $f pmirror_d1_err_abs_pct 0.9
     krab::test::mbench::near $f pmirror_d2_err_abs_pct 0.9
+    set f [krab::test::mbench::run [krab::test::mbench::others_at 0.9]]
+    foreach {r k nominal} $krab::test::mbench::others { krab::test::mbench::near $f ${r}_err_abs_pct 0.9 }
+    set f [krab::test::mbench::run [krab::test::mbench::others_at -0.9]]
+    foreach {r k nominal} $krab::test::mbench::others { krab::test::mbench::near $f ${r}_err_abs_pct 0.9 }
 }
 
 # unequal errors on D1 and D2, in both orders: each figure follows its own branch, and the 1:3
@@ -179,6 +232,64 @@ krab::test::case mirror_bench_no_reference_prints_no_error {
     set f [krab::test::mbench::run {} 1 {{.param iref=10u} {.param iref=0}}]
     foreach r $krab::test::mbench::eq_figures {
         krab::test::check {![dict exists $f ${r}_abs_pct]} "${r}_abs_pct printed with no reference current: $f"
+    }
+}
+# the other mirrors at their drawn ratios: every error 0, and each ratio printed as drawn (the 2:1
+# mirror's D1 at half of D0)
+krab::test::case mirror_bench_others_drawn_ratio {
+    set f [krab::test::mbench::run {}]
+    foreach {r k nominal} $krab::test::mbench::others {
+        krab::test::mbench::near $f ${r}_err_pct 0
+        krab::test::mbench::near $f ${r}_ratio $nominal
+    }
+    foreach {cell ua} {nfet_mirror_1_1_min 2 nfet_mirror_1_2_dummies2 10 nfet_lvt_mirror_1_2_3_4_gate 5
+                       pfet_hvt_mirror_2_1_centroid 4 pfet_mirror_rows2_ring_min 4 pfet_lvt_mirror_1_3_min 0.5} {
+        krab::test::mbench::near $f ${cell}_iref_ua $ua
+    }
+    # the diode's voltage: 60 kOhm times the reference current, from S (ground or vdd)
+    krab::test::mbench::near $f nfet_mirror_1_1_min_vgs0_v 0.12
+    krab::test::mbench::near $f nfet_lvt_mirror_1_2_3_4_gate_vgs0_v 0.3
+    krab::test::mbench::near $f pfet_hvt_mirror_2_1_centroid_vsg0_v 0.24
+    krab::test::mbench::near $f pfet_lvt_mirror_1_3_min_vsg0_v 0.03
+}
+
+# a different error on every output of the other mirrors, then the same errors in the reverse order:
+# each figure follows its own branch (no output read for another, no ratio applied to the wrong one)
+krab::test::case mirror_bench_others_unequal_both_orders {
+    set errs {0.2 -0.3 0.5 -0.7 1.3 -1.7 2.9 -3.1}
+    foreach order [list $errs [lreverse $errs]] {
+        set p {}
+        set i 0
+        foreach {r k nominal} $krab::test::mbench::others {
+            dict set p $k [expr {$nominal * (1 + [lindex $order $i] / 100.0)}]
+            incr i
+        }
+        set f [krab::test::mbench::run $p]
+        set i 0
+        foreach {r k nominal} $krab::test::mbench::others {
+            set e [lindex $order $i]
+            krab::test::mbench::near $f ${r}_err_pct $e
+            krab::test::mbench::near $f ${r}_err_abs_pct [expr {abs($e)}]
+            krab::test::mbench::near $f ${r}_ratio [expr {$nominal * (1 + $e / 100.0)}]
+            incr i
+        }
+    }
+}
+
+# one of the other mirrors' cells missing (its instance names a cell that the stand-ins do not hold):
+# ngspice stops and no figure is printed
+krab::test::case mirror_bench_one_cell_missing_prints_nothing {
+    set f [krab::test::mbench::run {} 1 {{ nfet_lvt_mirror_1_2_3_4_gate} { nfet_lvt_mirror_missing}}]
+    krab::test::check {[dict size $f] == 0} "figures printed with a cell missing: $f"
+}
+
+# no reference current in the other mirrors (a garbled bench): no error figure printed as a number
+krab::test::case mirror_bench_others_no_reference_prints_no_error {
+    set f [krab::test::mbench::run {} 1 {{.param i_nmin=2u i_n12=10u i_nlvt=5u i_phvt=4u i_prows=4u i_pmin=0.5u}
+                                       {.param i_nmin=0 i_n12=0 i_nlvt=0 i_phvt=0 i_prows=0 i_pmin=0}}]
+    krab::test::check {[dict exists $f nmirror_d1_err_abs_pct]} "the first mirrors lost their figures: $f"
+    foreach {r k nominal} $krab::test::mbench::others {
+        krab::test::check {![dict exists $f ${r}_err_abs_pct]} "${r}_err_abs_pct printed with no reference current: $f"
     }
 }
 file delete -force $krab::test::mbench::tmp

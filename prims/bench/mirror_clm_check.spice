@@ -1,5 +1,5 @@
 * mirror_clm_check: first-order prediction of tb_mirror_ratio's halfvdd figures, tt, 1.8 V, 27 C
-* A second simulation for the mirror bench note (section "Check"): the diode branch of each mirror
+* A second simulation for the mirror and pair bench note (section "Check"): the diode branch of each mirror
 * (two W = 4 um, nf = 2, L = 1 um units) takes iref = 10 uA; one output unit sits at VDS = VDS(D0)
 * through a VCVS and its gds/Id is read from the model's operating point. Channel-length
 * modulation to first order: I(VDS) = I(VDS0) (1 + (gds/Id) (VDS - VDS0)), so the bench's

@@ -1,0 +1,250 @@
+# Tests of the pair bench prims/bench/tb_pair_ratio.sch (the mirror and pair bench note): its wiring
+# and its arithmetic, err = 100 (I(D2) / (K I(D1)) - 1) per pair (K = 1 for the shared-source pairs,
+# 8 and 50 for the ratio pairs) and its absolute value, the figure that the rows limit to 1 %. The
+# bench is netlisted with xschem against symbols of the gallery's pairs' ports lists (written by
+# prims/xschem.tcl), the cells are replaced by the ideal stand-ins of
+# tests/cases/pair_bench_fixture.spice whose branch currents are set exactly, and ngspice runs it.
+# xschem and ngspice must be on PATH (a check that can't run fails).
+# (prims/xschem.tcl is sourced only when no other test file has: sourcing it again resets its variables)
+if {[info commands krab::xschem::write] eq ""} {
+    source [file join [file dirname [file normalize [info script]]] .. prims xschem.tcl]
+}
+
+namespace eval krab::test::pbench {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable tmp [krab::test::scratch pbench]
+    variable n 0
+    variable body {}
+    # figure prefix, the stand-in's factor, the drawn ratio K (the factor that gives err = 0)
+    variable pairs {
+        nfet_pair_abba_d2             kabba 1
+        nfet_pair_abba_baab_d2        kbaab 1
+        nfet_pair_wide_dummies2_d2    kwide 1
+        nfet_pair_1_8_d2              kr8   8
+        pfet_lvt_pair_1_50_rows2_d2   kr50  50
+    }
+}
+
+# The bench netlisted by xschem with the sky130 xschemrc, the gallery's symbols replaced by
+# device-less symbols with the same ports; the .subckt copies that xschem appends are dropped (as
+# signoff drops a deck's own cells). Netlisted once per run.
+proc krab::test::pbench::body {} {
+    variable body
+    variable tmp
+    variable root
+    if {$body ne ""} { return $body }
+    foreach tool {xschem ngspice} {
+        if {[auto_execok $tool] eq ""} { error "$tool is not on PATH: the pair bench cannot be checked" }
+    }
+    if {![info exists ::env(PDK_ROOT)]} { error "PDK_ROOT is not set" }
+    set lib [file join $tmp symbols]
+    file mkdir $lib
+    foreach cell {nfet_pair_abba nfet_pair_abba_baab nfet_pair_wide_dummies2} {
+        krab::xschem::write $lib $cell {D1 D2 G1 G2 S B} {}
+    }
+    foreach cell {nfet_pair_1_8 pfet_lvt_pair_1_50_rows2} {
+        krab::xschem::write $lib $cell {G D1 D2 S1 S2 B} {}
+    }
+    set home [file join $tmp home]
+    file mkdir [file join $home .xschem]
+    set saved {}
+    foreach v {HOME PDK XSCHEM_USER_LIBRARY_PATH} { if {[info exists ::env($v)]} { dict set saved $v $::env($v) } }
+    set ::env(HOME) $home
+    set ::env(PDK) sky130A
+    set ::env(XSCHEM_USER_LIBRARY_PATH) $lib
+    set rc [file join $::env(PDK_ROOT) sky130A libs.tech xschem xschemrc]
+    set failed [catch {exec xschem -n -s -q -x --rcfile $rc --tcl {set undo_type memory} -o $tmp \
+                           -N tb_pair_ratio.spice [file join $root prims bench tb_pair_ratio.sch] 2>@1} msg]
+    foreach v {HOME PDK XSCHEM_USER_LIBRARY_PATH} {
+        if {[dict exists $saved $v]} { set ::env($v) [dict get $saved $v] } else { unset ::env($v) }
+    }
+    if {$failed} { error "xschem failed on the bench: $msg" }
+    set file [file join $tmp tb_pair_ratio.spice]
+    if {![file isfile $file]} { error "xschem wrote no bench deck: $msg" }
+    set text [krab::test::read_file $file]
+    if {[string match "*IS MISSING*" $text]} { error "xschem did not find a symbol of the bench:\n$text" }
+    # drop the first (title) line and the appended cell copies
+    set out {}
+    set skip 0
+    foreach l [lrange [split $text \n] 1 end] {
+        if {[regexp -nocase {^\.subckt\s+(nfet|pfet)_\w*pair\w*\s} $l]} { set skip 1 }
+        if {!$skip} { lappend out $l }
+        if {$skip && [regexp -nocase {^\.ends} $l]} { set skip 0 }
+    }
+    set body [join $out \n]
+    return $body
+}
+
+# Runs the bench at vdd = 1.8 V on the stand-ins with PARAMS (the factors of variable pairs; FIXTURE 0
+# leaves the cells out, EDIT a list of string-map pairs applied to the bench) and returns a dict of
+# every printed 'name = number'. Figures printed without a number are left out.
+proc krab::test::pbench::run {params {fixture 1} {edit {}}} {
+    variable tmp
+    variable root
+    variable n
+    variable pairs
+    incr n
+    set dir [file join $tmp run$n]
+    file mkdir $dir
+    set p {}
+    foreach {fig k nominal} $pairs { dict set p $k $nominal }
+    set p [dict merge $p $params]
+    set deck "* pair bench on ideal stand-ins\n.param vdd=1.8"
+    dict for {k v} $p { append deck " $k=$v" }
+    append deck \n
+    if {$fixture} { append deck ".include [file join $root tests cases pair_bench_fixture.spice]\n" }
+    append deck [string map $edit [body]] \n
+    set f [open [file join $dir deck.spice] w]
+    puts -nonewline $f $deck
+    close $f
+    catch {exec ngspice -b [file join $dir deck.spice] 2>@1} log
+    set figures {}
+    foreach l [split $log \n] {
+        if {[regexp {^(\w+) = ([-+0-9.eE]+)\s*$} $l -> name value] && [string is double -strict $value]} {
+            dict set figures $name $value
+        }
+    }
+    return $figures
+}
+
+# check that FIGURES holds NAME within 1e-6 of WANT (percent figures are set to 1e-4 % here)
+proc krab::test::pbench::near {figures name want} {
+    if {![dict exists $figures $name]} { error "$name was not printed (printed: [dict keys $figures])" }
+    set got [dict get $figures $name]
+    if {abs($got - $want) > 1e-6 * max(1.0, abs($want))} { error "$name = $got, expected $want" }
+}
+
+# the factors of every pair, each its drawn ratio times (1 + PCT/100)
+proc krab::test::pbench::all_at {pct} {
+    variable pairs
+    set p {}
+    foreach {fig k nominal} $pairs { dict set p $k [expr {$nominal * (1 + $pct / 100.0)}] }
+    return $p
+}
+
+krab::test::case pair_bench_wiring {
+    set b [krab::test::pbench::body]
+    foreach want {
+        {Vabba_d1 cm abba_d1 0}
+        {Vabba_d2 cm abba_d2 0}
+        {xabba abba_d1 abba_d2 cm cm abba_s 0 nfet_pair_abba}
+        {Iabba_tail abba_s 0 {2*i_abba}}
+        {xbaab baab_d1 baab_d2 cm cm baab_s 0 nfet_pair_abba_baab}
+        {xwide wide_d1 wide_d2 cm cm wide_s 0 nfet_pair_wide_dummies2}
+        {Iwide_tail wide_s 0 {2*i_wide}}
+        {Ir8_ref vdd r8_ref {i_r8}}
+        {xr8 r8_d1 r8_d1 r8_d2 0 0 0 nfet_pair_1_8}
+        {Er8_d1 r8_copy 0 r8_d1 0 1}
+        {Vr8_d2 r8_copy r8_d2 0}
+        {xr50 r50_d1 r50_d1 r50_d2 vdd vdd vdd pfet_lvt_pair_1_50_rows2}
+        {Vr50_d1 r50_d1 r50_ref 0}
+        {Vr50_d2 r50_d2 r50_copy 0}
+    } {
+        krab::test::check {[string first $want $b] >= 0} "the bench has no line '$want'"
+    }
+    krab::test::check {![regexp -nocase {\n\.(lib|include)\s} $b]} "the bench carries its own models or cells"
+}
+
+# every D2 1.1 % above K I(D1): just past the 1 % limit, positive
+krab::test::case pair_bench_err_just_past_limit_high {
+    set f [krab::test::pbench::run [krab::test::pbench::all_at 1.1]]
+    foreach {r k nominal} $krab::test::pbench::pairs {
+        krab::test::pbench::near $f ${r}_err_pct 1.1
+        krab::test::pbench::near $f ${r}_err_abs_pct 1.1
+    }
+}
+
+# every D2 1.1 % below: the signed figure is negative, the limited one is not
+krab::test::case pair_bench_err_just_past_limit_low {
+    set f [krab::test::pbench::run [krab::test::pbench::all_at -1.1]]
+    foreach {r k nominal} $krab::test::pbench::pairs {
+        krab::test::pbench::near $f ${r}_err_pct -1.1
+        krab::test::pbench::near $f ${r}_err_abs_pct 1.1
+    }
+}
+
+krab::test::case pair_bench_err_inside_limit {
+    foreach pct {0.9 -0.9} {
+        set f [krab::test::pbench::run [krab::test::pbench::all_at $pct]]
+        foreach {r k nominal} $krab::test::pbench::pairs { krab::test::pbench::near $f ${r}_err_abs_pct 0.9 }
+    }
+}
+
+# the drawn ratios: every error 0, each ratio printed as drawn, the branch currents and the shared
+# source where the stand-ins put them (tail 2 I split equally; S 20 kOhm times I(D1) below vcm = 1 V)
+krab::test::case pair_bench_drawn_ratio_and_bias {
+    set f [krab::test::pbench::run {}]
+    foreach {r k nominal} $krab::test::pbench::pairs {
+        krab::test::pbench::near $f ${r}_err_pct 0
+        krab::test::pbench::near $f ${r}_ratio $nominal
+    }
+    foreach {cell ua} {nfet_pair_abba 10 nfet_pair_abba_baab 20 nfet_pair_wide_dummies2 50 nfet_pair_1_8 5
+                       pfet_lvt_pair_1_50_rows2 0.5} {
+        krab::test::pbench::near $f ${cell}_d1_ua $ua
+    }
+    krab::test::pbench::near $f vcm_v 1.0
+    krab::test::pbench::near $f nfet_pair_abba_vs_v 0.8
+    krab::test::pbench::near $f nfet_pair_abba_baab_vs_v 0.6
+    krab::test::pbench::near $f nfet_pair_wide_dummies2_vs_v 0.0
+    krab::test::pbench::near $f nfet_pair_1_8_vgs1_v 0.3
+    krab::test::pbench::near $f pfet_lvt_pair_1_50_rows2_vsg1_v 0.03
+}
+
+# unequal branches in both orders: D2 2 % above D1, then D1 above D2 (D2 2 % below D1); for the ratio
+# pairs D2 2 % above and 1 % below K I(D1)
+krab::test::case pair_bench_unequal_both_orders {
+    set f [krab::test::pbench::run {kabba 1.02 kbaab 1.02 kwide 1.02 kr8 8.16 kr50 51}]
+    foreach {r k nominal} $krab::test::pbench::pairs { krab::test::pbench::near $f ${r}_err_pct 2.0 }
+    krab::test::pbench::near $f nfet_pair_1_8_d2_ratio 8.16
+    set f [krab::test::pbench::run {kabba 0.98 kbaab 0.98 kwide 0.98 kr8 7.92 kr50 49.5}]
+    foreach r {nfet_pair_abba_d2 nfet_pair_abba_baab_d2 nfet_pair_wide_dummies2_d2} {
+        krab::test::pbench::near $f ${r}_err_pct -2.0
+        krab::test::pbench::near $f ${r}_err_abs_pct 2.0
+    }
+    krab::test::pbench::near $f nfet_pair_1_8_d2_err_pct -1.0
+    krab::test::pbench::near $f pfet_lvt_pair_1_50_rows2_d2_err_pct -1.0
+    krab::test::pbench::near $f pfet_lvt_pair_1_50_rows2_d2_ratio 49.5
+}
+
+# a different error on every pair, then the same errors in the reverse order: each figure follows its
+# own pair (no branch read for another pair's, no ratio applied to the wrong pair)
+krab::test::case pair_bench_each_pair_its_own_figure {
+    set errs {0.3 -0.6 1.2 -2.4 4.8}
+    foreach order [list $errs [lreverse $errs]] {
+        set p {}
+        set i 0
+        foreach {r k nominal} $krab::test::pbench::pairs {
+            dict set p $k [expr {$nominal * (1 + [lindex $order $i] / 100.0)}]
+            incr i
+        }
+        set f [krab::test::pbench::run $p]
+        set i 0
+        foreach {r k nominal} $krab::test::pbench::pairs {
+            krab::test::pbench::near $f ${r}_err_pct [lindex $order $i]
+            incr i
+        }
+    }
+}
+
+# no cells: ngspice stops and no figure is printed
+krab::test::case pair_bench_missing_cells_print_nothing {
+    set f [krab::test::pbench::run {} 0]
+    krab::test::check {[dict size $f] == 0} "figures printed without the cells: $f"
+}
+
+# one cell missing (its instance names a cell that the stand-ins do not hold): no figure
+krab::test::case pair_bench_one_cell_missing_prints_nothing {
+    set f [krab::test::pbench::run {} 1 {{ nfet_pair_1_8} { nfet_pair_missing}}]
+    krab::test::check {[dict size $f] == 0} "figures printed with a cell missing: $f"
+}
+
+# no tail and no reference current (a garbled bench): no error figure may be printed as a number
+krab::test::case pair_bench_no_current_prints_no_error {
+    set f [krab::test::pbench::run {} 1 {{i_abba=10u i_baab=20u i_wide=50u i_r8=5u i_r50=0.5u}
+                                       {i_abba=0 i_baab=0 i_wide=0 i_r8=0 i_r50=0}}]
+    krab::test::check {[dict exists $f vcm_v]} "the bench did not run: $f"
+    foreach {r k nominal} $krab::test::pbench::pairs {
+        krab::test::check {![dict exists $f ${r}_err_abs_pct]} "${r}_err_abs_pct printed with no current: $f"
+    }
+}
+file delete -force $krab::test::pbench::tmp

@@ -75,11 +75,11 @@ Per bgr configuration (bgr_sky130 and bgr_sg13g2 alike):
 | fault guard_ring_removed | must fail the project's guard-ring check (a command) | | | 0 |
 | **configuration** | | | | **225 (105 .tran)** |
 
-Galleries (prims_sky130, prims_sg13g2): prims_sky130 has the DC mirror ratio bench
-(tb_mirror_ratio, docs/mirror_bench.md), one deck at each of the gallery's 3 corners: 3 runs; DRC,
-extraction and LVS of each cell, and the mirror_finger_spacing fault (drc). The mismatch mirror
-bench (step 11 of the order of work) is assumed to add 40 mismatch samples at tt: 43 runs per
-gallery. The CSA has its own line and no count: its limits are locked when its step
+Galleries (prims_sky130, prims_sg13g2): prims_sky130 has the DC ratio benches of the mirrors and
+of the pairs (tb_mirror_ratio, tb_pair_ratio; the mirror and pair bench note), one deck each at
+each of the gallery's 3 corners: 6 runs; DRC, extraction and LVS of each cell, and the
+mirror_finger_spacing fault (drc). The mismatch mirror bench (step 11 of the order of work) is
+assumed to add 40 mismatch samples at tt: 46 runs per gallery (prims_sg13g2 assumed the same). The CSA has its own line and no count: its limits are locked when its step
 starts.
 
 Minutes of model loading, runs x the signoff row of section 1 (wall per run on one core; 2 cores
@@ -89,15 +89,15 @@ assumed to halve it, as signoff runs ngspice side by side):
 |---|---|---|---|---|
 | bgr_sky130 | 225 | 0.198 | 0.74 | 0.37 |
 | bgr_sg13g2 | 225 | 0.169 | 0.63 | 0.32 |
-| prims_sky130 (now; with the mismatch bench) | 3; 43 | 0.198 | 0.01; 0.14 | 0.01; 0.07 |
-| prims_sg13g2 (with the mismatch bench) | 43 | 0.169 | 0.12 | 0.06 |
+| prims_sky130 (now; with the mismatch bench) | 6; 46 | 0.198 | 0.02; 0.15 | 0.01; 0.08 |
+| prims_sg13g2 (with the mismatch bench) | 46 | 0.169 | 0.13 | 0.06 |
 | csa_sky130, csa_sg13g2 | not planned yet | | | |
-| **all, with the mismatch benches** | **536** | | **1.63** | **0.82** |
+| **all, with the mismatch benches** | **542** | | **1.65** | **0.83** |
 
 Against the 60-minute CI limit, model loading under signoff is under 1 minute on 2 cores. Were the
 benches to load the SKY130 models through `.lib` (outside signoff, for example an own test or a
-study), the 268 SKY130 runs would cost 11.7 minutes (5.9 on 2 cores) with the combined library and
-36.4 minutes (18.2 on 2 cores) with the kit's ngspice library.
+study), the 271 SKY130 runs would cost 11.8 minutes (5.9 on 2 cores) with the combined library and
+36.8 minutes (18.4 on 2 cores) with the kit's ngspice library.
 
 Assumptions, stated plainly:
 - After the layout lands each row is simulated on the extracted netlist only (`signoff help spec`:
@@ -128,6 +128,10 @@ by side). Nothing was missing, so no package was installed.
 | own tests (tests/run.tcl in Magic, 122 cases) | 3 | 0.05 |
 | signoff run signoff/prims_sky130.toml (DRC, LVS, extraction, 3 bench runs, 1 fault) | 8 | 0.13 |
 | **.ci/run in all** | **11** | **0.2** |
+
+After the pair bench (commit: filled by the lead; 6 bench runs), `.ci/run` in a working copy (not a
+clean clone; its own empty HOME) took 25 s: make gallery 4 s, own tests 4 s (137 cases), signoff run
+17 s. Other jobs on the machine were not stopped for it.
 
 Not measured: the same on a 2-core machine (the faults and DRC run side by side under signoff, so
 expect up to about twice as long), and any step of the reference, which is not built.

@@ -1,14 +1,19 @@
-# Mirror bench of the SKY130 gallery
+# Mirror and pair bench of the SKY130 gallery
 
-The DC ratio bench of the gallery's two mirrors ("Architecture: KRAB analog primitives and the
-sub-1V reference", section 4 "The primitive library", the gallery; section 7 "Specification and
-benches"). Figures: commit 48caf9c, commands below.
+The DC ratio benches of the gallery's 13 MOS cells: its 8 mirrors and its 5 pairs ("Architecture:
+KRAB analog primitives and the sub-1V reference", section 4 "The primitive library", the gallery;
+section 7 "Specification and benches"); the 3 guard rings hold no device and have no bench.
+Figures of the first two mirrors (nfet_mirror_interdigitated, pfet_lvt_mirror_1_1_3): commit
+48caf9c; of the other 11 cells and of the pair bench: commit: filled by the lead. Commands below.
 
 | file | what |
 |---|---|
-| prims/bench/tb_mirror_ratio.sch | the xschem testbench; `make gallery KIT=sky130` netlists it to build/sky130/bench/tb_mirror_ratio.spice |
-| prims/bench/mirror_clm_check.spice | the second simulation of section "Check" |
-| tests/test_mirror_bench.tcl, tests/cases/mirror_bench_fixture.spice | the bench's own tests (ideal stand-in mirrors) |
+| prims/bench/tb_mirror_ratio.sch | the mirrors' xschem testbench; `make gallery KIT=sky130` netlists it to build/sky130/bench/tb_mirror_ratio.spice |
+| prims/bench/tb_pair_ratio.sch | the pairs' xschem testbench; `make gallery KIT=sky130` netlists it to build/sky130/bench/tb_pair_ratio.spice |
+| prims/bench/mirror_clm_check.spice | the second simulation of section "Check" (the vdd/2 figures) |
+| prims/bench/ratio_bias_check.spice | the second simulation of section "Bias" (gm/Id of each cell's unit at the bench's current) |
+| tests/test_mirror_bench.tcl, tests/cases/mirror_bench_fixture.spice | the mirror bench's own tests (ideal stand-in mirrors) |
+| tests/test_pair_bench.tcl, tests/cases/pair_bench_fixture.spice | the pair bench's own tests (ideal stand-in pairs) |
 
 ## Bench
 
@@ -25,6 +30,32 @@ figures (`*_halfvdd_err_pct`) are stretch rows with no limit: they come from the
 from where its outputs sit, not from the layout. Only the mirrors are the block; the sources, VCVS
 and ammeters are bench elements.
 
+The generators' other six mirrors are in the same bench, equal-VDS copy only, each with its own
+reference current into (nfet) or out of (pfet) D0 and a VCVS holding every output at v(D0). The
+1:2:3:4 mirror without a diode (ports G D0 D1 D2 D3 S B) has G tied to D0 in the bench, so D0 is
+its diode. k is the drawn ratio of Dk to D0: nfet_mirror_1_1_min 1; nfet_mirror_1_2_dummies2 2;
+nfet_lvt_mirror_1_2_3_4_gate 2, 3, 4; pfet_hvt_mirror_2_1_centroid 1/2 (D0 is the two-step
+branch); pfet_mirror_rows2_ring_min 1; pfet_lvt_mirror_1_3_min 3. Figures
+`CELL_dK_err_pct`, `CELL_dK_err_abs_pct` (the row), `CELL_dK_ratio` = I(Dk)/I(D0),
+`CELL_iref_ua`, and the diode's `CELL_vgs0_v` (nfet) or `CELL_vsg0_v` (pfet).
+
+The pair bench (prims/bench/tb_pair_ratio.sch) takes the gallery's five pairs:
+- shared source (nfet_pair_abba, nfet_pair_abba_baab, nfet_pair_wide_dummies2; ports D1 D2 G1 G2 S
+  B): G1, G2, D1 and D2 all at vcm = 1.0 V (D1 and D2 through 0 V ammeters), B at ground, and an
+  ideal tail sinking twice the branch current from S. Each device then sees VDS = VGS, as a diode;
+  with equal gate, drain and source voltages at the ports, the current imbalance is the figure:
+  err = 100 (I(D2) / I(D1) - 1). The shared source sits 0.26 to 0.32 V above ground (printed as
+  `CELL_vs_v`).
+- one gate line, separate sources (nfet_pair_1_8, pfet_lvt_pair_1_50_rows2; ports G D1 D2 S1 S2 B):
+  S1, S2 and B at the rail (ground, or vdd for the pfet), G tied to D1, a reference current into
+  (out of) D1, D2 held at v(D1) by a VCVS through a 0 V ammeter, as in the mirror bench:
+  err = 100 (I(D2) / (K I(D1)) - 1), K = 8 and 50 (D2 has K times D1's units).
+
+Figures `CELL_d2_err_pct`, `CELL_d2_err_abs_pct` (the row), `CELL_d2_ratio` = I(D2)/I(D1),
+`CELL_d1_ua`, and `CELL_vs_v` or the diode's `CELL_vgs1_v` / `CELL_vsg1_v`. The rows limit the
+absolute figures to 1 % at the three corners. Every MOS cell that a bench measures has
+`parasitics = "rc"` in the configuration, so the rows see the wiring's resistance.
+
 ## Bias
 
 iref = 10 uA per ratio step (D0 is one step, 2 units of W = 4 um (2 fingers of 2 um), L = 1 um).
@@ -34,12 +65,71 @@ the diode leaves at least 0.96 V at 1.62 V (ss_hot), and 10 uA should stay far a
 junction leakage at 100 C (expected from the sizes; not simulated apart). gm/Id is printed by
 prims/bench/mirror_clm_check.spice (section "Check"), VGS by the bench.
 
+The other 11 cells: each current puts the units of the reference branch (both branches of a
+shared-source pair) at about 0.55 of their weak-inversion gm/Id at tt, 27 C, i.e. an inversion
+coefficient IC of 1.0 to 1.6 in the EKV form gm/Id = (gm/Id)wi 2 / (1 + sqrt(1 + 4 IC)); moderate
+inversion is IC 0.1 to 10, a fraction of 0.92 down to 0.27. gm/Id of one unit, diode-connected with
+source and bulk at its rail, at the bench's current per unit and at 1 nA (weak inversion), from
+`(cd build/sky130/bench && cp $PDK_ROOT/sky130A/libs.tech/ngspice/spinit .spiceinit && ngspice -b
+../../../prims/bench/ratio_bias_check.spice)`, tt, 1.8 V, 27 C (commit: filled by the lead). The
+first two rows are the mirrors above, for comparison (the pfet lvt unit at 10 uA per step sits
+deeper, IC about 5). W per unit is its fingers times the finger width; density per um of W and
+per square (W/L).
+
+| cell | reference branch | branch current (uA) | per unit (uA) | uA/um | uA/square | gm/Id (1/V) | gm/Id at 1 nA (1/V) | fraction | IC | VGS or VSG (V) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| nfet_mirror_interdigitated | D0, 2 units of W/L = 4/1 um | 10 | 5 | 1.25 | 1.25 | 15.6 | 27.9 | 0.56 | 1.4 | 0.672 |
+| pfet_lvt_mirror_1_1_3 | D0, 2 units of W/L = 4/1 um | 10 | 5 | 1.25 | 1.25 | 8.3 | 22.9 | 0.36 | 4.9 | 0.645 |
+| nfet_mirror_1_1_min | D0, 1 unit of W/L = 0.42/0.15 um | 2 | 2 | 4.76 | 0.714 | 15.5 | 27.3 | 0.57 | 1.3 | 0.747 |
+| nfet_mirror_1_2_dummies2 | D0, 1 unit of W/L = 3/0.5 um | 10 | 10 | 3.33 | 1.67 | 13.9 | 25.5 | 0.54 | 1.5 | 0.738 |
+| nfet_lvt_mirror_1_2_3_4_gate | D0, 1 unit of W/L = 12/2 um | 5 | 5 | 0.417 | 0.833 | 17.7 | 31.3 | 0.56 | 1.4 | 0.515 |
+| pfet_hvt_mirror_2_1_centroid | D0, 4 units of W/L = 2/0.5 um | 4 | 1 | 0.5 | 0.25 | 14.9 | 26.0 | 0.57 | 1.3 | 1.039 |
+| pfet_mirror_rows2_ring_min | D0, 2 units of W/L = 4/1 um | 4 | 2 | 0.5 | 0.5 | 13.1 | 24.3 | 0.54 | 1.6 | 1.075 |
+| pfet_lvt_mirror_1_3_min | D0, 2 units of W/L = 0.42/0.35 um | 0.5 | 0.25 | 0.595 | 0.208 | 12.1 | 22.2 | 0.54 | 1.5 | 0.316 |
+| nfet_pair_abba | D1 and D2, 2 units each of W/L = 4/1 um | 10 each | 5 | 1.25 | 1.25 | 15.6 | 27.9 | 0.56 | 1.4 | 0.672 |
+| nfet_pair_abba_baab | D1 and D2, 4 units each of W/L = 4/1 um | 20 each | 5 | 1.25 | 1.25 | 15.6 | 27.9 | 0.56 | 1.4 | 0.672 |
+| nfet_pair_wide_dummies2 | D1 and D2, 2 units each of W/L = 80/4 um | 50 each | 25 | 0.312 | 1.25 | 16.6 | 27.0 | 0.62 | 1.0 | 0.629 |
+| nfet_pair_1_8 | D1, 1 unit of W/L = 4/1 um (D2 40 uA) | 5 | 5 | 1.25 | 1.25 | 15.6 | 27.9 | 0.56 | 1.4 | 0.672 |
+| pfet_lvt_pair_1_50_rows2 | D1, 2 units of W/L = 1/1 um (D2 25 uA) | 0.5 | 0.25 | 0.25 | 0.25 | 12.8 | 23.1 | 0.56 | 1.4 | 0.470 |
+
+The output branches carry k times the reference current at the same density. The shared-source
+pairs in the bench have S 0.26 to 0.32 V above the bulk, which the table's units (S at the bulk) do
+not have. The pfet units' gm/Id still rises by 2 to 8 % from 2 nA to 1 nA (an exploration run in the
+working copy, not kept; the nfet units' by 1 to 2 %), so for them the fraction is an upper bound
+and IC a lower bound. The smallest currents (0.5 uA) are far above the junction leakage of these
+drains at 100 C as expected from their size (not simulated apart; the ss_hot runs include the
+model's junction currents).
+
 ## Limit
 
 1 % on |err| at equal VDS. At this bias 1 % is 0.6 mV (nfet) to 1.2 mV (pfet) of VGS, i.e. 40 to
 120 ohm of extra source wiring in one branch at 10 to 30 uA: a layout fault. A unit left out gives
 17 % (pfet D2) to 50 % (a 2-unit branch). Random mismatch is not in this row; it is left to the
 Monte Carlo bench of section 7.
+
+The same limit on the other 11 cells. 1 % of current takes a VGS difference of 0.01 / (gm/Id),
+i.e. 10 mV divided by gm/Id in 1/V; divided by the largest branch current it is the extra source
+resistance in that branch that reaches the limit. The smallest error of one unit left out is
+100 / n % for an n-unit output branch (its current falls by 1/n) and 100 / (n0 - 1) % for an
+n0-unit reference branch.
+
+| cell | 1 % in VGS (mV) | largest branch (uA) | extra source wiring for 1 % (ohm) | one unit left out (%) |
+|---|---|---|---|---|
+| nfet_mirror_1_1_min | 0.65 | 2 | 320 | 100 (D1, 1 unit) |
+| nfet_mirror_1_2_dummies2 | 0.72 | 20 | 36 | 50 (D1, 2 units) |
+| nfet_lvt_mirror_1_2_3_4_gate | 0.57 | 20 | 28 | 25 (D3, 4 units) |
+| pfet_hvt_mirror_2_1_centroid | 0.67 | 4 | 170 | 33 (D0, 4 units) |
+| pfet_mirror_rows2_ring_min | 0.76 | 4 | 190 | 50 (D1, 2 units) |
+| pfet_lvt_mirror_1_3_min | 0.83 | 1.5 | 550 | 17 (D1, 6 units) |
+| nfet_pair_abba | 0.64 | 10 | 64 | 50 (2 units a side) |
+| nfet_pair_abba_baab | 0.64 | 20 | 32 | 25 (4 units a side) |
+| nfet_pair_wide_dummies2 | 0.60 | 50 | 12 | 50 (2 units a side) |
+| nfet_pair_1_8 | 0.64 | 40 | 16 | 12.5 (D2, 8 units) |
+| pfet_lvt_pair_1_50_rows2 | 0.78 | 25 | 31 | 1.0 (D2, 100 units) |
+
+One of the 100 D2 units of the 1:50 pair left out gives 1.0 %, at the limit itself: with the wiring's
+-0.36 % (section "Figures") the sum is about -1.36 % and fails, but the row is no reliable catch of a
+single missing D2 unit there. Every other cell's unit left out is 12 times the limit or more.
 
 ## Figures
 
@@ -71,6 +161,58 @@ is why the configuration turns "rc" on for the mirrors. `signoff run signoff/pri
 48caf9c ends SIGNOFF OPEN: spec passes; only lvs on guard_ring, which has its own 'tool:' pending
 row, is open.
 
+The other 11 cells, made at commit: filled by the lead (a working copy after `make gallery
+KIT=sky130`) by `signoff sim signoff/prims_sky130.toml tb_mirror_ratio --corner C` and
+`signoff sim signoff/prims_sky130.toml tb_pair_ratio --corner C`, on the extracted netlists with
+`parasitics = "rc"` on every measured cell, and the same with `--schematic`. The same runs repeated
+the first two mirrors' figures above to the printed digits, except the schematic's equal-VDS
+noise (now -1.1e-10 to 5.4e-11 %). err in %, signed; the rows limit its absolute
+value to 1.
+
+| figure | tt 1.8 V 27 C | ss_hot 1.62 V 100 C | ff_cold 1.98 V -20 C | schematic, largest abs of the 3 corners |
+|---|---|---|---|---|
+| nfet_mirror_1_1_min_d1_err_pct | 0.0013319 | 0.0011625 | 0.0015039 | 5.2e-11 |
+| nfet_mirror_1_2_dummies2_d1_err_pct | 0.0071342 | 0.0060683 | 0.0080668 | 6.5e-11 |
+| nfet_lvt_mirror_1_2_3_4_gate_d1_err_pct | 0.18577 | 0.16315 | 0.20577 | 1.8e-10 |
+| nfet_lvt_mirror_1_2_3_4_gate_d2_err_pct | 0.24708 | 0.21701 | 0.27367 | 2.9e-10 |
+| nfet_lvt_mirror_1_2_3_4_gate_d3_err_pct | 0.26913 | 0.23633 | 0.29813 | 3.2e-10 |
+| pfet_hvt_mirror_2_1_centroid_d1_err_pct | -0.00053947 | -0.00041214 | -0.00065742 | 5.7e-11 |
+| pfet_mirror_rows2_ring_min_d1_err_pct | -5.1338e-07 | -3.5795e-07 | -6.6881e-07 | 3e-11 |
+| pfet_lvt_mirror_1_3_min_d1_err_pct | -0.00094939 | -0.00079759 | -0.0011857 | 1.4e-10 |
+| nfet_pair_abba_d2_err_pct | -0.0098277 | -0.0085941 | -0.010955 | 0 |
+| nfet_pair_abba_baab_d2_err_pct | -7.041e-06 | -6.9422e-06 | -7.1398e-06 | 6.9e-11 |
+| nfet_pair_wide_dummies2_d2_err_pct | -0.59092 | -0.50725 | -0.66007 | 4.4e-10 |
+| nfet_pair_1_8_d2_err_pct | -0.65332 | -0.57166 | -0.72556 | 1.5e-10 |
+| pfet_lvt_pair_1_50_rows2_d2_err_pct | -0.36457 | -0.3312 | -0.3952 | 4.4e-09 |
+
+| figure (extracted, rc) | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| nfet_mirror_1_1_min_vgs0_v (V) | 0.74781 | 0.77587 | 0.71698 |
+| nfet_mirror_1_2_dummies2_vgs0_v (V) | 0.73872 | 0.73599 | 0.73572 |
+| nfet_lvt_mirror_1_2_3_4_gate_vgs0_v (V) | 0.51634 | 0.49926 | 0.52286 |
+| pfet_hvt_mirror_2_1_centroid_vsg0_v (V) | 1.0384 | 0.94342 | 1.0884 |
+| pfet_mirror_rows2_ring_min_vsg0_v (V) | 1.0758 | 0.97793 | 1.1327 |
+| pfet_lvt_mirror_1_3_min_vsg0_v (V) | 0.31645 | 0.32064 | 0.27639 |
+| nfet_pair_abba_vs_v (V) | 0.2701 | 0.2824 | 0.26492 |
+| nfet_pair_abba_baab_vs_v (V) | 0.27007 | 0.28238 | 0.2649 |
+| nfet_pair_wide_dummies2_vs_v (V) | 0.29845 | 0.31584 | 0.28987 |
+| nfet_pair_1_8_vgs1_v (V) | 0.67244 | 0.65701 | 0.67911 |
+| pfet_lvt_pair_1_50_rows2_vsg1_v (V) | 0.46985 | 0.43082 | 0.4658 |
+| nfet_lvt_mirror_1_2_3_4_gate_d3_ratio | 4.0108 | 4.0095 | 4.0119 |
+| pfet_hvt_mirror_2_1_centroid_d1_ratio | 0.499997 | 0.499998 | 0.499997 |
+| nfet_pair_1_8_d2_ratio | 7.9477 | 7.9543 | 7.942 |
+| pfet_lvt_pair_1_50_rows2_d2_ratio | 49.818 | 49.834 | 49.802 |
+
+Every row holds at every corner. Three cells use much of the limit: nfet_pair_1_8 (-0.73 % at
+ff_cold), nfet_pair_wide_dummies2 (-0.66 %) and pfet_lvt_pair_1_50_rows2 (-0.40 %), then
+nfet_lvt_mirror_1_2_3_4_gate (0.30 % on D3). Their schematic errors are noise, and with
+parasitics "c" on these four cells (a scratch configuration in the working copy, removed after the
+run; tt only) their extracted errors fell to 0 to 4e-9 %: the figure is the wire resistance of the
+drawn cells, carrying 20 to 50 uA. For the 1:8 pair, -0.65 % at gm/Id = 15.6 /V is 0.42 mV of
+VGS, about 10 ohm of source wiring shared by D2's 40 uA (an estimate from the figure, not an
+extraction of that resistance). The figure grows with the branch current: at twice these currents
+the 1:8 pair would be near the limit (a first-order estimate, not simulated).
+
 ## Check
 
 Run at tt, 1.8 V, 27 C, at commit 48caf9c after `make gallery`, by `(cd build/sky130/bench && cp $PDK_ROOT/sky130A/libs.tech/ngspice/spinit
@@ -87,12 +229,45 @@ channel-length modulation err ~ 100 (gds/Id) (VDS - VDS(D0)).
 | pmirror_d2_ratio (drawn 3: 12 D2 fingers, 4 D0 fingers in the extracted netlist) | 3 | 3.0001 | 1.00 |
 | equal-VDS err, schematic vs extracted | 1e-11 % (schematic) | 0.02 % (rc wiring) | |
 
+The ratio pairs' ratio (a new figure kind of the pair bench) against the drawn ratio counted in
+the extracted netlists that `signoff run signoff/prims_sky130.toml` leaves in
+build/signoff/prims_sky130/netlists/, commit: filled by the lead: the summed W of the devices whose
+drain or source is on net D1, D2 (or Dk), by
+
+    awk '/^X/ { w = ""; for (i = 1; i <= NF; i++) if ($i ~ /^w=/) w = substr($i, 3);
+                for (i = 2; i <= 4; i += 2) { n = $i; sub(/__.*/, "", n);
+                  if (n ~ /^D[0-9]$/) { W[n] += w; N[n]++ } } }
+         END { for (n in W) printf "%s: %d devices, W = %g um\n", n, N[n], W[n] }' \
+        build/signoff/prims_sky130/netlists/CELL.spice
+
+(all devices of a cell have the same L).
+
+| quantity | from the extracted devices | bench (extracted, rc, tt) | bench / count |
+|---|---|---|---|
+| nfet_pair_1_8_d2_ratio | 8: D2 16 devices, 32 um; D1 2 devices, 4 um | 7.9477 | 0.9935 |
+| pfet_lvt_pair_1_50_rows2_d2_ratio | 50: D2 100 devices, 100 um; D1 2 devices, 2 um | 49.818 | 0.9964 |
+| nfet_lvt_mirror_1_2_3_4_gate_d1, d2, d3_ratio | 2, 3, 4: 24, 36, 48 um against D0 12 um | 2.0037, 3.0074, 4.0108 | 1.002 to 1.003 |
+| pfet_hvt_mirror_2_1_centroid_d1_ratio | 0.5: D1 4 um against D0 8 um | 0.499997 | 1.000 |
+| the same ratios on the schematic (`--schematic`) | 8, 50, 2, 3, 4, 0.5 | 8, 50, 2, 3, 4, 0.5 | 1 |
+
+The bench agrees with the count within 0.7 %, and its err has the sign of ratio - K (7.9477 < 8,
+err -0.65 %). A factor of 2 (4 or 16, 25 or 100), D1 and D2 swapped (1/8, 1/50) or a ratio not
+divided by K would stand out. The shared-source pairs' sign is held by the tests on stand-ins (D2
+above D1 gives a positive err, D1 above D2 a negative one), not by a second simulation.
+
 The first-order estimate is 8 % (nfet) and 16 % (pfet) above the bench (as expected if gds/Id
 falls as VDS grows; not simulated apart);
 a factor of 2 or a swapped sign in the bench would stand out, and so would D1 and D2 swapped
 (ratio 1/3) or the 1:3 branch not divided by 3. The tests (tests/test_mirror_bench.tcl) hold the
 bench's arithmetic on ideal stand-ins: 1.1 % high and low (just past the limit, the absolute figure
 positive both ways), 0.9 % (inside), unequal D1 and D2 errors in both orders, +3.0 % at vdd/2 for a
-known output conductance, and no figure without the cells or without a reference current.
+known output conductance, and no figure without the cells or without a reference current. The same
+cases cover the other six mirrors (each at its drawn ratio, 1.1 % high and low, 0.9 % both ways, a
+different error on every output in one order and the reverse, one cell missing, no reference
+current), and tests/test_pair_bench.tcl does the same for the pair bench (D2 above and below D1 or
+K I(D1), each pair its own figure in both orders, the tail's split and the shared source's voltage,
+no cells, one cell missing, no tail or reference current).
 
-Not run: mismatch (`--samples`), other corners than the three of the configuration.
+Not run: mismatch (`--samples`), other corners than the three of the configuration, the vdd/2
+copies for the other 11 cells (equal VDS only), and a second simulation of a shared-source pair's
+imbalance (for example a known gate offset against -(gm/Id) dV).
