@@ -6,7 +6,7 @@ against the 60-minute CI limit on 2 cores. Renewed by each issue that adds runs.
 
 Figures: section 1 by `tests/cases/budget/measure.sh 5` in a clean clone of commit 48caf9c (2 min 7 s
 in all); section 2 computed from section 1 and the locked limits; section 3 by `.ci/run` in a clean
-clone of commit 48caf9c with HOME=/nonexistent.
+clone of commit db1e62f with an empty temporary HOME.
 
 ## 1. Seconds per ngspice invocation (model load)
 
@@ -118,20 +118,19 @@ Assumptions, stated plainly:
 ## 3. CI steps (minutes)
 
 From the `ci-step` lines that `.ci/run` and the Makefile print (whole seconds), one run in a clean
-clone of commit 48caf9c, HOME=/nonexistent, on this machine (8 cores; signoff runs its checks side
-by side). Nothing was missing, so no package was installed.
+clone of commit db1e62f (the gallery of 16 cells, the mirror and pair benches, 137 own cases), with
+an empty temporary HOME, on this machine (8 cores; signoff runs its checks side by side). Nothing was
+missing, so no package was installed. Other jobs on the machine were not stopped for it.
 
 | step | seconds | minutes |
 |---|---|---|
 | apt/pip installs (checks only) | 0 | 0.0 |
-| make gallery KIT=sky130 (layouts, GDS, schematics, netlists, bench deck) | 0 to 1 | 0.0 |
-| own tests (tests/run.tcl in Magic, 122 cases) | 3 | 0.05 |
-| signoff run signoff/prims_sky130.toml (DRC, LVS, extraction, 3 bench runs, 1 fault) | 8 | 0.13 |
-| **.ci/run in all** | **11** | **0.2** |
+| make gallery KIT=sky130 (16 layouts, GDS, schematics, netlists, 2 bench decks) | 2 | 0.03 |
+| own tests (tests/run.tcl in Magic, 137 cases) | 3 | 0.05 |
+| signoff run signoff/prims_sky130.toml (DRC, LVS, extraction of 16 cells, 6 bench runs, 1 fault) | 16 | 0.27 |
+| **.ci/run in all** | **21** | **0.35** |
 
-After the pair bench (commit: filled by the lead; 6 bench runs), `.ci/run` in a working copy (not a
-clean clone; its own empty HOME) took 25 s: make gallery 4 s, own tests 4 s (137 cases), signoff run
-17 s. Other jobs on the machine were not stopped for it.
+An earlier run, at commit 48caf9c (5 cells, 3 bench runs, 122 cases), took 11 s in all.
 
 Not measured: the same on a 2-core machine (the faults and DRC run side by side under signoff, so
 expect up to about twice as long), and any step of the reference, which is not built.

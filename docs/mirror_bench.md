@@ -4,7 +4,7 @@ The DC ratio benches of the gallery's 13 MOS cells: its 8 mirrors and its 5 pair
 KRAB analog primitives and the sub-1V reference", section 4 "The primitive library", the gallery;
 section 7 "Specification and benches"); the 3 guard rings hold no device and have no bench.
 Figures of the first two mirrors (nfet_mirror_interdigitated, pfet_lvt_mirror_1_1_3): commit
-48caf9c; of the other 11 cells and of the pair bench: commit: filled by the lead. Commands below.
+48caf9c; of the other 11 cells and of the pair bench: commit db1e62f. Commands below.
 
 | file | what |
 |---|---|
@@ -71,7 +71,7 @@ coefficient IC of 1.0 to 1.6 in the EKV form gm/Id = (gm/Id)wi 2 / (1 + sqrt(1 +
 inversion is IC 0.1 to 10, a fraction of 0.92 down to 0.27. gm/Id of one unit, diode-connected with
 source and bulk at its rail, at the bench's current per unit and at 1 nA (weak inversion), from
 `(cd build/sky130/bench && cp $PDK_ROOT/sky130A/libs.tech/ngspice/spinit .spiceinit && ngspice -b
-../../../prims/bench/ratio_bias_check.spice)`, tt, 1.8 V, 27 C (commit: filled by the lead). The
+../../../prims/bench/ratio_bias_check.spice)`, tt, 1.8 V, 27 C (commit db1e62f). The
 first two rows are the mirrors above, for comparison (the pfet lvt unit at 10 uA per step sits
 deeper, IC about 5). W per unit is its fingers times the finger width; density per um of W and
 per square (W/L).
@@ -161,7 +161,7 @@ is why the configuration turns "rc" on for the mirrors. `signoff run signoff/pri
 48caf9c ends SIGNOFF OPEN: spec passes; only lvs on guard_ring, which has its own 'tool:' pending
 row, is open.
 
-The other 11 cells, made at commit: filled by the lead (a working copy after `make gallery
+The other 11 cells, made at commit db1e62f (a clean clone after `make gallery
 KIT=sky130`) by `signoff sim signoff/prims_sky130.toml tb_mirror_ratio --corner C` and
 `signoff sim signoff/prims_sky130.toml tb_pair_ratio --corner C`, on the extracted netlists with
 `parasitics = "rc"` on every measured cell, and the same with `--schematic`. The same runs repeated
@@ -231,7 +231,7 @@ channel-length modulation err ~ 100 (gds/Id) (VDS - VDS(D0)).
 
 The ratio pairs' ratio (a new figure kind of the pair bench) against the drawn ratio counted in
 the extracted netlists that `signoff run signoff/prims_sky130.toml` leaves in
-build/signoff/prims_sky130/netlists/, commit: filled by the lead: the summed W of the devices whose
+build/signoff/prims_sky130/netlists/, commit db1e62f: the summed W of the devices whose
 drain or source is on net D1, D2 (or Dk), by
 
     awk '/^X/ { w = ""; for (i = 1; i <= NF; i++) if ($i ~ /^w=/) w = substr($i, 3);
