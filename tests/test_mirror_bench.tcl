@@ -4,10 +4,7 @@
 # mirrors' ports lists (written by prims/xschem.tcl), the cells are replaced by the ideal stand-ins of
 # tests/cases/mirror_bench_fixture.spice whose output currents are set exactly, and ngspice runs it.
 # xschem and ngspice must be on PATH (a check that can't run fails).
-# (prims/xschem.tcl is sourced only when no other test file has: sourcing it again resets its variables)
-if {[info commands krab::xschem::write] eq ""} {
-    source [file join [file dirname [file normalize [info script]]] .. prims xschem.tcl]
-}
+source [file join [file dirname [file normalize [info script]]] bench_lib.tcl]
 
 namespace eval krab::test::mbench {
     variable root [file dirname [file dirname [file normalize [info script]]]]
@@ -16,54 +13,18 @@ namespace eval krab::test::mbench {
     variable body {}
 }
 
-# The bench netlisted by xschem with the sky130 xschemrc, the gallery's symbols replaced by
-# device-less symbols with the same ports; the .subckt copies that xschem appends are dropped (as
-# signoff drops a deck's own cells). Netlisted once per run.
+# The bench netlisted once per run against device-less symbols of the gallery's mirrors.
 proc krab::test::mbench::body {} {
     variable body
     variable tmp
-    variable root
     if {$body ne ""} { return $body }
-    foreach tool {xschem ngspice} {
-        if {[auto_execok $tool] eq ""} { error "$tool is not on PATH: the mirror bench cannot be checked" }
-    }
-    if {![info exists ::env(PDK_ROOT)]} { error "PDK_ROOT is not set" }
-    set lib [file join $tmp symbols]
-    file mkdir $lib
-    krab::xschem::write $lib nfet_mirror_interdigitated {D0 D1 S B} {}
-    krab::xschem::write $lib pfet_lvt_mirror_1_1_3 {D0 D1 D2 S B} {}
+    set cells {nfet_mirror_interdigitated {D0 D1 S B} pfet_lvt_mirror_1_1_3 {D0 D1 D2 S B}
+               nfet_lvt_mirror_1_2_3_4_gate {G D0 D1 D2 D3 S B}}
     foreach cell {nfet_mirror_1_1_min nfet_mirror_1_2_dummies2 pfet_hvt_mirror_2_1_centroid
                   pfet_mirror_rows2_ring_min pfet_lvt_mirror_1_3_min} {
-        krab::xschem::write $lib $cell {D0 D1 S B} {}
+        dict set cells $cell {D0 D1 S B}
     }
-    krab::xschem::write $lib nfet_lvt_mirror_1_2_3_4_gate {G D0 D1 D2 D3 S B} {}
-    set home [file join $tmp home]
-    file mkdir [file join $home .xschem]
-    set saved {}
-    foreach v {HOME PDK XSCHEM_USER_LIBRARY_PATH} { if {[info exists ::env($v)]} { dict set saved $v $::env($v) } }
-    set ::env(HOME) $home
-    set ::env(PDK) sky130A
-    set ::env(XSCHEM_USER_LIBRARY_PATH) $lib
-    set rc [file join $::env(PDK_ROOT) sky130A libs.tech xschem xschemrc]
-    set failed [catch {exec xschem -n -s -q -x --rcfile $rc --tcl {set undo_type memory} -o $tmp \
-                           -N tb_mirror_ratio.spice [file join $root prims bench tb_mirror_ratio.sch] 2>@1} msg]
-    foreach v {HOME PDK XSCHEM_USER_LIBRARY_PATH} {
-        if {[dict exists $saved $v]} { set ::env($v) [dict get $saved $v] } else { unset ::env($v) }
-    }
-    if {$failed} { error "xschem failed on the bench: $msg" }
-    set file [file join $tmp tb_mirror_ratio.spice]
-    if {![file isfile $file]} { error "xschem wrote no bench deck: $msg" }
-    set text [krab::test::read_file $file]
-    if {[string match "*IS MISSING*" $text]} { error "xschem did not find a symbol of the bench:\n$text" }
-    # drop the first (title) line and the appended cell copies
-    set out {}
-    set skip 0
-    foreach l [lrange [split $text \n] 1 end] {
-        if {[regexp -nocase {^\.subckt\s+(nfet|pfet)_\w*mirror\w*\s} $l]} { set skip 1 }
-        if {!$skip} { lappend out $l }
-        if {$skip && [regexp -nocase {^\.ends} $l]} { set skip 0 }
-    }
-    set body [join $out \n]
+    set body [krab::test::bench::netlist tb_mirror_ratio $cells $tmp]
     return $body
 }
 
@@ -77,27 +38,12 @@ proc krab::test::mbench::run {params {fixture 1} {edit {}}} {
     variable n
     incr n
     set dir [file join $tmp run$n]
-    file mkdir $dir
     variable others
     set p {kn1 1 kp1 1 kp2 3 gout 0}
     foreach {fig k nominal} $others { dict set p $k $nominal }
     set p [dict merge $p $params]
-    set deck "* mirror bench on ideal stand-ins\n.param vdd=1.8"
-    dict for {k v} $p { append deck " $k=$v" }
-    append deck \n
-    if {$fixture} { append deck ".include [file join $root tests cases mirror_bench_fixture.spice]\n" }
-    append deck [string map $edit [body]] \n
-    set f [open [file join $dir deck.spice] w]
-    puts -nonewline $f $deck
-    close $f
-    catch {exec ngspice -b [file join $dir deck.spice] 2>@1} log
-    set figures {}
-    foreach l [split $log \n] {
-        if {[regexp {^(\w+) = ([-+0-9.eE]+)\s*$} $l -> name value] && [string is double -strict $value]} {
-            dict set figures $name $value
-        }
-    }
-    return $figures
+    set fx [expr {$fixture ? [file join $root tests cases mirror_bench_fixture.spice] : ""}]
+    return [krab::test::bench::run $dir "mirror bench on ideal stand-ins" $p $fx [string map $edit [body]]]
 }
 
 # check that FIGURES holds NAME within 1e-6 of WANT (percent figures are set to 1e-4 % here)
