@@ -15,9 +15,7 @@ CONFIGS  := prims_sky130
 # Magic's tech per kit (architecture section 2, "Kits")
 magicrc_sky130 := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 magicrc_sg13g2 := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-# xschem's kit setup per kit, and the gallery's benches (xschem testbenches in prims/bench/)
-pdk_sky130      := sky130A
-pdk_sg13g2      := ihp-sg13g2
+# the gallery's benches per kit (xschem testbenches in prims/bench/)
 benches_sky130  := tb_mirror_ratio tb_pair_ratio
 benches_sg13g2  :=
 MAGIC := magic -dnull -noconsole
@@ -36,21 +34,9 @@ gallery:
 	  $(MAKE) --no-print-directory benches KIT=$(KIT))
 
 # Each bench prims/bench/TB.sch netlisted to the plain ngspice deck build/<kit>/bench/TB.spice
-# (signoff supplies the models, the cells, {vdd} and the temperature). The gallery's generated
-# symbols are on xschem's search path through XSCHEM_USER_LIBRARY_PATH (read by the kit's
-# xschemrc). xschem exits 0 when a symbol is missing, so each deck is checked for its comment.
+# (signoff supplies the models, the cells, {vdd} and the temperature), by prims/netlist.sh --bench.
 benches:
-	@set -e; for tb in $(benches_$(KIT)); do \
-	  mkdir -p build/$(KIT)/bench "$$HOME/.xschem"; rm -f build/$(KIT)/bench/$$tb.spice; \
-	  PDK=$(pdk_$(KIT)) XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/build/$(KIT)/xschem \
-	    xschem -n -s -q -x --rcfile $(PDK_ROOT)/$(pdk_$(KIT))/libs.tech/xschem/xschemrc \
-	    --tcl 'set undo_type memory' -o $(CURDIR)/build/$(KIT)/bench -N $$tb.spice \
-	    $(CURDIR)/prims/bench/$$tb.sch </dev/null >build/$(KIT)/bench/$$tb.log 2>&1 || \
-	    { cat build/$(KIT)/bench/$$tb.log; exit 1; }; \
-	  test -s build/$(KIT)/bench/$$tb.spice || { echo "benches: xschem wrote no $$tb.spice"; exit 1; }; \
-	  if grep -q 'IS MISSING' build/$(KIT)/bench/$$tb.spice; then \
-	    echo "benches: $$tb: a symbol is missing:"; grep 'IS MISSING' build/$(KIT)/bench/$$tb.spice; exit 1; fi; \
-	  echo "benches: wrote build/$(KIT)/bench/$$tb.spice"; done
+	@if [ -n "$(benches_$(KIT))" ]; then prims/netlist.sh --bench $(KIT) $(benches_$(KIT)); fi
 
 galleries:
 	@for k in $(KITS); do $(MAKE) --no-print-directory gallery KIT=$$k || exit 1; done

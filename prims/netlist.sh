@@ -1,5 +1,6 @@
 #!/bin/sh
 # prims/netlist.sh KIT CELL...
+# prims/netlist.sh --bench KIT TB...
 #
 # Netlists each primitive schematic build/<kit>/xschem/CELL.sch (written by prims/xschem.tcl) into
 # build/<kit>/netlist/CELL.spice, the schematic netlist that LVS reads (SPICE/CDL). xschem runs in
@@ -23,13 +24,20 @@
 # instances (every `C {...}` element whose symbol is not from xschem's own devices/ folder, which
 # holds the pins and labels). All cells are tried; the exit status is 1 if any failed.
 # xschem needs a writable $HOME/.xschem folder: it is created when missing.
+#
+# With --bench, each testbench prims/bench/TB.sch is netlisted (a simulation deck: each device's
+# own format, the top level not a .subckt) into build/<kit>/bench/TB.spice, the plain ngspice deck
+# that signoff runs; it may place the primitives' CELL.sym. It fails when xschem exits non-zero,
+# writes no file, or reports a symbol missing.
 
 set -u
 
 me=netlist.sh
 fail() { echo "$me: $*" >&2; exit 1; }
 
-[ $# -ge 2 ] || fail "usage: prims/netlist.sh KIT CELL...  (KIT is sky130 or sg13g2)"
+bench=0
+if [ "${1:-}" = --bench ]; then bench=1; shift; fi
+[ $# -ge 2 ] || fail "usage: prims/netlist.sh KIT CELL...  or  prims/netlist.sh --bench KIT TB...  (KIT is sky130 or sg13g2)"
 kit=$1
 shift
 case $kit in
@@ -153,8 +161,38 @@ netlist_one() {
     return 0
 }
 
+# bench_one TB: returns 0 and leaves build/<kit>/bench/TB.spice, or prints why and returns 1.
+bench_one() {
+    tb=$1
+    benchdir=$build/$kit/bench
+    out=$benchdir/$tb.spice
+    rm -f "$out"
+    case $tb in
+        ''|[0-9]*|*[!A-Za-z0-9_]*) echo "$me: $tb: a bench name is letters, digits and _, not starting with a digit" >&2; return 1 ;;
+    esac
+    sch=$root/prims/bench/$tb.sch
+    [ -f "$sch" ] || { echo "$me: $tb: bench $sch does not exist" >&2; return 1; }
+    mkdir -p "$benchdir" || { echo "$me: cannot create $benchdir" >&2; return 1; }
+    log=$tmp/$tb.log
+    (cd "$tmp" && PDK=$pdk XSCHEM_USER_LIBRARY_PATH=$schdir \
+        xschem -n -s -q -x --rcfile "$rc" --tcl 'set undo_type memory' \
+            -o "$tmp" -N "$tb.spice" "$sch") >"$log" 2>&1
+    status=$?
+    if [ $status -ne 0 ]; then
+        echo "$me: $tb: xschem exited with status $status:" >&2; cat "$log" >&2; return 1
+    fi
+    net=$tmp/$tb.spice
+    [ -s "$net" ] || { echo "$me: $tb: xschem wrote no deck:" >&2; cat "$log" >&2; return 1; }
+    if grep -q 'IS MISSING' "$net"; then
+        echo "$me: $tb: xschem did not find a symbol:" >&2; grep 'IS MISSING' "$net" >&2; return 1
+    fi
+    mv "$net" "$out" || { echo "$me: $tb: cannot write $out" >&2; return 1; }
+    echo "$me: wrote $out"
+    return 0
+}
+
 failed=0
 for cell in "$@"; do
-    netlist_one "$cell" || failed=1
+    if [ $bench -eq 1 ]; then bench_one "$cell" || failed=1; else netlist_one "$cell" || failed=1; fi
 done
 exit $failed

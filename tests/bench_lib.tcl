@@ -1,5 +1,5 @@
 # Shared parts of the bench tests (tests/test_mirror_bench.tcl, tests/test_pair_bench.tcl): a gallery
-# bench netlisted by xschem against device-less symbols with the cells' port lists, and one ngspice
+# bench netlisted by prims/netlist.sh --bench against device-less symbols with the cells' port lists, and one ngspice
 # run of it on ideal stand-ins. xschem and ngspice must be on PATH (a check that can't run fails).
 # (prims/xschem.tcl is sourced only when no other test file has: sourcing it again resets its variables)
 if {[info commands krab::xschem::write] eq ""} {
@@ -9,37 +9,24 @@ namespace eval krab::test::bench {
     variable root [file dirname [file dirname [file normalize [info script]]]]
 }
 
-# netlist TB CELLS TMP: prims/bench/TB.sch netlisted with the sky130 xschemrc into TMP, where CELLS
-# (a dict cell -> ports) are written as device-less symbols; returns the deck without its title
-# line and without the .subckt copies of CELLS that xschem appends (as signoff drops a deck's own
-# cells).
+# netlist TB CELLS TMP: prims/bench/TB.sch netlisted by `prims/netlist.sh --bench sky130 TB` with
+# TMP as its build folder, where CELLS (a dict cell -> ports) are written as device-less symbols;
+# returns the deck without its title line and without the .subckt copies of CELLS that xschem
+# appends (as signoff drops a deck's own cells).
 proc krab::test::bench::netlist {tb cells tmp} {
     variable root
     foreach tool {xschem ngspice} {
         if {[auto_execok $tool] eq ""} { error "$tool is not on PATH: the bench $tb cannot be checked" }
     }
-    if {![info exists ::env(PDK_ROOT)]} { error "PDK_ROOT is not set" }
-    set lib [file join $tmp symbols]
+    set lib [file join $tmp sky130 xschem]
     file mkdir $lib
     dict for {cell ports} $cells { krab::xschem::write $lib $cell $ports {} }
     set home [file join $tmp home]
-    file mkdir [file join $home .xschem]
-    set saved {}
-    foreach v {HOME PDK XSCHEM_USER_LIBRARY_PATH} { if {[info exists ::env($v)]} { dict set saved $v $::env($v) } }
-    set ::env(HOME) $home
-    set ::env(PDK) sky130A
-    set ::env(XSCHEM_USER_LIBRARY_PATH) $lib
-    set rc [file join $::env(PDK_ROOT) sky130A libs.tech xschem xschemrc]
-    set failed [catch {exec xschem -n -s -q -x --rcfile $rc --tcl {set undo_type memory} -o $tmp \
-                           -N $tb.spice [file join $root prims bench $tb.sch] 2>@1} msg]
-    foreach v {HOME PDK XSCHEM_USER_LIBRARY_PATH} {
-        if {[dict exists $saved $v]} { set ::env($v) [dict get $saved $v] } else { unset ::env($v) }
+    if {[catch {exec env HOME=$home KRAB_BUILD=$tmp /bin/sh [file join $root prims netlist.sh] \
+                    --bench sky130 $tb 2>@1} msg]} {
+        error "prims/netlist.sh --bench failed on $tb: $msg"
     }
-    if {$failed} { error "xschem failed on the bench: $msg" }
-    set file [file join $tmp $tb.spice]
-    if {![file isfile $file]} { error "xschem wrote no bench deck: $msg" }
-    set text [krab::test::read_file $file]
-    if {[string match "*IS MISSING*" $text]} { error "xschem did not find a symbol of the bench:\n$text" }
+    set text [krab::test::read_file [file join $tmp sky130 bench $tb.spice]]
     set out {}
     set in_cell 0
     foreach l [lrange [split $text \n] 1 end] {

@@ -319,6 +319,18 @@ krab::test::case netlist_sh_missing_sch_fails {
         "an earlier guard_ring.spice was left after a failed run"
 }
 
+# --bench: a bench that does not exist fails; a gallery bench whose cells' symbols are not built
+# (an empty build folder) fails on the symbol xschem reports missing, and leaves no deck.
+krab::test::case netlist_sh_bench_fails_without_bench_or_symbols {
+    set b [krab::test::xschem::build sky130]
+    krab::test::expect_error {krab::test::xschem::netlist_sh $b --bench {sky130 no_such_tb}} \
+        "*no_such_tb: bench */prims/bench/no_such_tb.sch does not exist*"
+    krab::test::expect_error {krab::test::xschem::netlist_sh $b --bench {sky130 tb_mirror_ratio}} \
+        "*tb_mirror_ratio: xschem did not find a symbol*"
+    krab::test::check {![file exists [file join $b sky130 bench tb_mirror_ratio.spice]]} \
+        "a deck was left after a failed run"
+}
+
 krab::test::case netlist_sh_without_xschem_fails {
     # PATH holds one empty folder: xschem is not found (the check comes before any other tool)
     set b [krab::test::xschem::build sky130]
