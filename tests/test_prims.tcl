@@ -759,43 +759,41 @@ proc krab::test::prims::closed_ring {file layers box width} {
     if {$n != 1} { error "closed_ring: $layer is in $n pieces" }
 }
 
+# A ring cell R (the generator's dict) drawn around BOX with tap width W, tap layer TAP (psubdiff
+# or nsubdiff) and net NET: tap, its contacts, local interconnect, its vias and metal1 each one
+# closed ring; the one port NET on metal1; for an n tap, one n-well over the whole ring.
+proc krab::test::prims::ring_holds {cell r box w tap net} {
+    set mag [krab::test::prims::magfile $cell]
+    lassign $box x1 y1 x2 y2
+    set outer [list [expr {$x1 - $w}] [expr {$y1 - $w}] [expr {$x2 + $w}] [expr {$y2 + $w}]]
+    foreach layers [list [list $tap ${tap}cont] ${tap}cont [list locali ${tap}cont viali] viali {metal1 viali}] {
+        krab::test::prims::closed_ring $mag $layers $outer $w
+    }
+    krab::test::check {[dict keys [dict get $r ports]] eq [list $net]} "$cell: ports [dict keys [dict get $r ports]], not $net"
+    krab::test::check {[dict get $r ports $net layer] eq "metal1"} "$cell: port $net is not on metal1"
+    if {$tap eq "nsubdiff"} {
+        set wells [krab::pieces [dict get [krab::mag_rects $mag nwell] nwell]]
+        krab::test::check {[llength $wells] == 1} "$cell: the n-well is in [llength $wells] pieces"
+        lassign [lindex $wells 0] a b c d
+        lassign $outer p q u v
+        krab::test::check {$a <= $p && $b <= $q && $c >= $u && $d >= $v} "$cell: the n-well $a $b $c $d does not cover the ring $outer"
+    }
+}
+
+# The gallery ring: -box {0 0 10 6}, the adapter's ring width, drawn outside the box, net B.
 krab::test::case prims_guardring_closed_one_net {
     set r [krab::test::prims::need guard_ring]
-    set mag [krab::test::prims::magfile guard_ring]
-    # the gallery ring: -box {0 0 10 6}, the adapter's ring width, drawn outside the box
-    set w [krab::kit::rule ring_width]
-    set box [list [expr {-$w}] [expr {-$w}] [expr {10 + $w}] [expr {6 + $w}]]
-    # tap, its contacts, local interconnect, its vias, metal1
-    foreach layers {{psubdiff psubdiffcont} psubdiffcont {locali psubdiffcont viali} viali {metal1 viali}} {
-        krab::test::prims::closed_ring $mag $layers $box $w
-    }
-    krab::test::check {[dict keys [dict get $r ports]] eq {B}} "ports [dict keys [dict get $r ports]], not B"
-    krab::test::check {[dict get $r ports B layer] eq "metal1"} "port B is not on metal1"
+    krab::test::prims::ring_holds guard_ring $r {0 0 10 6} [krab::kit::rule ring_width] psubdiff B
 }
 
 # The gallery's other rings: n tap in an n-well on net VDD, and the minimum ring (0.41 um around a
-# 0.5 um box). Each conductor closed, the n-well over the whole ring, the one port on metal1.
+# 0.5 um box).
 krab::test::case prims_guardring_n_and_min_closed {
     foreach {cell call box w tap net} {
         guard_ring_n_vdd {krab::guardring sky130 guard_ring_n_vdd -type n -box {0 0 3 2} -net VDD} {0 0 3 2} 0.5 nsubdiff VDD
         guard_ring_min   {krab::guardring sky130 guard_ring_min -type p -box {0 0 0.5 0.5} -width 0.41} {0 0 0.5 0.5} 0.41 psubdiff B
     } {
-        set r [uplevel #0 $call]
-        set mag [krab::test::prims::magfile $cell]
-        lassign $box x1 y1 x2 y2
-        set outer [list [expr {$x1 - $w}] [expr {$y1 - $w}] [expr {$x2 + $w}] [expr {$y2 + $w}]]
-        foreach layers [list [list $tap ${tap}cont] ${tap}cont [list locali ${tap}cont viali] viali {metal1 viali}] {
-            krab::test::prims::closed_ring $mag $layers $outer $w
-        }
-        krab::test::check {[dict keys [dict get $r ports]] eq [list $net]} "$cell: ports [dict keys [dict get $r ports]], not $net"
-        krab::test::check {[dict get $r ports $net layer] eq "metal1"} "$cell: port $net is not on metal1"
-        if {$tap eq "nsubdiff"} {
-            set wells [krab::pieces [dict get [krab::mag_rects $mag nwell] nwell]]
-            krab::test::check {[llength $wells] == 1} "$cell: the n-well is in [llength $wells] pieces"
-            lassign [lindex $wells 0] a b c d
-            lassign $outer p q u v
-            krab::test::check {$a <= $p && $b <= $q && $c >= $u && $d >= $v} "$cell: the n-well $a $b $c $d does not cover the ring $outer"
-        }
+        krab::test::prims::ring_holds $cell [uplevel #0 $call] $box $w $tap $net
     }
 }
 
