@@ -19,7 +19,7 @@ magicrc_sg13g2 := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 benches_sky130  := tb_mirror_ratio tb_pair_ratio
 benches_sg13g2  :=
 MAGIC := magic -dnull -noconsole
-# $(call timed,STEP,COMMANDS): runs COMMANDS, then prints the step's seconds (docs/budget.md reads them)
+# $(call timed,STEP,COMMANDS): runs COMMANDS, then prints the step's seconds (doc/budget.md reads them)
 timed = t=$$(date +%s); ( $(2) ); rc=$$?; echo "ci-step $(1): $$(( $$(date +%s) - t )) s"; exit $$rc
 
 .PHONY: all gallery galleries benches tests test signoff clean

@@ -1,5 +1,5 @@
 # The project's own tests: sources tests/lib.tcl and every tests/test_*.tcl (sorted), prints one
-# line per case and ends with 'N passed, N failed'. A failing case listed in docs/misses.md (a
+# line per case and ends with 'N passed, N failed'. A failing case listed in doc/misses.md (a
 # known miss, table column 1 in backquotes) is reported but does not fail the run; any other
 # failing case does. The generators' tests need Magic's commands, so `make tests` runs it in Magic:
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc tests/run.tcl
@@ -29,9 +29,9 @@ foreach f $files {
     }
 }
 
-# Known misses: rows of docs/misses.md whose first cell is a case name in backquotes.
-set missfile [file join $root docs misses.md]
-if {![file readable $missfile]} { puts stderr "docs/misses.md is missing"; exit 2 }
+# Known misses: rows of doc/misses.md whose first cell is a case name in backquotes.
+set missfile [file join $root doc misses.md]
+if {![file readable $missfile]} { puts stderr "doc/misses.md is missing"; exit 2 }
 set misses {}
 foreach line [split [krab::test::read_file $missfile] \n] {
     if {[regexp {^\|\s*`([^`]+)`\s*\|} $line -> name]} { lappend misses $name }
@@ -42,7 +42,7 @@ foreach name $krab::test::failures {
 }
 if {[llength $krab::test::failures]} {
     puts "failed cases: [join $krab::test::failures {, }]"
-    if {[llength $unlisted]} { puts "not listed in docs/misses.md: [join $unlisted {, }]" }
+    if {[llength $unlisted]} { puts "not listed in doc/misses.md: [join $unlisted {, }]" }
 }
 puts "$krab::test::passed passed, $krab::test::failed failed"
 set code [expr {[llength $unlisted] ? 1 : 0}]

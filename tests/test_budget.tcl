@@ -1,4 +1,4 @@
-# Tests of tests/cases/budget/measure.sh, the model-load measurement behind docs/budget.md
+# Tests of tests/cases/budget/measure.sh, the model-load measurement behind doc/budget.md
 # (design review, finding DR-9). The full measurement takes about two minutes and is not run here;
 # these cases run its statistic and its failure paths, and one real SG13G2 invocation (0.1 s).
 # Plain Tcl only (exec, file): the file runs under tclsh and inside Magic alike.

@@ -27,5 +27,5 @@ extraction, the benches and the faults of one configuration. Only a run whose la
     prims/gallery/    one script per kit placing each primitive; `make gallery KIT=sky130`
     signoff/          one NAME.toml per configuration, locked NAME.limits.toml copies, pending
     tests/            the own tests (tests/run.tcl), inputs in tests/cases/, deliberate-bug patches in tests/faults/
-    docs/             review table, budget, known misses
+    doc/              the user guide: review table, budget, bench notes, known misses
     build/            everything generated (not committed)
