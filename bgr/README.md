@@ -1,23 +1,27 @@
 # sub1v_bgr: the duty-cycled sub-1V bandgap reference (not built yet)
 
-The reference is planned in the architecture document (sections 5 to 8) and specified by the locked
-signoff/bgr_sky130.limits.toml and signoff/bgr_sg13g2.limits.toml. Nothing of it is built yet; every
-row and part stands on signoff/pending.
+The reference is a subthreshold-current bandgap with two stacked NPNs, after "A Sub-1V Bandgap
+Reference Circuit Using Subthreshold Current" (section II, Fig. 3), with an added enable and
+power-down. It is planned in the architecture document, sections "The reference `sub1v_bgr`",
+"Layout of the reference", "Specification and benches" and "Verification". Its rows are the locked
+limits of the configurations bgr_sky130 and bgr_sg13g2. Nothing of it is built yet, and every row
+and part stands on the pending list.
+
+| port | direction | what |
+|---|---|---|
+| VDD | supply | vmin to vmax of the kit's locked limits |
+| VSS | supply | ground |
+| EN | input | high turns the reference on, low powers it down |
+| VREF | output | the reference voltage, unbuffered |
 
 ## Rules from the second review
 
-Rules that the reference and its benches must follow when they are built (project issue 7; the cases
-are in doc/design_review.rst):
+When you build the reference and its benches, they follow these rules. Each is named by its finding
+in the review table.
 
-1. Start-up: the start-up device (M7) conducts whenever EN is high and the generator carries no
-   current, whatever charge Cp holds. The start_enable bench runs EN low times from 10 ns to 2 us,
-   not only a settled power-down and toff = 2 us.
-2. Settling figure: max(0, t_last - t0), where t_last is the last instant at which VREF is outside
-   the 1% band (the final entry into the band), not the last exit from it. The measure's tests include
-   a late re-entry after an exit before t0, and an overshoot that leaves and re-enters the band.
-3. On state: every enabled DC, AC and noise bench (tc, line, dc, psrr, noise) starts from on-state
-   nodesets, and its run fails when VREF or the generator current at any sweep point lies outside a
-   stated on-state range.
-4. Load: the maximum DC load current and load capacitance of VREF are to be stated here and in the
-   datasheet, every bench runs with VREF at those loads, and the CSA senses VREF with a
-   high-impedance input.
+| finding | rule |
+|---|---|
+| R2-1 | The start-up device M7 conducts whenever EN is high and the generator carries no current, whatever charge Cp holds. The start_enable bench runs EN low times from 10 ns to 2 us, not only a settled power-down and toff = 2 us. |
+| R2-2 | The settling figure is max(0, t_last - t0), where t_last is the last instant at which VREF lies outside the 1 % band. That is the final entry into the band, not the last exit from it. The measure's tests hold a late re-entry after an exit before t0, and an overshoot that leaves and re-enters the band. This corrects the figure of DR-3. |
+| R2-3 | Every enabled DC, AC and noise bench (tc, line, dc, psrr, noise, mc) starts from on-state nodesets. Its run fails when VREF or the generator current at any sweep point lies outside an on-state range that the bench states. By DR-17 and DR-18 that range also holds M7's current below 1 % of the generator current. |
+| R2-4 | VREF drives at most 2 pF and a DC load current of at most 1 nA either way. Every bench loads VREF with 2 pF, and the DC benches run at no load and at 1 nA sunk. This description and the datasheet state both limits with the output resistance, and the CSA senses VREF with a high-impedance input. |
