@@ -1,18 +1,18 @@
 # CI budget: ngspice invocations times measured seconds
 
-For design review finding DR-9 and architecture section 11 ("Build, CI and budgets"): each
-configuration is budgeted as ngspice invocations times the measured seconds of one invocation,
-against the 60-minute CI limit on 2 cores. Renewed by each issue that adds runs.
+Each configuration is budgeted as ngspice invocations times the measured seconds of one
+invocation, against the 60-minute CI limit on 2 cores (finding DR-9). Each step of the order of work
+that adds runs renews this budget.
 
-Figures: section 1 by `tests/cases/budget/measure.sh 5` in a clean clone of commit 48caf9c (2 min 7 s
-in all); section 2 computed from section 1 and the locked limits; section 3 by `.ci/run` in a clean
-clone of commit db1e62f with an empty temporary HOME.
+Section 1 was made by `tests/cases/budget/measure.sh 5` in a clean clone of commit 48caf9c (2 min 7 s
+in all). Section 2 is computed from section 1 and the locked limits. Section 3 was made by `.ci/run`
+in a clean clone of commit db1e62f with an empty temporary HOME.
 
 ## 1. Seconds per ngspice invocation (model load)
 
-Command: `tests/cases/budget/measure.sh 5` from the project's root (decks, stand-in configurations and
-script in tests/cases/budget/). Each deck is one nfet and an `.op`, so the run is almost all model
-loading. `ngspice -b` (ngspice-45), one thread (OMP_NUM_THREADS=1, `set num_threads=1`), a fresh
+You run the measurement as `tests/cases/budget/measure.sh 5` from the project's root. Its decks,
+stand-in configurations and script are in tests/cases/budget/. Each deck is one nfet and an `.op`,
+so the run is almost all model loading. `ngspice -b` (ngspice-45), one thread (OMP_NUM_THREADS=1, `set num_threads=1`), a fresh
 folder per run with the kit's spinit (SKY130) or .spiceinit (SG13G2, PDK=ihp-sg13g2) as .spiceinit,
 timed by `/usr/bin/time -v`; 5 repeats, no warm-up run dropped, files already in the page cache. The
 `signoff_*` rows run `signoff sim CONFIG op --schematic` on a stand-in configuration pinned to one
@@ -36,7 +36,7 @@ Notes:
   kit, among them the other corners' model files; with the section's files it opened 118 (counted
   once with `strace -f -e trace=openat`). signoff's run decks (`run.sp` in each run folder) include
   the combined tt section's files one by one, so a signed-off SKY130 run loads its models in about
-  0.1 s, and takes about 0.2 s per run with signoff's own work. The 4.3 s of the design review is
+  0.1 s, and takes about 0.2 s per run with signoff's own work. The 4.3 s of finding DR-9 is
   the `.lib` load of the kit's ngspice library; here it measured 7.7 to 10.0 s.
 - Earlier runs of the same script on the working tree before commit f279a73 gave medians of 8.98 s
   and 11.72 s for sky130_ngspice_lib and 0.191 s and 0.243 s for signoff_sky130: runs on this
@@ -75,12 +75,13 @@ Per bgr configuration (bgr_sky130 and bgr_sg13g2 alike):
 | fault guard_ring_removed | must fail the project's guard-ring check (a command) | | | 0 |
 | **configuration** | | | | **225 (105 .tran)** |
 
-Galleries (prims_sky130, prims_sg13g2): prims_sky130 has the DC ratio benches of the mirrors and
-of the pairs (tb_mirror_ratio, tb_pair_ratio; the mirror and pair bench note), one deck each at
-each of the gallery's 3 corners: 6 runs; DRC, extraction and LVS of each cell, and the
-mirror_finger_spacing fault (drc). The mismatch mirror bench (step 11 of the order of work) is
-assumed to add 40 mismatch samples at tt: 46 runs per gallery (prims_sg13g2 assumed the same). The CSA has its own line and no count: its limits are locked when its step
-starts.
+Galleries (prims_sky130, prims_sg13g2). prims_sky130 has the DC ratio benches of the mirrors and
+of the pairs (tb_mirror_ratio and tb_pair_ratio, described in "Mirror and pair bench of the SKY130
+gallery"), one deck each at each of the gallery's 3 corners, 6 runs in all. It also runs DRC,
+extraction and LVS of each cell, and the mirror_finger_spacing fault (drc). The mismatch mirror bench
+(step 11 of the order of work) is assumed to add 40 mismatch samples at tt, which makes 46 runs per
+gallery (prims_sg13g2 assumed the same). The CSA has its own line and no count, because its limits
+are locked when its step starts.
 
 Minutes of model loading, runs x the signoff row of section 1 (wall per run on one core; 2 cores
 assumed to halve it, as signoff runs ngspice side by side):
