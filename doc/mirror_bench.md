@@ -1,10 +1,11 @@
 # Mirror and pair bench of the SKY130 gallery
 
-The DC ratio benches of the gallery's 13 MOS cells: its 8 mirrors and its 5 pairs ("Architecture:
-KRAB analog primitives and the sub-1V reference", section 4 "The primitive library", the gallery;
-section 7 "Specification and benches"); the 3 guard rings hold no device and have no bench.
-Figures of the first two mirrors (nfet_mirror_interdigitated, pfet_lvt_mirror_1_1_3): commit
-48caf9c; of the other 11 cells and of the pair bench: commit db1e62f. Commands below.
+This note describes the DC ratio benches of the gallery's 13 MOS cells, its 8 mirrors and its 5
+pairs. The architecture document places them in its sections "The primitive library" (the gallery)
+and "Specification and benches". The 3 guard ring cells have no ratio bench. The figures of the
+first two mirrors (nfet_mirror_interdigitated, pfet_lvt_mirror_1_1_3) were made at commit 48caf9c,
+those of the other 11 cells and of the pair bench at commit db1e62f, each by the command given with
+it below.
 
 | file | what |
 |---|---|
@@ -14,6 +15,11 @@ Figures of the first two mirrors (nfet_mirror_interdigitated, pfet_lvt_mirror_1_
 | prims/bench/ratio_bias_check.spice | the second simulation of section "Bias" (gm/Id of each cell's unit at the bench's current) |
 | tests/test_mirror_bench.tcl, tests/cases/mirror_bench_fixture.spice | the mirror bench's own tests (ideal stand-in mirrors) |
 | tests/test_pair_bench.tcl, tests/cases/pair_bench_fixture.spice | the pair bench's own tests (ideal stand-in pairs) |
+
+You build both decks with `make gallery KIT=sky130`. `signoff run signoff/prims_sky130.toml` runs
+them on the extracted cells at the gallery's three corners, and `signoff sim
+signoff/prims_sky130.toml BENCH --corner C` runs one bench at one corner (add `--schematic` to run
+it on the schematic).
 
 ## Bench
 
@@ -104,8 +110,8 @@ model's junction currents).
 
 1 % on |err| at equal VDS. At this bias 1 % is 0.6 mV (nfet) to 1.2 mV (pfet) of VGS, i.e. 40 to
 120 ohm of extra source wiring in one branch at 10 to 30 uA: a layout fault. A unit left out gives
-17 % (pfet D2) to 50 % (a 2-unit branch). Random mismatch is not in this row; it is left to the
-Monte Carlo bench of section 7.
+17 % (pfet D2) to 50 % (a 2-unit branch). Random mismatch is not in this row. It is left to the
+Monte Carlo mirror bench (step 11 of the order of work).
 
 The same limit on the other 11 cells. 1 % of current takes a VGS difference of 0.01 / (gm/Id),
 i.e. 10 mV divided by gm/Id in 1/V; divided by the largest branch current it is the extra source
