@@ -3,7 +3,7 @@
 One layout-primitive library in Magic Tcl for SKY130 and IHP SG13G2 (current mirrors, matched pairs,
 unit-resistor arrays, 1:N bipolar arrays, guard rings; each generator also writes its xschem symbol
 and schematic), and from it a duty-cycled sub-1V bandgap reference on both kits, then a
-charge-sensitive amplifier. The plan is in the project's architecture document; what is not built or
+charge-sensitive amplifier. The plan is in the project's architecture document. What is not built or
 not met yet is listed in signoff/pending.
 
 ## The two commands
@@ -11,15 +11,15 @@ not met yet is listed in signoff/pending.
     make         builds every gallery (layouts, GDS, schematics, netlists) and runs the sign-off
     make test    runs the project's own tests, then the sign-off of every configuration
 
-On a fresh machine, `.ci/run` installs what is missing and runs `make test` (with a temporary HOME
-holding the .xschem folder that xschem needs), then prints signoff/pending.
+On a fresh machine you run `.ci/run`. It installs what is missing and runs `make test` (with a
+temporary HOME holding the .xschem folder that xschem needs), then prints signoff/pending.
 
 ## Tools the project needs
 
 Magic, xschem, ngspice, netgen, KLayout and the process kits under `$PDK_ROOT` (sky130A, ihp-sg13g2),
 and `signoff`, the sign-off command of this machine. `signoff run signoff/NAME.toml` runs DRC, LVS,
 extraction, the benches and the faults of one configuration. Only a run whose last line is
-`SIGNOFF PASS` is signed off; `SIGNOFF OPEN`, `PARTIAL`, `FAIL` and `ERROR` are not.
+`SIGNOFF PASS` is signed off. `SIGNOFF OPEN`, `PARTIAL`, `FAIL` and `ERROR` are not.
 
 ## Layout
 
