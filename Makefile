@@ -1,31 +1,34 @@
-# KRAB: the layout-primitive library, the sub-1V reference and their sign-off.
-#   make                 builds the gallery of every kit with an adapter and signs it off (the main job)
-#   make test            the project's own tests, then the sign-off of every configuration
-#   make gallery KIT=k   one kit's gallery: build/<k>/{mag,gds,xschem,netlist}
-#   make tests           the project's own tests only (tests/run.tcl inside Magic)
-#   make signoff         signoff run on every configuration; only a last line SIGNOFF PASS is signed off
+# KRAB build, tests and sign-off
+
 SHELL    := /bin/bash
 ifeq ($(PDK_ROOT),)
 $(error PDK_ROOT is not set: it names the folder that holds the kits sky130A and ihp-sg13g2)
 endif
+
 KIT      ?= sky130
 KITS     := sky130
 CONFIGS  := prims_sky130
 
-# Magic's tech per kit (architecture section 2, "Kits")
+# Magic's tech per kit
 magicrc_sky130 := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 magicrc_sg13g2 := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-# the gallery's benches per kit (xschem testbenches in prims/bench/)
+
+# Benches per kit
 benches_sky130  := tb_mirror_ratio tb_pair_ratio
 benches_sg13g2  :=
+
+# Magic without a display
 MAGIC := magic -dnull -noconsole
-# $(call timed,STEP,COMMANDS): runs COMMANDS, then prints the step's seconds (doc/budget.md reads them)
+
+# Timed step: $(call timed,STEP,COMMANDS)
+# The CI budget is read from the ci-step lines it prints.
 timed = t=$$(date +%s); ( $(2) ); rc=$$?; echo "ci-step $(1): $$(( $$(date +%s) - t )) s"; exit $$rc
 
+# Galleries, then sign-off
 .PHONY: all gallery galleries benches tests test signoff clean
 all: galleries signoff
 
-# The gallery is rebuilt from nothing each time, so no file of an older run is signed off.
+# Rebuild the gallery from nothing, so no file of an older run is signed off.
 gallery:
 	@case "$(KIT)" in sky130|sg13g2) ;; *) echo "KIT must be sky130 or sg13g2, not '$(KIT)'"; exit 1;; esac
 	@$(call timed,gallery $(KIT),set -e; rm -rf build/$(KIT); \
@@ -33,15 +36,15 @@ gallery:
 	  prims/netlist.sh $(KIT) $$(cd build/$(KIT)/xschem && ls *.sch | sed 's/\.sch$$//'); \
 	  $(MAKE) --no-print-directory benches KIT=$(KIT))
 
-# Each bench prims/bench/TB.sch netlisted to the plain ngspice deck build/<kit>/bench/TB.spice
-# (signoff supplies the models, the cells, {vdd} and the temperature), by prims/netlist.sh --bench.
+# Netlist the benches to ngspice decks
 benches:
 	@if [ -n "$(benches_$(KIT))" ]; then prims/netlist.sh --bench $(KIT) $(benches_$(KIT)); fi
 
+# Every kit's gallery
 galleries:
 	@for k in $(KITS); do $(MAKE) --no-print-directory gallery KIT=$$k || exit 1; done
 
-# One Magic process runs every tests/test_*.tcl (the generators need Magic's commands).
+# Own tests in one Magic process
 # Magic may exit 0 on a script it could not run, so the summary line must be there too.
 summary_re := ^[0-9]+ passed, [0-9]+ failed$$
 tests:
@@ -50,10 +53,13 @@ tests:
 	  | tee build/tests.out && grep -Eq '$(summary_re)' build/tests.out \
 	  || { echo "tests: the runner failed or printed no summary line"; exit 1; })
 
+# Gallery, own tests, sign-off
 test: galleries tests signoff
 
+# Sign off every configuration
 signoff:
 	@rc=0; for c in $(CONFIGS); do ( $(call timed,signoff $$c,signoff run signoff/$$c.toml) ) || rc=1; done; exit $$rc
 
+# Remove the build folder
 clean:
 	rm -rf build

@@ -1,7 +1,6 @@
-# Shared parts of the bench tests (tests/test_mirror_bench.tcl, tests/test_pair_bench.tcl): a gallery
-# bench netlisted by prims/netlist.sh --bench against device-less symbols with the cells' port lists, and one ngspice
-# run of it on ideal stand-ins. xschem and ngspice must be on PATH (a check that can't run fails).
-# (prims/xschem.tcl is sourced only when no other test file has: sourcing it again resets its variables)
+# Bench test helpers
+
+# Source prims/xschem.tcl only once, as sourcing it again resets its variables.
 if {[info commands krab::xschem::write] eq ""} {
     source [file join [file dirname [file normalize [info script]]] .. prims xschem.tcl]
 }
@@ -9,23 +8,28 @@ namespace eval krab::test::bench {
     variable root [file dirname [file dirname [file normalize [info script]]]]
 }
 
-# netlist TB CELLS TMP: prims/bench/TB.sch netlisted by `prims/netlist.sh --bench sky130 TB` with
-# TMP as its build folder, where CELLS (a dict cell -> ports) are written as device-less symbols;
-# returns the deck without its title line and without the .subckt copies of CELLS that xschem
-# appends (as signoff drops a deck's own cells).
+# Netlist a bench against device-less cells
 proc krab::test::bench::netlist {tb cells tmp} {
     variable root
+
+    # Fail without xschem or ngspice
     foreach tool {xschem ngspice} {
         if {[auto_execok $tool] eq ""} { error "$tool is not on PATH: the bench $tb cannot be checked" }
     }
+
+    # Write the cells' symbols
     set lib [file join $tmp sky130 xschem]
     file mkdir $lib
     dict for {cell ports} $cells { krab::xschem::write $lib $cell $ports {} }
+
+    # Netlist the bench
     set home [file join $tmp home]
     if {[catch {exec env HOME=$home KRAB_BUILD=$tmp /bin/sh [file join $root prims netlist.sh] \
                     --bench sky130 $tb 2>@1} msg]} {
         error "prims/netlist.sh --bench failed on $tb: $msg"
     }
+
+    # Drop the title line and xschem's copies of the cells, as signoff drops a deck's own cells.
     set text [krab::test::read_file [file join $tmp sky130 bench $tb.spice]]
     set out {}
     set in_cell 0
@@ -37,10 +41,9 @@ proc krab::test::bench::netlist {tb cells tmp} {
     return [join $out \n]
 }
 
-# run DIR TITLE PARAMS FIXTURE BODY: writes DIR/deck.spice (a title line, .param vdd=1.8 and PARAMS
-# (a dict), the stand-ins' file FIXTURE unless it is "", BODY) and runs ngspice on it; returns a dict
-# of every printed 'name = number'. Figures printed without a number are left out.
+# Run a deck on the stand-ins
 proc krab::test::bench::run {dir title params fixture body} {
+    # Write the deck
     file mkdir $dir
     set deck "* $title\n.param vdd=1.8"
     dict for {k v} $params { append deck " $k=$v" }
@@ -50,7 +53,11 @@ proc krab::test::bench::run {dir title params fixture body} {
     set f [open [file join $dir deck.spice] w]
     puts -nonewline $f $deck
     close $f
+
+    # Ignore ngspice's exit status, as the cases judge the figures it prints.
     catch {exec ngspice -b [file join $dir deck.spice] 2>@1} log
+
+    # Keep the figures printed as numbers
     set figures {}
     foreach l [split $log \n] {
         if {[regexp {^(\w+) = ([-+0-9.eE]+)\s*$} $l -> name value] && [string is double -strict $value]} {

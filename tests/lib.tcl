@@ -1,12 +1,12 @@
-# The harness of the project's own tests (run by tests/run.tcl under tclsh).
-# A case passes when its body returns without an error; `check` and `expect_error`
-# raise an error with a message that says what was expected.
+# Test harness
+
 namespace eval krab::test {
     variable passed 0
     variable failed 0
     variable failures {}
 }
 
+# Run one case
 proc krab::test::case {name body} {
     variable passed
     variable failed
@@ -21,12 +21,12 @@ proc krab::test::case {name body} {
     }
 }
 
-# check COND MESSAGE: the case fails with MESSAGE unless COND (an expr) is true.
+# Fail unless COND holds
 proc krab::test::check {cond message} {
     if {![uplevel 1 [list expr $cond]]} { error $message }
 }
 
-# expect_error SCRIPT PATTERN: SCRIPT must raise an error whose message matches PATTERN (glob).
+# Expect an error matching PATTERN
 proc krab::test::expect_error {script pattern} {
     if {![catch {uplevel 1 $script} msg]} {
         error "expected an error matching '$pattern', got none (result: [string range $msg 0 200])"
@@ -37,6 +37,7 @@ proc krab::test::expect_error {script pattern} {
     return $msg
 }
 
+# Read a whole file
 proc krab::test::read_file {path} {
     set f [open $path rb]
     set data [read $f]
@@ -44,8 +45,7 @@ proc krab::test::read_file {path} {
     return $data
 }
 
-# scratch NAME: a new, empty scratch folder of this run (under TMPDIR or /tmp, one per test file
-# and process), for a test file's outputs.
+# Make an empty scratch folder
 proc krab::test::scratch {name} {
     set base [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}]
     set dir [file join $base krab_test_${name}_[pid]]

@@ -1,15 +1,12 @@
-# Tests of tests/cases/budget/measure.sh, the model-load measurement behind doc/budget.md
-# (design review, finding DR-9). The full measurement takes about two minutes and is not run here;
-# these cases run its statistic and its failure paths, and one real SG13G2 invocation (0.1 s).
-# Plain Tcl only (exec, file): the file runs under tclsh and inside Magic alike.
+# Budget measurement tests
 
 namespace eval krab::test::budget {
     variable sh [file join [file dirname [file normalize [info script]]] cases budget measure.sh]
     variable tmp [krab::test::scratch budget]
 }
 
-# run ARGS...: measure.sh's output; an error carrying its message if it exits non-zero.
-# TMPDIR points into the run's scratch folder, so a failed run's folder is removed with it.
+# Run measure.sh
+# Point TMPDIR into the scratch folder, so a failed run's folder goes with it.
 proc krab::test::budget::run {args} {
     variable sh
     variable tmp
@@ -21,7 +18,7 @@ proc krab::test::budget::run {args} {
     return $out
 }
 
-# decks DICT: a folder holding the decks NAME -> TEXT, for BUDGET_DECKS
+# Write a deck folder
 proc krab::test::budget::decks {dir decks} {
     file mkdir $dir
     dict for {name text} $decks {
@@ -32,6 +29,7 @@ proc krab::test::budget::decks {dir decks} {
     return $dir
 }
 
+# Statistics
 krab::test::case budget_stats_odd_count {
     set a [krab::test::budget::run --stats 3 1 2]
     set b [krab::test::budget::run --stats 1 2 3]
@@ -54,6 +52,7 @@ krab::test::case budget_stats_garbled_value_fails {
     krab::test::expect_error {krab::test::budget::run --stats 1.2 2,5} "*not a number*"
 }
 
+# Bad arguments
 krab::test::case budget_unknown_case_fails {
     krab::test::expect_error {krab::test::budget::run --one nokit} "*unknown case 'nokit'*"
 }
@@ -62,7 +61,7 @@ krab::test::case budget_repeats_zero_fails {
     krab::test::expect_error {krab::test::budget::run 0} "*REPEATS*"
 }
 
-# one_run DIR: measure.sh --one sg13g2_lib with its decks taken from DIR; returns {rc message}.
+# Run sg13g2_lib on other decks
 proc krab::test::budget::one_run {dir} {
     set ::env(BUDGET_DECKS) $dir
     set rc [catch {krab::test::budget::run --one sg13g2_lib} msg]
@@ -70,6 +69,7 @@ proc krab::test::budget::one_run {dir} {
     return [list $rc $msg]
 }
 
+# Broken decks
 krab::test::case budget_missing_deck_fails {
     set dir [krab::test::budget::decks [file join $krab::test::budget::tmp empty] {}]
     lassign [krab::test::budget::one_run $dir] rc msg
@@ -92,10 +92,12 @@ krab::test::case budget_deck_without_figure_fails {
     krab::test::check {$rc && [string match "*printed no id_a*" $msg]} "a deck with no figure gave: $msg"
 }
 
+# One real run
 krab::test::case budget_one_sg13g2_run_gives_two_times {
     set out [krab::test::budget::run --one sg13g2_lib]
     krab::test::check {[regexp {^([0-9]+\.[0-9]+) ([0-9]+\.[0-9]+)$} $out -> wall user]} \
         "expected 'wall_s user_s', got '$out'"
 }
 
+# Remove the scratch folder
 file delete -force $krab::test::budget::tmp

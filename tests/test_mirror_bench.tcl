@@ -1,9 +1,5 @@
-# Tests of the mirror bench prims/bench/tb_mirror_ratio.sch (the mirror and pair bench note): its wiring
-# and its arithmetic, err = 100 (I(Dk) / (k I(D0)) - 1) per output k and its absolute value, the figure
-# that the rows limit to 1 %. The bench is netlisted with xschem against symbols of the gallery's
-# mirrors' ports lists (written by prims/xschem.tcl), the cells are replaced by the ideal stand-ins of
-# tests/cases/mirror_bench_fixture.spice whose output currents are set exactly, and ngspice runs it.
-# xschem and ngspice must be on PATH (a check that can't run fails).
+# Mirror bench tests
+
 source [file join [file dirname [file normalize [info script]]] bench_lib.tcl]
 
 namespace eval krab::test::mbench {
@@ -13,7 +9,7 @@ namespace eval krab::test::mbench {
     variable body {}
 }
 
-# The bench netlisted once per run against device-less symbols of the gallery's mirrors.
+# Netlist the bench once
 proc krab::test::mbench::body {} {
     variable body
     variable tmp
@@ -28,10 +24,7 @@ proc krab::test::mbench::body {} {
     return $body
 }
 
-# Runs the bench at vdd = 1.8 V on the stand-ins with PARAMS (kn1 kp1 kp2 gout and the factors of the
-# other mirrors, variable others; FIXTURE 0 leaves
-# the cells out, EDIT a list of string-map pairs applied to the bench) and returns a dict of every
-# printed 'name = number'. Figures printed without a number are left out.
+# Run the bench on the stand-ins
 proc krab::test::mbench::run {params {fixture 1} {edit {}}} {
     variable tmp
     variable root
@@ -46,17 +39,17 @@ proc krab::test::mbench::run {params {fixture 1} {edit {}}} {
     return [krab::test::bench::run $dir "mirror bench on ideal stand-ins" $p $fx [string map $edit [body]]]
 }
 
-# check that FIGURES holds NAME within 1e-6 of WANT (percent figures are set to 1e-4 % here)
+# Check one figure within 1e-6
 proc krab::test::mbench::near {figures name want} {
     if {![dict exists $figures $name]} { error "$name was not printed (printed: [dict keys $figures])" }
     set got [dict get $figures $name]
     if {abs($got - $want) > 1e-6 * max(1.0, abs($want))} { error "$name = $got, expected $want" }
 }
 
+# First mirrors' figures at equal VDS
 set krab::test::mbench::eq_figures {nmirror_d1_err pmirror_d1_err pmirror_d2_err}
 
-# The generators' other mirrors: figure prefix, the stand-in's factor and the drawn ratio k of the
-# output to D0 (the factor that gives err = 0).
+# Other mirrors: figure, factor, drawn ratio
 set krab::test::mbench::others {
     nfet_mirror_1_1_min_d1             knmin1  1
     nfet_mirror_1_2_dummies2_d1        kn12_1  2
@@ -68,7 +61,7 @@ set krab::test::mbench::others {
     pfet_lvt_mirror_1_3_min_d1         kpmin1  3
 }
 
-# the factors of the other mirrors, each its drawn ratio times (1 + PCT/100)
+# Other mirrors PCT off their ratio
 proc krab::test::mbench::others_at {pct} {
     variable others
     set p {}
@@ -76,6 +69,7 @@ proc krab::test::mbench::others_at {pct} {
     return $p
 }
 
+# Bench wiring
 krab::test::case mirror_bench_wiring {
     set b [krab::test::mbench::body]
     foreach want {
@@ -102,7 +96,7 @@ krab::test::case mirror_bench_wiring {
     krab::test::check {![regexp -nocase {\n\.(lib|include)\s} $b]} "the bench carries its own models or cells"
 }
 
-# an output 1.1 % high: just past the 1 % limit, positive
+# Outputs 1.1 % high, past the limit
 krab::test::case mirror_bench_err_just_past_limit_high {
     set f [krab::test::mbench::run [dict merge {kn1 1.011 kp1 1.011 kp2 3.033} [krab::test::mbench::others_at 1.1]]]
     foreach r $krab::test::mbench::eq_figures {
@@ -115,7 +109,7 @@ krab::test::case mirror_bench_err_just_past_limit_high {
     }
 }
 
-# an output 1.1 % low: the signed figure is negative, the limited one is not
+# Outputs 1.1 % low, past the limit
 krab::test::case mirror_bench_err_just_past_limit_low {
     set f [krab::test::mbench::run [dict merge {kn1 0.989 kp1 0.989 kp2 2.967} [krab::test::mbench::others_at -1.1]]]
     foreach r $krab::test::mbench::eq_figures {
@@ -128,6 +122,7 @@ krab::test::case mirror_bench_err_just_past_limit_low {
     }
 }
 
+# Outputs 0.9 % off, inside the limit
 krab::test::case mirror_bench_err_inside_limit {
     set f [krab::test::mbench::run {kn1 1.009 kp1 0.991 kp2 3.027}]
     krab::test::mbench::near $f nmirror_d1_err_abs_pct 0.9
@@ -139,8 +134,7 @@ krab::test::case mirror_bench_err_inside_limit {
     foreach {r k nominal} $krab::test::mbench::others { krab::test::mbench::near $f ${r}_err_abs_pct 0.9 }
 }
 
-# unequal errors on D1 and D2, in both orders: each figure follows its own branch, and the 1:3
-# branch is divided by 3
+# Unequal D1 and D2, both orders
 krab::test::case mirror_bench_d1_d2_not_swapped {
     set f [krab::test::mbench::run {kp1 1.02 kp2 2.97}]
     krab::test::mbench::near $f pmirror_d1_err_pct 2.0
@@ -152,8 +146,8 @@ krab::test::case mirror_bench_d1_d2_not_swapped {
     krab::test::mbench::near $f pmirror_d2_ratio 3.06
 }
 
-# an output whose current grows with its drain voltage: nothing at v(D0), and at vdd/2 (0.3 V
-# past the 0.6 V diode) 100 gout 0.3 V / 10 uA = +3 % on every branch of both mirrors
+# Output conductance at vdd/2
+# The outputs sit 0.3 V past the 0.6 V diode, so 100 gout 0.3 V / 10 uA is +3 %.
 krab::test::case mirror_bench_halfvdd_sign_and_size {
     set f [krab::test::mbench::run {gout 1e-6}]
     foreach r $krab::test::mbench::eq_figures { krab::test::mbench::near $f ${r}_pct 0 }
@@ -167,21 +161,21 @@ krab::test::case mirror_bench_halfvdd_sign_and_size {
     krab::test::mbench::near $f pmirror_iref_ua 10
 }
 
-# no cells: ngspice stops and no figure is printed
+# No cells, no figures
 krab::test::case mirror_bench_missing_cells_print_nothing {
     set f [krab::test::mbench::run {} 0]
     krab::test::check {[dict size $f] == 0} "figures printed without the cells: $f"
 }
 
-# no reference current (a garbled bench): no error figure may be printed as a number
+# No reference current, no error
 krab::test::case mirror_bench_no_reference_prints_no_error {
     set f [krab::test::mbench::run {} 1 {{.param iref=10u} {.param iref=0}}]
     foreach r $krab::test::mbench::eq_figures {
         krab::test::check {![dict exists $f ${r}_abs_pct]} "${r}_abs_pct printed with no reference current: $f"
     }
 }
-# the other mirrors at their drawn ratios: every error 0, and each ratio printed as drawn (the 2:1
-# mirror's D1 at half of D0)
+
+# Other mirrors at their drawn ratios
 krab::test::case mirror_bench_others_drawn_ratio {
     set f [krab::test::mbench::run {}]
     foreach {r k nominal} $krab::test::mbench::others {
@@ -192,15 +186,14 @@ krab::test::case mirror_bench_others_drawn_ratio {
                        pfet_hvt_mirror_2_1_centroid 4 pfet_mirror_rows2_ring_min 4 pfet_lvt_mirror_1_3_min 0.5} {
         krab::test::mbench::near $f ${cell}_iref_ua $ua
     }
-    # the diode's voltage: 60 kOhm times the reference current, from S (ground or vdd)
+    # Diode voltage, 60 kOhm times iref
     krab::test::mbench::near $f nfet_mirror_1_1_min_vgs0_v 0.12
     krab::test::mbench::near $f nfet_lvt_mirror_1_2_3_4_gate_vgs0_v 0.3
     krab::test::mbench::near $f pfet_hvt_mirror_2_1_centroid_vsg0_v 0.24
     krab::test::mbench::near $f pfet_lvt_mirror_1_3_min_vsg0_v 0.03
 }
 
-# a different error on every output of the other mirrors, then the same errors in the reverse order:
-# each figure follows its own branch (no output read for another, no ratio applied to the wrong one)
+# Other mirrors unequal, both orders
 krab::test::case mirror_bench_others_unequal_both_orders {
     set errs {0.2 -0.3 0.5 -0.7 1.3 -1.7 2.9 -3.1}
     foreach order [list $errs [lreverse $errs]] {
@@ -222,14 +215,13 @@ krab::test::case mirror_bench_others_unequal_both_orders {
     }
 }
 
-# one of the other mirrors' cells missing (its instance names a cell that the stand-ins do not hold):
-# ngspice stops and no figure is printed
+# One cell missing, no figures
 krab::test::case mirror_bench_one_cell_missing_prints_nothing {
     set f [krab::test::mbench::run {} 1 {{ nfet_lvt_mirror_1_2_3_4_gate} { nfet_lvt_mirror_missing}}]
     krab::test::check {[dict size $f] == 0} "figures printed with a cell missing: $f"
 }
 
-# no reference current in the other mirrors (a garbled bench): no error figure printed as a number
+# Other mirrors without current, no error
 krab::test::case mirror_bench_others_no_reference_prints_no_error {
     set f [krab::test::mbench::run {} 1 {{.param i_nmin=2u i_n12=10u i_nlvt=5u i_phvt=4u i_prows=4u i_pmin=0.5u}
                                        {.param i_nmin=0 i_n12=0 i_nlvt=0 i_phvt=0 i_prows=0 i_pmin=0}}]
@@ -238,4 +230,6 @@ krab::test::case mirror_bench_others_no_reference_prints_no_error {
         krab::test::check {![dict exists $f ${r}_err_abs_pct]} "${r}_err_abs_pct printed with no reference current: $f"
     }
 }
+
+# Remove the scratch folder
 file delete -force $krab::test::mbench::tmp

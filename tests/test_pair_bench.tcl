@@ -1,10 +1,5 @@
-# Tests of the pair bench prims/bench/tb_pair_ratio.sch (the mirror and pair bench note): its wiring
-# and its arithmetic, err = 100 (I(D2) / (K I(D1)) - 1) per pair (K = 1 for the shared-source pairs,
-# 8 and 50 for the ratio pairs) and its absolute value, the figure that the rows limit to 1 %. The
-# bench is netlisted with xschem against symbols of the gallery's pairs' ports lists (written by
-# prims/xschem.tcl), the cells are replaced by the ideal stand-ins of
-# tests/cases/pair_bench_fixture.spice whose branch currents are set exactly, and ngspice runs it.
-# xschem and ngspice must be on PATH (a check that can't run fails).
+# Pair bench tests
+
 source [file join [file dirname [file normalize [info script]]] bench_lib.tcl]
 
 namespace eval krab::test::pbench {
@@ -12,7 +7,7 @@ namespace eval krab::test::pbench {
     variable tmp [krab::test::scratch pbench]
     variable n 0
     variable body {}
-    # figure prefix, the stand-in's factor, the drawn ratio K (the factor that gives err = 0)
+    # Pairs: figure, factor, drawn ratio
     variable pairs {
         nfet_pair_abba_d2             kabba 1
         nfet_pair_abba_baab_d2        kbaab 1
@@ -22,7 +17,7 @@ namespace eval krab::test::pbench {
     }
 }
 
-# The bench netlisted once per run against device-less symbols of the gallery's pairs.
+# Netlist the bench once
 proc krab::test::pbench::body {} {
     variable body
     variable tmp
@@ -34,9 +29,7 @@ proc krab::test::pbench::body {} {
     return $body
 }
 
-# Runs the bench at vdd = 1.8 V on the stand-ins with PARAMS (the factors of variable pairs; FIXTURE 0
-# leaves the cells out, EDIT a list of string-map pairs applied to the bench) and returns a dict of
-# every printed 'name = number'. Figures printed without a number are left out.
+# Run the bench on the stand-ins
 proc krab::test::pbench::run {params {fixture 1} {edit {}}} {
     variable tmp
     variable root
@@ -51,14 +44,14 @@ proc krab::test::pbench::run {params {fixture 1} {edit {}}} {
     return [krab::test::bench::run $dir "pair bench on ideal stand-ins" $p $fx [string map $edit [body]]]
 }
 
-# check that FIGURES holds NAME within 1e-6 of WANT (percent figures are set to 1e-4 % here)
+# Check one figure within 1e-6
 proc krab::test::pbench::near {figures name want} {
     if {![dict exists $figures $name]} { error "$name was not printed (printed: [dict keys $figures])" }
     set got [dict get $figures $name]
     if {abs($got - $want) > 1e-6 * max(1.0, abs($want))} { error "$name = $got, expected $want" }
 }
 
-# the factors of every pair, each its drawn ratio times (1 + PCT/100)
+# Every pair PCT off its ratio
 proc krab::test::pbench::all_at {pct} {
     variable pairs
     set p {}
@@ -66,6 +59,7 @@ proc krab::test::pbench::all_at {pct} {
     return $p
 }
 
+# Bench wiring
 krab::test::case pair_bench_wiring {
     set b [krab::test::pbench::body]
     foreach want {
@@ -89,7 +83,7 @@ krab::test::case pair_bench_wiring {
     krab::test::check {![regexp -nocase {\n\.(lib|include)\s} $b]} "the bench carries its own models or cells"
 }
 
-# every D2 1.1 % above K I(D1): just past the 1 % limit, positive
+# D2 1.1 % high, past the limit
 krab::test::case pair_bench_err_just_past_limit_high {
     set f [krab::test::pbench::run [krab::test::pbench::all_at 1.1]]
     foreach {r k nominal} $krab::test::pbench::pairs {
@@ -98,7 +92,7 @@ krab::test::case pair_bench_err_just_past_limit_high {
     }
 }
 
-# every D2 1.1 % below: the signed figure is negative, the limited one is not
+# D2 1.1 % low, past the limit
 krab::test::case pair_bench_err_just_past_limit_low {
     set f [krab::test::pbench::run [krab::test::pbench::all_at -1.1]]
     foreach {r k nominal} $krab::test::pbench::pairs {
@@ -107,6 +101,7 @@ krab::test::case pair_bench_err_just_past_limit_low {
     }
 }
 
+# D2 0.9 % off, inside the limit
 krab::test::case pair_bench_err_inside_limit {
     foreach pct {0.9 -0.9} {
         set f [krab::test::pbench::run [krab::test::pbench::all_at $pct]]
@@ -114,8 +109,8 @@ krab::test::case pair_bench_err_inside_limit {
     }
 }
 
-# the drawn ratios: every error 0, each ratio printed as drawn, the branch currents and the shared
-# source where the stand-ins put them (tail 2 I split equally; S 20 kOhm times I(D1) below vcm = 1 V)
+# Drawn ratios and bias
+# The stand-ins split the tail equally and put S 20 kOhm times I(D1) below vcm.
 krab::test::case pair_bench_drawn_ratio_and_bias {
     set f [krab::test::pbench::run {}]
     foreach {r k nominal} $krab::test::pbench::pairs {
@@ -134,8 +129,7 @@ krab::test::case pair_bench_drawn_ratio_and_bias {
     krab::test::pbench::near $f pfet_lvt_pair_1_50_rows2_vsg1_v 0.03
 }
 
-# unequal branches in both orders: D2 2 % above D1, then D1 above D2 (D2 2 % below D1); for the ratio
-# pairs D2 2 % above and 1 % below K I(D1)
+# Unequal branches, both orders
 krab::test::case pair_bench_unequal_both_orders {
     set f [krab::test::pbench::run {kabba 1.02 kbaab 1.02 kwide 1.02 kr8 8.16 kr50 51}]
     foreach {r k nominal} $krab::test::pbench::pairs { krab::test::pbench::near $f ${r}_err_pct 2.0 }
@@ -150,8 +144,7 @@ krab::test::case pair_bench_unequal_both_orders {
     krab::test::pbench::near $f pfet_lvt_pair_1_50_rows2_d2_ratio 49.5
 }
 
-# a different error on every pair, then the same errors in the reverse order: each figure follows its
-# own pair (no branch read for another pair's, no ratio applied to the wrong pair)
+# Each pair its own figure
 krab::test::case pair_bench_each_pair_its_own_figure {
     set errs {0.3 -0.6 1.2 -2.4 4.8}
     foreach order [list $errs [lreverse $errs]] {
@@ -170,19 +163,19 @@ krab::test::case pair_bench_each_pair_its_own_figure {
     }
 }
 
-# no cells: ngspice stops and no figure is printed
+# No cells, no figures
 krab::test::case pair_bench_missing_cells_print_nothing {
     set f [krab::test::pbench::run {} 0]
     krab::test::check {[dict size $f] == 0} "figures printed without the cells: $f"
 }
 
-# one cell missing (its instance names a cell that the stand-ins do not hold): no figure
+# One cell missing, no figures
 krab::test::case pair_bench_one_cell_missing_prints_nothing {
     set f [krab::test::pbench::run {} 1 {{ nfet_pair_1_8} { nfet_pair_missing}}]
     krab::test::check {[dict size $f] == 0} "figures printed with a cell missing: $f"
 }
 
-# no tail and no reference current (a garbled bench): no error figure may be printed as a number
+# No current, no error
 krab::test::case pair_bench_no_current_prints_no_error {
     set f [krab::test::pbench::run {} 1 {{i_abba=10u i_baab=20u i_wide=50u i_r8=5u i_r50=0.5u}
                                        {i_abba=0 i_baab=0 i_wide=0 i_r8=0 i_r50=0}}]
@@ -191,4 +184,6 @@ krab::test::case pair_bench_no_current_prints_no_error {
         krab::test::check {![dict exists $f ${r}_err_abs_pct]} "${r}_err_abs_pct printed with no current: $f"
     }
 }
+
+# Remove the scratch folder
 file delete -force $krab::test::pbench::tmp

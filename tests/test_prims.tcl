@@ -1,19 +1,4 @@
-# Tests of the primitive generators krab::mirror, krab::pair and krab::guardring (prims/*.tcl)
-# against their contract, architecture section 4 ("The primitive library"):
-#   - every option's bad value, one grid step (0.005 um) or one count past each limit, fails with
-#     an error naming the option and writes no file;
-#   - a made-up kit and the sg13g2 kit (no adapter yet) fail with a message that says so;
-#   - each gallery-like cell's ports, in order, are the .sym's pins (by sim_pinnumber), the
-#     returned dict's keys and the .mag's port labels;
-#   - an interdigitated and a common-centroid mirror of the same units have the same device count
-#     and total width per branch, counted in the drawn .mag and in the .sch;
-#   - the branch centroids of a common-centroid cell, from the drawn unit instances (.mag
-#     transforms and the device cell's bbox centre, not the pattern string), agree within 0.005 um;
-#   - the same arguments give the same bytes.
-# The generators draw with Magic's Tcl commands, so this file runs inside Magic:
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc tests/run.tcl
-# Run under plain tclsh, the case prims_inside_magic fails and so do the cases that draw.
-# Outputs go to a scratch build folder (krab::build is set for this file and restored at its end).
+# Primitive generator tests
 
 namespace eval krab::test::prims {
     variable here [file dirname [file normalize [info script]]]
@@ -21,10 +6,10 @@ namespace eval krab::test::prims {
     variable tmp [krab::test::scratch prims]
     variable build [file join $tmp build]
     variable kit sky130
-    # um per .mag unit: Magic's sky130A tech has lambda 0.01 um, and "magscale 1 2" halves it
+    # um per .mag unit, as magscale 1 2 halves sky130A's lambda of 0.01 um
     variable um 0.005
     variable grid 0.005
-    # the cells the cases share: cell -> generator call; made on first use (krab::test::prims::need)
+    # Shared cells, made on first use
     variable calls {
         nfet_mirror_interdigitated {krab::mirror sky130 nfet_mirror_interdigitated -device nmos -w 2 -l 1 -nf 2 -ratio 1:1 -units 2 -pattern interdigitated}
         pfet_lvt_mirror_1_1_3      {krab::mirror sky130 pfet_lvt_mirror_1_1_3 -device pmos_lvt -w 2 -l 1 -nf 2 -ratio 1:1:3 -units 2 -pattern centroid -rows 2}
@@ -39,16 +24,18 @@ namespace eval krab::test::prims {
     variable saved_build ""
 }
 
+# Load the generators
 foreach g {guardring mirror pair} {
     source [file join $krab::test::prims::root prims $g.tcl]
 }
+
+# Build into a scratch folder, restored at the end
 set krab::test::prims::saved_build $krab::build
 set krab::build $krab::test::prims::build
 
-# ---------------------------------------------------------------------------------------------
-# Helpers.
+# Helpers
 
-# The generator call of CELL (from calls), run once; returns its dict or raises its error again.
+# Make a shared cell once
 proc krab::test::prims::need {cell} {
     variable calls
     variable results
@@ -64,6 +51,7 @@ proc krab::test::prims::need {cell} {
     return $r
 }
 
+# Paths of a cell's files
 proc krab::test::prims::magfile {cell} {
     variable build; variable kit
     return [file join $build $kit mag $cell.mag]
@@ -77,7 +65,7 @@ proc krab::test::prims::schfile {cell} {
     return [file join $build $kit xschem $cell.sch]
 }
 
-# Every file under DIR (recursive), sorted; the snapshot the no-file checks compare.
+# List the build folder
 proc krab::test::prims::listing {{dir ""}} {
     variable build
     if {$dir eq ""} { set dir $build }
@@ -88,7 +76,7 @@ proc krab::test::prims::listing {{dir ""}} {
     return [lsort $out]
 }
 
-# The files of CELL that exist, under any kit folder of the build.
+# Files of a cell, any kit
 proc krab::test::prims::files_of {cell} {
     variable build
     set out {}
@@ -101,8 +89,7 @@ proc krab::test::prims::files_of {cell} {
     return $out
 }
 
-# Runs SCRIPT, which must fail with an error matching PATTERN, and checks that it wrote no file:
-# no .mag/.sym/.sch of CELL and no change to the build folder's listing.
+# Expect a failure that writes no file
 proc krab::test::prims::fails_clean {cell script pattern} {
     set before [listing]
     set msg [krab::test::expect_error [list uplevel #0 $script] $pattern]
@@ -115,18 +102,18 @@ proc krab::test::prims::fails_clean {cell script pattern} {
     return $msg
 }
 
-# A bad-value case: the generator call ARGS (a list: proc kit cell options...) fails naming OPT.
+# Bad-value case naming its option
 proc krab::test::prims::bad {name opt call} {
     krab::test::case $name [list krab::test::prims::fails_clean [lindex $call 2] $call "option -$opt:*"]
 }
 
+# Read a file's lines
 proc krab::test::prims::lines {file} {
     if {![file readable $file]} { error "no file $file" }
     return [split [krab::test::read_file $file] \n]
 }
 
-# The pins of an xschem symbol: the `B 5 x1 y1 x2 y2 {attrs}` lines. Returns a list of
-# {name sim_pinnumber cx cy} in file order; a B 5 line that does not parse is an error.
+# Pin boxes of an xschem symbol
 proc krab::test::prims::sym_boxes {file} {
     set out {}
     foreach line [lines $file] {
@@ -142,8 +129,7 @@ proc krab::test::prims::sym_boxes {file} {
     return $out
 }
 
-# The pins of a primitive's .sym in netlist order: by sim_pinnumber, which every pin must carry,
-# as the integers 1..N.
+# Symbol pins by sim_pinnumber
 proc krab::test::prims::sym_pins {file} {
     set boxes [sym_boxes $file]
     if {![llength $boxes]} { error "$file: no pin (B 5) lines" }
@@ -159,7 +145,7 @@ proc krab::test::prims::sym_pins {file} {
     return [lmap b [lsort -integer -index 1 $boxes] {lindex $b 0}]
 }
 
-# The port labels of a .mag, in port number order: a list of {name layer {x1 y1 x2 y2}} in um.
+# Port labels of a .mag
 proc krab::test::prims::mag_ports {file} {
     variable um
     set ports {}
@@ -178,9 +164,8 @@ proc krab::test::prims::mag_ports {file} {
     return [lmap p [lsort -integer -index 0 $ports] {lrange $p 1 end}]
 }
 
-# The unit instances of a .mag: each `use CELL NAME` block must hold a `transform a b c d e f` and
-# a `box x1 y1 x2 y2` line (the child's bbox in its own coordinates). Returns a list of
-# {name cell x y} with (x, y) the centre of the child's bbox placed by the transform, in um.
+# Unit instance centres of a .mag
+# Each centre is the child's box centre moved by its transform, not read from the pattern.
 proc krab::test::prims::mag_uses {file} {
     variable um
     set lines [lines $file]
@@ -224,9 +209,8 @@ proc krab::test::prims::mag_uses {file} {
     return $out
 }
 
-# Unit instances by branch: dict NET -> list of {x y cell}; instance names are NET_ROW_COL
-# (krab::unit_array) and dummies dummy_ROW_COL. Any other instance name is an error.
-# Also returns the dummy count under the key "" (as a list of its instances).
+# Unit instances by branch
+# Names are NET_ROW_COL and dummy_ROW_COL, and the dummies go under the key "".
 proc krab::test::prims::units_by_net {file} {
     set out [dict create]
     foreach u [mag_uses $file] {
@@ -242,7 +226,7 @@ proc krab::test::prims::units_by_net {file} {
     return $out
 }
 
-# The branch centroids of a .mag: dict NET -> {x y n}, the mean of its unit instances' centres (um).
+# Branch centroids of a .mag
 proc krab::test::prims::centroids {file} {
     set out [dict create]
     dict for {net us} [units_by_net $file] {
@@ -256,7 +240,7 @@ proc krab::test::prims::centroids {file} {
     return $out
 }
 
-# Largest distance, in x and in y separately, between the centroids of NETS: {dx dy}.
+# Centroid spread in x and y
 proc krab::test::prims::spread {cent nets} {
     set xs {}; set ys {}
     foreach n $nets {
@@ -268,8 +252,7 @@ proc krab::test::prims::spread {cent nets} {
                  [expr {[tcl::mathfunc::max {*}$ys] - [tcl::mathfunc::min {*}$ys]}]]
 }
 
-# The drawn gates of a device cell (build mag folder): the rectangles of its transistor layers
-# (nmos*, pmos*), each {length width} in um, with the gate length along x.
+# Drawn gates of a device cell
 proc krab::test::prims::gates {cell} {
     variable um
     set layer ""
@@ -284,8 +267,7 @@ proc krab::test::prims::gates {cell} {
     return $out
 }
 
-# Drawn units per branch of a mirror or pair cell: dict NET -> {count width} with width the sum of
-# the drawn gate widths (um) of its units; key "" holds the dummies. L is checked on every gate.
+# Drawn units and width per branch
 proc krab::test::prims::layout_branches {cell l} {
     set out [dict create]
     set wcache [dict create]
@@ -308,7 +290,7 @@ proc krab::test::prims::layout_branches {cell l} {
     return $out
 }
 
-# Kit symbol pins: dict PIN -> {x y} (centres), read from the kit's xschem folder.
+# Kit symbol pin centres
 proc krab::test::prims::kit_pins {symbol} {
     set f [file join $::env(PDK_ROOT) sky130A libs.tech xschem $symbol]
     set out [dict create]
@@ -320,7 +302,7 @@ proc krab::test::prims::kit_pins {symbol} {
     return $out
 }
 
-# Key=value attributes of a schematic instance's braced string (no quoting used by the writer).
+# Parse instance attributes
 proc krab::test::prims::attrs {s line} {
     set out [dict create]
     foreach tok [regexp -all -inline {\S+} $s] {
@@ -330,10 +312,8 @@ proc krab::test::prims::attrs {s line} {
     return $out
 }
 
-# The devices of a primitive's .sch, by the net on their D pin found from the lab_pin labels placed
-# on the pins: dict NET -> {count width} with width the sum of W x mult (um; the kit symbol's W is
-# the total of all fingers); key "" holds devices with every pin on BULK (the dummies).
-# Also checks every device's L and that each device pin has one label.
+# Schematic devices per drain net
+# The kit symbol's W is the total of all fingers, so a device's width is W times mult.
 proc krab::test::prims::sch_branches {cell bulk l} {
     set labels [dict create]
     set devs {}
@@ -383,7 +363,7 @@ proc krab::test::prims::sch_branches {cell bulk l} {
     return $out
 }
 
-# Rounds the widths of a branches dict for comparison and printing.
+# Round the widths
 proc krab::test::prims::rounded {br} {
     set out [dict create]
     foreach net [lsort [dict keys $br]] {
@@ -393,18 +373,14 @@ proc krab::test::prims::rounded {br} {
     return $out
 }
 
-# ---------------------------------------------------------------------------------------------
-# The file runs inside Magic.
-
+# Inside Magic
 krab::test::case prims_inside_magic {
     krab::test::check {[llength [info commands ::magic::*]] > 0} \
         "no magic:: commands: these tests draw with Magic and must run inside it (magic -dnull -noconsole -rcfile \$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc tests/run.tcl)"
     krab::test::check {[tech name] eq "sky130A"} "Magic runs the [tech name] tech, the sky130 tests need sky130A"
 }
 
-# ---------------------------------------------------------------------------------------------
-# Kits.
-
+# Kits
 krab::test::case prims_kit_nokit_fails {
     foreach gen {krab::mirror krab::pair krab::guardring} {
         set msg [krab::test::prims::fails_clean nokit_cell [list $gen nokit nokit_cell] "*nokit*"]
@@ -419,11 +395,8 @@ krab::test::case prims_kit_sg13g2_not_built {
     }
 }
 
-# ---------------------------------------------------------------------------------------------
-# Bad option values: one grid step (0.005 um) or one count past each limit, and the malformed ones.
-# Limits: adapter prims/kit/sky130.tcl (nmos wmin 0.42 lmin 0.15, pmos_lvt lmin 0.35, ring_min
-# 0.41) and the krab::options calls of each generator (w .. 50, l .. 20, nf 1 .. 16, ...).
-
+# Bad option values
+# Each is malformed, or one grid step or one count past a limit of the adapter or generator.
 namespace eval krab::test::prims {
     foreach {name opt call} {
         mirror_bad_w_under_min       w       {krab::mirror sky130 bad_m -w 0.415}
@@ -492,11 +465,7 @@ namespace eval krab::test::prims {
     }
 }
 
-# ---------------------------------------------------------------------------------------------
-# Ports: the returned dict's keys, the .sym's pins (by sim_pinnumber) and the .mag's port labels
-# (by port number) are the same list, the one the generator's header documents; each port's layer
-# and rectangle in the dict are those of its label in the .mag.
-
+# Ports in the dict, .sym and .mag
 proc krab::test::prims::ports_case {cell want} {
     set r [need $cell]
     set keys [dict keys [dict get $r ports]]
@@ -532,10 +501,7 @@ krab::test::case guardring_ports {
     krab::test::prims::ports_case guard_ring {B}
 }
 
-# ---------------------------------------------------------------------------------------------
-# Device totals: interdigitated and common-centroid mirrors of the same units, counted in the drawn
-# layout (unit instances and their gates) and in the schematic (devices by the net on their D pin).
-
+# Device totals, layout and schematic
 proc krab::test::prims::totals_case {cell_id cell_cc counts} {
     set w 2.0; set l 1.0; set nf 2
     need $cell_id
@@ -562,13 +528,9 @@ krab::test::case mirror_totals_1_3_units2 {
     krab::test::prims::totals_case nfet_mirror_1_3_interdigitated nfet_mirror_1_3_centroid {2 6}
 }
 
-# ---------------------------------------------------------------------------------------------
-# Centroids from the drawn unit instances. First the computation itself on a hand-written .mag
-# (tests/cases/prims_centroid.mag): D0_0_1 at (1000, 200) with a box centred on its origin;
-# D0_0_3 mirrored in x (transform -1 0 3000 0 1 200) with box centre (20, 0) -> (2980, 200);
-# D1_0_2 rotated (transform 0 -1 2000 1 0 600) with box centre (0, 50) -> (1950, 600); the dummy
-# is left out. In um (0.005 um a unit): D0 (9.95, 1.0) of 2 units, D1 (9.75, 3.0) of 1 unit.
-
+# Centroids of a fixed .mag
+# Its unit centres, in .mag units, are D0_0_1 (1000, 200), D0_0_3 mirrored in x (2980, 200) and
+# D1_0_2 rotated (1950, 600). The dummy is left out.
 krab::test::case prims_centroid_known_mag {
     set c [krab::test::prims::centroids [file join $krab::test::prims::here cases prims_centroid.mag]]
     krab::test::check {[lsort [dict keys $c]] eq {D0 D1}} "branches [dict keys $c], expected D0 D1"
@@ -579,13 +541,14 @@ krab::test::case prims_centroid_known_mag {
     }
 }
 
+# Garbled .mag
 krab::test::case prims_centroid_garbled_mag_fails {
     krab::test::expect_error {
         krab::test::prims::centroids [file join $krab::test::prims::here cases prims_centroid_garbled.mag]
     } "*D1_0_2 has no transform*"
 }
 
-# Common-centroid cells: every pair of branches within one grid step, in x and in y.
+# Common-centroid cells within one grid step
 proc krab::test::prims::centroid_case {cell nets counts} {
     variable grid
     need $cell
@@ -617,7 +580,7 @@ krab::test::case pair_centroid_1_8 {
     krab::test::prims::centroid_case nfet_pair_1_8 {D1 D2} {1 8}
 }
 
-# Interdigitated is not common-centroid: its offsets are computed and printed, not bounded.
+# Interdigitated offsets, printed only
 krab::test::case mirror_centroid_interdigitated_report {
     foreach {cell counts} {nfet_mirror_interdigitated {2 2} nfet_mirror_1_3_interdigitated {2 6}} {
         krab::test::prims::need $cell
@@ -631,10 +594,7 @@ krab::test::case mirror_centroid_interdigitated_report {
     }
 }
 
-# ---------------------------------------------------------------------------------------------
-# Same arguments, same bytes. A second Magic process runs three of the calls above into a second
-# build folder; the cell's .mag, .sym, .sch and the device cell's .mag must equal the first run's.
-
+# Same bytes from a second Magic process
 krab::test::case prims_same_bytes_second_process {
     set cells {nfet_mirror_interdigitated nfet_pair_abba guard_ring}
     foreach cell $cells { krab::test::prims::need $cell }
@@ -675,8 +635,8 @@ krab::test::case prims_same_bytes_second_process {
     puts "# same bytes in two runs: [join $compared {, }]"
 }
 
-# The same call twice in one Magic session: it either fails or leaves the three files with the first
-# call's bytes; it never returns a dict without its files. (Run last: it rewrites guard_ring.)
+# Same call twice in one session
+# The second call rewrites guard_ring's files. It may fail, but never returns without its files.
 krab::test::case prims_same_bytes_same_session {
     set cell guard_ring
     krab::test::prims::need $cell
@@ -694,8 +654,8 @@ krab::test::case prims_same_bytes_same_session {
     }
 }
 
-# A caller may set krab::build before generating (architecture section 4): a second build folder in
-# the same session gets the cell and its device cell, even when the same device was drawn before.
+# Second build folder, same session
+# The device cell drawn before must be written to the new folder too.
 krab::test::case prims_second_build_folder {
     krab::test::prims::need nfet_mirror_interdigitated
     set b3 [file join $krab::test::prims::tmp build_second_folder]
@@ -712,13 +672,10 @@ krab::test::case prims_second_build_folder {
     }
 }
 
-# ---------------------------------------------------------------------------------------------
-# The guard ring alone has no device, so signoff's lvs can't judge it (pending row
-# prims_sky130:lvs:guard_ring, a 'tool:' row); this check stands in: the ring's tap, contact and
-# metal1 each run unbroken all round the ring (along the centre line of each of its four sides) and
-# each forms one piece, and its one port B is a metal1 label on the ring.
+# Guard ring alone
+# The guard ring alone has no device, so signoff's lvs can't judge it and this check stands in.
 
-# The length of [A, B] that the intervals IVS (a list of {lo hi}) leave uncovered.
+# Length left uncovered
 proc krab::test::prims::uncovered {ivs a b} {
     set at $a
     set gap 0.0
@@ -732,9 +689,8 @@ proc krab::test::prims::uncovered {ivs a b} {
     return $gap
 }
 
-# Errors unless the rectangles of LAYERS (one conductor: in a .mag a contact area is a type of its
-# own, so a tap is its diffusion and its contact together) in the .mag FILE cover the four side
-# centre lines of a ring of outer box BOX and width WIDTH (um) end to end, in one piece.
+# Check one closed ring
+# A .mag gives a contact area a type of its own, so a tap is its diffusion and contact together.
 proc krab::test::prims::closed_ring {file layers box width} {
     if {![file readable $file]} { error "closed_ring: no file $file" }
     set rects {}
@@ -743,7 +699,7 @@ proc krab::test::prims::closed_ring {file layers box width} {
     if {![llength $rects]} { error "closed_ring: no $layer in [file tail $file]" }
     lassign $box x1 y1 x2 y2
     set h [expr {$width / 2.0}]
-    # side: name, fixed coordinate, axis of the line (x: horizontal), span
+    # Cover each side's centre line
     foreach {side axis c a b} [list bottom x [expr {$y1 + $h}] $x1 $x2  top x [expr {$y2 - $h}] $x1 $x2 \
                                      left y [expr {$x1 + $h}] $y1 $y2   right y [expr {$x2 - $h}] $y1 $y2] {
         set ivs {}
@@ -759,9 +715,7 @@ proc krab::test::prims::closed_ring {file layers box width} {
     if {$n != 1} { error "closed_ring: $layer is in $n pieces" }
 }
 
-# A ring cell R (the generator's dict) drawn around BOX with tap width W, tap layer TAP (psubdiff
-# or nsubdiff) and net NET: tap, its contacts, local interconnect, its vias and metal1 each one
-# closed ring; the one port NET on metal1; for an n tap, one n-well over the whole ring.
+# Check a ring cell
 proc krab::test::prims::ring_holds {cell r box w tap net} {
     set mag [krab::test::prims::magfile $cell]
     lassign $box x1 y1 x2 y2
@@ -780,14 +734,13 @@ proc krab::test::prims::ring_holds {cell r box w tap net} {
     }
 }
 
-# The gallery ring: -box {0 0 10 6}, the adapter's ring width, drawn outside the box, net B.
+# Gallery ring
 krab::test::case prims_guardring_closed_one_net {
     set r [krab::test::prims::need guard_ring]
     krab::test::prims::ring_holds guard_ring $r {0 0 10 6} [krab::kit::rule ring_width] psubdiff B
 }
 
-# The gallery's other rings: n tap in an n-well on net VDD, and the minimum ring (0.41 um around a
-# 0.5 um box).
+# N-tap ring and minimum ring
 krab::test::case prims_guardring_n_and_min_closed {
     foreach {cell call box w tap net} {
         guard_ring_n_vdd {krab::guardring sky130 guard_ring_n_vdd -type n -box {0 0 3 2} -net VDD} {0 0 3 2} 0.5 nsubdiff VDD
@@ -797,8 +750,7 @@ krab::test::case prims_guardring_n_and_min_closed {
     }
 }
 
-# The check itself: a hand-written ring (tests/cases/ring_closed.mag) passes; the same ring with a
-# 0.005 um gap in its top side fails; a ring missing a side fails; a missing file fails.
+# Ring check on fixed rings
 krab::test::case prims_closed_ring_check_cases {
     set d [file join $krab::test::prims::here cases]
     set box {0 0 10 6}
@@ -813,13 +765,14 @@ krab::test::case prims_closed_ring_check_cases {
         "*no psubdiff*"
 }
 
-# ---------------------------------------------------------------------------------------------
-# Route grid (architecture section 4): a generated array's width and height are whole route
-# pitches and each metal3 port stub is centred on a route-grid column, so cells abut and route
-# without jogs.
+# Route grid
+
+# Whole pitches within 1e-6
 proc krab::test::prims::on_pitch {v p} {
     return [expr {abs($v / $p - round($v / $p)) < 1e-6}]
 }
+
+# Size and metal3 ports on the grid
 krab::test::case prims_ports_on_route_grid {
     set rp [krab::kit::rule route_pitch]
     foreach cell {nfet_mirror_interdigitated pfet_lvt_mirror_1_1_3 nfet_pair_abba nfet_pair_1_8} {
@@ -837,11 +790,14 @@ krab::test::case prims_ports_on_route_grid {
         }
     }
 }
+
+# Pitch check cases
 krab::test::case prims_on_pitch_cases {
     krab::test::check {[krab::test::prims::on_pitch 24.64 0.56]} "24.64 is 44 pitches of 0.56"
     krab::test::check {![krab::test::prims::on_pitch 24.645 0.56]} "24.645 is one grid step off the pitch"
     krab::test::check {![krab::test::prims::on_pitch 24.635 0.56]} "24.635 is one grid step off the pitch"
 }
 
+# Restore the build folder
 set krab::build $krab::test::prims::saved_build
 file delete -force $krab::test::prims::tmp

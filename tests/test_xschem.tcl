@@ -1,7 +1,5 @@
-# Tests of prims/xschem.tcl, the writer of the primitives' xschem symbols and schematics, and of
-# prims/netlist.sh, their netlister. Kit symbols come from $PDK_ROOT; the netlist cases run
-# prims/netlist.sh, which fails when xschem is not on PATH (a check that can't run is never a pass).
-# Plain Tcl only (exec, file): the file runs under tclsh and inside Magic alike.
+# xschem writer and netlister tests
+
 source [file join [file dirname [file normalize [info script]]] .. prims xschem.tcl]
 
 namespace eval krab::test::xschem {
@@ -12,7 +10,7 @@ namespace eval krab::test::xschem {
     variable home {}
 }
 
-# A fresh, not yet created folder under the run's scratch folder.
+# Name a fresh scratch folder
 proc krab::test::xschem::fresh {} {
     variable tmp
     variable n
@@ -20,29 +18,28 @@ proc krab::test::xschem::fresh {} {
     return [file join $tmp case$n]
 }
 
-# nfet_01v8 device dict of SKY130 with the sizes of the pair tests.
+# One SKY130 nfet_01v8
 proc krab::test::xschem::nfet {name d g s b} {
     return [dict create name $name symbol sky130_fd_pr/nfet_01v8.sym \
                 pins [dict create D $d G $g S $s B $b] \
                 params {L 1 W 2 nf 2 mult 1 model nfet_01v8 spiceprefix X}]
 }
 
-# The matched pair with one dummy (all four terminals on B), ports not in alphabetical order.
+# Matched pair with one dummy
 proc krab::test::xschem::pair_devices {} {
     return [list [nfet MA0 D0 G S B] [nfet MB0 D1 G S B] [nfet MDUM0 B B B B]]
 }
 set krab::test::xschem::pair_ports {D0 D1 G S B}
 
-# A fresh build folder (what KRAB_BUILD names) with KIT/xschem in it; returns the build folder.
+# Make a fresh build folder
 proc krab::test::xschem::build {kit} {
     set b [fresh]
     file mkdir [file join $b $kit xschem]
     return $b
 }
 
-# Runs prims/netlist.sh KIT CELLS with KRAB_BUILD=BUILD, HOME a folder that does not exist yet
-# (kept in the variable home; xschem exits 1 without a home folder) and the extra environment ENV (name value ...). Returns the script's
-# output; when it exits non-zero, raises an error holding its output.
+# Run prims/netlist.sh
+# Give a HOME not made yet, as netlist.sh must make it (xschem exits 1 without one).
 proc krab::test::xschem::netlist_sh {build kit cells {env {}}} {
     variable netlist_sh
     variable home
@@ -52,13 +49,13 @@ proc krab::test::xschem::netlist_sh {build kit cells {env {}}} {
     return [exec env {*}$vars /bin/sh $netlist_sh $kit {*}$cells 2>@1]
 }
 
-# The netlist BUILD/KIT/netlist/CELL.spice with continuation (+) lines joined.
+# Read a netlist, continuations joined
 proc krab::test::xschem::spice {build kit cell} {
     return [string map [list "\n+" " "] \
                 [krab::test::read_file [file join $build $kit netlist $cell.spice]]]
 }
 
-# The words of the first line of TEXT that starts with PREFIX (case-insensitive), or an error.
+# First line starting with PREFIX
 proc krab::test::xschem::line {text prefix} {
     foreach l [split $text \n] {
         if {[string match -nocase "$prefix*" $l]} { return [regexp -all -inline {\S+} $l] }
@@ -66,7 +63,7 @@ proc krab::test::xschem::line {text prefix} {
     error "no line starting with '$prefix' in:\n$text"
 }
 
-# The device lines (each a list of words) between `.subckt CELL` and the next .ends of TEXT.
+# Device lines of one subcircuit
 proc krab::test::xschem::device_lines {text cell} {
     set in 0
     set out {}
@@ -82,15 +79,17 @@ proc krab::test::xschem::device_lines {text cell} {
     error "no .subckt $cell ... .ends in:\n$text"
 }
 
+# Kit symbol pins
 krab::test::case xschem_symbol_pins_of_kit_nfet {
     set f [file join $::env(PDK_ROOT) sky130A libs.tech xschem sky130_fd_pr nfet_01v8.sym]
     set p [krab::xschem::symbol_pins $f]
-    # the B pin box is 0.15625 wide, from 19.921875 to 20.078125: its centre is 20 0
+    # The B pin box runs from 19.921875 to 20.078125, so its centre is 20 0.
     krab::test::check {$p eq {D {20 -30} G {-20 0} S {20 30} B {20 0}}} "nfet_01v8 pins: $p"
     set f [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech xschem sg13g2_pr npn13G2.sym]
     krab::test::check {[krab::xschem::sym_ports $f] eq {C B E S}} "npn13G2 ports: [krab::xschem::sym_ports $f]"
 }
 
+# Symbol ports in order
 krab::test::case xschem_sym_ports_equal_ports {
     set dir [krab::test::xschem::fresh]
     set paths [krab::xschem::write $dir nfet_pair $krab::test::xschem::pair_ports \
@@ -98,7 +97,7 @@ krab::test::case xschem_sym_ports_equal_ports {
     krab::test::check {$paths eq [list $dir/nfet_pair.sym $dir/nfet_pair.sch]} "returned $paths"
     set got [krab::xschem::sym_ports $dir/nfet_pair.sym]
     krab::test::check {$got eq $krab::test::xschem::pair_ports} "symbol ports $got"
-    # an odd and an even count, and a reversed order
+    # Odd, even and reversed lists
     foreach ports {{A} {VREF EN VSS VDD} {Z Y X W V U T}} {
         set dir [krab::test::xschem::fresh]
         set devs [list [krab::test::xschem::nfet M1 [lindex $ports 0] [lindex $ports end] \
@@ -109,11 +108,12 @@ krab::test::case xschem_sym_ports_equal_ports {
     }
 }
 
+# Labels on the device pins
 krab::test::case xschem_schematic_labels_on_pins {
     set dir [krab::test::xschem::fresh]
     krab::xschem::write $dir nfet_pair $krab::test::xschem::pair_ports [krab::test::xschem::pair_devices]
     set sch [krab::test::read_file $dir/nfet_pair.sch]
-    # each device's pins, moved to the device's origin, must each carry one label of the right net
+    # Check one label per pin
     set pins [krab::xschem::symbol_pins \
                   [file join $::env(PDK_ROOT) sky130A libs.tech xschem sky130_fd_pr nfet_01v8.sym]]
     set labels {}
@@ -141,13 +141,14 @@ krab::test::case xschem_schematic_labels_on_pins {
     krab::test::check {$io eq $krab::test::xschem::pair_ports} "iopins $io"
 }
 
+# Same arguments, same bytes
 krab::test::case xschem_same_arguments_same_bytes {
     set a [krab::test::xschem::fresh]
     set b [krab::test::xschem::fresh]
     krab::xschem::write $a nfet_pair $krab::test::xschem::pair_ports [krab::test::xschem::pair_devices]
     krab::xschem::write $b nfet_pair $krab::test::xschem::pair_ports [krab::test::xschem::pair_devices]
     set first [krab::test::read_file $a/nfet_pair.sch]
-    # a second write over the first gives the same bytes too
+    # Write again over the first
     krab::xschem::write $a nfet_pair $krab::test::xschem::pair_ports [krab::test::xschem::pair_devices]
     foreach ext {sym sch} {
         set x [krab::test::read_file $a/nfet_pair.$ext]
@@ -159,7 +160,7 @@ krab::test::case xschem_same_arguments_same_bytes {
         "files left in $a: [glob -tails -directory $a *]"
 }
 
-# Each bad call must fail with a message naming the culprit and write nothing (not even DIR).
+# Expect a failure that writes nothing
 proc krab::test::xschem::fails {devices pattern {ports {D0 D1 G S B}}} {
     set dir [fresh]
     set msg [krab::test::expect_error {krab::xschem::write $dir nfet_pair $ports $devices} $pattern]
@@ -169,6 +170,7 @@ proc krab::test::xschem::fails {devices pattern {ports {D0 D1 G S B}}} {
     return $msg
 }
 
+# Bad devices and names
 krab::test::case xschem_device_pin_not_in_symbol_fails {
     set bad [krab::test::xschem::nfet MB0 D1 G S B]
     dict set bad pins Q D0
@@ -180,7 +182,7 @@ krab::test::case xschem_missing_kit_symbol_fails {
     set bad [krab::test::xschem::nfet MA0 D0 G S B]
     dict set bad symbol sky130_fd_pr/nofet_01v8.sym
     krab::test::xschem::fails [list $bad] "*symbol sky130_fd_pr/nofet_01v8.sym not found*"
-    # with symdir set to the IHP folder only, a SKY130 symbol is not found either
+    # Search the IHP folder only
     set saved $krab::xschem::symdir
     set krab::xschem::symdir [list [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech xschem]]
     set failed [catch {krab::test::xschem::fails [list [krab::test::xschem::nfet MA0 D0 G S B]] \
@@ -207,17 +209,16 @@ krab::test::case xschem_bad_names_fail {
     krab::test::xschem::fails [list $bad] "*device MA0: value of attribute W*"
 }
 
-
 krab::test::case xschem_nets_differing_only_in_case_fail {
-    # SPICE reads D0 and d0 as one node
+    # Refuse names equal but for case, as SPICE reads D0 and d0 as one node.
     krab::test::xschem::fails [list [krab::test::xschem::nfet MA0 d0 G S B]] \
         "*nets D0 and d0 differ only in case*"
     krab::test::xschem::fails [list [krab::test::xschem::nfet MA0 D0 G S B] [krab::test::xschem::nfet Ma0 D1 G S B]] \
         "*devices MA0 and Ma0 differ only in case*"
 }
 
+# Guard ring, one port, no device
 krab::test::case xschem_zero_devices {
-    # the standalone guard ring: one port, no device
     set b [krab::test::xschem::build sky130]
     set dir [file join $b sky130 xschem]
     krab::xschem::write $dir guard_ring {B} {}
@@ -233,6 +234,7 @@ krab::test::case xschem_zero_devices {
     krab::test::check {$devs eq {}} "device lines of guard_ring: $devs"
 }
 
+# Netlists on both kits
 krab::test::case netlist_sh_sky130_pair {
     set b [krab::test::xschem::build sky130]
     krab::xschem::write [file join $b sky130 xschem] nfet_pair $krab::test::xschem::pair_ports \
@@ -251,7 +253,7 @@ krab::test::case netlist_sh_sky130_pair {
     }
     krab::test::check {$devs eq [lmap d $want {set d}]} "device lines:\n[join $devs \n]"
     krab::test::check {[regexp -line {^\.ends$} $net]} "no .ends in:\n$net"
-    # the same schematic gives the same netlist bytes
+    # Netlist again, same bytes
     set first [krab::test::read_file [file join $b sky130 netlist nfet_pair.spice]]
     krab::test::xschem::netlist_sh $b sky130 nfet_pair
     krab::test::check {$first eq [krab::test::read_file [file join $b sky130 netlist nfet_pair.spice]]} \
@@ -267,14 +269,13 @@ krab::test::case netlist_sh_sg13g2_device {
     set net [krab::test::xschem::spice $b sg13g2 nmos_one]
     set sub [krab::test::xschem::line $net .subckt]
     krab::test::check {$sub eq ".subckt nmos_one S G D0 B"} "subckt line: $sub"
-    # the kit's lvs_format writes M@name, so the instance MA0 is the line MMA0
+    # The kit's lvs_format writes M@name, so the instance MA0 is the line MMA0.
     set devs [krab::test::xschem::device_lines $net nmos_one]
     krab::test::check {$devs eq {{MMA0 D0 G S B sg13_lv_nmos w=2u l=1u ng=2 m=1}}} "device lines: $devs"
 }
 
+# Instance nets in port order
 krab::test::case netlist_sh_instance_pin_order {
-    # an instance of nfet_pair.sym in another schematic of the same folder lists its nets in the
-    # symbol's port order, and the primitive's .subckt follows the top one
     set b [krab::test::xschem::build sky130]
     set dir [file join $b sky130 xschem]
     set ports {S D1 B G D0}
@@ -296,6 +297,7 @@ krab::test::case netlist_sh_instance_pin_order {
     krab::test::check {$sub eq [concat .subckt nfet_pair $ports]} "subckt line: $sub"
 }
 
+# Bad calls of netlist.sh
 krab::test::case netlist_sh_unknown_kit_fails {
     set b [krab::test::xschem::build sky130]
     krab::test::expect_error {krab::test::xschem::netlist_sh $b nokit nfet_pair} \
@@ -306,12 +308,12 @@ krab::test::case netlist_sh_unknown_kit_fails {
 krab::test::case netlist_sh_missing_sch_fails {
     set b [krab::test::xschem::build sky130]
     krab::xschem::write [file join $b sky130 xschem] guard_ring {B} {}
-    # the cell that exists is still netlisted; the run fails for the one that does not
+    # One cell exists, one does not
     krab::test::expect_error {krab::test::xschem::netlist_sh $b sky130 {guard_ring nope}} \
         "*nope: schematic */sky130/xschem/nope.sch does not exist*"
     krab::test::check {[file isfile [file join $b sky130 netlist guard_ring.spice]]} "guard_ring.spice not written"
     krab::test::check {![file exists [file join $b sky130 netlist nope.spice]]} "nope.spice written"
-    # a schematic without its symbol (the .subckt pin order) fails too
+    # Remove the symbol
     file delete [file join $b sky130 xschem guard_ring.sym]
     krab::test::expect_error {krab::test::xschem::netlist_sh $b sky130 guard_ring} \
         "*guard_ring: symbol */guard_ring.sym does not exist*"
@@ -319,8 +321,7 @@ krab::test::case netlist_sh_missing_sch_fails {
         "an earlier guard_ring.spice was left after a failed run"
 }
 
-# --bench: a bench that does not exist fails; a gallery bench whose cells' symbols are not built
-# (an empty build folder) fails on the symbol xschem reports missing, and leaves no deck.
+# Bench without its file or symbols
 krab::test::case netlist_sh_bench_fails_without_bench_or_symbols {
     set b [krab::test::xschem::build sky130]
     krab::test::expect_error {krab::test::xschem::netlist_sh $b --bench {sky130 no_such_tb}} \
@@ -331,8 +332,8 @@ krab::test::case netlist_sh_bench_fails_without_bench_or_symbols {
         "a deck was left after a failed run"
 }
 
+# No xschem on PATH
 krab::test::case netlist_sh_without_xschem_fails {
-    # PATH holds one empty folder: xschem is not found (the check comes before any other tool)
     set b [krab::test::xschem::build sky130]
     set empty [krab::test::xschem::fresh]
     file mkdir $empty
@@ -340,8 +341,9 @@ krab::test::case netlist_sh_without_xschem_fails {
         "*xschem is not on PATH*"
 }
 
+# Missing kit symbol
+# xschem exits 0 here and writes "IS MISSING" comments instead of the devices.
 krab::test::case netlist_sh_missing_kit_symbol_fails {
-    # xschem itself exits 0 here and writes "IS MISSING" comments instead of the devices
     set b [krab::test::xschem::build sky130]
     set dir [file join $b sky130 xschem]
     krab::xschem::write $dir nfet_pair $krab::test::xschem::pair_ports [krab::test::xschem::pair_devices]
@@ -354,9 +356,8 @@ krab::test::case netlist_sh_missing_kit_symbol_fails {
         "the earlier nfet_pair.spice was left after a failed run"
 }
 
-# A stand-in for xschem, first on PATH, that copies TEXT to the netlist it is asked for
-# (-o DIR -N NAME) and exits with STATUS: it reaches the checks of netlist.sh that the real xschem
-# does not trigger. Returns the PATH to use.
+# Stand-in xschem first on PATH
+# It writes TEXT as the netlist and exits STATUS, to reach checks that the real xschem never trips.
 proc krab::test::xschem::stub_path {text status} {
     set dir [fresh]
     file mkdir $dir
@@ -375,6 +376,7 @@ exit @STATUS@
     return $dir:$::env(PATH)
 }
 
+# Netlist checks of netlist.sh
 krab::test::case netlist_sh_checks_the_netlist {
     set b [krab::test::xschem::build sky130]
     krab::xschem::write [file join $b sky130 xschem] c $krab::test::xschem::pair_ports \
@@ -382,16 +384,16 @@ krab::test::case netlist_sh_checks_the_netlist {
     set head "** sch_path: c.sch\n.subckt c D0 D1 G S B\n*.PININFO D0:B D1:B G:B S:B B:B\n"
     set ma0 "XMA0 D0 G S B sky130_fd_pr__nfet_01v8 L=1 W=2 nf=2 m=1\n"
     set mb0 "XMB0 D1 G S B sky130_fd_pr__nfet_01v8 L=1 W=2 nf=2 m=1\n"
-    # a device line split over a continuation line counts once
+    # Split one device line
     set dum "XMDUM0 B B B B sky130_fd_pr__nfet_01v8\n+ L=1 W=2 nf=2 m=1\n"
-    # xschem orders the pins by sim_pinnumber, not by their order in the file: so must netlist.sh
+    # Reverse the pin lines, as xschem orders pins by sim_pinnumber and so must netlist.sh.
     set sym [krab::test::read_file [file join $b sky130 xschem c.sym]]
     set pins [regexp -all -inline -line {^B 5 .*$} $sym]
     set sym [regsub -all -line {^B 5 .*\n} $sym ""]
     append sym [join [lreverse $pins] \n] \n
     set f [open [file join $b sky130 xschem c.sym] w]; puts -nonewline $f $sym; close $f
     set out [file join $b sky130 netlist c.spice]
-    # at the limit: three device lines for the three devices of c.sch pass
+    # Three device lines pass
     set msg [krab::test::xschem::netlist_sh $b sky130 c [list PATH [krab::test::xschem::stub_path "$head$ma0$mb0$dum.ends\n" 0]]]
     krab::test::check {[string match "*wrote *c.spice (3 devices, .subckt c D0 D1 G S B)*" $msg]} "output: $msg"
     foreach {text status pattern} [list \
@@ -402,7 +404,7 @@ krab::test::case netlist_sh_checks_the_netlist {
         "$head$ma0$mb0$dum" 0 "*no .ends after '.subckt c'*" \
         "$head$ma0$mb0$dum.ends\n" 3 "*xschem exited with status 3*" \
         "" 0 "*xschem wrote no netlist*"] {
-        # every failure also removes the c.spice of the run before
+        # Each failure removes the earlier c.spice
         krab::test::check {[file isfile $out]} "no c.spice before the case $pattern"
         set path [krab::test::xschem::stub_path $text $status]
         krab::test::expect_error {krab::test::xschem::netlist_sh $b sky130 c [list PATH $path]} $pattern
@@ -411,4 +413,5 @@ krab::test::case netlist_sh_checks_the_netlist {
     }
 }
 
+# Remove the scratch folder
 file delete -force $krab::test::xschem::tmp

@@ -1,27 +1,17 @@
 #!/usr/bin/env bash
-# Model-load time of one ngspice invocation per kit, for the CI budget (design review, finding DR-9;
-# architecture, section 11 "Build, CI and budgets"). Each deck here is one nfet and an .op, so
-# nearly all of a run is ngspice reading the kit's models. Each run is `ngspice -b` in a fresh
-# folder, one thread (OMP_NUM_THREADS=1 and num_threads=1), under /usr/bin/time -v.
-# The signoff rows run `signoff sim` on a stand-in configuration (15 runs: 5 corners x 3
-# temperatures; or 40 mismatch samples) pinned to one core with taskset, and divide its time by the
-# runs it made. Their run folders are left under build/signoff/standin_*.sim.op (ignored).
-#
-#   tests/cases/budget/measure.sh [REPEATS]   every case REPEATS times (default 5), then the table
-#   tests/cases/budget/measure.sh --one CASE  one run of one case: prints 'wall_s user_s'
-#   tests/cases/budget/measure.sh --stats V1 V2 ...   prints 'median min max' of the values
-#
-# A run fails the whole measurement (exit 1) if ngspice or signoff exits non-zero, a run does not
-# print its figure, or /usr/bin/time's report can't be read: no figure comes from a broken run.
+# Model-load time per kit
+
 set -u
 root=$(cd "$(dirname "${BASH_SOURCE[0]}")/../../.." && pwd)
-# BUDGET_DECKS: the folder of the decks (default: this script's folder; the tests point it elsewhere)
+
+# Deck folder, moved by the tests
 here=${BUDGET_DECKS:-$root/tests/cases/budget}
 : "${PDK_ROOT:?PDK_ROOT is not set: it names the folder that holds the kits}"
+
+# Run ngspice on one thread
 export PDK_ROOT OMP_NUM_THREADS=1
 
-# case | deck, or signoff:CONFIG:RUNS for a stand-in under signoff that makes RUNS runs | the kit's init file for
-# .spiceinit ("-": none) | what is loaded
+# Cases: name | deck, or signoff:CONFIG:RUNS | init file for .spiceinit, or - | what is loaded
 cases=(
   "sky130_combined_lib|sky130_combined_lib_tt.spice|$PDK_ROOT/sky130A/libs.tech/combined/spinit|.lib combined/sky130.lib.spice tt"
   "sky130_combined_files|sky130_combined_files_tt.spice|$PDK_ROOT/sky130A/libs.tech/combined/spinit|the 13 files of that tt section, .include each"
@@ -33,9 +23,20 @@ cases=(
   "signoff_sky130_mc|signoff:standin_sky130_mc.toml:40|-|signoff sim, per run: 40 mismatch samples at tt (kit sky130)"
 )
 
+# Fail the whole measurement on any broken run
 die() { echo "measure.sh: $*" >&2; exit 1; }
 
-# stats V...: median (mean of the two middle values for an even count), least, greatest
+# Print the usage
+usage() {
+  cat <<'EOF'
+usage: tests/cases/budget/measure.sh [REPEATS]          every case REPEATS times (default 5), then the table
+       tests/cases/budget/measure.sh --one CASE         one run of one case, prints 'wall_s user_s'
+       tests/cases/budget/measure.sh --stats V1 V2 ...  prints 'median min max' of the values
+EOF
+}
+
+# Median, least and greatest
+# An even count's median is the mean of the two middle values.
 stats() {
   [ $# -gt 0 ] || die "stats: no values"
   local v
@@ -47,12 +48,12 @@ stats() {
           printf "%.3f %.3f %.3f\n", m, a[1], a[NR] }'
 }
 
-# to_seconds T: /usr/bin/time's elapsed field (h:mm:ss or m:ss.ss) in seconds
+# Elapsed time in seconds
 to_seconds() {
   awk -v t="$1" 'BEGIN { n = split(t, p, ":"); s = 0; for (i = 1; i <= n; i++) s = s * 60 + p[i]; printf "%.2f\n", s }'
 }
 
-# read_time FILE N: 'wall_s user_s' from /usr/bin/time -v's report, each divided by N
+# Read /usr/bin/time's report
 read_time() {
   local wall user
   wall=$(awk '/Elapsed \(wall clock\) time/ { print $NF }' "$1")
@@ -61,6 +62,7 @@ read_time() {
   awk -v w="$(to_seconds "$wall")" -v u="$user" -v n="$2" 'BEGIN { printf "%.3f %.3f\n", w / n, u / n }'
 }
 
+# Find a case's row
 case_row() {
   local c
   for c in "${cases[@]}"; do
@@ -69,7 +71,7 @@ case_row() {
   die "unknown case '$1' (cases: $(for c in "${cases[@]}"; do printf '%s ' "${c%%|*}"; done))"
 }
 
-# one CASE: one invocation (or one stand-in signoff run) in a fresh folder; prints 'wall_s user_s'
+# Run one case in a fresh folder
 one() {
   local row name deck init dir rc
   row=$(case_row "$1") || exit 1
@@ -78,6 +80,8 @@ one() {
   command -v ngspice >/dev/null || die "ngspice is not on PATH"
   dir=$(mktemp -d "${TMPDIR:-/tmp}/budget.XXXXXX") || die "no scratch folder"
   if [[ $deck == signoff:* ]]; then
+    # Run signoff on one core
+    # Its run folders are left under build/signoff, and their count divides the time.
     local spec=${deck#signoff:} cfg runs out n want
     cfg=tests/cases/budget/${spec%%:*}; want=${spec##*:}
     command -v signoff >/dev/null || die "signoff is not on PATH"
@@ -87,7 +91,7 @@ one() {
     ( cd "$root" && /usr/bin/time -v -o "$dir/time.txt" taskset -c 0 signoff sim "$cfg" op --schematic >"$dir/run.log" 2>&1 )
     rc=$?
     [ $rc -eq 0 ] || { tail -5 "$dir/run.log" >&2; die "$name: signoff sim exited $rc (log: $dir/run.log)"; }
-    # every run folder must hold a log with the figure; the count of them divides the time
+    # Count the runs, each with its figure
     n=0
     for out in "$runs"/*/run.log; do
       grep -q '^id_ua = [-+0-9.eE]*$' "$out" || die "$name: $out holds no id_ua"
@@ -96,13 +100,14 @@ one() {
     [ "$n" -eq "$want" ] || die "$name: expected $want runs under $runs, found $n"
     read_time "$dir/time.txt" "$n" || exit 1
   else
+    # Run ngspice on the deck
     [ -r "$here/$deck" ] || die "$name: deck $here/$deck is missing"
     cp "$here/$deck" "$dir/" || die "$name: can't copy the deck"
     if [ "$init" != "-" ]; then
       [ -r "$init" ] || die "$name: kit init file $init is missing"
       { cat "$init"; echo; echo "set num_threads=1"; } >"$dir/.spiceinit"
     fi
-    # PDK is read only by the SG13G2 .spiceinit (its sourcepath and osdi lines)
+    # PDK is read only by the SG13G2 .spiceinit.
     ( cd "$dir" && PDK=ihp-sg13g2 /usr/bin/time -v -o time.txt ngspice -b "$deck" >run.log 2>&1 )
     rc=$?
     [ $rc -eq 0 ] || { tail -5 "$dir/run.log" >&2; die "$name: ngspice exited $rc (log: $dir/run.log)"; }
@@ -112,12 +117,14 @@ one() {
   rm -rf "$dir"
 }
 
+# Pick the mode
 case "${1:-}" in
   --stats) shift; stats "$@"; exit $? ;;
   --one) [ $# -eq 2 ] || die "usage: measure.sh --one CASE"; one "$2"; exit $? ;;
-  -h|--help) awk 'NR > 1 && /^#/ { print; next } NR > 1 { exit }' "$0"; exit 0 ;;
+  -h|--help) usage; exit 0 ;;
 esac
 
+# Run every case and print the table
 reps=${1:-5}
 [[ $reps =~ ^[1-9][0-9]*$ ]] || die "REPEATS must be a whole number of 1 or more, not '$reps'"
 echo "ngspice: $(ngspice -v 2>&1 | sed -n 's/.*\(ngspice-[0-9][^ ]*\).*/\1/p' | head -1); cores on the machine: $(nproc --all); repeats per case: $reps; PDK_ROOT=$PDK_ROOT"

@@ -1,0 +1,79 @@
+# The project's own tests
+
+The own tests check the layout generators, the xschem writer and netlister, the two ratio benches
+of the SKY130 gallery and the budget measurement. The runner
+tests/run.tcl loads every test file in one Magic process, because the generators draw with Magic's
+commands. As it runs it prints `# FILE` before each file and one line per case, `pass NAME` or
+`FAIL NAME: message`, and it ends with the line `N passed, N failed`.
+
+## Running the tests
+
+Set `PDK_ROOT` to the folder that holds the kits. xschem needs a writable `~/.xschem`. If your HOME
+has none, run with an empty HOME of your own:
+
+    export HOME=$(mktemp -d); mkdir -p $HOME/.xschem
+
+| command | what it runs |
+|---|---|
+| `make test` | the SKY130 gallery build, the own tests, then `signoff run` on every configuration |
+| `make tests` | the own tests only, in Magic, with the output also kept in build/tests.out |
+| `KRAB_TESTS=test_xschem.tcl make tests` | only the test files in tests/ that match the glob |
+| `tclsh tests/run.tcl test_xschem.tcl` | one file under plain Tcl, where the first argument is the glob |
+
+`make tests` runs the runner as
+
+    magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc tests/run.tcl </dev/null
+
+Under Magic only `KRAB_TESTS` picks the files. Without it the runner takes every `test_*.tcl`.
+
+| exit status | when |
+|---|---|
+| 0 | no case failed, or every failing case is a known miss |
+| 1 | a failing case is not listed as a known miss |
+| 2 | the runner itself failed: no test file matches, the known misses are missing, or it raised an error |
+
+Magic exits 0 on a script that fails, so `make tests` also fails when the summary line is missing.
+
+## Test files
+
+| file | what it checks | needs |
+|---|---|---|
+| tests/test_prims.tcl | krab::mirror, krab::pair and krab::guardring. Each bad option value (malformed, or one grid step of 0.005 um or one count past a limit) fails naming the option and writes no file. The made-up kit nokit and the kit sg13g2 fail with a message that says so. A cell's ports agree in the returned dict, the .sym pins and the .mag port labels. Interdigitated and common-centroid mirrors of the same units have the same device count and width per branch, in the .mag and in the .sch. The branch centroids of a common-centroid cell, from the drawn unit instances, agree within 0.005 um. The same arguments give the same bytes. Each guard ring is closed and in one piece. Cell sizes and metal3 ports sit on the route grid. | Magic with the sky130A tech |
+| tests/test_xschem.tcl | prims/xschem.tcl, which writes the primitives' symbols and schematics, and prims/netlist.sh, which netlists them and the benches. A stand-in xschem reaches the checks of netlist.sh that the real xschem never trips. | xschem, the kits' symbols under `$PDK_ROOT` |
+| tests/test_mirror_bench.tcl | the wiring and the arithmetic of the mirror bench prims/bench/tb_mirror_ratio.sch, netlisted against device-less symbols and run on the ideal stand-ins of tests/cases/mirror_bench_fixture.spice | xschem, ngspice |
+| tests/test_pair_bench.tcl | the same for the pair bench prims/bench/tb_pair_ratio.sch, on the stand-ins of tests/cases/pair_bench_fixture.spice | xschem, ngspice |
+| tests/test_budget.tcl | the statistic, the failure paths and one real SG13G2 model-load run of tests/cases/budget/measure.sh. The full measurement is not run. | bash, ngspice, /usr/bin/time, the SG13G2 kit |
+
+Every file except tests/test_prims.tcl is plain Tcl and also runs under tclsh. Under tclsh,
+tests/test_prims.tcl fails its case prims_inside_magic and every case that draws. A missing tool
+fails the cases that need it, and no case is skipped. Fixed inputs (.mag files, stand-in decks, the
+budget's decks) are in tests/cases/.
+
+## Known misses
+
+A case that fails stays in the suite. If you can't make it pass, add a row to the table of the
+document "Known misses", with the case name in backquotes in the first cell, as the runner prints
+it:
+
+    | `case_name` | what fails | commit |
+
+The runner still prints `FAIL case_name` and lists it under `failed cases`, but it exits 0 when
+every failing case is listed. A test file that raises an error counts as one failing case named
+after the file, for example `test_xschem.tcl (file error)`.
+
+## Writing a case
+
+A test file is sourced by the runner after tests/lib.tcl, at global level. Put its procedures in
+a namespace of its own under `krab::test`, and remove its scratch folder at its end.
+
+| procedure | what it does |
+|---|---|
+| `krab::test::case NAME BODY` | runs BODY at global level and passes when it returns without an error |
+| `krab::test::check COND MESSAGE` | fails the case with MESSAGE unless the expression COND is true |
+| `krab::test::expect_error SCRIPT PATTERN` | fails unless SCRIPT raises an error matching the glob PATTERN, and returns the message |
+| `krab::test::read_file PATH` | returns the file's bytes |
+| `krab::test::scratch NAME` | returns a new, empty folder under TMPDIR (or /tmp), one per test file and process |
+| `krab::test::bench::netlist TB CELLS TMP` | netlists prims/bench/TB.sch with `prims/netlist.sh --bench` against device-less symbols of CELLS (a dict of cell and ports) in TMP, and returns the deck without its title line and the cells' .subckt copies |
+| `krab::test::bench::run DIR TITLE PARAMS FIXTURE BODY` | writes DIR/deck.spice (TITLE, `.param vdd=1.8` and PARAMS, `.include FIXTURE` unless FIXTURE is "", BODY), runs ngspice on it and returns a dict of every printed `name = number` |
+
+The bench procedures are in tests/bench_lib.tcl, which a bench test file sources itself.
