@@ -1,10 +1,10 @@
 # The project's own tests
 
 The own tests check the layout generators, the xschem writer and netlister, the two ratio benches
-of the SKY130 gallery and the budget measurement. The runner
-tests/run.tcl loads every test file in one Magic process, because the generators draw with Magic's
-commands. As it runs it prints `# FILE` before each file and one line per case, `pass NAME` or
-`FAIL NAME: message`, and it ends with the line `N passed, N failed`.
+of the SKY130 gallery and the budget measurement. The runner tests/run.tcl loads every test file in
+one Magic process, because the generators draw with Magic's commands. As it runs it prints `# FILE`
+before each file and one line per case, `pass NAME` or `FAIL NAME: message`, and it ends with the
+line `N passed, N failed`.
 
 ## Running the tests
 
