@@ -12,11 +12,25 @@ source [file join [file dirname [file normalize [info script]]] lib.tcl]
 proc krab::guardring {kit cell args} {
     krab::kit::use $kit
     krab::check_cell $cell
+    set roles [concat none [krab::kit::roles]]
+    set role [krab::peek $args device none]
+    if {$role ni $roles} { error "option -device: '$role' is not one of: [join $roles {, }]" }
+    set wlimits {}
+    set llimits {}
+    if {$role ne "none"} {
+        set m [krab::kit::mos $role]
+        set wlimits [list [dict get $m wmin] 50]
+        set llimits [list [dict get $m lmin] 20]
+    }
     set o [krab::options [list \
         type  p           enum {p n} \
         box   {0 0 10 10} any  {} \
         width [krab::kit::rule ring_width] real [list [krab::kit::rule ring_min] 5] \
         net   B           any  {} \
+        device none       enum $roles \
+        w     2           real $wlimits \
+        l     1           real $llimits \
+        nf    2           int  {1 16} \
     ] $args]
     dict with o {}
     if {[llength $box] != 4} { error "option -box: '$box' is not four numbers x1 y1 x2 y2" }
@@ -28,17 +42,210 @@ proc krab::guardring {kit cell args} {
     if {$x2 - $x1 <= 0 || $y2 - $y1 <= 0} { error "option -box: '$box' is not a positive size" }
     if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $net]} { error "option -net: '$net' is not a net name" }
 
+    # check the enclosed device
+    if {$device eq "none"} {
+        foreach {opt val} $args {
+            if {$opt in {-w -l -nf}} { error "option $opt: the ring holds no device (-device none)" }
+        }
+    } else {
+        set dtype [dict get [krab::kit::mos $device] type]
+        set tie [expr {$dtype eq "n" ? "p" : "n"}]
+        if {$type ne $tie} {
+            set article [expr {$dtype eq "n" ? "an" : "a"}]
+            error "option -device: $device is $article $dtype device, whose body only a ring of -type $tie ties (this ring is -type $type)"
+        }
+        if {[string toupper $net] in {D G S}} {
+            error "option -net: $net is also a port of the device (D, G, S)"
+        }
+
+        # Room for the device. The ring keeps the diffusion-to-tap spacing from everything the
+        # device and its wiring draw, which also clears their poly, li and metal1.
+        set u [krab::guardring_unit $kit $device $w $l $nf]
+        set clear [krab::kit::rule tap_space]
+        lassign [krab::guardring_extent $u [krab::guardring_wiring $u]] ex1 ey1 ex2 ey2
+        set need_w [krab::gsnap [expr {$ex2 - $ex1 + 2 * $clear}]]
+        set need_h [krab::gsnap [expr {$ey2 - $ey1 + 2 * $clear}]]
+        if {$x2 - $x1 < $need_w - 1e-9 || $y2 - $y1 < $need_h - 1e-9} {
+            error "option -box: '$box' is [krab::fmt [expr {$x2 - $x1}]] x [krab::fmt [expr {$y2 - $y1}]] um; the $device device (-w $w -l $l -nf $nf) with its clearance to the ring needs at least [krab::fmt $need_w] x [krab::fmt $need_h] um"
+        }
+    }
+
     krab::remove_outputs $kit $cell
+    set magdir [file join $krab::build $kit mag]
+    file mkdir $magdir
     krab::new_cell $cell
     set outer [list [expr {$x1 - $width}] [expr {$y1 - $width}] [expr {$x2 + $width}] [expr {$y2 + $width}]]
     krab::ring $type $outer $width
     if {$type eq "n"} {
         krab::kit::call nwell {*}[krab::grow $outer [krab::kit::rule nwell_over]]
     }
+    set L1 [krab::kit::layer m1]
+    set ports [dict create]
+    set devices {}
+    if {$device ne "none"} {
+        set u [krab::mos_unit $device $w $l $nf $magdir]
+        set shapes [krab::guardring_wiring $u]
+        lassign [krab::guardring_extent $u $shapes] ex1 ey1 ex2 ey2
+
+        # unit centred in the box
+        lassign [dict get $u bbox] ux1 uy1 ux2 uy2
+        set ox [krab::guardring_place $x1 $x2 [expr {($ux1 + $ux2) / 2.0}] $ex1 $ex2 $clear]
+        set oy [krab::guardring_place $y1 $y2 [expr {($uy1 + $uy2) / 2.0}] $ey1 $ey2 $clear]
+        box values [krab::i $ox]i [krab::i $oy]i [krab::i $ox]i [krab::i $oy]i
+        getcell [dict get $u cell] child 0 0
+        identify M1
+
+        # draw its wiring
+        foreach s $shapes {
+            if {[lindex $s 0] eq "via1"} {
+                krab::kit::call via1 [expr {$ox + [lindex $s 1]}] [expr {$oy + [lindex $s 2]}]
+            } else {
+                lassign $s layer a b c d
+                krab::paint $layer [expr {$ox + $a}] [expr {$oy + $b}] [expr {$ox + $c}] [expr {$oy + $d}]
+            }
+        }
+
+        # Port labels on the device's stripes and gate pad. Signoff reads labels on metal of
+        # the top cell only, so that metal is painted again here.
+        foreach {port rect} [list D [lindex [dict get $u sd] 1] G [lindex [dict get $u gates] 0] S [lindex [dict get $u sd] 0]] {
+            lassign $rect a b c d
+            set pr [list [expr {$ox + $a}] [expr {$oy + $b}] [expr {$ox + $c}] [expr {$oy + $d}]]
+            krab::paint $L1 {*}$pr
+            krab::label $port $L1 {*}$pr
+            dict set ports $port [list layer $L1 rect $pr]
+        }
+
+        # schematic device, its body on the ring
+        set sym [krab::kit::call mos_symbol $device $w $l $nf]
+        set terms [dict create d D g G s S b $net]
+        set pins [dict create]
+        dict for {pin term} [dict get $sym pins] { dict set pins $pin [dict get $terms $term] }
+        lappend devices [dict create name M1 symbol [dict get $sym symbol] pins $pins params [dict get $sym params]]
+    }
     lassign $outer ox1 oy1 ox2 oy2
     set lr [list [expr {$ox1 + $width}] [expr {$oy2 - $width / 2.0 - 0.1}] [expr {$ox1 + $width + 1.0}] [expr {$oy2 - $width / 2.0 + 0.1}]]
-    set L1 [krab::kit::layer m1]
     krab::label $net $L1 {*}$lr
-    set geo [dict create bbox $outer ports [dict create $net [list layer $L1 rect $lr]]]
-    return [krab::finish $kit $cell [list $net] {} $geo]
+    dict set ports $net [list layer $L1 rect $lr]
+    set geo [dict create bbox $outer ports $ports]
+    return [krab::finish $kit $cell [dict keys $ports] $devices $geo]
+}
+
+# Unit device measured before drawing. Without a device cell in the build, a copy is saved in
+# a scratch folder, and a cell new to Magic is deleted again, so a bad -box writes nothing.
+proc krab::guardring_unit {kit role w l nf} {
+    set lib [krab::kit::get devlib]
+    set dev [dict get [krab::kit::mos $role] gencell]
+    set params [dict merge [${lib}::${dev}_defaults] [krab::kit::call mos_params $role $w $l $nf]]
+    set name ${dev}_[magic::get_gencell_hash [${lib}::${dev}_check $params]]
+    set magdir [file join $krab::build $kit mag]
+    if {[file exists [file join $magdir $name.mag]]} {
+        return [krab::mos_unit $role $w $l $nf $magdir]
+    }
+    set known [expr {[cellname list exists $name] ni {0 ""}}]
+    close [file tempfile scratch krab_unit]
+    file delete -force $scratch
+    file mkdir $scratch
+    set rc [catch {krab::mos_unit $role $w $l $nf $scratch} u opts]
+    file delete -force $scratch
+    if {!$known && [cellname list exists $name] ni {0 ""}} { cellname delete $name }
+    if {$rc} { return -options $opts $u }
+    return $u
+}
+
+# Wiring of a unit, in its own coordinates: {LAYER x1 y1 x2 y2} and {via1 x y}. The kit's
+# generator puts the gate pads of short gates with several fingers above and below the stripes,
+# and a metal1 path left of the stripes then joins the two rows. Sources (even stripes) and
+# drains (odd stripes) join on metal2, one route pitch below and above the row of via1.
+proc krab::guardring_wiring {u} {
+    set L1 [krab::kit::layer m1]
+    set L2 [krab::kit::layer m2]
+    set rp [krab::kit::rule route_pitch]
+    set bw [krab::kit::rule bus_w]
+    set rw [krab::kit::rule riser_w]
+    set m1s [krab::kit::rule m1_s]
+    set sd [dict get $u sd]
+    set vy [krab::gsnap [expr {([lindex $sd 0 1] + [lindex $sd 0 3]) / 2.0}]]
+    set shapes {}
+
+    # join each row of gate pads
+    set bars {}
+    foreach above {1 0} {
+        set row {}
+        foreach g [dict get $u gates] {
+            if {([lindex $g 1] > $vy) == $above} { lappend row $g }
+        }
+        if {![llength $row]} continue
+        lassign [lindex $row 0] a b c d
+        foreach g $row {
+            set a [expr {min($a, [lindex $g 0])}]; set b [expr {min($b, [lindex $g 1])}]
+            set c [expr {max($c, [lindex $g 2])}]; set d [expr {max($d, [lindex $g 3])}]
+        }
+        lappend bars [list $a $b $c $d]
+    }
+    if {[llength $bars] == 2} {
+        # side path clear of the first via1
+        set px2 [krab::gsnap [expr {([lindex $sd 0 0] + [lindex $sd 0 2]) / 2.0 - $bw / 2.0 - $m1s}]]
+        set px1 [expr {$px2 - $rw}]
+        lassign $bars top bottom
+        lappend shapes [list $L1 $px1 [lindex $bottom 1] $px2 [lindex $top 3]]
+        lset bars 0 0 $px1
+        lset bars 1 0 $px1
+    }
+
+    # widen a lone pad to the area rule
+    set area [krab::kit::rule m1_area]
+    set grid [krab::kit::rule grid]
+    foreach bar $bars {
+        lassign $bar a b c d
+        set grow [expr {ceil(($area / ($d - $b) - ($c - $a)) / 2.0 / $grid - 1e-6) * $grid}]
+        if {$grow > 0} { set a [expr {$a - $grow}]; set c [expr {$c + $grow}] }
+        lappend shapes [list $L1 $a $b $c $d]
+    }
+
+    # via1 on each stripe, risers to the bus
+    foreach {parity dir} {0 -1 1 1} {
+        set xs {}
+        set j 0
+        foreach s $sd {
+            if {$j % 2 == $parity} { lappend xs [krab::gsnap [expr {([lindex $s 0] + [lindex $s 2]) / 2.0}]] }
+            incr j
+        }
+        if {[llength $xs] < 2} continue
+        set by [expr {$vy + $dir * $rp}]
+        foreach x $xs {
+            lappend shapes [list via1 $x $vy]
+            lappend shapes [list $L2 [expr {$x - $rw / 2.0}] [expr {min($vy, $by)}] [expr {$x + $rw / 2.0}] [expr {max($vy, $by)}]]
+        }
+        lappend shapes [list $L2 [expr {[lindex $xs 0] - $rw / 2.0}] [expr {$by - $bw / 2.0}] \
+                                 [expr {[lindex $xs end] + $rw / 2.0}] [expr {$by + $bw / 2.0}]]
+    }
+    return $shapes
+}
+
+# Extent of a unit and its wiring. A via1 counts as a square of the bus width, which covers its
+# pads.
+proc krab::guardring_extent {u shapes} {
+    set bw [krab::kit::rule bus_w]
+    lassign [dict get $u bbox] x1 y1 x2 y2
+    foreach s $shapes {
+        if {[lindex $s 0] eq "via1"} {
+            lassign $s kind x y
+            set r [list [expr {$x - $bw / 2.0}] [expr {$y - $bw / 2.0}] [expr {$x + $bw / 2.0}] [expr {$y + $bw / 2.0}]]
+        } else {
+            set r [lrange $s 1 4]
+        }
+        lassign $r a b c d
+        set x1 [expr {min($x1, $a)}]; set y1 [expr {min($y1, $b)}]
+        set x2 [expr {max($x2, $c)}]; set y2 [expr {max($y2, $d)}]
+    }
+    return [list $x1 $y1 $x2 $y2]
+}
+
+# Unit origin along one axis of the box
+proc krab::guardring_place {lo hi mid e1 e2 clear} {
+    # centre on the grid, moved only as far as the clearance needs
+    set at [krab::gsnap [expr {($lo + $hi) / 2.0 - $mid}]]
+    set least [krab::gsnap [expr {$lo + $clear - $e1}]]
+    set most [krab::gsnap [expr {$hi - $clear - $e2}]]
+    return [expr {min(max($at, $least), $most)}]
 }

@@ -30,7 +30,9 @@ namespace eval krab::test::prims {
         pfet_lvt_mirror_1_1_3      {krab::mirror sky130 pfet_lvt_mirror_1_1_3 -device pmos_lvt -w 2 -l 1 -nf 2 -ratio 1:1:3 -units 2 -pattern centroid -rows 2}
         nfet_pair_abba             {krab::pair sky130 nfet_pair_abba -device nmos -w 2 -l 1 -nf 2 -units 2 -pattern ABBA}
         nfet_pair_1_8              {krab::pair sky130 nfet_pair_1_8 -device nmos -w 2 -l 1 -nf 2 -units 1 -ratio 8 -share gate}
-        guard_ring                 {krab::guardring sky130 guard_ring -type p -box {0 0 10 6}}
+        guard_ring                 {krab::guardring sky130 guard_ring -type p -box {0 0 10 6} -net VSS -device nmos -w 2 -l 1 -nf 3}
+        guard_ring_min             {krab::guardring sky130 guard_ring_min -type p -box {0 0 1.27 1.53} -width 0.41 -device nmos -w 0.42 -l 0.15 -nf 1}
+        guard_ring_alone           {krab::guardring sky130 guard_ring_alone -type p -box {0 0 10 6}}
         nfet_mirror_1_1_centroid   {krab::mirror sky130 nfet_mirror_1_1_centroid -device nmos -w 2 -l 1 -nf 2 -ratio 1:1 -units 2 -pattern centroid}
         nfet_mirror_1_3_interdigitated {krab::mirror sky130 nfet_mirror_1_3_interdigitated -device nmos -w 2 -l 1 -nf 2 -ratio 1:3 -units 2 -pattern interdigitated}
         nfet_mirror_1_3_centroid   {krab::mirror sky130 nfet_mirror_1_3_centroid -device nmos -w 2 -l 1 -nf 2 -ratio 1:3 -units 2 -pattern centroid}
@@ -383,6 +385,44 @@ proc krab::test::prims::sch_branches {cell bulk l} {
     return $out
 }
 
+# The devices of an xschem schematic FILE, in file order: a list of {name symbol nets} with nets a
+# dict from each pin of the kit symbol to the lab_pin label placed on it.
+proc krab::test::prims::sch_devices {file} {
+    set labels [dict create]
+    set devs {}
+    foreach line [lines $file] {
+        if {![string match "C *" $line]} continue
+        if {![regexp {^C \{([^{}]+)\} (\S+) (\S+) (\S+) (\S+) \{(.*)\}$} $line -> sym x y rot flip a]} {
+            error "$file: unparsed instance line: $line"
+        }
+        set at [attrs $a $line]
+        switch -- $sym {
+            devices/iopin.sym {}
+            devices/lab_pin.sym {
+                set key [format "%.3f %.3f" $x $y]
+                if {[dict exists $labels $key]} { error "$file: two labels at $key" }
+                dict set labels $key [dict get $at lab]
+            }
+            default {
+                if {$rot != 0 || $flip != 0} { error "$file: device rotated or flipped: $line" }
+                lappend devs [list $sym $x $y $at]
+            }
+        }
+    }
+    set out {}
+    foreach d $devs {
+        lassign $d sym x y at
+        set nets [dict create]
+        dict for {pin xy} [kit_pins $sym] {
+            set key [format "%.3f %.3f" [expr {$x + [lindex $xy 0]}] [expr {$y + [lindex $xy 1]}]]
+            if {![dict exists $labels $key]} { error "$file: device [dict get $at name] pin $pin has no label" }
+            dict set nets $pin [dict get $labels $key]
+        }
+        lappend out [list [dict get $at name] $sym $nets]
+    }
+    return $out
+}
+
 # Rounds the widths of a branches dict for comparison and printing.
 proc krab::test::prims::rounded {br} {
     set out [dict create]
@@ -487,9 +527,40 @@ namespace eval krab::test::prims {
         guardring_bad_net            net     {krab::guardring sky130 bad_g -net 1B}
         guardring_bad_unknown_option ring    {krab::guardring sky130 bad_g -ring 0.5}
         guardring_bad_missing_value  width   {krab::guardring sky130 bad_g -width}
+        guardring_bad_device_unknown device  {krab::guardring sky130 bad_g -device nfet}
+        guardring_bad_device_n_in_n_ring device {krab::guardring sky130 bad_g -type n -device nmos}
+        guardring_bad_device_p_in_p_ring device {krab::guardring sky130 bad_g -type p -device pmos_lvt}
+        guardring_bad_w_under_min    w       {krab::guardring sky130 bad_g -device nmos -w 0.415}
+        guardring_bad_w_pmos_under_min w     {krab::guardring sky130 bad_g -type n -device pmos -w 0.415}
+        guardring_bad_w_over_max     w       {krab::guardring sky130 bad_g -device nmos -w 50.005}
+        guardring_bad_w_off_grid     w       {krab::guardring sky130 bad_g -device nmos -w 2.003}
+        guardring_bad_l_under_min    l       {krab::guardring sky130 bad_g -device nmos -l 0.145}
+        guardring_bad_l_pmos_lvt_under_min l {krab::guardring sky130 bad_g -type n -device pmos_lvt -l 0.345}
+        guardring_bad_l_over_max     l       {krab::guardring sky130 bad_g -device nmos -l 20.005}
+        guardring_bad_nf_zero        nf      {krab::guardring sky130 bad_g -device nmos -nf 0}
+        guardring_bad_nf_17          nf      {krab::guardring sky130 bad_g -device nmos -nf 17}
+        guardring_bad_w_no_device    w       {krab::guardring sky130 bad_g -w 2}
+        guardring_bad_nf_no_device   nf      {krab::guardring sky130 bad_g -device none -nf 1}
+        guardring_bad_net_device_port net    {krab::guardring sky130 bad_g -device nmos -net s}
     } {
         bad $name $opt $call
     }
+}
+
+# The smallest box for the minimum ring's nfet (-w 0.42 -l 0.15 -nf 1) is 1.27 x 1.53 um. One grid
+# step less in either side fails naming -box, before and after the device cell is in the build;
+# the box itself builds.
+krab::test::case guardring_box_min {
+    set call {krab::guardring sky130 bad_g_box -type p -width 0.41 -device nmos -w 0.42 -l 0.15 -nf 1}
+    foreach box {{0 0 1.265 1.53} {0 0 1.27 1.525}} {
+        krab::test::prims::fails_clean bad_g_box [concat $call [list -box $box]] \
+            "option -box:*needs at least 1.27 x 1.53 um*"
+    }
+    set r [krab::test::prims::need guard_ring_min]
+    krab::test::check {[dict get $r bbox] eq {-0.41 -0.41 1.68 1.94}} "guard_ring_min: bbox [dict get $r bbox]"
+    krab::test::check {[llength [krab::test::prims::mag_uses [krab::test::prims::magfile guard_ring_min]]] == 1} \
+        "guard_ring_min: not one device instance"
+    krab::test::prims::fails_clean bad_g_box [concat $call [list -box {0 0 1.265 1.53}]] "option -box:*"
 }
 
 # ---------------------------------------------------------------------------------------------
@@ -529,7 +600,10 @@ krab::test::case pair_ports_share_gate {
     krab::test::prims::ports_case nfet_pair_1_8 {G D1 D2 S1 S2 B}
 }
 krab::test::case guardring_ports {
-    krab::test::prims::ports_case guard_ring {B}
+    krab::test::prims::ports_case guard_ring {D G S VSS}
+}
+krab::test::case guardring_ports_no_device {
+    krab::test::prims::ports_case guard_ring_alone {B}
 }
 
 # ---------------------------------------------------------------------------------------------
@@ -713,10 +787,9 @@ krab::test::case prims_second_build_folder {
 }
 
 # ---------------------------------------------------------------------------------------------
-# The guard ring alone has no device, so signoff's lvs can't judge it (pending row
-# prims_sky130:lvs:guard_ring, a 'tool:' row); this check stands in: the ring's tap, contact and
-# metal1 each run unbroken all round the ring (along the centre line of each of its four sides) and
-# each forms one piece, and its one port B is a metal1 label on the ring.
+# Guard rings. The ring's tap, contact, li and metal1 each run unbroken all round the ring (along
+# the centre line of each of its four sides) and each forms one piece; the device and wiring
+# inside the box are left out, and nothing may cross the box's edge.
 
 # The length of [A, B] that the intervals IVS (a list of {lo hi}) leave uncovered.
 proc krab::test::prims::uncovered {ivs a b} {
@@ -734,12 +807,26 @@ proc krab::test::prims::uncovered {ivs a b} {
 
 # Errors unless the rectangles of LAYERS (one conductor: in a .mag a contact area is a type of its
 # own, so a tap is its diffusion and its contact together) in the .mag FILE cover the four side
-# centre lines of a ring of outer box BOX and width WIDTH (um) end to end, in one piece.
-proc krab::test::prims::closed_ring {file layers box width} {
+# centre lines of a ring of outer box BOX and width WIDTH (um) end to end, in one piece. With
+# INNER (the box inside the ring), rectangles wholly inside it are left out and one across its
+# edge is an error.
+proc krab::test::prims::closed_ring {file layers box width {inner {}}} {
     if {![file readable $file]} { error "closed_ring: no file $file" }
     set rects {}
-    dict for {l rs} [krab::mag_rects $file $layers] { lappend rects {*}$rs }
     set layer [join $layers +]
+    dict for {l rs} [krab::mag_rects $file $layers] {
+        foreach r $rs {
+            if {[llength $inner] == 4} {
+                lassign $inner ix1 iy1 ix2 iy2
+                lassign $r rx1 ry1 rx2 ry2
+                if {$rx1 >= $ix1 - 1e-9 && $ry1 >= $iy1 - 1e-9 && $rx2 <= $ix2 + 1e-9 && $ry2 <= $iy2 + 1e-9} continue
+                if {$rx1 < $ix2 - 1e-9 && $rx2 > $ix1 + 1e-9 && $ry1 < $iy2 - 1e-9 && $ry2 > $iy1 + 1e-9} {
+                    error "closed_ring: $l rectangle {$r} crosses the edge of the box {$inner}"
+                }
+            }
+            lappend rects $r
+        }
+    }
     if {![llength $rects]} { error "closed_ring: no $layer in [file tail $file]" }
     lassign $box x1 y1 x2 y2
     set h [expr {$width / 2.0}]
@@ -760,17 +847,21 @@ proc krab::test::prims::closed_ring {file layers box width} {
 }
 
 # A ring cell R (the generator's dict) drawn around BOX with tap width W, tap layer TAP (psubdiff
-# or nsubdiff) and net NET: tap, its contacts, local interconnect, its vias and metal1 each one
-# closed ring; the one port NET on metal1; for an n tap, one n-well over the whole ring.
-proc krab::test::prims::ring_holds {cell r box w tap net} {
+# or nsubdiff) and ports PORTS, the ring's net last: tap, its contacts, local interconnect, its
+# vias and metal1 each one closed ring; every port on metal1; for an n tap, one n-well over the
+# whole ring.
+proc krab::test::prims::ring_holds {cell r box w tap ports} {
     set mag [krab::test::prims::magfile $cell]
+    set net [lindex $ports end]
     lassign $box x1 y1 x2 y2
     set outer [list [expr {$x1 - $w}] [expr {$y1 - $w}] [expr {$x2 + $w}] [expr {$y2 + $w}]]
     foreach layers [list [list $tap ${tap}cont] ${tap}cont [list locali ${tap}cont viali] viali {metal1 viali}] {
-        krab::test::prims::closed_ring $mag $layers $outer $w
+        krab::test::prims::closed_ring $mag $layers $outer $w $box
     }
-    krab::test::check {[dict keys [dict get $r ports]] eq [list $net]} "$cell: ports [dict keys [dict get $r ports]], not $net"
-    krab::test::check {[dict get $r ports $net layer] eq "metal1"} "$cell: port $net is not on metal1"
+    krab::test::check {[dict keys [dict get $r ports]] eq $ports} "$cell: ports [dict keys [dict get $r ports]], not $ports"
+    foreach p $ports {
+        krab::test::check {[dict get $r ports $p layer] eq "metal1"} "$cell: port $p is not on metal1"
+    }
     if {$tap eq "nsubdiff"} {
         set wells [krab::pieces [dict get [krab::mag_rects $mag nwell] nwell]]
         krab::test::check {[llength $wells] == 1} "$cell: the n-well is in [llength $wells] pieces"
@@ -780,21 +871,55 @@ proc krab::test::prims::ring_holds {cell r box w tap net} {
     }
 }
 
-# The gallery ring: -box {0 0 10 6}, the adapter's ring width, drawn outside the box, net B.
+# The gallery ring: -box {0 0 10 6}, the adapter's ring width, drawn outside the box, net VSS
+# around an nfet; and the same ring without a device, net B.
 krab::test::case prims_guardring_closed_one_net {
     set r [krab::test::prims::need guard_ring]
-    krab::test::prims::ring_holds guard_ring $r {0 0 10 6} [krab::kit::rule ring_width] psubdiff B
+    krab::test::prims::ring_holds guard_ring $r {0 0 10 6} [krab::kit::rule ring_width] psubdiff {D G S VSS}
+    set r [krab::test::prims::need guard_ring_alone]
+    krab::test::prims::ring_holds guard_ring_alone $r {0 0 10 6} [krab::kit::rule ring_width] psubdiff B
 }
 
-# The gallery's other rings: n tap in an n-well on net VDD, and the minimum ring (0.41 um around a
-# 0.5 um box).
+# The gallery's other rings: n tap in an n-well on net VDD around a pfet, and the minimum ring
+# (0.41 um) around the smallest nfet in the smallest box.
 krab::test::case prims_guardring_n_and_min_closed {
-    foreach {cell call box w tap net} {
-        guard_ring_n_vdd {krab::guardring sky130 guard_ring_n_vdd -type n -box {0 0 3 2} -net VDD} {0 0 3 2} 0.5 nsubdiff VDD
-        guard_ring_min   {krab::guardring sky130 guard_ring_min -type p -box {0 0 0.5 0.5} -width 0.41} {0 0 0.5 0.5} 0.41 psubdiff B
+    foreach {cell call box w tap ports} {
+        guard_ring_n_vdd {krab::guardring sky130 guard_ring_n_vdd -type n -box {0 0 3 2.51} -net VDD -device pmos -w 1 -l 0.15 -nf 3} {0 0 3 2.51} 0.5 nsubdiff {D G S VDD}
+        guard_ring_min   {krab::guardring sky130 guard_ring_min -type p -box {0 0 1.27 1.53} -width 0.41 -device nmos -w 0.42 -l 0.15 -nf 1} {0 0 1.27 1.53} 0.41 psubdiff {D G S B}
     } {
-        krab::test::prims::ring_holds $cell [uplevel #0 $call] $box $w $tap $net
+        krab::test::prims::ring_holds $cell [uplevel #0 $call] $box $w $tap $ports
     }
+}
+
+# The schematic of a ring cell: one device of the kit, D, G and S on the ports of those names and
+# its body on the ring's net; the ring without a device has none.
+krab::test::case guardring_schematic_one_device {
+    foreach {cell symbol net} {guard_ring sky130_fd_pr/nfet_01v8.sym VSS guard_ring_min sky130_fd_pr/nfet_01v8.sym B} {
+        krab::test::prims::need $cell
+        set devs [krab::test::prims::sch_devices [krab::test::prims::schfile $cell]]
+        krab::test::check {[llength $devs] == 1} "$cell: [llength $devs] devices in the schematic, not 1"
+        lassign [lindex $devs 0] name sym nets
+        krab::test::check {$sym eq $symbol} "$cell: device $name is a $sym, not a $symbol"
+        set want [dict create D D G G S S B $net]
+        foreach pin {D G S B} {
+            krab::test::check {[dict get $nets $pin] eq [dict get $want $pin]} \
+                "$cell: device $name pin $pin is on [dict get $nets $pin], not [dict get $want $pin]"
+        }
+    }
+    krab::test::prims::need guard_ring_alone
+    set devs [krab::test::prims::sch_devices [krab::test::prims::schfile guard_ring_alone]]
+    krab::test::check {[llength $devs] == 0} "guard_ring_alone: [llength $devs] devices in the schematic, not 0"
+}
+
+# The schematic reader itself: a device pin without a label fails, an instance line that does not
+# parse fails, a missing file fails (hand-written cases in tests/cases).
+krab::test::case guardring_sch_devices_cases {
+    set d [file join $krab::test::prims::here cases]
+    set devs [krab::test::prims::sch_devices [file join $d ring_sch_one_device.sch]]
+    krab::test::check {[llength $devs] == 1 && [dict get [lindex $devs 0 2] B] eq "VSS"} "ring_sch_one_device.sch: read as {$devs}"
+    krab::test::expect_error {krab::test::prims::sch_devices [file join $d ring_sch_unlabelled.sch]} "*pin B has no label*"
+    krab::test::expect_error {krab::test::prims::sch_devices [file join $d ring_sch_garbled.sch]} "*unparsed instance line*"
+    krab::test::expect_error {krab::test::prims::sch_devices [file join $d no_such_ring.sch]} "*no file*"
 }
 
 # The check itself: a hand-written ring (tests/cases/ring_closed.mag) passes; the same ring with a
@@ -811,6 +936,13 @@ krab::test::case prims_closed_ring_check_cases {
         "*no file*"
     krab::test::expect_error {krab::test::prims::closed_ring [file join $d ring_closed.mag] psubdiff $box 0.5} \
         "*no psubdiff*"
+    # a piece inside the box is left out only when the box is given; one across its edge fails
+    set inner {0.5 0.5 9.5 5.5}
+    krab::test::prims::closed_ring [file join $d ring_with_device.mag] metal1 $box 0.5 $inner
+    krab::test::expect_error {krab::test::prims::closed_ring [file join $d ring_with_device.mag] metal1 $box 0.5} \
+        "*metal1 is in 2 pieces*"
+    krab::test::expect_error {krab::test::prims::closed_ring [file join $d ring_device_across.mag] metal1 $box 0.5 $inner} \
+        "*crosses the edge of the box*"
 }
 
 # ---------------------------------------------------------------------------------------------

@@ -11,12 +11,12 @@ set cells {
     pfet_lvt_mirror_1_1_3      {krab::mirror sky130 pfet_lvt_mirror_1_1_3 -device pmos_lvt -w 2 -l 1 -nf 2 -ratio 1:1:3 -units 2 -pattern centroid -rows 2}
     nfet_pair_abba             {krab::pair sky130 nfet_pair_abba -device nmos -w 2 -l 1 -nf 2 -units 2 -pattern ABBA}
     nfet_pair_1_8              {krab::pair sky130 nfet_pair_1_8 -device nmos -w 2 -l 1 -nf 2 -units 1 -ratio 8 -share gate}
-    guard_ring                 {krab::guardring sky130 guard_ring -type p -box {0 0 10 6}}
+    guard_ring                 {krab::guardring sky130 guard_ring -type p -box {0 0 10 6} -net VSS -device nmos -w 2 -l 1 -nf 3}
 }
 # The generators' other options, each drawn once and signed off with the cells above: minimum
 # sizes, one and three fingers, two dummies a side, no dummies, four branches without a diode,
 # every MOS role of the adapter, two-row centroids, a 1:50 pair, the minimum and a wide ring, and
-# the ring alone as n tap in an n-well.
+# an n-tap ring in an n-well around a pfet of three short fingers (gate pads above and below).
 lappend cells \
     nfet_mirror_1_1_min           {krab::mirror sky130 nfet_mirror_1_1_min -device nmos -w 0.42 -l 0.15 -nf 1 -ratio 1:1 -units 1} \
     nfet_mirror_1_2_dummies2      {krab::mirror sky130 nfet_mirror_1_2_dummies2 -device nmos -w 1 -l 0.5 -nf 3 -ratio 1:2 -units 1 -dummies 2} \
@@ -27,8 +27,8 @@ lappend cells \
     nfet_pair_abba_baab           {krab::pair sky130 nfet_pair_abba_baab -device nmos -w 2 -l 1 -nf 2 -units 4 -pattern ABBA/BAAB} \
     pfet_lvt_pair_1_50_rows2      {krab::pair sky130 pfet_lvt_pair_1_50_rows2 -device pmos_lvt -w 1 -l 1 -nf 1 -units 2 -ratio 50 -share gate -rows 2 -pattern centroid} \
     nfet_pair_wide_dummies2       {krab::pair sky130 nfet_pair_wide_dummies2 -device nmos -w 10 -l 4 -nf 8 -units 2 -pattern centroid -dummies 2 -ring 1.5} \
-    guard_ring_n_vdd              {krab::guardring sky130 guard_ring_n_vdd -type n -box {0 0 3 2} -net VDD} \
-    guard_ring_min                {krab::guardring sky130 guard_ring_min -type p -box {0 0 0.5 0.5} -width 0.41}
+    guard_ring_n_vdd              {krab::guardring sky130 guard_ring_n_vdd -type n -box {0 0 3 2.51} -net VDD -device pmos -w 1 -l 0.15 -nf 3} \
+    guard_ring_min                {krab::guardring sky130 guard_ring_min -type p -box {0 0 1.27 1.53} -width 0.41 -device nmos -w 0.42 -l 0.15 -nf 1}
 set gdsdir [file join $krab::build $kit gds]
 file mkdir $gdsdir
 if {[catch {

@@ -51,6 +51,7 @@ namespace eval ::krab::kit::sky130 {
         margin      0.60
         riser_w     0.23
         m1_overlap  0.05
+        m1_area     0.083
     }
     # unit_space: diffusion to diffusion (difftap.3) between two unit devices of a row.
     # tap_space: diffusion to tap (difftap.3); the ring keeps `margin` (more than this) to the devices.
@@ -62,6 +63,7 @@ namespace eval ::krab::kit::sky130 {
     # col_w / col_pitch: m3 columns (met3.1 0.30, met3.2 0.30) on twice the route pitch.
     # riser_w: metal1 from a gate pad to its bus, as wide as the device's own metal1 stripes;
     #   m1_overlap: how far a dummy's shorting metal1 reaches down into its stripes.
+    # m1_area: metal1 minimum area in um2 (met1.6).
 }
 
 # The device cell of the kit for ROLE with finger width W, length L and NF fingers, with a

@@ -1,0 +1,12 @@
+# A hand-written ring for the closed_ring check (tests/test_prims.tcl): ring_closed.mag with a metal1 piece across the bottom edge of the box 0.5 0.5 9.5 5.5 um.
+magic
+tech sky130A
+magscale 1 2
+timestamp 1
+<< metal1 >>
+rect 0 0 2000 100
+rect 0 1100 2000 1200
+rect 0 100 100 1100
+rect 1900 100 2000 1100
+rect 800 50 1200 800
+<< end >>
