@@ -32,6 +32,7 @@ namespace eval krab::test::prims {
         nfet_pair_1_8              {krab::pair sky130 nfet_pair_1_8 -device nmos -w 2 -l 1 -nf 2 -units 1 -ratio 8 -share gate}
         guard_ring                 {krab::guardring sky130 guard_ring -type p -box {0 0 10 6} -net VSS -device nmos -w 2 -l 1 -nf 3}
         guard_ring_min             {krab::guardring sky130 guard_ring_min -type p -box {0 0 1.27 1.53} -width 0.41 -device nmos -w 0.42 -l 0.15 -nf 1}
+        guard_ring_n_vdd           {krab::guardring sky130 guard_ring_n_vdd -type n -box {0 0 3 2.51} -net VDD -device pmos -w 1 -l 0.15 -nf 3}
         guard_ring_alone           {krab::guardring sky130 guard_ring_alone -type p -box {0 0 10 6}}
         nfet_mirror_1_1_centroid   {krab::mirror sky130 nfet_mirror_1_1_centroid -device nmos -w 2 -l 1 -nf 2 -ratio 1:1 -units 2 -pattern centroid}
         nfet_mirror_1_3_interdigitated {krab::mirror sky130 nfet_mirror_1_3_interdigitated -device nmos -w 2 -l 1 -nf 2 -ratio 1:3 -units 2 -pattern interdigitated}
@@ -552,14 +553,18 @@ namespace eval krab::test::prims {
 # the box itself builds.
 krab::test::case guardring_box_min {
     set call {krab::guardring sky130 bad_g_box -type p -width 0.41 -device nmos -w 0.42 -l 0.15 -nf 1}
+    set before [krab::test::prims::listing]
     foreach box {{0 0 1.265 1.53} {0 0 1.27 1.525}} {
         krab::test::prims::fails_clean bad_g_box [concat $call [list -box $box]] \
             "option -box:*needs at least 1.27 x 1.53 um*"
     }
     set r [krab::test::prims::need guard_ring_min]
     krab::test::check {[dict get $r bbox] eq {-0.41 -0.41 1.68 1.94}} "guard_ring_min: bbox [dict get $r bbox]"
-    krab::test::check {[llength [krab::test::prims::mag_uses [krab::test::prims::magfile guard_ring_min]]] == 1} \
-        "guard_ring_min: not one device instance"
+    set uses [krab::test::prims::mag_uses [krab::test::prims::magfile guard_ring_min]]
+    krab::test::check {[llength $uses] == 1} "guard_ring_min: [llength $uses] device instances, not 1"
+    set device [krab::test::prims::magfile [lindex $uses 0 1]]
+    krab::test::check {[file exists $device] && $device ni $before} \
+        "guard_ring_min: its device cell [file tail $device] was in the build before the failing calls, or is not now"
     krab::test::prims::fails_clean bad_g_box [concat $call [list -box {0 0 1.265 1.53}]] "option -box:*"
 }
 
@@ -894,7 +899,11 @@ krab::test::case prims_guardring_n_and_min_closed {
 # The schematic of a ring cell: one device of the kit, D, G and S on the ports of those names and
 # its body on the ring's net; the ring without a device has none.
 krab::test::case guardring_schematic_one_device {
-    foreach {cell symbol net} {guard_ring sky130_fd_pr/nfet_01v8.sym VSS guard_ring_min sky130_fd_pr/nfet_01v8.sym B} {
+    foreach {cell symbol net} {
+        guard_ring       sky130_fd_pr/nfet_01v8.sym VSS
+        guard_ring_n_vdd sky130_fd_pr/pfet_01v8.sym VDD
+        guard_ring_min   sky130_fd_pr/nfet_01v8.sym B
+    } {
         krab::test::prims::need $cell
         set devs [krab::test::prims::sch_devices [krab::test::prims::schfile $cell]]
         krab::test::check {[llength $devs] == 1} "$cell: [llength $devs] devices in the schematic, not 1"
