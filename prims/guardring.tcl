@@ -1,17 +1,11 @@
-# krab::guardring KIT CELL ?options?: a closed ring of substrate tap (p+, -type p) or well tap
-# (n+ in an n-well, -type n) with contacts and metal1 all round, around a box. The other
-# generators draw the same ring around their devices (krab::ring in prims/lib.tcl). Port: the
-# ring's net, labelled on its metal1. Architecture section 4 ("The primitive library").
-#   -type   p or n                                                  p
-#   -box    inner box {x1 y1 x2 y2} in um, the space the ring keeps free; each side > 0
-#                                                                   {0 0 10 10}
-#   -width  tap width, um (adapter's minimum .. 5)                  adapter's
-#   -net    the ring's port name                                    B
+# Guard ring
 source [file join [file dirname [file normalize [info script]]] lib.tcl]
 
 proc krab::guardring {kit cell args} {
     krab::kit::use $kit
     krab::check_cell $cell
+
+    # Parse options
     set o [krab::options [list \
         type  p           enum {p n} \
         box   {0 0 10 10} any  {} \
@@ -19,6 +13,8 @@ proc krab::guardring {kit cell args} {
         net   B           any  {} \
     ] $args]
     dict with o {}
+
+    # Check the box and net
     if {[llength $box] != 4} { error "option -box: '$box' is not four numbers x1 y1 x2 y2" }
     foreach v $box {
         if {![string is double -strict $v]} { error "option -box: '$v' is not a number" }
@@ -28,6 +24,7 @@ proc krab::guardring {kit cell args} {
     if {$x2 - $x1 <= 0 || $y2 - $y1 <= 0} { error "option -box: '$box' is not a positive size" }
     if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $net]} { error "option -net: '$net' is not a net name" }
 
+    # Draw the ring around the box
     krab::remove_outputs $kit $cell
     krab::new_cell $cell
     set outer [list [expr {$x1 - $width}] [expr {$y1 - $width}] [expr {$x2 + $width}] [expr {$y2 + $width}]]
@@ -35,10 +32,14 @@ proc krab::guardring {kit cell args} {
     if {$type eq "n"} {
         krab::kit::call nwell {*}[krab::grow $outer [krab::kit::rule nwell_over]]
     }
+
+    # Label the port on the top side
     lassign $outer ox1 oy1 ox2 oy2
     set lr [list [expr {$ox1 + $width}] [expr {$oy2 - $width / 2.0 - 0.1}] [expr {$ox1 + $width + 1.0}] [expr {$oy2 - $width / 2.0 + 0.1}]]
     set L1 [krab::kit::layer m1]
     krab::label $net $L1 {*}$lr
+
+    # Write the cell
     set geo [dict create bbox $outer ports [dict create $net [list layer $L1 rect $lr]]]
     return [krab::finish $kit $cell [list $net] {} $geo]
 }

@@ -1,29 +1,22 @@
-# Shared parts of the KRAB generators (prims/*.tcl), run inside Magic's Tcl:
-#   krab::kit::*     the kit argument, its adapter (prims/kit/<kit>.tcl) and what it knows
-#   krab::options    option parsing and validation, before anything is drawn
-#   krab::paint ...  drawing in um on the kit's grid
-#   krab::mos_unit   one unit device from the kit's own Magic device generator, measured from its .mag
-#   krab::unit_array rows of unit devices, their buses, columns, dummies and guard ring
-#   krab::finish     saves the .mag, the .sym and the .sch, returns the contract dict
-# The contract of a generator is the one of architecture section 4 ("The primitive library").
+# Generator library
 
 namespace eval krab {
     variable prims [file dirname [file normalize [info script]]]
     variable root  [file dirname $prims]
-    # output root: build/<kit>/{mag,xschem}; a caller may set krab::build before generating
+    # Output root
+    # Sourcing this file again resets it, so a caller sets it after the last source.
     variable build [file join $root build]
 }
 source [file join $krab::prims xschem.tcl]
 
 # ---------------------------------------------------------------------------------------------
-# The kit argument.
+# Kit argument and adapter
 namespace eval krab::kit {
     variable current ""
     variable valid {sky130 sg13g2}
 }
 
-# Checks KIT and makes its adapter current. sky130 and sg13g2 are the valid names; an adapter that
-# is not written yet fails with a message that says so.
+# Make the kit's adapter current
 proc krab::kit::use {kit} {
     variable current
     variable valid
@@ -45,75 +38,94 @@ proc krab::kit::use {kit} {
     return $kit
 }
 
+# Current adapter's namespace
 proc krab::kit::ns {} {
     variable current
     if {$current eq ""} { error "kit: no kit chosen (krab::kit::use)" }
     return ::krab::kit::$current
 }
+
+# Rule value in um
 proc krab::kit::rule {name} {
     set r [set [ns]::rules]
     if {![dict exists $r $name]} { error "kit: the [namespace tail [ns]] adapter has no rule '$name'" }
     return [dict get $r $name]
 }
+
+# MOS roles
 proc krab::kit::roles {} { return [dict keys [set [ns]::mos]] }
+
+# One MOS role
 proc krab::kit::mos {role} {
     set m [set [ns]::mos]
     if {![dict exists $m $role]} { error "kit: no MOS role '$role'" }
     return [dict get $m $role]
 }
+
+# Call an adapter procedure
 proc krab::kit::call {name args} { return [[ns]::$name {*}$args] }
-# The kit's layer for a generator's own wiring: m1, m2 or m3.
+
+# Wiring layer m1, m2 or m3
 proc krab::kit::layer {name} {
     set l [set [ns]::layers]
     if {![dict exists $l $name]} { error "kit: the [namespace tail [ns]] adapter has no layer '$name'" }
     return [dict get $l $name]
 }
-# The kit's value VAR (devlib, unit_layers, ...).
+
+# Any other adapter value
 proc krab::kit::get {var} {
     if {![info exists [ns]::$var]} { error "kit: the [namespace tail [ns]] adapter has no '$var'" }
     return [set [ns]::$var]
 }
+
+# Kit's xschem folder
 proc krab::kit::symdir {} {
     return [file join $::env(PDK_ROOT) [set [ns]::pdk] libs.tech xschem]
 }
 
 # ---------------------------------------------------------------------------------------------
-# Numbers.
+# Numbers
+
+# Shortest form on the 1 nm grid
 proc krab::fmt {x} {
-    # shortest fixed form on a 1 nm grid, the same bytes for the same value
     set s [format %.3f $x]
     set s [string trimright [string trimright $s 0] .]
     if {$s eq "-0"} { set s 0 }
     return $s
 }
+
+# Snap to the kit grid
 proc krab::gsnap {x} {
     set g [krab::kit::rule grid]
     return [expr {round($x / $g) * $g}]
 }
+
+# Test for the kit grid
 proc krab::ongrid {x} {
     set g [krab::kit::rule grid]
     return [expr {abs($x / $g - round($x / $g)) < 1e-6}]
 }
+
+# Grow a rectangle on all sides
 proc krab::grow {r d} {
     lassign $r x1 y1 x2 y2
     return [list [expr {$x1 - $d}] [expr {$y1 - $d}] [expr {$x2 + $d}] [expr {$y2 + $d}]]
 }
 
 # ---------------------------------------------------------------------------------------------
-# Options. SPEC is a list of: name default kind ?limits?
-#   real  {min max}   a number on the kit grid with min <= v <= max (min exclusive when "gt0")
-#   int   {min max}   an integer with min <= v <= max
-#   enum  {values}    one of the values
-#   any   {}          a string checked by the generator
-# Returns a dict without the dashes. Unknown options, missing values and bad values are errors
-# naming the option; nothing has been drawn when they are raised.
+# Options
+
+# Parse and check options
 proc krab::options {spec arglist} {
+    # Take the defaults
     set out [dict create]
     set kinds [dict create]
     foreach {name default kind limits} $spec {
         dict set out $name $default
         dict set kinds $name [list $kind $limits]
     }
+
+    # Take the given values
     if {[llength $arglist] % 2} {
         error "option [lindex $arglist end]: no value given"
     }
@@ -124,6 +136,8 @@ proc krab::options {spec arglist} {
         }
         dict set out $name $val
     }
+
+    # Check every value
     dict for {name val} $out {
         lassign [dict get $kinds $name] kind limits
         switch -- $kind {
@@ -152,7 +166,7 @@ proc krab::options {spec arglist} {
     return $out
 }
 
-# A cell name for Magic and xschem files: letters, digits and underscores, not starting with a digit.
+# Check the cell name
 proc krab::check_cell {cell} {
     if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $cell]} {
         error "cell: '$cell' is not a cell name (letters, digits, underscores)"
@@ -160,25 +174,34 @@ proc krab::check_cell {cell} {
 }
 
 # ---------------------------------------------------------------------------------------------
-# Drawing, in um; every coordinate lands on the kit grid.
+# Drawing in um
+
+# um per internal unit
+# krab::new_cell sets it from Magic, whose internal unit depends on the tech's scale.
 namespace eval krab { variable iu 0.005 }
+
+# Convert um to internal units
 proc krab::i {x} {
-    # um -> Magic internal units (integer)
     return [expr {int(round($x / $krab::iu))}]
 }
+
+# Paint a rectangle
 proc krab::paint {layer x1 y1 x2 y2} {
     if {$x2 <= $x1 || $y2 <= $y1} { error "krab::paint: empty $layer rectangle $x1 $y1 $x2 $y2" }
     ::magic::box values [krab::i $x1]i [krab::i $y1]i [krab::i $x2]i [krab::i $y2]i
     ::magic::paint $layer
 }
+
+# Label a port
 proc krab::label {text layer x1 y1 x2 y2} {
     ::magic::box values [krab::i $x1]i [krab::i $y1]i [krab::i $x2]i [krab::i $y2]i
     ::magic::label $text c $layer
     ::magic::port make
 }
 
-# Starts a new cell, empty, as the edit cell. A cell of the same name drawn earlier in this Magic
-# session is deleted first, so a generator called again gives the same cell as in a fresh session.
+# Start an empty edit cell
+# A cell of the same name from earlier in the session is deleted first, so that a second call
+# draws the same cell as a fresh Magic would.
 proc krab::new_cell {cell} {
     set krab::iu [magic::i2u 1]
     if {[cellname list exists $cell] ni {0 ""}} {
@@ -190,8 +213,9 @@ proc krab::new_cell {cell} {
     tech unlock *
 }
 
-# Saves the edit cell CELL as DIR/CELL.mag. Magic's `save PATH` renames the cell in memory to PATH, so the save
-# runs with DIR as the working folder; a .mag that is not written is an error.
+# Save the cell as DIR/CELL.mag
+# The save runs with DIR as the working folder, because Magic's `save PATH` renames the cell in
+# memory to PATH.
 proc krab::save_cell {cell dir} {
     set file [file join $dir $cell.mag]
     file delete -force $file
@@ -205,7 +229,9 @@ proc krab::save_cell {cell dir} {
 }
 
 # ---------------------------------------------------------------------------------------------
-# Reading a .mag: the rectangles of the given layers, in um.
+# Reading a .mag
+
+# Rectangles of some layers in um
 proc krab::mag_rects {file layers} {
     set f [open $file r]
     set data [read $f]
@@ -223,10 +249,11 @@ proc krab::mag_rects {file layers} {
     return $out
 }
 
-# Joins touching or overlapping rectangles into pieces; returns the bounding box of each piece,
-# sorted by x then y.
+# Bounding boxes of touching rectangles
 proc krab::pieces {rects} {
     set n [llength $rects]
+
+    # Join overlapping rectangles
     for {set k 0} {$k < $n} {incr k} { set parent($k) $k }
     proc ::krab::_find {k} {
         upvar parent parent
@@ -258,22 +285,23 @@ proc krab::pieces {rects} {
 }
 
 # ---------------------------------------------------------------------------------------------
-# One unit device of ROLE (w, l, nf fingers) from the kit's Magic device generator, saved to
-# MAGDIR. Returns a dict in um, in the unit cell's own coordinates:
-#   cell     the device cell's name
-#   bbox     extent of diffusion, poly and metal1
-#   sd       the metal1 stripes on sources and drains, left to right (x1 y1 x2 y2 each)
-#   gates    the metal1 pads on the gate contacts, left to right
-# The stripes and pads are read from the drawn cell, so the generators need no kit geometry.
+# Unit device
+
+# Draw and measure one unit
+# The stripes and pads are read back from the kit's drawn cell, so the generators need no
+# geometry of the kit's devices.
 proc krab::mos_unit {role w l nf magdir} {
+    # Name the kit's device cell
     set m [krab::kit::mos $role]
     set dev [dict get $m gencell]
     set lib [krab::kit::get devlib]
     set params [dict merge [${lib}::${dev}_defaults] [krab::kit::call mos_params $role $w $l $nf]]
     set params [${lib}::${dev}_check $params]
     set name ${dev}_[magic::get_gencell_hash $params]
+
+    # Draw it once per session
     if {[cellname list exists $name] eq "0" || [cellname list exists $name] eq ""} {
-        # what magic::gencell_create does, without placing an instance
+        # This is magic::gencell_create without placing an instance.
         cellname create $name
         pushstack $name
         ${lib}::${dev}_draw $params
@@ -282,7 +310,9 @@ proc krab::mos_unit {role w l nf magdir} {
         property parameters $params
         popstack
     }
-    # saved in this build folder, also when an earlier call drew it for another folder
+
+    # Save it in this build folder
+    # An earlier call may have drawn it for another folder.
     if {![file exists [file join $magdir $name.mag]]} {
         cellname timestamp $name 1
         set here [cellname list self]
@@ -291,20 +321,26 @@ proc krab::mos_unit {role w l nf magdir} {
         load $here
     }
     addpath $magdir
+
+    # Read its metal1 and outline
     set ul [krab::kit::get unit_layers]
     set r [krab::mag_rects [file join $magdir $name].mag [lsort -unique [concat [dict get $ul m1] [dict get $ul outline]]]]
     set all {}
     foreach l [dict get $ul outline] { lappend all {*}[dict get $r $l] }
     set m1rects {}
     foreach l [dict get $ul m1] { lappend m1rects {*}[dict get $r $l] }
+
+    # Bound the outline
     set bb [lindex [krab::pieces $all] 0]
     foreach p [lrange [krab::pieces $all] 1 end] {
         lassign $bb a b c d; lassign $p e f g h
         set bb [list [expr {min($a,$e)}] [expr {min($b,$f)}] [expr {max($c,$g)}] [expr {max($d,$h)}]]
     }
+
+    # Split stripes from gate pads
+    # The gate pads lie above every stripe, because the unit has top gate contacts only.
     set sd {}; set gates {}
     set m1 [krab::pieces $m1rects]
-    # the gate pads lie above every source/drain stripe (botc 0: top contacts only)
     set ymid [expr {([lindex $bb 1] + [lindex $bb 3]) / 2.0}]
     foreach p $m1 {
         lassign $p x1 y1 x2 y2
@@ -318,22 +354,11 @@ proc krab::mos_unit {role w l nf magdir} {
 }
 
 # ---------------------------------------------------------------------------------------------
-# Rows of unit devices, drawn into the edit cell, with their wiring and guard ring.
-#   u        a dict from krab::mos_unit
-#   space    the spacing between the units of a row, edge to edge (um)
-#   rows     list of rows, each a list of units: {d NET g NET s NET} or "dummy"
-#   bulk     the ring's net; dummies have all terminals on it
-#   type     n or p (the units' type): n units get a substrate (p tap) ring; p units sit in an
-#            n-well and get a well (n tap) ring
-#   ring     the ring's tap width
-#   order    the nets in the order of their columns (every net of a unit except bulk)
-# Wiring: each unit joins its gate pads with metal1 and rises to its gate net's metal2 bus above
-# the row; each source/drain stripe falls on metal1 to its net's metal2 bus below the row; every
-# net has one metal3 column right of the units, joined by via2 to each of its buses, that rises
-# through the ring to the cell's top edge, where its port stub is labelled. Dummies join their
-# stripes and pads with metal1 and reach the ring sideways on metal1.
-# Returns {bbox {x1 y1 x2 y2} ports {NET {layer L rect R} ...} units {NAME {net N x X y Y} ...}}
+# Unit array
+
+# Draw rows of units with buses, columns and ring
 proc krab::unit_array {u space rows bulk type ring order} {
+    # Read rules and unit geometry
     set rp   [krab::kit::rule route_pitch]
     set bw   [krab::kit::rule bus_w]
     set cw   [krab::kit::rule col_w]
@@ -361,7 +386,7 @@ proc krab::unit_array {u space rows bulk type ring order} {
         if {[llength $row] != $nunits} { error "unit_array: rows of unequal length" }
     }
 
-    # x: ring, margin, units, margin, columns, margin, ring (all on the route grid)
+    # Place units and columns in x
     set x0 [krab::gsnap [expr {ceil(($ring + $mg) / $rp) * $rp}]]
     set unit_x {}
     for {set k 0} {$k < $nunits} {incr k} { lappend unit_x [expr {$x0 - $ux1 + $k * $pitch}] }
@@ -370,16 +395,17 @@ proc krab::unit_array {u space rows bulk type ring order} {
     set colx [dict create]
     set k 0
     foreach net $order { dict set colx $net [krab::gsnap [expr {$colx0 + $k * $cp}]]; incr k }
-    # the cell's width and height are whole route pitches, so cells abut on the route grid
+    # Width and height are whole route pitches, so that cells abut on the route grid.
     set W [krab::gsnap [expr {ceil(($colx0 + ($ncol - 1) * $cp + $cw / 2.0 + $mg + $ring) / $rp - 1e-9) * $rp}]]
 
-    # y, per row from the bottom: source/drain buses, the devices, the gate buses
+    # Rows from the bottom
     set y [krab::gsnap [expr {ceil(($ring + $mg + $bw / 2.0) / $rp) * $rp}]]
     set rowinfo {}
     set units [dict create]
-    set buses {}      ;# {net y x1 x2}
+    set buses {}
     set r 0
     foreach row $rows {
+        # Collect the row's nets
         set sdnets {}; set gnets {}
         foreach t $row {
             if {$t eq "dummy"} continue
@@ -388,16 +414,18 @@ proc krab::unit_array {u space rows bulk type ring order} {
         }
         set sdnets [lsort -command [list krab::by_order $order] $sdnets]
         set gnets  [lsort -command [list krab::by_order $order] $gnets]
+
+        # Place buses and devices in y
         set busy [dict create]
         foreach n $sdnets { dict set busy $n $y; set y [expr {$y + $rp}] }
-        # device: its lowest feature a margin above the top source/drain bus
         set yd [krab::gsnap [expr {$y - $rp + $bw / 2.0 + $mg - $uy1}]]
         set ytop [expr {$yd + $uy2}]
         set y [expr {ceil(($ytop + $mg + $bw / 2.0) / $rp) * $rp}]
         set gbusy [dict create]
         foreach n $gnets { dict set gbusy $n $y; set y [expr {$y + $rp}] }
         set y [expr {$y + $rp}]
-        # the units
+
+        # Place and wire the units
         set k 0
         foreach t $row {
             set xc [lindex $unit_x $k]
@@ -406,12 +434,14 @@ proc krab::unit_array {u space rows bulk type ring order} {
             getcell [dict get $u cell] child 0 0
             identify $name
             if {$t eq "dummy"} {
-                # fully shorted: stripes and pads joined over the top band, then to the ring
+                # Short the dummy
                 set sx1 [expr {$xc + [lindex [lindex $sd 0] 0]}]
                 set sx2 [expr {$xc + [lindex [lindex $sd end] 2]}]
                 krab::paint $L1 $sx1 [expr {$yd + $sdy2 - $ov}] $sx2 [expr {$yd + $gy2}]
                 krab::paint $L1 [expr {$xc + $gx1}] [expr {$yd + $gy1}] [expr {$xc + $gx2}] [expr {$yd + $gy2}]
-                # to the ring on its side, across the dummies (also on the bulk net) between
+
+                # Join it to the ring on its side
+                # The metal1 crosses the other dummies between, which are on the bulk net too.
                 if {[lsearch -exact -not [lrange $row 0 $k] dummy] < 0} {
                     krab::paint $L1 [expr {$ring / 2.0}] [expr {$yd + $gy1}] $sx2 [expr {$yd + $gy2}]
                 } elseif {[lsearch -exact -not [lrange $row $k end] dummy] < 0} {
@@ -421,13 +451,16 @@ proc krab::unit_array {u space rows bulk type ring order} {
                 }
             } else {
                 dict set units $name [list net [dict get $t d] x $xc y $yd]
-                # gate: pads joined, riser to the gate bus
+
+                # Join the gate pads to the gate bus
                 krab::paint $L1 [expr {$xc + $gx1}] [expr {$yd + $gy1}] [expr {$xc + $gx2}] [expr {$yd + $gy2}]
                 set gb [dict get $gbusy [dict get $t g]]
                 krab::paint $L1 [expr {$xc - $m1w / 2}] [expr {$yd + $gy1}] [expr {$xc + $m1w / 2}] $gb
                 krab::kit::call via1 $xc $gb
                 lappend buses [list [dict get $t g] $gb $xc]
-                # sources and drains: stripes alternate s d s d ... (left to right)
+
+                # Drop each stripe to its bus
+                # Stripes alternate source and drain from the left.
                 set j 0
                 foreach s $sd {
                     set net [expr {$j % 2 == 0 ? [dict get $t s] : [dict get $t d]}]
@@ -443,9 +476,12 @@ proc krab::unit_array {u space rows bulk type ring order} {
         }
         incr r
     }
+
+    # Round the height up to the route grid
     set H [krab::gsnap [expr {ceil(($y - $rp + $mg + $ring) / $rp - 1e-9) * $rp}]]
 
-    # buses: one metal2 track per (net, y), from its leftmost via to its column
+    # Draw the metal2 buses
+    # One track per net and height, from its leftmost via to its column.
     set tracks [dict create]
     foreach b $buses {
         lassign $b net by bx
@@ -465,7 +501,9 @@ proc krab::unit_array {u space rows bulk type ring order} {
         krab::kit::call via2 $cx $by
         if {![dict exists $coly $net] || $by < [dict get $coly $net]} { dict set coly $net $by }
     }
-    # columns to the top edge; the port stub is the last route pitch above the ring
+
+    # Draw the metal3 columns and port stubs
+    # The port stub is the last route pitch, above the ring.
     set top [expr {$H + $rp}]
     set ports [dict create]
     foreach net $order {
@@ -476,8 +514,8 @@ proc krab::unit_array {u space rows bulk type ring order} {
         krab::label $net $L3 {*}$pr
         dict set ports $net [list layer $L3 rect $pr]
     }
-    # guard ring around everything, on the bulk net: p tap around n units; n tap and an n-well
-    # over p units
+
+    # Draw the ring on the bulk net
     set box [list 0 0 $W $H]
     krab::ring [expr {$type eq "p" ? "n" : "p"}] $box $ring
     if {$type eq "p"} {
@@ -489,12 +527,12 @@ proc krab::unit_array {u space rows bulk type ring order} {
     return [dict create bbox [list 0 0 $W $top] ports $ports units $units]
 }
 
+# Compare nets by column order
 proc krab::by_order {order a b} {
     return [expr {[lsearch $order $a] - [lsearch $order $b]}]
 }
 
-# A closed ring of tap of width WIDTH whose outer edge is BOX (um); p: substrate tap (p+),
-# n: well tap (n+). The kit adapter draws the tap, its contacts and its metal1.
+# Closed tap ring inside a box
 proc krab::ring {type box width} {
     lassign $box x1 y1 x2 y2
     set tt [expr {$type eq "n" ? "n" : "p"}]
@@ -505,25 +543,29 @@ proc krab::ring {type box width} {
 }
 
 # ---------------------------------------------------------------------------------------------
-# Saves the edit cell CELL and writes its .sym and .sch; returns the contract dict.
-#   kit       the kit name (build/<kit>/...)
-#   ports     ordered port names
-#   devices   the schematic's devices (krab::xschem::write)
-#   geo       the dict from krab::unit_array (or one with bbox and ports)
+# Outputs
+
+# Save the cell, write its symbol and schematic
 proc krab::finish {kit cell ports devices geo} {
     set magdir [file join $krab::build $kit mag]
     set schdir [file join $krab::build $kit xschem]
     file mkdir $magdir $schdir
+
+    # Save the layout
+    # Every timestamp is set to 1, so that the same arguments give the same bytes.
     foreach c [lsort [cellname list allcells]] {
         if {$c ne "(UNNAMED)"} { cellname timestamp $c 1 }
     }
     select clear
     box values 0 0 0 0
     krab::save_cell $cell $magdir
-    # the schematic may use this kit's device symbols only
+
+    # Use this kit's symbols only
     set krab::xschem::symdir [list [krab::kit::symdir]]
     krab::xschem::write $schdir $cell $ports $devices
-    # numbers in the shortest form on the 1 nm grid, so callers and tests compare them as written
+
+    # Return numbers as written
+    # The shortest form on the 1 nm grid lets callers and tests compare them as strings.
     set ports [dict create]
     dict for {net p} [dict get $geo ports] {
         dict set ports $net [list layer [dict get $p layer] rect [lmap v [dict get $p rect] {krab::fmt $v}]]
@@ -531,8 +573,7 @@ proc krab::finish {kit cell ports devices geo} {
     return [dict create bbox [lmap v [dict get $geo bbox] {krab::fmt $v}] ports $ports]
 }
 
-# The schematic's devices for rows of units (as krab::unit_array takes them), unit by unit in
-# row order; dummies are devices with every terminal on the bulk net.
+# Schematic devices of the units
 proc krab::unit_devices {role w l nf rows bulk} {
     set sym [krab::kit::call mos_symbol $role $w $l $nf]
     set devices {}
@@ -540,6 +581,7 @@ proc krab::unit_devices {role w l nf rows bulk} {
     foreach row $rows {
         set k 0
         foreach t $row {
+            # Tie a dummy's terminals to the bulk
             if {$t eq "dummy"} {
                 set nets [dict create d $bulk g $bulk s $bulk b $bulk]
                 set name "MDUM_${r}_$k"
@@ -557,8 +599,9 @@ proc krab::unit_devices {role w l nf rows bulk} {
     return $devices
 }
 
-# Removes CELL's files of an earlier run before a generator draws, so a failure while drawing
-# leaves none of them; a bad option fails before this, and writes and removes nothing.
+# Remove the cell's old files
+# A generator calls this after its options are checked and before it draws, so that a failure
+# while drawing leaves no file of an earlier run.
 proc krab::remove_outputs {kit cell} {
     foreach f [list [file join $krab::build $kit mag $cell.mag] \
                     [file join $krab::build $kit xschem $cell.sym] \
@@ -568,11 +611,12 @@ proc krab::remove_outputs {kit cell} {
 }
 
 # ---------------------------------------------------------------------------------------------
-# Unit patterns. Branch i is the letter A + i. COUNTS are the units of each branch.
+# Unit patterns
+
+# Letter of branch i
 proc krab::letter {i} { return [format %c [expr {65 + $i}]] }
 
-# One row with the units of each branch spread evenly: unit k of branch i sits at (k + 1/2)/c_i of
-# the row, ties in branch order.
+# Spread each branch evenly over one row
 proc krab::interleave {counts} {
     set keys {}
     set i 0
@@ -582,6 +626,8 @@ proc krab::interleave {counts} {
         }
         incr i
     }
+
+    # Sort by place, ties in branch order
     set s ""
     foreach key [lsort -real -index 0 [lsort -integer -index 1 $keys]] {
         append s [krab::letter [lindex $key 1]]
@@ -589,12 +635,7 @@ proc krab::interleave {counts} {
     return $s
 }
 
-# The rows of a pattern for COUNTS:
-#   interdigitated  one row, krab::interleave
-#   centroid        ROWS = 1: a palindrome row (at most one branch with an odd count, at the centre);
-#                   ROWS = 2: a row and its mirror image (every count even)
-#   anything else   an explicit pattern, rows split by '/', e.g. ABBA/BAAB; its letter counts must
-#                   equal COUNTS and its rows be of one length
+# Rows of letters for a pattern
 proc krab::pattern_rows {pattern counts rows} {
     set n [llength $counts]
     switch -- $pattern {
@@ -603,6 +644,7 @@ proc krab::pattern_rows {pattern counts rows} {
             return [list [krab::interleave $counts]]
         }
         centroid {
+            # Halve each branch
             set odd {}
             set half {}
             set i 0
@@ -611,6 +653,8 @@ proc krab::pattern_rows {pattern counts rows} {
                 lappend half [expr {$c / 2}]
                 incr i
             }
+
+            # Mirror the half row in two rows
             if {$rows == 2} {
                 if {[llength $odd]} {
                     error "option -pattern: a common-centroid pattern in two rows needs an even unit count in every branch (branch [krab::letter [lindex $odd 0]] has an odd one)"
@@ -618,6 +662,9 @@ proc krab::pattern_rows {pattern counts rows} {
                 set r1 [krab::interleave $half]
                 return [list $r1 [string reverse $r1]]
             }
+
+            # Make one palindrome row
+            # The one branch with an odd count sits at the centre.
             if {[llength $odd] > 1} {
                 error "option -pattern: a common-centroid row allows one branch with an odd unit count, and [llength $odd] have one"
             }
@@ -626,6 +673,7 @@ proc krab::pattern_rows {pattern counts rows} {
             return [list "$h$mid[string reverse $h]"]
         }
         default {
+            # Check explicit rows
             if {![regexp {^[A-Z]+(/[A-Z]+)*$} $pattern]} {
                 error "option -pattern: '$pattern' is not interdigitated, centroid or rows of letters such as ABBA/BAAB"
             }
@@ -648,7 +696,8 @@ proc krab::pattern_rows {pattern counts rows} {
     }
 }
 
-# The value of option NAME in ARGLIST, or DEFAULT (for options that set other options' limits).
+# Read one option before parsing
+# Some options set the limits of others, so they are read first.
 proc krab::peek {arglist name default} {
     set v $default
     foreach {o val} $arglist { if {$o eq "-$name"} { set v $val } }

@@ -1,29 +1,18 @@
-# krab::mirror KIT CELL ?options?: a current mirror of N+1 devices of one type on a shared gate
-# line, branch ratio 1:k1:k2..., unit fingers interdigitated (one row) or common-centroid (one
-# palindrome row, or a row and its mirror image), with dummy units at each row end, all in a guard
-# ring. Architecture section 4 ("The primitive library") gives the contract.
-#
-# Ports: D0 (the reference branch; with -diode 1 it is also the gate line), D1 ... Dn, S, B (the
-# ring: substrate tap for n devices, well tap for p devices), and G first when -diode 0.
-#   -device   MOS role of the kit (nmos, pmos, ...; the adapter lists them)     nmos
-#   -w -l     finger width and length, um (kit minimum .. 50 / 20)             2 1
-#   -nf       fingers per unit device (1 .. 16)                                2
-#   -ratio    branch ratio, 2 to 8 branches, each 1 .. 50                      1:1
-#   -units    unit devices per ratio step (1 .. 16)                            1
-#   -pattern  interdigitated, centroid, or explicit rows (ABAB, ABBA/BAAB)     interdigitated
-#   -rows     rows of a centroid pattern (1 or 2)                              1
-#   -dummies  dummy units at each row end (0 .. 2)                             1
-#   -diode    1: D0 is diode-connected to the gate line                        1
-#   -ring     guard ring tap width, um                                         adapter's
+# Current mirror
 source [file join [file dirname [file normalize [info script]]] lib.tcl]
 
 proc krab::mirror {kit cell args} {
     krab::kit::use $kit
     krab::check_cell $cell
+
+    # Read the device first
+    # Its role sets the limits of -w and -l.
     set roles [krab::kit::roles]
     set role [krab::peek $args device nmos]
     if {$role ni $roles} { error "option -device: '$role' is not one of: [join $roles {, }]" }
     set m [krab::kit::mos $role]
+
+    # Parse options
     set o [krab::options [list \
         device  nmos           enum $roles \
         w       2              real [list [dict get $m wmin] 50] \
@@ -38,6 +27,8 @@ proc krab::mirror {kit cell args} {
         ring    [krab::kit::rule ring_width] real [list [krab::kit::rule ring_min] 5] \
     ] $args]
     dict with o {}
+
+    # Check the ratio
     if {![regexp {^[0-9]+(:[0-9]+)+$} $ratio]} {
         error "option -ratio: '$ratio' is not a ratio such as 1:1:3"
     }
@@ -50,11 +41,12 @@ proc krab::mirror {kit cell args} {
         if {$k > 50} { error "option -ratio: a branch of $k units; each is 1 .. 50" }
         lappend counts [expr {$k * $units}]
     }
-    set rowpat [krab::pattern_rows $pattern $counts $rows]
 
-    # the finger spacing: unit devices of a row keep the kit's diffusion spacing, edge to edge
+    # Lay out the pattern
+    set rowpat [krab::pattern_rows $pattern $counts $rows]
     set finger_space [krab::kit::rule unit_space]
 
+    # Order ports by column
     set nb [llength $counts]
     set gate [expr {$diode ? "D0" : "G"}]
     set order {}
@@ -62,6 +54,8 @@ proc krab::mirror {kit cell args} {
     for {set i 0} {$i < $nb} {incr i} { lappend order D$i }
     lappend order S
     set ports [concat $order B]
+
+    # Fill rows with dummies at the ends
     set rowsu {}
     foreach r $rowpat {
         set row {}
@@ -74,6 +68,7 @@ proc krab::mirror {kit cell args} {
         lappend rowsu $row
     }
 
+    # Draw and write the cell
     krab::remove_outputs $kit $cell
     set magdir [file join $krab::build $kit mag]
     file mkdir $magdir

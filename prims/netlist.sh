@@ -1,40 +1,12 @@
 #!/bin/sh
-# prims/netlist.sh KIT CELL...
-# prims/netlist.sh --bench KIT TB...
-#
-# Netlists each primitive schematic build/<kit>/xschem/CELL.sch (written by prims/xschem.tcl) into
-# build/<kit>/netlist/CELL.spice, the schematic netlist that LVS reads (SPICE/CDL). xschem runs in
-# batch with the kit's own xschemrc and `set lvs_netlist 1`, so each device is written with its
-# symbol's lvs_format (no simulation-only area and perimeter terms) and the top level is
-#
-#   .subckt CELL <ports in the order of CELL.sym>
-#   <one line per device>
-#   .ends
-#
-# KIT is sky130 (PDK sky130A) or sg13g2 (PDK ihp-sg13g2). build/<kit>/xschem is on the symbol search
-# path (XSCHEM_USER_LIBRARY_PATH, read by both kits' xschemrc), so a schematic may place another
-# primitive's CELL.sym. KRAB_BUILD, when set, replaces the build folder (tests use a scratch one).
-#
-# xschem exits 0 even when a symbol is missing (it writes a "* ... IS MISSING" comment instead of
-# the device), so every netlist is checked, and the script fails (exit 1, a message on stderr, no
-# CELL.spice left) when: xschem is not on PATH, PDK_ROOT or the kit's xschemrc is missing, CELL.sch
-# or CELL.sym is missing, xschem exits non-zero or writes no file, the netlist has no
-# `.subckt CELL` line or its ports differ from CELL.sym's pins, there is no `.ends` after it, a
-# symbol is reported missing, or the top .subckt has fewer device lines than CELL.sch has device
-# instances (every `C {...}` element whose symbol is not from xschem's own devices/ folder, which
-# holds the pins and labels). All cells are tried; the exit status is 1 if any failed.
-# xschem needs a writable $HOME/.xschem folder: it is created when missing.
-#
-# With --bench, each testbench prims/bench/TB.sch is netlisted (a simulation deck: each device's
-# own format, the top level not a .subckt) into build/<kit>/bench/TB.spice, the plain ngspice deck
-# that signoff runs; it may place the primitives' CELL.sym. It fails when xschem exits non-zero,
-# writes no file, or reports a symbol missing.
+# Netlister of cells and benches
 
 set -u
 
 me=netlist.sh
 fail() { echo "$me: $*" >&2; exit 1; }
 
+# Read the arguments
 bench=0
 if [ "${1:-}" = --bench ]; then bench=1; shift; fi
 [ $# -ge 2 ] || fail "usage: prims/netlist.sh KIT CELL...  or  prims/netlist.sh --bench KIT TB...  (KIT is sky130 or sg13g2)"
@@ -46,25 +18,30 @@ case $kit in
     *) fail "unknown kit '$kit': the kit is sky130 or sg13g2" ;;
 esac
 
+# Check the tools and the kit
 command -v xschem >/dev/null 2>&1 || fail "xschem is not on PATH: no netlist can be written"
 [ -n "${PDK_ROOT:-}" ] || fail "PDK_ROOT is not set"
 rc=$PDK_ROOT/$pdk/libs.tech/xschem/xschemrc
 [ -f "$rc" ] || fail "the $kit xschemrc $rc does not exist"
 [ -n "${HOME:-}" ] || fail "HOME is not set (xschem needs \$HOME/.xschem)"
+# Create the $HOME/.xschem that xschem needs
 mkdir -p "$HOME/.xschem" || fail "cannot create $HOME/.xschem"
 
+# Find the folders
 root=$(cd "$(dirname "$0")/.." && pwd) || fail "cannot find the repository folder"
 build=${KRAB_BUILD:-$root/build}
 schdir=$build/$kit/xschem
 netdir=$build/$kit/netlist
 mkdir -p "$netdir" || fail "cannot create $netdir"
 
+# Make a scratch folder
 tmp=$(mktemp -d "${TMPDIR:-/tmp}/krab_netlist.XXXXXX") || fail "cannot make a scratch folder"
 trap 'rm -rf "$tmp"' EXIT
 trap 'exit 1' HUP INT TERM
 
-# The pin names of a symbol file in netlist order: the pin boxes (B 5 ... {name=... }) in file
-# order, or sorted by sim_pinnumber (stable) when every pin has one, as xschem orders them.
+# Pin names of a symbol in netlist order
+# xschem sorts the pins by sim_pinnumber when every pin has one, else keeps file order. The
+# insertion sort keeps equal numbers in file order, as xschem does.
 sym_ports() {
     awk '
         /^B 5 / {
@@ -89,7 +66,7 @@ sym_ports() {
         }' "$1"
 }
 
-# netlist_one CELL: returns 0 and leaves build/<kit>/netlist/CELL.spice, or prints why and returns 1.
+# Netlist one cell
 netlist_one() {
     cell=$1
     out=$netdir/$cell.spice
@@ -103,12 +80,16 @@ netlist_one() {
     [ -f "$sym" ] || { echo "$me: $cell: symbol $sym does not exist (it gives the .subckt pin order)" >&2; return 1; }
     ports=$(sym_ports "$sym")
     [ -n "$ports" ] || { echo "$me: $cell: $sym has no pins" >&2; return 1; }
+
+    # Count devices in the schematic
+    # Symbols from xschem's own devices/ folder are pins and labels, not devices.
     ndev=$(grep -c '^C {' "$sch")
     nlib=$(grep -c '^C {devices/' "$sch")
     ndev=$((ndev - nlib))
 
+    # Run xschem in the scratch folder
+    # A kit's xschemrc may name folders relative to the working folder.
     log=$tmp/$cell.log
-    # run in the scratch folder: a kit xschemrc may name folders relative to the working folder
     (cd "$tmp" && PDK=$pdk XSCHEM_USER_LIBRARY_PATH=$schdir \
         xschem -n -s -q -x --rcfile "$rc" --tcl 'set lvs_netlist 1; set undo_type memory' \
             -o "$tmp" -N "$cell.spice" "$sch") >"$log" 2>&1
@@ -119,10 +100,14 @@ netlist_one() {
     net=$tmp/$cell.spice
     [ -s "$net" ] || { echo "$me: $cell: xschem wrote no netlist:" >&2; cat "$log" >&2; return 1; }
 
+    # Check the netlist, not the exit code
+    # xschem exits 0 when a symbol is missing and writes an 'IS MISSING' comment for the device.
     if grep -q 'IS MISSING' "$net"; then
         echo "$me: $cell: xschem did not find a symbol:" >&2; grep 'IS MISSING' "$net" >&2; return 1
     fi
-    # the top .subckt with continuation (+) lines joined: its line, its device line count, its .ends
+
+    # Read the top .subckt
+    # Continuation lines are joined first.
     result=$(awk -v cell="$cell" '
         { line = $0; sub(/\r$/, "", line) }
         /^\+/ { if (n) { cur = cur " " substr(line, 2) }; next }
@@ -156,12 +141,14 @@ netlist_one() {
         echo "$me: $cell: fewer device lines in the netlist ($ndevline) than devices in $cell.sch ($ndev):" >&2
         cat "$net" >&2; return 1
     fi
+
+    # Keep the netlist
     mv "$net" "$out" || { echo "$me: $cell: cannot write $out" >&2; return 1; }
     echo "$me: wrote $out ($ndevline devices, .subckt $cell $ports)"
     return 0
 }
 
-# bench_one TB: returns 0 and leaves build/<kit>/bench/TB.spice, or prints why and returns 1.
+# Netlist one bench as a simulation deck
 bench_one() {
     tb=$1
     benchdir=$build/$kit/bench
@@ -173,6 +160,8 @@ bench_one() {
     sch=$root/prims/bench/$tb.sch
     [ -f "$sch" ] || { echo "$me: $tb: bench $sch does not exist" >&2; return 1; }
     mkdir -p "$benchdir" || { echo "$me: cannot create $benchdir" >&2; return 1; }
+
+    # Run xschem in the scratch folder
     log=$tmp/$tb.log
     (cd "$tmp" && PDK=$pdk XSCHEM_USER_LIBRARY_PATH=$schdir \
         xschem -n -s -q -x --rcfile "$rc" --tcl 'set undo_type memory' \
@@ -183,6 +172,8 @@ bench_one() {
     fi
     net=$tmp/$tb.spice
     [ -s "$net" ] || { echo "$me: $tb: xschem wrote no deck:" >&2; cat "$log" >&2; return 1; }
+
+    # Check and keep the deck
     if grep -q 'IS MISSING' "$net"; then
         echo "$me: $tb: xschem did not find a symbol:" >&2; grep 'IS MISSING' "$net" >&2; return 1
     fi
@@ -191,6 +182,7 @@ bench_one() {
     return 0
 }
 
+# Try every cell, fail if any failed
 failed=0
 for cell in "$@"; do
     if [ $bench -eq 1 ]; then bench_one "$cell" || failed=1; else netlist_one "$cell" || failed=1; fi

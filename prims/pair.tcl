@@ -1,30 +1,18 @@
-# krab::pair KIT CELL ?options?: a matched pair of devices of one type, A and B, as unit devices
-# in a common-centroid pattern (ABBA, ABBA/BAAB, or the palindrome of a 1:K ratio pair such as the
-# reference's M1/M2), dummy units at each row end, all in a guard ring. Architecture section 4
-# ("The primitive library") gives the contract.
-#
-# Ports, -share source (a differential pair): D1 D2 G1 G2 S B.
-#        -share gate   (a ratio pair on one gate line, separate sources): G D1 D2 S1 S2 B.
-# Branch A is device 1, branch B device 2.
-#   -device   MOS role of the kit                                             nmos
-#   -w -l     finger width and length, um (kit minimum .. 50 / 20)            2 1
-#   -nf       fingers per unit device (1 .. 16)                               2
-#   -units    unit devices of device 1 (1 .. 16)                              2
-#   -ratio    K: device 2 has K times the units of device 1 (1 .. 50)         1
-#   -pattern  centroid, interdigitated, or explicit rows                      centroid
-#   -rows     rows of a centroid pattern (1 or 2)                             1
-#   -dummies  dummy units at each row end (0 .. 2)                            1
-#   -share    source or gate                                                  source
-#   -ring     guard ring tap width, um                                        adapter's
+# Matched pair
 source [file join [file dirname [file normalize [info script]]] lib.tcl]
 
 proc krab::pair {kit cell args} {
     krab::kit::use $kit
     krab::check_cell $cell
+
+    # Read the device first
+    # Its role sets the limits of -w and -l.
     set roles [krab::kit::roles]
     set role [krab::peek $args device nmos]
     if {$role ni $roles} { error "option -device: '$role' is not one of: [join $roles {, }]" }
     set m [krab::kit::mos $role]
+
+    # Parse options
     set o [krab::options [list \
         device  nmos     enum $roles \
         w       2        real [list [dict get $m wmin] 50] \
@@ -39,10 +27,13 @@ proc krab::pair {kit cell args} {
         ring    [krab::kit::rule ring_width] real [list [krab::kit::rule ring_min] 5] \
     ] $args]
     dict with o {}
+
+    # Lay out the pattern
     set counts [list $units [expr {$ratio * $units}]]
     set rowpat [krab::pattern_rows $pattern $counts $rows]
     set finger_space [krab::kit::rule unit_space]
 
+    # Name the nets of devices A and B
     if {$share eq "source"} {
         set nets {A {d D1 g G1 s S} B {d D2 g G2 s S}}
         set order {D1 D2 G1 G2 S}
@@ -51,6 +42,8 @@ proc krab::pair {kit cell args} {
         set order {G D1 D2 S1 S2}
     }
     set ports [concat $order B]
+
+    # Fill rows with dummies at the ends
     set rowsu {}
     foreach r $rowpat {
         set row {}
@@ -60,6 +53,7 @@ proc krab::pair {kit cell args} {
         lappend rowsu $row
     }
 
+    # Draw and write the cell
     krab::remove_outputs $kit $cell
     set magdir [file join $krab::build $kit mag]
     file mkdir $magdir

@@ -1,48 +1,18 @@
-# Writer of the xschem symbol (CELL.sym) and schematic (CELL.sch) of a primitive, shared by every
-# layout generator (architecture section 4: "writes build/<kit>/xschem/cell.sym and cell.sch").
-#
-# The symbol is a box of type=subcircuit whose pins are the ports in the given order; the schematic
-# places each kit device on a grid, joins each device pin to its net by a lab_pin label placed on the
-# pin's centre, and names each port by an iopin with lab=PORT. Both files carry sim_pinnumber=1..N in
-# port order, and xschem orders the pins of a top-level .subckt by the symbol of the same name beside
-# the schematic, so the .subckt line and every instance of CELL.sym list the pins in PORTS order.
-#
-# Netlisting: prims/netlist.sh KIT CELL... runs xschem 3.4.7 in batch with the kit's xschemrc
-# (which puts $PDK_ROOT/<tech>/libs.tech/xschem on the symbol search path) and checks the result:
-#
-#   PDK=sky130A xschem -n -s -q -x --rcfile $PDK_ROOT/sky130A/libs.tech/xschem/xschemrc \
-#       --tcl 'set lvs_netlist 1; set undo_type memory' -o OUTDIR -N CELL.spice DIR/CELL.sch
-#
-# (PDK=ihp-sg13g2 and $PDK_ROOT/ihp-sg13g2/libs.tech/xschem/xschemrc for sg13g2). xschem needs a
-# writable $HOME/.xschem folder. `set lvs_netlist 1` uses each symbol's lvs_format (plain device
-# lines without the simulation-only area and perimeter terms) and makes the top level a
-# .subckt CELL ... .ends; for a simulation netlist with the top level as a .subckt use
-# `set top_is_subckt 1` instead. To netlist a schematic that places CELL.sym, add DIR to the search
-# path with the environment variable XSCHEM_USER_LIBRARY_PATH=DIR (read by both kits' xschemrc) and
-# place the symbol as {CELL.sym}. xschem exits 0 even when a symbol is missing (it writes a comment
-# "... IS MISSING" instead of the device), so a caller checks the netlist, not the exit code.
-#
-# Interface:
-#   krab::xschem::write DIR CELL PORTS DEVICES   -> {DIR/CELL.sym DIR/CELL.sch}
-#   krab::xschem::sym_ports SYMFILE              -> pin names in netlist order
-#   krab::xschem::symbol_pins KIT_SYMBOL_FILE    -> dict pin -> {x y} (centre of each pin box)
-#   krab::xschem::symdir                         -> folders searched for kit symbols, in order
-# DEVICES is a list of dicts with keys name, symbol, pins (symbol pin -> net), params (attributes).
+# xschem symbol and schematic writer
 
 namespace eval krab::xschem {
-    # Folders searched, in order, for a kit symbol path such as sky130_fd_pr/nfet_01v8.sym.
-    # A caller may set it to the current kit's folder (prims/lib.tcl does not yet); when empty, the
-    # xschem folders of both kits under $PDK_ROOT are tried, SKY130 first.
+    # Folders searched for kit symbols
+    # When it is empty, both kits' folders under $PDK_ROOT are searched, SKY130 first.
     variable symdir {}
     variable version {xschem version=3.4.5 file_version=1.2}
     variable grid 10
 }
 
-# --- reading xschem files -------------------------------------------------------------------------
+# ---------------------------------------------------------------------------------------------
+# Reading xschem files
 
-# The elements of an xschem file, in file order: a list of {TYPE FIELDS} where FIELDS holds the bare
-# tokens and the braced strings (unescaped) of the element. xschem escapes \ { } inside a braced string
-# with a backslash ("xschem file format", section "File structure").
+# Elements of a file in file order
+# xschem escapes \ { and } inside a braced string with a backslash.
 proc krab::xschem::Elements {text file} {
     set n [string length $text]
     set i 0
@@ -52,11 +22,15 @@ proc krab::xschem::Elements {text file} {
         if {$i >= $n} break
         set type [string index $text $i]
         incr i
-        # T (text) and C (instance) carry two braced strings, every other element one
+
+        # Count its braced strings
+        # Text (T) and instances (C) carry two, every other element one.
         set braced [expr {$type in {T C} ? 2 : 1}]
         if {$type ni {v G K V S E F L B P A T N C [ ]}} {
             error "xschem: $file: unknown element '$type' at character $i"
         }
+
+        # Read bare tokens and unescaped braced strings
         set fields {}
         while {$braced > 0} {
             while {$i < $n && [string is space [string index $text $i]]} { incr i }
@@ -97,7 +71,7 @@ proc krab::xschem::Elements {text file} {
     return $out
 }
 
-# The attributes of an xschem attribute string (key=value, value bare or in double quotes) as a dict.
+# Attributes of an attribute string
 # The first value of a repeated key wins, as in xschem.
 proc krab::xschem::Attrs {s} {
     set n [string length $s]
@@ -133,6 +107,7 @@ proc krab::xschem::Attrs {s} {
     return $out
 }
 
+# Read a file as UTF-8
 proc krab::xschem::ReadText {file} {
     if {![file isfile $file] || ![file readable $file]} {
         error "xschem: symbol file $file does not exist or is not readable"
@@ -144,7 +119,7 @@ proc krab::xschem::ReadText {file} {
     return $text
 }
 
-# The pin boxes (layer 5) of a symbol file, in file order: list of {name x y attrs}.
+# Pin boxes of a symbol in file order
 proc krab::xschem::PinBoxes {file} {
     set pins {}
     set seen {}
@@ -168,8 +143,8 @@ proc krab::xschem::PinBoxes {file} {
     return $pins
 }
 
-# krab::xschem::symbol_pins FILE: dict pin -> {x y}, the centre of each pin box (where xschem joins
-# a wire or a label to the pin), in the file's order.
+# Centre of each pin box
+# xschem joins a wire or a label to a pin at its centre.
 proc krab::xschem::symbol_pins {file} {
     set out {}
     foreach p [PinBoxes $file] {
@@ -179,8 +154,9 @@ proc krab::xschem::symbol_pins {file} {
     return $out
 }
 
-# krab::xschem::sym_ports FILE: the symbol's pin names in the order xschem lists them on a netlist
-# line: file order, or sorted by sim_pinnumber (lsort keeps equal keys in file order) when every pin has one.
+# Pin names in netlist order
+# xschem sorts the pins by sim_pinnumber when every pin has one, else keeps file order. lsort
+# keeps equal numbers in file order, as xschem does.
 proc krab::xschem::sym_ports {file} {
     set pins [PinBoxes $file]
     set all 1
@@ -199,9 +175,10 @@ proc krab::xschem::sym_ports {file} {
     return [lmap p $pins {lindex $p 0}]
 }
 
-# --- writing ---------------------------------------------------------------------------------------
+# ---------------------------------------------------------------------------------------------
+# Writing
 
-# A coordinate as xschem writes it: integer when whole, else up to 6 decimals without trailing zeros.
+# Coordinate as xschem writes it
 proc krab::xschem::Num {v} {
     set s [format %.6f $v]
     if {[string first . $s] >= 0} { set s [string trimright [string trimright $s 0] .] }
@@ -209,27 +186,29 @@ proc krab::xschem::Num {v} {
     return $s
 }
 
+# Round up to a step
 proc krab::xschem::Ceil {v step} {
     return [expr {int(ceil(double($v) / $step - 1e-9)) * $step}]
 }
 
-# A cell, port or net name: one xschem token that is neither a bus (a : or , inside brackets), a
-# generated name (a leading #) nor a global (a trailing !), and that SPICE reads as one node.
+# Check a cell, port or net name
+# The name must not read as a bus, a generated name or a global, and SPICE must read it as one
+# node.
 proc krab::xschem::CheckName {what v} {
     if {![regexp {^[A-Za-z0-9_][A-Za-z0-9_.\[\]<>+-]*$} $v]} {
         error "xschem: $what '$v' is not a plain name (a letter, digit or _, then letters, digits, _ . \[ \] < > + -)"
     }
 }
 
-# An instance name: a letter, then letters, digits or _ (a bracket would make an instance array).
+# Check an instance name
+# A bracket would make an instance array.
 proc krab::xschem::CheckInstance {v} {
     if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $v]} {
         error "xschem: device name '$v' is not a letter followed by letters, digits or _"
     }
 }
 
-# Records NAME in the dict variable VAR (lower case -> name); fails when another name of the cell
-# has the same letters in another case.
+# Record a name, failing on a case twin
 proc krab::xschem::SameCase {cell what var name} {
     upvar 1 $var seen
     set k [string tolower $name]
@@ -239,7 +218,7 @@ proc krab::xschem::SameCase {cell what var name} {
     dict set seen $k $name
 }
 
-# One attribute key=value for an instance; values with spaces go in double quotes.
+# One instance attribute
 proc krab::xschem::AttrText {dev key value} {
     if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $key]} {
         error "xschem: device $dev: attribute name '$key' is not a plain name"
@@ -251,7 +230,7 @@ proc krab::xschem::AttrText {dev key value} {
     return "$key=$value"
 }
 
-# Absolute path of a kit symbol, searched in krab::xschem::symdir (or both kits' folders).
+# Find a kit symbol
 proc krab::xschem::FindSymbol {symbol} {
     variable symdir
     set dirs $symdir
@@ -269,26 +248,31 @@ proc krab::xschem::FindSymbol {symbol} {
     error "xschem: symbol $symbol not found in [join $dirs {, }]"
 }
 
+# Text of the cell's symbol
 proc krab::xschem::SymbolText {cell ports} {
     variable version
     set n [llength $ports]
     set nleft [expr {($n + 1) / 2}]
     set rows [expr {max($nleft, $n - $nleft)}]
-    # pins 20 apart on the 10 grid with stubs 20 long; the box is wide enough for two port names
-    # side by side (about 6 units a character at text size 0.2)
+
+    # Size the box
+    # Pins are 20 apart with stubs 20 long. The box holds two port names side by side, at about 6
+    # units a character at text size 0.2.
     set longest 0
     foreach p $ports { set longest [expr {max($longest, [string length $p])}] }
     set hw [expr {max(60, [Ceil [expr {6 * $longest + 15}] 10])}]
     set pe [expr {$hw + 20}]
     set top -20
     set bot [expr {$rows * 20}]
+
+    # Write header, box and pins
     set t "v {$version\n}\nG {}\n"
     append t "K {type=subcircuit\nformat=\"@name @pinlist @symname\"\ntemplate=\"name=x1\"\n}\n"
     append t "V {}\nS {}\nE {}\n"
     append t "L 4 -$hw $top $hw $top {}\nL 4 $hw $top $hw $bot {}\nL 4 $hw $bot -$hw $bot {}\nL 4 -$hw $bot -$hw $top {}\n"
     set i 0
     foreach p $ports {
-        # first half of the ports down the left side, the rest down the right, all in port order
+        # First half left, the rest right
         if {$i < $nleft} {
             set y [expr {$i * 20}]
             set x -$pe
@@ -309,11 +293,13 @@ proc krab::xschem::SymbolText {cell ports} {
     return $t
 }
 
-# krab::xschem::write DIR CELL PORTS DEVICES: writes DIR/CELL.sym and DIR/CELL.sch and returns their
-# paths. Everything is checked before the first byte is written; on an error nothing is written.
+# Write the cell's symbol and schematic
+# Everything is checked before the first byte is written, so an error writes nothing.
 proc krab::xschem::write {dir cell ports devices} {
     variable version
     variable grid
+
+    # Check the cell and ports
     CheckName cell $cell
     if {![llength $ports]} { error "xschem: cell $cell: the port list is empty" }
     set seen {}
@@ -322,13 +308,13 @@ proc krab::xschem::write {dir cell ports devices} {
         if {$p in $seen} { error "xschem: cell $cell: port $p appears twice" }
         lappend seen $p
     }
-    # SPICE and LVS read names without case: two names that differ only in case would be one node
-    # (or one device) in the netlist while xschem keeps them apart
+    # SPICE and LVS read names without case, so two names that differ only in case would be one
+    # node or device in the netlist while xschem keeps them apart.
     set bycase {}
     foreach p $ports { SameCase $cell net bycase $p }
-    # a cell may hold no device (a guard ring is only a net and its port)
 
-    # read and check every device first
+    # Check every device
+    # A cell may hold no device, as a guard ring alone does.
     set names {}
     set devs {}
     set minx 0; set maxx 0; set miny 0; set maxy 0
@@ -377,20 +363,23 @@ proc krab::xschem::write {dir cell ports devices} {
         lappend devs [list $name $symbol $sympins $pins [join $attrs " "]]
     }
 
-    # a grid of cells, each wide enough for the widest symbol and its labels
+    # Size the device grid
+    # Each place is wide enough for the widest symbol and its labels.
     set ncols [expr {int(ceil(sqrt([llength $devs])))}]
     set pitchx [expr {[Ceil [expr {$maxx - $minx}] $grid] + 200}]
     set pitchy [expr {[Ceil [expr {$maxy - $miny}] $grid] + 80}]
     set offx [Ceil [expr {-$minx}] $grid]
     set offy [Ceil [expr {-$miny}] $grid]
 
+    # Place one iopin per port
     set sch "v {$version\n}\nG {}\nK {}\nV {}\nS {}\nE {}\n"
-    # ports: one iopin each, in port order, in a column left of the devices
     set i 0
     foreach p $ports {
         incr i
         append sch "C {devices/iopin.sym} -200 [expr {$i * 40}] 0 1 {name=p$i lab=$p sim_pinnumber=$i}\n"
     }
+
+    # Place devices and label their pins
     set k 0
     set l 0
     foreach dev $devs {
@@ -401,7 +390,7 @@ proc krab::xschem::write {dir cell ports devices} {
         dict for {pin xy} $sympins {
             lassign $xy px py
             incr l
-            # labels on pins left of the symbol's origin read to the left, the others to the right
+            # Flip labels right of the origin
             set flip [expr {$px < 0 ? 0 : 1}]
             append sch "C {devices/lab_pin.sym} [Num [expr {$ox + $px}]] [Num [expr {$oy + $py}]] 0 $flip {name=l$l sig_type=std_logic lab=[dict get $pins $pin]}\n"
         }
@@ -409,7 +398,8 @@ proc krab::xschem::write {dir cell ports devices} {
     }
     set sym [SymbolText $cell $ports]
 
-    # write both through temporary files, so that an I/O error leaves no half-written pair
+    # Write both through temporary files
+    # An I/O error then leaves no half-written pair.
     file mkdir $dir
     set symfile [file join $dir $cell.sym]
     set schfile [file join $dir $cell.sch]

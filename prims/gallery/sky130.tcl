@@ -1,11 +1,9 @@
-# The SKY130 gallery: one instance of each primitive, each in its guard ring with its ports on
-# metal, signed off by signoff/prims_sky130.toml. Run from the repository's root by `make`:
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc prims/gallery/sky130.tcl
-# Writes build/sky130/{mag,xschem,gds}/<cell>.*
+# SKY130 gallery
 set prims [file dirname [file dirname [file normalize [info script]]]]
 foreach g {guardring mirror pair} { source [file join $prims $g.tcl] }
 set kit sky130
 
+# One cell per primitive
 set cells {
     nfet_mirror_interdigitated {krab::mirror sky130 nfet_mirror_interdigitated -device nmos -w 2 -l 1 -nf 2 -ratio 1:1 -units 2 -pattern interdigitated}
     pfet_lvt_mirror_1_1_3      {krab::mirror sky130 pfet_lvt_mirror_1_1_3 -device pmos_lvt -w 2 -l 1 -nf 2 -ratio 1:1:3 -units 2 -pattern centroid -rows 2}
@@ -13,10 +11,8 @@ set cells {
     nfet_pair_1_8              {krab::pair sky130 nfet_pair_1_8 -device nmos -w 2 -l 1 -nf 2 -units 1 -ratio 8 -share gate}
     guard_ring                 {krab::guardring sky130 guard_ring -type p -box {0 0 10 6}}
 }
-# The generators' other options, each drawn once and signed off with the cells above: minimum
-# sizes, one and three fingers, two dummies a side, no dummies, four branches without a diode,
-# every MOS role of the adapter, two-row centroids, a 1:50 pair, the minimum and a wide ring, and
-# the ring alone as n tap in an n-well.
+
+# One cell per other option
 lappend cells \
     nfet_mirror_1_1_min           {krab::mirror sky130 nfet_mirror_1_1_min -device nmos -w 0.42 -l 0.15 -nf 1 -ratio 1:1 -units 1} \
     nfet_mirror_1_2_dummies2      {krab::mirror sky130 nfet_mirror_1_2_dummies2 -device nmos -w 1 -l 0.5 -nf 3 -ratio 1:2 -units 1 -dummies 2} \
@@ -29,6 +25,9 @@ lappend cells \
     nfet_pair_wide_dummies2       {krab::pair sky130 nfet_pair_wide_dummies2 -device nmos -w 10 -l 4 -nf 8 -units 2 -pattern centroid -dummies 2 -ring 1.5} \
     guard_ring_n_vdd              {krab::guardring sky130 guard_ring_n_vdd -type n -box {0 0 3 2} -net VDD} \
     guard_ring_min                {krab::guardring sky130 guard_ring_min -type p -box {0 0 0.5 0.5} -width 0.41}
+
+# Draw every cell, then write its GDS
+# Magic exits 0 after a script error, so an error is caught and exits 1.
 set gdsdir [file join $krab::build $kit gds]
 file mkdir $gdsdir
 if {[catch {
@@ -36,7 +35,6 @@ if {[catch {
         set r [eval $cmd]
         puts "gallery: $cell bbox [dict get $r bbox]"
     }
-    # GDS of each cell with its hierarchy (the kit's device cells come along)
     foreach {cell cmd} $cells {
         load $cell
         gds write [file join $gdsdir $cell.gds]
