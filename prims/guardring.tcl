@@ -6,19 +6,19 @@ proc krab::guardring {kit cell args} {
     krab::check_cell $cell
 
     # Parse options
-    set o [krab::options [list \
+    set options [krab::options [list \
         type  p           enum {p n} \
         box   {0 0 10 10} any  {} \
         width [krab::kit::rule ring_width] real [list [krab::kit::rule ring_min] 5] \
         net   B           any  {} \
     ] $args]
-    dict with o {}
+    dict with options {}
 
     # Check the box and net
     if {[llength $box] != 4} { error "option -box: '$box' is not four numbers x1 y1 x2 y2" }
-    foreach v $box {
-        if {![string is double -strict $v]} { error "option -box: '$v' is not a number" }
-        if {![krab::ongrid $v]} { error "option -box: $v is not on the [krab::kit::rule grid] um grid" }
+    foreach value $box {
+        if {![string is double -strict $value]} { error "option -box: '$value' is not a number" }
+        if {![krab::ongrid $value]} { error "option -box: $value is not on the [krab::kit::rule grid] um grid" }
     }
     lassign $box x1 y1 x2 y2
     if {$x2 - $x1 <= 0 || $y2 - $y1 <= 0} { error "option -box: '$box' is not a positive size" }
@@ -35,11 +35,11 @@ proc krab::guardring {kit cell args} {
 
     # Label the port on the top side
     lassign $outer ox1 oy1 ox2 oy2
-    set lr [list [expr {$ox1 + $width}] [expr {$oy2 - $width / 2.0 - 0.1}] [expr {$ox1 + $width + 1.0}] [expr {$oy2 - $width / 2.0 + 0.1}]]
+    set label_rect [list [expr {$ox1 + $width}] [expr {$oy2 - $width / 2.0 - 0.1}] [expr {$ox1 + $width + 1.0}] [expr {$oy2 - $width / 2.0 + 0.1}]]
     set L1 [krab::kit::layer m1]
-    krab::label $net $L1 {*}$lr
+    krab::label $net $L1 {*}$label_rect
 
     # Write the cell
-    set geo [dict create bbox $outer ports [dict create $net [list layer $L1 rect $lr]]]
+    set geo [dict create bbox $outer ports [dict create $net [list layer $L1 rect $label_rect]]]
     return [krab::finish $kit $cell [list $net] {} $geo]
 }

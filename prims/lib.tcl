@@ -47,9 +47,9 @@ proc krab::kit::ns {} {
 
 # Rule value in um
 proc krab::kit::rule {name} {
-    set r [set [ns]::rules]
-    if {![dict exists $r $name]} { error "kit: the [namespace tail [ns]] adapter has no rule '$name'" }
-    return [dict get $r $name]
+    set rules [set [ns]::rules]
+    if {![dict exists $rules $name]} { error "kit: the [namespace tail [ns]] adapter has no rule '$name'" }
+    return [dict get $rules $name]
 }
 
 # MOS roles
@@ -57,9 +57,9 @@ proc krab::kit::roles {} { return [dict keys [set [ns]::mos]] }
 
 # One MOS role
 proc krab::kit::mos {role} {
-    set m [set [ns]::mos]
-    if {![dict exists $m $role]} { error "kit: no MOS role '$role'" }
-    return [dict get $m $role]
+    set roles [set [ns]::mos]
+    if {![dict exists $roles $role]} { error "kit: no MOS role '$role'" }
+    return [dict get $roles $role]
 }
 
 # Call an adapter procedure
@@ -67,9 +67,9 @@ proc krab::kit::call {name args} { return [[ns]::$name {*}$args] }
 
 # Wiring layer m1, m2 or m3
 proc krab::kit::layer {name} {
-    set l [set [ns]::layers]
-    if {![dict exists $l $name]} { error "kit: the [namespace tail [ns]] adapter has no layer '$name'" }
-    return [dict get $l $name]
+    set layers [set [ns]::layers]
+    if {![dict exists $layers $name]} { error "kit: the [namespace tail [ns]] adapter has no layer '$name'" }
+    return [dict get $layers $name]
 }
 
 # Any other adapter value
@@ -88,28 +88,28 @@ proc krab::kit::symdir {} {
 
 # Shortest form on the 1 nm grid
 proc krab::fmt {x} {
-    set s [format %.3f $x]
-    set s [string trimright [string trimright $s 0] .]
-    if {$s eq "-0"} { set s 0 }
-    return $s
+    set text [format %.3f $x]
+    set text [string trimright [string trimright $text 0] .]
+    if {$text eq "-0"} { set text 0 }
+    return $text
 }
 
 # Snap to the kit grid
 proc krab::gsnap {x} {
-    set g [krab::kit::rule grid]
-    return [expr {round($x / $g) * $g}]
+    set grid [krab::kit::rule grid]
+    return [expr {round($x / $grid) * $grid}]
 }
 
 # Test for the kit grid
 proc krab::ongrid {x} {
-    set g [krab::kit::rule grid]
-    return [expr {abs($x / $g - round($x / $g)) < 1e-6}]
+    set grid [krab::kit::rule grid]
+    return [expr {abs($x / $grid - round($x / $grid)) < 1e-6}]
 }
 
 # Grow a rectangle on all sides
-proc krab::grow {r d} {
-    lassign $r x1 y1 x2 y2
-    return [list [expr {$x1 - $d}] [expr {$y1 - $d}] [expr {$x2 + $d}] [expr {$y2 + $d}]]
+proc krab::grow {rect distance} {
+    lassign $rect x1 y1 x2 y2
+    return [list [expr {$x1 - $distance}] [expr {$y1 - $distance}] [expr {$x2 + $distance}] [expr {$y2 + $distance}]]
 }
 
 # ---------------------------------------------------------------------------------------------
@@ -129,35 +129,35 @@ proc krab::options {spec arglist} {
     if {[llength $arglist] % 2} {
         error "option [lindex $arglist end]: no value given"
     }
-    foreach {opt val} $arglist {
-        set name [string range $opt 1 end]
-        if {[string index $opt 0] ne "-" || ![dict exists $kinds $name]} {
-            error "option $opt: unknown option; the options are -[join [dict keys $kinds] { -}]"
+    foreach {option value} $arglist {
+        set name [string range $option 1 end]
+        if {[string index $option 0] ne "-" || ![dict exists $kinds $name]} {
+            error "option $option: unknown option; the options are -[join [dict keys $kinds] { -}]"
         }
-        dict set out $name $val
+        dict set out $name $value
     }
 
     # Check every value
-    dict for {name val} $out {
+    dict for {name value} $out {
         lassign [dict get $kinds $name] kind limits
         switch -- $kind {
             real {
-                lassign $limits lo hi
-                if {![string is double -strict $val]} { error "option -$name: '$val' is not a number" }
-                if {$val <= 0} { error "option -$name: $val is not a positive size" }
-                if {$lo ne "" && $val < $lo - 1e-9} { error "option -$name: $val is under the minimum $lo" }
-                if {$hi ne "" && $val > $hi + 1e-9} { error "option -$name: $val is over the maximum $hi" }
-                if {![krab::ongrid $val]} { error "option -$name: $val is not on the [krab::kit::rule grid] um grid" }
+                lassign $limits low high
+                if {![string is double -strict $value]} { error "option -$name: '$value' is not a number" }
+                if {$value <= 0} { error "option -$name: $value is not a positive size" }
+                if {$low ne "" && $value < $low - 1e-9} { error "option -$name: $value is under the minimum $low" }
+                if {$high ne "" && $value > $high + 1e-9} { error "option -$name: $value is over the maximum $high" }
+                if {![krab::ongrid $value]} { error "option -$name: $value is not on the [krab::kit::rule grid] um grid" }
             }
             int {
-                lassign $limits lo hi
-                if {![string is integer -strict $val]} { error "option -$name: '$val' is not an integer" }
-                if {$val <= 0 && $lo > 0} { error "option -$name: $val is not a positive count" }
-                if {$lo ne "" && $val < $lo} { error "option -$name: $val is under the minimum $lo" }
-                if {$hi ne "" && $val > $hi} { error "option -$name: $val is over the maximum $hi" }
+                lassign $limits low high
+                if {![string is integer -strict $value]} { error "option -$name: '$value' is not an integer" }
+                if {$value <= 0 && $low > 0} { error "option -$name: $value is not a positive count" }
+                if {$low ne "" && $value < $low} { error "option -$name: $value is under the minimum $low" }
+                if {$high ne "" && $value > $high} { error "option -$name: $value is over the maximum $high" }
             }
             enum {
-                if {$val ni $limits} { error "option -$name: '$val' is not one of: [join $limits {, }]" }
+                if {$value ni $limits} { error "option -$name: '$value' is not one of: [join $limits {, }]" }
             }
             any {}
             default { error "krab::options: bad kind $kind" }
@@ -233,12 +233,12 @@ proc krab::save_cell {cell dir} {
 
 # Rectangles of some layers in um
 proc krab::mag_rects {file layers} {
-    set f [open $file r]
-    set data [read $f]
-    close $f
+    set channel [open $file r]
+    set data [read $channel]
+    close $channel
     set layer ""
     set out [dict create]
-    foreach l $layers { dict set out $l {} }
+    foreach name $layers { dict set out $name {} }
     foreach line [split $data \n] {
         if {[regexp {^<< (\S+) >>} $line -> layer]} { continue }
         if {$layer in $layers && [regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> a b c d]} {
@@ -265,8 +265,8 @@ proc krab::pieces {rects} {
         for {set b [expr {$a + 1}]} {$b < $n} {incr b} {
             lassign [lindex $rects $b] bx1 by1 bx2 by2
             if {$ax1 <= $bx2 + 1e-9 && $bx1 <= $ax2 + 1e-9 && $ay1 <= $by2 + 1e-9 && $by1 <= $ay2 + 1e-9} {
-                set ra [_find $a]; set rb [_find $b]
-                if {$ra != $rb} { set parent($rb) $ra }
+                set root_a [_find $a]; set root_b [_find $b]
+                if {$root_a != $root_b} { set parent($root_b) $root_a }
             }
         }
     }
@@ -292,21 +292,21 @@ proc krab::pieces {rects} {
 # geometry of the kit's devices.
 proc krab::mos_unit {role w l nf magdir} {
     # Name the kit's device cell
-    set m [krab::kit::mos $role]
-    set dev [dict get $m gencell]
-    set lib [krab::kit::get devlib]
-    set params [dict merge [${lib}::${dev}_defaults] [krab::kit::call mos_params $role $w $l $nf]]
-    set params [${lib}::${dev}_check $params]
-    set name ${dev}_[magic::get_gencell_hash $params]
+    set mos [krab::kit::mos $role]
+    set gencell [dict get $mos gencell]
+    set devlib [krab::kit::get devlib]
+    set params [dict merge [${devlib}::${gencell}_defaults] [krab::kit::call mos_params $role $w $l $nf]]
+    set params [${devlib}::${gencell}_check $params]
+    set name ${gencell}_[magic::get_gencell_hash $params]
 
     # Draw it once per session
     if {[cellname list exists $name] eq "0" || [cellname list exists $name] eq ""} {
         # This is magic::gencell_create without placing an instance.
         cellname create $name
         pushstack $name
-        ${lib}::${dev}_draw $params
-        property library $lib
-        property gencell $dev
+        ${devlib}::${gencell}_draw $params
+        property library $devlib
+        property gencell $gencell
         property parameters $params
         popstack
     }
@@ -323,26 +323,26 @@ proc krab::mos_unit {role w l nf magdir} {
     addpath $magdir
 
     # Read its metal1 and outline
-    set ul [krab::kit::get unit_layers]
-    set r [krab::mag_rects [file join $magdir $name].mag [lsort -unique [concat [dict get $ul m1] [dict get $ul outline]]]]
-    set all {}
-    foreach l [dict get $ul outline] { lappend all {*}[dict get $r $l] }
-    set m1rects {}
-    foreach l [dict get $ul m1] { lappend m1rects {*}[dict get $r $l] }
+    set unit_layers [krab::kit::get unit_layers]
+    set rects [krab::mag_rects [file join $magdir $name].mag [lsort -unique [concat [dict get $unit_layers m1] [dict get $unit_layers outline]]]]
+    set outline {}
+    foreach layer [dict get $unit_layers outline] { lappend outline {*}[dict get $rects $layer] }
+    set m1_rects {}
+    foreach layer [dict get $unit_layers m1] { lappend m1_rects {*}[dict get $rects $layer] }
 
     # Bound the outline
-    set bb [lindex [krab::pieces $all] 0]
-    foreach p [lrange [krab::pieces $all] 1 end] {
-        lassign $bb a b c d; lassign $p e f g h
-        set bb [list [expr {min($a,$e)}] [expr {min($b,$f)}] [expr {max($c,$g)}] [expr {max($d,$h)}]]
+    set bbox [lindex [krab::pieces $outline] 0]
+    foreach p [lrange [krab::pieces $outline] 1 end] {
+        lassign $bbox a b c d; lassign $p e f g h
+        set bbox [list [expr {min($a,$e)}] [expr {min($b,$f)}] [expr {max($c,$g)}] [expr {max($d,$h)}]]
     }
 
     # Split stripes from gate pads
     # The gate pads lie above every stripe, because the unit has top gate contacts only.
     set sd {}; set gates {}
-    set m1 [krab::pieces $m1rects]
-    set ymid [expr {([lindex $bb 1] + [lindex $bb 3]) / 2.0}]
-    foreach p $m1 {
+    set m1_pieces [krab::pieces $m1_rects]
+    set ymid [expr {([lindex $bbox 1] + [lindex $bbox 3]) / 2.0}]
+    foreach p $m1_pieces {
         lassign $p x1 y1 x2 y2
         if {$y1 < $ymid && $y2 > $ymid - 1e-9} { lappend sd $p } else { lappend gates $p }
     }
@@ -350,30 +350,30 @@ proc krab::mos_unit {role w l nf magdir} {
         error "mos_unit: $name has [llength $sd] source/drain stripes, expected [expr {$nf + 1}]"
     }
     if {[llength $gates] < 1} { error "mos_unit: $name has no gate contact pad" }
-    return [dict create cell $name bbox $bb sd $sd gates $gates]
+    return [dict create cell $name bbox $bbox sd $sd gates $gates]
 }
 
 # ---------------------------------------------------------------------------------------------
 # Unit array
 
 # Draw rows of units with buses, columns and ring
-proc krab::unit_array {u space rows bulk type ring order} {
+proc krab::unit_array {unit_cell space rows bulk type ring order} {
     # Read rules and unit geometry
-    set rp   [krab::kit::rule route_pitch]
-    set bw   [krab::kit::rule bus_w]
-    set cw   [krab::kit::rule col_w]
-    set cp   [krab::kit::rule col_pitch]
-    set mg   [krab::kit::rule margin]
-    set m1w  [krab::kit::rule riser_w]
-    set ov   [krab::kit::rule m1_overlap]
+    set route_pitch [krab::kit::rule route_pitch]
+    set bus_w       [krab::kit::rule bus_w]
+    set col_w       [krab::kit::rule col_w]
+    set col_pitch   [krab::kit::rule col_pitch]
+    set margin      [krab::kit::rule margin]
+    set riser_w     [krab::kit::rule riser_w]
+    set m1_overlap  [krab::kit::rule m1_overlap]
     set L1 [krab::kit::layer m1]
     set L2 [krab::kit::layer m2]
     set L3 [krab::kit::layer m3]
-    lassign [dict get $u bbox] ux1 uy1 ux2 uy2
-    set uw [expr {$ux2 - $ux1}]
-    set pitch [krab::gsnap [expr {$uw + $space}]]
-    set sd [dict get $u sd]
-    set gates [dict get $u gates]
+    lassign [dict get $unit_cell bbox] ux1 uy1 ux2 uy2
+    set unit_width [expr {$ux2 - $ux1}]
+    set unit_pitch [krab::gsnap [expr {$unit_width + $space}]]
+    set sd [dict get $unit_cell sd]
+    set gates [dict get $unit_cell gates]
     set gx1 [lindex [lindex $gates 0] 0]
     set gx2 [lindex [lindex $gates end] 2]
     set gy1 1e9; set gy2 -1e9
@@ -387,86 +387,85 @@ proc krab::unit_array {u space rows bulk type ring order} {
     }
 
     # Place units and columns in x
-    set x0 [krab::gsnap [expr {ceil(($ring + $mg) / $rp) * $rp}]]
+    set x0 [krab::gsnap [expr {ceil(($ring + $margin) / $route_pitch) * $route_pitch}]]
     set unit_x {}
-    for {set k 0} {$k < $nunits} {incr k} { lappend unit_x [expr {$x0 - $ux1 + $k * $pitch}] }
-    set xu_end [expr {[lindex $unit_x end] + $ux2}]
-    set colx0 [expr {ceil(($xu_end + $mg + $cw / 2.0) / $rp) * $rp}]
+    for {set k 0} {$k < $nunits} {incr k} { lappend unit_x [expr {$x0 - $ux1 + $k * $unit_pitch}] }
+    set units_end [expr {[lindex $unit_x end] + $ux2}]
+    set colx0 [expr {ceil(($units_end + $margin + $col_w / 2.0) / $route_pitch) * $route_pitch}]
     set colx [dict create]
     set k 0
-    foreach net $order { dict set colx $net [krab::gsnap [expr {$colx0 + $k * $cp}]]; incr k }
+    foreach net $order { dict set colx $net [krab::gsnap [expr {$colx0 + $k * $col_pitch}]]; incr k }
     # Width and height are whole route pitches, so that cells abut on the route grid.
-    set W [krab::gsnap [expr {ceil(($colx0 + ($ncol - 1) * $cp + $cw / 2.0 + $mg + $ring) / $rp - 1e-9) * $rp}]]
+    set width [krab::gsnap [expr {ceil(($colx0 + ($ncol - 1) * $col_pitch + $col_w / 2.0 + $margin + $ring) / $route_pitch - 1e-9) * $route_pitch}]]
 
     # Rows from the bottom
-    set y [krab::gsnap [expr {ceil(($ring + $mg + $bw / 2.0) / $rp) * $rp}]]
-    set rowinfo {}
+    set y [krab::gsnap [expr {ceil(($ring + $margin + $bus_w / 2.0) / $route_pitch) * $route_pitch}]]
     set units [dict create]
     set buses {}
     set r 0
     foreach row $rows {
         # Collect the row's nets
-        set sdnets {}; set gnets {}
-        foreach t $row {
-            if {$t eq "dummy"} continue
-            foreach n [list [dict get $t s] [dict get $t d]] { if {$n ni $sdnets} { lappend sdnets $n } }
-            if {[dict get $t g] ni $gnets} { lappend gnets [dict get $t g] }
+        set sd_nets {}; set gate_nets {}
+        foreach unit $row {
+            if {$unit eq "dummy"} continue
+            foreach n [list [dict get $unit s] [dict get $unit d]] { if {$n ni $sd_nets} { lappend sd_nets $n } }
+            if {[dict get $unit g] ni $gate_nets} { lappend gate_nets [dict get $unit g] }
         }
-        set sdnets [lsort -command [list krab::by_order $order] $sdnets]
-        set gnets  [lsort -command [list krab::by_order $order] $gnets]
+        set sd_nets [lsort -command [list krab::by_order $order] $sd_nets]
+        set gate_nets [lsort -command [list krab::by_order $order] $gate_nets]
 
         # Place buses and devices in y
-        set busy [dict create]
-        foreach n $sdnets { dict set busy $n $y; set y [expr {$y + $rp}] }
-        set yd [krab::gsnap [expr {$y - $rp + $bw / 2.0 + $mg - $uy1}]]
-        set ytop [expr {$yd + $uy2}]
-        set y [expr {ceil(($ytop + $mg + $bw / 2.0) / $rp) * $rp}]
-        set gbusy [dict create]
-        foreach n $gnets { dict set gbusy $n $y; set y [expr {$y + $rp}] }
-        set y [expr {$y + $rp}]
+        set sd_bus_y [dict create]
+        foreach n $sd_nets { dict set sd_bus_y $n $y; set y [expr {$y + $route_pitch}] }
+        set unit_y [krab::gsnap [expr {$y - $route_pitch + $bus_w / 2.0 + $margin - $uy1}]]
+        set unit_top [expr {$unit_y + $uy2}]
+        set y [expr {ceil(($unit_top + $margin + $bus_w / 2.0) / $route_pitch) * $route_pitch}]
+        set gate_bus_y [dict create]
+        foreach n $gate_nets { dict set gate_bus_y $n $y; set y [expr {$y + $route_pitch}] }
+        set y [expr {$y + $route_pitch}]
 
         # Place and wire the units
         set k 0
-        foreach t $row {
+        foreach unit $row {
             set xc [lindex $unit_x $k]
-            set name [expr {$t eq "dummy" ? "dummy_${r}_$k" : "[dict get $t d]_${r}_$k"}]
-            box values [krab::i $xc]i [krab::i $yd]i [krab::i $xc]i [krab::i $yd]i
-            getcell [dict get $u cell] child 0 0
+            set name [expr {$unit eq "dummy" ? "dummy_${r}_$k" : "[dict get $unit d]_${r}_$k"}]
+            box values [krab::i $xc]i [krab::i $unit_y]i [krab::i $xc]i [krab::i $unit_y]i
+            getcell [dict get $unit_cell cell] child 0 0
             identify $name
-            if {$t eq "dummy"} {
+            if {$unit eq "dummy"} {
                 # Short the dummy
                 set sx1 [expr {$xc + [lindex [lindex $sd 0] 0]}]
                 set sx2 [expr {$xc + [lindex [lindex $sd end] 2]}]
-                krab::paint $L1 $sx1 [expr {$yd + $sdy2 - $ov}] $sx2 [expr {$yd + $gy2}]
-                krab::paint $L1 [expr {$xc + $gx1}] [expr {$yd + $gy1}] [expr {$xc + $gx2}] [expr {$yd + $gy2}]
+                krab::paint $L1 $sx1 [expr {$unit_y + $sdy2 - $m1_overlap}] $sx2 [expr {$unit_y + $gy2}]
+                krab::paint $L1 [expr {$xc + $gx1}] [expr {$unit_y + $gy1}] [expr {$xc + $gx2}] [expr {$unit_y + $gy2}]
 
                 # Join it to the ring on its side
                 # The metal1 crosses the other dummies between, which are on the bulk net too.
                 if {[lsearch -exact -not [lrange $row 0 $k] dummy] < 0} {
-                    krab::paint $L1 [expr {$ring / 2.0}] [expr {$yd + $gy1}] $sx2 [expr {$yd + $gy2}]
+                    krab::paint $L1 [expr {$ring / 2.0}] [expr {$unit_y + $gy1}] $sx2 [expr {$unit_y + $gy2}]
                 } elseif {[lsearch -exact -not [lrange $row $k end] dummy] < 0} {
-                    krab::paint $L1 $sx1 [expr {$yd + $gy1}] [expr {$W - $ring / 2.0}] [expr {$yd + $gy2}]
+                    krab::paint $L1 $sx1 [expr {$unit_y + $gy1}] [expr {$width - $ring / 2.0}] [expr {$unit_y + $gy2}]
                 } else {
                     error "unit_array: a dummy with active units on both sides"
                 }
             } else {
-                dict set units $name [list net [dict get $t d] x $xc y $yd]
+                dict set units $name [list net [dict get $unit d] x $xc y $unit_y]
 
                 # Join the gate pads to the gate bus
-                krab::paint $L1 [expr {$xc + $gx1}] [expr {$yd + $gy1}] [expr {$xc + $gx2}] [expr {$yd + $gy2}]
-                set gb [dict get $gbusy [dict get $t g]]
-                krab::paint $L1 [expr {$xc - $m1w / 2}] [expr {$yd + $gy1}] [expr {$xc + $m1w / 2}] $gb
-                krab::kit::call via1 $xc $gb
-                lappend buses [list [dict get $t g] $gb $xc]
+                krab::paint $L1 [expr {$xc + $gx1}] [expr {$unit_y + $gy1}] [expr {$xc + $gx2}] [expr {$unit_y + $gy2}]
+                set gate_bus [dict get $gate_bus_y [dict get $unit g]]
+                krab::paint $L1 [expr {$xc - $riser_w / 2}] [expr {$unit_y + $gy1}] [expr {$xc + $riser_w / 2}] $gate_bus
+                krab::kit::call via1 $xc $gate_bus
+                lappend buses [list [dict get $unit g] $gate_bus $xc]
 
                 # Drop each stripe to its bus
                 # Stripes alternate source and drain from the left.
                 set j 0
                 foreach s $sd {
-                    set net [expr {$j % 2 == 0 ? [dict get $t s] : [dict get $t d]}]
+                    set net [expr {$j % 2 == 0 ? [dict get $unit s] : [dict get $unit d]}]
                     set sxc [expr {$xc + ([lindex $s 0] + [lindex $s 2]) / 2.0}]
-                    set by [dict get $busy $net]
-                    krab::paint $L1 [expr {$xc + [lindex $s 0]}] $by [expr {$xc + [lindex $s 2]}] [expr {$yd + [lindex $s 1]}]
+                    set by [dict get $sd_bus_y $net]
+                    krab::paint $L1 [expr {$xc + [lindex $s 0]}] $by [expr {$xc + [lindex $s 2]}] [expr {$unit_y + [lindex $s 1]}]
                     krab::kit::call via1 $sxc $by
                     lappend buses [list $net $by $sxc]
                     incr j
@@ -478,7 +477,7 @@ proc krab::unit_array {u space rows bulk type ring order} {
     }
 
     # Round the height up to the route grid
-    set H [krab::gsnap [expr {ceil(($y - $rp + $mg + $ring) / $rp - 1e-9) * $rp}]]
+    set height [krab::gsnap [expr {ceil(($y - $route_pitch + $margin + $ring) / $route_pitch - 1e-9) * $route_pitch}]]
 
     # Draw the metal2 buses
     # One track per net and height, from its leftmost via to its column.
@@ -497,34 +496,34 @@ proc krab::unit_array {u space rows bulk type ring order} {
         lassign $key net by
         set bx [dict get $tracks $key]
         set cx [dict get $colx $net]
-        krab::paint $L2 [expr {$bx - $bw / 2}] [expr {$by - $bw / 2}] [expr {$cx + $bw / 2}] [expr {$by + $bw / 2}]
+        krab::paint $L2 [expr {$bx - $bus_w / 2}] [expr {$by - $bus_w / 2}] [expr {$cx + $bus_w / 2}] [expr {$by + $bus_w / 2}]
         krab::kit::call via2 $cx $by
         if {![dict exists $coly $net] || $by < [dict get $coly $net]} { dict set coly $net $by }
     }
 
     # Draw the metal3 columns and port stubs
     # The port stub is the last route pitch, above the ring.
-    set top [expr {$H + $rp}]
+    set top [expr {$height + $route_pitch}]
     set ports [dict create]
     foreach net $order {
         set cx [dict get $colx $net]
         if {![dict exists $coly $net]} { error "unit_array: net $net has no bus" }
-        krab::paint $L3 [expr {$cx - $cw / 2}] [expr {[dict get $coly $net] - $bw / 2}] [expr {$cx + $cw / 2}] $top
-        set pr [list [expr {$cx - $cw / 2}] [expr {$top - $rp}] [expr {$cx + $cw / 2}] $top]
-        krab::label $net $L3 {*}$pr
-        dict set ports $net [list layer $L3 rect $pr]
+        krab::paint $L3 [expr {$cx - $col_w / 2}] [expr {[dict get $coly $net] - $bus_w / 2}] [expr {$cx + $col_w / 2}] $top
+        set port_rect [list [expr {$cx - $col_w / 2}] [expr {$top - $route_pitch}] [expr {$cx + $col_w / 2}] $top]
+        krab::label $net $L3 {*}$port_rect
+        dict set ports $net [list layer $L3 rect $port_rect]
     }
 
     # Draw the ring on the bulk net
-    set box [list 0 0 $W $H]
+    set box [list 0 0 $width $height]
     krab::ring [expr {$type eq "p" ? "n" : "p"}] $box $ring
     if {$type eq "p"} {
         krab::kit::call nwell {*}[krab::grow $box [krab::kit::rule nwell_over]]
     }
-    set br [list $ring [expr {$H - $ring / 2.0 - 0.1}] [expr {$ring + 1.0}] [expr {$H - $ring / 2.0 + 0.1}]]
-    krab::label $bulk $L1 {*}$br
-    dict set ports $bulk [list layer $L1 rect $br]
-    return [dict create bbox [list 0 0 $W $top] ports $ports units $units]
+    set bulk_rect [list $ring [expr {$height - $ring / 2.0 - 0.1}] [expr {$ring + 1.0}] [expr {$height - $ring / 2.0 + 0.1}]]
+    krab::label $bulk $L1 {*}$bulk_rect
+    dict set ports $bulk [list layer $L1 rect $bulk_rect]
+    return [dict create bbox [list 0 0 $width $top] ports $ports units $units]
 }
 
 # Compare nets by column order
@@ -535,11 +534,11 @@ proc krab::by_order {order a b} {
 # Closed tap ring inside a box
 proc krab::ring {type box width} {
     lassign $box x1 y1 x2 y2
-    set tt [expr {$type eq "n" ? "n" : "p"}]
-    krab::kit::call tap $tt $x1 $y1 $x2 [expr {$y1 + $width}]
-    krab::kit::call tap $tt $x1 [expr {$y2 - $width}] $x2 $y2
-    krab::kit::call tap $tt $x1 $y1 [expr {$x1 + $width}] $y2
-    krab::kit::call tap $tt [expr {$x2 - $width}] $y1 $x2 $y2
+    set tap_type [expr {$type eq "n" ? "n" : "p"}]
+    krab::kit::call tap $tap_type $x1 $y1 $x2 [expr {$y1 + $width}]
+    krab::kit::call tap $tap_type $x1 [expr {$y2 - $width}] $x2 $y2
+    krab::kit::call tap $tap_type $x1 $y1 [expr {$x1 + $width}] $y2
+    krab::kit::call tap $tap_type [expr {$x2 - $width}] $y1 $x2 $y2
 }
 
 # ---------------------------------------------------------------------------------------------
@@ -575,23 +574,23 @@ proc krab::finish {kit cell ports devices geo} {
 
 # Schematic devices of the units
 proc krab::unit_devices {role w l nf rows bulk} {
-    set sym [krab::kit::call mos_symbol $role $w $l $nf]
+    set kit_symbol [krab::kit::call mos_symbol $role $w $l $nf]
     set devices {}
     set r 0
     foreach row $rows {
         set k 0
-        foreach t $row {
+        foreach unit $row {
             # Tie a dummy's terminals to the bulk
-            if {$t eq "dummy"} {
+            if {$unit eq "dummy"} {
                 set nets [dict create d $bulk g $bulk s $bulk b $bulk]
                 set name "MDUM_${r}_$k"
             } else {
-                set nets [dict create d [dict get $t d] g [dict get $t g] s [dict get $t s] b $bulk]
-                set name "M[dict get $t d]_${r}_$k"
+                set nets [dict create d [dict get $unit d] g [dict get $unit g] s [dict get $unit s] b $bulk]
+                set name "M[dict get $unit d]_${r}_$k"
             }
             set pins [dict create]
-            dict for {pin term} [dict get $sym pins] { dict set pins $pin [dict get $nets $term] }
-            lappend devices [dict create name $name symbol [dict get $sym symbol] pins $pins params [dict get $sym params]]
+            dict for {pin term} [dict get $kit_symbol pins] { dict set pins $pin [dict get $nets $term] }
+            lappend devices [dict create name $name symbol [dict get $kit_symbol symbol] pins $pins params [dict get $kit_symbol params]]
             incr k
         }
         incr r
@@ -620,19 +619,19 @@ proc krab::letter {i} { return [format %c [expr {65 + $i}]] }
 proc krab::interleave {counts} {
     set keys {}
     set i 0
-    foreach c $counts {
-        for {set k 0} {$k < $c} {incr k} {
-            lappend keys [list [expr {($k + 0.5) / double($c)}] $i]
+    foreach count $counts {
+        for {set k 0} {$k < $count} {incr k} {
+            lappend keys [list [expr {($k + 0.5) / double($count)}] $i]
         }
         incr i
     }
 
     # Sort by place, ties in branch order
-    set s ""
+    set row ""
     foreach key [lsort -real -index 0 [lsort -integer -index 1 $keys]] {
-        append s [krab::letter [lindex $key 1]]
+        append row [krab::letter [lindex $key 1]]
     }
-    return $s
+    return $row
 }
 
 # Rows of letters for a pattern
@@ -659,8 +658,8 @@ proc krab::pattern_rows {pattern counts rows} {
                 if {[llength $odd]} {
                     error "option -pattern: a common-centroid pattern in two rows needs an even unit count in every branch (branch [krab::letter [lindex $odd 0]] has an odd one)"
                 }
-                set r1 [krab::interleave $half]
-                return [list $r1 [string reverse $r1]]
+                set first_row [krab::interleave $half]
+                return [list $first_row [string reverse $first_row]]
             }
 
             # Make one palindrome row
@@ -668,19 +667,19 @@ proc krab::pattern_rows {pattern counts rows} {
             if {[llength $odd] > 1} {
                 error "option -pattern: a common-centroid row allows one branch with an odd unit count, and [llength $odd] have one"
             }
-            set h [krab::interleave $half]
+            set half_row [krab::interleave $half]
             set mid [expr {[llength $odd] ? [krab::letter [lindex $odd 0]] : ""}]
-            return [list "$h$mid[string reverse $h]"]
+            return [list "$half_row$mid[string reverse $half_row]"]
         }
         default {
             # Check explicit rows
             if {![regexp {^[A-Z]+(/[A-Z]+)*$} $pattern]} {
                 error "option -pattern: '$pattern' is not interdigitated, centroid or rows of letters such as ABBA/BAAB"
             }
-            set out [split $pattern /]
-            set len [string length [lindex $out 0]]
-            foreach r $out {
-                if {[string length $r] != $len} { error "option -pattern: the rows of '$pattern' differ in length" }
+            set letter_rows [split $pattern /]
+            set length [string length [lindex $letter_rows 0]]
+            foreach r $letter_rows {
+                if {[string length $r] != $length} { error "option -pattern: the rows of '$pattern' differ in length" }
             }
             for {set i 0} {$i < $n} {incr i} {
                 set have [regexp -all [krab::letter $i] $pattern]
@@ -691,7 +690,7 @@ proc krab::pattern_rows {pattern counts rows} {
             if {[regexp -all {[A-Z]} $pattern] != [tcl::mathop::+ {*}$counts]} {
                 error "option -pattern: '$pattern' has letters of no branch (the branches are A to [krab::letter [expr {$n - 1}]])"
             }
-            return $out
+            return $letter_rows
         }
     }
 }
@@ -699,7 +698,7 @@ proc krab::pattern_rows {pattern counts rows} {
 # Read one option before parsing
 # Some options set the limits of others, so they are read first.
 proc krab::peek {arglist name default} {
-    set v $default
-    foreach {o val} $arglist { if {$o eq "-$name"} { set v $val } }
-    return $v
+    set value $default
+    foreach {option given} $arglist { if {$option eq "-$name"} { set value $given } }
+    return $value
 }

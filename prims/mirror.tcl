@@ -10,13 +10,13 @@ proc krab::mirror {kit cell args} {
     set roles [krab::kit::roles]
     set role [krab::peek $args device nmos]
     if {$role ni $roles} { error "option -device: '$role' is not one of: [join $roles {, }]" }
-    set m [krab::kit::mos $role]
+    set mos [krab::kit::mos $role]
 
     # Parse options
-    set o [krab::options [list \
+    set options [krab::options [list \
         device  nmos           enum $roles \
-        w       2              real [list [dict get $m wmin] 50] \
-        l       1              real [list [dict get $m lmin] 20] \
+        w       2              real [list [dict get $mos wmin] 50] \
+        l       1              real [list [dict get $mos lmin] 20] \
         nf      2              int  {1 16} \
         ratio   1:1            any  {} \
         units   1              int  {1 16} \
@@ -26,7 +26,7 @@ proc krab::mirror {kit cell args} {
         diode   1              enum {0 1} \
         ring    [krab::kit::rule ring_width] real [list [krab::kit::rule ring_min] 5] \
     ] $args]
-    dict with o {}
+    dict with options {}
 
     # Check the ratio
     if {![regexp {^[0-9]+(:[0-9]+)+$} $ratio]} {
@@ -35,20 +35,25 @@ proc krab::mirror {kit cell args} {
     set steps [split $ratio :]
     if {[llength $steps] > 8} { error "option -ratio: [llength $steps] branches, at most 8" }
     set counts {}
-    foreach k $steps {
-        scan $k %d k
-        if {$k < 1} { error "option -ratio: a branch of $k units; each is 1 .. 50" }
-        if {$k > 50} { error "option -ratio: a branch of $k units; each is 1 .. 50" }
-        lappend counts [expr {$k * $units}]
+    foreach step $steps {
+        scan $step %d step
+        if {$step < 1} { error "option -ratio: a branch of $step units; each is 1 .. 50" }
+        if {$step > 50} { error "option -ratio: a branch of $step units; each is 1 .. 50" }
+        lappend counts [expr {$step * $units}]
     }
 
     # Lay out the pattern
+    # Keep the next seven lines as they are, because tests/faults/mirror_finger_spacing.patch
+    # applies to them.
     set rowpat [krab::pattern_rows $pattern $counts $rows]
+
+    # the finger spacing: unit devices of a row keep the kit's diffusion spacing, edge to edge
     set finger_space [krab::kit::rule unit_space]
 
-    # Order ports by column
     set nb [llength $counts]
     set gate [expr {$diode ? "D0" : "G"}]
+
+    # Order ports by column
     set order {}
     if {!$diode} { lappend order G }
     for {set i 0} {$i < $nb} {incr i} { lappend order D$i }
@@ -56,16 +61,16 @@ proc krab::mirror {kit cell args} {
     set ports [concat $order B]
 
     # Fill rows with dummies at the ends
-    set rowsu {}
+    set unit_rows {}
     foreach r $rowpat {
         set row {}
         for {set k 0} {$k < $dummies} {incr k} { lappend row dummy }
-        foreach ch [split $r ""] {
-            set i [expr {[scan $ch %c] - 65}]
+        foreach letter [split $r ""] {
+            set i [expr {[scan $letter %c] - 65}]
             lappend row [list d D$i g $gate s S]
         }
         for {set k 0} {$k < $dummies} {incr k} { lappend row dummy }
-        lappend rowsu $row
+        lappend unit_rows $row
     }
 
     # Draw and write the cell
@@ -73,8 +78,8 @@ proc krab::mirror {kit cell args} {
     set magdir [file join $krab::build $kit mag]
     file mkdir $magdir
     krab::new_cell $cell
-    set u [krab::mos_unit $role $w $l $nf $magdir]
-    set geo [krab::unit_array $u $finger_space $rowsu B [dict get $m type] $ring $order]
-    set devices [krab::unit_devices $role $w $l $nf $rowsu B]
+    set unit [krab::mos_unit $role $w $l $nf $magdir]
+    set geo [krab::unit_array $unit $finger_space $unit_rows B [dict get $mos type] $ring $order]
+    set devices [krab::unit_devices $role $w $l $nf $unit_rows B]
     return [krab::finish $kit $cell $ports $devices $geo]
 }

@@ -21,8 +21,8 @@ esac
 # Check the tools and the kit
 command -v xschem >/dev/null 2>&1 || fail "xschem is not on PATH: no netlist can be written"
 [ -n "${PDK_ROOT:-}" ] || fail "PDK_ROOT is not set"
-rc=$PDK_ROOT/$pdk/libs.tech/xschem/xschemrc
-[ -f "$rc" ] || fail "the $kit xschemrc $rc does not exist"
+xschemrc=$PDK_ROOT/$pdk/libs.tech/xschem/xschemrc
+[ -f "$xschemrc" ] || fail "the $kit xschemrc $xschemrc does not exist"
 [ -n "${HOME:-}" ] || fail "HOME is not set (xschem needs \$HOME/.xschem)"
 # Create the $HOME/.xschem that xschem needs
 mkdir -p "$HOME/.xschem" || fail "cannot create $HOME/.xschem"
@@ -35,8 +35,8 @@ netdir=$build/$kit/netlist
 mkdir -p "$netdir" || fail "cannot create $netdir"
 
 # Make a scratch folder
-tmp=$(mktemp -d "${TMPDIR:-/tmp}/krab_netlist.XXXXXX") || fail "cannot make a scratch folder"
-trap 'rm -rf "$tmp"' EXIT
+scratch=$(mktemp -d "${TMPDIR:-/tmp}/krab_netlist.XXXXXX") || fail "cannot make a scratch folder"
+trap 'rm -rf "$scratch"' EXIT
 trap 'exit 1' HUP INT TERM
 
 # Pin names of a symbol in netlist order
@@ -84,26 +84,26 @@ netlist_one() {
     # Count devices in the schematic
     # Symbols from xschem's own devices/ folder are pins and labels, not devices.
     ndev=$(grep -c '^C {' "$sch")
-    nlib=$(grep -c '^C {devices/' "$sch")
-    ndev=$((ndev - nlib))
+    nlabels=$(grep -c '^C {devices/' "$sch")
+    ndev=$((ndev - nlabels))
 
     # Run xschem in the scratch folder
     # A kit's xschemrc may name folders relative to the working folder.
-    log=$tmp/$cell.log
-    (cd "$tmp" && PDK=$pdk XSCHEM_USER_LIBRARY_PATH=$schdir \
-        xschem -n -s -q -x --rcfile "$rc" --tcl 'set lvs_netlist 1; set undo_type memory' \
-            -o "$tmp" -N "$cell.spice" "$sch") >"$log" 2>&1
+    log=$scratch/$cell.log
+    (cd "$scratch" && PDK=$pdk XSCHEM_USER_LIBRARY_PATH=$schdir \
+        xschem -n -s -q -x --rcfile "$xschemrc" --tcl 'set lvs_netlist 1; set undo_type memory' \
+            -o "$scratch" -N "$cell.spice" "$sch") >"$log" 2>&1
     status=$?
     if [ $status -ne 0 ]; then
         echo "$me: $cell: xschem exited with status $status:" >&2; cat "$log" >&2; return 1
     fi
-    net=$tmp/$cell.spice
-    [ -s "$net" ] || { echo "$me: $cell: xschem wrote no netlist:" >&2; cat "$log" >&2; return 1; }
+    spice=$scratch/$cell.spice
+    [ -s "$spice" ] || { echo "$me: $cell: xschem wrote no netlist:" >&2; cat "$log" >&2; return 1; }
 
     # Check the netlist, not the exit code
     # xschem exits 0 when a symbol is missing and writes an 'IS MISSING' comment for the device.
-    if grep -q 'IS MISSING' "$net"; then
-        echo "$me: $cell: xschem did not find a symbol:" >&2; grep 'IS MISSING' "$net" >&2; return 1
+    if grep -q 'IS MISSING' "$spice"; then
+        echo "$me: $cell: xschem did not find a symbol:" >&2; grep 'IS MISSING' "$spice" >&2; return 1
     fi
 
     # Read the top .subckt
@@ -123,12 +123,12 @@ netlist_one() {
                 else if (l != "" && l !~ /^[*.]/) devs++
             }
         }
-        BEGIN { devs = 0; state = 0; ends = 0 }' "$net")
+        BEGIN { devs = 0; state = 0; ends = 0 }' "$spice")
     subline=$(printf '%s\n' "$result" | cut -f1)
     ndevline=$(printf '%s\n' "$result" | cut -f2)
     ends=$(printf '%s\n' "$result" | cut -f3)
     if [ "$subline" = NOSUBCKT ]; then
-        echo "$me: $cell: the netlist has no '.subckt $cell' line:" >&2; cat "$net" >&2; return 1
+        echo "$me: $cell: the netlist has no '.subckt $cell' line:" >&2; cat "$spice" >&2; return 1
     fi
     if [ "$subline" != ".subckt $cell $ports" ]; then
         echo "$me: $cell: the netlist's '$subline' differs from '.subckt $cell $ports' (the pins of $cell.sym)" >&2
@@ -139,11 +139,11 @@ netlist_one() {
     fi
     if [ "$ndevline" -lt "$ndev" ]; then
         echo "$me: $cell: fewer device lines in the netlist ($ndevline) than devices in $cell.sch ($ndev):" >&2
-        cat "$net" >&2; return 1
+        cat "$spice" >&2; return 1
     fi
 
     # Keep the netlist
-    mv "$net" "$out" || { echo "$me: $cell: cannot write $out" >&2; return 1; }
+    mv "$spice" "$out" || { echo "$me: $cell: cannot write $out" >&2; return 1; }
     echo "$me: wrote $out ($ndevline devices, .subckt $cell $ports)"
     return 0
 }
@@ -162,22 +162,22 @@ bench_one() {
     mkdir -p "$benchdir" || { echo "$me: cannot create $benchdir" >&2; return 1; }
 
     # Run xschem in the scratch folder
-    log=$tmp/$tb.log
-    (cd "$tmp" && PDK=$pdk XSCHEM_USER_LIBRARY_PATH=$schdir \
-        xschem -n -s -q -x --rcfile "$rc" --tcl 'set undo_type memory' \
-            -o "$tmp" -N "$tb.spice" "$sch") >"$log" 2>&1
+    log=$scratch/$tb.log
+    (cd "$scratch" && PDK=$pdk XSCHEM_USER_LIBRARY_PATH=$schdir \
+        xschem -n -s -q -x --rcfile "$xschemrc" --tcl 'set undo_type memory' \
+            -o "$scratch" -N "$tb.spice" "$sch") >"$log" 2>&1
     status=$?
     if [ $status -ne 0 ]; then
         echo "$me: $tb: xschem exited with status $status:" >&2; cat "$log" >&2; return 1
     fi
-    net=$tmp/$tb.spice
-    [ -s "$net" ] || { echo "$me: $tb: xschem wrote no deck:" >&2; cat "$log" >&2; return 1; }
+    spice=$scratch/$tb.spice
+    [ -s "$spice" ] || { echo "$me: $tb: xschem wrote no deck:" >&2; cat "$log" >&2; return 1; }
 
     # Check and keep the deck
-    if grep -q 'IS MISSING' "$net"; then
-        echo "$me: $tb: xschem did not find a symbol:" >&2; grep 'IS MISSING' "$net" >&2; return 1
+    if grep -q 'IS MISSING' "$spice"; then
+        echo "$me: $tb: xschem did not find a symbol:" >&2; grep 'IS MISSING' "$spice" >&2; return 1
     fi
-    mv "$net" "$out" || { echo "$me: $tb: cannot write $out" >&2; return 1; }
+    mv "$spice" "$out" || { echo "$me: $tb: cannot write $out" >&2; return 1; }
     echo "$me: wrote $out"
     return 0
 }

@@ -10,13 +10,13 @@ proc krab::pair {kit cell args} {
     set roles [krab::kit::roles]
     set role [krab::peek $args device nmos]
     if {$role ni $roles} { error "option -device: '$role' is not one of: [join $roles {, }]" }
-    set m [krab::kit::mos $role]
+    set mos [krab::kit::mos $role]
 
     # Parse options
-    set o [krab::options [list \
+    set options [krab::options [list \
         device  nmos     enum $roles \
-        w       2        real [list [dict get $m wmin] 50] \
-        l       1        real [list [dict get $m lmin] 20] \
+        w       2        real [list [dict get $mos wmin] 50] \
+        l       1        real [list [dict get $mos lmin] 20] \
         nf      2        int  {1 16} \
         units   2        int  {1 16} \
         ratio   1        int  {1 50} \
@@ -26,11 +26,11 @@ proc krab::pair {kit cell args} {
         share   source   enum {source gate} \
         ring    [krab::kit::rule ring_width] real [list [krab::kit::rule ring_min] 5] \
     ] $args]
-    dict with o {}
+    dict with options {}
 
     # Lay out the pattern
     set counts [list $units [expr {$ratio * $units}]]
-    set rowpat [krab::pattern_rows $pattern $counts $rows]
+    set letter_rows [krab::pattern_rows $pattern $counts $rows]
     set finger_space [krab::kit::rule unit_space]
 
     # Name the nets of devices A and B
@@ -44,13 +44,13 @@ proc krab::pair {kit cell args} {
     set ports [concat $order B]
 
     # Fill rows with dummies at the ends
-    set rowsu {}
-    foreach r $rowpat {
+    set unit_rows {}
+    foreach r $letter_rows {
         set row {}
         for {set k 0} {$k < $dummies} {incr k} { lappend row dummy }
-        foreach ch [split $r ""] { lappend row [dict get $nets $ch] }
+        foreach letter [split $r ""] { lappend row [dict get $nets $letter] }
         for {set k 0} {$k < $dummies} {incr k} { lappend row dummy }
-        lappend rowsu $row
+        lappend unit_rows $row
     }
 
     # Draw and write the cell
@@ -58,8 +58,8 @@ proc krab::pair {kit cell args} {
     set magdir [file join $krab::build $kit mag]
     file mkdir $magdir
     krab::new_cell $cell
-    set u [krab::mos_unit $role $w $l $nf $magdir]
-    set geo [krab::unit_array $u $finger_space $rowsu B [dict get $m type] $ring $order]
-    set devices [krab::unit_devices $role $w $l $nf $rowsu B]
+    set unit [krab::mos_unit $role $w $l $nf $magdir]
+    set geo [krab::unit_array $unit $finger_space $unit_rows B [dict get $mos type] $ring $order]
+    set devices [krab::unit_devices $role $w $l $nf $unit_rows B]
     return [krab::finish $kit $cell $ports $devices $geo]
 }

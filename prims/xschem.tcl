@@ -112,10 +112,10 @@ proc krab::xschem::ReadText {file} {
     if {![file isfile $file] || ![file readable $file]} {
         error "xschem: symbol file $file does not exist or is not readable"
     }
-    set f [open $file r]
-    fconfigure $f -encoding utf-8
-    set text [read $f]
-    close $f
+    set channel [open $file r]
+    fconfigure $channel -encoding utf-8
+    set text [read $channel]
+    close $channel
     return $text
 }
 
@@ -123,22 +123,22 @@ proc krab::xschem::ReadText {file} {
 proc krab::xschem::PinBoxes {file} {
     set pins {}
     set seen {}
-    foreach el [Elements [ReadText $file] $file] {
-        lassign $el type fields
+    foreach element [Elements [ReadText $file] $file] {
+        lassign $element type fields
         if {$type ne "B" || [lindex $fields 0] ne "5"} continue
         if {[llength $fields] != 6} { error "xschem: $file: pin box with [llength $fields] fields" }
         lassign $fields layer x1 y1 x2 y2 attr
         foreach v [list $x1 $y1 $x2 $y2] {
             if {![string is double -strict $v]} { error "xschem: $file: pin box coordinate '$v' is not a number" }
         }
-        set a [Attrs $attr]
-        if {![dict exists $a name] || [dict get $a name] eq ""} {
+        set attrs [Attrs $attr]
+        if {![dict exists $attrs name] || [dict get $attrs name] eq ""} {
             error "xschem: $file: pin box at $x1 $y1 has no name"
         }
-        set name [dict get $a name]
+        set name [dict get $attrs name]
         if {$name in $seen} { error "xschem: $file: pin $name appears twice" }
         lappend seen $name
-        lappend pins [list $name [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}] $a]
+        lappend pins [list $name [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}] $attrs]
     }
     return $pins
 }
@@ -159,17 +159,17 @@ proc krab::xschem::symbol_pins {file} {
 # keeps equal numbers in file order, as xschem does.
 proc krab::xschem::sym_ports {file} {
     set pins [PinBoxes $file]
-    set all 1
+    set all_numbered 1
     set keyed {}
     foreach p $pins {
-        set a [lindex $p 3]
-        if {![dict exists $a sim_pinnumber] || ![string is double -strict [dict get $a sim_pinnumber]]} {
-            set all 0
+        set attrs [lindex $p 3]
+        if {![dict exists $attrs sim_pinnumber] || ![string is double -strict [dict get $attrs sim_pinnumber]]} {
+            set all_numbered 0
             break
         }
-        lappend keyed [list [dict get $a sim_pinnumber] [lindex $p 0]]
+        lappend keyed [list [dict get $attrs sim_pinnumber] [lindex $p 0]]
     }
-    if {$all && [llength $pins]} {
+    if {$all_numbered && [llength $pins]} {
         return [lmap k [lsort -real -index 0 $keyed] {lindex $k 1}]
     }
     return [lmap p $pins {lindex $p 0}]
@@ -241,9 +241,9 @@ proc krab::xschem::FindSymbol {symbol} {
         set dirs [list [file join $::env(PDK_ROOT) sky130A libs.tech xschem] \
                       [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech xschem]]
     }
-    foreach d $dirs {
-        set f [file join $d $symbol]
-        if {[file isfile $f]} { return $f }
+    foreach dir $dirs {
+        set path [file join $dir $symbol]
+        if {[file isfile $path]} { return $path }
     }
     error "xschem: symbol $symbol not found in [join $dirs {, }]"
 }
@@ -260,37 +260,37 @@ proc krab::xschem::SymbolText {cell ports} {
     # units a character at text size 0.2.
     set longest 0
     foreach p $ports { set longest [expr {max($longest, [string length $p])}] }
-    set hw [expr {max(60, [Ceil [expr {6 * $longest + 15}] 10])}]
-    set pe [expr {$hw + 20}]
+    set half_width [expr {max(60, [Ceil [expr {6 * $longest + 15}] 10])}]
+    set pin_end [expr {$half_width + 20}]
     set top -20
-    set bot [expr {$rows * 20}]
+    set bottom [expr {$rows * 20}]
 
     # Write header, box and pins
-    set t "v {$version\n}\nG {}\n"
-    append t "K {type=subcircuit\nformat=\"@name @pinlist @symname\"\ntemplate=\"name=x1\"\n}\n"
-    append t "V {}\nS {}\nE {}\n"
-    append t "L 4 -$hw $top $hw $top {}\nL 4 $hw $top $hw $bot {}\nL 4 $hw $bot -$hw $bot {}\nL 4 -$hw $bot -$hw $top {}\n"
+    set text "v {$version\n}\nG {}\n"
+    append text "K {type=subcircuit\nformat=\"@name @pinlist @symname\"\ntemplate=\"name=x1\"\n}\n"
+    append text "V {}\nS {}\nE {}\n"
+    append text "L 4 -$half_width $top $half_width $top {}\nL 4 $half_width $top $half_width $bottom {}\nL 4 $half_width $bottom -$half_width $bottom {}\nL 4 -$half_width $bottom -$half_width $top {}\n"
     set i 0
     foreach p $ports {
         # First half left, the rest right
         if {$i < $nleft} {
             set y [expr {$i * 20}]
-            set x -$pe
-            append t "L 4 -$pe $y -$hw $y {}\n"
-            append t "T {$p} [expr {5 - $hw}] [expr {$y - 6}] 0 0 0.2 0.2 {}\n"
+            set x -$pin_end
+            append text "L 4 -$pin_end $y -$half_width $y {}\n"
+            append text "T {$p} [expr {5 - $half_width}] [expr {$y - 6}] 0 0 0.2 0.2 {}\n"
         } else {
             set y [expr {($i - $nleft) * 20}]
-            set x $pe
-            append t "L 4 $hw $y $pe $y {}\n"
-            append t "T {$p} [expr {$hw - 5}] [expr {$y - 6}] 0 1 0.2 0.2 {}\n"
+            set x $pin_end
+            append text "L 4 $half_width $y $pin_end $y {}\n"
+            append text "T {$p} [expr {$half_width - 5}] [expr {$y - 6}] 0 1 0.2 0.2 {}\n"
         }
         incr i
-        append t "B 5 [Num [expr {$x - 2.5}]] [Num [expr {$y - 2.5}]] [Num [expr {$x + 2.5}]] [Num [expr {$y + 2.5}]]"
-        append t " {name=$p dir=inout sim_pinnumber=$i}\n"
+        append text "B 5 [Num [expr {$x - 2.5}]] [Num [expr {$y - 2.5}]] [Num [expr {$x + 2.5}]] [Num [expr {$y + 2.5}]]"
+        append text " {name=$p dir=inout sim_pinnumber=$i}\n"
     }
-    append t "T {@symname} -$hw [expr {$top - 30}] 0 0 0.3 0.3 {}\n"
-    append t "T {@name} -$hw [expr {$bot + 5}] 0 0 0.2 0.2 {}\n"
-    return $t
+    append text "T {@symname} -$half_width [expr {$top - 30}] 0 0 0.3 0.3 {}\n"
+    append text "T {@name} -$half_width [expr {$bottom + 5}] 0 0 0.2 0.2 {}\n"
+    return $text
 }
 
 # Write the cell's symbol and schematic
@@ -318,15 +318,15 @@ proc krab::xschem::write {dir cell ports devices} {
     set names {}
     set devs {}
     set minx 0; set maxx 0; set miny 0; set maxy 0
-    foreach d $devices {
-        if {[catch {dict size $d}]} { error "xschem: cell $cell: a device is not a dict: $d" }
-        foreach k [dict keys $d] {
+    foreach device $devices {
+        if {[catch {dict size $device}]} { error "xschem: cell $cell: a device is not a dict: $device" }
+        foreach k [dict keys $device] {
             if {$k ni {name symbol pins params}} { error "xschem: cell $cell: device key '$k' is not one of name symbol pins params" }
         }
         foreach k {name symbol pins} {
-            if {![dict exists $d $k]} { error "xschem: cell $cell: a device has no '$k' key: $d" }
+            if {![dict exists $device $k]} { error "xschem: cell $cell: a device has no '$k' key: $device" }
         }
-        set name [dict get $d name]
+        set name [dict get $device name]
         CheckInstance $name
         if {$name in $names} { error "xschem: cell $cell: device $name appears twice" }
         foreach n $names {
@@ -335,10 +335,10 @@ proc krab::xschem::write {dir cell ports devices} {
             }
         }
         lappend names $name
-        set symbol [dict get $d symbol]
+        set symbol [dict get $device symbol]
         if {$symbol eq "" || [regexp {[\s{}\\"]} $symbol]} { error "xschem: device $name: symbol '$symbol' is not a plain path" }
-        set pins [dict get $d pins]
-        set params [expr {[dict exists $d params] ? [dict get $d params] : {}}]
+        set pins [dict get $device pins]
+        set params [expr {[dict exists $device params] ? [dict get $device params] : {}}]
         if {[catch {dict size $pins}]} { error "xschem: device $name: pins is not a dict" }
         if {[catch {dict size $params}]} { error "xschem: device $name: params is not a dict" }
         if {[dict exists $params name]} { error "xschem: device $name: params may not set name" }
@@ -407,11 +407,11 @@ proc krab::xschem::write {dir cell ports devices} {
     if {[catch {
         foreach {f text} [list $symfile $sym $schfile $sch] {
             set tmp $f.tmp
-            set h [open $tmp w]
+            set channel [open $tmp w]
             lappend done $tmp
-            fconfigure $h -translation lf -encoding utf-8
-            puts -nonewline $h $text
-            close $h
+            fconfigure $channel -translation lf -encoding utf-8
+            puts -nonewline $channel $text
+            close $channel
         }
         file rename -force $symfile.tmp $symfile
         file rename -force $schfile.tmp $schfile

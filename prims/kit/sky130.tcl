@@ -67,36 +67,38 @@ proc krab::kit::sky130::mos_params {role w l nf} {
 # The kit symbol's W is the total width of all fingers.
 proc krab::kit::sky130::mos_symbol {role w l nf} {
     variable mos
-    set d [dict get $mos $role]
-    set wt [krab::fmt [expr {$w * $nf}]]
-    return [list symbol [dict get $d symbol] \
+    set device [dict get $mos $role]
+    set total_width [krab::fmt [expr {$w * $nf}]]
+    return [list symbol [dict get $device symbol] \
                 pins {D d G g S s B b} \
-                params [list L [krab::fmt $l] W $wt nf $nf mult 1 model [dict get $d model] spiceprefix X]]
+                params [list L [krab::fmt $l] W $total_width nf $nf mult 1 model [dict get $device model] spiceprefix X]]
 }
 
 # Tap stripe with contacts to metal1
 proc krab::kit::sky130::tap {type x1 y1 x2 y2} {
-    if {$type eq "p"} { set diff psd; set cont psc } else { set diff nsd; set cont nsc }
-    set c 0.17 ;# licon.1 contact width
-    set w [expr {min($x2 - $x1, $y2 - $y1)}]
-    if {$w < 0.41 - 1e-9} { error "tap stripe narrower than 0.41 um" }
+    if {$type eq "p"} { set tap_layer psd; set contact_layer psc } else { set tap_layer nsd; set contact_layer nsc }
 
-    # Centre a contact stripe along the long side
+    # Check the stripe width
+    set width [expr {min($x2 - $x1, $y2 - $y1)}]
+    if {$width < 0.41 - 1e-9} { error "tap stripe narrower than 0.41 um" }
+
+    # Centre a licon.1 contact stripe along the long side
+    set contact_width 0.17
     if {$x2 - $x1 >= $y2 - $y1} {
-        set cy [expr {($y1 + $y2) / 2.0}]
-        set cr [list [expr {$x1 + 0.12}] [expr {$cy - $c/2}] [expr {$x2 - 0.12}] [expr {$cy + $c/2}]]
+        set centre_y [expr {($y1 + $y2) / 2.0}]
+        set contact_rect [list [expr {$x1 + 0.12}] [expr {$centre_y - $contact_width/2}] [expr {$x2 - 0.12}] [expr {$centre_y + $contact_width/2}]]
     } else {
-        set cx [expr {($x1 + $x2) / 2.0}]
-        set cr [list [expr {$cx - $c/2}] [expr {$y1 + 0.12}] [expr {$cx + $c/2}] [expr {$y2 - 0.12}]]
+        set centre_x [expr {($x1 + $x2) / 2.0}]
+        set contact_rect [list [expr {$centre_x - $contact_width/2}] [expr {$y1 + 0.12}] [expr {$centre_x + $contact_width/2}] [expr {$y2 - 0.12}]]
     }
 
     # Stack tap, li, mcon and metal1
     # li reaches 0.08 past the contact at its ends (li.5).
-    krab::paint $diff $x1 $y1 $x2 $y2
-    krab::paint locali {*}[krab::grow $cr 0.08]
-    krab::paint $cont {*}$cr
-    krab::paint viali {*}$cr
-    krab::paint metal1 {*}[krab::grow $cr 0.06]
+    krab::paint $tap_layer $x1 $y1 $x2 $y2
+    krab::paint locali {*}[krab::grow $contact_rect 0.08]
+    krab::paint $contact_layer {*}$contact_rect
+    krab::paint viali {*}$contact_rect
+    krab::paint metal1 {*}[krab::grow $contact_rect 0.06]
 }
 
 # via1 with its pads
