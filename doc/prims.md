@@ -1,0 +1,281 @@
+# Layout primitives: user guide
+
+The primitive library draws analog cells in Magic from a few options. krab::mirror draws a
+current mirror, krab::pair a matched pair, krab::guardring a tap ring. A mirror or a pair is
+built from equal unit devices of the kit, placed in rows by a pattern, with dummy units at the
+row ends, wired to one metal3 column per net and closed by a guard ring on the bulk net. Each
+generator also writes the cell's xschem symbol and schematic, and prims/netlist.sh turns the
+schematic into the netlist that LVS reads. Everything a kit knows is in its adapter, so the
+generators name no device, layer or rule of a kit.
+
+## Calling a generator
+
+You run the generators inside Magic with the kit's tech loaded, with `PDK_ROOT` set:
+
+    magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc your_script.tcl
+
+In your script, source the generator files (each one sources prims/lib.tcl and prims/xschem.tcl)
+and call a generator with the kit first, then the cell name, then options:
+
+    foreach g {guardring mirror pair} { source prims/$g.tcl }
+    set krab::build build/scratch
+    set r [krab::mirror sky130 my_mirror -device nmos -w 2 -l 1 -ratio 1:2]
+
+Setting `krab::build` is optional (the default is build/ in the repository). Set it after the
+last `source`, because sourcing prims/lib.tcl again resets it. Below, BUILD stands for it.
+
+The kit is `sky130`. `sg13g2` is a valid name, but its adapter is not written yet, so a call
+with it fails with a message that says so. A kit also fails when Magic has another tech loaded.
+The cell name is letters, digits and underscores, not starting with a digit.
+
+The generator checks every option before it draws. A bad value fails with a message that
+names the option (for example `option -w: 0.3 is under the minimum 0.42`) and writes nothing.
+Then it removes the cell's files of an earlier run and draws, so a failure while drawing leaves
+none of them. It writes
+
+| file | what |
+|---|---|
+| BUILD/<kit>/mag/CELL.mag | the layout |
+| BUILD/<kit>/mag/DEVICE_HASH.mag | the kit's unit device cell, shared by every cell with the same unit |
+| BUILD/<kit>/xschem/CELL.sym | the symbol, pins in port order |
+| BUILD/<kit>/xschem/CELL.sch | the schematic with the kit's devices |
+
+The same arguments give the same bytes. The generator writes no GDS (the gallery does).
+
+The generator returns a dict in um, with numbers in their shortest form on the 1 nm grid:
+
+    bbox  {x1 y1 x2 y2}
+    ports {NAME {layer L rect {x1 y1 x2 y2}} ...}
+
+`bbox` is the ring's outer edge and, for a mirror or a pair, the port stubs above it. The
+n-well of p devices and of an n ring reaches `nwell_over` beyond `bbox` on the sides where it
+has no stub. Each port is labelled in the cell on the layer and rectangle given.
+
+| option kind | checks |
+|---|---|
+| size in um | a number, above 0, within the range, on the kit grid (0.005 um on SKY130) |
+| count | an integer within the range |
+| choice | one of the values listed |
+
+An unknown option fails with the list of options, and an option without a value fails too.
+
+## Mirror
+
+`krab::mirror KIT CELL ?options?` draws branches A, B, C, ... of one device type on one gate
+line. Branch i has k_i × units unit devices for a ratio k0:k1:k2...
+
+| option | meaning | range | default |
+|---|---|---|---|
+| -device | MOS role of the kit | a role of the adapter | nmos |
+| -w | finger width, um | the role's wmin to 50 | 2 |
+| -l | finger length, um | the role's lmin to 20 | 1 |
+| -nf | fingers per unit device | 1 to 16 | 2 |
+| -ratio | branch ratio, numbers joined by colons | 2 to 8 branches, each 1 to 50 | 1:1 |
+| -units | unit devices per ratio step | 1 to 16 | 1 |
+| -pattern | interdigitated, centroid, or explicit rows such as ABBA/BAAB | see Patterns | interdigitated |
+| -rows | rows of a centroid pattern | 1 or 2 | 1 |
+| -dummies | dummy units at each row end | 0 to 2 | 1 |
+| -diode | 1 ties the gate line to D0 | 0 or 1 | 1 |
+| -ring | guard ring tap width, um | the adapter's ring_min to 5 | the adapter's ring_width |
+
+| port | what it is | layer |
+|---|---|---|
+| G | the gate line, only with -diode 0 (then the first port) | metal3 |
+| D0 | drain of branch A, the reference, and with -diode 1 also the gate line | metal3 |
+| D1 ... Dn | drains of branches B, C, ... | metal3 |
+| S | the common source | metal3 |
+| B | the ring, bulk of every unit and dummy | metal1 |
+
+    krab::mirror sky130 pfet_lvt_mirror_1_1_3 -device pmos_lvt -w 2 -l 1 -nf 2 -ratio 1:1:3 -units 2 -pattern centroid -rows 2
+
+## Pair
+
+`krab::pair KIT CELL ?options?` draws device 1 (branch A) and device 2 (branch B) of one type.
+Device 1 has `units` unit devices, device 2 has `ratio` times as many. With `-share source` it
+is a differential pair. With `-share gate` it is a ratio pair on one gate line with separate
+sources.
+
+| option | meaning | range | default |
+|---|---|---|---|
+| -device | MOS role of the kit | a role of the adapter | nmos |
+| -w | finger width, um | the role's wmin to 50 | 2 |
+| -l | finger length, um | the role's lmin to 20 | 1 |
+| -nf | fingers per unit device | 1 to 16 | 2 |
+| -units | unit devices of device 1 | 1 to 16 | 2 |
+| -ratio | K, device 2 has K times the units of device 1 | 1 to 50 | 1 |
+| -pattern | centroid, interdigitated, or explicit rows such as ABBA/BAAB | see Patterns | centroid |
+| -rows | rows of a centroid pattern | 1 or 2 | 1 |
+| -dummies | dummy units at each row end | 0 to 2 | 1 |
+| -share | what the two devices share | source or gate | source |
+| -ring | guard ring tap width, um | the adapter's ring_min to 5 | the adapter's ring_width |
+
+| port | -share source | -share gate | layer |
+|---|---|---|---|
+| 1st | D1, drain of device 1 | G, the gate line | metal3 |
+| 2nd | D2, drain of device 2 | D1 | metal3 |
+| 3rd | G1, gate of device 1 | D2 | metal3 |
+| 4th | G2, gate of device 2 | S1, source of device 1 | metal3 |
+| 5th | S, the common source | S2, source of device 2 | metal3 |
+| 6th | B, the ring | B, the ring | metal1 |
+
+    krab::pair sky130 nfet_pair_1_8 -device nmos -w 2 -l 1 -nf 2 -units 1 -ratio 8 -share gate
+
+## Guard ring
+
+`krab::guardring KIT CELL ?options?` draws a closed ring of tap around a box that it keeps free.
+The mirror and the pair draw the same ring around their devices.
+
+| option | meaning | range | default |
+|---|---|---|---|
+| -type | p for substrate tap (p+), n for well tap (n+ in an n-well) | p or n | p |
+| -box | the inner box x1 y1 x2 y2, um | four numbers on the kit grid, x2 > x1 and y2 > y1 | {0 0 10 10} |
+| -width | tap width, um | the adapter's ring_min to 5 | the adapter's ring_width |
+| -net | the ring's port name | a letter or _, then letters, digits or _ | B |
+
+| port | what it is | layer |
+|---|---|---|
+| NET (-net) | the ring | metal1 |
+
+The ring's outer edge, and so `bbox`, is the box grown by the width on every side. The label is
+a 1 um by 0.2 um rectangle on the top side, next to the top left corner. The schematic of a ring
+alone holds no device.
+
+    krab::guardring sky130 guard_ring_n_vdd -type n -box {0 0 3 2} -net VDD
+
+## Kit adapter
+
+prims/kit/KIT.tcl holds what the generators ask of a kit. It names Magic's tech, the kit folder
+under `$PDK_ROOT` and the Tcl namespace of the kit's device generators. It lists the wiring
+layers (m1, m2, m3 for metal1, metal2, metal3), the layers of a unit device's .mag, the MOS roles
+and the rule values. It has the procedures that give a unit's device parameters and xschem
+instance, and that paint a tap stripe with its contacts, a via1, a via2 and an n-well.
+
+The MOS roles of SKY130:
+
+| role | type | kit device | xschem symbol | wmin, um | lmin, um |
+|---|---|---|---|---|---|
+| nmos | n | sky130_fd_pr__nfet_01v8 | sky130_fd_pr/nfet_01v8.sym | 0.42 | 0.15 |
+| nmos_lvt | n | sky130_fd_pr__nfet_01v8_lvt | sky130_fd_pr/nfet_01v8_lvt.sym | 0.42 | 0.15 |
+| pmos | p | sky130_fd_pr__pfet_01v8 | sky130_fd_pr/pfet_01v8.sym | 0.42 | 0.15 |
+| pmos_lvt | p | sky130_fd_pr__pfet_01v8_lvt | sky130_fd_pr/pfet_01v8_lvt.sym | 0.42 | 0.35 |
+| pmos_hvt | p | sky130_fd_pr__pfet_01v8_hvt | sky130_fd_pr/pfet_01v8_hvt.sym | 0.42 | 0.15 |
+
+The rule values of SKY130 that set a cell's geometry, in um:
+
+| rule | value | what it is |
+|---|---|---|
+| grid | 0.005 | the grid every size and coordinate is on |
+| unit_space | 0.27 | space between the outlines of two units of a row (diffusion spacing) |
+| ring_width | 0.50 | default tap width of a ring |
+| ring_min | 0.41 | least tap width of a ring |
+| nwell_over | 0.18 | n-well beyond p diffusion and n tap |
+| bus_w | 0.38 | width of a metal2 bus |
+| route_pitch | 0.56 | pitch of the buses, and the grid of the columns, the port stubs and the cell's edges |
+| col_w | 0.40 | width of a metal3 column |
+| col_pitch | 1.12 | pitch of the metal3 columns |
+| margin | 0.60 | space kept between devices, buses, columns and ring |
+| riser_w | 0.23 | width of the metal1 from a gate to its bus |
+| m1_overlap | 0.05 | reach of a dummy's shorting metal1 into its stripes |
+
+## How a cell is drawn and wired
+
+A unit is one device of the kit's own Magic device generator with the given w, l and nf, with
+gate contacts on top only and no ring of its own. The generator reads the unit's metal1 back from
+its .mag to find the source and drain stripes and the gate pads. Units sit in rows at a pitch of
+the unit's width plus `unit_space`.
+
+From left to right a cell holds the ring, a margin, the units, a margin, the metal3 columns, a
+margin and the ring. From the bottom, each row holds one metal2 bus per source or drain net of the
+row, the units a margin above them, then one metal2 bus per gate net, and a free route pitch. The
+columns, the buses and the cell's width and height are on the route grid, so cells abut without
+jogs.
+
+Each unit joins its gate pads with metal1 and rises on metal1 to its gate net's bus, with a via1.
+Its stripes are sources and drains in turn from the left, and each falls on metal1 to its net's
+bus, with a via1. Each bus runs on metal2 from its leftmost via to its net's column, with a via2.
+Each net has one metal3 column, in port order from the left, from its lowest bus up through the
+ring to one route pitch above the ring. That last route pitch is the port stub, labelled with the
+port's name.
+
+A dummy unit has its stripes and gate pads joined by metal1, and metal1 joins it sideways to the
+ring, across any other dummies on that side. The ring is tap of the `-ring` width whose outer
+edge is the cell's edge. n units get a substrate (p tap) ring. p units sit in an n-well over the
+whole cell and get a well (n tap) ring. B is labelled on the metal1 of the ring's top side.
+
+## Patterns
+
+The pattern puts letters in rows. Letter A is the first branch (D0 of a mirror, device 1 of a
+pair), B the second, and so on. The dummies are added at both ends of each row afterwards.
+
+| pattern | rows | rule | example |
+|---|---|---|---|
+| interdigitated | 1 | unit k of a branch of c units sits at (k + 1/2)/c of the row, ties in branch order | counts 2 and 2 give ABAB |
+| centroid | 1 | each branch halved and interleaved, then mirrored into one palindrome row, an odd branch at the centre | counts 2 and 2 give ABBA, 1 and 8 give BBBBABBBB |
+| centroid | 2 | each branch halved and interleaved into the first row, the second row is its mirror image | counts 4 and 4 give ABAB/BABA |
+| letters | as written | rows of capital letters split by / | ABBA/BAAB |
+
+These patterns fail, each with a message on `-pattern` or `-rows`:
+
+| case | fails |
+|---|---|
+| interdigitated with -rows 2 | always |
+| centroid in one row | two or more branches with an odd count |
+| centroid in two rows | any branch with an odd count |
+| explicit rows | anything but rows of capital letters split by /, rows of unequal length, a branch whose letter count is not its unit count, a letter of no branch |
+
+Explicit rows ignore `-rows`.
+
+## Symbol and schematic
+
+CELL.sym is a box of type subcircuit with one pin per port, in port order, the first half
+(rounded up) down the left side and the rest down the right. Each pin carries `sim_pinnumber`
+1 to N, so the `.subckt` line and every instance of the symbol list the pins in port order. To
+place it in your own schematic, put BUILD/<kit>/xschem on xschem's search path with
+`XSCHEM_USER_LIBRARY_PATH` and place `{CELL.sym}`.
+
+CELL.sch holds one iopin per port and one kit device per unit and dummy, each pin joined to its
+net by a label. Devices are named M, then the drain net, the row and the place in the row
+counted with the dummies (MD1_0_1). Dummies are MDUM_row_place with every terminal on B. Each
+device has the kit symbol with L, W (the width of all fingers, w × nf), nf, mult=1 and the
+model. Parallel units are repeated devices, so no m= is put on a subcircuit.
+
+The writer checks every name and device before it writes, and writes both files through
+temporary files, so an error leaves no file. Names that differ only in case fail, because SPICE
+reads them as one.
+
+## Netlisting
+
+    prims/netlist.sh KIT CELL...
+    prims/netlist.sh --bench KIT TB...
+
+KIT is sky130 or sg13g2. The script reads and writes under the environment variable
+`KRAB_BUILD`, or build/ in the repository when it is not set, so if you set `krab::build` for the
+generators, set `KRAB_BUILD` to the same folder. For each CELL, it netlists
+KRAB_BUILD/<kit>/xschem/CELL.sch with xschem in batch, with the kit's own xschemrc and
+`set lvs_netlist 1`. It writes KRAB_BUILD/<kit>/netlist/CELL.spice, with `.subckt CELL` and the
+ports in CELL.sym's order, one line per device in its LVS format, and `.ends`. It prints
+`netlist.sh: wrote FILE (N devices, .subckt CELL PORTS)`. `make gallery KIT=sky130` runs it on
+every schematic of the gallery, then with `--bench` on the gallery's benches.
+
+xschem exits 0 even when a symbol is missing, so the script checks the netlist itself. A cell
+fails when
+
+| check | fails when |
+|---|---|
+| cell name | it is not letters, digits and _, or starts with a digit |
+| inputs | CELL.sch or CELL.sym is missing, or CELL.sym has no pins |
+| xschem | it exits non-zero or writes no netlist |
+| symbols | the netlist says a symbol IS MISSING |
+| .subckt | there is no `.subckt CELL` line, or its ports differ from CELL.sym's pins |
+| .ends | there is no `.ends` after it |
+| devices | the .subckt has fewer device lines than CELL.sch has devices |
+
+A failed cell prints why on stderr and leaves no CELL.spice. Every cell is tried, and the script
+exits 1 if any failed. It stops at once with exit 1 on a bad argument, an unknown kit, xschem
+missing from PATH, `PDK_ROOT` not set, the kit's xschemrc missing, or `HOME` not set. It makes
+`$HOME/.xschem` when it is missing, because xschem needs it.
+
+With `--bench`, each TB is prims/bench/TB.sch, netlisted as a simulation deck (each device in its
+own format, the top level not a .subckt) into KRAB_BUILD/<kit>/bench/TB.spice. The gallery's
+symbols are on the search path, so a bench places CELL.sym. A bench fails on a bad name, a missing
+TB.sch, a non-zero exit of xschem, no deck written or a missing symbol.
