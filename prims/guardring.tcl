@@ -1,17 +1,11 @@
-# krab::guardring KIT CELL ?options?: a closed ring of substrate tap (p+, -type p) or well tap
-# (n+ in an n-well, -type n) with contacts and metal1 all round, around a box. The other
-# generators draw the same ring around their devices (krab::ring in prims/lib.tcl). Port: the
-# ring's net, labelled on its metal1. Architecture section 4 ("The primitive library").
-#   -type   p or n                                                  p
-#   -box    inner box {x1 y1 x2 y2} in um, the space the ring keeps free; each side > 0
-#                                                                   {0 0 10 10}
-#   -width  tap width, um (adapter's minimum .. 5)                  adapter's
-#   -net    the ring's port name                                    B
+# Guard ring
 source [file join [file dirname [file normalize [info script]]] lib.tcl]
 
 proc krab::guardring {kit cell args} {
     krab::kit::use $kit
     krab::check_cell $cell
+
+    # Parse options
     set roles [concat none [krab::kit::roles]]
     set role [krab::peek $args device none]
     if {$role ni $roles} { error "option -device: '$role' is not one of: [join $roles {, }]" }
@@ -22,7 +16,7 @@ proc krab::guardring {kit cell args} {
         set wlimits [list [dict get $m wmin] 50]
         set llimits [list [dict get $m lmin] 20]
     }
-    set o [krab::options [list \
+    set options [krab::options [list \
         type  p           enum {p n} \
         box   {0 0 10 10} any  {} \
         width [krab::kit::rule ring_width] real [list [krab::kit::rule ring_min] 5] \
@@ -32,17 +26,19 @@ proc krab::guardring {kit cell args} {
         l     1           real $llimits \
         nf    2           int  {1 16} \
     ] $args]
-    dict with o {}
+    dict with options {}
+
+    # Check the box and net
     if {[llength $box] != 4} { error "option -box: '$box' is not four numbers x1 y1 x2 y2" }
-    foreach v $box {
-        if {![string is double -strict $v]} { error "option -box: '$v' is not a number" }
-        if {![krab::ongrid $v]} { error "option -box: $v is not on the [krab::kit::rule grid] um grid" }
+    foreach value $box {
+        if {![string is double -strict $value]} { error "option -box: '$value' is not a number" }
+        if {![krab::ongrid $value]} { error "option -box: $value is not on the [krab::kit::rule grid] um grid" }
     }
     lassign $box x1 y1 x2 y2
     if {$x2 - $x1 <= 0 || $y2 - $y1 <= 0} { error "option -box: '$box' is not a positive size" }
     if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $net]} { error "option -net: '$net' is not a net name" }
 
-    # check the enclosed device
+    # Check the enclosed device
     if {$device eq "none"} {
         foreach {opt val} $args {
             if {$opt in {-w -l -nf}} { error "option $opt: the ring holds no device (-device none)" }
@@ -70,6 +66,7 @@ proc krab::guardring {kit cell args} {
         }
     }
 
+    # Draw the ring around the box
     krab::remove_outputs $kit $cell
     set magdir [file join $krab::build $kit mag]
     file mkdir $magdir
@@ -87,7 +84,7 @@ proc krab::guardring {kit cell args} {
         set shapes [krab::guardring_wiring $u]
         lassign [krab::guardring_extent $u $shapes] ex1 ey1 ex2 ey2
 
-        # unit centred in the box
+        # Centre the unit in the box
         lassign [dict get $u bbox] ux1 uy1 ux2 uy2
         set ox [krab::guardring_place $x1 $x2 [expr {($ux1 + $ux2) / 2.0}] $ex1 $ex2 $clear]
         set oy [krab::guardring_place $y1 $y2 [expr {($uy1 + $uy2) / 2.0}] $ey1 $ey2 $clear]
@@ -95,7 +92,7 @@ proc krab::guardring {kit cell args} {
         getcell [dict get $u cell] child 0 0
         identify M1
 
-        # draw its wiring
+        # Draw its wiring
         foreach s $shapes {
             if {[lindex $s 0] eq "via1"} {
                 krab::kit::call via1 [expr {$ox + [lindex $s 1]}] [expr {$oy + [lindex $s 2]}]
@@ -115,17 +112,21 @@ proc krab::guardring {kit cell args} {
             dict set ports $port [list layer $L1 rect $pr]
         }
 
-        # schematic device, its body on the ring
+        # Schematic device, its body on the ring
         set sym [krab::kit::call mos_symbol $device $w $l $nf]
         set terms [dict create d D g G s S b $net]
         set pins [dict create]
         dict for {pin term} [dict get $sym pins] { dict set pins $pin [dict get $terms $term] }
         lappend devices [dict create name M1 symbol [dict get $sym symbol] pins $pins params [dict get $sym params]]
     }
+
+    # Label the ring's port on the top side
     lassign $outer ox1 oy1 ox2 oy2
     set lr [list [expr {$ox1 + $width}] [expr {$oy2 - $width / 2.0 - 0.1}] [expr {$ox1 + $width + 1.0}] [expr {$oy2 - $width / 2.0 + 0.1}]]
     krab::label $net $L1 {*}$lr
     dict set ports $net [list layer $L1 rect $lr]
+
+    # Write the cell
     set geo [dict create bbox $outer ports $ports]
     return [krab::finish $kit $cell [dict keys $ports] $devices $geo]
 }
@@ -167,7 +168,7 @@ proc krab::guardring_wiring {u} {
     set vy [krab::gsnap [expr {([lindex $sd 0 1] + [lindex $sd 0 3]) / 2.0}]]
     set shapes {}
 
-    # join each row of gate pads
+    # Join each row of gate pads
     set bars {}
     foreach above {1 0} {
         set row {}
@@ -183,7 +184,7 @@ proc krab::guardring_wiring {u} {
         lappend bars [list $a $b $c $d]
     }
     if {[llength $bars] == 2} {
-        # side path clear of the first via1
+        # Side path clear of the first via1
         set px2 [krab::gsnap [expr {([lindex $sd 0 0] + [lindex $sd 0 2]) / 2.0 - $bw / 2.0 - $m1s}]]
         set px1 [expr {$px2 - $rw}]
         lassign $bars top bottom
@@ -192,7 +193,7 @@ proc krab::guardring_wiring {u} {
         lset bars 1 0 $px1
     }
 
-    # widen a lone pad to the area rule
+    # Widen a lone pad to the area rule
     set area [krab::kit::rule m1_area]
     set grid [krab::kit::rule grid]
     foreach bar $bars {
@@ -202,7 +203,7 @@ proc krab::guardring_wiring {u} {
         lappend shapes [list $L1 $a $b $c $d]
     }
 
-    # via1 on each stripe, risers to the bus
+    # Via1 on each stripe, risers to the bus
     foreach {parity dir} {0 -1 1 1} {
         set xs {}
         set j 0
@@ -243,7 +244,7 @@ proc krab::guardring_extent {u shapes} {
 
 # Unit origin along one axis of the box
 proc krab::guardring_place {lo hi mid e1 e2 clear} {
-    # centre on the grid, moved only as far as the clearance needs
+    # Centre on the grid, moved only as far as the clearance needs
     set at [krab::gsnap [expr {($lo + $hi) / 2.0 - $mid}]]
     set least [krab::gsnap [expr {$lo + $clear - $e1}]]
     set most [krab::gsnap [expr {$hi - $clear - $e2}]]
