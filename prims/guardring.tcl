@@ -56,7 +56,7 @@ proc krab::guardring {kit cell args} {
 
         # Room for the device. The ring keeps the diffusion-to-tap spacing from everything the
         # device and its wiring draw, which also clears their poly, li and metal1.
-        set u [krab::guardring_unit $kit $device $w $l $nf]
+        set u [krab::measure_unit $kit $device $w $l $nf]
         set clear [krab::kit::rule tap_space]
         lassign [krab::guardring_extent $u [krab::guardring_wiring $u]] ex1 ey1 ex2 ey2
         set need_w [krab::gsnap [expr {$ex2 - $ex1 + 2 * $clear}]]
@@ -131,27 +131,6 @@ proc krab::guardring {kit cell args} {
     return [krab::finish $kit $cell [dict keys $ports] $devices $geo]
 }
 
-# Unit device measured before drawing. Without a device cell in the build, a copy is saved in
-# a scratch folder, and a cell new to Magic is deleted again, so a bad -box writes nothing.
-proc krab::guardring_unit {kit role w l nf} {
-    set lib [krab::kit::get devlib]
-    set dev [dict get [krab::kit::mos $role] gencell]
-    set params [dict merge [${lib}::${dev}_defaults] [krab::kit::call mos_params $role $w $l $nf]]
-    set name ${dev}_[magic::get_gencell_hash [${lib}::${dev}_check $params]]
-    set magdir [file join $krab::build $kit mag]
-    if {[file exists [file join $magdir $name.mag]]} {
-        return [krab::mos_unit $role $w $l $nf $magdir]
-    }
-    set known [expr {[cellname list exists $name] ni {0 ""}}]
-    close [file tempfile scratch krab_unit]
-    file delete -force $scratch
-    file mkdir $scratch
-    set rc [catch {krab::mos_unit $role $w $l $nf $scratch} u opts]
-    file delete -force $scratch
-    if {!$known && [cellname list exists $name] ni {0 ""}} { cellname delete $name }
-    if {$rc} { return -options $opts $u }
-    return $u
-}
 
 # Wiring of a unit, in its own coordinates: {LAYER x1 y1 x2 y2} and {via1 x y}. The kit's
 # generator puts the gate pads of short gates with several fingers above and below the stripes,

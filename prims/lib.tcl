@@ -353,6 +353,41 @@ proc krab::mos_unit {role w l nf magdir} {
     return [dict create cell $name bbox $bbox sd $sd gates $gates]
 }
 
+# Measure a unit without writing the build
+# Without the device cell in the build, a copy is saved in a scratch folder and a cell new to
+# Magic is deleted again, so that a refused option writes nothing.
+proc krab::measure_unit {kit role w l nf} {
+    set lib [krab::kit::get devlib]
+    set dev [dict get [krab::kit::mos $role] gencell]
+    set params [dict merge [${lib}::${dev}_defaults] [krab::kit::call mos_params $role $w $l $nf]]
+    set name ${dev}_[magic::get_gencell_hash [${lib}::${dev}_check $params]]
+    set magdir [file join $krab::build $kit mag]
+    if {[file exists [file join $magdir $name.mag]]} {
+        return [krab::mos_unit $role $w $l $nf $magdir]
+    }
+    set known [expr {[cellname list exists $name] ni {0 ""}}]
+    close [file tempfile scratch krab_unit]
+    file delete -force $scratch
+    file mkdir $scratch
+    set rc [catch {krab::mos_unit $role $w $l $nf $scratch} u opts]
+    file delete -force $scratch
+    if {!$known && [cellname list exists $name] ni {0 ""}} { cellname delete $name }
+    if {$rc} { return -options $opts $u }
+    return $u
+}
+
+# Refuse gate contacts below the stripes
+# The kit draws the contacts of a short gate with several fingers above and below the stripes,
+# and the array's risers from the stripes to the buses below would short the lower ones.
+proc krab::check_top_gates {unit l nf} {
+    set stripes_top [lindex [dict get $unit sd] 0 3]
+    foreach pad [dict get $unit gates] {
+        if {[lindex $pad 1] < $stripes_top} {
+            error "option -l: at -l $l with -nf $nf the kit draws gate contacts below the source and drain stripes, which the array's wiring would short; give a longer -l or -nf 1"
+        }
+    }
+}
+
 # ---------------------------------------------------------------------------------------------
 # Unit array
 

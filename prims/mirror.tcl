@@ -43,26 +43,23 @@ proc krab::mirror {kit cell args} {
     }
 
     # Lay out the pattern
-    # Keep the next seven lines as they are, because tests/faults/mirror_finger_spacing.patch
-    # applies to them.
-    set rowpat [krab::pattern_rows $pattern $counts $rows]
-
-    # the finger spacing: unit devices of a row keep the kit's diffusion spacing, edge to edge
-    set finger_space [krab::kit::rule unit_space]
-
-    set nb [llength $counts]
+    set pattern_rows [krab::pattern_rows $pattern $counts $rows]
+    set branches [llength $counts]
     set gate [expr {$diode ? "D0" : "G"}]
+
+    # Space units by the kit's diffusion rule
+    set finger_space [krab::kit::rule unit_space]
 
     # Order ports by column
     set order {}
     if {!$diode} { lappend order G }
-    for {set i 0} {$i < $nb} {incr i} { lappend order D$i }
+    for {set i 0} {$i < $branches} {incr i} { lappend order D$i }
     lappend order S
     set ports [concat $order B]
 
     # Fill rows with dummies at the ends
     set unit_rows {}
-    foreach r $rowpat {
+    foreach r $pattern_rows {
         set row {}
         for {set k 0} {$k < $dummies} {incr k} { lappend row dummy }
         foreach letter [split $r ""] {
@@ -72,6 +69,9 @@ proc krab::mirror {kit cell args} {
         for {set k 0} {$k < $dummies} {incr k} { lappend row dummy }
         lappend unit_rows $row
     }
+
+    # Check the unit's gate contacts
+    krab::check_top_gates [krab::measure_unit $kit $role $w $l $nf] $l $nf
 
     # Draw and write the cell
     krab::remove_outputs $kit $cell

@@ -53,6 +53,9 @@ proc krab::pair {kit cell args} {
         lappend unit_rows $row
     }
 
+    # Check the unit's gate contacts
+    krab::check_top_gates [krab::measure_unit $kit $role $w $l $nf] $l $nf
+
     # Draw and write the cell
     krab::remove_outputs $kit $cell
     set magdir [file join $krab::build $kit mag]

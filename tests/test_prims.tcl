@@ -671,6 +671,24 @@ krab::test::case mirror_centroid_interdigitated_report {
     }
 }
 
+# Short gates with several fingers
+# The kit draws their gate contacts above and below the stripes, which the array's wiring would
+# short: each generator refuses them and writes nothing. At -l 0.26 the contacts are on top only.
+krab::test::case prims_short_gate_fingers_refused {
+    foreach {cell call} {
+        bad_short_mirror {krab::mirror sky130 bad_short_mirror -device nmos -w 1 -l 0.15 -nf 2}
+        bad_short_pmirror {krab::mirror sky130 bad_short_pmirror -device pmos -w 1 -l 0.25 -nf 2}
+        bad_short_pair {krab::pair sky130 bad_short_pair -device nmos -w 1 -l 0.15 -nf 3}
+    } {
+        krab::test::prims::fails_clean $cell $call "option -l:*gate contacts below the source and drain stripes*"
+    }
+}
+krab::test::case prims_short_gate_edge_builds {
+    set r [krab::mirror sky130 short_gate_edge -device nmos -w 1 -l 0.26 -nf 2]
+    krab::test::check {[dict keys [dict get $r ports]] eq {D0 D1 S B}} "short_gate_edge: ports [dict keys [dict get $r ports]]"
+    krab::test::check {[file exists [krab::test::prims::magfile short_gate_edge]]} "short_gate_edge: no .mag"
+}
+
 # Same bytes from a second Magic process
 krab::test::case prims_same_bytes_second_process {
     set cells {nfet_mirror_interdigitated nfet_pair_abba guard_ring}

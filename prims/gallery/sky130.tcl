@@ -15,6 +15,7 @@ set cells {
 # One cell per other option
 lappend cells \
     nfet_mirror_1_1_min           {krab::mirror sky130 nfet_mirror_1_1_min -device nmos -w 0.42 -l 0.15 -nf 1 -ratio 1:1 -units 1} \
+    nfet_mirror_short_gate_nf2    {krab::mirror sky130 nfet_mirror_short_gate_nf2 -device nmos -w 1 -l 0.26 -nf 2 -ratio 1:1 -units 1} \
     nfet_mirror_1_2_dummies2      {krab::mirror sky130 nfet_mirror_1_2_dummies2 -device nmos -w 1 -l 0.5 -nf 3 -ratio 1:2 -units 1 -dummies 2} \
     nfet_lvt_mirror_1_2_3_4_gate  {krab::mirror sky130 nfet_lvt_mirror_1_2_3_4_gate -device nmos_lvt -w 3 -l 2 -nf 4 -ratio 1:2:3:4 -units 1 -diode 0 -dummies 0} \
     pfet_hvt_mirror_2_1_centroid  {krab::mirror sky130 pfet_hvt_mirror_2_1_centroid -device pmos_hvt -w 1 -l 0.5 -nf 2 -ratio 2:1 -units 2 -pattern centroid} \
