@@ -30,6 +30,8 @@ mkdir -p "$HOME/.xschem" || fail "cannot create $HOME/.xschem"
 # Find the folders
 root=$(cd "$(dirname "$0")/.." && pwd) || fail "cannot find the repository folder"
 build=${KRAB_BUILD:-$root/build}
+# Make the build folder absolute, because xschem runs in a scratch folder
+case $build in /*) ;; *) build=$PWD/$build ;; esac
 schdir=$build/$kit/xschem
 netdir=$build/$kit/netlist
 mkdir -p "$netdir" || fail "cannot create $netdir"

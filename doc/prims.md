@@ -123,24 +123,39 @@ sources.
 ## Guard ring
 
 `krab::guardring KIT CELL ?options?` draws a closed ring of tap around a box that it keeps free.
-The mirror and the pair draw the same ring around their devices.
+The mirror and the pair draw the same ring around their devices. With `-device` the ring encloses
+one unit device at the centre of the box and ties its body, which is how the gallery lets LVS judge
+a ring.
 
 | option | meaning | range | default |
 |---|---|---|---|
 | -type | p for substrate tap (p+), n for well tap (n+ in an n-well) | p or n | p |
-| -box | the inner box x1 y1 x2 y2, um | four numbers on the kit grid, x2 > x1 and y2 > y1 | {0 0 10 10} |
+| -box | the inner box x1 y1 x2 y2, um | four numbers on the kit grid, x2 > x1 and y2 > y1, and with a device at least the size it needs | {0 0 10 10} |
 | -width | tap width, um | the adapter's ring_min to 5 | the adapter's ring_width |
-| -net | the ring's port name | a letter or _, then letters, digits or _ | B |
+| -net | the ring's port name, and the device's body | a letter or _, then letters, digits or _, and with a device not D, G or S | B |
+| -device | the enclosed device, a MOS role of the kit | none or a role of the adapter, an n role in a p ring and a p role in an n ring | none |
+| -w | finger width, um, only with a device | the role's wmin to 50 | 2 |
+| -l | finger length, um, only with a device | the role's lmin to 20 | 1 |
+| -nf | fingers, only with a device | 1 to 16 | 2 |
 
 | port | what it is | layer |
 |---|---|---|
-| NET (-net) | the ring | metal1 |
+| D | drain of the device, labelled on its first drain stripe (only with a device) | metal1 |
+| G | gate of the device, labelled on its first gate pad (only with a device) | metal1 |
+| S | source of the device, labelled on its first stripe (only with a device) | metal1 |
+| NET (-net) | the ring, and the device's body | metal1 |
 
-The ring's outer edge, and so `bbox`, is the box grown by the width on every side. The label is
-a 1 um by 0.2 um rectangle on the top side, next to the top left corner. The schematic of a ring
-alone holds no device.
+The ring's outer edge, and so `bbox`, is the box grown by the width on every side. The ring's
+label is a 1 um by 0.2 um rectangle on the top side, next to the top left corner. The schematic of
+a ring alone holds no device. With a device it holds that device, its body on NET.
 
-    krab::guardring sky130 guard_ring_n_vdd -type n -box {0 0 3 2} -net VDD
+The device's gate pads are joined on metal1, and its sources and drains on metal2 when it has
+several of each. The ring keeps `tap_space` from everything the device and its wiring draw. A box
+smaller than that fails on `-box` with the size it needs. For the smallest nfet (`-w 0.42 -l 0.15
+-nf 1`) it is 1.27 um by 1.53 um. The generator measures the device before it draws, without
+writing the build.
+
+    krab::guardring sky130 guard_ring -type p -box {0 0 10 6} -net VSS -device nmos -w 2 -l 1 -nf 3
 
 ## Kit adapter
 
@@ -166,6 +181,7 @@ The rule values of SKY130 that set a cell's geometry, in um:
 |---|---|---|
 | grid | 0.005 | the grid every size and coordinate is on |
 | unit_space | 0.27 | space between the outlines of two units of a row (diffusion spacing) |
+| tap_space | 0.27 | space between a guard ring and the one device it encloses (diffusion to tap) |
 | ring_width | 0.50 | default tap width of a ring |
 | ring_min | 0.41 | least tap width of a ring |
 | nwell_over | 0.18 | n-well beyond p diffusion and n tap |
@@ -176,11 +192,16 @@ The rule values of SKY130 that set a cell's geometry, in um:
 | margin | 0.60 | space kept between devices, buses, columns and ring |
 | riser_w | 0.23 | width of the metal1 from a gate to its bus |
 | m1_overlap | 0.05 | reach of a dummy's shorting metal1 into its stripes |
+| m1_area | 0.083 | least metal1 area, um2, to which a lone gate pad is widened |
 
 ## How a cell is drawn and wired
 
 A unit is one device of the kit's own Magic device generator with the given w, l and nf, with
-gate contacts on top only and no ring of its own. The generator reads the unit's metal1 back from
+gate contacts on top only and no ring of its own. For a short gate with several fingers the kit
+draws gate contacts below the stripes as well (on SKY130 an nfet at -l 0.15 and a pfet at
+-l 0.25 with two fingers have them, an nfet at -l 0.26 has not), where the array's
+wiring would short them, so a mirror or a pair with such a unit fails on `-l` and writes nothing.
+Give a longer `-l` or `-nf 1`. The generator reads the unit's metal1 back from
 its .mag to find the source and drain stripes and the gate pads. Units sit in rows at a pitch of
 the unit's width plus `unit_space`.
 
@@ -249,7 +270,8 @@ reads them as one.
     prims/netlist.sh --bench KIT TB...
 
 KIT is sky130 or sg13g2. The script reads and writes under the environment variable
-`KRAB_BUILD`, or build/ in the repository when it is not set, so if you set `krab::build` for the
+`KRAB_BUILD` (a path relative to the working folder is made absolute), or build/ in the
+repository when it is not set, so if you set `krab::build` for the
 generators, set `KRAB_BUILD` to the same folder. For each CELL, it netlists
 KRAB_BUILD/<kit>/xschem/CELL.sch with xschem in batch, with the kit's own xschemrc and
 `set lvs_netlist 1`. It writes KRAB_BUILD/<kit>/netlist/CELL.spice, with `.subckt CELL` and the
