@@ -1,8 +1,14 @@
 # Own test runner
 
 set here [file dirname [file normalize [info script]]]
-set root [file dirname $here]
 source [file join $here lib.tcl]
+
+# Keep the runner's paths in its own namespace
+# Case bodies run at global level, where a test's own variable could overwrite a global one.
+namespace eval krab::test::runner {
+    variable here [file dirname [file normalize [info script]]]
+    variable root [file dirname $here]
+}
 
 # Catch the runner's own errors and exit 2, as Magic exits 0 on a script that raises an error.
 if {[catch {
@@ -14,7 +20,7 @@ if {[info exists ::env(KRAB_TESTS)] && $::env(KRAB_TESTS) ne ""} {
     set glob [lindex $argv 0]
 }
 
-set files [lsort [glob -nocomplain -directory $here $glob]]
+set files [lsort [glob -nocomplain -directory $krab::test::runner::here $glob]]
 if {![llength $files]} { puts stderr "no test files match $glob"; exit 2 }
 
 # Run each file
@@ -29,7 +35,7 @@ foreach f $files {
 }
 
 # Read the known misses
-set missfile [file join $root doc misses.md]
+set missfile [file join $krab::test::runner::root doc misses.md]
 if {![file readable $missfile]} { puts stderr "doc/misses.md is missing"; exit 2 }
 set misses {}
 foreach line [split [krab::test::read_file $missfile] \n] {

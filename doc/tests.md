@@ -38,16 +38,37 @@ Magic exits 0 on a script that fails, so `make tests` also fails when the summar
 
 | file | what it checks | needs |
 |---|---|---|
-| tests/test_prims.tcl | krab::mirror, krab::pair and krab::guardring. Each bad option value (malformed, or one grid step of 0.005 um or one count past a limit) fails naming the option and writes no file. The made-up kit nokit and the kit sg13g2 fail with a message that says so. A cell's ports agree in the returned dict, the .sym pins and the .mag port labels. Interdigitated and common-centroid mirrors of the same units have the same device count and width per branch, in the .mag and in the .sch. The branch centroids of a common-centroid cell, from the drawn unit instances, agree within 0.005 um. The same arguments give the same bytes. Each guard ring is closed and in one piece. Cell sizes and metal3 ports sit on the route grid. | Magic with the sky130A tech |
+| tests/test_prims.tcl | krab::mirror, krab::pair and krab::guardring. Each bad option value (malformed, or one grid step of 0.005 um or one count past a limit) fails naming the option and writes no file. The made-up kit nokit and the kit sg13g2 fail with a message that says so. A cell's ports agree in the returned dict, the .sym pins and the .mag port labels. Interdigitated and common-centroid mirrors of the same units have the same device count and width per branch, in the .mag and in the .sch. The branch centroids of a common-centroid cell, from the drawn unit instances, agree within 0.005 um. The same arguments give the same bytes. Each guard ring is closed and in one piece, and a ring that encloses a device has that device in its schematic with its body on the ring's net. The smallest box for a device builds, one grid step less fails. Short gates with several fingers, whose gate contacts the kit draws below the stripes, are refused by the mirror and the pair. Cell sizes and metal3 ports sit on the route grid. | Magic with the sky130A tech |
 | tests/test_xschem.tcl | prims/xschem.tcl, which writes the primitives' symbols and schematics, and prims/netlist.sh, which netlists them and the benches. A stand-in xschem reaches the checks of netlist.sh that the real xschem never trips. | xschem, the kits' symbols under `$PDK_ROOT` |
 | tests/test_mirror_bench.tcl | the wiring and the arithmetic of the mirror bench prims/bench/tb_mirror_ratio.sch, netlisted against device-less symbols and run on the ideal stand-ins of tests/cases/mirror_bench_fixture.spice | xschem, ngspice |
 | tests/test_pair_bench.tcl | the same for the pair bench prims/bench/tb_pair_ratio.sch, on the stand-ins of tests/cases/pair_bench_fixture.spice | xschem, ngspice |
+| tests/test_multiplier.tcl | that no netlist the project generates carries m= on an X instance of one of its own subcircuits (see below), and the check itself on the small netlists of tests/cases/multiplier/ | the gallery built first (`make gallery KIT=sky130`) |
+| tests/test_runner.tcl | that a case's global variables do not move the runner's own paths | nothing |
 | tests/test_budget.tcl | the statistic, the failure paths and one real SG13G2 model-load run of tests/cases/budget/measure.sh. The full measurement is not run. | bash, ngspice, /usr/bin/time, the SG13G2 kit |
 
 Every file except tests/test_prims.tcl is plain Tcl and also runs under tclsh. Under tclsh,
 tests/test_prims.tcl fails its case prims_inside_magic and every case that draws. A missing tool
 fails the cases that need it, and no case is skipped. Fixed inputs (.mag files, stand-in decks, the
 budget's decks) are in tests/cases/.
+
+## The multiplier check
+
+ngspice can silently drop an m= on a subcircuit instance, so parallel units of your own cells are
+repeated instances. The check reads, for each kit that has an adapter in prims/kit/,
+build/<kit>/netlist/*.spice and build/<kit>/bench/*.spice. It reads them as ngspice does. It joins
+`+` lines, skips comment lines and end-of-line comments (`$`, `;`, `//` after a space), ignores
+`.control` blocks, and matches names and parameters in any case, with or without spaces around
+`=`. A subcircuit is your own if one of those files defines it with `.subckt`, or if it is a cell
+name in build/<kit>/netlist. Anything else is a kit device, where m= is fine.
+
+| the check fails when | example |
+|---|---|
+| an X instance of your own subcircuit carries any m=, m=1 too | `xn_eq d0 d1 0 0 nfet_mirror_interdigitated m=2` |
+| a kit with an adapter has no netlist, or its files hold no X line | build/sky130/netlist/ empty |
+| a file can't be read or is garbled | a quote or brace left open, a `+` line with nothing before it, unpaired `.subckt` and `.ends`, an X line with no subcircuit name, a parameter with no value |
+
+`mult=` is not m=, and `.include` files are not followed. Each failure names the file, the line,
+the instance and the subcircuit.
 
 ## Known misses
 
