@@ -55,5 +55,24 @@ test: galleries tests signoff
 signoff:
 	@rc=0; for c in $(CONFIGS); do ( $(call timed,signoff $$c,signoff run signoff/$$c.toml) ) || rc=1; done; exit $$rc
 
+# Crossing corners
+crossings_config = signoff/crossings/$(NAME).toml
+crossings_out = build/crossings/$(NAME)
+.PHONY: crossings
+crossings:
+	@if [ -z "$(NAME)" ] || [ ! -f "$(crossings_config)" ]; then \
+	  echo "crossings: NAME='$(NAME)' has no crossings configuration signoff/crossings/$(NAME).toml;" \
+	    "there is one for: $$(cd signoff/crossings && ls *.toml | sed 's/\.toml$$//' | xargs)"; exit 1; fi
+	@t=$$(date +%s); mkdir -p build/crossings; \
+	  echo "crossings $(NAME): building the galleries"; \
+	  $(MAKE) --no-print-directory galleries || exit 1; \
+	  echo "crossings $(NAME): signoff run $(crossings_config) --only spec"; \
+	  signoff run $(crossings_config) --only spec | tee $(crossings_out).log; rc=$${PIPESTATUS[0]}; \
+	  echo "crossings $(NAME): tables from the run's spec/values.csv into $(crossings_out).md"; \
+	  python3 signoff/crossings/table.py $(crossings_config) > $(crossings_out).md \
+	    && cat $(crossings_out).md || rc=1; \
+	  echo "crossings $(NAME): $$(( $$(date +%s) - t )) s, exit $$rc; signoff: $$(tail -n 1 $(crossings_out).log)"; \
+	  exit $$rc
+
 clean:
 	rm -rf build
