@@ -11,6 +11,16 @@ not met yet is listed in signoff/pending.
     make         builds every gallery (layouts, GDS, schematics, netlists) and runs the sign-off
     make test    runs the project's own tests, then the sign-off of every configuration
 
+While you work, these targets run one part:
+
+| command | what it runs |
+|---|---|
+| `make gallery KIT=sky130` | one kit's gallery, into build/sky130/ |
+| `make tests` | the project's own tests only |
+| `make signoff` | `signoff run` on every configuration |
+| `make crossings NAME=prims_sky130` | the gallery's benches at the crossings of its corners, outside CI |
+| `make clean` | removes build/ |
+
 On a fresh machine you run `.ci/run`. It installs what is missing and runs `make test` (with a
 temporary HOME holding the .xschem folder that xschem needs), then prints signoff/pending.
 
@@ -27,5 +37,5 @@ extraction, the benches and the faults of one configuration. Only a run whose la
     prims/gallery/    one script per kit placing each primitive; `make gallery KIT=sky130`
     signoff/          one NAME.toml per configuration, locked NAME.limits.toml copies, pending
     tests/            the own tests (tests/run.tcl), inputs in tests/cases/, deliberate-bug patches in tests/faults/
-    doc/              the user guide: review table, budget, bench notes, known misses
+    doc/              the user guide: generators, tests, review table, budget, bench notes, crossings, known misses
     build/            everything generated (not committed)
