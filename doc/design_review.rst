@@ -158,8 +158,9 @@ it and the pending-list key that holds it.
      - Each gallery ring cell (guard_ring, guard_ring_min, guard_ring_n_vdd) encloses one device
        whose body it ties. LVS then judges the ring and proves that it is the body contact, and the
        'tool:' row leaves.
-     - The lvs of the three ring cells in the sign-off of prims_sky130. The own ring tests
-       ``prims_guardring_closed_one_net`` and ``prims_guardring_n_and_min_closed`` stay.
+     - The lvs of the three ring cells in the sign-off of prims_sky130 (lvs 17 of 17). The own ring
+       tests ``prims_guardring_closed_one_net`` and ``prims_guardring_n_and_min_closed`` stay, with
+       ``guardring_schematic_one_device`` and ``guardring_box_min`` for the enclosed device.
      - covered
    * - DR-14
      - A branch written as one X instance of an own subcircuit with m=8 simulates as one unit
@@ -177,8 +178,12 @@ it and the pending-list key that holds it.
      - ``make crossings`` runs each block's shortest bench once at the crossings, outside CI, with
        slow-cold and fast-hot at vmin. A crossing that fails is mended and kept as a corner of the
        project's configuration, or listed.
-     - ``make crossings NAME=prims_sky130`` and its table in the crossings document. The crossings
-       of the other configurations are pending, keys ``krab:crossings:prims_sg13g2``,
+     - ``make crossings NAME=prims_sky130`` and its table in the crossings document, where every
+       row holds at every crossing (worst 0.73 % of 1 %). The run cannot reach the wiring's
+       resistance, which signoff extracts at the nominal style at every corner. At the kit's
+       high-resistance style the 1:8 pair's row measures 1.13 %, which stands pending as
+       ``krab:crossings:prims_sky130:nfet_pair_1_8_d2_err``. The crossings of the other
+       configurations are pending, keys ``krab:crossings:prims_sg13g2``,
        ``krab:crossings:bgr_sky130`` and ``krab:crossings:bgr_sg13g2``.
      - partly covered
    * - DR-16

@@ -2,7 +2,8 @@
 
 This note describes the DC ratio benches of the gallery's 13 MOS cells, its 8 mirrors and its 5
 pairs. The architecture document places them in its sections "The primitive library" (the gallery)
-and "Specification and benches". The 3 guard ring cells have no ratio bench. The figures of the
+and "Specification and benches". The 3 guard ring cells and nfet_mirror_short_gate_nf2, the mirror at the shortest gate that
+the generator accepts with two fingers, have no ratio bench. The figures of the
 first two mirrors (nfet_mirror_interdigitated, pfet_lvt_mirror_1_1_3) were made at commit 48caf9c,
 those of the other 11 cells and of the pair bench at commit db1e62f, each by the command given with
 it below.
@@ -274,6 +275,7 @@ current), and tests/test_pair_bench.tcl does the same for the pair bench (D2 abo
 K I(D1), each pair its own figure in both orders, the tail's split and the shared source's voltage,
 no cells, one cell missing, no tail or reference current).
 
-Not run: mismatch (`--samples`), other corners than the three of the configuration, the vdd/2
+Not run here: mismatch (`--samples`), other corners than the three of the configuration (the
+crossing corners are in the crossings document), the vdd/2
 copies for the other 11 cells (equal VDS only), and a second simulation of a shared-source pair's
 imbalance (for example a known gate offset against -(gm/Id) dV).
