@@ -1,12 +1,12 @@
 # Mirror and pair bench of the SKY130 gallery
 
-This note describes the DC ratio benches of the gallery's 13 MOS cells, its 8 mirrors and its 5
-pairs. The architecture document places them in its sections "The primitive library" (the gallery)
-and "Specification and benches". The 3 guard ring cells and nfet_mirror_short_gate_nf2, the mirror at the shortest gate that
-the generator accepts with two fingers, have no ratio bench. The figures of the
-first two mirrors (nfet_mirror_interdigitated, pfet_lvt_mirror_1_1_3) were made at commit 48caf9c,
-those of the other 11 cells and of the pair bench at commit db1e62f, each by the command given with
-it below.
+This note describes the DC ratio benches of 13 of the gallery's MOS cells, 8 mirrors and 5 pairs.
+The architecture document places them in its sections "The primitive library" (the gallery) and
+"Specification and benches". The 3 guard ring cells and nfet_mirror_short_gate_nf2, the mirror at
+the shortest gate that the generator accepts with two fingers, have no ratio bench. The figures of
+the first two mirrors (nfet_mirror_interdigitated, pfet_lvt_mirror_1_1_3) were made at commit
+48caf9c, those of the other 11 cells and of the pair bench at commit db1e62f, each by the command
+given with it below.
 
 | file | what |
 |---|---|
