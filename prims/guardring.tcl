@@ -44,11 +44,11 @@ proc krab::guardring {kit cell args} {
             if {$opt in {-w -l -nf}} { error "option $opt: the ring holds no device (-device none)" }
         }
     } else {
-        set dtype [dict get [krab::kit::mos $device] type]
-        set tie [expr {$dtype eq "n" ? "p" : "n"}]
+        set device_type [dict get [krab::kit::mos $device] type]
+        set tie [expr {$device_type eq "n" ? "p" : "n"}]
         if {$type ne $tie} {
-            set article [expr {$dtype eq "n" ? "an" : "a"}]
-            error "option -device: $device is $article $dtype device, whose body only a ring of -type $tie ties (this ring is -type $type)"
+            set article [expr {$device_type eq "n" ? "an" : "a"}]
+            error "option -device: $device is $article $device_type device, whose body only a ring of -type $tie ties (this ring is -type $type)"
         }
         if {[string toupper $net] in {D G S}} {
             error "option -net: $net is also a port of the device (D, G, S)"
@@ -56,13 +56,13 @@ proc krab::guardring {kit cell args} {
 
         # Room for the device. The ring keeps the diffusion-to-tap spacing from everything the
         # device and its wiring draw, which also clears their poly, li and metal1.
-        set u [krab::measure_unit $kit $device $w $l $nf]
-        set clear [krab::kit::rule tap_space]
-        lassign [krab::guardring_extent $u [krab::guardring_wiring $u]] ex1 ey1 ex2 ey2
-        set need_w [krab::gsnap [expr {$ex2 - $ex1 + 2 * $clear}]]
-        set need_h [krab::gsnap [expr {$ey2 - $ey1 + 2 * $clear}]]
-        if {$x2 - $x1 < $need_w - 1e-9 || $y2 - $y1 < $need_h - 1e-9} {
-            error "option -box: '$box' is [krab::fmt [expr {$x2 - $x1}]] x [krab::fmt [expr {$y2 - $y1}]] um; the $device device (-w $w -l $l -nf $nf) with its clearance to the ring needs at least [krab::fmt $need_w] x [krab::fmt $need_h] um"
+        set unit [krab::measure_unit $kit $device $w $l $nf]
+        set clearance [krab::kit::rule tap_space]
+        lassign [krab::guardring_extent $unit [krab::guardring_wiring $unit]] ex1 ey1 ex2 ey2
+        set need_width [krab::gsnap [expr {$ex2 - $ex1 + 2 * $clearance}]]
+        set need_height [krab::gsnap [expr {$ey2 - $ey1 + 2 * $clearance}]]
+        if {$x2 - $x1 < $need_width - 1e-9 || $y2 - $y1 < $need_height - 1e-9} {
+            error "option -box: '$box' is [krab::fmt [expr {$x2 - $x1}]] x [krab::fmt [expr {$y2 - $y1}]] um; the $device device (-w $w -l $l -nf $nf) with its clearance to the ring needs at least [krab::fmt $need_width] x [krab::fmt $need_height] um"
         }
     }
 
@@ -80,36 +80,36 @@ proc krab::guardring {kit cell args} {
     set ports [dict create]
     set devices {}
     if {$device ne "none"} {
-        set u [krab::mos_unit $device $w $l $nf $magdir]
-        set shapes [krab::guardring_wiring $u]
-        lassign [krab::guardring_extent $u $shapes] ex1 ey1 ex2 ey2
+        set unit [krab::mos_unit $device $w $l $nf $magdir]
+        set shapes [krab::guardring_wiring $unit]
+        lassign [krab::guardring_extent $unit $shapes] ex1 ey1 ex2 ey2
 
         # Centre the unit in the box
-        lassign [dict get $u bbox] ux1 uy1 ux2 uy2
-        set ox [krab::guardring_place $x1 $x2 [expr {($ux1 + $ux2) / 2.0}] $ex1 $ex2 $clear]
-        set oy [krab::guardring_place $y1 $y2 [expr {($uy1 + $uy2) / 2.0}] $ey1 $ey2 $clear]
-        box values [krab::i $ox]i [krab::i $oy]i [krab::i $ox]i [krab::i $oy]i
-        getcell [dict get $u cell] child 0 0
+        lassign [dict get $unit bbox] ux1 uy1 ux2 uy2
+        set origin_x [krab::guardring_place $x1 $x2 [expr {($ux1 + $ux2) / 2.0}] $ex1 $ex2 $clearance]
+        set origin_y [krab::guardring_place $y1 $y2 [expr {($uy1 + $uy2) / 2.0}] $ey1 $ey2 $clearance]
+        box values [krab::i $origin_x]i [krab::i $origin_y]i [krab::i $origin_x]i [krab::i $origin_y]i
+        getcell [dict get $unit cell] child 0 0
         identify M1
 
         # Draw its wiring
         foreach s $shapes {
             if {[lindex $s 0] eq "via1"} {
-                krab::kit::call via1 [expr {$ox + [lindex $s 1]}] [expr {$oy + [lindex $s 2]}]
+                krab::kit::call via1 [expr {$origin_x + [lindex $s 1]}] [expr {$origin_y + [lindex $s 2]}]
             } else {
                 lassign $s layer a b c d
-                krab::paint $layer [expr {$ox + $a}] [expr {$oy + $b}] [expr {$ox + $c}] [expr {$oy + $d}]
+                krab::paint $layer [expr {$origin_x + $a}] [expr {$origin_y + $b}] [expr {$origin_x + $c}] [expr {$origin_y + $d}]
             }
         }
 
         # Port labels on the device's stripes and gate pad. Signoff reads labels on metal of
         # the top cell only, so that metal is painted again here.
-        foreach {port rect} [list D [lindex [dict get $u sd] 1] G [lindex [dict get $u gates] 0] S [lindex [dict get $u sd] 0]] {
+        foreach {port rect} [list D [lindex [dict get $unit sd] 1] G [lindex [dict get $unit gates] 0] S [lindex [dict get $unit sd] 0]] {
             lassign $rect a b c d
-            set pr [list [expr {$ox + $a}] [expr {$oy + $b}] [expr {$ox + $c}] [expr {$oy + $d}]]
-            krab::paint $L1 {*}$pr
-            krab::label $port $L1 {*}$pr
-            dict set ports $port [list layer $L1 rect $pr]
+            set port_rect [list [expr {$origin_x + $a}] [expr {$origin_y + $b}] [expr {$origin_x + $c}] [expr {$origin_y + $d}]]
+            krab::paint $L1 {*}$port_rect
+            krab::label $port $L1 {*}$port_rect
+            dict set ports $port [list layer $L1 rect $port_rect]
         }
 
         # Schematic device, its body on the ring
@@ -122,37 +122,36 @@ proc krab::guardring {kit cell args} {
 
     # Label the ring's port on the top side
     lassign $outer ox1 oy1 ox2 oy2
-    set lr [list [expr {$ox1 + $width}] [expr {$oy2 - $width / 2.0 - 0.1}] [expr {$ox1 + $width + 1.0}] [expr {$oy2 - $width / 2.0 + 0.1}]]
-    krab::label $net $L1 {*}$lr
-    dict set ports $net [list layer $L1 rect $lr]
+    set label_rect [list [expr {$ox1 + $width}] [expr {$oy2 - $width / 2.0 - 0.1}] [expr {$ox1 + $width + 1.0}] [expr {$oy2 - $width / 2.0 + 0.1}]]
+    krab::label $net $L1 {*}$label_rect
+    dict set ports $net [list layer $L1 rect $label_rect]
 
     # Write the cell
     set geo [dict create bbox $outer ports $ports]
     return [krab::finish $kit $cell [dict keys $ports] $devices $geo]
 }
 
-
 # Wiring of a unit, in its own coordinates: {LAYER x1 y1 x2 y2} and {via1 x y}. The kit's
 # generator puts the gate pads of short gates with several fingers above and below the stripes,
 # and a metal1 path left of the stripes then joins the two rows. Sources (even stripes) and
 # drains (odd stripes) join on metal2, one route pitch below and above the row of via1.
-proc krab::guardring_wiring {u} {
+proc krab::guardring_wiring {unit} {
     set L1 [krab::kit::layer m1]
     set L2 [krab::kit::layer m2]
-    set rp [krab::kit::rule route_pitch]
-    set bw [krab::kit::rule bus_w]
-    set rw [krab::kit::rule riser_w]
-    set m1s [krab::kit::rule m1_s]
-    set sd [dict get $u sd]
-    set vy [krab::gsnap [expr {([lindex $sd 0 1] + [lindex $sd 0 3]) / 2.0}]]
+    set route_pitch [krab::kit::rule route_pitch]
+    set bus_w [krab::kit::rule bus_w]
+    set riser_w [krab::kit::rule riser_w]
+    set m1_space [krab::kit::rule m1_s]
+    set stripes [dict get $unit sd]
+    set via_y [krab::gsnap [expr {([lindex $stripes 0 1] + [lindex $stripes 0 3]) / 2.0}]]
     set shapes {}
 
     # Join each row of gate pads
     set bars {}
     foreach above {1 0} {
         set row {}
-        foreach g [dict get $u gates] {
-            if {([lindex $g 1] > $vy) == $above} { lappend row $g }
+        foreach g [dict get $unit gates] {
+            if {([lindex $g 1] > $via_y) == $above} { lappend row $g }
         }
         if {![llength $row]} continue
         lassign [lindex $row 0] a b c d
@@ -164,8 +163,8 @@ proc krab::guardring_wiring {u} {
     }
     if {[llength $bars] == 2} {
         # Side path clear of the first via1
-        set px2 [krab::gsnap [expr {([lindex $sd 0 0] + [lindex $sd 0 2]) / 2.0 - $bw / 2.0 - $m1s}]]
-        set px1 [expr {$px2 - $rw}]
+        set px2 [krab::gsnap [expr {([lindex $stripes 0 0] + [lindex $stripes 0 2]) / 2.0 - $bus_w / 2.0 - $m1_space}]]
+        set px1 [expr {$px2 - $riser_w}]
         lassign $bars top bottom
         lappend shapes [list $L1 $px1 [lindex $bottom 1] $px2 [lindex $top 3]]
         lset bars 0 0 $px1
@@ -186,31 +185,31 @@ proc krab::guardring_wiring {u} {
     foreach {parity dir} {0 -1 1 1} {
         set xs {}
         set j 0
-        foreach s $sd {
+        foreach s $stripes {
             if {$j % 2 == $parity} { lappend xs [krab::gsnap [expr {([lindex $s 0] + [lindex $s 2]) / 2.0}]] }
             incr j
         }
         if {[llength $xs] < 2} continue
-        set by [expr {$vy + $dir * $rp}]
+        set by [expr {$via_y + $dir * $route_pitch}]
         foreach x $xs {
-            lappend shapes [list via1 $x $vy]
-            lappend shapes [list $L2 [expr {$x - $rw / 2.0}] [expr {min($vy, $by)}] [expr {$x + $rw / 2.0}] [expr {max($vy, $by)}]]
+            lappend shapes [list via1 $x $via_y]
+            lappend shapes [list $L2 [expr {$x - $riser_w / 2.0}] [expr {min($via_y, $by)}] [expr {$x + $riser_w / 2.0}] [expr {max($via_y, $by)}]]
         }
-        lappend shapes [list $L2 [expr {[lindex $xs 0] - $rw / 2.0}] [expr {$by - $bw / 2.0}] \
-                                 [expr {[lindex $xs end] + $rw / 2.0}] [expr {$by + $bw / 2.0}]]
+        lappend shapes [list $L2 [expr {[lindex $xs 0] - $riser_w / 2.0}] [expr {$by - $bus_w / 2.0}] \
+                                 [expr {[lindex $xs end] + $riser_w / 2.0}] [expr {$by + $bus_w / 2.0}]]
     }
     return $shapes
 }
 
 # Extent of a unit and its wiring. A via1 counts as a square of the bus width, which covers its
 # pads.
-proc krab::guardring_extent {u shapes} {
-    set bw [krab::kit::rule bus_w]
-    lassign [dict get $u bbox] x1 y1 x2 y2
+proc krab::guardring_extent {unit shapes} {
+    set bus_w [krab::kit::rule bus_w]
+    lassign [dict get $unit bbox] x1 y1 x2 y2
     foreach s $shapes {
         if {[lindex $s 0] eq "via1"} {
             lassign $s kind x y
-            set r [list [expr {$x - $bw / 2.0}] [expr {$y - $bw / 2.0}] [expr {$x + $bw / 2.0}] [expr {$y + $bw / 2.0}]]
+            set r [list [expr {$x - $bus_w / 2.0}] [expr {$y - $bus_w / 2.0}] [expr {$x + $bus_w / 2.0}] [expr {$y + $bus_w / 2.0}]]
         } else {
             set r [lrange $s 1 4]
         }
@@ -222,10 +221,10 @@ proc krab::guardring_extent {u shapes} {
 }
 
 # Unit origin along one axis of the box
-proc krab::guardring_place {lo hi mid e1 e2 clear} {
+proc krab::guardring_place {lo hi mid e1 e2 clearance} {
     # Centre on the grid, moved only as far as the clearance needs
     set at [krab::gsnap [expr {($lo + $hi) / 2.0 - $mid}]]
-    set least [krab::gsnap [expr {$lo + $clear - $e1}]]
-    set most [krab::gsnap [expr {$hi - $clear - $e2}]]
+    set least [krab::gsnap [expr {$lo + $clearance - $e1}]]
+    set most [krab::gsnap [expr {$hi - $clearance - $e2}]]
     return [expr {min(max($at, $least), $most)}]
 }

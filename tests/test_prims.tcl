@@ -318,39 +318,10 @@ proc krab::test::prims::attrs {s line} {
 # Schematic devices per drain net
 # The kit symbol's W is the total of all fingers, so a device's width is W times mult.
 proc krab::test::prims::sch_branches {cell bulk l} {
-    set labels [dict create]
-    set devs {}
-    foreach line [lines [schfile $cell]] {
-        if {![string match "C *" $line]} continue
-        if {![regexp {^C \{([^{}]+)\} (\S+) (\S+) (\S+) (\S+) \{(.*)\}$} $line -> sym x y rot flip a]} {
-            error "[schfile $cell]: unparsed instance line: $line"
-        }
-        set at [attrs $a $line]
-        switch -- $sym {
-            devices/iopin.sym {}
-            devices/lab_pin.sym {
-                set key [format "%.3f %.3f" $x $y]
-                if {[dict exists $labels $key]} { error "[schfile $cell]: two labels at $key" }
-                dict set labels $key [dict get $at lab]
-            }
-            default {
-                if {$rot != 0 || $flip != 0} { error "[schfile $cell]: device rotated or flipped: $line" }
-                lappend devs [list $sym $x $y $at]
-            }
-        }
-    }
     set out [dict create]
-    set pincache [dict create]
-    foreach d $devs {
-        lassign $d sym x y at
-        if {![dict exists $pincache $sym]} { dict set pincache $sym [kit_pins $sym] }
-        set nets [dict create]
-        dict for {pin xy} [dict get $pincache $sym] {
-            set key [format "%.3f %.3f" [expr {$x + [lindex $xy 0]}] [expr {$y + [lindex $xy 1]}]]
-            if {![dict exists $labels $key]} { error "[schfile $cell]: device [dict get $at name] pin $pin has no label" }
-            dict set nets $pin [dict get $labels $key]
-        }
-        if {abs([dict get $at L] - $l) > 1e-6} { error "[schfile $cell]: device [dict get $at name] has L=[dict get $at L], not $l" }
+    foreach d [sch_devices [schfile $cell]] {
+        lassign $d name sym nets at
+        if {abs([dict get $at L] - $l) > 1e-6} { error "[schfile $cell]: device $name has L=[dict get $at L], not $l" }
         set mult [expr {[dict exists $at mult] ? [dict get $at mult] : 1}]
         set w [expr {[dict get $at W] * $mult}]
         set all_bulk 1
@@ -366,7 +337,7 @@ proc krab::test::prims::sch_branches {cell bulk l} {
     return $out
 }
 
-# Devices of a schematic, with the label on each pin
+# Devices of a schematic: name, symbol, the label on each pin, attributes
 proc krab::test::prims::sch_devices {file} {
     set labels [dict create]
     set devs {}
@@ -390,15 +361,17 @@ proc krab::test::prims::sch_devices {file} {
         }
     }
     set out {}
+    set pincache [dict create]
     foreach d $devs {
         lassign $d sym x y at
+        if {![dict exists $pincache $sym]} { dict set pincache $sym [kit_pins $sym] }
         set nets [dict create]
-        dict for {pin xy} [kit_pins $sym] {
+        dict for {pin xy} [dict get $pincache $sym] {
             set key [format "%.3f %.3f" [expr {$x + [lindex $xy 0]}] [expr {$y + [lindex $xy 1]}]]
             if {![dict exists $labels $key]} { error "$file: device [dict get $at name] pin $pin has no label" }
             dict set nets $pin [dict get $labels $key]
         }
-        lappend out [list [dict get $at name] $sym $nets]
+        lappend out [list [dict get $at name] $sym $nets $at]
     }
     return $out
 }
