@@ -357,10 +357,10 @@ proc krab::mos_unit {role w l nf magdir} {
 # Without the device cell in the build, a copy is saved in a scratch folder and a cell new to
 # Magic is deleted again, so that a refused option writes nothing.
 proc krab::measure_unit {kit role w l nf} {
-    set lib [krab::kit::get devlib]
-    set dev [dict get [krab::kit::mos $role] gencell]
-    set params [dict merge [${lib}::${dev}_defaults] [krab::kit::call mos_params $role $w $l $nf]]
-    set name ${dev}_[magic::get_gencell_hash [${lib}::${dev}_check $params]]
+    set devlib [krab::kit::get devlib]
+    set gencell [dict get [krab::kit::mos $role] gencell]
+    set params [dict merge [${devlib}::${gencell}_defaults] [krab::kit::call mos_params $role $w $l $nf]]
+    set name ${gencell}_[magic::get_gencell_hash [${devlib}::${gencell}_check $params]]
     set magdir [file join $krab::build $kit mag]
     if {[file exists [file join $magdir $name.mag]]} {
         return [krab::mos_unit $role $w $l $nf $magdir]
