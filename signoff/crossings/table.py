@@ -3,6 +3,7 @@
 
 import csv
 import json
+import math
 import sys
 import tomllib
 from pathlib import Path
@@ -12,9 +13,10 @@ def fail(message):
     sys.exit(f"crossings table: {message}")
 
 
-def read_config(path, seen=()):
-    if path.resolve() in seen:
-        fail(f"{path} includes itself")
+def read_config(path, chain=()):
+    chain = (*chain, path)
+    if path.resolve() in [other.resolve() for other in chain[:-1]]:
+        fail("an include loop: " + " includes ".join(map(str, chain)))
     try:
         config = tomllib.loads(path.read_text())
     except (OSError, ValueError) as error:
@@ -22,7 +24,7 @@ def read_config(path, seen=()):
     included = config.get("include", [])
     specs = []
     for other in [included] if isinstance(included, str) else included:
-        specs += read_config(Path(other), (*seen, path.resolve()))[1]
+        specs += read_config(Path(other), chain)[1]
     return config, specs + config.get("spec", [])
 
 
@@ -49,6 +51,8 @@ def main(arguments):
         lines = values_path.read_text().splitlines()
     except OSError as error:
         fail(f"{values_path}: {error}; run the crossings first")
+    except ValueError as error:
+        fail(f"{values_path}: {error}")
     if not lines or lines[0] != "row,where,value,unit,netlist":
         fail(f"{values_path}: the first line is not 'row,where,value,unit,netlist'")
     values = {}
@@ -57,8 +61,10 @@ def main(arguments):
             fail(f"{values_path} line {number}: {len(fields)} fields, not 5")
         row, where, value, unit, netlist = fields
         try:
-            float(value)
+            figure = float(value)
         except ValueError:
+            figure = math.nan
+        if not math.isfinite(figure):
             fail(f"{values_path} line {number}: value {value!r} is not a number")
         if netlist != "layout":
             fail(f"{values_path} line {number}: netlist {netlist!r}, not the extracted 'layout'")

@@ -44,6 +44,7 @@ Magic exits 0 on a script that fails, so `make tests` also fails when the summar
 | tests/test_pair_bench.tcl | the same for the pair bench prims/bench/tb_pair_ratio.sch, on the stand-ins of tests/cases/pair_bench_fixture.spice | xschem, ngspice |
 | tests/test_multiplier.tcl | that no netlist the project generates carries m= on an X instance of one of its own subcircuits (see below), and the check itself on the small netlists of tests/cases/multiplier/ | the gallery built first (`make gallery KIT=sky130`) |
 | tests/test_runner.tcl | that a case's global variables do not move the runner's own paths | nothing |
+| tests/test_crossings_table.tcl | signoff/crossings/table.py on the tiny configuration and run of tests/cases/crossings/, laid out in a scratch folder: the two tables from good input, and a failure with its message for each input the script refuses (a missing, wrong or garbled values.csv, report.json or configuration, a value that is not a finite number, a missing or extra row, no verdict on a gated row, no corner of its own, an include loop) | python3 |
 | tests/test_budget.tcl | the statistic, the failure paths and one real SG13G2 model-load run of tests/cases/budget/measure.sh. The full measurement is not run. | bash, ngspice, /usr/bin/time, the SG13G2 kit |
 
 Every file except tests/test_prims.tcl is plain Tcl and also runs under tclsh. Under tclsh,
