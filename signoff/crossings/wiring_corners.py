@@ -82,16 +82,34 @@ def read_values():
     return values
 
 
+# Read a SPICE value
+def number(text, path):
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}.get(text[-1:].lower())
+    try:
+        return float(text[:-1]) * scale if scale else float(text)
+    except ValueError:
+        raise Failure(f"{path}: the value {text!r} is not a number")
+
+
 # Elements of a netlist, without their nodes
-# Magic numbers the nodes of a net in another order at each run.
+# Magic numbers the nodes of a net in another order at each run, and may round a value otherwise.
 def elements(flat):
-    kept = []
+    devices, values = [], {"R": [], "C": []}
     for line in flat.read_text().splitlines():
         words = line.split()
-        if words and words[0][0] in "RCX":
-            nodes = 2 if words[0][0] in "RC" else 4
-            kept.append(words[0][0] + " " + " ".join(words[1 + nodes:]))
-    return sorted(kept)
+        if words and words[0][0] == "X":
+            devices.append(" ".join(words[5:]))
+        elif words and words[0][0] in values:
+            values[words[0][0]].append(number(words[3], flat))
+    return sorted(devices), {kind: sorted(found) for kind, found in values.items()}
+
+
+def same_elements(flat, other):
+    devices, values = elements(flat)
+    other_devices, other_values = elements(other)
+    return devices == other_devices and all(
+        len(values[kind]) == len(other_values[kind])
+        and all(abs(a - b) <= 1e-4 * abs(b) for a, b in zip(values[kind], other_values[kind])) for kind in values)
 
 
 # Extract one cell at one style
@@ -121,7 +139,7 @@ def extract(cell, style):
         raise Failure(f"{folder}/extract.log: Magic's extraction failed")
     if STYLES[style] and f'Extraction style is now "{STYLES[style]}"' not in text:
         raise Failure(f"{folder}/extract.log: Magic did not take the style {STYLES[style]}")
-    if not STYLES[style] and elements(folder / "flat.spice") != elements(source / "flat.spice"):
+    if not STYLES[style] and not same_elements(folder / "flat.spice", source / "flat.spice"):
         raise Failure(f"{folder}/flat.spice has other elements than signoff's {source}/flat.spice")
     say(f"extracted {cell} at {style} wiring")
     return folder / "flat.spice"
@@ -198,7 +216,7 @@ def simulate(folder, bench, corner, cell, text, figures, wiring):
 
 
 def resistance(flat):
-    return sum(float(line.split()[3]) for line in flat.read_text().splitlines() if line.startswith("R"))
+    return sum(number(line.split()[3], flat) for line in flat.read_text().splitlines() if line.startswith("R"))
 
 
 def main():
