@@ -26,6 +26,7 @@ configuration stops it with a message that lists the names that have one. It is 
 |---|---|
 | signoff/crossings/prims_sky130.toml | the crossings configuration, which includes signoff/prims_sky130.toml and adds the six corners |
 | signoff/crossings/table.py | writes the corners table and the table of every row at each crossing |
+| signoff/crossings/wiring_corners.py | the wiring corners study (section "What the run does not reach"), run after the target |
 | build/signoff/prims_sky130_crossings/spec/table.md, values.csv | signoff's spec table and every value of the run |
 | build/crossings/prims_sky130.md | the two tables of the run |
 | build/crossings/prims_sky130.log | signoff's output |
@@ -103,33 +104,99 @@ have one of 3.18e-3 /K on metal1 and 0.60e-3 /K on li (from 30 C), so at 100 C t
 would be up to 22 % above its extracted value and at -20 C up to 16 % below it (from the
 coefficients, not simulated).
 
-To see what that hides, each nfet cell was extracted again in a scratch folder outside the
-repository (not kept), at commit 90cded6 after the run above. The extraction was signoff's own
-script for the cell from the run (cells/CELL/rc/extract.tcl) with `extract style ngspice(hrhc)` or
-`ngspice(lrlc)` added before `extract do local`, which are Magic's high and low resistance and
-capacitance corners of the kit's tech file. ngspice then ran signoff's run deck of each corner with
-that one cell's subcircuit replaced. With the nominal style the same steps gave signoff's figures
-to five or six digits. The pfet cells did not reproduce signoff's figures this way (11 % against
-0.0007 % on pfet_hvt_mirror_2_1_centroid at ff_cold) and are left out. Values in %, absolute.
+### The wiring corners
 
-| row | nominal, ff -20 C (as the run) | high, ff_high_res_cold | high, ff_high_res_hot | high, ss_hot | low, ss_low_res_cold | low, ss_low_res_hot | low, ff_cold |
-|---|---|---|---|---|---|---|---|
-| nfet_pair_1_8_d2_err | 0.725554 | 1.13378 | 0.91112 | 0.894879 | 0.427377 | 0.34233 | 0.43506 |
-| nfet_pair_wide_dummies2_d2_err | 0.660071 | 0.765631 | 0.591043 | 0.588425 | 0.551317 | 0.425716 | 0.553883 |
-| nfet_lvt_mirror_1_2_3_4_gate_d3_err | 0.298127 | 0.344756 | 0.276323 | 0.273347 | 0.248287 | 0.198944 | 0.250975 |
+To see what that hides, signoff/crossings/wiring_corners.py extracts each measured cell again at
+Magic's high and low resistance and capacitance styles of the kit's tech file, `ngspice(hrhc)` and
+`ngspice(lrlc)`, and reruns signoff's decks of the crossings run with that one cell's subcircuit
+replaced. You run it after the target, from the project's root:
 
-The other seven nfet rows stay below 0.32 % in every column. With its wiring at the high
-resistance corner, nfet_pair_1_8_d2_err fails at ff_high_res_cold (1.13 %) and reaches 0.91 % at
-ff_high_res_hot and 0.89 % at the signed-off ss_hot. The missing temperature coefficient would
-lower the first by up to 16 % and raise the other two by up to 22 % (first order, not simulated),
-so at the fast-MOS high-resistance crossings the row stands near or past its limit.
+    make crossings NAME=prims_sky130
+    python3 signoff/crossings/wiring_corners.py
 
-The cause is the pair's source wiring. In the same scratch folder, on the ff_cold deck with the
-nominal extraction, doubling the resistors of net S2 alone gave -2.04 %, and doubling those of S1
-alone gave -0.09 %, against -0.73 % as drawn. D2's 40 uA cross S2's wiring and D1's 5 uA cross S1's,
-and the difference of the two drops sets the error. For this pair 1 % of current is 0.64 mV of VGS
-(the mirror and pair bench note, section "Limit"). On the schematic the row is numerical noise
-(the same note, section "Figures"), so the device is not the cause, and the bench's currents are
-those of its bias table (section "Bias"). The mend lies in the pair generator's source wiring for
-ratio pairs and is not made here. Until it is, and until signoff can extract at a corner's
-resistance, the case stands on the pending list as krab:crossings:prims_sky130:nfet_pair_1_8_d2_err.
+The extraction is signoff's own script of the run for the cell
+(build/signoff/prims_sky130_crossings/cells/CELL/rc/extract.tcl) with `extract style` added before
+`extract do local`. ngspice runs a copy of each deck in a folder of its own, with one thread and
+with signoff's start-up file of the run (build/signoff/prims_sky130_crossings/spice/.spiceinit).
+Without that file ngspice leaves out the kit's compatibility mode and gives other figures. Before
+it prints a table, the script checks the swap itself. Each cell is also extracted with the nominal
+style and simulated at the six corners of the table below, and every one of those figures must
+agree with signoff's spec/values.csv within 2e-5 %, or that fraction of a figure above 1 %. The
+script also stops when the nominal extraction holds other elements than signoff's, when Magic did
+not take a style, when the total wire resistance is not highest at the high style and lowest at
+the low one, or when an ngspice log holds an error or a warning. It then prints the
+table of every row and the source wiring table of the 1:8 pair. A row past its limit is a finding
+and shows status fail, and the script still exits 0. Any step that fails exits 1 with its message.
+Its files are in build/crossings/wiring/CELL/STYLE/CORNER/. It is a study, not part of `make test`,
+and does not gate CI.
+
+Magic names a cell's nets label0x, label1x and so on. The script gives each its port from signoff's
+netlist of the run. In a pfet cell Magic also writes the substrate below the n-well as a node VSUBS
+that only capacitors reach. At DC that node floats, ngspice reports a singular matrix at it and
+goes on to gmin stepping, and the operating point it reaches is wrong. signoff's netlist ties the
+same node, untied_substrate, to ground through 1 mOhm, and the script ties VSUBS in the same way.
+The pfet cells then give signoff's figures and are in the table. The first study, made in a
+scratch folder at commit 90cded6 and not kept, did not give signoff's pfet figures, and a floating
+VSUBS is enough to explain it.
+
+Made by the two commands above at commit cd85297, from an empty build/, in 26 s and 62 s. The
+nominal check printed `nominal style: 19 rows at 6 corners agree with signoff's figures within
+2e-05 %, the largest difference 1.1e-05 % (pfet_lvt_pair_1_50_rows2_d2_err at ff_high_res_hot)`.
+Signoff reduces Magic's netlist before it simulates, which moves that figure in its fifth digit.
+The tables are the script's output, copied unchanged. Values are in %, the absolute error for the
+gated rows and the signed error for the stretch rows. The nominal column is the script's own
+figure at ff_cold, and each other column is the wiring style with the corner whose deck it reruns.
+Status is the script's verdict on the row over these seven columns.
+
+| row | limit | nominal, ff_cold | high, ff_high_res_cold | high, ff_high_res_hot | high, ss_hot | low, ss_low_res_cold | low, ss_low_res_hot | low, ff_cold | status |
+|---|---|---|---|---|---|---|---|---|---|
+| nmirror_d1_err | at most 1 % | 0.0221381 | 0.025624 | 0.0205171 | 0.0201458 | 0.0182974 | 0.0146348 | 0.0186289 | pass |
+| pmirror_d1_err | at most 1 % | 0.0028363 | 0.00328339 | 0.00264098 | 0.00279055 | 0.00253483 | 0.00202772 | 0.00238688 | pass |
+| pmirror_d2_err | at most 1 % | 0.00440638 | 0.00450631 | 0.00141355 | 0.0036156 | 0.00444661 | 0.00337638 | 0.0040607 | pass |
+| nmirror_d1_halfvdd_err | none (stretch) | 3.50821 | 2.54599 | 2.86311 | 1.54652 | 2.04182 | 2.37703 | 3.51202 | measured |
+| pmirror_d1_halfvdd_err | none (stretch) | 4.41341 | 3.37222 | 6.38879 | 2.20478 | 1.21582 | 3.14411 | 4.42491 | measured |
+| pmirror_d2_halfvdd_err | none (stretch) | 4.42138 | 3.3808 | 6.39594 | 2.21185 | 1.22294 | 3.14995 | 4.4319 | measured |
+| nfet_mirror_1_1_min_d1_err | at most 1 % | 0.00150391 | 0.00173665 | 0.00143077 | 0.00134413 | 0.00119401 | 0.00097854 | 0.00126717 | pass |
+| nfet_mirror_1_2_dummies2_d1_err | at most 1 % | 0.00806672 | 0.00869289 | 0.00668543 | 0.00649278 | 0.00687716 | 0.00541899 | 0.0071674 | pass |
+| nfet_lvt_mirror_1_2_3_4_gate_d1_err | at most 1 % | 0.205765 | 0.238206 | 0.19101 | 0.188908 | 0.171214 | 0.137226 | 0.173083 | pass |
+| nfet_lvt_mirror_1_2_3_4_gate_d2_err | at most 1 % | 0.273666 | 0.316611 | 0.253874 | 0.25111 | 0.22784 | 0.182611 | 0.230315 | pass |
+| nfet_lvt_mirror_1_2_3_4_gate_d3_err | at most 1 % | 0.298127 | 0.344756 | 0.276323 | 0.273347 | 0.248287 | 0.198944 | 0.250975 | pass |
+| pfet_hvt_mirror_2_1_centroid_d1_err | at most 1 % | 0.000657516 | 0.000697165 | 0.000539206 | 0.000370434 | 0.000527472 | 0.000409628 | 0.000590911 | pass |
+| pfet_mirror_rows2_ring_min_d1_err | at most 1 % | 1.39778e-08 | 1.10022e-08 | 2.08267e-07 | 1.86062e-07 | 7.50401e-08 | 1.91613e-07 | 9.72445e-08 | pass |
+| pfet_lvt_mirror_1_3_min_d1_err | at most 1 % | 0.00118634 | 0.00207627 | 0.0074735 | 0.00138509 | 0.000338079 | 0.00039826 | 0.000582394 | pass |
+| nfet_pair_abba_d2_err | at most 1 % | 0.0109558 | 0.0126812 | 0.0101337 | 0.00995228 | 0.00905857 | 0.00722978 | 0.00921919 | pass |
+| nfet_pair_abba_baab_d2_err | at most 1 % | 6.60693e-06 | 6.41598e-06 | 7.08876e-06 | 6.68131e-06 | 6.30828e-06 | 6.23611e-06 | 6.5925e-06 | pass |
+| nfet_pair_wide_dummies2_d2_err | at most 1 % | 0.660071 | 0.765631 | 0.591043 | 0.588425 | 0.551317 | 0.425716 | 0.553883 | pass |
+| nfet_pair_1_8_d2_err | at most 1 % | 0.725554 | 1.13378 | 0.91112 | 0.894879 | 0.427377 | 0.34233 | 0.43506 | fail |
+| pfet_lvt_pair_1_50_rows2_d2_err | at most 1 % | 0.395208 | 0.547398 | 0.459996 | 0.458956 | 0.29091 | 0.233934 | 0.279232 | pass |
+
+With its wiring at the high resistance style, nfet_pair_1_8_d2_err fails at ff_high_res_cold
+(1.13378 %) and reaches 0.91112 % at ff_high_res_hot and 0.894879 % at the signed-off ss_hot. Every
+other gated row holds in every column. The next highest, all at ff_high_res_cold, are
+nfet_pair_wide_dummies2_d2_err at 0.765631 %, pfet_lvt_pair_1_50_rows2_d2_err at 0.547398 % and
+nfet_lvt_mirror_1_2_3_4_gate_d3_err at 0.344756 %, and every other gated row stays below 0.32 %.
+The missing temperature coefficient would lower the first figure of the 1:8 pair by up to 16 % and
+raise the other two by up to 22 % (first order, not simulated), so at the fast-MOS high-resistance
+crossings the row stands near or past its limit.
+
+The first study gave the three rows nfet_pair_1_8_d2_err, nfet_pair_wide_dummies2_d2_err and
+nfet_lvt_mirror_1_2_3_4_gate_d3_err in all seven columns, and the source wiring figures below to
+three digits. Each of its figures is the same here to every digit that it gave. It left out the
+pfet rows, which this table adds.
+
+The cause is the pair's source wiring. The script also reruns the ff_cold deck with the nominal
+extraction of nfet_pair_1_8 and the resistors of one source net doubled.
+
+| nfet_pair_1_8 source wiring at ff_cold, nominal style | nfet_pair_1_8_d2_err_pct (%) |
+|---|---|
+| as drawn | -0.725554 |
+| resistors of S1 doubled | -0.0913339 |
+| resistors of S2 doubled | -2.04348 |
+
+D2's 40 uA cross S2's wiring and D1's 5 uA cross S1's, and the difference of the two drops sets the
+error. For this pair 1 % of current is 0.64 mV of VGS (the mirror and pair bench note, section
+"Limit"). On the schematic the row is numerical noise (the same note, section "Figures"), so the
+device is not the cause, and the bench's currents are those of its bias table (section "Bias").
+The mend lies in the pair generator's source wiring for ratio pairs and is not made here. Until it
+is, and until signoff can extract at a corner's resistance, the case stands on the pending list as
+krab:crossings:prims_sky130:nfet_pair_1_8_d2_err.
