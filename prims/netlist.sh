@@ -68,6 +68,28 @@ sym_ports() {
         }' "$1"
 }
 
+# Run xschem on one schematic into the scratch folder
+# Sets spice to the file written. The netlist is checked, not the exit code, because xschem exits 0
+# when a symbol is missing and writes an 'IS MISSING' comment for the device. It runs in the scratch
+# folder, as a kit's xschemrc may name folders relative to the working folder.
+run_xschem() {
+    name=$1; sch=$2; tcl=$3; what=$4
+    log=$scratch/$name.log
+    (cd "$scratch" && PDK=$pdk XSCHEM_USER_LIBRARY_PATH=$schdir \
+        xschem -n -s -q -x --rcfile "$xschemrc" --tcl "$tcl" \
+            -o "$scratch" -N "$name.spice" "$sch") >"$log" 2>&1
+    status=$?
+    if [ $status -ne 0 ]; then
+        echo "$me: $name: xschem exited with status $status:" >&2; cat "$log" >&2; return 1
+    fi
+    spice=$scratch/$name.spice
+    [ -s "$spice" ] || { echo "$me: $name: xschem wrote no $what:" >&2; cat "$log" >&2; return 1; }
+    if grep -q 'IS MISSING' "$spice"; then
+        echo "$me: $name: xschem did not find a symbol:" >&2; grep 'IS MISSING' "$spice" >&2; return 1
+    fi
+    return 0
+}
+
 # Netlist one cell
 netlist_one() {
     cell=$1
@@ -89,24 +111,8 @@ netlist_one() {
     nlabels=$(grep -c '^C {devices/' "$sch")
     ndev=$((ndev - nlabels))
 
-    # Run xschem in the scratch folder
-    # A kit's xschemrc may name folders relative to the working folder.
-    log=$scratch/$cell.log
-    (cd "$scratch" && PDK=$pdk XSCHEM_USER_LIBRARY_PATH=$schdir \
-        xschem -n -s -q -x --rcfile "$xschemrc" --tcl 'set lvs_netlist 1; set undo_type memory' \
-            -o "$scratch" -N "$cell.spice" "$sch") >"$log" 2>&1
-    status=$?
-    if [ $status -ne 0 ]; then
-        echo "$me: $cell: xschem exited with status $status:" >&2; cat "$log" >&2; return 1
-    fi
-    spice=$scratch/$cell.spice
-    [ -s "$spice" ] || { echo "$me: $cell: xschem wrote no netlist:" >&2; cat "$log" >&2; return 1; }
-
-    # Check the netlist, not the exit code
-    # xschem exits 0 when a symbol is missing and writes an 'IS MISSING' comment for the device.
-    if grep -q 'IS MISSING' "$spice"; then
-        echo "$me: $cell: xschem did not find a symbol:" >&2; grep 'IS MISSING' "$spice" >&2; return 1
-    fi
+    # Run xschem
+    run_xschem "$cell" "$sch" 'set lvs_netlist 1; set undo_type memory' netlist || return 1
 
     # Read the top .subckt
     # Continuation lines are joined first.
@@ -163,22 +169,8 @@ bench_one() {
     [ -f "$sch" ] || { echo "$me: $tb: bench $sch does not exist" >&2; return 1; }
     mkdir -p "$benchdir" || { echo "$me: cannot create $benchdir" >&2; return 1; }
 
-    # Run xschem in the scratch folder
-    log=$scratch/$tb.log
-    (cd "$scratch" && PDK=$pdk XSCHEM_USER_LIBRARY_PATH=$schdir \
-        xschem -n -s -q -x --rcfile "$xschemrc" --tcl 'set undo_type memory' \
-            -o "$scratch" -N "$tb.spice" "$sch") >"$log" 2>&1
-    status=$?
-    if [ $status -ne 0 ]; then
-        echo "$me: $tb: xschem exited with status $status:" >&2; cat "$log" >&2; return 1
-    fi
-    spice=$scratch/$tb.spice
-    [ -s "$spice" ] || { echo "$me: $tb: xschem wrote no deck:" >&2; cat "$log" >&2; return 1; }
-
-    # Check and keep the deck
-    if grep -q 'IS MISSING' "$spice"; then
-        echo "$me: $tb: xschem did not find a symbol:" >&2; grep 'IS MISSING' "$spice" >&2; return 1
-    fi
+    # Run xschem and keep the deck
+    run_xschem "$tb" "$sch" 'set undo_type memory' deck || return 1
     mv "$spice" "$out" || { echo "$me: $tb: cannot write $out" >&2; return 1; }
     echo "$me: wrote $out"
     return 0
