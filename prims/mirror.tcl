@@ -43,7 +43,7 @@ proc krab::mirror {kit cell args} {
     }
 
     # Lay out the pattern
-    set pattern_rows [krab::pattern_rows $pattern $counts $rows]
+    set letter_rows [krab::pattern_rows $pattern $counts $rows]
     set branches [llength $counts]
     set gate [expr {$diode ? "D0" : "G"}]
 
@@ -59,7 +59,7 @@ proc krab::mirror {kit cell args} {
 
     # Fill rows with dummies at the ends
     set unit_rows {}
-    foreach r $pattern_rows {
+    foreach r $letter_rows {
         set row {}
         for {set k 0} {$k < $dummies} {incr k} { lappend row dummy }
         foreach letter [split $r ""] {
