@@ -152,7 +152,7 @@ a ring alone holds no device. With a device it holds that device, its body on NE
 The device's gate pads are joined on metal1, and its sources and drains on metal2 when it has
 several of each. The ring keeps `tap_space` from everything the device and its wiring draw. A box
 smaller than that fails on `-box` with the size it needs. For the smallest nfet (`-w 0.42 -l 0.15
--nf 1`) it is 1.27 um by 1.53 um. The generator measures the device before it draws, without
+-nf 1`) it is 1.27 um by 1.53 um, which the test case guardring_box_min holds (`make tests`). The generator measures the device before it draws, without
 writing the build.
 
     krab::guardring sky130 guard_ring -type p -box {0 0 10 6} -net VSS -device nmos -w 2 -l 1 -nf 3
