@@ -231,19 +231,33 @@ proc krab::save_cell {cell dir} {
 # ---------------------------------------------------------------------------------------------
 # Reading a .mag
 
+# um per lambda
+# Magic's `tech lambda` gives lambda as "A B", A lambda to B internal units.
+proc krab::lambda_um {} {
+    lassign [tech lambda] per_lambda internal
+    return [expr {[magic::i2u 1] * $internal / double($per_lambda)}]
+}
+
 # Rectangles of some layers in um
+# Magic writes a .mag in lambda when all of its geometry lies on the lambda grid, and in half
+# lambda with a "magscale 1 2" line when it does not, so the unit is read from the file.
 proc krab::mag_rects {file layers} {
     set channel [open $file r]
     set data [read $channel]
     close $channel
+    set unit [krab::lambda_um]
     set layer ""
     set out [dict create]
     foreach name $layers { dict set out $name {} }
     foreach line [split $data \n] {
+        if {[regexp {^magscale (\d+) (\d+)$} $line -> numerator denominator]} {
+            set unit [expr {[krab::lambda_um] * $numerator / double($denominator)}]
+            continue
+        }
         if {[regexp {^<< (\S+) >>} $line -> layer]} { continue }
         if {$layer in $layers && [regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> a b c d]} {
-            dict lappend out $layer [list [expr {$a * $krab::iu}] [expr {$b * $krab::iu}] \
-                                          [expr {$c * $krab::iu}] [expr {$d * $krab::iu}]]
+            dict lappend out $layer [list [expr {$a * $unit}] [expr {$b * $unit}] \
+                                          [expr {$c * $unit}] [expr {$d * $unit}]]
         }
     }
     return $out
