@@ -22,8 +22,8 @@ proc krab::guardring {kit cell args} {
         width [krab::kit::rule ring_width] real [list [krab::kit::rule ring_min] 5] \
         net   B           any  {} \
         device none       enum $roles \
-        w     2           real $wlimits \
-        l     1           real $llimits \
+        w     2           size $wlimits \
+        l     1           size $llimits \
         nf    2           int  {1 16} \
     ] $args]
     dict with options {}

@@ -100,9 +100,9 @@ proc krab::gsnap {x} {
     return [expr {round($x / $grid) * $grid}]
 }
 
-# Test for the kit grid
-proc krab::ongrid {x} {
-    set grid [krab::kit::rule grid]
+# Test for the kit grid, or another
+proc krab::ongrid {x {grid ""}} {
+    if {$grid eq ""} { set grid [krab::kit::rule grid] }
     return [expr {abs($x / $grid - round($x / $grid)) < 1e-6}]
 }
 
@@ -141,13 +141,16 @@ proc krab::options {spec arglist} {
     dict for {name value} $out {
         lassign [dict get $kinds $name] kind limits
         switch -- $kind {
-            real {
+            real - size {
                 lassign $limits low high
                 if {![string is double -strict $value]} { error "option -$name: '$value' is not a number" }
                 if {$value <= 0} { error "option -$name: $value is not a positive size" }
                 if {$low ne "" && $value < $low - 1e-9} { error "option -$name: $value is under the minimum $low" }
                 if {$high ne "" && $value > $high + 1e-9} { error "option -$name: $value is over the maximum $high" }
                 if {![krab::ongrid $value]} { error "option -$name: $value is not on the [krab::kit::rule grid] um grid" }
+                if {$kind eq "size" && ![krab::ongrid $value [krab::kit::rule device_grid]]} {
+                    error "option -$name: $value is not on the [krab::kit::rule device_grid] um grid on which the kit's device generator draws w and l"
+                }
             }
             int {
                 lassign $limits low high
@@ -250,7 +253,10 @@ proc krab::mag_rects {file layers} {
     set out [dict create]
     foreach name $layers { dict set out $name {} }
     foreach line [split $data \n] {
-        if {[regexp {^magscale (\d+) (\d+)$} $line -> numerator denominator]} {
+        if {[string match magscale* $line]} {
+            if {![regexp {^magscale ([1-9]\d*) ([1-9]\d*)$} $line -> numerator denominator]} {
+                error "mag_rects: $file: unreadable scale line '$line'"
+            }
             set unit [expr {[krab::lambda_um] * $numerator / double($denominator)}]
             continue
         }

@@ -15,8 +15,8 @@ proc krab::pair {kit cell args} {
     # Parse options
     set options [krab::options [list \
         device  nmos     enum $roles \
-        w       2        real [list [dict get $mos wmin] 50] \
-        l       1        real [list [dict get $mos lmin] 20] \
+        w       2        size [list [dict get $mos wmin] 50] \
+        l       1        size [list [dict get $mos lmin] 20] \
         nf      2        int  {1 16} \
         units   2        int  {1 16} \
         ratio   1        int  {1 50} \

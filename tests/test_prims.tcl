@@ -415,6 +415,12 @@ namespace eval krab::test::prims {
         mirror_bad_w_under_min       w       {krab::mirror sky130 bad_m -w 0.415}
         mirror_bad_w_over_max        w       {krab::mirror sky130 bad_m -w 50.005}
         mirror_bad_w_off_grid        w       {krab::mirror sky130 bad_m -w 2.003}
+        mirror_bad_w_off_device_grid w       {krab::mirror sky130 bad_m -w 2.005}
+        mirror_bad_l_off_device_grid l       {krab::mirror sky130 bad_m -l 1.005}
+        mirror_bad_w_device_step_under_min w {krab::mirror sky130 bad_m -w 0.41}
+        mirror_bad_l_device_step_over_max l  {krab::mirror sky130 bad_m -l 20.01}
+        pair_bad_w_off_device_grid   w       {krab::pair sky130 bad_p -w 0.445}
+        guardring_bad_l_off_device_grid l    {krab::guardring sky130 bad_g -device nmos -l 0.155}
         mirror_bad_w_zero            w       {krab::mirror sky130 bad_m -w 0}
         mirror_bad_w_negative        w       {krab::mirror sky130 bad_m -w -1}
         mirror_bad_w_not_number      w       {krab::mirror sky130 bad_m -w 2u}
@@ -660,6 +666,76 @@ krab::test::case prims_short_gate_edge_builds {
     set r [krab::mirror sky130 short_gate_edge -device nmos -w 1 -l 0.26 -nf 2]
     krab::test::check {[dict keys [dict get $r ports]] eq {D0 D1 S B}} "short_gate_edge: ports [dict keys [dict get $r ports]]"
     krab::test::check {[file exists [krab::test::prims::magfile short_gate_edge]]} "short_gate_edge: no .mag"
+}
+
+# .mag unit from its scale line
+# Magic writes a .mag in lambda (0.01 um) when all its geometry is on that grid, and in half
+# lambda with "magscale 1 2" otherwise. Both case files hold the same rectangles.
+krab::test::case prims_mag_scale_both_units {
+    set here $krab::test::prims::here
+    set lambda [krab::mag_rects [file join $here cases unit_scale_lambda.mag] {nmos metal1}]
+    set half [krab::mag_rects [file join $here cases unit_scale_half_lambda.mag] {nmos metal1}]
+    foreach name {lambda half} {
+        set rects [set $name]
+        set gate [lmap v [lindex [dict get $rects nmos] 0] {krab::fmt $v}]
+        set metal [lmap v [lindex [dict get $rects metal1] 0] {krab::fmt $v}]
+        krab::test::check {$gate eq {-1.71 -0.49 1.71 0.18}} "$name: gate rectangle $gate, expected -1.71 -0.49 1.71 0.18"
+        krab::test::check {$metal eq {0 0 1 0.5}} "$name: metal1 rectangle $metal, expected 0 0 1 0.5"
+    }
+}
+krab::test::case prims_mag_scale_garbled_fails {
+    krab::test::expect_error {
+        krab::mag_rects [file join $krab::test::prims::here cases unit_scale_garbled.mag] metal1
+    } "*unreadable scale line 'magscale 1 two'*"
+}
+
+# Units drawn as asked
+# The first unit's .mag is in lambda and the others' in half lambda; the gate of every finger
+# must be w by l. The first was measured at half size before the scale line was read.
+krab::test::case prims_unit_drawn_as_asked {
+    set seen_lambda 0
+    set seen_half 0
+    foreach {role w l nf gate_layer} {
+        nmos     0.67 3.42  1 nmos
+        pmos_hvt 0.45 7.53  7 pmoshvt
+        nmos_lvt 0.44 14.87 1 nmoslvt
+        nmos     2    1     2 nmos
+    } {
+        set unit [krab::measure_unit sky130 $role $w $l $nf]
+        set file [file join $krab::build sky130 mag [dict get $unit cell].mag]
+        if {![file exists $file]} { krab::mos_unit $role $w $l $nf [file join $krab::build sky130 mag] }
+        set text [krab::test::read_file $file]
+        if {[string match "*\nmagscale 1 2\n*" $text]} { incr seen_half } else { incr seen_lambda }
+        set gates [krab::pieces [dict get [krab::mag_rects $file $gate_layer] $gate_layer]]
+        krab::test::check {[llength $gates] == $nf} "$role $w x $l: [llength $gates] gates, expected $nf"
+        foreach g $gates {
+            lassign $g x1 y1 x2 y2
+            krab::test::check {abs(($x2 - $x1) - $l) < 1e-6 && abs(($y2 - $y1) - $w) < 1e-6} \
+                "$role: a gate is [krab::fmt [expr {$y2 - $y1}]] x [krab::fmt [expr {$x2 - $x1}]] um, asked $w x $l"
+        }
+        set width [expr {[lindex [dict get $unit bbox] 2] - [lindex [dict get $unit bbox] 0]}]
+        krab::test::check {$width > $nf * $l} "$role $w x $l: unit measured [krab::fmt $width] um wide, under its $nf gates of $l"
+    }
+    krab::test::check {$seen_lambda >= 1 && $seen_half >= 1} "units in lambda: $seen_lambda, in half lambda: $seen_half; both are needed"
+}
+
+# Sizes off the device grid
+# The kit's device generator draws w and l on 0.01 um and would draw 0.445 as 0.45, so the
+# random draw's set is refused naming -w, and its neighbour naming -l.
+krab::test::case draw_offgrid_size_refused {
+    krab::test::prims::fails_clean draw_offgrid_w {krab::mirror sky130 draw_offgrid_w -device pmos_hvt -w 0.445 -l 7.525 -nf 7 -units 4 -ratio 1:5:6:6 -pattern centroid -rows 1 -dummies 0 -diode 0 -ring 3.465} \
+        "option -w: 0.445 is not on the 0.01 um grid on which the kit's device generator draws w and l"
+    krab::test::prims::fails_clean draw_offgrid_l {krab::mirror sky130 draw_offgrid_l -device pmos_hvt -w 0.45 -l 7.525 -nf 7 -units 1 -ratio 1:5 -dummies 0 -diode 0} \
+        "option -l: 7.525 is not on the 0.01 um grid on which the kit's device generator draws w and l"
+    krab::test::prims::fails_clean draw_offgrid_pair {krab::pair sky130 draw_offgrid_pair -w 2 -l 1.005} "option -l: 1.005 is not on the 0.01 um grid*"
+    krab::test::prims::fails_clean draw_offgrid_ring {krab::guardring sky130 draw_offgrid_ring -device nmos -w 2.005} "option -w: 2.005 is not on the 0.01 um grid*"
+}
+
+# The narrow set of the random draw
+# Its sizes are off the device grid, so it is refused; its drawn neighbour is a gallery cell.
+krab::test::case draw_narrow_nfet_set_refused {
+    krab::test::prims::fails_clean draw_narrow {krab::mirror sky130 draw_narrow -device nmos -w 0.665 -l 3.415 -nf 1 -units 12 -ratio 7:1:7 -pattern centroid -rows 2 -dummies 1 -diode 0 -ring 4.915} \
+        "option -w: 0.665 is not on the 0.01 um grid*"
 }
 
 # Same bytes from a second Magic process

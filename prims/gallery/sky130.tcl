@@ -27,6 +27,15 @@ lappend cells \
     guard_ring_n_vdd              {krab::guardring sky130 guard_ring_n_vdd -type n -box {0 0 3 2.51} -net VDD -device pmos -w 1 -l 0.15 -nf 3} \
     guard_ring_min                {krab::guardring sky130 guard_ring_min -type p -box {0 0 1.27 1.53} -width 0.41 -device nmos -w 0.42 -l 0.15 -nf 1}
 
+# Regression cells from the random draw
+# The draw's narrow n-type sets, moved onto the 0.01 um device grid, and their neighbours: units
+# that Magic writes in lambda, and a pfet unit at the grid step next to a refused size.
+lappend cells \
+    draw_nfet_mirror_narrow_centroid  {krab::mirror sky130 draw_nfet_mirror_narrow_centroid -device nmos -w 0.67 -l 3.42 -nf 1 -units 12 -ratio 7:1:7 -pattern centroid -rows 2 -dummies 1 -diode 0 -ring 4.915} \
+    draw_nfet_mirror_narrow_nf9       {krab::mirror sky130 draw_nfet_mirror_narrow_nf9 -device nmos -w 0.91 -l 10.16 -nf 9 -units 1 -ratio 1:3 -pattern interdigitated -rows 1 -dummies 2 -diode 0 -ring 1.355} \
+    draw_nfet_lvt_pair_lambda_unit    {krab::pair sky130 draw_nfet_lvt_pair_lambda_unit -device nmos_lvt -w 0.67 -l 3.42 -nf 1 -units 2 -ratio 3 -pattern interdigitated} \
+    draw_pfet_hvt_mirror_device_grid  {krab::mirror sky130 draw_pfet_hvt_mirror_device_grid -device pmos_hvt -w 0.45 -l 7.53 -nf 7 -units 1 -ratio 1:4 -pattern centroid -dummies 0 -diode 0 -ring 3.465}
+
 # Draw every cell, then write its GDS
 # Magic exits 0 after a script error, so an error is caught and exits 1.
 set gdsdir [file join $krab::build $kit gds]

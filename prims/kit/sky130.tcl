@@ -33,9 +33,12 @@ namespace eval ::krab::kit::sky130 {
     # via2 (0.28 + 2 x 0.045, via2.4). route_pitch is bus_w plus the metal2 spacing with margin.
     # col_w and col_pitch are met3.1 and met3.2 on twice the route pitch. riser_w is as wide as
     # the device's own metal1 stripes. m1_overlap is how far a dummy's shorting metal1 reaches
-    # down into its stripes. m1_area is met1.6, in um2.
+    # down into its stripes. m1_area is met1.6, in um2. device_grid is the grid on which the kit's
+    # device generator draws w and l: it works in lambda, 0.01 um, and draws a size between two
+    # steps one step larger, so the generators refuse such a size.
     variable rules {
         grid        0.005
+        device_grid 0.01
         unit_space  0.27
         tap_space   0.27
         ring_width  0.50

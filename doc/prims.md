@@ -54,10 +54,17 @@ has no stub. Each port is labelled in the cell on the layer and rectangle given.
 | option kind | checks |
 |---|---|
 | size in um | a number, above 0, within the range, on the kit grid (0.005 um on SKY130) |
+| device size in um (-w, -l) | as a size, and also on the grid on which the kit's device generator draws (0.01 um on SKY130) |
 | count | an integer within the range |
 | choice | one of the values listed |
 
 An unknown option fails with the list of options, and an option without a value fails too.
+
+The device grid is coarser than the kit grid because SKY130's device generator works in lambda,
+0.01 um. Given a width or length between two of its steps, it draws the next step up, so a unit
+asked at 0.445 x 7.525 um comes out 0.45 x 7.53 um and no longer matches its schematic. The
+generators refuse such a size, for example
+`option -w: 0.445 is not on the 0.01 um grid on which the kit's device generator draws w and l`.
 
 ## Mirror
 
@@ -180,6 +187,7 @@ The rule values of SKY130 that set a cell's geometry, in um:
 | rule | value | what it is |
 |---|---|---|
 | grid | 0.005 | the grid every size and coordinate is on |
+| device_grid | 0.01 | the grid of -w and -l, on which the kit's device generator draws |
 | unit_space | 0.27 | space between the outlines of two units of a row (diffusion spacing) |
 | tap_space | 0.27 | space between a guard ring and the one device it encloses (diffusion to tap) |
 | ring_width | 0.50 | default tap width of a ring |
@@ -202,7 +210,9 @@ draws gate contacts below the stripes as well (on SKY130 an nfet at -l 0.15 and 
 -l 0.25 with two fingers have them, an nfet at -l 0.26 has not), where the array's
 wiring would short them, so a mirror or a pair with such a unit fails on `-l` and writes nothing.
 Give a longer `-l` or `-nf 1`. The generator reads the unit's metal1 back from
-its .mag to find the source and drain stripes and the gate pads. Units sit in rows at a pitch of
+its .mag to find the source and drain stripes and the gate pads. Magic writes that .mag in lambda
+when all of the unit lies on the lambda grid and in half lambda otherwise, and the reader takes the
+unit from the file's magscale line. Units sit in rows at a pitch of
 the unit's width plus `unit_space`.
 
 From left to right a cell holds the ring, a margin, the units, a margin, the metal3 columns, a

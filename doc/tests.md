@@ -38,7 +38,7 @@ Magic exits 0 on a script that fails, so `make tests` also fails when the summar
 
 | file | what it checks | needs |
 |---|---|---|
-| tests/test_prims.tcl | krab::mirror, krab::pair and krab::guardring. Each bad option value (malformed, or one grid step of 0.005 um or one count past a limit) fails naming the option and writes no file. The made-up kit nokit and the kit sg13g2 fail with a message that says so. A cell's ports agree in the returned dict, the .sym pins and the .mag port labels. Interdigitated and common-centroid mirrors of the same units have the same device count and width per branch, in the .mag and in the .sch. The branch centroids of a common-centroid cell, from the drawn unit instances, agree within 0.005 um. The same arguments give the same bytes. Each guard ring is closed and in one piece, and a ring that encloses a device has that device in its schematic with its body on the ring's net. The smallest box for a device builds, one grid step less fails. Short gates with several fingers, whose gate contacts the kit draws below the stripes, are refused by the mirror and the pair. Cell sizes and metal3 ports sit on the route grid. | Magic with the sky130A tech |
+| tests/test_prims.tcl | krab::mirror, krab::pair and krab::guardring. Each bad option value (malformed, or one grid step of 0.005 um or one count past a limit, or -w and -l one step of 0.01 um, the device grid, past a limit or between two of its steps) fails naming the option and writes no file. The .mag reader takes its unit from the file's magscale line, in lambda or half lambda, and fails on a scale line it can't read. Units come out with gates of the w and l asked, from .mag files in both units. The random draw's sets with sizes off the device grid are refused naming -w or -l. The made-up kit nokit and the kit sg13g2 fail with a message that says so. A cell's ports agree in the returned dict, the .sym pins and the .mag port labels. Interdigitated and common-centroid mirrors of the same units have the same device count and width per branch, in the .mag and in the .sch. The branch centroids of a common-centroid cell, from the drawn unit instances, agree within 0.005 um. The same arguments give the same bytes. Each guard ring is closed and in one piece, and a ring that encloses a device has that device in its schematic with its body on the ring's net. The smallest box for a device builds, one grid step less fails. Short gates with several fingers, whose gate contacts the kit draws below the stripes, are refused by the mirror and the pair. Cell sizes and metal3 ports sit on the route grid. | Magic with the sky130A tech |
 | tests/test_xschem.tcl | prims/xschem.tcl, which writes the primitives' symbols and schematics, and prims/netlist.sh, which netlists them and the benches. A stand-in xschem reaches the checks of netlist.sh that the real xschem never trips. | xschem, the kits' symbols under `$PDK_ROOT` |
 | tests/test_mirror_bench.tcl | the wiring and the arithmetic of the mirror bench prims/bench/tb_mirror_ratio.sch, netlisted against device-less symbols and run on the ideal stand-ins of tests/cases/mirror_bench_fixture.spice | xschem, ngspice |
 | tests/test_pair_bench.tcl | the same for the pair bench prims/bench/tb_pair_ratio.sch, on the stand-ins of tests/cases/pair_bench_fixture.spice | xschem, ngspice |
