@@ -22,6 +22,8 @@ namespace eval krab::test::prims {
         nfet_mirror_1_1_centroid   {krab::mirror sky130 nfet_mirror_1_1_centroid -device nmos -w 2 -l 1 -nf 2 -ratio 1:1 -units 2 -pattern centroid}
         nfet_mirror_1_3_interdigitated {krab::mirror sky130 nfet_mirror_1_3_interdigitated -device nmos -w 2 -l 1 -nf 2 -ratio 1:3 -units 2 -pattern interdigitated}
         nfet_mirror_1_3_centroid   {krab::mirror sky130 nfet_mirror_1_3_centroid -device nmos -w 2 -l 1 -nf 2 -ratio 1:3 -units 2 -pattern centroid}
+        nfet_mirror_3_3_1_centroid {krab::mirror sky130 nfet_mirror_3_3_1_centroid -device nmos -w 2 -l 1 -nf 2 -ratio 3:3:1 -units 1 -pattern centroid}
+        pfet_mirror_1_1_1_units3_centroid {krab::mirror sky130 pfet_mirror_1_1_1_units3_centroid -device pmos -w 1 -l 0.5 -nf 2 -ratio 1:1:1 -units 3 -pattern centroid}
     }
     variable results [dict create]
     variable saved_build ""
@@ -642,6 +644,184 @@ krab::test::case mirror_centroid_interdigitated_report {
             krab::test::check {[lindex [dict get $c $net] 2] == $n} "$cell: branch $net has [lindex [dict get $c $net] 2] drawn units, expected $n"
         }
     }
+}
+
+krab::test::case mirror_centroid_3_3_1_one_row {
+    krab::test::prims::centroid_case nfet_mirror_3_3_1_centroid {D0 D1 D2} {3 3 1}
+}
+krab::test::case mirror_centroid_1_1_1_units3_one_row {
+    krab::test::prims::centroid_case pfet_mirror_1_1_1_units3_centroid {D0 D1 D2} {3 3 3}
+}
+
+# Centroid rule refusals of the generators
+krab::test::case pair_centroid_two_odd_refused {
+    krab::test::prims::fails_clean bad_p {krab::pair sky130 bad_p -units 1 -ratio 3} \
+        "option -pattern: a common-centroid row needs an odd number of branches of odd unit count*unit counts 1, 3 (from -ratio and -units), where branches A and B are odd."
+}
+krab::test::case pair_centroid_rows2_odd_refused {
+    krab::test::prims::fails_clean bad_p {krab::pair sky130 bad_p -units 1 -ratio 2 -rows 2} \
+        "option -pattern: a common-centroid pattern in two rows (-rows 2) needs an even unit count*unit counts 1, 2 (from -ratio and -units), where branch A is odd."
+}
+krab::test::case mirror_centroid_two_single_refused {
+    krab::test::prims::fails_clean bad_m {krab::mirror sky130 bad_m -ratio 1:1:3 -units 1 -pattern centroid} \
+        "option -pattern: a common-centroid row allows at most one branch of a single unit*where branches A and B have one unit."
+}
+
+# Branches off the centre of letter rows
+# A branch is centred when twice its position sum is its count times the row length less one, in
+# x and, over the rows, in y. Integers only, so the check is exact.
+proc krab::test::prims::off_centre {rows counts} {
+    set length [string length [lindex $rows 0]]
+    set height [llength $rows]
+    set off {}
+    set i 0
+    foreach count $counts {
+        set letter [krab::letter $i]
+        set have 0; set sum_x 0; set sum_y 0
+        set y 0
+        foreach row $rows {
+            if {[string length $row] != $length} { error "rows $rows differ in length" }
+            for {set x 0} {$x < $length} {incr x} {
+                if {[string index $row $x] eq $letter} { incr have; incr sum_x $x; incr sum_y $y }
+            }
+            incr y
+        }
+        if {$have != $count} { error "rows $rows have $have units of branch $letter, not $count" }
+        if {2 * $sum_x != $count * ($length - 1) || 2 * $sum_y != $count * ($height - 1)} { lappend off $letter }
+        incr i
+    }
+    set units [tcl::mathop::+ {*}$counts]
+    if {$length * $height != $units} { error "rows $rows hold letters of no branch (counts $counts)" }
+    return $off
+}
+
+# Centre check cases
+# Each row is one unit moved by one place from a centred one, in both orders.
+krab::test::case pattern_off_centre_cases {
+    foreach {rows counts want} {
+        ABBA      {2 2}   {}
+        BABA      {2 2}   {A B}
+        ABAB      {2 2}   {A B}
+        BAAB      {2 2}   {}
+        ABBCAAB   {3 3 1} {}
+        ABCBAAB   {3 3 1} {B C}
+        ABBACAB   {3 3 1} {A C}
+        {AB BA}   {2 2}   {}
+        {AB AB}   {2 2}   {A B}
+        {BA BA}   {2 2}   {A B}
+        {AA BB}   {2 2}   {A B}
+        {BB AA}   {2 2}   {A B}
+    } {
+        set off [krab::test::prims::off_centre $rows $counts]
+        krab::test::check {$off eq $want} "rows $rows: off centre [list $off], expected [list $want]"
+    }
+}
+krab::test::case pattern_off_centre_garbled_fails {
+    krab::test::expect_error {krab::test::prims::off_centre {AB A} {2 1}} "*differ in length*"
+    krab::test::expect_error {krab::test::prims::off_centre {ABC} {1 1}} "*letters of no branch*"
+    krab::test::expect_error {krab::test::prims::off_centre {AAB} {1 2}} "*2 units of branch A, not 1*"
+}
+
+# Centroid rows without drawing
+krab::test::case pattern_centroid_palindromes_kept {
+    foreach {counts rows want} {
+        {2 2}   1 {ABBA}
+        {1 8}   1 {BBBBABBBB}
+        {2 6}   1 {BABBBBAB}
+        {4 2}   1 {ABAABA}
+        {2 2}   2 {AB BA}
+        {4 4}   2 {ABAB BABA}
+        {2 2 6} 2 {CABCC CCBAC}
+    } {
+        set have [krab::pattern_rows centroid $counts $rows]
+        krab::test::check {$have eq $want} "counts $counts in $rows rows give [list $have], not [list $want]"
+    }
+}
+krab::test::case pattern_centroid_three_odd_drawn {
+    foreach {counts want} {
+        {3 3 1}   {ABBCAAB}
+        {3 3 3}   {ABCCABBCA}
+        {1 3 3 2} {DBCCABBCD}
+    } {
+        set have [krab::pattern_rows centroid $counts 1]
+        krab::test::check {$have eq $want} "counts $counts give [list $have], not [list $want]"
+        krab::test::check {[krab::test::prims::off_centre $have $counts] eq {}} "counts $counts: $have is off centre"
+    }
+}
+krab::test::case pattern_centroid_two_odd_refused {
+    krab::test::expect_error {krab::pattern_rows centroid {1 3} 1} \
+        "option -pattern: a common-centroid row needs an odd number of branches of odd unit count, or none, as a branch of odd count is centred only in a row of odd length. No such row exists for unit counts 1, 3 (from -ratio and -units), where branches A and B are odd."
+    krab::test::expect_error {krab::pattern_rows centroid {3 2 5 3 3} 1} "*where branches A, C, D and E are odd."
+}
+krab::test::case pattern_centroid_two_single_refused {
+    krab::test::expect_error {krab::pattern_rows centroid {1 3 1} 1} \
+        "option -pattern: a common-centroid row allows at most one branch of a single unit, as that unit must sit on the centre. No such row exists for unit counts 1, 3, 1 (from -ratio and -units), where branches A and C have one unit."
+}
+krab::test::case pattern_centroid_rows2_odd_refused {
+    krab::test::expect_error {krab::pattern_rows centroid {2 3} 2} \
+        "option -pattern: a common-centroid pattern in two rows (-rows 2) needs an even unit count in every branch, as a branch is centred between the rows only with as many units in each. No such pattern exists for unit counts 2, 3 (from -ratio and -units), where branch B is odd."
+    krab::test::expect_error {krab::pattern_rows centroid {3 3 1} 2} "*where branches A, B and C are odd."
+}
+
+# Search bound
+# Counts 3, 3, 1 take 32 steps, so 31 steps are one short.
+krab::test::case pattern_centroid_search_bound {
+    set have [krab::pattern_rows centroid {3 3 1} 1 32]
+    krab::test::check {$have eq {ABBCAAB}} "counts 3, 3, 1 in 32 steps give [list $have]"
+    krab::test::expect_error {krab::pattern_rows centroid {3 3 1} 1 31} \
+        "option -pattern: no centred common-centroid row was found within the bound of 31 search steps for unit counts 3, 3, 1 (from -ratio and -units). Counts with at most one odd branch always give one, for example with -units 2."
+}
+
+# Every list of 2 to 4 branches of 1 to 7 units
+# A list the rules admit is drawn centred or refused as not found within the bound, which counts as
+# a miss. A list they refuse fails with its rule.
+proc krab::test::prims::count_lists {branches most} {
+    if {$branches == 0} { return {{}} }
+    set out {}
+    foreach rest [count_lists [expr {$branches - 1}] $most] {
+        for {set k 1} {$k <= $most} {incr k} { lappend out [concat $rest $k] }
+    }
+    return $out
+}
+krab::test::case pattern_centroid_sweep {
+    set tally [dict create drawn 0 searched 0 rule 0 bound 0]
+    set misses {}
+    foreach branches {2 3 4} {
+        foreach counts [krab::test::prims::count_lists $branches 7] {
+            set odd 0; set single 0
+            foreach count $counts { incr odd [expr {$count % 2}]; incr single [expr {$count == 1}] }
+            foreach rows {1 2} {
+                if {$rows == 2 && $odd} {
+                    set rule "*in two rows (-rows 2) needs an even unit count*"
+                } elseif {$rows == 1 && $odd % 2 == 0 && $odd} {
+                    set rule "*needs an odd number of branches of odd unit count*"
+                } elseif {$rows == 1 && $single > 1} {
+                    set rule "*at most one branch of a single unit*"
+                } else {
+                    set rule ""
+                }
+                set failed [catch {krab::pattern_rows centroid $counts $rows} have]
+                if {$rule ne ""} {
+                    krab::test::check {$failed && [string match $rule $have]} \
+                        "counts $counts in $rows rows: expected the refusal $rule, got [list $have]"
+                    dict incr tally rule
+                } elseif {$failed} {
+                    krab::test::check {[string match "*no centred common-centroid row was found within the bound*" $have]} \
+                        "counts $counts in $rows rows: refused with [list $have]"
+                    dict incr tally bound
+                    lappend misses $counts
+                } else {
+                    krab::test::check {[llength $have] == $rows} "counts $counts: [llength $have] rows, not $rows"
+                    set off [krab::test::prims::off_centre $have $counts]
+                    krab::test::check {$off eq {}} "counts $counts in $rows rows: $have has branches $off off centre"
+                    dict incr tally drawn
+                    if {$odd > 1} { dict incr tally searched }
+                }
+            }
+        }
+    }
+    puts "# centroid sweep: [dict get $tally drawn] drawn centred ([dict get $tally searched] of them searched rows), [dict get $tally rule] refused by a rule, [dict get $tally bound] not found within the bound"
+    krab::test::check {![llength $misses]} "not found within the bound: $misses"
 }
 
 # Short gates with several fingers
