@@ -27,6 +27,11 @@ lappend cells \
     guard_ring_n_vdd              {krab::guardring sky130 guard_ring_n_vdd -type n -box {0 0 3 2.51} -net VDD -device pmos -w 1 -l 0.15 -nf 3} \
     guard_ring_min                {krab::guardring sky130 guard_ring_min -type p -box {0 0 1.27 1.53} -width 0.41 -device nmos -w 0.42 -l 0.15 -nf 1}
 
+# Regression cells from the random draw
+lappend cells \
+    nfet_mirror_3_3_1_centroid        {krab::mirror sky130 nfet_mirror_3_3_1_centroid -device nmos -w 2 -l 1 -nf 2 -ratio 3:3:1 -units 1 -pattern centroid} \
+    pfet_mirror_1_1_1_units3_centroid {krab::mirror sky130 pfet_mirror_1_1_1_units3_centroid -device pmos -w 1 -l 0.5 -nf 2 -ratio 1:1:1 -units 3 -pattern centroid}
+
 # Draw every cell, then write its GDS
 # Magic exits 0 after a script error, so an error is caught and exits 1.
 set gdsdir [file join $krab::build $kit gds]
