@@ -73,7 +73,7 @@ line. Branch i has k_i × units unit devices for a ratio k0:k1:k2...
 | -ratio | branch ratio, numbers joined by colons | 2 to 8 branches, each 1 to 50 | 1:1 |
 | -units | unit devices per ratio step | 1 to 16 | 1 |
 | -pattern | interdigitated, centroid, or explicit rows such as ABBA/BAAB | see Patterns | interdigitated |
-| -rows | rows of a centroid pattern | 1 or 2 | 1 |
+| -rows | rows of a centroid pattern | 1 or 2, see Patterns | 1 |
 | -dummies | dummy units at each row end | 0 to 2 | 1 |
 | -diode | 1 ties the gate line to D0 | 0 or 1 | 1 |
 | -ring | guard ring tap width, um | the adapter's ring_min to 5 | the adapter's ring_width |
@@ -104,7 +104,7 @@ sources.
 | -units | unit devices of device 1 | 1 to 16 | 2 |
 | -ratio | K, device 2 has K times the units of device 1 | 1 to 50 | 1 |
 | -pattern | centroid, interdigitated, or explicit rows such as ABBA/BAAB | see Patterns | centroid |
-| -rows | rows of a centroid pattern | 1 or 2 | 1 |
+| -rows | rows of a centroid pattern | 1 or 2, see Patterns | 1 |
 | -dummies | dummy units at each row end | 0 to 2 | 1 |
 | -share | what the two devices share | source or gate | source |
 | -ring | guard ring tap width, um | the adapter's ring_min to 5 | the adapter's ring_width |
@@ -226,25 +226,62 @@ whole cell and get a well (n tap) ring. B is labelled on the metal1 of the ring'
 ## Patterns
 
 The pattern puts letters in rows. Letter A is the first branch (D0 of a mirror, device 1 of a
-pair), B the second, and so on. The dummies are added at both ends of each row afterwards.
+pair), B the second, and so on. A branch's unit count is k × units for ratio step k of a mirror,
+and units or ratio × units for device 1 or 2 of a pair. The dummies are added at both ends of each
+row afterwards.
 
 | pattern | rows | rule | example |
 |---|---|---|---|
 | interdigitated | 1 | unit k of a branch of c units sits at (k + 1/2)/c of the row, ties in branch order | counts 2 and 2 give ABAB |
 | centroid | 1 | each branch halved and interleaved, then mirrored into one palindrome row, an odd branch at the centre | counts 2 and 2 give ABBA, 1 and 8 give BBBBABBBB |
+| centroid | 1, three or more odd branches | a palindrome around a searched central block, described below | counts 3, 3 and 1 give ABBCAAB |
 | centroid | 2 | each branch halved and interleaved into the first row, the second row is its mirror image | counts 4 and 4 give ABAB/BABA |
 | letters | as written | rows of capital letters split by / | ABBA/BAAB |
 
-These patterns fail, each with a message on `-pattern` or `-rows`:
+A centroid pattern puts the centroid of every branch exactly on the centre of the array. Whether
+it can do so depends only on the unit counts, and the generator checks three rules before it
+draws. A set of counts that breaks one has no common-centroid arrangement at all, so the generator
+refuses it with a message on `-pattern` that states the rule, its reason and the counts.
+
+| rule | reason |
+|---|---|
+| with `-rows 2`, every branch has an even count | A branch is centred between the two rows only when it has as many units in each row. |
+| in one row, an odd number of branches have an odd count, or none does | In a row of N units at places 0 to N − 1, a branch of k units is centred when its places sum to k (N − 1)/2. For an odd k this is a whole number only when N is odd, and N is odd only when an odd number of branches have an odd count. |
+| in one row, at most one branch has a single unit | The unit of such a branch must sit on the centre place, and there is only one. |
+
+So a pair with `-units 1 -ratio 3` (counts 1 and 3) is refused in one row and in two, and a mirror
+with `-ratio 1:1:3 -units 1` is refused because A and B each have a single unit. With `-units 2`
+every count of a mirror or a pair is even, and both forms always draw it.
+
+| odd counts among the branches | one row | two rows |
+|---|---|---|
+| none | palindrome | mirrored rows |
+| one | palindrome, the odd branch's odd unit on the centre place | refused |
+| two, four, six or eight | refused | refused |
+| three, five or seven, at most one of a single unit | searched row | refused |
+| three, five or seven, two or more of a single unit | refused | refused |
+
+No palindrome centres three or more odd branches, yet a centred row exists in many cases. For
+counts 3, 3 and 1 the row ABBCAAB puts A at places 0, 4 and 5, B at 1, 2 and 6 and C at 3, and
+each branch's places sum to three times its count. The generator keeps most of each branch in the
+interleaved palindrome, around a central block. The block holds each odd branch's odd unit and
+the fewest pairs lent by the branches that centre it, preferring pairs from branches that have
+many. A depth-first search places the block's units so that each branch's offsets from the centre
+sum to zero, trying the interleaved letter first at each place. It counts its steps and stops
+after 200000, so the same counts give the same row on every machine. When it finds no row within
+that bound, the generator fails on `-pattern` with a message that says so. Every list of 2 to 4
+branches of 1 to 7 units that the rules admit is drawn centred, as the document "The project's own
+tests", section The centroid sweep, shows.
+
+These other patterns fail too, with a message on `-pattern` or `-rows`:
 
 | case | fails |
 |---|---|
 | interdigitated with -rows 2 | always |
-| centroid in one row | two or more branches with an odd count |
-| centroid in two rows | any branch with an odd count |
 | explicit rows | anything but rows of capital letters split by /, rows of unequal length, a branch whose letter count is not its unit count, a letter of no branch |
 
-Explicit rows ignore `-rows`.
+Explicit rows are your own arrangement. The generator draws them as written, checks only their
+letters and counts, not their centroids, and ignores `-rows`.
 
 ## Symbol and schematic
 

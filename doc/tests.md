@@ -38,7 +38,7 @@ Magic exits 0 on a script that fails, so `make tests` also fails when the summar
 
 | file | what it checks | needs |
 |---|---|---|
-| tests/test_prims.tcl | krab::mirror, krab::pair and krab::guardring. Each bad option value (malformed, or one grid step of 0.005 um or one count past a limit) fails naming the option and writes no file. The made-up kit nokit and the kit sg13g2 fail with a message that says so. A cell's ports agree in the returned dict, the .sym pins and the .mag port labels. Interdigitated and common-centroid mirrors of the same units have the same device count and width per branch, in the .mag and in the .sch. The branch centroids of a common-centroid cell, from the drawn unit instances, agree within 0.005 um. The same arguments give the same bytes. Each guard ring is closed and in one piece, and a ring that encloses a device has that device in its schematic with its body on the ring's net. The smallest box for a device builds, one grid step less fails. Short gates with several fingers, whose gate contacts the kit draws below the stripes, are refused by the mirror and the pair. Cell sizes and metal3 ports sit on the route grid. | Magic with the sky130A tech |
+| tests/test_prims.tcl | krab::mirror, krab::pair and krab::guardring. Each bad option value (malformed, or one grid step of 0.005 um or one count past a limit) fails naming the option and writes no file. The made-up kit nokit and the kit sg13g2 fail with a message that says so. A cell's ports agree in the returned dict, the .sym pins and the .mag port labels. Interdigitated and common-centroid mirrors of the same units have the same device count and width per branch, in the .mag and in the .sch. The branch centroids of a common-centroid cell, from the drawn unit instances, agree within 0.005 um. The centroid rows of krab::pattern_rows, without drawing, put every branch exactly on the centre (a check of the letter rows, itself tested on rows with one unit moved by one place). Each of the three centroid rules refuses its counts with its message, in the generators and in krab::pattern_rows, three odd branches in one row are drawn, and a search one step short of its need fails naming the bound. A sweep tries every list of 2 to 4 branches of 1 to 7 units (see below). The same arguments give the same bytes. Each guard ring is closed and in one piece, and a ring that encloses a device has that device in its schematic with its body on the ring's net. The smallest box for a device builds, one grid step less fails. Short gates with several fingers, whose gate contacts the kit draws below the stripes, are refused by the mirror and the pair. Cell sizes and metal3 ports sit on the route grid. | Magic with the sky130A tech |
 | tests/test_xschem.tcl | prims/xschem.tcl, which writes the primitives' symbols and schematics, and prims/netlist.sh, which netlists them and the benches. A stand-in xschem reaches the checks of netlist.sh that the real xschem never trips. | xschem, the kits' symbols under `$PDK_ROOT` |
 | tests/test_mirror_bench.tcl | the wiring and the arithmetic of the mirror bench prims/bench/tb_mirror_ratio.sch, netlisted against device-less symbols and run on the ideal stand-ins of tests/cases/mirror_bench_fixture.spice | xschem, ngspice |
 | tests/test_pair_bench.tcl | the same for the pair bench prims/bench/tb_pair_ratio.sch, on the stand-ins of tests/cases/pair_bench_fixture.spice | xschem, ngspice |
@@ -51,6 +51,20 @@ Every file except tests/test_prims.tcl is plain Tcl and also runs under tclsh. U
 tests/test_prims.tcl fails its case prims_inside_magic and every case that draws. A missing tool
 fails the cases that need it, and no case is skipped. Fixed inputs (.mag files, stand-in decks, the
 budget's decks) are in tests/cases/.
+
+## The centroid sweep
+
+The case pattern_centroid_sweep calls krab::pattern_rows with `-pattern centroid` on every list of
+2 to 4 branches of 1 to 7 units, in one row and in two. The test decides by the rules of the
+document "Layout primitives: user guide", section Patterns, which lists are refused. A refused list
+must fail with its rule's message. An admitted list must give rows that centre every branch
+exactly, or fail as not found within the search bound, which the case counts and then fails on.
+
+| count lists | calls, in one row and in two | drawn centred | of them searched rows | refused by a rule | not found within the bound |
+|---|---|---|---|---|---|
+| 2793 | 5586 | 1500 | 702 | 4086 | 0 |
+
+Made by `KRAB_TESTS=test_prims.tcl make tests` at commit 1becb5c.
 
 ## The multiplier check
 
