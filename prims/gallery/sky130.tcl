@@ -36,6 +36,11 @@ lappend cells \
     draw_nfet_lvt_pair_lambda_unit    {krab::pair sky130 draw_nfet_lvt_pair_lambda_unit -device nmos_lvt -w 0.67 -l 3.42 -nf 1 -units 2 -ratio 3 -pattern interdigitated} \
     draw_pfet_hvt_mirror_device_grid  {krab::mirror sky130 draw_pfet_hvt_mirror_device_grid -device pmos_hvt -w 0.45 -l 7.53 -nf 7 -units 1 -ratio 1:4 -pattern centroid -dummies 0 -diode 0 -ring 3.465}
 
+# Three odd branches in one centroid row
+lappend cells \
+    nfet_mirror_3_3_1_centroid        {krab::mirror sky130 nfet_mirror_3_3_1_centroid -device nmos -w 2 -l 1 -nf 2 -ratio 3:3:1 -units 1 -pattern centroid} \
+    pfet_mirror_1_1_1_units3_centroid {krab::mirror sky130 pfet_mirror_1_1_1_units3_centroid -device pmos -w 1 -l 0.5 -nf 2 -ratio 1:1:1 -units 3 -pattern centroid}
+
 # Draw every cell, then write its GDS
 # Magic exits 0 after a script error, so an error is caught and exits 1.
 set gdsdir [file join $krab::build $kit gds]
