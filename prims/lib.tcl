@@ -326,12 +326,14 @@ proc krab::mos_unit {role w l nf magdir} {
     }
 
     # Save it in this build folder
-    # An earlier call may have drawn it for another folder.
+    # An earlier call may have drawn it for another folder. The path written now is returned as
+    # saved, so that the array can take it back when it refuses.
+    set saved ""
     if {![file exists [file join $magdir $name.mag]]} {
         cellname timestamp $name 1
         set here [cellname list self]
         load $name
-        krab::save_cell $name $magdir
+        set saved [krab::save_cell $name $magdir]
         load $here
     }
     addpath $magdir
@@ -364,7 +366,7 @@ proc krab::mos_unit {role w l nf magdir} {
         error "mos_unit: $name has [llength $sd] source/drain stripes, expected [expr {$nf + 1}]"
     }
     if {[llength $gates] < 1} { error "mos_unit: $name has no gate contact pad" }
-    return [dict create cell $name bbox $bbox sd $sd gates $gates]
+    return [dict create cell $name bbox $bbox sd $sd gates $gates saved $saved]
 }
 
 # Measure a unit without writing the build
@@ -405,22 +407,19 @@ proc krab::check_top_gates {unit l nf} {
 # ---------------------------------------------------------------------------------------------
 # Unit array
 
-# Draw rows of units with buses, columns and ring
+# Draw rows of units with buses, columns, ring and taps
 proc krab::unit_array {unit_cell space rows bulk type ring order} {
     # Read rules and unit geometry
     set route_pitch [krab::kit::rule route_pitch]
     set bus_w       [krab::kit::rule bus_w]
     set col_w       [krab::kit::rule col_w]
-    set col_pitch   [krab::kit::rule col_pitch]
-    set margin      [krab::kit::rule margin]
     set riser_w     [krab::kit::rule riser_w]
     set m1_overlap  [krab::kit::rule m1_overlap]
+    set tap_w       [krab::kit::rule ring_min]
     set L1 [krab::kit::layer m1]
     set L2 [krab::kit::layer m2]
     set L3 [krab::kit::layer m3]
     lassign [dict get $unit_cell bbox] ux1 uy1 ux2 uy2
-    set unit_width [expr {$ux2 - $ux1}]
-    set unit_pitch [krab::gsnap [expr {$unit_width + $space}]]
     set sd [dict get $unit_cell sd]
     set gates [dict get $unit_cell gates]
     set gx1 [lindex [lindex $gates 0] 0]
@@ -429,51 +428,41 @@ proc krab::unit_array {unit_cell space rows bulk type ring order} {
     foreach g $gates { set gy1 [expr {min($gy1, [lindex $g 1])}]; set gy2 [expr {max($gy2, [lindex $g 3])}] }
     set sdy1 [lindex [lindex $sd 0] 1]
     set sdy2 [lindex [lindex $sd 0] 3]
-    set ncol [llength $order]
     set nunits [llength [lindex $rows 0]]
     foreach row $rows {
         if {[llength $row] != $nunits} { error "unit_array: rows of unequal length" }
     }
 
-    # Place units and columns in x
-    set x0 [krab::gsnap [expr {ceil(($ring + $margin) / $route_pitch) * $route_pitch}]]
-    set unit_x {}
-    for {set k 0} {$k < $nunits} {incr k} { lappend unit_x [expr {$x0 - $ux1 + $k * $unit_pitch}] }
-    set units_end [expr {[lindex $unit_x end] + $ux2}]
-    set colx0 [expr {ceil(($units_end + $margin + $col_w / 2.0) / $route_pitch) * $route_pitch}]
-    set colx [dict create]
-    set k 0
-    foreach net $order { dict set colx $net [krab::gsnap [expr {$colx0 + $k * $col_pitch}]]; incr k }
-    # Width and height are whole route pitches, so that cells abut on the route grid.
-    set width [krab::gsnap [expr {ceil(($colx0 + ($ncol - 1) * $col_pitch + $col_w / 2.0 + $margin + $ring) / $route_pitch - 1e-9) * $route_pitch}]]
+    # Add taps where the latch-up reach needs them
+    # A stripe between rows comes first, then a column beside every unit as well.
+    set plan ""
+    foreach {stripes columns} {0 0 1 0 1 1} {
+        if {$stripes && !$columns && [llength $rows] < 2} continue
+        set trial [krab::array_plan $unit_cell $space $rows $ring $order $stripes $columns]
+        if {[krab::plan_in_reach $unit_cell $trial $ring]} { set plan $trial; break }
+    }
+    if {$plan eq ""} {
+        # Remove the unit written for this call
+        # The refusal then writes nothing, as a refused option does.
+        if {[dict get $unit_cell saved] ne ""} { file delete -force [dict get $unit_cell saved] }
+        error "option -w: no tap that the array can place comes within the latch-up distance\
+               ([krab::fmt [krab::kit::rule latchup_reach]] um from a tap contact) of all the diffusion of\
+               units [krab::fmt [expr {$ux2 - $ux1}]] um wide and [krab::fmt [expr {$uy2 - $uy1}]] um tall;\
+               give a smaller -w, -l or -nf"
+    }
+    set unit_x [dict get $plan unit_x]
+    set colx [dict get $plan colx]
+    set width [dict get $plan width]
+    set height [dict get $plan height]
 
-    # Rows from the bottom
-    set y [krab::gsnap [expr {ceil(($ring + $margin + $bus_w / 2.0) / $route_pitch) * $route_pitch}]]
+    # Place and wire the rows
     set units [dict create]
     set buses {}
     set r 0
-    foreach row $rows {
-        # Collect the row's nets
-        set sd_nets {}; set gate_nets {}
-        foreach unit $row {
-            if {$unit eq "dummy"} continue
-            foreach n [list [dict get $unit s] [dict get $unit d]] { if {$n ni $sd_nets} { lappend sd_nets $n } }
-            if {[dict get $unit g] ni $gate_nets} { lappend gate_nets [dict get $unit g] }
-        }
-        set sd_nets [lsort -command [list krab::by_order $order] $sd_nets]
-        set gate_nets [lsort -command [list krab::by_order $order] $gate_nets]
-
-        # Place buses and devices in y
-        set sd_bus_y [dict create]
-        foreach n $sd_nets { dict set sd_bus_y $n $y; set y [expr {$y + $route_pitch}] }
-        set unit_y [krab::gsnap [expr {$y - $route_pitch + $bus_w / 2.0 + $margin - $uy1}]]
-        set unit_top [expr {$unit_y + $uy2}]
-        set y [expr {ceil(($unit_top + $margin + $bus_w / 2.0) / $route_pitch) * $route_pitch}]
-        set gate_bus_y [dict create]
-        foreach n $gate_nets { dict set gate_bus_y $n $y; set y [expr {$y + $route_pitch}] }
-        set y [expr {$y + $route_pitch}]
-
-        # Place and wire the units
+    foreach row $rows row_plan [dict get $plan rows] {
+        set sd_bus_y [dict get $row_plan sd_bus_y]
+        set gate_bus_y [dict get $row_plan gate_bus_y]
+        set unit_y [dict get $row_plan unit_y]
         set k 0
         foreach unit $row {
             set xc [lindex $unit_x $k]
@@ -525,9 +514,6 @@ proc krab::unit_array {unit_cell space rows bulk type ring order} {
         incr r
     }
 
-    # Round the height up to the route grid
-    set height [krab::gsnap [expr {ceil(($y - $route_pitch + $margin + $ring) / $route_pitch - 1e-9) * $route_pitch}]]
-
     # Draw the metal2 buses
     # One track per net and height, from its leftmost via to its column.
     set tracks [dict create]
@@ -563,9 +549,16 @@ proc krab::unit_array {unit_cell space rows bulk type ring order} {
         dict set ports $net [list layer $L3 rect $port_rect]
     }
 
-    # Draw the ring on the bulk net
+    # Draw the ring, stripes and columns of tap on the bulk net
     set box [list 0 0 $width $height]
-    krab::ring [expr {$type eq "p" ? "n" : "p"}] $box $ring
+    set tap_type [expr {$type eq "p" ? "n" : "p"}]
+    krab::ring $tap_type $box $ring
+    foreach y [dict get $plan stripe_y] {
+        krab::kit::call tap $tap_type 0 [expr {$y - $tap_w / 2.0}] $width [expr {$y + $tap_w / 2.0}]
+    }
+    foreach x [dict get $plan tap_x] {
+        krab::kit::call tap $tap_type $x 0 [expr {$x + $tap_w}] $height
+    }
     if {$type eq "p"} {
         krab::kit::call nwell {*}[krab::grow $box [krab::kit::rule nwell_over]]
     }
@@ -573,6 +566,157 @@ proc krab::unit_array {unit_cell space rows bulk type ring order} {
     krab::label $bulk $L1 {*}$bulk_rect
     dict set ports $bulk [list layer $L1 rect $bulk_rect]
     return [dict create bbox [list 0 0 $width $top] ports $ports units $units]
+}
+
+# Place units, buses, columns and taps in um
+# Nothing is drawn, so that the reach of the taps can be tested first. With STRIPES a tap stripe
+# runs between each two rows, and with COLUMNS a tap column stands beside every unit.
+proc krab::array_plan {unit_cell space rows ring order stripes columns} {
+    # Read rules and unit geometry
+    set route_pitch [krab::kit::rule route_pitch]
+    set bus_w       [krab::kit::rule bus_w]
+    set col_w       [krab::kit::rule col_w]
+    set col_pitch   [krab::kit::rule col_pitch]
+    set margin      [krab::kit::rule margin]
+    set tap_w       [krab::kit::rule ring_min]
+    set tap_space   [krab::kit::rule tap_space]
+    lassign [dict get $unit_cell bbox] ux1 uy1 ux2 uy2
+    set unit_width [expr {$ux2 - $ux1}]
+    set ncol [llength $order]
+    set nunits [llength [lindex $rows 0]]
+
+    # Place units and columns in x
+    # A tap column keeps tap_space from the units beside it and a margin from the ring.
+    if {$columns} {
+        set unit_pitch [krab::gsnap [expr {$unit_width + 2 * $tap_space + $tap_w}]]
+        set x0 [krab::gsnap [expr {ceil(($ring + $margin + $tap_w + $tap_space) / $route_pitch) * $route_pitch}]]
+    } else {
+        set unit_pitch [krab::gsnap [expr {$unit_width + $space}]]
+        set x0 [krab::gsnap [expr {ceil(($ring + $margin) / $route_pitch) * $route_pitch}]]
+    }
+    set unit_x {}
+    for {set k 0} {$k < $nunits} {incr k} { lappend unit_x [expr {$x0 - $ux1 + $k * $unit_pitch}] }
+    set units_end [expr {[lindex $unit_x end] + $ux2}]
+    set tap_x {}
+    if {$columns} {
+        for {set k 0} {$k <= $nunits} {incr k} { lappend tap_x [expr {$x0 + $k * $unit_pitch - $tap_space - $tap_w}] }
+        set units_end [expr {[lindex $tap_x end] + $tap_w}]
+    }
+    set colx0 [expr {ceil(($units_end + $margin + $col_w / 2.0) / $route_pitch) * $route_pitch}]
+    set colx [dict create]
+    set k 0
+    foreach net $order { dict set colx $net [krab::gsnap [expr {$colx0 + $k * $col_pitch}]]; incr k }
+    # Width and height are whole route pitches, so that cells abut on the route grid.
+    set width [krab::gsnap [expr {ceil(($colx0 + ($ncol - 1) * $col_pitch + $col_w / 2.0 + $margin + $ring) / $route_pitch - 1e-9) * $route_pitch}]]
+
+    # Rows from the bottom
+    set y [krab::gsnap [expr {ceil(($ring + $margin + $bus_w / 2.0) / $route_pitch) * $route_pitch}]]
+    set row_plans {}
+    set stripe_y {}
+    set r 0
+    foreach row $rows {
+        # Collect the row's nets
+        set sd_nets {}; set gate_nets {}
+        foreach unit $row {
+            if {$unit eq "dummy"} continue
+            foreach n [list [dict get $unit s] [dict get $unit d]] { if {$n ni $sd_nets} { lappend sd_nets $n } }
+            if {[dict get $unit g] ni $gate_nets} { lappend gate_nets [dict get $unit g] }
+        }
+        set sd_nets [lsort -command [list krab::by_order $order] $sd_nets]
+        set gate_nets [lsort -command [list krab::by_order $order] $gate_nets]
+
+        # Place buses and devices in y
+        set sd_bus_y [dict create]
+        foreach n $sd_nets { dict set sd_bus_y $n $y; set y [expr {$y + $route_pitch}] }
+        set unit_y [krab::gsnap [expr {$y - $route_pitch + $bus_w / 2.0 + $margin - $uy1}]]
+        set unit_top [expr {$unit_y + $uy2}]
+        set y [expr {ceil(($unit_top + $margin + $bus_w / 2.0) / $route_pitch) * $route_pitch}]
+        set gate_bus_y [dict create]
+        foreach n $gate_nets { dict set gate_bus_y $n $y; set y [expr {$y + $route_pitch}] }
+        set y [expr {$y + $route_pitch}]
+        lappend row_plans [dict create sd_bus_y $sd_bus_y unit_y $unit_y gate_bus_y $gate_bus_y]
+
+        # Leave two route pitches for a stripe
+        # Its tap then keeps more than a margin from the via1 pads of the buses either side.
+        if {$stripes && $r < [llength $rows] - 1} {
+            lappend stripe_y $y
+            set y [expr {$y + 2 * $route_pitch}]
+        }
+        incr r
+    }
+
+    # Round the height up to the route grid
+    set height [krab::gsnap [expr {ceil(($y - $route_pitch + $margin + $ring) / $route_pitch - 1e-9) * $route_pitch}]]
+    return [dict create unit_x $unit_x rows $row_plans colx $colx width $width height $height \
+                        stripe_y $stripe_y tap_x $tap_x]
+}
+
+# Test that the taps reach every unit
+# Magic grows the tap contacts in squares, so the reach is a distance along x or y, whichever is
+# longer. The kit's latchup_reach counts from a contact's centre line, which is a tap stripe's own
+# centre line less half of ring_min at each end. A unit's diffusion is taken as its whole outline.
+proc krab::plan_in_reach {unit_cell plan ring} {
+    set reach [krab::kit::rule latchup_reach]
+    set tap_w [krab::kit::rule ring_min]
+    set inset [expr {$tap_w / 2.0}]
+    set width [dict get $plan width]
+    set height [dict get $plan height]
+    lassign [dict get $unit_cell bbox] ux1 uy1 ux2 uy2
+
+    # Reach of the ring and the stripes
+    set half [expr {$ring / 2.0}]
+    set lines [list [list $inset $half [expr {$width - $inset}] $half] \
+                    [list $inset [expr {$height - $half}] [expr {$width - $inset}] [expr {$height - $half}]] \
+                    [list $half $inset $half [expr {$height - $inset}]] \
+                    [list [expr {$width - $half}] $inset [expr {$width - $half}] [expr {$height - $inset}]]]
+    foreach y [dict get $plan stripe_y] { lappend lines [list $inset $y [expr {$width - $inset}] $y] }
+    set reaches [lmap line $lines {krab::grow $line $reach}]
+
+    # Test each unit with the columns beside it
+    # A column further away reaches less of the unit than these two.
+    set tap_x [dict get $plan tap_x]
+    foreach row_plan [dict get $plan rows] {
+        set unit_y [dict get $row_plan unit_y]
+        set k 0
+        foreach xc [dict get $plan unit_x] {
+            set near $reaches
+            foreach x [lrange $tap_x $k [expr {$k + 1}]] {
+                set centre [expr {$x + $tap_w / 2.0}]
+                lappend near [krab::grow [list $centre $inset $centre [expr {$height - $inset}]] $reach]
+            }
+            set outline [list [expr {$xc + $ux1}] [expr {$unit_y + $uy1}] [expr {$xc + $ux2}] [expr {$unit_y + $uy2}]]
+            if {![krab::covered $outline $near]} { return 0 }
+            incr k
+        }
+    }
+    return 1
+}
+
+# Test that rectangles cover a rectangle
+# Each cover cuts what is left into at most four rectangles outside it. Slivers under 1e-6 um
+# count as covered.
+proc krab::covered {rect covers} {
+    set left [list $rect]
+    foreach cover $covers {
+        lassign $cover cx1 cy1 cx2 cy2
+        set next {}
+        foreach piece $left {
+            lassign $piece x1 y1 x2 y2
+            if {$cx1 >= $x2 - 1e-6 || $cx2 <= $x1 + 1e-6 || $cy1 >= $y2 - 1e-6 || $cy2 <= $y1 + 1e-6} {
+                lappend next $piece
+                continue
+            }
+            set mx1 [expr {max($x1, $cx1)}]
+            set mx2 [expr {min($x2, $cx2)}]
+            if {$cx1 > $x1 + 1e-6} { lappend next [list $x1 $y1 $cx1 $y2] }
+            if {$cx2 < $x2 - 1e-6} { lappend next [list $cx2 $y1 $x2 $y2] }
+            if {$cy1 > $y1 + 1e-6} { lappend next [list $mx1 $y1 $mx2 $cy1] }
+            if {$cy2 < $y2 - 1e-6} { lappend next [list $mx1 $cy2 $mx2 $y2] }
+        }
+        set left $next
+        if {![llength $left]} { return 1 }
+    }
+    return [expr {[llength $left] == 0}]
 }
 
 # Compare nets by column order

@@ -33,7 +33,8 @@ namespace eval ::krab::kit::sky130 {
     # via2 (0.28 + 2 x 0.045, via2.4). route_pitch is bus_w plus the metal2 spacing with margin.
     # col_w and col_pitch are met3.1 and met3.2 on twice the route pitch. riser_w is as wide as
     # the device's own metal1 stripes. m1_overlap is how far a dummy's shorting metal1 reaches
-    # down into its stripes. m1_area is met1.6, in um2.
+    # down into its stripes. m1_area is met1.6, in um2. latchup_reach is LU.2 and LU.3, from a tap
+    # contact's centre to any diffusion. Magic grows the 0.17 um contacts by 14.915 um to check it.
     variable rules {
         grid        0.005
         unit_space  0.27
@@ -55,6 +56,7 @@ namespace eval ::krab::kit::sky130 {
         riser_w     0.23
         m1_overlap  0.05
         m1_area     0.083
+        latchup_reach 15.0
     }
 }
 
