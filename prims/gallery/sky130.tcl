@@ -27,6 +27,15 @@ lappend cells \
     guard_ring_n_vdd              {krab::guardring sky130 guard_ring_n_vdd -type n -box {0 0 3 2.51} -net VDD -device pmos -w 1 -l 0.15 -nf 3} \
     guard_ring_min                {krab::guardring sky130 guard_ring_min -type p -box {0 0 1.27 1.53} -width 0.41 -device nmos -w 0.42 -l 0.15 -nf 1}
 
+# Regression cells from the random draw
+# Latch-up reach of tall cells, from a drawn pfet pair and three cells near it. The drawn set's
+# -w 16.745 and -l 9.225 are off the kit's 0.01 um device grid, so its cell has the sizes the kit
+# drew from them, -w 16.75 and -l 9.23.
+lappend cells draw_pfet_pair_tall_rows2 {krab::pair sky130 draw_pfet_pair_tall_rows2 -device pmos -w 16.75 -l 9.23 -nf 2 -units 2 -ratio 3 -pattern centroid -rows 2 -dummies 2 -share source -ring 1.4}
+lappend cells nfet_lvt_mirror_tall_rows2 {krab::mirror sky130 nfet_lvt_mirror_tall_rows2 -device nmos_lvt -w 16 -l 4 -nf 2 -ratio 1:3 -units 2 -pattern centroid -rows 2}
+lappend cells nfet_pair_tall_tap_columns {krab::pair sky130 nfet_pair_tall_tap_columns -device nmos -w 40 -l 2 -nf 2 -units 4 -ratio 1 -pattern centroid}
+lappend cells pfet_mirror_tall_tap_columns_rows2 {krab::mirror sky130 pfet_mirror_tall_tap_columns_rows2 -device pmos -w 30 -l 2 -nf 2 -ratio 1:3 -units 2 -pattern centroid -rows 2}
+
 # Draw every cell, then write its GDS
 # Magic exits 0 after a script error, so an error is caught and exits 1.
 set gdsdir [file join $krab::build $kit gds]
