@@ -22,6 +22,10 @@ namespace eval krab::test::prims {
         nfet_mirror_1_1_centroid   {krab::mirror sky130 nfet_mirror_1_1_centroid -device nmos -w 2 -l 1 -nf 2 -ratio 1:1 -units 2 -pattern centroid}
         nfet_mirror_1_3_interdigitated {krab::mirror sky130 nfet_mirror_1_3_interdigitated -device nmos -w 2 -l 1 -nf 2 -ratio 1:3 -units 2 -pattern interdigitated}
         nfet_mirror_1_3_centroid   {krab::mirror sky130 nfet_mirror_1_3_centroid -device nmos -w 2 -l 1 -nf 2 -ratio 1:3 -units 2 -pattern centroid}
+        draw_pfet_pair_tall_rows2  {krab::pair sky130 draw_pfet_pair_tall_rows2 -device pmos -w 16.75 -l 9.23 -nf 2 -units 2 -ratio 3 -pattern centroid -rows 2 -dummies 2 -share source -ring 1.4}
+        nfet_lvt_mirror_tall_rows2 {krab::mirror sky130 nfet_lvt_mirror_tall_rows2 -device nmos_lvt -w 16 -l 4 -nf 2 -ratio 1:3 -units 2 -pattern centroid -rows 2}
+        nfet_pair_tall_tap_columns {krab::pair sky130 nfet_pair_tall_tap_columns -device nmos -w 40 -l 2 -nf 2 -units 4 -ratio 1 -pattern centroid}
+        pfet_mirror_tall_tap_columns_rows2 {krab::mirror sky130 pfet_mirror_tall_tap_columns_rows2 -device pmos -w 30 -l 2 -nf 2 -ratio 1:3 -units 2 -pattern centroid -rows 2}
     }
     variable results [dict create]
     variable saved_build ""
@@ -922,6 +926,278 @@ krab::test::case prims_on_pitch_cases {
     krab::test::check {[krab::test::prims::on_pitch 24.64 0.56]} "24.64 is 44 pitches of 0.56"
     krab::test::check {![krab::test::prims::on_pitch 24.645 0.56]} "24.645 is one grid step off the pitch"
     krab::test::check {![krab::test::prims::on_pitch 24.635 0.56]} "24.635 is one grid step off the pitch"
+}
+
+# Latch-up reach
+# Magic checks LU.2 and LU.3 by growing the tap contacts in squares and flagging any diffusion
+# left outside. These cases read the drawn cells and Magic's tech file the same way.
+
+# Total grow of a reach layer of Magic's tech, in um
+# The sky130A tech grows the contacts in steps given in nm, so that no step crosses a well edge.
+proc krab::test::prims::magic_grow {templayer} {
+    set tech [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.tech]
+    set lines [lines $tech]
+    set start [lsearch -regexp $lines "^\\s*templayer $templayer\\s"]
+    if {$start < 0} { error "$tech: no templayer $templayer" }
+    set total 0
+    foreach line [lrange $lines [expr {$start + 1}] end] {
+        if {[regexp {^\s*templayer\s} $line]} break
+        if {[regexp {^\s*grow\s+(\d+)\s*$} $line -> nm]} { incr total $nm }
+    }
+    if {$total == 0} { error "$tech: templayer $templayer has no grow step" }
+    return [expr {$total / 1000.0}]
+}
+
+# Rectangles of a cell and of its instances, in um
+# Each instance's rectangles are moved by its transform. Instances one level down only, so a
+# child with instances of its own fails.
+proc krab::test::prims::flat_rects {file layers} {
+    if {![file readable $file]} { error "flat_rects: no file $file" }
+    set out [krab::mag_rects $file $layers]
+    set unit [krab::lambda_um]
+    set uses {}
+    foreach line [lines $file] {
+        if {[regexp {^magscale (\d+) (\d+)$} $line -> numerator denominator]} {
+            set unit [expr {[krab::lambda_um] * $numerator / double($denominator)}]
+        } elseif {[regexp {^use (\S+)} $line -> cell]} {
+            lappend uses [list $cell ""]
+        } elseif {[string match "transform*" $line]} {
+            if {![regexp {^transform (-?\d+) (-?\d+) (-?\d+) (-?\d+) (-?\d+) (-?\d+)$} $line -> a b c d e f]} {
+                error "$file: unparsed transform line: $line"
+            }
+            if {![llength $uses]} { error "$file: a transform line before any use line" }
+            lset uses end 1 [list $a $b $c $d $e $f]
+        }
+    }
+    foreach use $uses {
+        lassign $use cell transform
+        if {$transform eq ""} { error "$file: the instance of $cell has no transform line" }
+        lassign $transform a b c d e f
+        set child [file join [file dirname $file] $cell.mag]
+        if {![file readable $child]} { error "flat_rects: no file $child" }
+        if {[lsearch -glob [lines $child] "use *"] >= 0} { error "$child: instances of its own are not read" }
+        dict for {layer rects} [krab::mag_rects $child $layers] {
+            foreach r $rects {
+                lassign $r x1 y1 x2 y2
+                set u1 [expr {$a * $x1 + $b * $y1 + $c * $unit}]
+                set v1 [expr {$d * $x1 + $e * $y1 + $f * $unit}]
+                set u2 [expr {$a * $x2 + $b * $y2 + $c * $unit}]
+                set v2 [expr {$d * $x2 + $e * $y2 + $f * $unit}]
+                dict lappend out $layer [list [expr {min($u1, $u2)}] [expr {min($v1, $v2)}] [expr {max($u1, $u2)}] [expr {max($v1, $v2)}]]
+            }
+        }
+    }
+    return $out
+}
+
+# Diffusion rectangles beyond the reach of every contact
+# Each contact grown by GROW covers a rectangle. A diffusion rectangle is cut at the edges of the
+# covers across it, and each piece thicker than 1e-6 um must have its centre in a cover.
+proc krab::test::prims::out_of_reach {diffusion contacts grow} {
+    set covers [lmap c $contacts {krab::grow $c $grow}]
+    set out {}
+    foreach r $diffusion {
+        lassign $r x1 y1 x2 y2
+        set xs [list $x1 $x2]; set ys [list $y1 $y2]
+        set near {}
+        set inside 0
+        foreach c $covers {
+            lassign $c cx1 cy1 cx2 cy2
+            if {$cx1 >= $x2 || $cx2 <= $x1 || $cy1 >= $y2 || $cy2 <= $y1} continue
+            if {$cx1 <= $x1 + 1e-6 && $cy1 <= $y1 + 1e-6 && $cx2 >= $x2 - 1e-6 && $cy2 >= $y2 - 1e-6} { set inside 1; break }
+            lappend near $c
+            foreach v [list $cx1 $cx2] { if {$v > $x1 + 1e-6 && $v < $x2 - 1e-6} { lappend xs $v } }
+            foreach v [list $cy1 $cy2] { if {$v > $y1 + 1e-6 && $v < $y2 - 1e-6} { lappend ys $v } }
+        }
+        if {$inside} continue
+
+        # Test the centre of each piece
+        set xs [lsort -real -unique $xs]; set ys [lsort -real -unique $ys]
+        set missed 0
+        foreach xa [lrange $xs 0 end-1] xb [lrange $xs 1 end] {
+            foreach ya [lrange $ys 0 end-1] yb [lrange $ys 1 end] {
+                set mx [expr {($xa + $xb) / 2.0}]; set my [expr {($ya + $yb) / 2.0}]
+                set hit 0
+                foreach c $near {
+                    lassign $c cx1 cy1 cx2 cy2
+                    if {$cx1 <= $mx && $mx <= $cx2 && $cy1 <= $my && $my <= $cy2} { set hit 1; break }
+                }
+                if {!$hit} { set missed 1; break }
+            }
+            if {$missed} break
+        }
+        if {$missed} { lappend out $r }
+    }
+    return $out
+}
+
+# Check that a cell keeps LU.2 and LU.3
+# p diffusion needs an n-tap contact in reach, n diffusion a p-tap contact.
+proc krab::test::prims::reach_holds {cell} {
+    set rects [flat_rects [magfile $cell] {pdiff pdiffc ndiff ndiffc nsubdiffcont psubdiffcont}]
+    set checked 0
+    foreach {diffusion contact templayer} {{pdiff pdiffc} nsubdiffcont ntap_reach {ndiff ndiffc} psubdiffcont ptap_reach} {
+        set diff_rects {}
+        foreach layer $diffusion { lappend diff_rects {*}[dict get $rects $layer] }
+        if {![llength $diff_rects]} continue
+        set out [out_of_reach $diff_rects [dict get $rects $contact] [magic_grow $templayer]]
+        if {[llength $out]} {
+            set first [lmap v [lindex $out 0] {format %.3f $v}]
+            error "$cell: [llength $out] of [llength $diff_rects] [join $diffusion /] rectangles out of reach of $contact, first {$first}"
+        }
+        incr checked [llength $diff_rects]
+    }
+    if {!$checked} { error "$cell: no diffusion in [magfile $cell] or its instances" }
+    return $checked
+}
+
+# Tap stripes and columns inside the ring
+# A .mag splits a contact into pieces where others cross it, so pieces are counted by their
+# centre line, stripes by y and columns by x.
+proc krab::test::prims::inner_taps {cell result ring} {
+    lassign [dict get $result bbox] x1 y1 width top
+    set height [expr {$top - [krab::kit::rule route_pitch]}]
+    set rects [krab::mag_rects [magfile $cell] {nsubdiffcont psubdiffcont}]
+    set stripes {}; set columns {}
+    foreach r [concat [dict get $rects nsubdiffcont] [dict get $rects psubdiffcont]] {
+        lassign $r a b c d
+        set cx [expr {($a + $c) / 2.0}]; set cy [expr {($b + $d) / 2.0}]
+        if {$cx <= $ring || $cx >= $width - $ring || $cy <= $ring || $cy >= $height - $ring} continue
+        if {$c - $a > $d - $b} { lappend stripes [format %.3f $cy] } else { lappend columns [format %.3f $cx] }
+    }
+    return [list [llength [lsort -unique $stripes]] [llength [lsort -unique $columns]]]
+}
+
+# Kit's reach is Magic's
+# Magic grows a 0.17 um contact (licon.1), and the kit counts from its centre.
+krab::test::case prims_latchup_rule_is_magics {
+    set reach [krab::kit::rule latchup_reach]
+    foreach templayer {ntap_reach ptap_reach} {
+        set grow [krab::test::prims::magic_grow $templayer]
+        puts "# Magic's $templayer grows [format %.3f $grow] um, the kit's latchup_reach is $reach um from the centre"
+        krab::test::check {abs($reach - 0.085 - $grow) < 1e-9} "$templayer grows $grow um, not latchup_reach $reach less 0.085 um"
+    }
+    krab::test::expect_error {krab::test::prims::magic_grow no_such_reach} "*no templayer no_such_reach*"
+}
+
+# Reach check on fixed rectangles
+# Contacts A and B, 0.17 um square, 30 um apart, reach 14.915 um from their edges.
+krab::test::case prims_latchup_reach_check_cases {
+    set grow 14.915
+    set a {0 0 0.17 0.17}
+    set b {30 0 30.17 0.17}
+    foreach {diffusion contacts misses why} [list \
+        {14 0 15.085 1}      [list $a]    0 "just inside along x" \
+        {14 0 15.09 1}       [list $a]    1 "one grid step past along x" \
+        {15 15 15.085 15.085} [list $a]   0 "in the corner of the square" \
+        {15 15 15.09 15.085} [list $a]    1 "one grid step past the corner" \
+        {14 0 16 1}          [list $a $b] 0 "half from A, half from B" \
+        {14 0 16 1}          [list $b $a] 0 "half from B, half from A" \
+        {14 0 16 1}          [list $a]    1 "half from A alone" \
+        {14 0 16 1}          [list $b]    1 "half from B alone" \
+        {14 0 15.09 1}       [list $b $a] 0 "past A but in reach of B" \
+        {14 0 15.09 1}       {}           1 "no contact" \
+    ] {
+        set out [krab::test::prims::out_of_reach [list $diffusion] $contacts $grow]
+        krab::test::check {[llength $out] == $misses} "$why: {$diffusion} gives [llength $out] misses, expected $misses"
+    }
+}
+
+# Instance reader
+# A child in lambda placed by a parent in half lambda, moved and mirrored.
+krab::test::case prims_latchup_flat_rects_cases {
+    set dir [file join $krab::test::prims::tmp flat_cases]
+    file mkdir $dir
+    set lambda [krab::lambda_um]
+    foreach {name text} {
+        child.mag "magic\ntech sky130A\ntimestamp 1\n<< pdiff >>\nrect 0 0 10 20\n<< end >>\n"
+        moved.mag "magic\ntech sky130A\nmagscale 1 2\ntimestamp 1\nuse child c1\ntransform 1 0 200 0 1 100\nbox 0 0 20 40\n<< end >>\n"
+        mirrored.mag "magic\ntech sky130A\nmagscale 1 2\ntimestamp 1\nuse child c1\ntransform -1 0 200 0 1 100\nbox 0 0 20 40\n<< end >>\n"
+        garbled.mag "magic\ntech sky130A\nmagscale 1 2\ntimestamp 1\nuse child c1\ntransform 1 0 x 0 1 100\nbox 0 0 20 40\n<< end >>\n"
+        untransformed.mag "magic\ntech sky130A\nmagscale 1 2\ntimestamp 1\nuse child c1\nbox 0 0 20 40\n<< end >>\n"
+        orphan.mag "magic\ntech sky130A\nmagscale 1 2\ntimestamp 1\nuse no_such_child c1\ntransform 1 0 0 0 1 0\n<< end >>\n"
+    } {
+        set f [open [file join $dir $name] w]; puts -nonewline $f [subst -nocommands -novariables $text]; close $f
+    }
+    set half [expr {$lambda / 2.0}]
+    foreach {name want} [list moved.mag [list [expr {200 * $half}] [expr {100 * $half}] [expr {200 * $half + 10 * $lambda}] [expr {100 * $half + 20 * $lambda}]] \
+                              mirrored.mag [list [expr {200 * $half - 10 * $lambda}] [expr {100 * $half}] [expr {200 * $half}] [expr {100 * $half + 20 * $lambda}]]] {
+        set have [lindex [dict get [krab::test::prims::flat_rects [file join $dir $name] pdiff] pdiff] 0]
+        foreach h $have w $want {
+            krab::test::check {abs($h - $w) < 1e-9} "$name: pdiff at {$have}, expected {$want}"
+        }
+    }
+    krab::test::expect_error {krab::test::prims::flat_rects [file join $dir garbled.mag] pdiff} "*unparsed transform line*"
+    krab::test::expect_error {krab::test::prims::flat_rects [file join $dir untransformed.mag] pdiff} "*has no transform line*"
+    krab::test::expect_error {krab::test::prims::flat_rects [file join $dir orphan.mag] pdiff} "*no file*no_such_child.mag*"
+    krab::test::expect_error {krab::test::prims::flat_rects [file join $dir no_such.mag] pdiff} "*no file*"
+}
+
+# Planner's cover test
+krab::test::case prims_latchup_covered_cases {
+    foreach {rect covers want why} {
+        {0 0 2 1} {{0 0 2 1}}                 1 "one cover, same size"
+        {0 0 2 1} {{-1 -1 1.005 2} {1 -1 3 2}} 1 "two covers overlapping"
+        {0 0 2 1} {{1 -1 3 2} {-1 -1 1.005 2}} 1 "the same two in the other order"
+        {0 0 2 1} {{-1 -1 0.995 2} {1 -1 3 2}} 0 "a gap of 0.005 between two covers"
+        {0 0 2 1} {{1 -1 3 2} {-1 -1 0.995 2}} 0 "the same gap, covers in the other order"
+        {0 0 2 1} {{-1 -1 3 0.995}}            0 "0.005 short at the top"
+        {0 0 2 1} {}                           0 "no cover"
+    } {
+        krab::test::check {[krab::covered $rect $covers] == $want} "$why: krab::covered gives [krab::covered $rect $covers], expected $want"
+    }
+}
+
+# Tall cells in reach
+# The drawn pfet pair and the cells near it get stripes, columns or both, and keep the reach.
+krab::test::case prims_latchup_tall_cells_in_reach {
+    foreach {cell ring want} {
+        draw_pfet_pair_tall_rows2          1.4 {1 0}
+        nfet_lvt_mirror_tall_rows2         0.5 {1 0}
+        nfet_pair_tall_tap_columns         0.5 {0 11}
+        pfet_mirror_tall_tap_columns_rows2 0.5 {1 7}
+        nfet_pair_abba                     0.5 {0 0}
+    } {
+        set r [krab::test::prims::need $cell]
+        set n [krab::test::prims::reach_holds $cell]
+        set taps [krab::test::prims::inner_taps $cell $r $ring]
+        puts "# $cell: $n diffusion rectangles in reach; inside the ring, stripes [lindex $taps 0], columns [lindex $taps 1]"
+        krab::test::check {$taps eq $want} "$cell: stripes [lindex $taps 0] and columns [lindex $taps 1], expected [lindex $want 0] and [lindex $want 1]"
+    }
+}
+
+# Taps at the edge of need
+# One 0.01 um step of -w adds the stripe or the columns. Both sides keep the reach.
+krab::test::case prims_latchup_edge_of_need {
+    foreach {cell call want} {
+        stripe_edge_in   {krab::pair sky130 stripe_edge_in -device pmos -w 10.68 -l 9.23 -nf 2 -units 2 -ratio 3 -pattern centroid -rows 2 -dummies 2 -ring 1.4} {0 0}
+        stripe_edge_past {krab::pair sky130 stripe_edge_past -device pmos -w 10.69 -l 9.23 -nf 2 -units 2 -ratio 3 -pattern centroid -rows 2 -dummies 2 -ring 1.4} {1 0}
+        column_edge_in   {krab::pair sky130 column_edge_in -device nmos -w 23.05 -l 2 -nf 2 -units 4 -pattern centroid} {0 0}
+        column_edge_past {krab::pair sky130 column_edge_past -device nmos -w 23.06 -l 2 -nf 2 -units 4 -pattern centroid} {0 11}
+    } {
+        set r [uplevel #0 $call]
+        set ring [expr {[string match stripe* $cell] ? 1.4 : 0.5}]
+        krab::test::prims::reach_holds $cell
+        set taps [krab::test::prims::inner_taps $cell $r $ring]
+        krab::test::check {$taps eq $want} "$cell: stripes [lindex $taps 0] and columns [lindex $taps 1], expected [lindex $want 0] and [lindex $want 1]"
+    }
+}
+
+# Units no tap can reach
+# Units of -w 40 and -nf 2 are 29.05 um wide at -l 14.09, which columns on both sides reach, and
+# 29.07 um at -l 14.1, which they do not. The refusal names -w and writes nothing.
+krab::test::case prims_latchup_refused {
+    foreach {cell call} {
+        latchup_far_pair   {krab::pair sky130 latchup_far_pair -device nmos -w 40 -l 14.1 -nf 2 -units 1 -pattern AB -dummies 0}
+        latchup_far_mirror {krab::mirror sky130 latchup_far_mirror -device pmos -w 40 -l 14.1 -nf 2 -dummies 0}
+    } {
+        set msg [krab::test::prims::fails_clean $cell $call "option -w:*latch-up distance (15 um from a tap contact)*"]
+        puts "# $cell: $msg"
+    }
+    set r [krab::pair sky130 latchup_near_pair -device nmos -w 40 -l 14.09 -nf 2 -units 1 -pattern AB -dummies 0]
+    krab::test::prims::reach_holds latchup_near_pair
+    set taps [krab::test::prims::inner_taps latchup_near_pair $r 0.5]
+    krab::test::check {$taps eq {0 3}} "latchup_near_pair: stripes [lindex $taps 0] and columns [lindex $taps 1], expected 0 and 3"
 }
 
 # Restore the build folder

@@ -193,6 +193,7 @@ The rule values of SKY130 that set a cell's geometry, in um:
 | riser_w | 0.23 | width of the metal1 from a gate to its bus |
 | m1_overlap | 0.05 | reach of a dummy's shorting metal1 into its stripes |
 | m1_area | 0.083 | least metal1 area, um2, to which a lone gate pad is widened |
+| latchup_reach | 15.0 | latch-up distance from a tap contact's centre to any diffusion (LU.2, LU.3) |
 
 ## How a cell is drawn and wired
 
@@ -222,6 +223,36 @@ A dummy unit has its stripes and gate pads joined by metal1, and metal1 joins it
 ring, across any other dummies on that side. The ring is tap of the `-ring` width whose outer
 edge is the cell's edge. n units get a substrate (p tap) ring. p units sit in an n-well over the
 whole cell and get a well (n tap) ring. B is labelled on the metal1 of the ring's top side.
+
+### Taps inside the ring
+
+Every diffusion must lie within `latchup_reach` of a tap contact of the right type (p diffusion
+of an n tap, n diffusion of a p tap). The distance is counted as Magic counts it, in squares, as
+the longer of the distances along x and along y. In most cells the ring alone keeps it. Before
+it draws, the generator lays the cell out and tests each unit's outline against the reach of the
+ring's contacts. When the ring is not enough, it adds taps in these steps and draws the first
+that keeps the distance.
+
+| step | taps | what they cost |
+|---|---|---|
+| 1 | with two rows or more, a stripe between each two rows, across the cell from ring to ring | two route pitches of height per stripe |
+| 2 | the stripes, and a column beside every unit, from the ring's bottom side to its top side | the unit pitch grows by 2 x `tap_space` + `ring_min`, and the first unit moves in by as much |
+
+Stripes and columns are `ring_min` wide, of the ring's type, on the bulk net, and joined to the
+ring. A stripe keeps more than a margin from the buses either side. A column keeps `tap_space`
+from the units beside it and a margin from the ring. Their metal1 crosses no riser or bus, only
+the dummies' shorting metal1, which is on the bulk net too. A cell that the ring keeps in reach
+is drawn as it would be without these steps.
+
+The columns reach a unit from both sides, so they cover a unit up to twice the distance less
+the column's offset wide. On SKY130 a column's contact centre lies 0.475 um from the unit, so
+that is 29.05 um. A wider unit is drawn only while its fingers are short enough for the stripes
+or the ring above and below its row, and how short that is depends on the row's buses and the
+ring's width. Otherwise the generator fails on `-w` with the latch-up distance in the message,
+and writes nothing. Give a smaller `-w`, `-l` or `-nf`. With `-w 40 -nf 2` a unit is 29.05 um
+wide at `-l 14.09`, which is drawn, and 29.07 um at `-l 14.1`, which is refused, as the test case
+prims_latchup_refused holds (`make tests`). This check needs the rows laid out, so it comes after
+the generator has removed the cell's files of an earlier run.
 
 ## Patterns
 
