@@ -35,7 +35,9 @@ namespace eval ::krab::kit::sky130 {
     # the device's own metal1 stripes. m1_overlap is how far a dummy's shorting metal1 reaches
     # down into its stripes. m1_area is met1.6, in um2. device_grid is the grid on which the kit's
     # device generator draws w and l: it works in lambda, 0.01 um, and draws a size between two
-    # steps one step larger, so the generators refuse such a size.
+    # steps one step larger, so the generators refuse such a size. latchup_reach is LU.2 and LU.3,
+    # from a tap contact's centre to any diffusion. Magic grows the 0.17 um contacts by 14.915 um
+    # to check it.
     variable rules {
         grid        0.005
         device_grid 0.01
@@ -58,6 +60,7 @@ namespace eval ::krab::kit::sky130 {
         riser_w     0.23
         m1_overlap  0.05
         m1_area     0.083
+        latchup_reach 15.0
     }
 }
 
