@@ -64,6 +64,17 @@ proc krab::guardring {kit cell args} {
         if {$x2 - $x1 < $need_width - 1e-9 || $y2 - $y1 < $need_height - 1e-9} {
             error "option -box: '$box' is [krab::fmt [expr {$x2 - $x1}]] x [krab::fmt [expr {$y2 - $y1}]] um; the $device device (-w $w -l $l -nf $nf) with its clearance to the ring needs at least [krab::fmt $need_width] x [krab::fmt $need_height] um"
         }
+
+        # Keep the device within the ring's latch-up reach
+        # The ring is the device's only tap, so a box much larger than the device, or a device
+        # wider than twice the reach, leaves diffusion out of it.
+        lassign [dict get $unit bbox] ux1 uy1 ux2 uy2
+        set origin_x [krab::guardring_place $x1 $x2 [expr {($ux1 + $ux2) / 2.0}] $ex1 $ex2 $clearance]
+        set origin_y [krab::guardring_place $y1 $y2 [expr {($uy1 + $uy2) / 2.0}] $ey1 $ey2 $clearance]
+        set outline [list [expr {$origin_x + $ux1}] [expr {$origin_y + $uy1}] [expr {$origin_x + $ux2}] [expr {$origin_y + $uy2}]]
+        if {![krab::covered $outline [krab::ring_reach $box $width]]} {
+            error "option -box: the $device device (-w $w -l $l -nf $nf) in the box '$box' has diffusion beyond the latch-up distance ([krab::fmt [krab::kit::rule latchup_reach]] um from a tap contact) of the ring, its only tap; give a box closer to the size it needs ([krab::fmt $need_width] x [krab::fmt $need_height] um) or a smaller device"
+        }
     }
 
     # Draw the ring around the box
@@ -227,4 +238,21 @@ proc krab::guardring_place {lo hi mid e1 e2 clearance} {
     set least [krab::gsnap [expr {$lo + $clearance - $e1}]]
     set most [krab::gsnap [expr {$hi - $clearance - $e2}]]
     return [expr {min(max($at, $least), $most)}]
+}
+
+# Reach of a ring's tap contacts
+# As for an array, a contact runs along the ring's centre line and ends half of ring_min short of
+# the outer corners, and Magic grows it in squares.
+proc krab::ring_reach {box width} {
+    set reach [krab::kit::rule latchup_reach]
+    set inset [expr {[krab::kit::rule ring_min] / 2.0}]
+    lassign $box x1 y1 x2 y2
+    set half [expr {$width / 2.0}]
+    set ox1 [expr {$x1 - $width}]; set oy1 [expr {$y1 - $width}]
+    set ox2 [expr {$x2 + $width}]; set oy2 [expr {$y2 + $width}]
+    set lines [list [list [expr {$ox1 + $inset}] [expr {$y1 - $half}] [expr {$ox2 - $inset}] [expr {$y1 - $half}]] \
+                    [list [expr {$ox1 + $inset}] [expr {$y2 + $half}] [expr {$ox2 - $inset}] [expr {$y2 + $half}]] \
+                    [list [expr {$x1 - $half}] [expr {$oy1 + $inset}] [expr {$x1 - $half}] [expr {$oy2 - $inset}]] \
+                    [list [expr {$x2 + $half}] [expr {$oy1 + $inset}] [expr {$x2 + $half}] [expr {$oy2 - $inset}]]]
+    return [lmap line $lines {krab::grow $line $reach}]
 }

@@ -505,6 +505,21 @@ namespace eval krab::test::prims {
     }
 }
 
+# Largest box within the latch-up reach
+# The ring is the enclosed device's only tap. At 29.5 um the gallery's cells guard_ring_reach_edge
+# and guard_ring_n_reach_edge are clean in Magic's LU.2 and LU.3; one grid step more is refused,
+# and at 32 um the rules fail when the check is taken out.
+krab::test::case guardring_reach_edge {
+    foreach {type net device} {p VSS nmos n VDD pmos} {
+        set inside [krab::guardring sky130 ring_reach_$type -type $type -box {0 0 29.5 29.5} -net $net -device $device -w 2 -l 1 -nf 3]
+        krab::test::check {[dict get $inside bbox] eq {-0.5 -0.5 30 30}} "ring_reach_$type: bbox [dict get $inside bbox]"
+        foreach size {29.505 32} {
+            krab::test::prims::fails_clean ring_past_$type [list krab::guardring sky130 ring_past_$type -type $type -box [list 0 0 $size $size] -net $net -device $device -w 2 -l 1 -nf 3] \
+                "option -box: the $device device*beyond the latch-up distance (15 um from a tap contact)*"
+        }
+    }
+}
+
 # Smallest box of the minimum ring
 # One grid step less on either side fails naming -box, before and after the device cell is in the build.
 krab::test::case guardring_box_min {

@@ -49,6 +49,11 @@ lappend cells nfet_lvt_mirror_tall_rows2 {krab::mirror sky130 nfet_lvt_mirror_ta
 lappend cells nfet_pair_tall_tap_columns {krab::pair sky130 nfet_pair_tall_tap_columns -device nmos -w 40 -l 2 -nf 2 -units 4 -ratio 1 -pattern centroid}
 lappend cells pfet_mirror_tall_tap_columns_rows2 {krab::mirror sky130 pfet_mirror_tall_tap_columns_rows2 -device pmos -w 30 -l 2 -nf 2 -ratio 1:3 -units 2 -pattern centroid -rows 2}
 
+# Rings at the largest box within the latch-up reach of the enclosed device
+lappend cells \
+    guard_ring_reach_edge   {krab::guardring sky130 guard_ring_reach_edge -type p -box {0 0 29.5 29.5} -net VSS -device nmos -w 2 -l 1 -nf 3} \
+    guard_ring_n_reach_edge {krab::guardring sky130 guard_ring_n_reach_edge -type n -box {0 0 29.5 29.5} -net VDD -device pmos -w 2 -l 1 -nf 3}
+
 # Draw every cell, then write its GDS
 # Magic exits 0 after a script error, so an error is caught and exits 1.
 set gdsdir [file join $krab::build $kit gds]

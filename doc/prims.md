@@ -162,6 +162,13 @@ smaller than that fails on `-box` with the size it needs. For the smallest nfet 
 -nf 1`) it is 1.27 um by 1.53 um, which the test case guardring_box_min holds (`make tests`). The generator measures the device before it draws, without
 writing the build.
 
+The ring is the device's only tap, so the device must lie within the kit's latch-up distance
+(`latchup_reach`, 15 um on SKY130) of the ring's contacts. The generator centres the device and
+fails on `-box` when any of its outline lies beyond that distance, which happens in a box much
+larger than the device, or with a device more than about twice the distance wide. For the nfet
+and pfet of `-w 2 -l 1 -nf 3`, a square box of 29.5 um is the largest that builds, and one grid
+step more fails (test case guardring_reach_edge, `make tests`).
+
     krab::guardring sky130 guard_ring -type p -box {0 0 10 6} -net VSS -device nmos -w 2 -l 1 -nf 3
 
 ## Kit adapter
