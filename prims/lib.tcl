@@ -402,6 +402,24 @@ proc krab::check_top_gates {unit l nf} {
     }
 }
 
+# Refuse rows longer than 1000 um
+# A row is its units and dummies at the unit pitch. Magic 8.3 runs out of stack while it extracts
+# the coupling along an edge with some 52000 pieces beside it, which a row of long gates reaches
+# at about 5 mm.
+proc krab::check_row_length {unit rows} {
+    set row_max 1000
+    lassign [dict get $unit bbox] x1 y1 x2 y2
+    set pitch [krab::gsnap [expr {$x2 - $x1 + [krab::kit::rule unit_space]}]]
+    set count 0
+    foreach row $rows { set count [expr {max($count, [llength $row])}] }
+    set length [expr {$count * $pitch}]
+    if {$length > $row_max + 1e-6} {
+        set hint "give fewer -units, a smaller -ratio, fewer -dummies, fewer -nf or a shorter -l"
+        if {[llength $rows] == 1} { append hint ", or two rows (-pattern centroid -rows 2, or explicit rows)" }
+        error "row length: a row of $count units with its dummies at a pitch of [krab::fmt $pitch] um is [krab::fmt $length] um long, over the bound of $row_max um; $hint"
+    }
+}
+
 # ---------------------------------------------------------------------------------------------
 # Unit array
 

@@ -53,8 +53,10 @@ proc krab::pair {kit cell args} {
         lappend unit_rows $row
     }
 
-    # Check the unit's gate contacts
-    krab::check_top_gates [krab::measure_unit $kit $role $w $l $nf] $l $nf
+    # Check the unit's gate contacts and the row length
+    set measured [krab::measure_unit $kit $role $w $l $nf]
+    krab::check_top_gates $measured $l $nf
+    krab::check_row_length $measured $unit_rows
 
     # Draw and write the cell
     krab::remove_outputs $kit $cell
