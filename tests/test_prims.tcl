@@ -662,6 +662,59 @@ krab::test::case prims_short_gate_edge_builds {
     krab::test::check {[file exists [krab::test::prims::magfile short_gate_edge]]} "short_gate_edge: no .mag"
 }
 
+# Row length
+# A row of units and dummies longer than 1000 um is refused before anything is drawn. One nfet
+# finger at -l 19.15 has a pitch of 20 um, and two pfet fingers at -l 9.43 too, so 50 units fill
+# the bound, and one -l step of 0.01 um more passes it.
+krab::test::case prims_row_length_mirror_inside {
+    set r [krab::mirror sky130 row_length_mirror -device nmos -w 0.42 -l 19.15 -nf 1 -ratio 1:47 -units 1]
+    krab::test::check {[file exists [krab::test::prims::magfile row_length_mirror]]} "row_length_mirror: no .mag"
+    puts "# row_length_mirror: 50 units of 20 um, bbox [dict get $r bbox]"
+}
+krab::test::case prims_row_length_mirror_past {
+    krab::test::prims::fails_clean row_length_mirror_past \
+        {krab::mirror sky130 row_length_mirror_past -device nmos -w 0.42 -l 19.16 -nf 1 -ratio 1:47 -units 1} \
+        "row length: a row of 50 units with its dummies at a pitch of 20.01 um is 1000.5 um long, over the bound of 1000 um; give fewer -units, a smaller -ratio,*-nf*-pattern centroid -rows 2*"
+}
+krab::test::case prims_row_length_pair_inside {
+    set r [krab::pair sky130 row_length_pair -device pmos -w 1 -l 9.43 -nf 2 -units 2 -ratio 23]
+    krab::test::check {[file exists [krab::test::prims::magfile row_length_pair]]} "row_length_pair: no .mag"
+    puts "# row_length_pair: 50 units of 20 um, bbox [dict get $r bbox]"
+}
+krab::test::case prims_row_length_pair_past {
+    krab::test::prims::fails_clean row_length_pair_past \
+        {krab::pair sky130 row_length_pair_past -device pmos -w 1 -l 9.44 -nf 2 -units 2 -ratio 23} \
+        "row length: a row of 50 units with its dummies at a pitch of 20.02 um is 1001 um long, over the bound of 1000 um; give fewer -units, a smaller -ratio,*-nf*-pattern centroid -rows 2*"
+}
+
+# The same units in two rows, as the message offers
+krab::test::case prims_row_length_pair_past_rows2_builds {
+    set r [krab::pair sky130 row_length_pair_rows2 -device pmos -w 1 -l 9.44 -nf 2 -units 2 -ratio 23 -rows 2]
+    krab::test::check {[file exists [krab::test::prims::magfile row_length_pair_rows2]]} "row_length_pair_rows2: no .mag"
+}
+
+# The random draw's pair of 37 units, 6.2 mm long, whose extraction crashed Magic
+krab::test::case prims_row_length_draw_refused {
+    krab::test::prims::fails_clean draw_pair_wide_row \
+        {krab::pair sky130 draw_pair_wide_row -device nmos_lvt -w 0.44 -l 14.87 -nf 11 -units 1 -ratio 34 -pattern interdigitated -rows 1 -dummies 1 -share source -ring 2.49} \
+        "row length: a row of 37 units with its dummies at a pitch of 167.32 um is 6190.84 um long, over the bound of 1000 um;*"
+}
+
+# The longest row of several, in both orders
+# A unit of 19.73 um has a pitch of 20 um. A unit without a bbox fails.
+krab::test::case prims_row_length_longest_row {
+    krab::kit::use sky130
+    set unit {bbox {0 0 19.73 5}}
+    set row50 [lrepeat 50 u]
+    set row51 [lrepeat 51 u]
+    krab::check_row_length $unit [list $row50 $row50]
+    foreach rows [list [list $row50 $row51] [list $row51 $row50]] {
+        set msg [krab::test::expect_error {krab::check_row_length $unit $rows} "row length: a row of 51 units*is 1020 um long*"]
+        krab::test::check {![string match "*-rows 2*" $msg]} "two rows: the message offers -rows 2: $msg"
+    }
+    krab::test::expect_error {krab::check_row_length {cell u} [list $row50]} "*bbox*"
+}
+
 # Same bytes from a second Magic process
 krab::test::case prims_same_bytes_second_process {
     set cells {nfet_mirror_interdigitated nfet_pair_abba guard_ring}
