@@ -27,6 +27,9 @@ lappend cells \
     guard_ring_n_vdd              {krab::guardring sky130 guard_ring_n_vdd -type n -box {0 0 3 2.51} -net VDD -device pmos -w 1 -l 0.15 -nf 3} \
     guard_ring_min                {krab::guardring sky130 guard_ring_min -type p -box {0 0 1.27 1.53} -width 0.41 -device nmos -w 0.42 -l 0.15 -nf 1}
 
+# Regression cells from the random draw
+lappend cells draw_nfet_lvt_pair_widest_row {krab::pair sky130 draw_nfet_lvt_pair_widest_row -device nmos_lvt -w 0.44 -l 14.87 -nf 11 -units 1 -ratio 2 -pattern interdigitated -dummies 1 -share source -ring 2.49}
+
 # Draw every cell, then write its GDS
 # Magic exits 0 after a script error, so an error is caught and exits 1.
 set gdsdir [file join $krab::build $kit gds]
