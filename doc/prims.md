@@ -59,6 +59,28 @@ has no stub. Each port is labelled in the cell on the layer and rectangle given.
 
 An unknown option fails with the list of options, and an option without a value fails too.
 
+### Row length
+
+A mirror or a pair fails when one of its rows is longer than 1000 um. A row's length is its
+units, dummies included, times the unit pitch, which is the unit's width plus `unit_space`. The
+generator measures the unit before it draws, so a row that is too long fails before anything is
+drawn, with a message that begins `row length:`. The cell is wider than its row by the ring, the
+margins and the metal3 columns. A unit of one finger at -w 0.42 -l 19.15 is 19.73 um wide and has
+a pitch of 20 um, so a row holds 50 of them.
+
+The message gives the row's unit count, pitch and length and the bound, and names what you can
+change.
+
+| to shorten the row | options |
+|---|---|
+| fewer units | a smaller -units, -ratio or -dummies |
+| a narrower unit | fewer -nf or a shorter -l |
+| two rows, offered for a cell of one row | -pattern centroid -rows 2, or explicit rows split by / |
+
+The analog cells of a chip stay well inside the bound. It also keeps every cell far from a crash
+of Magic 8.3, whose extraction runs out of stack beside a row of long gates some 5 mm long, as the
+document "The project's own tests", section "Magic's crash on long rows", shows.
+
 ## Mirror
 
 `krab::mirror KIT CELL ?options?` draws branches A, B, C, ... of one device type on one gate

@@ -38,7 +38,7 @@ Magic exits 0 on a script that fails, so `make tests` also fails when the summar
 
 | file | what it checks | needs |
 |---|---|---|
-| tests/test_prims.tcl | krab::mirror, krab::pair and krab::guardring. Each bad option value (malformed, or one grid step of 0.005 um or one count past a limit) fails naming the option and writes no file. The made-up kit nokit and the kit sg13g2 fail with a message that says so. A cell's ports agree in the returned dict, the .sym pins and the .mag port labels. Interdigitated and common-centroid mirrors of the same units have the same device count and width per branch, in the .mag and in the .sch. The branch centroids of a common-centroid cell, from the drawn unit instances, agree within 0.005 um. The same arguments give the same bytes. Each guard ring is closed and in one piece, and a ring that encloses a device has that device in its schematic with its body on the ring's net. The smallest box for a device builds, one grid step less fails. Short gates with several fingers, whose gate contacts the kit draws below the stripes, are refused by the mirror and the pair. Cell sizes and metal3 ports sit on the route grid. | Magic with the sky130A tech |
+| tests/test_prims.tcl | krab::mirror, krab::pair and krab::guardring. Each bad option value (malformed, or one grid step of 0.005 um or one count past a limit) fails naming the option and writes no file. The made-up kit nokit and the kit sg13g2 fail with a message that says so. A cell's ports agree in the returned dict, the .sym pins and the .mag port labels. Interdigitated and common-centroid mirrors of the same units have the same device count and width per branch, in the .mag and in the .sch. The branch centroids of a common-centroid cell, from the drawn unit instances, agree within 0.005 um. The same arguments give the same bytes. Each guard ring is closed and in one piece, and a ring that encloses a device has that device in its schematic with its body on the ring's net. The smallest box for a device builds, one grid step less fails. Short gates with several fingers, whose gate contacts the kit draws below the stripes, are refused by the mirror and the pair. A mirror and a pair whose row is exactly 1000 um long build, and one -l step of 0.01 um more is refused naming the row length and the bound, as is the random draw's pair of 6.2 mm. The longest of two unequal rows is judged, in both orders. Cell sizes and metal3 ports sit on the route grid. | Magic with the sky130A tech |
 | tests/test_xschem.tcl | prims/xschem.tcl, which writes the primitives' symbols and schematics, and prims/netlist.sh, which netlists them and the benches. A stand-in xschem reaches the checks of netlist.sh that the real xschem never trips. | xschem, the kits' symbols under `$PDK_ROOT` |
 | tests/test_mirror_bench.tcl | the wiring and the arithmetic of the mirror bench prims/bench/tb_mirror_ratio.sch, netlisted against device-less symbols and run on the ideal stand-ins of tests/cases/mirror_bench_fixture.spice | xschem, ngspice |
 | tests/test_pair_bench.tcl | the same for the pair bench prims/bench/tb_pair_ratio.sch, on the stand-ins of tests/cases/pair_bench_fixture.spice | xschem, ngspice |
@@ -70,6 +70,66 @@ name in build/<kit>/netlist. Anything else is a kit device, where m= is fine.
 
 `mult=` is not m=, and `.include` files are not followed. Each failure names the file, the line,
 the instance and the subcircuit.
+
+## Magic's crash on long rows
+
+Magic's extraction crashes when one edge has some 53000 separate pieces beside it. The
+generators refuse rows over 1000 um (see "Layout primitives: user guide", section "Row length"),
+so no cell of theirs reaches it. tests/cases/wide_extraction/ holds the smallest case, outside the
+own tests because it crashes Magic on purpose. run.sh draws a metal1 line 1 um wide over one row
+of metal1 pieces 0.17 um square, 0.83 um below the line, with no device and no label. It writes
+the cell to GDS and extracts it in a fresh Magic with the commands that signoff's LVS runs
+(extract.tcl). You run it from the project's root with `PDK_ROOT` set:
+
+    tests/cases/wide_extraction/run.sh [COUNT ...]
+
+Each COUNT is a number of pieces (52000 and 53000 by default) at a pitch of 0.34 um, or of
+`PITCH` um when you set it. The last count runs once more with a stack of 64 MB. The script prints
+one line per run and exits 1 when a tool is missing or a cell is not drawn. Its folders are under
+build/wide_extraction/.
+
+At commit 1715479, with Magic 8.3.629 and the usual stack limit of 8192 kB, `run.sh`,
+`PITCH=0.6 run.sh 52000 53000` and `PITCH=2000 run.sh 10` gave:
+
+| pieces | pitch, um | line, um | stack, kB | Magic |
+|---|---|---|---|---|
+| 52000 | 0.34 | 17681 | 8192 | finished |
+| 53000 | 0.34 | 18021 | 8192 | killed by signal 11 |
+| 53000 | 0.34 | 18021 | 65536 | finished |
+| 52000 | 0.6 | 31201 | 8192 | finished |
+| 53000 | 0.6 | 31801 | 8192 | killed by signal 11 |
+| 53000 | 0.6 | 31801 | 65536 | finished |
+| 10 | 2000 | 20001 | 8192 | finished |
+
+The count of pieces sets the crash, and not the length of the line or a net or a device. The
+pieces crash Magic on metal1 and on locali alike, and when a strip joins them into one net.
+With `extract no coupling` added, 55000 pieces extract. These last three were runs of the same
+commands on changed copies of the case in a scratch folder, at commit e62db54. Magic's sidewall
+coupling search (extWalkBottom in its ExtCouple.c) calls itself once more for each further piece
+along the edge, so a long edge runs out of stack. Under gdb, at commit e62db54, the crash of the
+random draw's pair below stopped 52374 calls of extWalkBottom deep, beside the edge of the ring's
+top locali.
+
+The random draw's pair was `krab::pair sky130 c -device nmos_lvt -w 0.44 -l 14.87 -nf 11 -units 1
+-ratio 34 -pattern interdigitated -dummies 1 -share source -ring 2.49`, with -w 0.44 for its
+0.435. Its unit has a pitch of 167.32 um, and its gate contacts, each a separate square once the
+cell is written to GDS, are most of the pieces. The same pair with other -ratio values, each
+drawn by krab::pair and netlisted by prims/netlist.sh at commit e62db54, before the bound, and
+run alone in a configuration by `signoff run CONFIG --only lvs` (-ratio 34 by `--only drc,lvs`):
+
+| -ratio | units in the row | row, um | Magic's extraction |
+|---|---|---|---|
+| 20 | 23 | 3848 | finished |
+| 25 | 28 | 4685 | finished |
+| 26 | 29 | 4852 | finished |
+| 27 | 30 | 5020 | killed by signal 11 |
+| 28 | 31 | 5187 | killed by signal 11 |
+| 30 | 33 | 5522 | killed by signal 11 |
+| 34 | 37 | 6191 | killed by signal 11 |
+
+A mirror of short units (`-device nmos -w 0.42 -l 0.26 -nf 16 -units 16`, pitch 9.36 um) was run
+the same way. With -ratio 1:12 its row of 210 units is 1966 um long, and with -ratio 1:26 its row
+of 434 units is 4062 um long, and Magic extracted both.
 
 ## Known misses
 
