@@ -404,7 +404,7 @@ proc krab::check_top_gates {unit l nf} {
 
 # Refuse rows longer than 1000 um
 # A row is its units and dummies at the unit pitch. Magic 8.3 runs out of stack while it extracts
-# the coupling along an edge with some 52000 pieces beside it, which a row of long gates reaches
+# the coupling along an edge with some 53000 pieces beside it, which a row of long gates reaches
 # at about 5 mm.
 proc krab::check_row_length {unit rows} {
     set row_max 1000
