@@ -54,6 +54,9 @@ lappend cells \
     guard_ring_reach_edge   {krab::guardring sky130 guard_ring_reach_edge -type p -box {0 0 29.5 29.5} -net VSS -device nmos -w 2 -l 1 -nf 3} \
     guard_ring_n_reach_edge {krab::guardring sky130 guard_ring_n_reach_edge -type n -box {0 0 29.5 29.5} -net VDD -device pmos -w 2 -l 1 -nf 3}
 
+# The widest row the row bound allows, with the long unit of the draw's 6 mm pair
+lappend cells draw_nfet_lvt_pair_widest_row {krab::pair sky130 draw_nfet_lvt_pair_widest_row -device nmos_lvt -w 0.44 -l 14.87 -nf 11 -units 1 -ratio 2 -pattern interdigitated -dummies 1 -share source -ring 2.49}
+
 # Draw every cell, then write its GDS
 # Magic exits 0 after a script error, so an error is caught and exits 1.
 set gdsdir [file join $krab::build $kit gds]
