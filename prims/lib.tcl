@@ -411,13 +411,13 @@ proc krab::check_top_gates {unit l nf} {
 }
 
 # Refuse rows longer than 1000 um
-# A row is its units and dummies at the unit pitch. Magic 8.3 runs out of stack while it extracts
-# the coupling along an edge with some 53000 pieces beside it, which a row of long gates reaches
-# at about 5 mm.
-proc krab::check_row_length {unit rows} {
+# A row is its units and dummies at the unit pitch, which tap columns widen when the array has
+# them. Magic 8.3 runs out of stack while it extracts the coupling along an edge with some 53000
+# pieces beside it, which a row of long gates reaches at about 5 mm.
+proc krab::check_row_length {unit rows {pitch ""}} {
     set row_max 1000
     lassign [dict get $unit bbox] x1 y1 x2 y2
-    set pitch [krab::gsnap [expr {$x2 - $x1 + [krab::kit::rule unit_space]}]]
+    if {$pitch eq ""} { set pitch [krab::gsnap [expr {$x2 - $x1 + [krab::kit::rule unit_space]}]] }
     set count 0
     foreach row $rows { set count [expr {max($count, [llength $row])}] }
     set length [expr {$count * $pitch}]
@@ -458,21 +458,11 @@ proc krab::unit_array {unit_cell space rows bulk type ring order} {
     }
 
     # Add taps where the latch-up reach needs them
-    # A stripe between rows comes first, then a column beside every unit as well.
-    set plan ""
-    foreach {stripes columns} {0 0 1 0 1 1} {
-        if {$stripes && !$columns && [llength $rows] < 2} continue
-        set trial [krab::array_plan $unit_cell $space $rows $ring $order $stripes $columns]
-        if {[krab::plan_in_reach $unit_cell $trial $ring]} { set plan $trial; break }
-    }
-    if {$plan eq ""} {
-        # Remove the unit written for this call
-        # The refusal then writes nothing, as a refused option does.
+    # The generators plan before they draw, so this refuses only a caller that did not. The unit
+    # written for this call is then removed, so that the refusal writes nothing.
+    if {[catch {krab::plan_taps $unit_cell $space $rows $ring $order} plan options]} {
         if {[dict get $unit_cell saved] ne ""} { file delete -force [dict get $unit_cell saved] }
-        error "option -w: no tap that the array can place comes within the latch-up distance\
-               ([krab::fmt [krab::kit::rule latchup_reach]] um from a tap contact) of all the diffusion of\
-               units [krab::fmt [expr {$ux2 - $ux1}]] um wide and [krab::fmt [expr {$uy2 - $uy1}]] um tall;\
-               give a smaller -w, -l or -nf"
+        return -options $options $plan
     }
     set unit_x [dict get $plan unit_x]
     set colx [dict get $plan colx]
@@ -592,6 +582,21 @@ proc krab::unit_array {unit_cell space rows bulk type ring order} {
     return [dict create bbox [list 0 0 $width $top] ports $ports units $units]
 }
 
+# Choose the taps of an array
+# A stripe between rows comes first, then a column beside every unit as well.
+proc krab::plan_taps {unit_cell space rows ring order} {
+    foreach {stripes columns} {0 0 1 0 1 1} {
+        if {$stripes && !$columns && [llength $rows] < 2} continue
+        set plan [krab::array_plan $unit_cell $space $rows $ring $order $stripes $columns]
+        if {[krab::plan_in_reach $unit_cell $plan $ring]} { return $plan }
+    }
+    lassign [dict get $unit_cell bbox] ux1 uy1 ux2 uy2
+    error "option -w: no tap that the array can place comes within the latch-up distance\
+           ([krab::fmt [krab::kit::rule latchup_reach]] um from a tap contact) of all the diffusion of\
+           units [krab::fmt [expr {$ux2 - $ux1}]] um wide and [krab::fmt [expr {$uy2 - $uy1}]] um tall;\
+           give a smaller -w, -l or -nf"
+}
+
 # Place units, buses, columns and taps in um
 # Nothing is drawn, so that the reach of the taps can be tested first. With STRIPES a tap stripe
 # runs between each two rows, and with COLUMNS a tap column stands beside every unit.
@@ -671,8 +676,8 @@ proc krab::array_plan {unit_cell space rows ring order stripes columns} {
 
     # Round the height up to the route grid
     set height [krab::gsnap [expr {ceil(($y - $route_pitch + $margin + $ring) / $route_pitch - 1e-9) * $route_pitch}]]
-    return [dict create unit_x $unit_x rows $row_plans colx $colx width $width height $height \
-                        stripe_y $stripe_y tap_x $tap_x]
+    return [dict create unit_x $unit_x unit_pitch $unit_pitch rows $row_plans colx $colx width $width \
+                        height $height stripe_y $stripe_y tap_x $tap_x]
 }
 
 # Test that the taps reach every unit

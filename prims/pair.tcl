@@ -53,10 +53,11 @@ proc krab::pair {kit cell args} {
         lappend unit_rows $row
     }
 
-    # Check the unit's gate contacts and the row length
+    # Check the unit's gate contacts, the taps and the row length
     set measured [krab::measure_unit $kit $role $w $l $nf]
     krab::check_top_gates $measured $l $nf
-    krab::check_row_length $measured $unit_rows
+    set plan [krab::plan_taps $measured $finger_space $unit_rows $ring $order]
+    krab::check_row_length $measured $unit_rows [dict get $plan unit_pitch]
 
     # Draw and write the cell
     krab::remove_outputs $kit $cell

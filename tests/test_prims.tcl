@@ -942,6 +942,8 @@ krab::test::case draw_narrow_nfet_set_refused {
 krab::test::case draw_tall_pfet_set_refused {
     krab::test::prims::fails_clean draw_tall {krab::pair sky130 draw_tall -device pmos -w 16.745 -l 9.225 -nf 2 -units 2 -ratio 3 -pattern centroid -rows 2 -dummies 2 -share source -ring 1.4} \
         "option -w: 16.745 is not on the 0.01 um grid*"
+}
+
 # Row length
 # A row of units and dummies longer than 1000 um is refused before anything is drawn. One nfet
 # finger at -l 19.15 has a pitch of 20 um, and two pfet fingers at -l 9.43 too, so 50 units fill
@@ -993,6 +995,20 @@ krab::test::case prims_row_length_longest_row {
         krab::test::check {![string match "*-rows 2*" $msg]} "two rows: the message offers -rows 2: $msg"
     }
     krab::test::expect_error {krab::check_row_length {cell u} [list $row50]} "*bbox*"
+}
+
+# A row with tap columns at their wider pitch
+# The tall units need a tap column beside each, so 178 units at 5.82 um are refused, which at the
+# plain pitch of 5.14 um would be 915 um long.
+krab::test::case prims_row_length_tap_columns {
+    krab::kit::use sky130
+    set unit {bbox {-2.435 -20.285 2.435 20.285}}
+    set row [lrepeat 178 u]
+    krab::check_row_length $unit [list $row]
+    krab::test::expect_error {krab::check_row_length $unit [list $row] 5.82} "row length: a row of 178 units*5.82 um is 1035.96 um long*"
+    krab::test::prims::fails_clean row_length_columns \
+        {krab::mirror sky130 row_length_columns -device nmos -w 40 -l 2 -nf 2 -ratio 3:8 -units 16 -pattern interdigitated} \
+        "row length: a row of 178 units with its dummies at a pitch of 5.82 um is 1035.96 um long*"
 }
 
 # Same bytes from a second Magic process

@@ -69,7 +69,8 @@ generators refuse such a size, for example
 ### Row length
 
 A mirror or a pair fails when one of its rows is longer than 1000 um. A row's length is its
-units, dummies included, times the unit pitch, which is the unit's width plus `unit_space`. The
+units, dummies included, times the unit pitch, which is the unit's width plus `unit_space`, or more where tap columns
+stand between the units (see Taps inside the ring). The
 generator measures the unit before it draws, so a row that is too long fails before anything is
 drawn, with a message that begins `row length:`. The cell is wider than its row by the ring, the
 margins and the metal3 columns. A unit of one finger at -w 0.42 -l 19.15 is 19.73 um wide and has
@@ -290,8 +291,8 @@ or the ring above and below its row, and how short that is depends on the row's 
 ring's width. Otherwise the generator fails on `-w` with the latch-up distance in the message,
 and writes nothing. Give a smaller `-w`, `-l` or `-nf`. With `-w 40 -nf 2` a unit is 29.05 um
 wide at `-l 14.09`, which is drawn, and 29.07 um at `-l 14.1`, which is refused, as the test case
-prims_latchup_refused holds (`make tests`). This check needs the rows laid out, so it comes after
-the generator has removed the cell's files of an earlier run.
+prims_latchup_refused holds (`make tests`). The generator lays the rows out before it removes the
+cell's files of an earlier run, so a refusal leaves them as they were.
 
 ## Patterns
 
