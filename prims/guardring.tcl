@@ -36,6 +36,10 @@ proc krab::guardring {kit cell args} {
     }
     lassign $box x1 y1 x2 y2
     if {$x2 - $x1 <= 0 || $y2 - $y1 <= 0} { error "option -box: '$box' is not a positive size" }
+    # Bound the box as the arrays' rows are bounded
+    if {$x2 - $x1 > 1000 + 1e-6 || $y2 - $y1 > 1000 + 1e-6} {
+        error "option -box: '$box' is [krab::fmt [expr {$x2 - $x1}]] x [krab::fmt [expr {$y2 - $y1}]] um, over the bound of 1000 um a side"
+    }
     if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $net]} { error "option -net: '$net' is not a net name" }
 
     # Check the enclosed device

@@ -480,6 +480,8 @@ namespace eval krab::test::prims {
         guardring_bad_box_y2_eq_y1   box     {krab::guardring sky130 bad_g -box {0 5 10 5}}
         guardring_bad_box_three      box     {krab::guardring sky130 bad_g -box {0 0 10}}
         guardring_bad_box_off_grid   box     {krab::guardring sky130 bad_g -box {0 0 10.003 10}}
+        guardring_bad_box_over_bound box     {krab::guardring sky130 bad_g -box {0 0 1000.005 10}}
+        guardring_bad_box_over_bound_y box   {krab::guardring sky130 bad_g -box {0 -500 10 500.005}}
         guardring_bad_width_under_min width  {krab::guardring sky130 bad_g -width 0.405}
         guardring_bad_width_over_max width   {krab::guardring sky130 bad_g -width 5.005}
         guardring_bad_net            net     {krab::guardring sky130 bad_g -net 1B}
@@ -518,6 +520,12 @@ krab::test::case guardring_reach_edge {
                 "option -box: the $device device*beyond the latch-up distance (15 um from a tap contact)*"
         }
     }
+}
+
+# Largest ring box
+krab::test::case guardring_box_bound_builds {
+    set r [krab::guardring sky130 ring_box_bound -type p -box {0 0 1000 1000}]
+    krab::test::check {[dict get $r bbox] eq {-0.5 -0.5 1000.5 1000.5}} "ring_box_bound: bbox [dict get $r bbox]"
 }
 
 # Smallest box of the minimum ring

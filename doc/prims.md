@@ -160,7 +160,7 @@ a ring.
 | option | meaning | range | default |
 |---|---|---|---|
 | -type | p for substrate tap (p+), n for well tap (n+ in an n-well) | p or n | p |
-| -box | the inner box x1 y1 x2 y2, um | four numbers on the kit grid, x2 > x1 and y2 > y1, and with a device at least the size it needs | {0 0 10 10} |
+| -box | the inner box x1 y1 x2 y2, um | four numbers on the kit grid, x2 > x1 and y2 > y1, each side at most 1000 um as an array's row (see Row length), and with a device at least the size it needs | {0 0 10 10} |
 | -width | tap width, um | the adapter's ring_min to 5 | the adapter's ring_width |
 | -net | the ring's port name, and the device's body | a letter or _, then letters, digits or _, and with a device not D, G or S | B |
 | -device | the enclosed device, a MOS role of the kit | none or a role of the adapter, an n role in a p ring and a p role in an n ring | none |
