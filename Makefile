@@ -79,6 +79,14 @@ crossings:
 	  echo "crossings $(NAME): $$(( $$(date +%s) - t )) s, exit $$rc; signoff: $$(tail -n 1 $(crossings_out).log)"; \
 	  exit $$rc
 
+# Random draw of generator options, outside CI
+# SEED is required, so that every draw names its seed.
+.PHONY: draw
+draw: COUNT ?= 30
+draw:
+	@if [ -z "$(SEED)" ]; then echo "draw: give a seed, for example make draw SEED=1 COUNT=30"; exit 1; fi
+	@python3 prims/draw/draw.py run $(SEED) $(COUNT)
+
 # Remove the build folder
 clean:
 	rm -rf build
