@@ -226,31 +226,30 @@ def read_report(path, cells):
 # ---------------------------------------------------------------------------------------------
 # Drawing, netlisting and sign-off
 
-MAGIC_SCRIPT = """# Draw {cell}
-set outcome {{{outcome}}}
-proc tell {{text}} {{
+MAGIC_SCRIPT = r"""
+proc tell {text} {
     set channel [open $::outcome w]
-    puts $channel $text
+    puts $channel [string map {\n { } \t { }} $text]
     close $channel
-}}
-if {{[catch {{
-    foreach generator {{guardring mirror pair}} {{ source [file join {{{root}}} prims $generator.tcl] }}
-    set krab::build {{{build}}}
-}} message]}} {{
-    tell "broken\\t[string map {{\\n { }} $message]"
+}
+if {[catch {
+    foreach generator {guardring mirror pair} { source [file join $root prims $generator.tcl] }
+    set krab::build $build
+} message]} {
+    tell "broken $message"
     quit -noprompt
-}}
-if {{[catch {{{command}}} message]}} {{
-    tell "raised\\t[string map {{\\n { }} $message]"
-}} elseif {{[catch {{
-    file mkdir {{{gds_dir}}}
-    load {cell}
-    gds write [file join {{{gds_dir}}} {cell}.gds]
-}} message]}} {{
-    tell "raised\\tgds write: [string map {{\\n { }} $message]"
-}} else {{
+}
+if {[catch $command message]} {
+    tell "raised $message"
+} elseif {[catch {
+    file mkdir $gds_dir
+    load $cell
+    gds write [file join $gds_dir $cell.gds]
+} message]} {
+    tell "raised gds write: $message"
+} else {
     tell drawn
-}}
+}
 quit -noprompt
 """
 
@@ -261,8 +260,10 @@ def draw_cell(kit, build, cell, text):
     magicrc = Path(os.environ["PDK_ROOT"]) / kit["pdk"] / "libs.tech" / "magic" / f"{kit['tech']}.magicrc"
     script = build / f"{cell}.tcl"
     outcome = build / f"{cell}.outcome"
-    script.write_text(MAGIC_SCRIPT.format(cell=cell, outcome=outcome, root=ROOT, build=build, command=text,
-                                          gds_dir=build / KIT / "gds"))
+    values = {"cell": cell, "outcome": outcome, "root": ROOT, "build": build, "command": text,
+              "gds_dir": build / KIT / "gds"}
+    script.write_text(f"# Draw {cell}\n" + "".join(f"set {name} {{{value}}}\n" for name, value in values.items())
+                      + MAGIC_SCRIPT)
     with open(build / f"{cell}.magic.out", "w") as log:
         run = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(magicrc), str(script)],
                              stdin=subprocess.DEVNULL, stdout=log, stderr=subprocess.STDOUT, cwd=ROOT)
@@ -270,7 +271,7 @@ def draw_cell(kit, build, cell, text):
         line = outcome.read_text().rstrip("\n")
     except OSError:
         return "error", f"Magic exited {run.returncode} before it wrote an outcome (log {cell}.magic.out)"
-    word, _, message = line.partition("\t")
+    word, _, message = line.partition(" ")
     if word == "broken":
         raise DrawError(f"Magic could not load the generators: {message}")
     if word == "drawn" and not message:
