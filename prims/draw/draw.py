@@ -17,6 +17,7 @@ KIT = "sky130"
 # Grid of -w and -l
 # The kit's device generator draws sizes on 0.01 um, so a size between two of its steps is not drawn.
 SIZE_GRID_UM = 0.01
+SIZE_GRID_NM = round(SIZE_GRID_UM * 1000)
 
 # Ranges of the option tables
 W_MAX_UM = 50
@@ -35,7 +36,7 @@ SHARE = ("source", "gate")
 
 USAGE = """usage: prims/draw/draw.py run SEED [COUNT]     draw, netlist and sign off COUNT sets (default 30)
        prims/draw/draw.py sample SEED COUNT      print the sets only
-       prims/draw/draw.py values SEED COUNT OPTION [ROLE]   print COUNT draws of -w, -l or -ring
+       prims/draw/draw.py values SEED COUNT      print COUNT draws of -ring, and of -w and -l for each role
        prims/draw/draw.py read REPORT CELL...    print each cell's outcome from a report.json"""
 
 
@@ -43,10 +44,12 @@ class DrawError(Exception):
     pass
 
 
+# Stop with a message
 def fail(message):
     sys.exit(f"draw: {message}")
 
 
+# Print at once
 def say(text):
     print(text, flush=True)
 
@@ -95,6 +98,7 @@ namespace eval ::krab::kit::{KIT} {{
 # ---------------------------------------------------------------------------------------------
 # Sampler
 
+# Length in um as nm
 def to_nm(text):
     value = float(text)
     if not 0 < value < 1e6:
@@ -117,14 +121,13 @@ def size(rng, low_nm, high_nm, grid_nm):
 
 
 # Draw one option set
-def draw_set(rng, kit, generator, cell):
-    grid_nm = round(SIZE_GRID_UM * 1000)
+def draw_set(rng, kit, generator):
     options = {}
     role = rng.choice(list(kit["roles"]))
     wmin, lmin = kit["roles"][role]
     options["device"] = role
-    options["w"] = um(size(rng, wmin, W_MAX_UM * 1000, grid_nm))
-    options["l"] = um(size(rng, lmin, L_MAX_UM * 1000, grid_nm))
+    options["w"] = um(size(rng, wmin, W_MAX_UM * 1000, SIZE_GRID_NM))
+    options["l"] = um(size(rng, lmin, L_MAX_UM * 1000, SIZE_GRID_NM))
     options["nf"] = str(rng.randint(*NF))
 
     # Draw the counts
@@ -149,26 +152,28 @@ def draw_set(rng, kit, generator, cell):
     return options
 
 
+# Write the command line
 def command(generator, cell, options):
     return " ".join([f"krab::{generator}", KIT, cell] + [f"-{name} {value}" for name, value in options.items()])
 
 
 # Draw the sets
-# Odd sets are mirrors and even sets pairs.
+# Odd sets are mirrors and even sets pairs. A set's name does not depend on the count, so a longer
+# draw starts with the sets of a shorter one.
 def draw_sets(seed, count, kit):
     rng = random.Random(seed)
-    width = max(2, len(str(count)))
     sets = []
     for number in range(1, count + 1):
         generator = "mirror" if number % 2 else "pair"
-        cell = f"draw_{seed}_{number:0{width}d}"
-        sets.append((number, generator, cell, command(generator, cell, draw_set(rng, kit, generator, cell))))
+        cell = f"draw_{seed}_{number:02d}"
+        sets.append((number, generator, cell, command(generator, cell, draw_set(rng, kit, generator))))
     return sets
 
 
 # ---------------------------------------------------------------------------------------------
 # Report reader
 
+# First reason of an item
 def first_reason(text):
     return text.split("; ")[0]
 
@@ -190,8 +195,6 @@ def read_report(path, cells):
                 raise DrawError(f"{path}: a {check} item that is not three texts: {name!r}")
             if status not in ("pass", "fail", "error"):
                 raise DrawError(f"{path}: {check} item {name} has the status {status!r}")
-            if name.split("/")[0] not in cells:
-                raise DrawError(f"{path}: {check} item {name} is of no cell of this draw")
 
     outcomes = {}
     for cell in cells:
@@ -239,8 +242,8 @@ if {[catch {
     tell "broken $message"
     quit -noprompt
 }
-if {[catch $command message]} {
-    tell "raised $message"
+if {[catch $command result]} {
+    tell "raised $result"
 } elseif {[catch {
     file mkdir $gds_dir
     load $cell
@@ -248,14 +251,15 @@ if {[catch $command message]} {
 } message]} {
     tell "raised gds write: $message"
 } else {
-    tell drawn
+    tell "drawn [dict get $result bbox]"
 }
 quit -noprompt
 """
 
 
 # Draw one set in its own Magic
-# A crash of Magic on one set is that set's outcome, so the other sets are still drawn.
+# A crash of Magic on one set is that set's outcome, so the other sets are still drawn. A drawn
+# cell's message is its size.
 def draw_cell(kit, build, cell, text):
     magicrc = Path(os.environ["PDK_ROOT"]) / kit["pdk"] / "libs.tech" / "magic" / f"{kit['tech']}.magicrc"
     script = build / f"{cell}.tcl"
@@ -274,8 +278,10 @@ def draw_cell(kit, build, cell, text):
     word, _, message = line.partition(" ")
     if word == "broken":
         raise DrawError(f"Magic could not load the generators: {message}")
-    if word == "drawn" and not message:
-        return "drawn", ""
+    bbox = message.split()
+    if word == "drawn" and len(bbox) == 4 and all(re.fullmatch(r"-?[0-9.]+", x) for x in bbox):
+        x1, y1, x2, y2 = map(float, bbox)
+        return "drawn", f"{x2 - x1:g} by {y2 - y1:g} um"
     if word == "raised" and message.startswith("option -"):
         return "refused", message
     if word == "raised":
@@ -338,10 +344,12 @@ def commit():
     return head.stdout.strip() + (" with uncommitted changes" if changed else "")
 
 
+# Escape a table cell
 def escaped(text):
     return text.replace("|", "\\|")
 
 
+# Run the whole draw
 def run(seed, count):
     started = time.monotonic()
     for tool in ("magic", "xschem", "signoff", "git"):
@@ -376,8 +384,8 @@ def run(seed, count):
                 drawn.append(cell)
         if kind != "drawn":
             outcomes[cell] = f"{kind}: {message}"
-        say(f"draw {seed}: set {number} of {count}, {cell}: {outcomes.get(cell, 'drawn and netlisted')} "
-            f"({time.monotonic() - begun:.0f} s)")
+        say(f"draw {seed}: set {number} of {count}, {cell}: "
+            f"{outcomes.get(cell, f'drawn ({message}) and netlisted')}, {time.monotonic() - begun:.0f} s")
 
     # Sign off the drawn cells
     if drawn:
@@ -402,36 +410,35 @@ def run(seed, count):
 # ---------------------------------------------------------------------------------------------
 # Command line
 
-def number(text, what, least):
+# Read a whole number
+def whole(text, what, least):
     if not re.fullmatch(r"[0-9]+", text) or int(text) < least:
         fail(f"{what} '{text}' is not a whole number of at least {least}")
     return int(text)
 
 
+# Pick the mode
 def main(arguments):
     if not arguments:
         fail(USAGE)
     mode, rest = arguments[0], arguments[1:]
     try:
         if mode == "run" and len(rest) in (1, 2):
-            run(number(rest[0], "SEED", 0), number(rest[1], "COUNT", 1) if len(rest) == 2 else 30)
+            run(whole(rest[0], "SEED", 0), whole(rest[1], "COUNT", 1) if len(rest) == 2 else 30)
         elif mode == "sample" and len(rest) == 2:
-            sets = draw_sets(number(rest[0], "SEED", 0), number(rest[1], "COUNT", 1), read_kit())
-            for number_, generator, cell, text in sets:
-                print(f"{number_} {generator} {text}")
-        elif mode == "values" and len(rest) in (3, 4):
-            seed, count, option = number(rest[0], "SEED", 0), number(rest[1], "COUNT", 1), rest[2]
+            sets = draw_sets(whole(rest[0], "SEED", 0), whole(rest[1], "COUNT", 1), read_kit())
+            for number, generator, cell, text in sets:
+                print(f"{number} {generator} {text}")
+        elif mode == "values" and len(rest) == 2:
+            seed, count = whole(rest[0], "SEED", 0), whole(rest[1], "COUNT", 1)
             kit = read_kit()
             rng = random.Random(seed)
-            if option == "ring" and len(rest) == 3:
-                low, high, grid = kit["ring_min"], RING_MAX_UM * 1000, kit["grid"]
-            elif option in ("w", "l") and len(rest) == 4 and rest[3] in kit["roles"]:
-                wmin, lmin = kit["roles"][rest[3]]
-                low, high = (wmin, W_MAX_UM * 1000) if option == "w" else (lmin, L_MAX_UM * 1000)
-                grid = round(SIZE_GRID_UM * 1000)
-            else:
-                fail("values takes ring, or w or l with a role of the adapter")
-            print("\n".join(um(size(rng, low, high, grid)) for _ in range(count)))
+            ranges = [("ring", kit["ring_min"], RING_MAX_UM * 1000, kit["grid"])]
+            for role, (wmin, lmin) in kit["roles"].items():
+                ranges += [(f"w {role}", wmin, W_MAX_UM * 1000, SIZE_GRID_NM),
+                           (f"l {role}", lmin, L_MAX_UM * 1000, SIZE_GRID_NM)]
+            for what, low, high, grid in ranges:
+                print(what, " ".join(um(size(rng, low, high, grid)) for _ in range(count)))
         elif mode == "read" and len(rest) >= 2:
             for cell, outcome in read_report(rest[0], rest[1:]).items():
                 print(f"{cell}: {outcome}")

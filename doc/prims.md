@@ -301,3 +301,86 @@ With `--bench`, each TB is prims/bench/TB.sch, netlisted as a simulation deck (e
 own format, the top level not a .subckt) into KRAB_BUILD/<kit>/bench/TB.spice. The gallery's
 symbols are on the search path, so a bench places CELL.sym. A bench fails on a bad name, a missing
 TB.sch, a non-zero exit of xschem, no deck written or a missing symbol.
+
+## Random draw
+
+The random draw scores the mirror and the pair on option sets that nobody chose. It draws COUNT
+option sets from a seed, draws each set in Magic, and signs off the cells in DRC and LVS. It is a
+score, not a gate, so it runs outside CI and nothing of it is checked in CI. You run it from the
+repository with `PDK_ROOT` set and a writable `$HOME/.xschem`, as for the gallery:
+
+    make draw SEED=1 COUNT=30
+
+SEED is a whole number and you must give it. COUNT is 30 when you leave it out. The target runs
+prims/draw/draw.py, which needs python3, tclsh, magic, xschem, signoff and git on PATH.
+
+### How the sets are drawn
+
+The sets come from Python's `random.Random(SEED)`. Odd sets are mirrors and even sets are pairs,
+so 30 sets give 15 of each. Set N is named draw_SEED_N, with N in two digits or more (draw_1_02). Within a set the options are drawn in the
+order of its command line, each uniform over the values of its range, which is the range of the
+generator's option table. The kit's values (the roles, wmin, lmin, ring_min and the kit grid) are
+read from the adapter, so the draw follows the adapter when it changes.
+
+| option | drawn from | step |
+|---|---|---|
+| -device | the adapter's MOS roles | each role as likely |
+| -w | the role's wmin to 50 um | 0.01 um |
+| -l | the role's lmin to 20 um | 0.01 um |
+| -nf | 1 to 16 | 1 |
+| -ratio (mirror) | 2 to 8 branches, then each branch's step 1 to 50 | 1 |
+| -units | 1 to 16 | 1 |
+| -ratio (pair) | 1 to 50 | 1 |
+| -pattern | interdigitated or centroid | each as likely |
+| -rows | 1 or 2 with centroid, and 1 with interdigitated, the only value it takes | 1 |
+| -dummies | 0 to 2 | 1 |
+| -diode (mirror) | 0 or 1 | 1 |
+| -share (pair) | source or gate | each as likely |
+| -ring | the adapter's ring_min to 5 um | the kit grid, 0.005 um on SKY130 |
+
+-w and -l are drawn on 0.01 um, the grid of the kit's device generator, which draws no size between
+its steps. Explicit rows of letters are not drawn. Every option is written out on the command line,
+so a set is one exact call that you can paste into your own script. To print the sets without
+drawing them, run `python3 prims/draw/draw.py sample SEED COUNT`. At commit 5e97f08,
+`python3 prims/draw/draw.py sample 1 2` prints set 2 as
+
+    2 pair krab::pair sky130 draw_1_02 -device pmos_lvt -w 35.87 -l 12.79 -nf 1 -units 15 -ratio 18 -pattern interdigitated -rows 1 -dummies 2 -share source -ring 2.035
+
+The same seed gives the same sets with the same script, and a longer draw starts with the sets of
+a shorter one.
+
+### What the draw runs
+
+The draw empties build/draw/SEED, prints every set, then works through the sets one at a time.
+
+| step | what it does | where |
+|---|---|---|
+| draw | one Magic per set sources the generators, calls the set's command and writes the cell's GDS | build/draw/SEED/sky130, with CELL.tcl, CELL.magic.out and CELL.outcome |
+| netlist | prims/netlist.sh with `KRAB_BUILD` set to build/draw/SEED, on each drawn cell | build/draw/SEED/sky130/netlist |
+| sign-off | a configuration of the drawn and netlisted cells, run with `signoff run build/draw/SEED/draw_SEED.toml --only drc,lvs` | build/draw/SEED/signoff.out, and signoff's own logs in build/signoff/draw_SEED |
+| score | reads each cell's drc and lvs items from build/signoff/draw_SEED/report.json, prints the table and the score | build/draw/SEED/score.md |
+
+Each set gets one of these outcomes.
+
+| outcome | when |
+|---|---|
+| clean | every drc and lvs item of the cell passed |
+| refused: MESSAGE | the generator refused an option, with a message that starts `option -`, and drew nothing |
+| drc: RULE (TOOL, N), ... | TOOL (KLayout or Magic) found N violations of RULE, for each rule that failed |
+| lvs: REASON | the first reason of the cell's failed LVS item, after the item's name when it is a part such as port_order |
+| error: MESSAGE | the generator raised another error, Magic ended without an outcome, prims/netlist.sh failed on the cell, or signoff gave an error item for it |
+
+A cell that fails DRC and LVS shows both, drc first. The table has the set number, the generator,
+the command and the outcome, and the score line closes it:
+
+    draw SEED: C of N clean in DRC and LVS, R refused, F failed
+
+F counts the drc, lvs and error outcomes, so C + R + F = N. score.md names the command and the
+commit that it ran at, and says so when tracked files differ from that commit.
+
+| exit status | when |
+|---|---|
+| 0 | the draw ran to the end, whatever the outcomes |
+| not 0 | the draw could not run: a tool missing from PATH, `PDK_ROOT` not set, the adapter not readable, Magic unable to source the generators, signoff exiting with other than 0 or 1, or a report.json that is missing, garbled or without a drc or lvs item of a drawn cell |
+
+The score of the issue's draw is written here once it is run.
