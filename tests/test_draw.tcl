@@ -266,6 +266,11 @@ krab::test::case draw_report_no_lvs_check_fails {
         "*no_lvs.json: no lvs check with items *"
 }
 
+krab::test::case draw_report_check_not_run_fails {
+    krab::test::draw::fails [list read [krab::test::draw::report check_not_run {{"name": "draw_3_10", "status": "pass", "text": "no violation"} {"name": "run", "status": "error", "text": "magic had not finished after 60 minutes"}}] draw_3_01] \
+        "*check_not_run.json: signoff's drc check could not run: magic had not finished after 60 minutes"
+}
+
 krab::test::case draw_report_unknown_status_fails {
     krab::test::draw::fails [list read [krab::test::draw::report unknown_status {{"status": "error"} {"status": "skipped"}}] draw_3_01] \
         "*unknown_status.json: lvs item draw_3_10 has the status 'skipped'"

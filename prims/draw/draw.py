@@ -195,6 +195,8 @@ def read_report(path, cells):
                 raise DrawError(f"{path}: a {check} item that is not three texts: {name!r}")
             if status not in ("pass", "fail", "error"):
                 raise DrawError(f"{path}: {check} item {name} has the status {status!r}")
+            if name == "run" and status == "error":
+                raise DrawError(f"{path}: signoff's {check} check could not run: {text}")
 
     outcomes = {}
     for cell in cells:

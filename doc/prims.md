@@ -381,6 +381,6 @@ commit that it ran at, and says so when tracked files differ from that commit.
 | exit status | when |
 |---|---|
 | 0 | the draw ran to the end, whatever the outcomes |
-| not 0 | the draw could not run: a tool missing from PATH, `PDK_ROOT` not set, the adapter not readable, Magic unable to source the generators, signoff exiting with other than 0 or 1, or a report.json that is missing, garbled or without a drc or lvs item of a drawn cell |
+| not 0 | the draw could not run: a tool missing from PATH, `PDK_ROOT` not set, the adapter not readable, Magic unable to source the generators, signoff exiting with other than 0 or 1, a report.json that is missing, garbled or without a drc or lvs item of a drawn cell, or a drc or lvs check that signoff could not run, such as one that timed out |
 
 The score of the issue's draw is written here once it is run.
