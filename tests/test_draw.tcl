@@ -266,8 +266,17 @@ krab::test::case draw_report_no_lvs_check_fails {
         "*no_lvs.json: no lvs check with items *"
 }
 
-krab::test::case draw_report_check_not_run_fails {
-    krab::test::draw::fails [list read [krab::test::draw::report check_not_run {{"name": "draw_3_10", "status": "pass", "text": "no violation"} {"name": "run", "status": "error", "text": "magic had not finished after 60 minutes"}}] draw_3_01] \
+# A check that could not run
+# The draw signs off each cell alone, so the check's item "run" is that cell's error. In a report of
+# several cells it belongs to none, and the reader fails.
+krab::test::case draw_report_check_not_run_one_cell {
+    krab::test::draw::outcomes [krab::test::draw::report check_not_run_one {{"name": "draw_3_10", "status": "pass", "text": "no violation"} {"name": "run", "status": "error", "text": "magic had not finished after 60 minutes"}}] {draw_3_10} {
+        "draw_3_10: error: drc: magic had not finished after 60 minutes; lvs: netgen ended without a verdict"
+    }
+}
+
+krab::test::case draw_report_check_not_run_cells_fails {
+    krab::test::draw::fails [list read [krab::test::draw::report check_not_run {{"name": "draw_3_10", "status": "pass", "text": "no violation"} {"name": "run", "status": "error", "text": "magic had not finished after 60 minutes"}}] draw_3_01 draw_3_10] \
         "*check_not_run.json: signoff's drc check could not run: magic had not finished after 60 minutes"
 }
 

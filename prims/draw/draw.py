@@ -179,6 +179,7 @@ def first_reason(text):
 
 
 # Read each cell's outcome
+# A check that could not run gives the item "run". In a report of one cell it is that cell's error.
 def read_report(path, cells):
     try:
         report = json.loads(Path(path).read_text())
@@ -195,14 +196,15 @@ def read_report(path, cells):
                 raise DrawError(f"{path}: a {check} item that is not three texts: {name!r}")
             if status not in ("pass", "fail", "error"):
                 raise DrawError(f"{path}: {check} item {name} has the status {status!r}")
-            if name == "run" and status == "error":
+            if name == "run" and len(cells) > 1:
                 raise DrawError(f"{path}: signoff's {check} check could not run: {text}")
 
     outcomes = {}
     for cell in cells:
         errors, failures = [], []
         for check in ("drc", "lvs"):
-            own = [(name, status, text) for name, status, text in items[check] if name.split("/")[0] == cell]
+            own = [(name, status, text) for name, status, text in items[check]
+                   if name.split("/")[0] == cell or name == "run"]
             if not own:
                 raise DrawError(f"{path}: no {check} item of {cell}")
             rules = []
@@ -301,16 +303,16 @@ def netlist_cell(build, cell):
     return lines[0].removeprefix("netlist.sh: ")
 
 
-# Sign off DRC and LVS
-def sign_off(seed, build, cells):
-    name = f"draw_{seed}"
-    config = build / f"{name}.toml"
-    listed = ", ".join(f'"{cell}"' for cell in cells)
+# Sign off one cell's DRC and LVS
+# Each cell has a run of its own, so that a tool that times out or crashes on one large cell
+# gives that cell's outcome and leaves the other cells judged.
+def sign_off(seed, build, cell):
+    config = build / f"{cell}.toml"
     where = build.relative_to(ROOT) / KIT
     config.write_text(f"""# Random draw {seed}, written by prims/draw/draw.py
 kind = "analog"
 kit = "{KIT}"
-name = "{name}"
+name = "{cell}"
 
 [[corner]]
 name = "tt"
@@ -319,21 +321,20 @@ vdd = 1.8
 temp = 27
 
 [library]
-cells = [{listed}]
+cells = ["{cell}"]
 layout = "{where}/gds/{{cell}}.gds"
 schematic = "{where}/netlist/{{cell}}.spice"
 """)
-    say(f"draw {seed}: signoff run {config.relative_to(ROOT)} --only drc,lvs ({len(cells)} cells)")
-    with open(build / "signoff.out", "w") as log:
+    say(f"draw {seed}: signoff run {config.relative_to(ROOT)} --only drc,lvs")
+    out = build / f"{cell}.signoff.out"
+    with open(out, "w") as log:
         run = subprocess.run(["signoff", "run", str(config.relative_to(ROOT)), "--only", "drc,lvs"],
                              stdin=subprocess.DEVNULL, stdout=log, stderr=subprocess.STDOUT, cwd=ROOT)
-    lines = (build / "signoff.out").read_text().strip().splitlines()
-    last = lines[-1] if lines else ""
-    say(f"draw {seed}: signoff exited {run.returncode}: {last}")
+    lines = out.read_text().strip().splitlines()
+    say(f"draw {seed}: signoff exited {run.returncode}: {lines[-1] if lines else 'no output'}")
     if run.returncode not in (0, 1):
-        raise DrawError(f"signoff could not run (exit {run.returncode}); its output is in "
-                        f"{(build / 'signoff.out').relative_to(ROOT)}")
-    return ROOT / "build" / "signoff" / name / "report.json"
+        raise DrawError(f"signoff could not run (exit {run.returncode}); its output is in {out.relative_to(ROOT)}")
+    return ROOT / "build" / "signoff" / cell / "report.json"
 
 
 # Name the commit
@@ -389,9 +390,11 @@ def run(seed, count):
         say(f"draw {seed}: set {number} of {count}, {cell}: "
             f"{outcomes.get(cell, f'drawn ({message}) and netlisted')}, {time.monotonic() - begun:.0f} s")
 
-    # Sign off the drawn cells
-    if drawn:
-        outcomes.update(read_report(sign_off(seed, build, drawn), drawn))
+    # Sign off the drawn cells, one at a time
+    for cell in drawn:
+        begun = time.monotonic()
+        outcomes[cell] = read_report(sign_off(seed, build, cell), [cell])[cell]
+        say(f"draw {seed}: {cell}: {outcomes[cell]}, {time.monotonic() - begun:.0f} s")
 
     # Score the draw
     clean = sum(outcomes[cell] == "clean" for _, _, cell, _ in sets)

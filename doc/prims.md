@@ -357,8 +357,8 @@ The draw empties build/draw/SEED, prints every set, then works through the sets 
 |---|---|---|
 | draw | one Magic per set sources the generators, calls the set's command and writes the cell's GDS | build/draw/SEED/sky130, with CELL.tcl, CELL.magic.out and CELL.outcome |
 | netlist | prims/netlist.sh with `KRAB_BUILD` set to build/draw/SEED, on each drawn cell | build/draw/SEED/sky130/netlist |
-| sign-off | a configuration of the drawn and netlisted cells, run with `signoff run build/draw/SEED/draw_SEED.toml --only drc,lvs` | build/draw/SEED/signoff.out, and signoff's own logs in build/signoff/draw_SEED |
-| score | reads each cell's drc and lvs items from build/signoff/draw_SEED/report.json, prints the table and the score | build/draw/SEED/score.md |
+| sign-off | a configuration of each drawn and netlisted cell, run with `signoff run build/draw/SEED/CELL.toml --only drc,lvs`, one cell after the other | build/draw/SEED/CELL.signoff.out, and signoff's own logs in build/signoff/CELL |
+| score | reads the cell's drc and lvs items from build/signoff/CELL/report.json, then prints the table and the score | build/draw/SEED/score.md |
 
 Each set gets one of these outcomes.
 
@@ -368,7 +368,13 @@ Each set gets one of these outcomes.
 | refused: MESSAGE | the generator refused an option, with a message that starts `option -`, and drew nothing |
 | drc: RULE (TOOL, N), ... | TOOL (KLayout or Magic) found N violations of RULE, for each rule that failed |
 | lvs: REASON | the first reason of the cell's failed LVS item, after the item's name when it is a part such as port_order |
-| error: MESSAGE | the generator raised another error, Magic ended without an outcome, prims/netlist.sh failed on the cell, or signoff gave an error item for it |
+| error: MESSAGE | the generator raised another error, Magic ended without an outcome, prims/netlist.sh failed on the cell, or signoff gave an error item for it, such as a tool that crashed or timed out on the cell |
+
+Each cell is signed off in a run of its own, because signoff checks all the cells of a run in one
+Magic DRC, whose time-out then ends the check of every cell. In a run of one cell, a check that
+signoff could not run, for example because a tool timed out, is that cell's error. The largest
+sets take long: the ratio, the units and the fingers multiply, so a drawn cell can be far longer
+than the gallery's cells, and Magic's DRC of one can take signoff's whole time-out.
 
 A cell that fails DRC and LVS shows both, drc first. The table has the set number, the generator,
 the command and the outcome, and the score line closes it:
@@ -381,6 +387,6 @@ commit that it ran at, and says so when tracked files differ from that commit.
 | exit status | when |
 |---|---|
 | 0 | the draw ran to the end, whatever the outcomes |
-| not 0 | the draw could not run: a tool missing from PATH, `PDK_ROOT` not set, the adapter not readable, Magic unable to source the generators, signoff exiting with other than 0 or 1, a report.json that is missing, garbled or without a drc or lvs item of a drawn cell, or a drc or lvs check that signoff could not run, such as one that timed out |
+| not 0 | the draw could not run: a tool missing from PATH, `PDK_ROOT` not set, the adapter not readable, Magic unable to source the generators, signoff exiting with other than 0 or 1, or a report.json that is missing, garbled or without a drc or lvs item of the cell |
 
 The score of the issue's draw is written here once it is run.
