@@ -306,8 +306,8 @@ TB.sch, a non-zero exit of xschem, no deck written or a missing symbol.
 
 The random draw scores the mirror and the pair on option sets that nobody chose. It draws COUNT
 option sets from a seed, draws each set in Magic, and signs off the cells in DRC and LVS. It is a
-score, not a gate, so it runs outside CI and nothing of it is checked in CI. You run it from the
-repository with `PDK_ROOT` set and a writable `$HOME/.xschem`, as for the gallery:
+score, not a gate, so it runs outside CI, where only its tests run. You run it from the repository
+with `PDK_ROOT` set and a writable `$HOME/.xschem`, as for the gallery:
 
     make draw SEED=1 COUNT=30
 
@@ -316,11 +316,12 @@ prims/draw/draw.py, which needs python3, tclsh, magic, xschem, signoff and git o
 
 ### How the sets are drawn
 
-The sets come from Python's `random.Random(SEED)`. Odd sets are mirrors and even sets are pairs,
-so 30 sets give 15 of each. Set N is named draw_SEED_N, with N in two digits or more (draw_1_02). Within a set the options are drawn in the
-order of its command line, each uniform over the values of its range, which is the range of the
-generator's option table. The kit's values (the roles, wmin, lmin, ring_min and the kit grid) are
-read from the adapter, so the draw follows the adapter when it changes.
+The sets come from Python's `random.Random(SEED)`. Odd sets are mirrors and even sets are pairs, so
+30 sets give 15 of each. Set N is named draw_SEED_N, with N in two digits or more (draw_1_02).
+Within a set the options are drawn in the order of its command line, each uniform over the values of
+its range, which is the range of the generator's option table. The kit's values (the roles, wmin,
+lmin, ring_min and the kit grid) are read from the adapter, so the draw follows the adapter when it
+changes.
 
 | option | drawn from | step |
 |---|---|---|
