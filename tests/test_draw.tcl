@@ -290,5 +290,25 @@ krab::test::case draw_report_drc_text_unread_fails {
         "*drc_text.json: drc item draw_3_02/LU.3 is not a rule with a count: *"
 }
 
+# Outcome lines of a Magic run
+# A refusal names an option or the row length; any other error of a generator is counted as a failure.
+krab::test::case draw_outcome_lines {
+    foreach {line want} {
+        {drawn 0 0 163.52 19.6}                                  {drawn: 163.52 by 19.6 um}
+        {raised option -w: 0.445 is not on the 0.01 um grid}     {refused: option -w: 0.445 is not on the 0.01 um grid}
+        {raised row length: a row of 37 units is 6190.84 um long} {refused: row length: a row of 37 units is 6190.84 um long}
+        {raised unit_array: rows of unequal length}              {error: unit_array: rows of unequal length}
+        {raised row lengths differ}                              {error: row lengths differ}
+    } {
+        set output [krab::test::draw::passes [list outcome $line]]
+        krab::test::check {$output eq $want} "'$line' is counted as '$output', expected '$want'"
+    }
+}
+krab::test::case draw_outcome_garbled_fails {
+    krab::test::draw::fails {outcome {drawn 0 0 wide 5}} "the outcome holds a line that is not understood: 'drawn 0 0 wide 5'"
+    krab::test::draw::fails {outcome {}} "the outcome holds a line that is not understood: ''"
+    krab::test::draw::fails {outcome {broken no lib.tcl}} "Magic could not load the generators: no lib.tcl"
+}
+
 # Remove the scratch folder
 file delete -force $krab::test::draw::tmp

@@ -37,7 +37,8 @@ SHARE = ("source", "gate")
 USAGE = """usage: prims/draw/draw.py run SEED [COUNT]     draw, netlist and sign off COUNT sets (default 30)
        prims/draw/draw.py sample SEED COUNT      print the sets only
        prims/draw/draw.py values SEED COUNT      print COUNT draws of -ring, and of -w and -l for each role
-       prims/draw/draw.py read REPORT CELL...    print each cell's outcome from a report.json"""
+       prims/draw/draw.py read REPORT CELL...    print each cell's outcome from a report.json
+       prims/draw/draw.py outcome LINE           print how a Magic run's outcome line is counted"""
 
 
 class DrawError(Exception):
@@ -279,6 +280,12 @@ def draw_cell(kit, build, cell, text):
         line = outcome.read_text().rstrip("\n")
     except OSError:
         return "error", f"Magic exited {run.returncode} before it wrote an outcome (log {cell}.magic.out)"
+    return outcome_of(line, outcome)
+
+
+# Read a Magic run's outcome line
+# A refusal names an option, or the row length that several options make.
+def outcome_of(line, source="the outcome"):
     word, _, message = line.partition(" ")
     if word == "broken":
         raise DrawError(f"Magic could not load the generators: {message}")
@@ -286,11 +293,11 @@ def draw_cell(kit, build, cell, text):
     if word == "drawn" and len(bbox) == 4 and all(re.fullmatch(r"-?[0-9.]+", x) for x in bbox):
         x1, y1, x2, y2 = map(float, bbox)
         return "drawn", f"{x2 - x1:g} by {y2 - y1:g} um"
-    if word == "raised" and message.startswith("option -"):
+    if word == "raised" and (message.startswith("option -") or message.startswith("row length: ")):
         return "refused", message
     if word == "raised":
         return "error", message
-    raise DrawError(f"{outcome} holds a line that is not understood: {line!r}")
+    raise DrawError(f"{source} holds a line that is not understood: {line!r}")
 
 
 # Netlist one cell
@@ -444,6 +451,9 @@ def main(arguments):
                            (f"l {role}", lmin, L_MAX_UM * 1000, SIZE_GRID_NM)]
             for what, low, high, grid in ranges:
                 print(what, " ".join(um(size(rng, low, high, grid)) for _ in range(count)))
+        elif mode == "outcome" and len(rest) == 1:
+            kind, message = outcome_of(rest[0])
+            print(f"{kind}: {message}")
         elif mode == "read" and len(rest) >= 2:
             for cell, outcome in read_report(rest[0], rest[1:]).items():
                 print(f"{cell}: {outcome}")

@@ -474,7 +474,7 @@ Each set gets one of these outcomes.
 | outcome | when |
 |---|---|
 | clean | every drc and lvs item of the cell passed |
-| refused: MESSAGE | the generator refused an option, with a message that starts `option -`, and drew nothing |
+| refused: MESSAGE | the generator refused an option, with a message that starts `option -`, or the row length that several options make, with a message that starts `row length:`, and drew nothing |
 | drc: RULE (TOOL, N), ... | TOOL (KLayout or Magic) found N violations of RULE, for each rule that failed |
 | lvs: REASON | the first reason of the cell's failed LVS item, after the item's name when it is a part such as port_order |
 | error: MESSAGE | the generator raised another error, Magic ended without an outcome, prims/netlist.sh failed on the cell, or signoff gave an error item for it, such as a tool that crashed or timed out on the cell |
