@@ -83,9 +83,10 @@ crossings:
 # SEED is required, so that every draw names its seed.
 .PHONY: draw
 draw: COUNT ?= 30
+draw: PROFILE ?= table
 draw:
 	@if [ -z "$(SEED)" ]; then echo "draw: give a seed, for example make draw SEED=1 COUNT=30"; exit 1; fi
-	@python3 prims/draw/draw.py run $(SEED) $(COUNT)
+	@python3 prims/draw/draw.py run $(SEED) $(COUNT) $(PROFILE)
 
 # Remove the build folder
 clean:

@@ -19,24 +19,25 @@ KIT = "sky130"
 SIZE_GRID_UM = 0.01
 SIZE_GRID_NM = round(SIZE_GRID_UM * 1000)
 
-# Ranges of the option tables
-W_MAX_UM = 50
-L_MAX_UM = 20
-RING_MAX_UM = 5
-NF = (1, 16)
-UNITS = (1, 16)
+# Ranges of each profile
+# table is the option tables' ranges. small keeps the cells that a row of 1000 um and the latch-up
+# reach mostly admit, so that mirrors are drawn too.
+PROFILES = {
+    "table": {"w_max": 50, "l_max": 20, "ring_max": 5, "nf": (1, 16), "units": (1, 16),
+              "branches": (2, 8), "step": (1, 50), "pair_ratio": (1, 50)},
+    "small": {"w_max": 10, "l_max": 4, "ring_max": 5, "nf": (1, 8), "units": (1, 4),
+              "branches": (2, 4), "step": (1, 8), "pair_ratio": (1, 16)},
+}
 DUMMIES = (0, 2)
 CENTROID_ROWS = (1, 2)
-MIRROR_BRANCHES = (2, 8)
-MIRROR_STEP = (1, 50)
-PAIR_RATIO = (1, 50)
 PATTERNS = ("interdigitated", "centroid")
 DIODE = (0, 1)
 SHARE = ("source", "gate")
 
-USAGE = """usage: prims/draw/draw.py run SEED [COUNT]     draw, netlist and sign off COUNT sets (default 30)
-       prims/draw/draw.py sample SEED COUNT      print the sets only
-       prims/draw/draw.py values SEED COUNT      print COUNT draws of -ring, and of -w and -l for each role
+USAGE = """usage: prims/draw/draw.py run SEED [COUNT [PROFILE]]   draw, netlist and sign off COUNT sets (default 30)
+       prims/draw/draw.py sample SEED COUNT [PROFILE]  print the sets only
+       prims/draw/draw.py values SEED COUNT [PROFILE]  print COUNT draws of -ring, and of -w and -l for each role
+       (PROFILE is table, the default, or small)
        prims/draw/draw.py read REPORT CELL...    print each cell's outcome from a report.json
        prims/draw/draw.py outcome LINE           print how a Magic run's outcome line is counted"""
 
@@ -122,23 +123,23 @@ def size(rng, low_nm, high_nm, grid_nm):
 
 
 # Draw one option set
-def draw_set(rng, kit, generator):
+def draw_set(rng, kit, generator, ranges):
     options = {}
     role = rng.choice(list(kit["roles"]))
     wmin, lmin = kit["roles"][role]
     options["device"] = role
-    options["w"] = um(size(rng, wmin, W_MAX_UM * 1000, SIZE_GRID_NM))
-    options["l"] = um(size(rng, lmin, L_MAX_UM * 1000, SIZE_GRID_NM))
-    options["nf"] = str(rng.randint(*NF))
+    options["w"] = um(size(rng, wmin, ranges["w_max"] * 1000, SIZE_GRID_NM))
+    options["l"] = um(size(rng, lmin, ranges["l_max"] * 1000, SIZE_GRID_NM))
+    options["nf"] = str(rng.randint(*ranges["nf"]))
 
     # Draw the counts
     if generator == "mirror":
-        branches = rng.randint(*MIRROR_BRANCHES)
-        options["ratio"] = ":".join(str(rng.randint(*MIRROR_STEP)) for _ in range(branches))
-        options["units"] = str(rng.randint(*UNITS))
+        branches = rng.randint(*ranges["branches"])
+        options["ratio"] = ":".join(str(rng.randint(*ranges["step"])) for _ in range(branches))
+        options["units"] = str(rng.randint(*ranges["units"]))
     else:
-        options["units"] = str(rng.randint(*UNITS))
-        options["ratio"] = str(rng.randint(*PAIR_RATIO))
+        options["units"] = str(rng.randint(*ranges["units"]))
+        options["ratio"] = str(rng.randint(*ranges["pair_ratio"]))
 
     # Draw the pattern
     # An interdigitated pattern has one row, so its rows are not drawn.
@@ -149,7 +150,7 @@ def draw_set(rng, kit, generator):
         options["diode"] = str(rng.choice(DIODE))
     else:
         options["share"] = rng.choice(SHARE)
-    options["ring"] = um(size(rng, kit["ring_min"], RING_MAX_UM * 1000, kit["grid"]))
+    options["ring"] = um(size(rng, kit["ring_min"], ranges["ring_max"] * 1000, kit["grid"]))
     return options
 
 
@@ -161,13 +162,14 @@ def command(generator, cell, options):
 # Draw the sets
 # Odd sets are mirrors and even sets pairs. A set's name does not depend on the count, so a longer
 # draw starts with the sets of a shorter one.
-def draw_sets(seed, count, kit):
+def draw_sets(seed, count, kit, profile="table"):
     rng = random.Random(seed)
+    prefix = "draw" if profile == "table" else f"draw_{profile}"
     sets = []
     for number in range(1, count + 1):
         generator = "mirror" if number % 2 else "pair"
-        cell = f"draw_{seed}_{number:02d}"
-        sets.append((number, generator, cell, command(generator, cell, draw_set(rng, kit, generator))))
+        cell = f"{prefix}_{seed}_{number:02d}"
+        sets.append((number, generator, cell, command(generator, cell, draw_set(rng, kit, generator, PROFILES[profile]))))
     return sets
 
 
@@ -360,7 +362,7 @@ def escaped(text):
 
 
 # Run the whole draw
-def run(seed, count):
+def run(seed, count, profile="table"):
     started = time.monotonic()
     for tool in ("magic", "xschem", "signoff", "git"):
         if not shutil.which(tool):
@@ -369,15 +371,17 @@ def run(seed, count):
         raise DrawError("PDK_ROOT is not set")
     kit = read_kit()
     at = commit()
-    sets = draw_sets(seed, count, kit)
+    sets = draw_sets(seed, count, kit, profile)
+    name = str(seed) if profile == "table" else f"{profile}_{seed}"
+    make = f"make draw SEED={seed} COUNT={count}" + ("" if profile == "table" else f" PROFILE={profile}")
 
     # Print the sets
-    say(f"draw {seed}: {count} sets at commit {at}")
+    say(f"draw {seed}: {count} sets of profile {profile} at commit {at}")
     for number, generator, cell, text in sets:
         say(f"  {number:>3}  {text}")
 
     # Start from an empty build folder
-    build = ROOT / "build" / "draw" / str(seed)
+    build = ROOT / "build" / "draw" / name
     shutil.rmtree(build, ignore_errors=True)
     build.mkdir(parents=True)
 
@@ -408,8 +412,8 @@ def run(seed, count):
     refused = sum(outcomes[cell].startswith("refused:") for _, _, cell, _ in sets)
     score = f"draw {seed}: {clean} of {count} clean in DRC and LVS, {refused} refused, {count - clean - refused} failed"
     seconds = time.monotonic() - started
-    lines = [f"# Random draw {seed}", "",
-             f"Made by `make draw SEED={seed} COUNT={count}` at commit {at}, in {seconds:.0f} s.", "",
+    lines = [f"# Random draw {seed}, profile {profile}", "",
+             f"Made by `{make}` at commit {at}, in {seconds:.0f} s.", "",
              "| set | generator | command | outcome |", "|---|---|---|---|"]
     for number, generator, cell, text in sets:
         lines.append(f"| {number} | {generator} | `{text}` | {escaped(outcomes[cell])} |")
@@ -429,26 +433,36 @@ def whole(text, what, least):
     return int(text)
 
 
+# Read the profile
+def profile_of(rest):
+    profile = rest[0] if rest else "table"
+    if profile not in PROFILES:
+        fail(f"PROFILE '{profile}' is not one of: {', '.join(PROFILES)}")
+    return profile
+
+
 # Pick the mode
 def main(arguments):
     if not arguments:
         fail(USAGE)
     mode, rest = arguments[0], arguments[1:]
     try:
-        if mode == "run" and len(rest) in (1, 2):
-            run(whole(rest[0], "SEED", 0), whole(rest[1], "COUNT", 1) if len(rest) == 2 else 30)
-        elif mode == "sample" and len(rest) == 2:
-            sets = draw_sets(whole(rest[0], "SEED", 0), whole(rest[1], "COUNT", 1), read_kit())
+        if mode == "run" and len(rest) in (1, 2, 3):
+            run(whole(rest[0], "SEED", 0), whole(rest[1], "COUNT", 1) if len(rest) >= 2 else 30,
+                profile_of(rest[2:]))
+        elif mode == "sample" and len(rest) in (2, 3):
+            sets = draw_sets(whole(rest[0], "SEED", 0), whole(rest[1], "COUNT", 1), read_kit(), profile_of(rest[2:]))
             for number, generator, cell, text in sets:
                 print(f"{number} {generator} {text}")
-        elif mode == "values" and len(rest) == 2:
+        elif mode == "values" and len(rest) in (2, 3):
             seed, count = whole(rest[0], "SEED", 0), whole(rest[1], "COUNT", 1)
+            profile = PROFILES[profile_of(rest[2:])]
             kit = read_kit()
             rng = random.Random(seed)
-            ranges = [("ring", kit["ring_min"], RING_MAX_UM * 1000, kit["grid"])]
+            ranges = [("ring", kit["ring_min"], profile["ring_max"] * 1000, kit["grid"])]
             for role, (wmin, lmin) in kit["roles"].items():
-                ranges += [(f"w {role}", wmin, W_MAX_UM * 1000, SIZE_GRID_NM),
-                           (f"l {role}", lmin, L_MAX_UM * 1000, SIZE_GRID_NM)]
+                ranges += [(f"w {role}", wmin, profile["w_max"] * 1000, SIZE_GRID_NM),
+                           (f"l {role}", lmin, profile["l_max"] * 1000, SIZE_GRID_NM)]
             for what, low, high, grid in ranges:
                 print(what, " ".join(um(size(rng, low, high, grid)) for _ in range(count)))
         elif mode == "outcome" and len(rest) == 1:
