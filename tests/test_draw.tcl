@@ -6,10 +6,17 @@ namespace eval krab::test::draw {
     variable cases [file join $root tests cases draw]
     variable tmp [krab::test::scratch draw]
 
-    # Ranges of the option tables
-    variable ranges {
-        w_max 50  l_max 20  ring_max 5  nf {1 16}  units {1 16}  dummies {0 2}  rows {1 2}
-        branches {2 8}  step {1 50}  pair_ratio {1 50}
+    # Ranges of each profile
+    # table is the option tables' ranges.
+    variable profiles {
+        table {
+            w_max 50  l_max 20  ring_max 5  nf {1 16}  units {1 16}  dummies {0 2}  rows {1 2}
+            branches {2 8}  step {1 50}  pair_ratio {1 50}
+        }
+        small {
+            w_max 10  l_max 4  ring_max 5  nf {1 8}  units {1 4}  dummies {0 2}  rows {1 2}
+            branches {2 4}  step {1 8}  pair_ratio {1 16}
+        }
     }
     variable options {
         mirror {device w l nf ratio units pattern rows dummies diode ring}
@@ -57,9 +64,9 @@ proc krab::test::draw::fails {arguments pattern} {
 }
 
 # Sets as a list of {number generator cell options}
-proc krab::test::draw::sets {seed count} {
+proc krab::test::draw::sets {seed count {profile table}} {
     set sets {}
-    foreach line [split [passes [list sample $seed $count]] \n] {
+    foreach line [split [passes [list sample $seed $count $profile]] \n] {
         set words [split $line " "]
         set number [lindex $words 0]
         set generator [lindex $words 1]
@@ -100,111 +107,131 @@ krab::test::case draw_same_seed_same_sets {
         "the first 99 sets of seed 5 differ when 100 are drawn"
 }
 
-krab::test::case draw_values_in_range_and_on_grid {
-    namespace eval krab::test::draw {
-        set drawn [sets 12 2000]
-        set number 0
-        foreach set $drawn {
-            lassign $set n generator cell values
-            incr number
-            krab::test::check {$n == $number} "set $n is numbered out of turn"
-            krab::test::check {$generator eq [expr {$number % 2 ? "mirror" : "pair"}]} "set $n is a $generator"
-            krab::test::check {$cell eq [format draw_12_%02d $number]} "set $n is named $cell"
-            krab::test::check {[dict keys $values] eq [dict get $options $generator]} \
-                "set $n has the options [dict keys $values]"
-            set role [dict get $values device]
-            krab::test::check {[dict exists $roles $role]} "set $n: -device $role is no role of the adapter"
-            length w [dict get $values w] [dict get $roles $role wmin] [dict get $ranges w_max] 10
-            length l [dict get $values l] [dict get $roles $role lmin] [dict get $ranges l_max] 10
-            length ring [dict get $values ring] $ring_min [dict get $ranges ring_max] 5
-            foreach name {nf units dummies} { count $name [dict get $values $name] [dict get $ranges $name] }
-            set pattern [dict get $values pattern]
-            krab::test::check {$pattern in {interdigitated centroid}} "set $n: -pattern $pattern"
-            if {$pattern eq "interdigitated"} {
-                krab::test::check {[dict get $values rows] eq "1"} "set $n: interdigitated with -rows [dict get $values rows]"
-            } else {
-                count rows [dict get $values rows] [dict get $ranges rows]
-            }
-            if {$generator eq "mirror"} {
-                set steps [split [dict get $values ratio] :]
-                count branches [llength $steps] [dict get $ranges branches]
-                foreach step $steps { count ratio $step [dict get $ranges step] }
-                krab::test::check {[dict get $values diode] in {0 1}} "set $n: -diode [dict get $values diode]"
-            } else {
-                count ratio [dict get $values ratio] [dict get $ranges pair_ratio]
-                krab::test::check {[dict get $values share] in {source gate}} "set $n: -share [dict get $values share]"
-            }
+# Test every set of a profile
+# The sets are kept for the case of the range ends.
+proc krab::test::draw::in_range {profile} {
+    variable profiles; variable options; variable roles; variable ring_min; variable drawn
+    set ranges [dict get $profiles $profile]
+    set prefix [expr {$profile eq "table" ? "draw" : "draw_$profile"}]
+    dict set drawn $profile [sets 12 2000 $profile]
+    set number 0
+    foreach set [dict get $drawn $profile] {
+        lassign $set n generator cell values
+        incr number
+        krab::test::check {$n == $number} "set $n is numbered out of turn"
+        krab::test::check {$generator eq [expr {$number % 2 ? "mirror" : "pair"}]} "set $n is a $generator"
+        krab::test::check {$cell eq [format %s_12_%02d $prefix $number]} "set $n is named $cell"
+        krab::test::check {[dict keys $values] eq [dict get $options $generator]} \
+            "set $n has the options [dict keys $values]"
+        set role [dict get $values device]
+        krab::test::check {[dict exists $roles $role]} "set $n: -device $role is no role of the adapter"
+        length w [dict get $values w] [dict get $roles $role wmin] [dict get $ranges w_max] 10
+        length l [dict get $values l] [dict get $roles $role lmin] [dict get $ranges l_max] 10
+        length ring [dict get $values ring] $ring_min [dict get $ranges ring_max] 5
+        foreach name {nf units dummies} { count $name [dict get $values $name] [dict get $ranges $name] }
+        set pattern [dict get $values pattern]
+        krab::test::check {$pattern in {interdigitated centroid}} "set $n: -pattern $pattern"
+        if {$pattern eq "interdigitated"} {
+            krab::test::check {[dict get $values rows] eq "1"} "set $n: interdigitated with -rows [dict get $values rows]"
+        } else {
+            count rows [dict get $values rows] [dict get $ranges rows]
+        }
+        if {$generator eq "mirror"} {
+            set steps [split [dict get $values ratio] :]
+            count branches [llength $steps] [dict get $ranges branches]
+            foreach step $steps { count ratio $step [dict get $ranges step] }
+            krab::test::check {[dict get $values diode] in {0 1}} "set $n: -diode [dict get $values diode]"
+        } else {
+            count ratio [dict get $values ratio] [dict get $ranges pair_ratio]
+            krab::test::check {[dict get $values share] in {source gate}} "set $n: -share [dict get $values share]"
         }
     }
+}
+foreach profile {table small} {
+    krab::test::case draw_values_in_range_and_on_grid_$profile [list krab::test::draw::in_range $profile]
 }
 
 # Each end of each range is drawn
 # The 2000 sets of the case above give the counts and choices. The lengths have thousands of steps,
 # so each is drawn alone 30000 times.
-krab::test::case draw_range_ends_reached {
-    namespace eval krab::test::draw {
-        if {![info exists drawn]} { set drawn [sets 12 2000] }
-        set seen [dict create]
-        foreach set $drawn {
-            lassign $set n generator cell values
-            dict for {name value} $values {
-                if {$name eq "ratio" && $generator eq "mirror"} {
-                    set steps [split $value :]
-                    dict lappend seen branches [llength $steps]
-                    foreach step $steps { dict lappend seen step $step }
-                } elseif {$name eq "ratio"} {
-                    dict lappend seen pair_ratio $value
-                } elseif {$name eq "rows" && [dict get $values pattern] eq "centroid"} {
-                    dict lappend seen rows $value
-                } elseif {$name ni {w l ring rows}} {
-                    dict lappend seen $name $value
-                }
+proc krab::test::draw::ends_reached {profile} {
+    variable profiles; variable roles; variable ring_min; variable drawn
+    set ranges [dict get $profiles $profile]
+    if {![info exists drawn] || ![dict exists $drawn $profile]} { dict set drawn $profile [sets 12 2000 $profile] }
+    set seen [dict create]
+    foreach set [dict get $drawn $profile] {
+        lassign $set n generator cell values
+        dict for {name value} $values {
+            if {$name eq "ratio" && $generator eq "mirror"} {
+                set steps [split $value :]
+                dict lappend seen branches [llength $steps]
+                foreach step $steps { dict lappend seen step $step }
+            } elseif {$name eq "ratio"} {
+                dict lappend seen pair_ratio $value
+            } elseif {$name eq "rows" && [dict get $values pattern] eq "centroid"} {
+                dict lappend seen rows $value
+            } elseif {$name ni {w l ring rows}} {
+                dict lappend seen $name $value
             }
-        }
-        foreach name {nf units dummies rows branches step pair_ratio} {
-            foreach end [dict get $ranges $name] {
-                krab::test::check {$end in [dict get $seen $name]} "no set has $name $end"
-            }
-        }
-        foreach {name values} [list device [dict keys $roles] pattern {interdigitated centroid} diode {0 1} share {source gate}] {
-            foreach value $values {
-                krab::test::check {$value in [dict get $seen $name]} "no set has -$name $value"
-            }
-        }
-
-        # Draw the lengths alone
-        set lines [split [passes {values 13 30000}] \n]
-        set ends [dict create ring [list $ring_min [dict get $ranges ring_max]]]
-        dict for {role values} $roles {
-            dict set ends "w $role" [list [dict get $values wmin] [dict get $ranges w_max]]
-            dict set ends "l $role" [list [dict get $values lmin] [dict get $ranges l_max]]
-        }
-        krab::test::check {[llength $lines] == [dict size $ends]} "[llength $lines] lines, not [dict size $ends]"
-        foreach line $lines {
-            set words [split $line " "]
-            set what [lindex $words 0]
-            set values [lrange $words 1 end]
-            if {$what ne "ring"} {
-                set what [lrange $words 0 1]
-                set values [lrange $words 2 end]
-            }
-            krab::test::check {[dict exists $ends $what]} "a line of no length: [string range $line 0 40]"
-            krab::test::check {[llength $values] == 30000} "$what: [llength $values] values, not 30000"
-            lassign [dict get $ends $what] low high
-            set least [tcl::mathfunc::min {*}$values]
-            set most [tcl::mathfunc::max {*}$values]
-            krab::test::check {abs($least - $low) < 1e-9 && abs($most - $high) < 1e-9} \
-                "$what: from $least to $most, not $low to $high"
-            dict unset ends $what
         }
     }
+    foreach name {nf units dummies rows branches step pair_ratio} {
+        foreach end [dict get $ranges $name] {
+            krab::test::check {$end in [dict get $seen $name]} "no set has $name $end"
+        }
+    }
+    foreach {name values} [list device [dict keys $roles] pattern {interdigitated centroid} diode {0 1} share {source gate}] {
+        foreach value $values {
+            krab::test::check {$value in [dict get $seen $name]} "no set has -$name $value"
+        }
+    }
+
+    # Draw the lengths alone
+    set lines [split [krab::test::draw::passes [list values 13 30000 $profile]] \n]
+    set ends [dict create ring [list $ring_min [dict get $ranges ring_max]]]
+    dict for {role values} $roles {
+        dict set ends "w $role" [list [dict get $values wmin] [dict get $ranges w_max]]
+        dict set ends "l $role" [list [dict get $values lmin] [dict get $ranges l_max]]
+    }
+    krab::test::check {[llength $lines] == [dict size $ends]} "[llength $lines] lines, not [dict size $ends]"
+    foreach line $lines {
+        set words [split $line " "]
+        set what [lindex $words 0]
+        set values [lrange $words 1 end]
+        if {$what ne "ring"} {
+            set what [lrange $words 0 1]
+            set values [lrange $words 2 end]
+        }
+        krab::test::check {[dict exists $ends $what]} "a line of no length: [string range $line 0 40]"
+        krab::test::check {[llength $values] == 30000} "$what: [llength $values] values, not 30000"
+        lassign [dict get $ends $what] low high
+        set least [tcl::mathfunc::min {*}$values]
+        set most [tcl::mathfunc::max {*}$values]
+        krab::test::check {abs($least - $low) < 1e-9 && abs($most - $high) < 1e-9} \
+            "$what: from $least to $most, not $low to $high"
+        dict unset ends $what
+    }
+}
+foreach profile {table small} {
+    krab::test::case draw_range_ends_reached_$profile [list krab::test::draw::ends_reached $profile]
 }
 
 krab::test::case draw_bad_arguments_fail {
     krab::test::draw::fails {} "usage: *"
     krab::test::draw::fails {sample -1 3} "SEED '-1' is not a whole number of at least 0"
     krab::test::draw::fails {sample 1 0} "COUNT '0' is not a whole number of at least 1"
-    krab::test::draw::fails {values 1 5 w} "usage: *"
+    krab::test::draw::fails {values 1 5 w} "PROFILE 'w' is not one of: table, small"
+    krab::test::draw::fails {sample 1 5 Small} "PROFILE 'Small' is not one of: table, small"
+    krab::test::draw::fails {run 1 5 big} "PROFILE 'big' is not one of: table, small"
+    krab::test::draw::fails {sample 1 5 small extra} "usage: *"
+}
+
+# The table profile is the default
+krab::test::case draw_table_profile_default {
+    krab::test::check {[krab::test::draw::passes {sample 4 20}] eq [krab::test::draw::passes {sample 4 20 table}]} \
+        "seed 4 gives other sets with the profile table named"
+    krab::test::check {[krab::test::draw::passes {sample 4 20}] ne [krab::test::draw::passes {sample 4 20 small}]} \
+        "seed 4 gives the same sets in both profiles"
 }
 
 # Report reader

@@ -418,8 +418,10 @@ score, not a gate, so it runs outside CI, where only its tests run. You run it f
 with `PDK_ROOT` set and a writable `$HOME/.xschem`, as for the gallery:
 
     make draw SEED=1 COUNT=30
+    make draw SEED=1 COUNT=30 PROFILE=small
 
-SEED is a whole number and you must give it. COUNT is 30 when you leave it out. The target runs
+SEED is a whole number and you must give it. COUNT is 30 when you leave it out. PROFILE is
+`table`, the default, or `small` (see below). The target runs
 prims/draw/draw.py, which needs python3, tclsh, magic, xschem, signoff and git on PATH.
 
 ### How the sets are drawn
@@ -427,30 +429,35 @@ prims/draw/draw.py, which needs python3, tclsh, magic, xschem, signoff and git o
 The sets come from Python's `random.Random(SEED)`. Odd sets are mirrors and even sets are pairs, so
 30 sets give 15 of each. Set N is named draw_SEED_N, with N in two digits or more (draw_1_02).
 Within a set the options are drawn in the order of its command line, each uniform over the values of
-its range, which is the range of the generator's option table. The kit's values (the roles, wmin,
+its range. With the profile `table` that is the range of the generator's option table. Those
+ranges multiply into rows of thousands of units and fingers of tens of um, which the row bound and
+the latch-up reach refuse, and no mirror of 2 to 8 branches of up to 50 steps fits in a row. The
+profile `small` narrows the ranges of the sizes and counts to cells that a chip team draws every
+day, so that the draw scores the drawing and not only the refusals. Its sets are named
+draw_small_SEED_N and built in build/draw/small_SEED. The kit's values (the roles, wmin,
 lmin, ring_min and the kit grid) are read from the adapter, so the draw follows the adapter when it
 changes.
 
-| option | drawn from | step |
-|---|---|---|
-| -device | the adapter's MOS roles | each role as likely |
-| -w | the role's wmin to 50 um | 0.01 um |
-| -l | the role's lmin to 20 um | 0.01 um |
-| -nf | 1 to 16 | 1 |
-| -ratio (mirror) | 2 to 8 branches, then each branch's step 1 to 50 | 1 |
-| -units | 1 to 16 | 1 |
-| -ratio (pair) | 1 to 50 | 1 |
-| -pattern | interdigitated or centroid | each as likely |
-| -rows | 1 or 2 with centroid, and 1 with interdigitated, the only value it takes | 1 |
-| -dummies | 0 to 2 | 1 |
-| -diode (mirror) | 0 or 1 | 1 |
-| -share (pair) | source or gate | each as likely |
-| -ring | the adapter's ring_min to 5 um | the kit grid, 0.005 um on SKY130 |
+| option | drawn from, table | drawn from, small | step |
+|---|---|---|---|
+| -device | the adapter's MOS roles | the same | each role as likely |
+| -w | the role's wmin to 50 um | the role's wmin to 10 um | 0.01 um |
+| -l | the role's lmin to 20 um | the role's lmin to 4 um | 0.01 um |
+| -nf | 1 to 16 | 1 to 8 | 1 |
+| -ratio (mirror) | 2 to 8 branches, then each branch's step 1 to 50 | 2 to 4 branches, each step 1 to 8 | 1 |
+| -units | 1 to 16 | 1 to 4 | 1 |
+| -ratio (pair) | 1 to 50 | 1 to 16 | 1 |
+| -pattern | interdigitated or centroid | the same | each as likely |
+| -rows | 1 or 2 with centroid, and 1 with interdigitated, the only value it takes | the same | 1 |
+| -dummies | 0 to 2 | the same | 1 |
+| -diode (mirror) | 0 or 1 | the same | 1 |
+| -share (pair) | source or gate | the same | each as likely |
+| -ring | the adapter's ring_min to 5 um | the same | the kit grid, 0.005 um on SKY130 |
 
 -w and -l are drawn on 0.01 um, the grid of the kit's device generator, which draws no size between
 its steps. Explicit rows of letters are not drawn. Every option is written out on the command line,
 so a set is one exact call that you can paste into your own script. To print the sets without
-drawing them, run `python3 prims/draw/draw.py sample SEED COUNT`. At commit 5e97f08,
+drawing them, run `python3 prims/draw/draw.py sample SEED COUNT [PROFILE]`. At commit 5e97f08,
 `python3 prims/draw/draw.py sample 1 2` prints set 2 as
 
     2 pair krab::pair sky130 draw_1_02 -device pmos_lvt -w 35.87 -l 12.79 -nf 1 -units 15 -ratio 18 -pattern interdigitated -rows 1 -dummies 2 -share source -ring 2.035

@@ -45,7 +45,7 @@ Magic exits 0 on a script that fails, so `make tests` also fails when the summar
 | tests/test_multiplier.tcl | that no netlist the project generates carries m= on an X instance of one of its own subcircuits (see below), and the check itself on the small netlists of tests/cases/multiplier/ | the gallery built first (`make gallery KIT=sky130`) |
 | tests/test_runner.tcl | that a case's global variables do not move the runner's own paths | nothing |
 | tests/test_crossings_table.tcl | signoff/crossings/table.py on the tiny configuration and run of tests/cases/crossings/, laid out in a scratch folder: the two tables from good input, and a failure with its message for each input the script refuses (a missing, wrong or garbled values.csv, report.json or configuration, a value that is not a finite number, a missing or extra row, no verdict on a gated row, no corner of its own, an include loop) | python3 |
-| tests/test_draw.tcl | prims/draw/draw.py without Magic or signoff. The sampler: the same seed gives the same sets, and a longer draw starts with a shorter one's; over 2000 sets every option is present, within its range and on its grid (0.01 um for -w and -l, 0.005 um for -ring), an interdigitated set has -rows 1, and each end of each count and each choice is drawn; over 30000 draws of -w and -l for each role and of -ring each end of the range is drawn. The ranges are the option tables' and the adapter's, read by the test itself. Bad arguments fail. The report reader on tests/cases/draw/report.json: a clean cell, a DRC failure, an LVS failure, both, a signoff error item, and a check that signoff could not run in a report of one cell give their outcomes; a cell with no drc or no lvs item, a cell whose name is the start of another's, a missing or garbled file, no lvs check, a check that signoff could not run in a report of several cells, an unknown status and a DRC item without a count each fail with a message. The outcome line of a Magic run is counted as drawn, as refused when it names an option or the row length, or as an error, and a garbled line fails. | python3, tclsh |
+| tests/test_draw.tcl | prims/draw/draw.py without Magic or signoff. The sampler: the same seed gives the same sets, and a longer draw starts with a shorter one's; over 2000 sets every option is present, within its range and on its grid (0.01 um for -w and -l, 0.005 um for -ring), an interdigitated set has -rows 1, and each end of each count and each choice is drawn; over 30000 draws of -w and -l for each role and of -ring each end of the range is drawn. This holds for both profiles, table and small, and the table profile is the default. The ranges are the option tables', the small profile's and the adapter's, read by the test itself. Bad arguments, an unknown profile among them, fail. The report reader on tests/cases/draw/report.json: a clean cell, a DRC failure, an LVS failure, both, a signoff error item, and a check that signoff could not run in a report of one cell give their outcomes; a cell with no drc or no lvs item, a cell whose name is the start of another's, a missing or garbled file, no lvs check, a check that signoff could not run in a report of several cells, an unknown status and a DRC item without a count each fail with a message. The outcome line of a Magic run is counted as drawn, as refused when it names an option or the row length, or as an error, and a garbled line fails. | python3, tclsh |
 | tests/test_budget.tcl | the statistic, the failure paths and one real SG13G2 model-load run of tests/cases/budget/measure.sh. The full measurement is not run. | bash, ngspice, /usr/bin/time, the SG13G2 kit |
 
 Every file except tests/test_prims.tcl is plain Tcl and also runs under tclsh. Under tclsh,
