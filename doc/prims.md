@@ -505,4 +505,27 @@ commit that it ran at, and says so when tracked files differ from that commit.
 | 0 | the draw ran to the end, whatever the outcomes |
 | not 0 | the draw could not run: a tool missing from PATH, `PDK_ROOT` not set, the adapter not readable, Magic unable to source the generators, signoff exiting with other than 0 or 1, or a report.json that is missing, garbled or without a drc or lvs item of the cell |
 
-The score of the issue's draw is written here once it is run.
+### Score
+
+Both draws ran at commit 92488cc, after the generators' mends for the defects that an earlier draw
+found (seed 20261225). Every set that was drawn is clean in DRC and LVS. No set failed.
+
+| command | clean | refused | failed | time |
+|---|---|---|---|---|
+| `make draw SEED=20261226 COUNT=30` | 5 | 25 | 0 | 94 s |
+| `make draw SEED=20261226 COUNT=30 PROFILE=small` | 23 | 7 | 0 | 159 s |
+
+The refusals, by the rule that refused them:
+
+| rule | table | small |
+|---|---|---|
+| row length over 1000 um (see Row length) | 11 | 1 |
+| no tap within the latch-up reach (see Taps inside the ring) | 11 | 0 |
+| centroid counts (see Patterns) | 3 | 4 |
+| gate contacts below the stripes of a short gate with several fingers (see How a cell is drawn and wired) | 0 | 2 |
+
+In the table profile every mirror was refused, 9 of the 15 for their row length, and the five clean
+cells are pairs. The 11 latch-up refusals have fingers of 22 to 48 um on units of 34 to 295 um, too
+wide for the tap columns. Two of them, with fingers of 22.45 and 27.44 um, would be reachable by tap
+stripes drawn just above and below the row, inside the buses, which the generator does not draw.
+build/draw/SEED/score.md and build/draw/small_SEED/score.md hold each set's command and outcome.
