@@ -1019,6 +1019,15 @@ krab::test::case prims_row_length_tap_columns {
         "row length: a row of 178 units with its dummies at a pitch of 5.82 um is 1035.96 um long*"
 }
 
+# Tall fingers on wide units in one row
+# Set 8 of the draw of seed 20261226: fingers of 22.45 um on units 34.61 um wide, too wide for the
+# tap columns. Stripes between the row's units and its buses would reach their diffusion, but the
+# generator does not draw them and refuses the set, so this case is a known miss.
+krab::test::case draw_latchup_row_stripes {
+    set r [krab::pair sky130 draw_latchup_row_stripes -device nmos_lvt -w 22.45 -l 4 -nf 8 -units 13 -ratio 34 -pattern interdigitated -rows 1 -dummies 1 -share gate -ring 1.355]
+    krab::test::check {[file exists [krab::test::prims::magfile draw_latchup_row_stripes]]} "draw_latchup_row_stripes: no .mag"
+}
+
 # Same bytes from a second Magic process
 krab::test::case prims_same_bytes_second_process {
     set cells {nfet_mirror_interdigitated nfet_pair_abba guard_ring}

@@ -526,6 +526,8 @@ The refusals, by the rule that refused them:
 
 In the table profile every mirror was refused, 9 of the 15 for their row length, and the five clean
 cells are pairs. The 11 latch-up refusals have fingers of 22 to 48 um on units of 34 to 295 um, too
-wide for the tap columns. Two of them, with fingers of 22.45 and 27.44 um, would be reachable by tap
-stripes drawn just above and below the row, inside the buses, which the generator does not draw.
+wide for the tap columns. Tap stripes drawn just above and below a row, between its units and its buses,
+would reach fingers of up to about 28 um, but the generator does not draw them. Set 8, with
+fingers of 22.45 um, would then be drawn, and its test case draw_latchup_row_stripes is a known
+miss. Set 28, with fingers of 27.44 um, lies at the edge of that reach.
 build/draw/SEED/score.md and build/draw/small_SEED/score.md hold each set's command and outcome.
