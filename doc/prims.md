@@ -69,10 +69,11 @@ generators refuse such a size, for example
 ### Row length
 
 A mirror or a pair fails when one of its rows is longer than 1000 um. A row's length is its
-units, dummies included, times the unit pitch, which is the unit's width plus `unit_space`, or more where tap columns
-stand between the units (see Taps inside the ring). The
-generator measures the unit before it draws, so a row that is too long fails before anything is
-drawn, with a message that begins `row length:`. The cell is wider than its row by the ring, the
+units, dummies included, times the unit pitch, which is the unit's width plus `unit_space`, or
+more where tap columns stand between the units (see Taps inside the ring). The generator measures
+the unit and lays the rows out before it draws, so a row that is too long fails before anything is
+drawn, with a message that begins `row length:`. A guard ring's box is bounded alike, at 1000 um a
+side. The cell is wider than its row by the ring, the
 margins and the metal3 columns. A unit of one finger at -w 0.42 -l 19.15 is 19.73 um wide and has
 a pitch of 20 um, so a row holds 50 of them.
 
