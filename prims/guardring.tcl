@@ -69,7 +69,7 @@ proc krab::guardring {kit cell args} {
             error "option -box: '$box' is [krab::fmt [expr {$x2 - $x1}]] x [krab::fmt [expr {$y2 - $y1}]] um; the $device device (-w $w -l $l -nf $nf) with its clearance to the ring needs at least [krab::fmt $need_width] x [krab::fmt $need_height] um"
         }
 
-        # Keep the device within the ring's latch-up reach
+        # Centre the device, within the ring's latch-up reach
         # The ring is the device's only tap, so a box much larger than the device, or a device
         # wider than twice the reach, leaves diffusion out of it.
         lassign [dict get $unit bbox] ux1 uy1 ux2 uy2
@@ -97,12 +97,8 @@ proc krab::guardring {kit cell args} {
     if {$device ne "none"} {
         set unit [krab::mos_unit $device $w $l $nf $magdir]
         set shapes [krab::guardring_wiring $unit]
-        lassign [krab::guardring_extent $unit $shapes] ex1 ey1 ex2 ey2
 
-        # Centre the unit in the box
-        lassign [dict get $unit bbox] ux1 uy1 ux2 uy2
-        set origin_x [krab::guardring_place $x1 $x2 [expr {($ux1 + $ux2) / 2.0}] $ex1 $ex2 $clearance]
-        set origin_y [krab::guardring_place $y1 $y2 [expr {($uy1 + $uy2) / 2.0}] $ey1 $ey2 $clearance]
+        # Place the unit where its reach was tested
         box values [krab::i $origin_x]i [krab::i $origin_y]i [krab::i $origin_x]i [krab::i $origin_y]i
         getcell [dict get $unit cell] child 0 0
         identify M1
