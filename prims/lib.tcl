@@ -573,6 +573,9 @@ proc krab::unit_array {unit_cell space rows bulk type ring order} {
     foreach x [dict get $plan tap_x] {
         krab::kit::call tap $tap_type $x 0 [expr {$x + $tap_w}] $height
     }
+    foreach y [dict get $plan beside_y] {
+        krab::kit::call tap_local $tap_type 0 [expr {$y - $tap_w / 2.0}] $width [expr {$y + $tap_w / 2.0}]
+    }
     if {$type eq "p"} {
         krab::kit::call nwell {*}[krab::grow $box [krab::kit::rule nwell_over]]
     }
@@ -583,11 +586,13 @@ proc krab::unit_array {unit_cell space rows bulk type ring order} {
 }
 
 # Choose the taps of an array
-# A stripe between rows comes first, then a column beside every unit as well.
+# A stripe between rows comes first, then a column beside every unit as well, then a stripe
+# below and above each row's units alone. Columns add no reach to those stripes, because a unit
+# too wide for the columns and too tall for the stripes is out of reach of both at its centre.
 proc krab::plan_taps {unit_cell space rows ring order} {
-    foreach {stripes columns} {0 0 1 0 1 1} {
+    foreach {stripes columns beside} {0 0 0 1 0 0 1 1 0 0 0 1} {
         if {$stripes && !$columns && [llength $rows] < 2} continue
-        set plan [krab::array_plan $unit_cell $space $rows $ring $order $stripes $columns]
+        set plan [krab::array_plan $unit_cell $space $rows $ring $order $stripes $columns $beside]
         if {[krab::plan_in_reach $unit_cell $plan $ring]} { return $plan }
     }
     lassign [dict get $unit_cell bbox] ux1 uy1 ux2 uy2
@@ -599,8 +604,9 @@ proc krab::plan_taps {unit_cell space rows ring order} {
 
 # Place units, buses, columns and taps in um
 # Nothing is drawn, so that the reach of the taps can be tested first. With STRIPES a tap stripe
-# runs between each two rows, and with COLUMNS a tap column stands beside every unit.
-proc krab::array_plan {unit_cell space rows ring order stripes columns} {
+# runs between each two rows, with COLUMNS a tap column stands beside every unit, and with BESIDE
+# a tap stripe without metal1 runs just below and just above each row's units.
+proc krab::array_plan {unit_cell space rows ring order stripes columns {beside 0}} {
     # Read rules and unit geometry
     set route_pitch [krab::kit::rule route_pitch]
     set bus_w       [krab::kit::rule bus_w]
@@ -642,6 +648,7 @@ proc krab::array_plan {unit_cell space rows ring order stripes columns} {
     set y [krab::gsnap [expr {ceil(($ring + $margin + $bus_w / 2.0) / $route_pitch) * $route_pitch}]]
     set row_plans {}
     set stripe_y {}
+    set beside_y {}
     set r 0
     foreach row $rows {
         # Collect the row's nets
@@ -657,9 +664,20 @@ proc krab::array_plan {unit_cell space rows ring order stripes columns} {
         # Place buses and devices in y
         set sd_bus_y [dict create]
         foreach n $sd_nets { dict set sd_bus_y $n $y; set y [expr {$y + $route_pitch}] }
-        set unit_y [krab::gsnap [expr {$y - $route_pitch + $bus_w / 2.0 + $margin - $uy1}]]
+        set unit_bottom [expr {$y - $route_pitch + $bus_w / 2.0 + $margin}]
+        if {$beside} { set unit_bottom [expr {$unit_bottom + $tap_w + $tap_space}] }
+        set unit_y [krab::gsnap [expr {$unit_bottom - $uy1}]]
         set unit_top [expr {$unit_y + $uy2}]
-        set y [expr {ceil(($unit_top + $margin + $bus_w / 2.0) / $route_pitch) * $route_pitch}]
+        set row_top $unit_top
+
+        # Put stripes beside the units
+        # Each keeps tap_space from the units and a margin from the buses.
+        if {$beside} {
+            lappend beside_y [krab::gsnap [expr {$unit_y + $uy1 - $tap_space - $tap_w / 2.0}]]
+            lappend beside_y [krab::gsnap [expr {$unit_top + $tap_space + $tap_w / 2.0}]]
+            set row_top [expr {$unit_top + $tap_space + $tap_w}]
+        }
+        set y [expr {ceil(($row_top + $margin + $bus_w / 2.0) / $route_pitch) * $route_pitch}]
         set gate_bus_y [dict create]
         foreach n $gate_nets { dict set gate_bus_y $n $y; set y [expr {$y + $route_pitch}] }
         set y [expr {$y + $route_pitch}]
@@ -677,7 +695,7 @@ proc krab::array_plan {unit_cell space rows ring order stripes columns} {
     # Round the height up to the route grid
     set height [krab::gsnap [expr {ceil(($y - $route_pitch + $margin + $ring) / $route_pitch - 1e-9) * $route_pitch}]]
     return [dict create unit_x $unit_x unit_pitch $unit_pitch rows $row_plans colx $colx width $width \
-                        height $height stripe_y $stripe_y tap_x $tap_x]
+                        height $height stripe_y $stripe_y beside_y $beside_y tap_x $tap_x]
 }
 
 # Test that the taps reach every unit
@@ -698,7 +716,7 @@ proc krab::plan_in_reach {unit_cell plan ring} {
                     [list $inset [expr {$height - $half}] [expr {$width - $inset}] [expr {$height - $half}]] \
                     [list $half $inset $half [expr {$height - $inset}]] \
                     [list [expr {$width - $half}] $inset [expr {$width - $half}] [expr {$height - $inset}]]]
-    foreach y [dict get $plan stripe_y] { lappend lines [list $inset $y [expr {$width - $inset}] $y] }
+    foreach y [concat [dict get $plan stripe_y] [dict get $plan beside_y]] { lappend lines [list $inset $y [expr {$width - $inset}] $y] }
     set reaches [lmap line $lines {krab::grow $line $reach}]
 
     # Test each unit with the columns beside it

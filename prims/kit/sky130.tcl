@@ -84,6 +84,17 @@ proc krab::kit::sky130::mos_symbol {role w l nf} {
 
 # Tap stripe with contacts to metal1
 proc krab::kit::sky130::tap {type x1 y1 x2 y2} {
+    set contact_rect [tap_local $type $x1 $y1 $x2 $y2]
+
+    # Stack mcon and metal1
+    krab::paint viali {*}$contact_rect
+    krab::paint metal1 {*}[krab::grow $contact_rect 0.06]
+}
+
+# Tap stripe with contacts to li only
+# It carries no metal1, so that the array's metal1 risers cross it. Its li joins the ring's li
+# where it meets the ring. It returns the contact's rectangle.
+proc krab::kit::sky130::tap_local {type x1 y1 x2 y2} {
     if {$type eq "p"} { set tap_layer psd; set contact_layer psc } else { set tap_layer nsd; set contact_layer nsc }
 
     # Check the stripe width
@@ -100,13 +111,12 @@ proc krab::kit::sky130::tap {type x1 y1 x2 y2} {
         set contact_rect [list [expr {$centre_x - $contact_width/2}] [expr {$y1 + 0.12}] [expr {$centre_x + $contact_width/2}] [expr {$y2 - 0.12}]]
     }
 
-    # Stack tap, li, mcon and metal1
+    # Stack tap, li and contact
     # li reaches 0.08 past the contact at its ends (li.5).
     krab::paint $tap_layer $x1 $y1 $x2 $y2
     krab::paint locali {*}[krab::grow $contact_rect 0.08]
     krab::paint $contact_layer {*}$contact_rect
-    krab::paint viali {*}$contact_rect
-    krab::paint metal1 {*}[krab::grow $contact_rect 0.06]
+    return $contact_rect
 }
 
 # via1 with its pads
