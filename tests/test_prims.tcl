@@ -28,6 +28,8 @@ namespace eval krab::test::prims {
         nfet_lvt_mirror_tall_rows2 {krab::mirror sky130 nfet_lvt_mirror_tall_rows2 -device nmos_lvt -w 16 -l 4 -nf 2 -ratio 1:3 -units 2 -pattern centroid -rows 2}
         nfet_pair_tall_tap_columns {krab::pair sky130 nfet_pair_tall_tap_columns -device nmos -w 40 -l 2 -nf 2 -units 4 -ratio 1 -pattern centroid}
         pfet_mirror_tall_tap_columns_rows2 {krab::mirror sky130 pfet_mirror_tall_tap_columns_rows2 -device pmos -w 30 -l 2 -nf 2 -ratio 1:3 -units 2 -pattern centroid -rows 2}
+        draw_nfet_lvt_pair_row_stripes {krab::pair sky130 draw_nfet_lvt_pair_row_stripes -device nmos_lvt -w 22.45 -l 4 -nf 8 -units 2 -ratio 3 -pattern interdigitated -rows 1 -dummies 1 -share gate -ring 1.355}
+        pfet_mirror_row_stripes_rows2 {krab::mirror sky130 pfet_mirror_row_stripes_rows2 -device pmos -w 25 -l 4 -nf 8 -ratio 1:1 -units 2 -pattern centroid -rows 2}
     }
     variable results [dict create]
     variable saved_build ""
@@ -1021,11 +1023,27 @@ krab::test::case prims_row_length_tap_columns {
 
 # Tall fingers on wide units in one row
 # Set 8 of the draw of seed 20261226: fingers of 22.45 um on units 34.61 um wide, too wide for the
-# tap columns. Stripes between the row's units and its buses would reach their diffusion, but the
-# generator does not draw them and refuses the set, so this case is a known miss.
+# tap columns. The stripes beside the row reach them now, but the set's row of 457 units is
+# 15940 um long, which the row bound refuses, so this case is a known miss.
 krab::test::case draw_latchup_row_stripes {
     set r [krab::pair sky130 draw_latchup_row_stripes -device nmos_lvt -w 22.45 -l 4 -nf 8 -units 13 -ratio 34 -pattern interdigitated -rows 1 -dummies 1 -share gate -ring 1.355]
     krab::test::check {[file exists [krab::test::prims::magfile draw_latchup_row_stripes]]} "draw_latchup_row_stripes: no .mag"
+}
+
+# Draw's sets past the columns' reach
+# Sets 8 and 28 of the draw of seed 20261226 have units too wide for the tap columns and fingers
+# that stripes beside the row reach. The generator plans the taps before it judges the row
+# length, so each set is refused for its row length and no longer for the latch-up distance.
+krab::test::case draw_latchup_sets_row_length {
+    foreach {cell call pattern} {
+        draw_latchup_set8  {krab::pair sky130 draw_latchup_set8 -device nmos_lvt -w 22.45 -l 4 -nf 8 -units 13 -ratio 34 -pattern interdigitated -rows 1 -dummies 1 -share gate -ring 1.355}
+            "row length: a row of 457 units * is 15940.16 um long*"
+        draw_latchup_set28 {krab::pair sky130 draw_latchup_set28 -device nmos_lvt -w 27.44 -l 17.94 -nf 2 -units 9 -ratio 9 -pattern interdigitated -rows 1 -dummies 0 -share gate -ring 3.87}
+            "row length: a row of 90 units * is 3331.8 um long*"
+    } {
+        set msg [krab::test::prims::fails_clean $cell $call $pattern]
+        puts "# $cell: $msg"
+    }
 }
 
 # Same bytes from a second Magic process
@@ -1519,6 +1537,8 @@ krab::test::case prims_latchup_tall_cells_in_reach {
         nfet_pair_tall_tap_columns         0.5 {0 11}
         pfet_mirror_tall_tap_columns_rows2 0.5 {1 7}
         nfet_pair_abba                     0.5 {0 0}
+        draw_nfet_lvt_pair_row_stripes     1.355 {2 0}
+        pfet_mirror_row_stripes_rows2      0.5 {4 0}
     } {
         set r [krab::test::prims::need $cell]
         set n [krab::test::prims::reach_holds $cell]
@@ -1529,13 +1549,16 @@ krab::test::case prims_latchup_tall_cells_in_reach {
 }
 
 # Taps at the edge of need
-# One 0.01 um step of -w adds the stripe or the columns. Both sides keep the reach.
+# One 0.01 um step of -w adds the stripe or the columns, and one of -l, which widens the unit past
+# the columns' reach, swaps the columns for stripes beside the row. Both sides keep the reach.
 krab::test::case prims_latchup_edge_of_need {
     foreach {cell call want} {
         stripe_edge_in   {krab::pair sky130 stripe_edge_in -device pmos -w 10.68 -l 9.23 -nf 2 -units 2 -ratio 3 -pattern centroid -rows 2 -dummies 2 -ring 1.4} {0 0}
         stripe_edge_past {krab::pair sky130 stripe_edge_past -device pmos -w 10.69 -l 9.23 -nf 2 -units 2 -ratio 3 -pattern centroid -rows 2 -dummies 2 -ring 1.4} {1 0}
         column_edge_in   {krab::pair sky130 column_edge_in -device nmos -w 23.05 -l 2 -nf 2 -units 4 -pattern centroid} {0 0}
         column_edge_past {krab::pair sky130 column_edge_past -device nmos -w 23.06 -l 2 -nf 2 -units 4 -pattern centroid} {0 11}
+        beside_edge_in   {krab::pair sky130 beside_edge_in -device nmos -w 28 -l 14.09 -nf 2 -units 1 -pattern AB -dummies 0} {0 3}
+        beside_edge_past {krab::pair sky130 beside_edge_past -device nmos -w 28 -l 14.1 -nf 2 -units 1 -pattern AB -dummies 0} {2 0}
     } {
         set r [uplevel #0 $call]
         set ring [expr {[string match stripe* $cell] ? 1.4 : 0.5}]
@@ -1560,6 +1583,29 @@ krab::test::case prims_latchup_refused {
     krab::test::prims::reach_holds latchup_near_pair
     set taps [krab::test::prims::inner_taps latchup_near_pair $r 0.5]
     krab::test::check {$taps eq {0 3}} "latchup_near_pair: stripes [lindex $taps 0] and columns [lindex $taps 1], expected 0 and 3"
+}
+
+# Stripes beside a row at the end of their reach
+# Units of -l 4 and -nf 8 are 34.61 um wide, too wide for the columns. Stripes below and above the
+# row reach an outline 29.05 um tall, which an nfet unit is at -w 28.48 and a pfet unit, with its
+# larger gate pads, is not quite at -w 28.43. One 0.01 um step of -w more is refused.
+krab::test::case prims_latchup_beside_refused {
+    foreach {cell call tall} {
+        beside_far_pair   {krab::pair sky130 beside_far_pair -device nmos -w 28.49 -l 4 -nf 8 -units 1 -pattern AB -dummies 0} 29.06
+        beside_far_mirror {krab::mirror sky130 beside_far_mirror -device pmos -w 28.44 -l 4 -nf 8 -dummies 0} 29.055
+    } {
+        set msg [krab::test::prims::fails_clean $cell $call "option -w:*latch-up distance (15 um from a tap contact)*units 34.61 um wide and $tall um tall*"]
+        puts "# $cell: $msg"
+    }
+    foreach {cell call} {
+        beside_near_pair   {krab::pair sky130 beside_near_pair -device nmos -w 28.48 -l 4 -nf 8 -units 1 -pattern AB -dummies 0}
+        beside_near_mirror {krab::mirror sky130 beside_near_mirror -device pmos -w 28.43 -l 4 -nf 8 -dummies 0}
+    } {
+        set r [uplevel #0 $call]
+        krab::test::prims::reach_holds $cell
+        set taps [krab::test::prims::inner_taps $cell $r 0.5]
+        krab::test::check {$taps eq {2 0}} "$cell: stripes [lindex $taps 0] and columns [lindex $taps 1], expected 2 and 0"
+    }
 }
 
 # Restore the build folder

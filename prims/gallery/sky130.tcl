@@ -57,6 +57,12 @@ lappend cells \
 # The widest row the row bound allows, with the long unit of the draw's 6 mm pair
 lappend cells draw_nfet_lvt_pair_widest_row {krab::pair sky130 draw_nfet_lvt_pair_widest_row -device nmos_lvt -w 0.44 -l 14.87 -nf 11 -units 1 -ratio 2 -pattern interdigitated -dummies 1 -share source -ring 2.49}
 
+# Tap stripes beside each row: the draw's set 8 with 2 and 6 units in place of 13 and 442, whose
+# row the row bound refuses, and a pfet mirror near it in two rows
+lappend cells \
+    draw_nfet_lvt_pair_row_stripes {krab::pair sky130 draw_nfet_lvt_pair_row_stripes -device nmos_lvt -w 22.45 -l 4 -nf 8 -units 2 -ratio 3 -pattern interdigitated -rows 1 -dummies 1 -share gate -ring 1.355} \
+    pfet_mirror_row_stripes_rows2  {krab::mirror sky130 pfet_mirror_row_stripes_rows2 -device pmos -w 25 -l 4 -nf 8 -ratio 1:1 -units 2 -pattern centroid -rows 2}
+
 # Draw every cell, then write its GDS
 # Magic exits 0 after a script error, so an error is caught and exits 1.
 set gdsdir [file join $krab::build $kit gds]
