@@ -1597,10 +1597,13 @@ krab::test::case prims_latchup_beside_refused {
         set msg [krab::test::prims::fails_clean $cell $call "option -w:*latch-up distance (15 um from a tap contact)*units 34.61 um wide and $tall um tall*"]
         puts "# $cell: $msg"
     }
-    foreach {cell call} {
-        beside_near_pair   {krab::pair sky130 beside_near_pair -device nmos -w 28.48 -l 4 -nf 8 -units 1 -pattern AB -dummies 0}
-        beside_near_mirror {krab::mirror sky130 beside_near_mirror -device pmos -w 28.43 -l 4 -nf 8 -dummies 0}
+    foreach {cell call role w} {
+        beside_near_pair   {krab::pair sky130 beside_near_pair -device nmos -w 28.48 -l 4 -nf 8 -units 1 -pattern AB -dummies 0} nmos 28.48
+        beside_near_mirror {krab::mirror sky130 beside_near_mirror -device pmos -w 28.43 -l 4 -nf 8 -dummies 0} pmos 28.43
     } {
+        lassign [dict get [krab::measure_unit sky130 $role $w 4 8] bbox] x1 y1 x2 y2
+        puts "# $cell: units [krab::fmt [expr {$x2 - $x1}]] um wide and [krab::fmt [expr {$y2 - $y1}]] um tall"
+        krab::test::check {$x2 - $x1 > 29.05 && $y2 - $y1 <= 29.05 + 1e-9} "$cell: units [expr {$x2 - $x1}] um wide and [expr {$y2 - $y1}] um tall, not past the columns' reach and within the stripes'"
         set r [uplevel #0 $call]
         krab::test::prims::reach_holds $cell
         set taps [krab::test::prims::inner_taps $cell $r 0.5]
