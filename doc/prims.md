@@ -200,7 +200,8 @@ prims/kit/KIT.tcl holds what the generators ask of a kit. It names Magic's tech,
 under `$PDK_ROOT` and the Tcl namespace of the kit's device generators. It lists the wiring
 layers (m1, m2, m3 for metal1, metal2, metal3), the layers of a unit device's .mag, the MOS roles
 and the rule values. It has the procedures that give a unit's device parameters and xschem
-instance, and that paint a tap stripe with its contacts, a via1, a via2 and an n-well.
+instance, and that paint a tap stripe with its contacts to metal1, a tap stripe with contacts to
+li only, a via1, a via2 and an n-well.
 
 The MOS roles of SKY130:
 
@@ -277,22 +278,41 @@ that keeps the distance.
 |---|---|---|
 | 1 | with two rows or more, a stripe between each two rows, across the cell from ring to ring | two route pitches of height per stripe |
 | 2 | the stripes, and a column beside every unit, from the ring's bottom side to its top side | the unit pitch grows by 2 x `tap_space` + `ring_min`, and the first unit moves in by as much |
+| 3 | a stripe just below and a stripe just above each row's units, between the units and the row's buses, across the cell from ring to ring, without the stripes between rows and the columns | each row grows by `tap_space` + `ring_min` below its units, and by as much rounded up to the route pitch above them |
 
 Stripes and columns are `ring_min` wide, of the ring's type, on the bulk net, and joined to the
-ring. A stripe keeps more than a margin from the buses either side. A column keeps `tap_space`
-from the units beside it and a margin from the ring. Their metal1 crosses no riser or bus, only
-the dummies' shorting metal1, which is on the bulk net too. A cell that the ring keeps in reach
-is drawn as it would be without these steps.
+ring. A stripe between rows keeps more than a margin from the buses either side. A column keeps
+`tap_space` from the units beside it and a margin from the ring. Their metal1 crosses no riser or
+bus, only the dummies' shorting metal1, which is on the bulk net too. A stripe beside a row keeps
+`tap_space` from the units and a margin from the buses. The metal1 risers from the units to the
+buses cross it, so it carries no metal1: on SKY130 it is tap, contacts and li, and its li joins
+the li of the ring's contacts at both ends. A cell that the ring keeps in reach is drawn as it
+would be without these steps, and a cell that step 1 or 2 keeps in reach is drawn as it would be
+without step 3.
 
 The columns reach a unit from both sides, so they cover a unit up to twice the distance less
 the column's offset wide. On SKY130 a column's contact centre lies 0.475 um from the unit, so
-that is 29.05 um. A wider unit is drawn only while its fingers are short enough for the stripes
-or the ring above and below its row, and how short that is depends on the row's buses and the
-ring's width. Otherwise the generator fails on `-w` with the latch-up distance in the message,
-and writes nothing. Give a smaller `-w`, `-l` or `-nf`. With `-w 40 -nf 2` a unit is 29.05 um
-wide at `-l 14.09`, which is drawn, and 29.07 um at `-l 14.1`, which is refused, as the test case
-prims_latchup_refused holds (`make tests`). The generator lays the rows out before it removes the
-cell's files of an earlier run, so a refusal leaves them as they were.
+that is 29.05 um. The stripes beside a row reach a unit from below and above in the same way, so
+they cover a unit up to 29.05 um tall, counted over its whole outline with the gate pads. Columns
+add no reach to those stripes, because a unit too wide for the columns and too tall for the
+stripes is out of reach of both at its centre. A unit more than 29.05 um wide and more than
+29.05 um tall makes the generator fail on `-w` with the latch-up distance in the message, and
+write nothing. Give a smaller `-w`, `-l` or `-nf`. With `-w 40 -nf 2` a unit is 29.05 um wide at
+`-l 14.09`, which is drawn with columns, and 29.07 um at `-l 14.1`, which is refused, because
+its fingers of 40 um are too tall for the stripes. The test case prims_latchup_refused holds
+both. The test case
+prims_latchup_beside_refused holds the limit of the stripes beside a row with units of `-l 4` and
+`-nf 8`, 34.61 um wide. At commit e57a163, `make tests` prints these units.
+
+| call | unit height, um | outcome |
+|---|---|---|
+| nfet pair, `-w 28.48` | 29.05 | drawn with stripes beside the row |
+| nfet pair, `-w 28.49` | 29.06 | refused |
+| pfet mirror, `-w 28.43` | 29.045 | drawn with stripes beside the row |
+| pfet mirror, `-w 28.44` | 29.055 | refused |
+
+The generator lays the rows out before it removes the cell's files of an earlier run, so a refusal
+leaves them as they were.
 
 ## Patterns
 
@@ -526,8 +546,11 @@ The refusals, by the rule that refused them:
 
 In the table profile every mirror was refused, 9 of the 15 for their row length, and the five clean
 cells are pairs. The 11 latch-up refusals have fingers of 22 to 48 um on units of 34 to 295 um, too
-wide for the tap columns. Tap stripes drawn just above and below a row, between its units and its buses,
-would reach fingers of up to about 28 um, but the generator does not draw them. Set 8, with
-fingers of 22.45 um, would then be drawn, and its test case draw_latchup_row_stripes is a known
-miss. Set 28, with fingers of 27.44 um, lies at the edge of that reach.
+wide for the tap columns. Since commit d6ef44f the generator draws tap stripes just below and
+above a row, between its units and its buses (step 3 of Taps inside the ring), which reach nfet
+fingers of up to about 28.4 um. Sets 8 and 28, with fingers of 22.45 um and 27.44 um, are then
+refused for their row length instead of the latch-up distance, as the test case
+draw_latchup_sets_row_length holds: at commit e57a163, `make tests` prints rows of 15940.16 um
+and 3331.8 um. The test case draw_latchup_row_stripes, which expects
+set 8 to be drawn, stays a known miss.
 build/draw/SEED/score.md and build/draw/small_SEED/score.md hold each set's command and outcome.
