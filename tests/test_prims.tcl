@@ -1587,8 +1587,8 @@ krab::test::case prims_latchup_refused {
 
 # Stripes beside a row at the end of their reach
 # Units of -l 4 and -nf 8 are 34.61 um wide, too wide for the columns. Stripes below and above the
-# row reach an outline 29.05 um tall, which an nfet unit is at -w 28.48 and a pfet unit, with its
-# larger gate pads, is not quite at -w 28.43. One 0.01 um step of -w more is refused.
+# row reach an outline up to 29.05 um tall. An nfet unit is 29.05 um tall at -w 28.48, and a pfet
+# unit, whose gate pads are larger, 29.045 um at -w 28.43. One 0.01 um step of -w more is refused.
 krab::test::case prims_latchup_beside_refused {
     foreach {cell call tall} {
         beside_far_pair   {krab::pair sky130 beside_far_pair -device nmos -w 28.49 -l 4 -nf 8 -units 1 -pattern AB -dummies 0} 29.06
