@@ -1022,11 +1022,11 @@ krab::test::case prims_row_length_tap_columns {
 }
 
 # Tall fingers on wide units in one row
-# Set 8 of the draw of seed 20261226: fingers of 22.45 um on units 34.61 um wide, too wide for the
-# tap columns. The stripes beside the row reach them now, but the set's row of 457 units is
-# 15940 um long, which the row bound refuses, so this case is a known miss.
+# The unit of set 8 of the draw of seed 20261226: fingers of 22.45 um on units 34.61 um wide, too
+# wide for the tap columns, which the stripes beside the row reach. The set's own counts make a
+# row of 457 units that the row bound refuses (next case), so the cell has counts that fit.
 krab::test::case draw_latchup_row_stripes {
-    set r [krab::pair sky130 draw_latchup_row_stripes -device nmos_lvt -w 22.45 -l 4 -nf 8 -units 13 -ratio 34 -pattern interdigitated -rows 1 -dummies 1 -share gate -ring 1.355]
+    set r [krab::pair sky130 draw_latchup_row_stripes -device nmos_lvt -w 22.45 -l 4 -nf 8 -units 2 -ratio 3 -pattern interdigitated -rows 1 -dummies 1 -share gate -ring 1.355]
     krab::test::check {[file exists [krab::test::prims::magfile draw_latchup_row_stripes]]} "draw_latchup_row_stripes: no .mag"
 }
 

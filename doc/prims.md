@@ -552,6 +552,6 @@ above a row, between its units and its buses (step 3 of Taps inside the ring), w
 fingers of up to about 28.4 um. Sets 8 and 28, with fingers of 22.45 um and 27.44 um, are then
 refused for their row length instead of the latch-up distance, as the test case
 draw_latchup_sets_row_length holds: at commit e57a163, `make tests` prints rows of 15940.16 um
-and 3331.8 um. The test case draw_latchup_row_stripes, which expects
-set 8 to be drawn, stays a known miss.
+and 3331.8 um. The test case draw_latchup_row_stripes draws set 8's unit
+with counts that the row bound admits.
 build/draw/SEED/score.md and build/draw/small_SEED/score.md hold each set's command and outcome.

@@ -38,7 +38,7 @@ Magic exits 0 on a script that fails, so `make tests` also fails when the summar
 
 | file | what it checks | needs |
 |---|---|---|
-| tests/test_prims.tcl | krab::mirror, krab::pair and krab::guardring. Each bad option value (malformed, or one grid step of 0.005 um or one count past a limit, or -w and -l one step of 0.01 um, the device grid, past a limit or between two of its steps) fails naming the option and writes no file. The .mag reader takes its unit from the file's magscale line, in lambda or half lambda, and fails on a scale line it can't read. Units come out with gates of the w and l asked, from .mag files in both units. The random draw's sets with sizes off the device grid are refused naming -w or -l. The made-up kit nokit and the kit sg13g2 fail with a message that says so. A cell's ports agree in the returned dict, the .sym pins and the .mag port labels. Interdigitated and common-centroid mirrors of the same units have the same device count and width per branch, in the .mag and in the .sch. The branch centroids of a common-centroid cell, from the drawn unit instances, agree within 0.005 um. The centroid rows of krab::pattern_rows, without drawing, put every branch exactly on the centre (a check of the letter rows, itself tested on rows with one unit moved by one place). Each of the three centroid rules refuses its counts with its message, in the generators and in krab::pattern_rows, three odd branches in one row are drawn, and a search one step short of its need fails naming the bound. A sweep tries every list of 2 to 4 branches of 1 to 7 units (see below). The same arguments give the same bytes. Each guard ring is closed and in one piece, and a ring that encloses a device has that device in its schematic with its body on the ring's net. The smallest box for a device builds, one grid step less fails. The largest box that keeps a device within the ring's latch-up reach builds, one grid step more fails, for an nfet in a p ring and a pfet in an n ring. Short gates with several fingers, whose gate contacts the kit draws below the stripes, are refused by the mirror and the pair. A mirror and a pair whose row is exactly 1000 um long build, and one -l step of 0.01 um more is refused naming the row length and the bound, as is the random draw's pair of 6.2 mm. The longest of two unequal rows is judged, in both orders. Cell sizes and metal3 ports sit on the route grid. The kit's latch-up distance, less half a 0.17 um contact, is the grow of Magic's ntap_reach and ptap_reach in the sky130A tech. Every diffusion rectangle of the tall regression cells, of the cells one 0.01 um step of -w either side of the need for a stripe and for columns, of the cells one 0.01 um step of -l either side of the widest unit the columns reach, where stripes beside the row take over, and of the tallest nfet and pfet units the stripes beside a row reach, read from the .mag and its unit instances, lies within that grow of a tap contact of the other type, and each cell has the stripes and columns expected. The reach check is tested just inside and one grid step past the reach, in the corner of a square, with two contacts in both orders and with none, and the instance reader on moved, mirrored, garbled, untransformed and missing instances. The planner's cover test is tested on a gap of one grid step and two covers in both orders. Units one grid step too wide for the columns, with fingers too tall for the stripes beside a row, and units one 0.01 um step of -w too tall for those stripes are refused by the mirror and the pair, naming -w and the distance. Two pairs of the random draw with units too wide for the columns, whose stripes beside the row reach them, are refused for their row length and not for the latch-up distance. One of them is expected to be drawn, which the row bound refuses (a known miss). | Magic with the sky130A tech |
+| tests/test_prims.tcl | krab::mirror, krab::pair and krab::guardring. Each bad option value (malformed, or one grid step of 0.005 um or one count past a limit, or -w and -l one step of 0.01 um, the device grid, past a limit or between two of its steps) fails naming the option and writes no file. The .mag reader takes its unit from the file's magscale line, in lambda or half lambda, and fails on a scale line it can't read. Units come out with gates of the w and l asked, from .mag files in both units. The random draw's sets with sizes off the device grid are refused naming -w or -l. The made-up kit nokit and the kit sg13g2 fail with a message that says so. A cell's ports agree in the returned dict, the .sym pins and the .mag port labels. Interdigitated and common-centroid mirrors of the same units have the same device count and width per branch, in the .mag and in the .sch. The branch centroids of a common-centroid cell, from the drawn unit instances, agree within 0.005 um. The centroid rows of krab::pattern_rows, without drawing, put every branch exactly on the centre (a check of the letter rows, itself tested on rows with one unit moved by one place). Each of the three centroid rules refuses its counts with its message, in the generators and in krab::pattern_rows, three odd branches in one row are drawn, and a search one step short of its need fails naming the bound. A sweep tries every list of 2 to 4 branches of 1 to 7 units (see below). The same arguments give the same bytes. Each guard ring is closed and in one piece, and a ring that encloses a device has that device in its schematic with its body on the ring's net. The smallest box for a device builds, one grid step less fails. The largest box that keeps a device within the ring's latch-up reach builds, one grid step more fails, for an nfet in a p ring and a pfet in an n ring. Short gates with several fingers, whose gate contacts the kit draws below the stripes, are refused by the mirror and the pair. A mirror and a pair whose row is exactly 1000 um long build, and one -l step of 0.01 um more is refused naming the row length and the bound, as is the random draw's pair of 6.2 mm. The longest of two unequal rows is judged, in both orders. Cell sizes and metal3 ports sit on the route grid. The kit's latch-up distance, less half a 0.17 um contact, is the grow of Magic's ntap_reach and ptap_reach in the sky130A tech. Every diffusion rectangle of the tall regression cells, of the cells one 0.01 um step of -w either side of the need for a stripe and for columns, of the cells one 0.01 um step of -l either side of the widest unit the columns reach, where stripes beside the row take over, and of the tallest nfet and pfet units the stripes beside a row reach, read from the .mag and its unit instances, lies within that grow of a tap contact of the other type, and each cell has the stripes and columns expected. The reach check is tested just inside and one grid step past the reach, in the corner of a square, with two contacts in both orders and with none, and the instance reader on moved, mirrored, garbled, untransformed and missing instances. The planner's cover test is tested on a gap of one grid step and two covers in both orders. Units one grid step too wide for the columns, with fingers too tall for the stripes beside a row, and units one 0.01 um step of -w too tall for those stripes are refused by the mirror and the pair, naming -w and the distance. Two pairs of the random draw with units too wide for the columns, whose stripes beside the row reach them, are refused for their row length and not for the latch-up distance. The unit of the first is drawn with counts that the row bound admits. One of them is expected to be drawn, which the row bound refuses (a known miss). | Magic with the sky130A tech |
 | tests/test_xschem.tcl | prims/xschem.tcl, which writes the primitives' symbols and schematics, and prims/netlist.sh, which netlists them and the benches. A stand-in xschem reaches the checks of netlist.sh that the real xschem never trips. | xschem, the kits' symbols under `$PDK_ROOT` |
 | tests/test_mirror_bench.tcl | the wiring and the arithmetic of the mirror bench prims/bench/tb_mirror_ratio.sch, netlisted against device-less symbols and run on the ideal stand-ins of tests/cases/mirror_bench_fixture.spice | xschem, ngspice |
 | tests/test_pair_bench.tcl | the same for the pair bench prims/bench/tb_pair_ratio.sch, on the stand-ins of tests/cases/pair_bench_fixture.spice | xschem, ngspice |
