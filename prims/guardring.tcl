@@ -76,7 +76,7 @@ proc krab::guardring {kit cell args} {
         set origin_x [krab::guardring_place $x1 $x2 [expr {($ux1 + $ux2) / 2.0}] $ex1 $ex2 $clearance]
         set origin_y [krab::guardring_place $y1 $y2 [expr {($uy1 + $uy2) / 2.0}] $ey1 $ey2 $clearance]
         set outline [list [expr {$origin_x + $ux1}] [expr {$origin_y + $uy1}] [expr {$origin_x + $ux2}] [expr {$origin_y + $uy2}]]
-        if {![krab::covered $outline [krab::ring_reach $box $width]]} {
+        if {![krab::covered $outline [krab::ring_reach [krab::grow $box $width] $width]]} {
             error "option -box: the $device device (-w $w -l $l -nf $nf) in the box '$box' has diffusion beyond the latch-up distance ([krab::fmt [krab::kit::rule latchup_reach]] um from a tap contact) of the ring, its only tap; give a box closer to the size it needs ([krab::fmt $need_width] x [krab::fmt $need_height] um) or a smaller device"
         }
     }
@@ -238,21 +238,4 @@ proc krab::guardring_place {lo hi mid e1 e2 clearance} {
     set least [krab::gsnap [expr {$lo + $clearance - $e1}]]
     set most [krab::gsnap [expr {$hi - $clearance - $e2}]]
     return [expr {min(max($at, $least), $most)}]
-}
-
-# Reach of a ring's tap contacts
-# As for an array, a contact runs along the ring's centre line and ends half of ring_min short of
-# the outer corners, and Magic grows it in squares.
-proc krab::ring_reach {box width} {
-    set reach [krab::kit::rule latchup_reach]
-    set inset [expr {[krab::kit::rule ring_min] / 2.0}]
-    lassign $box x1 y1 x2 y2
-    set half [expr {$width / 2.0}]
-    set ox1 [expr {$x1 - $width}]; set oy1 [expr {$y1 - $width}]
-    set ox2 [expr {$x2 + $width}]; set oy2 [expr {$y2 + $width}]
-    set lines [list [list [expr {$ox1 + $inset}] [expr {$y1 - $half}] [expr {$ox2 - $inset}] [expr {$y1 - $half}]] \
-                    [list [expr {$ox1 + $inset}] [expr {$y2 + $half}] [expr {$ox2 - $inset}] [expr {$y2 + $half}]] \
-                    [list [expr {$x1 - $half}] [expr {$oy1 + $inset}] [expr {$x1 - $half}] [expr {$oy2 - $inset}]] \
-                    [list [expr {$x2 + $half}] [expr {$oy1 + $inset}] [expr {$x2 + $half}] [expr {$oy2 - $inset}]]]
-    return [lmap line $lines {krab::grow $line $reach}]
 }

@@ -711,13 +711,10 @@ proc krab::plan_in_reach {unit_cell plan ring} {
     lassign [dict get $unit_cell bbox] ux1 uy1 ux2 uy2
 
     # Reach of the ring and the stripes
-    set half [expr {$ring / 2.0}]
-    set lines [list [list $inset $half [expr {$width - $inset}] $half] \
-                    [list $inset [expr {$height - $half}] [expr {$width - $inset}] [expr {$height - $half}]] \
-                    [list $half $inset $half [expr {$height - $inset}]] \
-                    [list [expr {$width - $half}] $inset [expr {$width - $half}] [expr {$height - $inset}]]]
-    foreach y [concat [dict get $plan stripe_y] [dict get $plan beside_y]] { lappend lines [list $inset $y [expr {$width - $inset}] $y] }
-    set reaches [lmap line $lines {krab::grow $line $reach}]
+    set reaches [krab::ring_reach [list 0 0 $width $height] $ring]
+    foreach y [concat [dict get $plan stripe_y] [dict get $plan beside_y]] {
+        lappend reaches [krab::grow [list $inset $y [expr {$width - $inset}] $y] $reach]
+    }
 
     # Test each unit with the columns beside it
     # A column further away reaches less of the unit than these two.
@@ -737,6 +734,21 @@ proc krab::plan_in_reach {unit_cell plan ring} {
         }
     }
     return 1
+}
+
+# Reach of a ring's tap contacts
+# A contact runs along the ring's centre line and ends half of ring_min short of the outer
+# corners, and Magic grows it in squares.
+proc krab::ring_reach {outer width} {
+    set reach [krab::kit::rule latchup_reach]
+    set inset [expr {[krab::kit::rule ring_min] / 2.0}]
+    set half [expr {$width / 2.0}]
+    lassign $outer x1 y1 x2 y2
+    set lines [list [list [expr {$x1 + $inset}] [expr {$y1 + $half}] [expr {$x2 - $inset}] [expr {$y1 + $half}]] \
+                    [list [expr {$x1 + $inset}] [expr {$y2 - $half}] [expr {$x2 - $inset}] [expr {$y2 - $half}]] \
+                    [list [expr {$x1 + $half}] [expr {$y1 + $inset}] [expr {$x1 + $half}] [expr {$y2 - $inset}]] \
+                    [list [expr {$x2 - $half}] [expr {$y1 + $inset}] [expr {$x2 - $half}] [expr {$y2 - $inset}]]]
+    return [lmap line $lines {krab::grow $line $reach}]
 }
 
 # Test that rectangles cover a rectangle
