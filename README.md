@@ -19,6 +19,7 @@ While you work, these targets run one part:
 | `make tests` | the project's own tests only |
 | `make signoff` | `signoff run` on every configuration |
 | `make crossings NAME=prims_sky130` | the gallery's benches at the crossings of its corners, outside CI |
+| `make draw SEED=N [COUNT=30] [PROFILE=small]` | a random draw of mirror and pair options, drawn and judged in DRC and LVS, outside CI |
 | `make clean` | removes build/ |
 
 On a fresh machine you run `.ci/run`. It installs what is missing and runs `make test` (with a
@@ -35,6 +36,7 @@ extraction, the benches and the faults of one configuration. Only a run whose la
 
     prims/            the generators (one per file, kit first), kit adapters in prims/kit/, xschem writer
     prims/gallery/    one script per kit placing each primitive; `make gallery KIT=sky130`
+    prims/draw/       the random draw of generator options; `make draw SEED=N`
     signoff/          one NAME.toml per configuration, locked NAME.limits.toml copies, pending
     tests/            the own tests (tests/run.tcl), inputs in tests/cases/, deliberate-bug patches in tests/faults/
     doc/              the user guide: generators, tests, review table, budget, bench notes, crossings, known misses
