@@ -6,7 +6,7 @@ that adds runs renews this budget.
 
 Section 1 was made by `tests/cases/budget/measure.sh 5` in a clean clone of commit 48caf9c (2 min 7 s
 in all). Section 2 is computed from section 1 and the locked limits. Section 3 was made by `.ci/run`
-in a clean clone of commit bbe085f with an empty temporary HOME.
+in a clean clone of commit 25854aa with an empty temporary HOME.
 
 ## 1. Seconds per ngspice invocation (model load)
 
@@ -119,7 +119,7 @@ Assumptions, stated plainly:
 ## 3. CI steps (minutes)
 
 From the `ci-step` lines that `.ci/run` and the Makefile print (whole seconds), one run in a clean
-clone of commit bbe085f (the gallery of 17 cells, the mirror and pair benches, 204 own cases), with
+clone of commit 25854aa (the gallery of 32 cells, the mirror and pair benches, 272 own cases), with
 an empty environment apart from PATH and an empty temporary HOME, on this machine (8 cores; signoff
 runs its checks side by side). Nothing was missing, so no package was installed. Other jobs on the
 machine were not stopped for it.
@@ -127,13 +127,15 @@ machine were not stopped for it.
 | step | seconds | minutes |
 |---|---|---|
 | apt/pip installs (checks only) | 0 | 0.0 |
-| make gallery KIT=sky130 (17 layouts, GDS, schematics, netlists, 2 bench decks) | 3 | 0.05 |
-| own tests (tests/run.tcl in Magic, 204 cases) | 7 | 0.12 |
-| signoff run signoff/prims_sky130.toml (DRC, LVS, extraction of 17 cells, 6 bench runs, 1 fault) | 17 | 0.28 |
-| **.ci/run in all** | **27** | **0.45** |
+| make gallery KIT=sky130 (32 layouts, GDS, schematics, netlists, 2 bench decks) | 7 | 0.12 |
+| own tests (tests/run.tcl in Magic, 272 cases) | 23 | 0.38 |
+| signoff run signoff/prims_sky130.toml (DRC, LVS, extraction of 32 cells, 6 bench runs, 1 fault) | 157 | 2.62 |
+| **.ci/run in all** | **187** | **3.12** |
 
-Earlier runs took 21 s at commit db1e62f (16 cells, 137 cases) and 11 s at commit 48caf9c (5 cells,
-3 bench runs, 122 cases). Outside CI, `make crossings NAME=prims_sky130` took 22 s in the working tree at commit
+In that run signoff's drc check took 76 s and its faults check, which repeats the DRC on a rebuilt
+copy, 80 s. The gallery grew from 17 to 32 cells with the regression cells of the random draw, some
+with fingers of 16 to 40 um. Earlier runs took 27 s at commit bbe085f (17 cells, 204 cases), 21 s at commit db1e62f
+(16 cells, 137 cases) and 11 s at commit 48caf9c (5 cells, 3 bench runs, 122 cases). Outside CI, `make crossings NAME=prims_sky130` took 22 s in the working tree at commit
 bbe085f (9 corners of the two ratio benches).
 
 Not measured: the same on a 2-core machine (the faults and DRC run side by side under signoff, so
