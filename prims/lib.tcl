@@ -332,14 +332,12 @@ proc krab::mos_unit {role w l nf magdir} {
     }
 
     # Save it in this build folder
-    # An earlier call may have drawn it for another folder. The path written now is returned as
-    # saved, so that the array can take it back when it refuses.
-    set saved ""
+    # An earlier call may have drawn it for another folder.
     if {![file exists [file join $magdir $name.mag]]} {
         cellname timestamp $name 1
         set here [cellname list self]
         load $name
-        set saved [krab::save_cell $name $magdir]
+        krab::save_cell $name $magdir
         load $here
     }
     addpath $magdir
@@ -372,7 +370,7 @@ proc krab::mos_unit {role w l nf magdir} {
         error "mos_unit: $name has [llength $sd] source/drain stripes, expected [expr {$nf + 1}]"
     }
     if {[llength $gates] < 1} { error "mos_unit: $name has no gate contact pad" }
-    return [dict create cell $name bbox $bbox sd $sd gates $gates saved $saved]
+    return [dict create cell $name bbox $bbox sd $sd gates $gates]
 }
 
 # Measure a unit without writing the build
@@ -432,7 +430,8 @@ proc krab::check_row_length {unit rows {pitch ""}} {
 # Unit array
 
 # Draw rows of units with buses, columns, ring and taps
-proc krab::unit_array {unit_cell space rows bulk type ring order} {
+# The plan is krab::plan_taps's, which the generator makes before it removes old files.
+proc krab::unit_array {unit_cell plan rows bulk type ring order} {
     # Read rules and unit geometry
     set route_pitch [krab::kit::rule route_pitch]
     set bus_w       [krab::kit::rule bus_w]
@@ -457,13 +456,7 @@ proc krab::unit_array {unit_cell space rows bulk type ring order} {
         if {[llength $row] != $nunits} { error "unit_array: rows of unequal length" }
     }
 
-    # Add taps where the latch-up reach needs them
-    # The generators plan before they draw, so this refuses only a caller that did not. The unit
-    # written for this call is then removed, so that the refusal writes nothing.
-    if {[catch {krab::plan_taps $unit_cell $space $rows $ring $order} plan options]} {
-        if {[dict get $unit_cell saved] ne ""} { file delete -force [dict get $unit_cell saved] }
-        return -options $options $plan
-    }
+    # Take the plan
     set unit_x [dict get $plan unit_x]
     set colx [dict get $plan colx]
     set width [dict get $plan width]

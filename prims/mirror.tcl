@@ -82,7 +82,7 @@ proc krab::mirror {kit cell args} {
     file mkdir $magdir
     krab::new_cell $cell
     set unit [krab::mos_unit $role $w $l $nf $magdir]
-    set geo [krab::unit_array $unit $finger_space $unit_rows B [dict get $mos type] $ring $order]
+    set geo [krab::unit_array $unit $plan $unit_rows B [dict get $mos type] $ring $order]
     set devices [krab::unit_devices $role $w $l $nf $unit_rows B]
     return [krab::finish $kit $cell $ports $devices $geo]
 }
