@@ -61,8 +61,9 @@ has no stub. Each port is labelled in the cell on the layer and rectangle given.
 An unknown option fails with the list of options, and an option without a value fails too.
 
 The device grid is coarser than the kit grid because SKY130's device generator works in lambda,
-0.01 um. Given a width or length between two of its steps, it draws the next step up, so a unit
-asked at 0.445 x 7.525 um comes out 0.45 x 7.53 um and no longer matches its schematic. The
+0.01 um. Given a width or length between two of its steps, it draws the next step up. In the
+random draw of seed 20261225, a pfet_hvt unit asked at 0.445 x 7.525 um came out 0.45 x 7.53 um and
+no longer matched its schematic. The
 generators refuse such a size, for example
 `option -w: 0.445 is not on the 0.01 um grid on which the kit's device generator draws w and l`.
 
@@ -73,9 +74,10 @@ units, dummies included, times the unit pitch, which is the unit's width plus `u
 more where tap columns stand between the units (see Taps inside the ring). The generator measures
 the unit and lays the rows out before it draws, so a row that is too long fails before anything is
 drawn, with a message that begins `row length:`. A guard ring's box is bounded alike, at 1000 um a
-side. The cell is wider than its row by the ring, the
-margins and the metal3 columns. A unit of one finger at -w 0.42 -l 19.15 is 19.73 um wide and has
-a pitch of 20 um, so a row holds 50 of them.
+side. The cell is wider than its row by the ring, the margins and the metal3 columns. A unit of
+one finger at -w 0.42 -l 19.15 has a pitch of 20 um, so a row holds 50 of them, and one -l step
+more is refused, as the test cases prims_row_length_mirror_inside and prims_row_length_mirror_past
+hold (`make tests` at commit 8d50d17).
 
 The message gives the row's unit count, pitch and length and the bound, and names what you can
 change.
@@ -191,7 +193,7 @@ The ring is the device's only tap, so the device must lie within the kit's latch
 fails on `-box` when any of its outline lies beyond that distance, which happens in a box much
 larger than the device, or with a device more than about twice the distance wide. For the nfet
 and pfet of `-w 2 -l 1 -nf 3`, a square box of 29.5 um is the largest that builds, and one grid
-step more fails (test case guardring_reach_edge, `make tests`).
+step more fails (test case guardring_reach_edge, `make tests` at commit 8d50d17).
 
     krab::guardring sky130 guard_ring -type p -box {0 0 10 6} -net VSS -device nmos -w 2 -l 1 -nf 3
 
@@ -301,7 +303,7 @@ stripes is out of reach of both at its centre. A unit more than 29.05 um wide an
 write nothing. Give a smaller `-w`, `-l` or `-nf`. With `-w 40 -nf 2` a unit is 29.05 um wide at
 `-l 14.09`, which is drawn with columns, and 29.07 um at `-l 14.1`, which is refused, because
 its fingers of 40 um are too tall for the stripes. The test case prims_latchup_refused holds
-both. The test case
+both (`make tests` at commit 8d50d17). The test case
 prims_latchup_beside_refused holds the limit of the stripes beside a row with units of `-l 4` and
 `-nf 8`, 34.61 um wide. At commit e57a163, `make tests` prints these units.
 
