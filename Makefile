@@ -6,8 +6,8 @@ $(error PDK_ROOT is not set: it names the folder that holds the kits sky130A and
 endif
 
 KIT      ?= sky130
-KITS     := sky130
-CONFIGS  := prims_sky130
+KITS     := sky130 sg13g2
+CONFIGS  := prims_sky130 prims_sg13g2
 
 # Magic's tech per kit
 magicrc_sky130 := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

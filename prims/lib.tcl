@@ -585,6 +585,7 @@ proc krab::unit_array {unit_cell plan rows bulk type ring order} {
 proc krab::plan_taps {unit_cell space rows ring order} {
     foreach {stripes columns beside} {0 0 0 1 0 0 1 1 0 0 0 1} {
         if {$stripes && !$columns && [llength $rows] < 2} continue
+        if {$beside && ![krab::kit::get local_taps]} continue
         set plan [krab::array_plan $unit_cell $space $rows $ring $order $stripes $columns $beside]
         if {[krab::plan_in_reach $unit_cell $plan $ring]} { return $plan }
     }

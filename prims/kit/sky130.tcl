@@ -15,6 +15,10 @@ namespace eval ::krab::kit::sky130 {
         outline {metal1 viali poly ndiff pdiff ndiffc pdiffc}
     }
 
+    # Tap stripes without metal1
+    # Their contacts land on li, so the array's metal1 risers may cross them.
+    variable local_taps 1
+
     # MOS roles
     variable mos {
         nmos     {gencell sky130_fd_pr__nfet_01v8     type n symbol sky130_fd_pr/nfet_01v8.sym     model nfet_01v8     wmin 0.42 lmin 0.15}

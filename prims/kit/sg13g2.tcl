@@ -1,0 +1,135 @@
+# IHP SG13G2 kit adapter
+namespace eval ::krab::kit::sg13g2 {
+    # Magic tech, kit folder, device library
+    variable tech ihp-sg13g2
+    variable pdk ihp-sg13g2
+    variable devlib sg13g2
+
+    # Wiring layers
+    variable layers {m1 metal1 m2 metal2 m3 metal3}
+
+    # Layers of a unit's .mag
+    # The kit has no local interconnect: a contact's area is stored as the contact's type and
+    # counts as metal1.
+    variable unit_layers {
+        m1      {metal1 ndiffc pdiffc polycont}
+        outline {metal1 poly ndiff pdiff ndiffc pdiffc polycont}
+    }
+
+    # Tap stripes without metal1
+    # Every contact here lands on metal1, so the array has no tap stripe that its metal1 risers
+    # may cross.
+    variable local_taps 0
+
+    # MOS roles
+    variable mos {
+        nmos {gencell sg13_lv_nmos type n symbol sg13g2_pr/sg13_lv_nmos.sym model sg13_lv_nmos wmin 0.15 lmin 0.13}
+        pmos {gencell sg13_lv_pmos type p symbol sg13g2_pr/sg13_lv_pmos.sym model sg13_lv_pmos wmin 0.15 lmin 0.13}
+    }
+
+    # Rule values in um
+    # They come from the rules in Magic's ihp-sg13g2 tech file. unit_space is Act.b (0.21 um)
+    # raised to M1.e (0.22 um), the spacing of metal1 wider than 0.3 um. tap_space is pSD.i and
+    # pSD.j with pSD.d1 and pSD.c1, from a gate to a tap of the other implant (0.33 um).
+    # ring_min is a 0.16 um contact with 0.07 um of tap each side (Cnt.a, Cnt.c). nwell_over is
+    # NW.c, NW.d and NW.e at once (0.31 um). Magic draws a via as the cut and 0.005 um more each
+    # side, 0.2 um (V1.a, V2.a); bus_w covers it with 0.05 um of metal each side (V1.c1, M2.c1).
+    # route_pitch is bus_w plus the metal2 spacing (M2.b) with margin. col_w and col_pitch keep
+    # the sky130 adapter's values, over M3.e's 0.24 um for wide lines. m1_area is M1.d, in um2.
+    # device_grid is the 10 nm grid of finger widths, off which the kit's parametric cells draw
+    # fingers without contacts. latchup_reach is LU.b, 20 um from the tie, counted here from the
+    # centre of a contact of a ring_min tap.
+    variable rules {
+        grid        0.005
+        device_grid 0.01
+        unit_space  0.22
+        tap_space   0.33
+        ring_width  0.50
+        ring_min    0.30
+        nwell_over  0.31
+        m1_w        0.16
+        m1_s        0.18
+        m2_w        0.20
+        m2_s        0.21
+        m3_w        0.20
+        m3_s        0.21
+        bus_w       0.30
+        route_pitch 0.56
+        col_w       0.40
+        col_pitch   1.12
+        margin      0.60
+        riser_w     0.26
+        m1_overlap  0.05
+        m1_area     0.09
+        latchup_reach 19.85
+    }
+}
+
+# Device generator parameters
+# The unit has gate contacts on top only and no guard ring of its own.
+proc krab::kit::sg13g2::mos_params {role w l nf} {
+    return [list w $w l $l nf $nf m 1 guard 0 topc 1 botc 0 full_metal 1 \
+                viasrc 0 viadrn 0 viagate 0 diffcov 100 polycov 100 doports 0]
+}
+
+# xschem instance of one unit
+# The kit symbol's w is the total width of all fingers, ng their number.
+proc krab::kit::sg13g2::mos_symbol {role w l nf} {
+    variable mos
+    set device [dict get $mos $role]
+    set total_width [krab::fmt [expr {$w * $nf}]]
+    return [list symbol [dict get $device symbol] \
+                pins {D d G g S s B b} \
+                params [list l [krab::fmt $l]u w ${total_width}u ng $nf m 1 model [dict get $device model] spiceprefix X]]
+}
+
+# Tap stripe with contacts to metal1
+# It returns the contact's rectangle.
+proc krab::kit::sg13g2::tap {type x1 y1 x2 y2} {
+    if {$type eq "p"} { set tap_layer psd; set contact_layer psc } else { set tap_layer nsd; set contact_layer nsc }
+
+    # Check the stripe width
+    set width [expr {min($x2 - $x1, $y2 - $y1)}]
+    if {$width < 0.30 - 1e-9} { error "tap stripe narrower than 0.30 um" }
+
+    # Centre a contact stripe along the long side
+    set contact_width 0.16
+    if {$x2 - $x1 >= $y2 - $y1} {
+        set centre_y [expr {($y1 + $y2) / 2.0}]
+        set contact_rect [list [expr {$x1 + 0.07}] [expr {$centre_y - $contact_width/2}] [expr {$x2 - 0.07}] [expr {$centre_y + $contact_width/2}]]
+    } else {
+        set centre_x [expr {($x1 + $x2) / 2.0}]
+        set contact_rect [list [expr {$centre_x - $contact_width/2}] [expr {$y1 + 0.07}] [expr {$centre_x + $contact_width/2}] [expr {$y2 - 0.07}]]
+    }
+
+    # Stack tap, contact and metal1
+    krab::paint $tap_layer $x1 $y1 $x2 $y2
+    krab::paint $contact_layer {*}$contact_rect
+    krab::paint metal1 {*}[krab::grow $contact_rect 0.05]
+    return $contact_rect
+}
+
+# Tap stripe without metal1
+# The kit has none; krab::plan_taps does not plan one here.
+proc krab::kit::sg13g2::tap_local {type x1 y1 x2 y2} {
+    error "tap_local: the sg13g2 kit has no contact below metal1"
+}
+
+# via1 with its pads
+proc krab::kit::sg13g2::via1 {x y} {
+    krab::paint metal1 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    krab::paint metal2 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    krab::paint via1   [expr {$x - 0.10}] [expr {$y - 0.10}] [expr {$x + 0.10}] [expr {$y + 0.10}]
+}
+
+# via2 with its pads
+proc krab::kit::sg13g2::via2 {x y} {
+    krab::paint metal2 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    krab::paint metal3 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    krab::paint via2   [expr {$x - 0.10}] [expr {$y - 0.10}] [expr {$x + 0.10}] [expr {$y + 0.10}]
+}
+
+# n-well over a rectangle
+proc krab::kit::sg13g2::nwell {x1 y1 x2 y2} {
+    krab::paint nwell $x1 $y1 $x2 $y2
+}
