@@ -37,8 +37,8 @@ namespace eval ::krab::kit::sg13g2 {
     # route_pitch is bus_w plus the metal2 spacing (M2.b) with margin. col_w and col_pitch keep
     # the sky130 adapter's values, over M3.e's 0.24 um for wide lines. m1_area is M1.d, in um2.
     # device_grid is the 10 nm grid of finger widths, off which the kit's parametric cells draw
-    # fingers without contacts. latchup_reach is LU.b, 20 um from the tie, counted here from the
-    # centre of a contact of a ring_min tap.
+    # fingers without contacts. latchup_reach is LU.a and LU.b, 20 um from the tap, counted here
+    # from the centre line of a ring_min tap. Magic grows the tap diffusion by 20 um to check it.
     variable rules {
         grid        0.005
         device_grid 0.01
@@ -61,7 +61,7 @@ namespace eval ::krab::kit::sg13g2 {
         riser_w     0.26
         m1_overlap  0.05
         m1_area     0.09
-        latchup_reach 19.85
+        latchup_reach 20.15
     }
 }
 
