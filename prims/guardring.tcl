@@ -200,7 +200,15 @@ proc krab::guardring_wiring {unit} {
             if {$j % 2 == $parity} { lappend xs [krab::gsnap [expr {([lindex $s 0] + [lindex $s 2]) / 2.0}]] }
             incr j
         }
-        if {[llength $xs] < 2} continue
+        if {[llength $xs] < 2} {
+            # Lengthen a lone stripe down to the area rule
+            # A narrow unit's stripes are short; below them is only the ring's clearance.
+            set s [lindex $stripes $parity]
+            lassign $s a b c d
+            set need [expr {ceil($area / ($c - $a) / $grid - 1e-6) * $grid}]
+            if {$d - $b < $need - 1e-9} { lappend shapes [list $L1 $a [expr {$d - $need}] $c $d] }
+            continue
+        }
         set by [expr {$via_y + $dir * $route_pitch}]
         foreach x $xs {
             lappend shapes [list via1 $x $via_y]

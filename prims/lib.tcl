@@ -344,11 +344,20 @@ proc krab::mos_unit {role w l nf magdir} {
 
     # Read its metal1 and outline
     set unit_layers [krab::kit::get unit_layers]
-    set rects [krab::mag_rects [file join $magdir $name].mag [lsort -unique [concat [dict get $unit_layers m1] [dict get $unit_layers outline]]]]
+    set rects [krab::mag_rects [file join $magdir $name].mag [lsort -unique [concat [dict get $unit_layers m1] \
+                   [dict get $unit_layers outline] [dict get $unit_layers diffusion]]]]
     set outline {}
     foreach layer [dict get $unit_layers outline] { lappend outline {*}[dict get $rects $layer] }
     set m1_rects {}
     foreach layer [dict get $unit_layers m1] { lappend m1_rects {*}[dict get $rects $layer] }
+    set diffusion_y1 1e9; set diffusion_y2 -1e9
+    foreach layer [dict get $unit_layers diffusion] {
+        foreach r [dict get $rects $layer] {
+            set diffusion_y1 [expr {min($diffusion_y1, [lindex $r 1])}]
+            set diffusion_y2 [expr {max($diffusion_y2, [lindex $r 3])}]
+        }
+    }
+    if {$diffusion_y1 > $diffusion_y2} { error "mos_unit: $name has no diffusion" }
 
     # Bound the outline
     set bbox [lindex [krab::pieces $outline] 0]
@@ -358,13 +367,13 @@ proc krab::mos_unit {role w l nf magdir} {
     }
 
     # Split stripes from gate pads
-    # The gate pads lie above every stripe, because the unit has top gate contacts only.
+    # A stripe lies on the diffusion, a gate pad on the poly beyond it. A narrow unit's diffusion
+    # widens under its contacts, so its stripes need not cross the unit's middle.
     set sd {}; set gates {}
     set m1_pieces [krab::pieces $m1_rects]
-    set ymid [expr {([lindex $bbox 1] + [lindex $bbox 3]) / 2.0}]
     foreach p $m1_pieces {
         lassign $p x1 y1 x2 y2
-        if {$y1 < $ymid && $y2 > $ymid - 1e-9} { lappend sd $p } else { lappend gates $p }
+        if {$y1 < $diffusion_y2 - 1e-9 && $y2 > $diffusion_y1 + 1e-9} { lappend sd $p } else { lappend gates $p }
     }
     if {[llength $sd] != $nf + 1} {
         error "mos_unit: $name has [llength $sd] source/drain stripes, expected [expr {$nf + 1}]"

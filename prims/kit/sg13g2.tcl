@@ -14,6 +14,7 @@ namespace eval ::krab::kit::sg13g2 {
     variable unit_layers {
         m1      {metal1 ndiffc pdiffc polycont}
         outline {metal1 poly ndiff pdiff ndiffc pdiffc polycont}
+        diffusion {ndiff pdiff ndiffc pdiffc}
     }
 
     # Tap stripes without metal1

@@ -13,6 +13,7 @@ namespace eval ::krab::kit::sky130 {
     variable unit_layers {
         m1      {metal1 viali}
         outline {metal1 viali poly ndiff pdiff ndiffc pdiffc}
+        diffusion {ndiff pdiff ndiffc pdiffc}
     }
 
     # Tap stripes without metal1
