@@ -34,11 +34,13 @@ lappend cells \
     pfet_mirror_1_1_1_units3_centroid {krab::mirror sg13g2 pfet_mirror_1_1_1_units3_centroid -device pmos -w 1 -l 0.5 -nf 2 -ratio 1:1:1 -units 3 -pattern centroid}
 
 # Latch-up reach of tall cells
-# A tap stripe between two rows of tall units, and tap columns beside units taller than the ring reaches.
+# A tap stripe between two rows of tall units, tap columns beside units taller than the ring reaches,
+# and the widest unit that the columns keep in reach (39.34 um; 40.14 um is refused).
 lappend cells \
     nfet_mirror_tall_rows2     {krab::mirror sg13g2 nfet_mirror_tall_rows2 -device nmos -w 25 -l 4 -nf 2 -ratio 1:3 -units 2 -pattern centroid -rows 2} \
     pfet_mirror_tall_rows2     {krab::mirror sg13g2 pfet_mirror_tall_rows2 -device pmos -w 40 -l 2 -nf 2 -ratio 1:3 -units 2 -pattern centroid -rows 2} \
-    nfet_pair_tall_tap_columns {krab::pair sg13g2 nfet_pair_tall_tap_columns -device nmos -w 45 -l 2 -nf 2 -units 4 -ratio 1 -pattern centroid}
+    nfet_pair_tall_tap_columns {krab::pair sg13g2 nfet_pair_tall_tap_columns -device nmos -w 45 -l 2 -nf 2 -units 4 -ratio 1 -pattern centroid} \
+    nfet_pair_tap_columns_reach_edge {krab::pair sg13g2 nfet_pair_tap_columns_reach_edge -device nmos -w 40 -l 4.5 -nf 8 -units 2 -ratio 1 -pattern interdigitated}
 
 # Rings at the largest box within the latch-up reach of the enclosed device
 lappend cells \
