@@ -15,7 +15,7 @@ While you work, these targets run one part:
 
 | command | what it runs |
 |---|---|
-| `make gallery KIT=sky130` | one kit's gallery, into build/sky130/ |
+| `make gallery KIT=sky130` | one kit's gallery, into build/sky130/ (`KIT=sg13g2` into build/sg13g2/) |
 | `make tests` | the project's own tests only |
 | `make signoff` | `signoff run` on every configuration |
 | `make crossings NAME=prims_sky130` | the gallery's benches at the crossings of its corners, outside CI |
@@ -35,7 +35,7 @@ extraction, the benches and the faults of one configuration. Only a run whose la
 ## Layout
 
     prims/            the generators (one per file, kit first), kit adapters in prims/kit/, xschem writer
-    prims/gallery/    one script per kit placing each primitive; `make gallery KIT=sky130`
+    prims/gallery/    one script per kit placing each primitive; `make gallery KIT=sky130|sg13g2`
     prims/draw/       the random draw of generator options; `make draw SEED=N`
     signoff/          one NAME.toml per configuration, locked NAME.limits.toml copies, pending
     tests/            the own tests (tests/run.tcl), inputs in tests/cases/, deliberate-bug patches in tests/faults/

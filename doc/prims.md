@@ -12,7 +12,12 @@ generators name no device, layer or rule of a kit.
 
 You run the generators inside Magic with the kit's tech loaded, with `PDK_ROOT` set:
 
-    magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc your_script.tcl
+| kit | Magic |
+|---|---|
+| sky130 | `magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc your_script.tcl` |
+| sg13g2 | `magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc your_script.tcl` |
+
+One Magic holds one tech, so a script draws on one kit.
 
 In your script, source the generator files (each one sources prims/lib.tcl and prims/xschem.tcl)
 and call a generator with the kit first, then the cell name, then options:
@@ -24,8 +29,9 @@ and call a generator with the kit first, then the cell name, then options:
 Setting `krab::build` is optional (the default is build/ in the repository). Set it after the
 last `source`, because sourcing prims/lib.tcl again resets it. Below, BUILD stands for it.
 
-The kit is `sky130`. `sg13g2` is a valid name, but its adapter is not written yet, so a call
-with it fails with a message that says so. A kit also fails when Magic has another tech loaded.
+The kit is `sky130` or `sg13g2`. Another name fails with a message that names both, and a kit
+fails when Magic has another tech loaded. The same call draws on either kit, with a device role,
+sizes and a ring width that the kit has (Kit adapter).
 The cell name is letters, digits and underscores, not starting with a digit.
 
 The generator checks every option before it draws. A bad value fails with a message that
@@ -53,8 +59,8 @@ has no stub. Each port is labelled in the cell on the layer and rectangle given.
 
 | option kind | checks |
 |---|---|
-| size in um | a number, above 0, within the range, on the kit grid (0.005 um on SKY130) |
-| device size in um (-w, -l) | as a size, and also on the grid on which the kit's device generator draws (0.01 um on SKY130) |
+| size in um | a number, above 0, within the range, on the kit grid (0.005 um on both kits) |
+| device size in um (-w, -l) | as a size, and also on the kit's device grid (0.01 um on both kits) |
 | count | an integer within the range |
 | choice | one of the values listed |
 
@@ -63,8 +69,8 @@ An unknown option fails with the list of options, and an option without a value 
 The device grid is coarser than the kit grid because SKY130's device generator works in lambda,
 0.01 um. Given a width or length between two of its steps, it draws the next step up. In the
 random draw of seed 20261225, a pfet_hvt unit asked at 0.445 x 7.525 um came out 0.45 x 7.53 um and
-no longer matched its schematic. The
-generators refuse such a size, for example
+no longer matched its schematic. On SG13G2 the kit's parametric cells draw a finger under 0.3 um
+that is off the 10 nm grid without contacts. The generators refuse such a size, for example
 `option -w: 0.445 is not on the 0.01 um grid on which the kit's device generator draws w and l`.
 
 ### Row length
@@ -184,16 +190,22 @@ a ring alone holds no device. With a device it holds that device, its body on NE
 
 The device's gate pads are joined on metal1, and its sources and drains on metal2 when it has
 several of each. The ring keeps `tap_space` from everything the device and its wiring draw. A box
-smaller than that fails on `-box` with the size it needs. For the smallest nfet (`-w 0.42 -l 0.15
--nf 1`) it is 1.27 um by 1.53 um, which the test case guardring_box_min holds (`make tests`). The generator measures the device before it draws, without
-writing the build.
+smaller than that fails on `-box` with the size it needs. For the smallest nfet it is 1.27 um by
+1.53 um on SKY130 (`-w 0.42 -l 0.15 -nf 1`, test case guardring_box_min, `make tests`) and 1.53 um
+by 1.45 um on SG13G2 (`-w 0.15 -l 0.13 -nf 1`, gallery cell guard_ring_min). The generator measures
+the device before it draws, without writing the build. A stripe that is the only one of its net, as
+in a unit of one finger, is lengthened downwards to the kit's metal1 area rule (`m1_area`), which
+the short stripes of a narrow SG13G2 unit do not meet alone.
 
 The ring is the device's only tap, so the device must lie within the kit's latch-up distance
-(`latchup_reach`, 15 um on SKY130) of the ring's contacts. The generator centres the device and
-fails on `-box` when any of its outline lies beyond that distance, which happens in a box much
-larger than the device, or with a device more than about twice the distance wide. For the nfet
-and pfet of `-w 2 -l 1 -nf 3`, a square box of 29.5 um is the largest that builds, and one grid
-step more fails (test case guardring_reach_edge, `make tests` at commit 8d50d17).
+(`latchup_reach`, 15 um on SKY130 and 20.15 um on SG13G2) of the ring's contacts. The generator
+centres the device and fails on `-box` when any of its outline lies beyond that distance, which
+happens in a box much larger than the device, or with a device more than about twice the distance
+wide. For the nfet and pfet of `-w 2 -l 1 -nf 3`, a square box of 29.5 um on SKY130 and of 39.8 um
+on SG13G2 is the largest that builds, and one grid step more fails (on SKY130 test case
+guardring_reach_edge, `make tests` at commit 8d50d17; on SG13G2 a scan of the box in steps of
+0.05 um at commit 7c76a8a). Both kits' galleries sign off these rings (guard_ring_reach_edge,
+guard_ring_n_reach_edge).
 
     krab::guardring sky130 guard_ring -type p -box {0 0 10 6} -net VSS -device nmos -w 2 -l 1 -nf 3
 
@@ -204,7 +216,8 @@ under `$PDK_ROOT` and the Tcl namespace of the kit's device generators. It lists
 layers (m1, m2, m3 for metal1, metal2, metal3), the layers of a unit device's .mag, the MOS roles
 and the rule values. It has the procedures that give a unit's device parameters and xschem
 instance, and that paint a tap stripe with its contacts to metal1, a tap stripe with contacts to
-li only, a via1, a via2 and an n-well.
+li only, a via1, a via2 and an n-well. `local_taps` says whether the kit has the li-only stripe:
+SKY130 has, SG13G2 has no layer below metal1 to make one.
 
 The MOS roles of SKY130:
 
@@ -216,36 +229,55 @@ The MOS roles of SKY130:
 | pmos_lvt | p | sky130_fd_pr__pfet_01v8_lvt | sky130_fd_pr/pfet_01v8_lvt.sym | 0.42 | 0.35 |
 | pmos_hvt | p | sky130_fd_pr__pfet_01v8_hvt | sky130_fd_pr/pfet_01v8_hvt.sym | 0.42 | 0.15 |
 
-The rule values of SKY130 that set a cell's geometry, in um:
+The MOS roles of SG13G2, whose devices have one threshold each:
 
-| rule | value | what it is |
-|---|---|---|
-| grid | 0.005 | the grid every size and coordinate is on |
-| device_grid | 0.01 | the grid of -w and -l, on which the kit's device generator draws |
-| unit_space | 0.27 | space between the outlines of two units of a row (diffusion spacing) |
-| tap_space | 0.27 | space between a guard ring and the one device it encloses (diffusion to tap) |
-| ring_width | 0.50 | default tap width of a ring |
-| ring_min | 0.41 | least tap width of a ring |
-| nwell_over | 0.18 | n-well beyond p diffusion and n tap |
-| bus_w | 0.38 | width of a metal2 bus |
-| route_pitch | 0.56 | pitch of the buses, and the grid of the columns, the port stubs and the cell's edges |
-| col_w | 0.40 | width of a metal3 column |
-| col_pitch | 1.12 | pitch of the metal3 columns |
-| margin | 0.60 | space kept between devices, buses, columns and ring |
-| riser_w | 0.23 | width of the metal1 from a gate to its bus |
-| m1_overlap | 0.05 | reach of a dummy's shorting metal1 into its stripes |
-| m1_area | 0.083 | least metal1 area, um2, to which a lone gate pad is widened |
-| latchup_reach | 15.0 | latch-up distance from a tap contact's centre to any diffusion (LU.2, LU.3) |
+| role | type | kit device | xschem symbol | wmin, um | lmin, um |
+|---|---|---|---|---|---|
+| nmos | n | sg13_lv_nmos | sg13g2_pr/sg13_lv_nmos.sym | 0.15 | 0.13 |
+| pmos | p | sg13_lv_pmos | sg13g2_pr/sg13_lv_pmos.sym | 0.15 | 0.13 |
+
+A role that the kit lacks, such as pmos_lvt on SG13G2, fails on `-device` with the kit's roles.
+The unit is drawn without the kit generator's own via1 and metal2 on its stripes and gates, and
+without its port labels, so that the array's metal2 can cross it.
+
+The rule values that set a cell's geometry, in um, with the kit rules they come from:
+
+| rule | SKY130 | SG13G2 | what it is |
+|---|---|---|---|
+| grid | 0.005 | 0.005 | the grid every size and coordinate is on |
+| device_grid | 0.01 | 0.01 | the grid of -w and -l, on which the kit's device generator draws |
+| unit_space | 0.27 | 0.22 | space between the outlines of two units of a row (SKY130 difftap.3; SG13G2 Act.b raised to M1.e) |
+| tap_space | 0.27 | 0.33 | space between a guard ring and the one device it encloses (SKY130 difftap.3; SG13G2 pSD.i and pSD.j with pSD.d1 and pSD.c1) |
+| ring_width | 0.50 | 0.50 | default tap width of a ring |
+| ring_min | 0.41 | 0.30 | least tap width of a ring, a contact with tap around it |
+| nwell_over | 0.18 | 0.31 | n-well beyond p diffusion and n tap (SG13G2 NW.c, NW.d, NW.e) |
+| bus_w | 0.38 | 0.30 | width of a metal2 bus, over a via1 or via2 and its enclosure |
+| route_pitch | 0.56 | 0.56 | pitch of the buses, and the grid of the columns, the port stubs and the cell's edges |
+| col_w | 0.40 | 0.40 | width of a metal3 column |
+| col_pitch | 1.12 | 1.12 | pitch of the metal3 columns |
+| margin | 0.60 | 0.60 | space kept between devices, buses, columns and ring |
+| riser_w | 0.23 | 0.26 | width of the metal1 from a gate to its bus |
+| m1_overlap | 0.05 | 0.05 | reach of a dummy's shorting metal1 into its stripes |
+| m1_area | 0.083 | 0.09 | least metal1 area, um2, to which a lone gate pad or stripe is widened (SKY130 met1.6; SG13G2 M1.d) |
+| latchup_reach | 15.0 | 20.15 | latch-up distance from a tap's contact centre line to any diffusion (SKY130 LU.2, LU.3; SG13G2 LU.a, LU.b) |
+
+Magic checks the SKY130 latch-up rules by growing the 0.17 um tap contacts by 14.915 um, and the
+SG13G2 ones by growing the tap diffusion by 20 um. A ring_min tap of SG13G2 reaches 0.15 um beyond
+its contact's centre line, hence 20.15 um. A wider tap reaches further, so the value is on the safe
+side for it.
 
 ## How a cell is drawn and wired
 
 A unit is one device of the kit's own Magic device generator with the given w, l and nf, with
 gate contacts on top only and no ring of its own. For a short gate with several fingers the kit
 draws gate contacts below the stripes as well (on SKY130 an nfet at -l 0.15 and a pfet at
--l 0.25 with two fingers have them, an nfet at -l 0.26 has not), where the array's
+-l 0.25 with two fingers have them, an nfet at -l 0.26 has not; on SG13G2 an nfet at -l 0.13
+with two fingers has them on top only), where the array's
 wiring would short them, so a mirror or a pair with such a unit fails on `-l` and writes nothing.
 Give a longer `-l` or `-nf 1`. The generator reads the unit's metal1 back from
-its .mag to find the source and drain stripes and the gate pads. Magic writes that .mag in lambda
+its .mag to find the source and drain stripes and the gate pads: a stripe lies on the unit's
+diffusion, a gate pad beyond it. A unit narrower than its contacts, such as an SG13G2 unit at
+-w 0.15, has its diffusion widened under the contacts and its stripes below the unit's middle. Magic writes that .mag in lambda
 when all of the unit lies on the lambda grid and in half lambda otherwise, and the reader takes the
 unit from the file's magscale line. Units sit in rows at a pitch of
 the unit's width plus `unit_space`.
@@ -281,7 +313,7 @@ that keeps the distance.
 |---|---|---|
 | 1 | with two rows or more, a stripe between each two rows, across the cell from ring to ring | two route pitches of height per stripe |
 | 2 | the stripes, and a column beside every unit, from the ring's bottom side to its top side | the unit pitch grows by 2 x `tap_space` + `ring_min`, and the first unit moves in by as much |
-| 3 | a stripe just below and a stripe just above each row's units, between the units and the row's buses, across the cell from ring to ring, without the stripes between rows and the columns | each row grows by `tap_space` + `ring_min` below its units, and by as much rounded up to the route pitch above them |
+| 3 | a stripe just below and a stripe just above each row's units, between the units and the row's buses, across the cell from ring to ring, without the stripes between rows and the columns; on a kit with `local_taps` only (SKY130) | each row grows by `tap_space` + `ring_min` below its units, and by as much rounded up to the route pitch above them |
 
 Stripes and columns are `ring_min` wide, of the ring's type, on the bulk net, and joined to the
 ring. A stripe between rows keeps more than a margin from the buses either side. A column keeps
@@ -313,6 +345,12 @@ prims_latchup_beside_refused holds the limit of the stripes beside a row with un
 | nfet pair, `-w 28.49` | 29.06 | refused |
 | pfet mirror, `-w 28.43` | 29.045 | drawn with stripes beside the row |
 | pfet mirror, `-w 28.44` | 29.055 | refused |
+
+SG13G2 has no step 3, so there a unit that the ring does not reach from above and below must be at
+most as wide as the columns reach. A column's contact centre lies 0.48 um from the unit, so that is
+39.34 um. With `-w 40 -nf 8`, a unit is 39.34 um wide at `-l 4.5`, which is drawn with columns
+(gallery cell nfet_pair_tap_columns_reach_edge), and 40.14 um at `-l 4.6`, which is refused
+(a run of the pair generator at commit 7c76a8a).
 
 The generator lays the rows out before it removes the cell's files of an earlier run, so a refusal
 leaves them as they were.
@@ -407,7 +445,7 @@ generators, set `KRAB_BUILD` to the same folder. For each CELL, it netlists
 KRAB_BUILD/<kit>/xschem/CELL.sch with xschem in batch, with the kit's own xschemrc and
 `set lvs_netlist 1`. It writes KRAB_BUILD/<kit>/netlist/CELL.spice, with `.subckt CELL` and the
 ports in CELL.sym's order, one line per device in its LVS format, and `.ends`. It prints
-`netlist.sh: wrote FILE (N devices, .subckt CELL PORTS)`. `make gallery KIT=sky130` runs it on
+`netlist.sh: wrote FILE (N devices, .subckt CELL PORTS)`. `make gallery KIT=sky130` (or `KIT=sg13g2`) runs it on
 every schematic of the gallery, then with `--bench` on the gallery's benches.
 
 xschem exits 0 even when a symbol is missing, so the script checks the netlist itself. A cell
@@ -436,7 +474,8 @@ TB.sch, a non-zero exit of xschem, no deck written or a missing symbol.
 ## Random draw
 
 The random draw scores the mirror and the pair on option sets that nobody chose. It draws COUNT
-option sets from a seed, draws each set in Magic, and signs off the cells in DRC and LVS. It is a
+option sets from a seed, draws each set in Magic on SKY130, and signs off the cells in DRC and LVS.
+It has no SG13G2 profile yet. It is a
 score, not a gate, so it runs outside CI, where only its tests run. You run it from the repository
 with `PDK_ROOT` set and a writable `$HOME/.xschem`, as for the gallery:
 
