@@ -204,7 +204,7 @@ happens in a box much larger than the device, or with a device more than about t
 wide. For the nfet and pfet of `-w 2 -l 1 -nf 3`, a square box of 29.5 um on SKY130 and of 39.8 um
 on SG13G2 is the largest that builds, and one grid step more fails (on SKY130 test case
 guardring_reach_edge, `make tests` at commit 8d50d17; on SG13G2 a scan of the box in steps of
-0.05 um at commit 7c76a8a). Both kits' galleries sign off these rings (guard_ring_reach_edge,
+0.05 um at commit ea997de). Both kits' galleries sign off these rings (guard_ring_reach_edge,
 guard_ring_n_reach_edge).
 
     krab::guardring sky130 guard_ring -type p -box {0 0 10 6} -net VSS -device nmos -w 2 -l 1 -nf 3
@@ -350,7 +350,7 @@ SG13G2 has no step 3, so there a unit that the ring does not reach from above an
 most as wide as the columns reach. A column's contact centre lies 0.48 um from the unit, so that is
 39.34 um. With `-w 40 -nf 8`, a unit is 39.34 um wide at `-l 4.5`, which is drawn with columns
 (gallery cell nfet_pair_tap_columns_reach_edge), and 40.14 um at `-l 4.6`, which is refused
-(a run of the pair generator at commit 7c76a8a).
+(a run of the pair generator at commit ea997de).
 
 The generator lays the rows out before it removes the cell's files of an earlier run, so a refusal
 leaves them as they were.
