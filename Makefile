@@ -15,7 +15,7 @@ magicrc_sg13g2 := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 # Benches per kit
 benches_sky130  := tb_mirror_ratio tb_pair_ratio
-benches_sg13g2  :=
+benches_sg13g2  := tb_mirror_ratio_sg13g2 tb_pair_ratio_sg13g2
 
 # Magic without a display
 MAGIC := magic -dnull -noconsole

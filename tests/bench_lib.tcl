@@ -9,7 +9,7 @@ namespace eval krab::test::bench {
 }
 
 # Netlist a bench against device-less cells
-proc krab::test::bench::netlist {tb cells tmp} {
+proc krab::test::bench::netlist {tb cells tmp {kit sky130}} {
     variable root
 
     # Fail without xschem or ngspice
@@ -18,19 +18,19 @@ proc krab::test::bench::netlist {tb cells tmp} {
     }
 
     # Write the cells' symbols
-    set lib [file join $tmp sky130 xschem]
+    set lib [file join $tmp $kit xschem]
     file mkdir $lib
     dict for {cell ports} $cells { krab::xschem::write $lib $cell $ports {} }
 
     # Netlist the bench
     set home [file join $tmp home]
     if {[catch {exec env HOME=$home KRAB_BUILD=$tmp /bin/sh [file join $root prims netlist.sh] \
-                    --bench sky130 $tb 2>@1} msg]} {
+                    --bench $kit $tb 2>@1} msg]} {
         error "prims/netlist.sh --bench failed on $tb: $msg"
     }
 
     # Drop the title line and xschem's copies of the cells, as signoff drops a deck's own cells.
-    set text [krab::test::read_file [file join $tmp sky130 bench $tb.spice]]
+    set text [krab::test::read_file [file join $tmp $kit bench $tb.spice]]
     set out {}
     set in_cell 0
     foreach l [lrange [split $text \n] 1 end] {
@@ -42,10 +42,10 @@ proc krab::test::bench::netlist {tb cells tmp} {
 }
 
 # Run a deck on the stand-ins
-proc krab::test::bench::run {dir title params fixture body} {
+proc krab::test::bench::run {dir title params fixture body {vdd 1.8}} {
     # Write the deck
     file mkdir $dir
-    set deck "* $title\n.param vdd=1.8"
+    set deck "* $title\n.param vdd=$vdd"
     dict for {k v} $params { append deck " $k=$v" }
     append deck \n
     if {$fixture ne ""} { append deck ".include $fixture\n" }

@@ -1,0 +1,186 @@
+# SG13G2 pair bench tests
+
+source [file join [file dirname [file normalize [info script]]] bench_lib.tcl]
+
+namespace eval krab::test::sgpbench {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable tmp [krab::test::scratch sgpbench]
+    variable n 0
+    variable body {}
+    # Pairs: figure, factor, drawn ratio
+    variable pairs {
+        nfet_pair_abba_d2  kabba 1
+        nfet_pair_1_8_d2   kr8   8
+    }
+}
+
+# Netlist the bench once
+proc krab::test::sgpbench::body {} {
+    variable body
+    variable tmp
+    if {$body ne ""} { return $body }
+    set cells {nfet_pair_abba {D1 D2 G1 G2 S B} nfet_pair_1_8 {G D1 D2 S1 S2 B}}
+    set body [krab::test::bench::netlist tb_pair_ratio_sg13g2 $cells $tmp sg13g2]
+    return $body
+}
+
+# Run the bench on the stand-ins at 1.2 V
+proc krab::test::sgpbench::run {params {fixture 1} {edit {}}} {
+    variable tmp
+    variable root
+    variable n
+    variable pairs
+    incr n
+    set dir [file join $tmp run$n]
+    set p {}
+    foreach {fig k nominal} $pairs { dict set p $k $nominal }
+    set p [dict merge $p $params]
+    set fx [expr {$fixture ? [file join $root tests cases pair_bench_sg13g2_fixture.spice] : ""}]
+    return [krab::test::bench::run $dir "SG13G2 pair bench on ideal stand-ins" $p $fx \
+                [string map $edit [body]] 1.2]
+}
+
+# Check one figure within 1e-6
+proc krab::test::sgpbench::near {figures name want} {
+    if {![dict exists $figures $name]} { error "$name was not printed (printed: [dict keys $figures])" }
+    set got [dict get $figures $name]
+    if {abs($got - $want) > 1e-6 * max(1.0, abs($want))} { error "$name = $got, expected $want" }
+}
+
+# Every pair PCT off its ratio
+proc krab::test::sgpbench::all_at {pct} {
+    variable pairs
+    set p {}
+    foreach {fig k nominal} $pairs { dict set p $k [expr {$nominal * (1 + $pct / 100.0)}] }
+    return $p
+}
+
+# Bench wiring
+krab::test::case pair_bench_sg13g2_wiring {
+    set b [krab::test::sgpbench::body]
+    foreach want {
+        {Vcm cm 0 {vcm}}
+        {Vabba_d1 cm abba_d1 0}
+        {Vabba_d2 cm abba_d2 0}
+        {xabba abba_d1 abba_d2 cm cm abba_s 0 nfet_pair_abba}
+        {Iabba_tail abba_s 0 {2*i_abba}}
+        {Ir8_ref vdd r8_ref {i_r8}}
+        {Vr8_d1 r8_ref r8_d1 0}
+        {xr8 r8_d1 r8_d1 r8_d2 0 0 0 nfet_pair_1_8}
+        {Er8_d1 r8_copy 0 r8_d1 0 1}
+        {Vr8_d2 r8_copy r8_d2 0}
+        {.param vcm=0.65 i_abba=10u i_r8=5u}
+    } {
+        krab::test::check {[string first $want $b] >= 0} "the bench has no line '$want'"
+    }
+    krab::test::check {![regexp -nocase {\n\.(lib|include)\s} $b]} "the bench carries its own models or cells"
+}
+
+# D2 1.1 % high, past the limit
+krab::test::case pair_bench_sg13g2_err_just_past_limit_high {
+    set f [krab::test::sgpbench::run [krab::test::sgpbench::all_at 1.1]]
+    foreach {r k nominal} $krab::test::sgpbench::pairs {
+        krab::test::sgpbench::near $f ${r}_err_pct 1.1
+        krab::test::sgpbench::near $f ${r}_err_abs_pct 1.1
+    }
+}
+
+# D2 1.1 % low, past the limit
+krab::test::case pair_bench_sg13g2_err_just_past_limit_low {
+    set f [krab::test::sgpbench::run [krab::test::sgpbench::all_at -1.1]]
+    foreach {r k nominal} $krab::test::sgpbench::pairs {
+        krab::test::sgpbench::near $f ${r}_err_pct -1.1
+        krab::test::sgpbench::near $f ${r}_err_abs_pct 1.1
+    }
+}
+
+# D2 0.9 % off, inside the limit
+krab::test::case pair_bench_sg13g2_err_inside_limit {
+    foreach pct {0.9 -0.9} {
+        set f [krab::test::sgpbench::run [krab::test::sgpbench::all_at $pct]]
+        foreach {r k nominal} $krab::test::sgpbench::pairs { krab::test::sgpbench::near $f ${r}_err_abs_pct 0.9 }
+    }
+}
+
+# Drawn ratios and bias
+# The stand-ins split the tail equally, put S 20 kOhm times I(D1) below vcm and the 1:8 diode at
+# 50 kOhm times I(D1), whose gm/Id is 1 / (50 kOhm 5 uA).
+krab::test::case pair_bench_sg13g2_drawn_ratio_and_bias {
+    set f [krab::test::sgpbench::run {}]
+    foreach {r k nominal} $krab::test::sgpbench::pairs {
+        krab::test::sgpbench::near $f ${r}_err_pct 0
+        krab::test::sgpbench::near $f ${r}_ratio $nominal
+    }
+    krab::test::sgpbench::near $f vcm_v 0.65
+    krab::test::sgpbench::near $f nfet_pair_abba_d1_ua 10
+    krab::test::sgpbench::near $f nfet_pair_abba_vs_v 0.45
+    krab::test::sgpbench::near $f nfet_pair_1_8_d1_ua 5
+    krab::test::sgpbench::near $f nfet_pair_1_8_vgs1_v 0.25
+    krab::test::sgpbench::near $f nfet_pair_1_8_gm_id_per_v 4
+}
+
+# Unequal branches, both orders
+krab::test::case pair_bench_sg13g2_unequal_both_orders {
+    set f [krab::test::sgpbench::run {kabba 1.02 kr8 7.92}]
+    krab::test::sgpbench::near $f nfet_pair_abba_d2_err_pct 2.0
+    krab::test::sgpbench::near $f nfet_pair_abba_d2_ratio 1.02
+    krab::test::sgpbench::near $f nfet_pair_1_8_d2_err_pct -1.0
+    krab::test::sgpbench::near $f nfet_pair_1_8_d2_err_abs_pct 1.0
+    krab::test::sgpbench::near $f nfet_pair_1_8_d2_ratio 7.92
+    set f [krab::test::sgpbench::run {kabba 0.99 kr8 8.16}]
+    krab::test::sgpbench::near $f nfet_pair_abba_d2_err_pct -1.0
+    krab::test::sgpbench::near $f nfet_pair_abba_d2_err_abs_pct 1.0
+    krab::test::sgpbench::near $f nfet_pair_abba_d2_ratio 0.99
+    krab::test::sgpbench::near $f nfet_pair_1_8_d2_err_pct 2.0
+    krab::test::sgpbench::near $f nfet_pair_1_8_d2_ratio 8.16
+}
+
+# Tail split off equal
+# With D2 at 1.02 times D1 the tail's 20 uA gives I(D1) = 20 / 2.02 uA and S 20 kOhm times that below vcm.
+krab::test::case pair_bench_sg13g2_tail_split {
+    set f [krab::test::sgpbench::run {kabba 1.02}]
+    krab::test::sgpbench::near $f nfet_pair_abba_d1_ua [expr {20 / 2.02}]
+    krab::test::sgpbench::near $f nfet_pair_abba_vs_v [expr {0.65 - 20e3 * 20e-6 / 2.02}]
+}
+
+# Shared-source ratio just either side of 1 nA
+# The tail's 2 i_abba splits 1 : 1.02, so D1 carries 0.98 nA, then 1.02 nA.
+krab::test::case pair_bench_sg13g2_abba_current_floor {
+    set f [krab::test::sgpbench::run {kabba 1.02} 1 {{i_abba=10u} {i_abba=0.99n}}]
+    krab::test::check {[dict exists $f nfet_pair_abba_d1_ua]} "the bench did not run: $f"
+    krab::test::check {![dict exists $f nfet_pair_abba_d2_err_abs_pct]} "the error was printed below 1 nA: $f"
+    set f [krab::test::sgpbench::run {kabba 1.02} 1 {{i_abba=10u} {i_abba=1.03n}}]
+    krab::test::sgpbench::near $f nfet_pair_abba_d2_err_pct 2.0
+}
+
+# No cells, no figures
+krab::test::case pair_bench_sg13g2_missing_cells_print_nothing {
+    set f [krab::test::sgpbench::run {} 0]
+    krab::test::check {[dict size $f] == 0} "figures printed without the cells: $f"
+}
+
+# One cell missing, no figures
+krab::test::case pair_bench_sg13g2_one_cell_missing_prints_nothing {
+    set f [krab::test::sgpbench::run {} 1 {{ nfet_pair_1_8} { nfet_pair_missing}}]
+    krab::test::check {[dict size $f] == 0} "figures printed with a cell missing: $f"
+}
+
+# Garbled cell, no figures
+# The shared-source pair loses its bulk node, so the stand-in has one port too few.
+krab::test::case pair_bench_sg13g2_garbled_cell_prints_nothing {
+    set f [krab::test::sgpbench::run {} 1 {{abba_s 0 nfet_pair_abba} {abba_s nfet_pair_abba}}]
+    krab::test::check {[dict size $f] == 0} "figures printed with a garbled cell: $f"
+}
+
+# No current, no error
+krab::test::case pair_bench_sg13g2_no_current_prints_no_error {
+    set f [krab::test::sgpbench::run {} 1 {{i_abba=10u i_r8=5u} {i_abba=0 i_r8=0}}]
+    krab::test::check {[dict exists $f vcm_v]} "the bench did not run: $f"
+    foreach {r k nominal} $krab::test::sgpbench::pairs {
+        krab::test::check {![dict exists $f ${r}_err_abs_pct]} "${r}_err_abs_pct printed with no current: $f"
+    }
+    krab::test::check {![dict exists $f nfet_pair_1_8_gm_id_per_v]} "gm/Id printed with no current: $f"
+}
+
+# Remove the scratch folder
+file delete -force $krab::test::sgpbench::tmp
