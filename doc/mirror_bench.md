@@ -279,3 +279,184 @@ Not run here: mismatch (`--samples`), other corners than the three of the config
 crossing corners are in the crossings document), the vdd/2
 copies for the other 11 cells (equal VDS only), and a second simulation of a shared-source pair's
 imbalance (for example a known gate offset against -(gm/Id) dV).
+
+## SG13G2
+
+The SG13G2 gallery's two mirrors and two pairs have their own benches, with the method of
+section "Bench" unchanged. The cells have the sizes and patterns of the SKY130 gallery's first
+four, drawn with the kit's sg13_lv_nmos and sg13_lv_pmos, so every unit is W/L = 4/1 um in 2
+fingers of 2 um. guard_ring has no bench. The figures below were made at commit 543825d.
+
+| file | what |
+|---|---|
+| prims/bench/tb_mirror_ratio_sg13g2.sch | the mirrors' xschem testbench, which `make gallery KIT=sg13g2` netlists to build/sg13g2/bench/tb_mirror_ratio_sg13g2.spice |
+| prims/bench/tb_pair_ratio_sg13g2.sch | the pairs' xschem testbench, which `make gallery KIT=sg13g2` netlists to build/sg13g2/bench/tb_pair_ratio_sg13g2.spice |
+| tests/test_mirror_bench_sg13g2.tcl, tests/cases/mirror_bench_sg13g2_fixture.spice | the mirror bench's own tests (ideal stand-in mirrors) |
+| tests/test_pair_bench_sg13g2.tcl, tests/cases/pair_bench_sg13g2_fixture.spice | the pair bench's own tests (ideal stand-in pairs) |
+
+You build both decks with `make gallery KIT=sg13g2`. `signoff run signoff/prims_sg13g2.toml` runs
+them on the extracted cells at the configuration's three corners, and `signoff sim
+signoff/prims_sg13g2.toml BENCH --corner C` runs one bench at one corner (add `--schematic` to run
+it on the schematic).
+
+| corner | process | vdd (V) | temperature (C) |
+|---|---|---|---|
+| tt | tt | 1.2 | 27 |
+| ss_hot | ss, res, cap and hbt wcs | 1.08 | 100 |
+| ff_cold | ff, res, cap and hbt bcs | 1.32 | -20 |
+
+### Bench on SG13G2
+
+| cell | branches (units of W/L = 4/1 um) | copies in the bench | rows (limit) |
+|---|---|---|---|
+| nfet_mirror_interdigitated | D0 2, D1 2 | D1 at v(D0), and D1 at vdd/2 | nfet_mirror_interdigitated_d1_err (1 %), nfet_mirror_interdigitated_d1_halfvdd_err (stretch) |
+| pfet_mirror_1_1_3 | D0 2, D1 2, D2 6, in two rows | D1 and D2 at v(D0), and at vdd/2 | pfet_mirror_1_1_3_d1_err, pfet_mirror_1_1_3_d2_err (1 %), and their halfvdd rows (stretch) |
+| nfet_pair_abba | D1 2, D2 2, shared source | G1, G2, D1 and D2 at vcm = 0.65 V, ideal tail of 20 uA | nfet_pair_abba_d2_err (1 %) |
+| nfet_pair_1_8 | D1 1, D2 8, one gate line | D1 the diode, D2 at v(D1) | nfet_pair_1_8_d2_err (1 %) |
+
+The copies and the error err = 100 (I(Dk) / (k I(D0)) - 1) are those of section "Bench". Every
+MOS cell that a bench measures has `parasitics = "rc"` in the configuration. The figures are named
+by cell, as the SKY130 bench names its other mirrors.
+
+| figure | what |
+|---|---|
+| `CELL_dK_err_abs_pct` | \|err\| of output k at equal VDS, the row (pairs: k = 2 against D1) |
+| `CELL_dK_err_pct`, `CELL_dK_ratio` | err signed, and I(Dk)/I(D0) (pairs: I(D2)/I(D1)) |
+| `CELL_dK_halfvdd_err_pct`, `CELL_dK_halfvdd_err_abs_pct` | err of the mirrors' vdd/2 copy, the stretch row |
+| `CELL_iref_ua`, `CELL_d1_ua` | the reference current of a mirror, the D1 current of a pair (uA) |
+| `CELL_vgs0_v`, `CELL_vsg0_v`, `CELL_vgs1_v` | the diode's voltage (V) |
+| `nfet_pair_abba_vs_v`, `vcm_v`, `halfvdd_v` | the shared source, the pair's gate and drain voltage, the vdd/2 source (V) |
+| `CELL_gm_id_per_v`, `CELL_gm_id_weak_per_v`, `CELL_weak_d1_na` | the bias, below (1/V, nA) |
+
+The SG13G2 benches differ from the SKY130 ones in three ways.
+
+- They print the bias that they set. After the operating point a DC sweep steps each diode's
+  reference current 1 % either way, and gm/Id = (dI / I) / dVGS is printed as
+  `CELL_gm_id_per_v` (both mirrors' D0 and the 1:8 pair's D1). A second sweep takes the vdd/2
+  copy of each mirror to 2 nA (1 nA per D0 unit) and prints D1's gm/Id against v(D0) as
+  `CELL_gm_id_weak_per_v`, with D1's current as `CELL_weak_d1_na`. The reference is D1 and not
+  the diode, because the nfet diode at 1 nA has only about 30 mV across it, below saturation,
+  where its gm/Id reads high. D1 sits at vdd/2 and is saturated.
+- The shared-source pair prints its ratio and error only when D1 carries more than 1 nA. Without
+  a tail current the branch currents are the solver's residue, and on the stand-ins their ratio
+  came out as the drawn one.
+- vcm is 0.65 V, which leaves the shared source 0.29 to 0.32 V above ground (printed as
+  `nfet_pair_abba_vs_v`), as 1.0 V does on SKY130 at 1.8 V.
+
+### Bias on SG13G2
+
+Each cell's current puts its units at the inversion level where the SKY130 bench put its
+counterpart's (section "Bias"), measured as gm/Id at the bench current over gm/Id in weak
+inversion, with IC from the same EKV form. The SKY130 nfet units sit at 0.56 (IC 1.4) and the
+SKY130 pfet lvt units of pfet_lvt_mirror_1_1_3 at 0.36 (IC 4.9). The nfet units take 5 uA, as on
+SKY130, and the pfet units 4 uA, because 5 uA puts the SG13G2 pfet unit at 0.33 (IC 6.2, gm/Id =
+10.54 /V from `signoff sim signoff/prims_sg13g2.toml tb_mirror_ratio_sg13g2 --corner tt --at
+i_pmirror=10u` at commit 543825d). The table's figures are from `signoff run
+signoff/prims_sg13g2.toml` at commit 543825d, extracted with "rc", tt, 1.2 V, 27 C.
+
+| cell | reference branch | branch current (uA) | per unit (uA) | uA/um | gm/Id (1/V) | weak-inversion gm/Id (1/V) | fraction | IC | VGS or VSG (V) | SKY130 counterpart, fraction and IC |
+|---|---|---|---|---|---|---|---|---|---|---|
+| nfet_mirror_interdigitated | D0, 2 units | 10 | 5 | 1.25 | 17.23 | 31.35 | 0.55 | 1.5 | 0.317 | 0.56, 1.4 |
+| pfet_mirror_1_1_3 | D0, 2 units | 8 | 4 | 1.0 | 11.54 | 31.96 | 0.36 | 4.9 | 0.491 | 0.36, 4.9 |
+| nfet_pair_abba | D1 and D2, 2 units each | 10 each | 5 | 1.25 | same unit and current as the nfet mirror's D0 | | | | | 0.56, 1.4 |
+| nfet_pair_1_8 | D1, 1 unit (D2 40 uA) | 5 | 5 | 1.25 | 17.30 | 31.35 (the nfet mirror's) | 0.55 | 1.5 | 0.317 | 0.56, 1.4 |
+
+The shared-source pair's units have S 0.3 V above the bulk, which the mirror's diode does not. On
+the schematic the same figures are 17.34 and 11.60 /V at the bench current and 31.35 and 31.45 /V
+in weak inversion (fractions 0.55 and 0.37). The pfet's weak-inversion figure differs by 1.6 % between
+the schematic and the extracted cell at tt and by 2 % at ff_cold, which was not explained. At the
+other corners the fraction is 0.55 (nfet, ss_hot), 0.54 (nfet, ff_cold), 0.41 (pfet, ss_hot) and
+0.34 (pfet, ff_cold). The diodes leave at least 0.57 V of the 1.08 V supply at ss_hot.
+
+### Limit on SG13G2
+
+The limit is 1 % on |err| at equal VDS, as on SKY130, because at equal VDS only the drawn layout
+separates the branches. 1 % of current takes 10 mV / (gm/Id) of VGS, and divided by the largest branch current it
+is the extra source wiring in that branch that reaches the limit.
+
+| cell | 1 % in VGS (mV) | largest branch (uA) | extra source wiring for 1 % (ohm) | one unit left out (%) |
+|---|---|---|---|---|
+| nfet_mirror_interdigitated | 0.58 | 10 | 58 | 50 (D1, 2 units) |
+| pfet_mirror_1_1_3 | 0.87 | 24 | 36 | 17 (D2, 6 units) |
+| nfet_pair_abba | 0.58 | 10 | 58 | 50 (2 units a side) |
+| nfet_pair_1_8 | 0.58 | 40 | 14 | 12.5 (D2, 8 units) |
+
+### Figures on SG13G2
+
+Made at commit 543825d, after `make gallery KIT=sg13g2`, by `signoff run
+signoff/prims_sg13g2.toml` (extracted, with "rc" on the four cells) and by `signoff sim
+signoff/prims_sg13g2.toml BENCH --corner C --schematic`. err in %, signed. The rows limit its
+absolute value to 1.
+
+| figure | tt, extracted | ss_hot, extracted | ff_cold, extracted | tt, schematic | ss_hot, schematic | ff_cold, schematic |
+|---|---|---|---|---|---|---|
+| nfet_mirror_interdigitated_d1_err_pct | 0.0194271 | 0.0158985 | 0.0224116 | -4.5955e-05 | -1.9873e-05 | -9.6844e-05 |
+| pfet_mirror_1_1_3_d1_err_pct | -0.00314568 | -0.00254697 | -0.00377516 | -0.00053632 | -0.00025769 | -0.00094184 |
+| pfet_mirror_1_1_3_d2_err_pct | 0.00365947 | 0.00341698 | 0.00364108 | -0.00053632 | -0.00025769 | -0.00094184 |
+| nfet_pair_abba_d2_err_pct | -0.00972076 | -0.00796342 | -0.0112252 | 0 | 0 | 0 |
+| nfet_pair_1_8_d2_err_pct | **-1.089** | -0.893067 | **-1.2555** | -0.00020681 | -8.9432e-05 | -0.0004358 |
+| nfet_mirror_interdigitated_d1_halfvdd_err_pct | 17.6688 | 12.512 | 23.951 | 17.677 | 12.519 | 23.962 |
+| pfet_mirror_1_1_3_d1_halfvdd_err_pct | 0.88647 | 0.22493 | 1.87056 | 0.89256 | 0.23039 | 1.8774 |
+| pfet_mirror_1_1_3_d2_halfvdd_err_pct | 0.893603 | 0.23098 | 1.87868 | 0.89256 | 0.23039 | 1.8774 |
+| pfet_mirror_1_1_3_d2_ratio | 3.00011 | 3.0001 | 3.00011 | 3 | 3 | 3 |
+| nfet_pair_1_8_d2_ratio | 7.91288 | 7.92855 | 7.89956 | 8 | 8 | 8 |
+| nfet_mirror_interdigitated_vgs0_v (V) | 0.316891 | 0.323181 | 0.296611 | 0.31653 | 0.32282 | 0.29625 |
+| pfet_mirror_1_1_3_vsg0_v (V) | 0.490989 | 0.508925 | 0.454225 | 0.49055 | 0.50849 | 0.45379 |
+| nfet_pair_abba_vs_v (V) | 0.297684 | 0.290087 | 0.31738 | 0.29801 | 0.29042 | 0.31771 |
+| nfet_pair_1_8_vgs1_v (V) | 0.316667 | 0.322955 | 0.296389 | 0.31653 | 0.32282 | 0.29625 |
+| nfet_mirror_interdigitated_gm_id_per_v (1/V) | 17.2308 | 13.94 | 20.0434 | 17.338 | 14.011 | 20.188 |
+| pfet_mirror_1_1_3_gm_id_per_v (1/V) | 11.5417 | 9.93566 | 12.8814 | 11.6 | 9.9793 | 12.954 |
+| nfet_pair_1_8_gm_id_per_v (1/V) | 17.2974 | 13.9843 | 20.1341 | 17.338 | 14.011 | 20.188 |
+| nfet_mirror_interdigitated_gm_id_weak_per_v (1/V) | 31.3479 | 25.3977 | 36.9012 | 31.347 | 25.398 | 36.895 |
+| pfet_mirror_1_1_3_gm_id_weak_per_v (1/V) | 31.9576 | 24.0291 | 38.187 | 31.454 | 24.027 | 37.438 |
+| nfet_mirror_interdigitated_weak_d1_na (nA) | 5.03994 | 13.0396 | 4.14491 | 5.0404 | 13.04 | 4.1466 |
+| pfet_mirror_1_1_3_weak_d1_na (nA) | 2.0272 | 2.15485 | 2.03112 | 2.0285 | 2.1555 | 2.035 |
+
+The mirrors and the ABBA pair hold their rows at every corner, with 0.022 % at most. The 1:8 pair
+misses its row at tt (-1.089 %) and at ff_cold (-1.2555 %) and holds it at ss_hot (-0.893 %), so
+`signoff run signoff/prims_sg13g2.toml` at commit 543825d ends SIGNOFF OPEN, its spec group
+failing on this row alone under the pending row prims_sg13g2:spec. The limit and the cell are
+left as they are. The miss is the wire resistance of the drawn cell. With parasitics "c" on
+nfet_pair_1_8 (a scratch configuration in the working copy, removed after the run) the extracted
+error fell to -2.04e-4 % at tt and -4.30e-4 % at ff_cold, the schematic's level. A solve of the
+extracted resistor networks of S1 and S2 (a scratch Python script, not kept, with each source
+finger carrying its share of the branch current) puts D2's sources 0.66 mV above the S2 port
+(16.6 ohm for D2's 40 uA) and D1's 0.12 mV above the S1 port. The 0.55 mV difference times gm/Id
+= 17.3 /V gives -0.95 %, and the body effect of the raised sources adds the rest. It is the
+SKY130 1:8 pair's mechanism (-0.65 % there at tt), with a larger figure on SG13G2.
+
+On the schematic the equal-VDS error is not numerical noise as on SKY130 but the gate current of
+the kit's models. The diode's ammeter carries the gates of all units, 1.1 pA per nfet unit and 4.3
+pA per pfet unit at the bench's VGS (a scratch deck, not kept), which gives 4.6e-5 % for the nfet
+mirror's 4 units at 10 uA and 5.4e-4 % for the pfet mirror's 10 units at 8 uA, as printed.
+
+The vdd/2 error of the nfet mirror is large, 12.5 to 24 %. Its output sits 0.28 V (tt) past the
+diode, and the bench's own weak-inversion copy shows the same drain dependence (D1 carries 5.0 nA
+against 2 nA in D0 at tt). It is a stretch row and was not checked by a second simulation.
+
+### Adding a cell to the SG13G2 benches
+
+A new SG13G2 mirror is measured once it is in the gallery and in the configuration's cells list.
+
+1. In prims/bench/tb_mirror_ratio_sg13g2.sch you place an equal-VDS copy, as the SKY130 bench
+   places its other mirrors. A reference current source `I<tag>_ref` of value `{i_<tag>}` feeds
+   D0 through the ammeter `V<tag>_d0` (into D0 from vdd for an nfet, out of D0 to ground for a
+   pfet), the VCVS `E<tag>_d0` copies v(D0) to `<tag>_copy`, and one ammeter `V<tag>_dK` runs
+   from `<tag>_copy` to each output. A cell without a diode has G tied to D0.
+2. You add `i_<tag>` to the `.param` line, chosen as in section "Bias on SG13G2", and in the
+   control block the ratio I(Dk)/I(D0), err against the drawn ratio k and its absolute value,
+   echoed as `CELL_dK_ratio`, `CELL_dK_err_pct` and `CELL_dK_err_abs_pct`, with `CELL_iref_ua`.
+3. In signoff/prims_sg13g2.toml you add one [[spec]] row per output, with figure
+   `tb_mirror_ratio_sg13g2.CELL_dK_err_abs_pct`, max 1, unit "%" and cell CELL, and a [[cell]]
+   entry with parasitics "rc".
+4. In tests/test_mirror_bench_sg13g2.tcl you add the cell's ports to the netlisted cells, a
+   stand-in with its own factor to tests/cases/mirror_bench_sg13g2_fixture.spice, and for it the
+   cases that the two mirrors have, which are 1.1 % high and low, 0.9 %, the drawn ratio, unequal
+   errors in both orders against the other cells, and no reference current.
+
+A pair is added to prims/bench/tb_pair_ratio_sg13g2.sch the same way, after the ABBA copy (shared
+source) or the 1:8 copy (one gate line).
+
+Mismatch, corners other than the three of the configuration, the SKY130 check's second
+simulations of the vdd/2 figures and of the drawn ratio counted in the extracted netlist, and the
+gallery cells added after commit 543825d were not run on SG13G2.
