@@ -513,15 +513,18 @@ proc krab::unit_array {unit_cell plan rows bulk type ring order} {
                 lappend buses [list [dict get $unit g] $gate_bus $xc]
 
                 # Drop each stripe to its bus
-                # Stripes alternate source and drain from the left.
+                # Stripes alternate source and drain from the left. A bus of several tracks gets
+                # a via1 on each.
                 set j 0
                 foreach s $sd {
                     set net [expr {$j % 2 == 0 ? [dict get $unit s] : [dict get $unit d]}]
                     set sxc [expr {$xc + ([lindex $s 0] + [lindex $s 2]) / 2.0}]
-                    set by [dict get $sd_bus_y $net]
-                    krab::paint $L1 [expr {$xc + [lindex $s 0]}] $by [expr {$xc + [lindex $s 2]}] [expr {$unit_y + [lindex $s 1]}]
-                    krab::kit::call via1 $sxc $by
-                    lappend buses [list $net $by $sxc]
+                    set track_ys [dict get $sd_bus_y $net]
+                    krab::paint $L1 [expr {$xc + [lindex $s 0]}] [lindex $track_ys 0] [expr {$xc + [lindex $s 2]}] [expr {$unit_y + [lindex $s 1]}]
+                    foreach by $track_ys {
+                        krab::kit::call via1 $sxc $by
+                        lappend buses [list $net $by $sxc]
+                    }
                     incr j
                 }
             }
@@ -543,6 +546,7 @@ proc krab::unit_array {unit_cell plan rows bulk type ring order} {
         }
     }
     set coly [dict create]
+    set bus_top [dict create]
     foreach key [lsort [dict keys $tracks]] {
         lassign $key net by
         set bx [dict get $tracks $key]
@@ -550,6 +554,16 @@ proc krab::unit_array {unit_cell plan rows bulk type ring order} {
         krab::paint $L2 [expr {$bx - $bus_w / 2}] [expr {$by - $bus_w / 2}] [expr {$cx + $bus_w / 2}] [expr {$by + $bus_w / 2}]
         krab::kit::call via2 $cx $by
         if {![dict exists $coly $net] || $by < [dict get $coly $net]} { dict set coly $net $by }
+    }
+
+    # Fill between the tracks of a wide bus
+    foreach row_plan [dict get $plan rows] {
+        dict for {net track_ys} [dict get $row_plan sd_bus_y] {
+            if {[llength $track_ys] < 2} continue
+            set bx [dict get $tracks "$net [lindex $track_ys 0]"]
+            set cx [dict get $colx $net]
+            krab::paint $L2 [expr {$bx - $bus_w / 2}] [lindex $track_ys 0] [expr {$cx + $bus_w / 2}] [lindex $track_ys end]
+        }
     }
 
     # Draw the metal3 columns and port stubs
@@ -591,11 +605,11 @@ proc krab::unit_array {unit_cell plan rows bulk type ring order} {
 # A stripe between rows comes first, then a column beside every unit as well, then a stripe
 # below and above each row's units alone. Columns add no reach to those stripes, because a unit
 # too wide for the columns and too tall for the stripes is out of reach of both at its centre.
-proc krab::plan_taps {unit_cell space rows ring order} {
+proc krab::plan_taps {unit_cell space rows ring order {tracks 1}} {
     foreach {stripes columns beside} {0 0 0 1 0 0 1 1 0 0 0 1} {
         if {$stripes && !$columns && [llength $rows] < 2} continue
         if {$beside && ![krab::kit::get local_taps]} continue
-        set plan [krab::array_plan $unit_cell $space $rows $ring $order $stripes $columns $beside]
+        set plan [krab::array_plan $unit_cell $space $rows $ring $order $stripes $columns $beside $tracks]
         if {[krab::plan_in_reach $unit_cell $plan $ring]} { return $plan }
     }
     lassign [dict get $unit_cell bbox] ux1 uy1 ux2 uy2
@@ -608,8 +622,9 @@ proc krab::plan_taps {unit_cell space rows ring order} {
 # Place units, buses, columns and taps in um
 # Nothing is drawn, so that the reach of the taps can be tested first. With STRIPES a tap stripe
 # runs between each two rows, with COLUMNS a tap column stands beside every unit, and with BESIDE
-# a tap stripe without metal1 runs just below and just above each row's units.
-proc krab::array_plan {unit_cell space rows ring order stripes columns {beside 0}} {
+# a tap stripe without metal1 runs just below and just above each row's units. Each source and
+# drain bus takes TRACKS route pitches.
+proc krab::array_plan {unit_cell space rows ring order stripes columns {beside 0} {tracks 1}} {
     # Read rules and unit geometry
     set route_pitch [krab::kit::rule route_pitch]
     set bus_w       [krab::kit::rule bus_w]
@@ -666,7 +681,11 @@ proc krab::array_plan {unit_cell space rows ring order stripes columns {beside 0
 
         # Place buses and devices in y
         set sd_bus_y [dict create]
-        foreach n $sd_nets { dict set sd_bus_y $n $y; set y [expr {$y + $route_pitch}] }
+        foreach n $sd_nets {
+            set track_ys {}
+            for {set t 0} {$t < $tracks} {incr t} { lappend track_ys $y; set y [expr {$y + $route_pitch}] }
+            dict set sd_bus_y $n $track_ys
+        }
         set unit_bottom [expr {$y - $route_pitch + $bus_w / 2.0 + $margin}]
         if {$beside} { set unit_bottom [expr {$unit_bottom + $tap_w + $tap_space}] }
         set unit_y [krab::gsnap [expr {$unit_bottom - $uy1}]]

@@ -23,6 +23,7 @@ proc krab::mirror {kit cell args} {
         pattern interdigitated any  {} \
         rows    1              int  {1 2} \
         dummies 1              int  {0 2} \
+        bus     1              int  {1 4} \
         diode   1              enum {0 1} \
         ring    [krab::kit::rule ring_width] real [list [krab::kit::rule ring_min] 5] \
     ] $args]
@@ -73,7 +74,7 @@ proc krab::mirror {kit cell args} {
     # Check the unit's gate contacts, the taps and the row length
     set measured [krab::measure_unit $kit $role $w $l $nf]
     krab::check_top_gates $measured $l $nf
-    set plan [krab::plan_taps $measured $finger_space $unit_rows $ring $order]
+    set plan [krab::plan_taps $measured $finger_space $unit_rows $ring $order $bus]
     krab::check_row_length $measured $unit_rows [dict get $plan unit_pitch]
 
     # Draw and write the cell

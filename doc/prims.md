@@ -114,6 +114,7 @@ line. Branch i has k_i × units unit devices for a ratio k0:k1:k2...
 | -pattern | interdigitated, centroid, or explicit rows such as ABBA/BAAB | see Patterns | interdigitated |
 | -rows | rows of a centroid pattern | 1 or 2, see Patterns | 1 |
 | -dummies | dummy units at each row end | 0 to 2 | 1 |
+| -bus | route tracks of each source and drain bus, see Wide buses | 1 to 4 | 1 |
 | -diode | 1 ties the gate line to D0 | 0 or 1 | 1 |
 | -ring | guard ring tap width, um | the adapter's ring_min to 5 | the adapter's ring_width |
 
@@ -145,6 +146,7 @@ sources.
 | -pattern | centroid, interdigitated, or explicit rows such as ABBA/BAAB | see Patterns | centroid |
 | -rows | rows of a centroid pattern | 1 or 2, see Patterns | 1 |
 | -dummies | dummy units at each row end | 0 to 2 | 1 |
+| -bus | route tracks of each source and drain bus, see Wide buses | 1 to 4 | 1 |
 | -share | what the two devices share | source or gate | source |
 | -ring | guard ring tap width, um | the adapter's ring_min to 5 | the adapter's ring_width |
 
@@ -157,7 +159,7 @@ sources.
 | 5th | S, the common source | S2, source of device 2 | metal3 |
 | 6th | B, the ring | B, the ring | metal1 |
 
-    krab::pair sky130 nfet_pair_1_8 -device nmos -w 2 -l 1 -nf 2 -units 1 -ratio 8 -share gate
+    krab::pair sky130 nfet_pair_1_8 -device nmos -w 2 -l 1 -nf 2 -units 1 -ratio 8 -share gate -bus 2
 
 ## Guard ring
 
