@@ -220,6 +220,12 @@ VGS, about 10 ohm of source wiring shared by D2's 40 uA (an estimate from the fi
 extraction of that resistance). The figure grows with the branch current: at twice these currents
 the 1:8 pair would be near the limit (a first-order estimate, not simulated).
 
+The 1:8 pair now takes `-bus 2` (Layout primitives: user guide, Wide buses), which gives each of
+its source and drain buses two route tracks with a via1 and a via2 on each. `signoff run
+signoff/prims_sky130.toml` at commit 8eeff98 ends SIGNOFF PASS with nfet_pair_1_8_d2_err at
+0.315752 % (tt), 0.2761 % (ss_hot) and 0.35088 % (ff_cold), absolute values. The figures of the
+other cells above are unchanged by it, as `-bus` is 1 for them.
+
 ## Check
 
 Run at tt, 1.8 V, 27 C, at commit 48caf9c after `make gallery`, by `(cd build/sky130/bench && cp $PDK_ROOT/sky130A/libs.tech/ngspice/spinit
@@ -423,7 +429,16 @@ extracted resistor networks of S1 and S2 (a scratch Python script, not kept, wit
 finger carrying its share of the branch current) puts D2's sources 0.66 mV above the S2 port
 (16.6 ohm for D2's 40 uA) and D1's 0.12 mV above the S1 port. The 0.55 mV difference times gm/Id
 = 17.3 /V gives -0.95 %, and the body effect of the raised sources adds the rest. It is the
-SKY130 1:8 pair's mechanism (-0.65 % there at tt), with a larger figure on SG13G2.
+SKY130 1:8 pair's mechanism (-0.65 % there at tt), with a larger figure on SG13G2. Of D2's 16.6
+ohm, 9 ohm is the one via2 where the S2 bus meets its column: Magic's SG13G2 tech extracts 9 ohm
+for each via1 and via2.
+
+The pair and mirror generators then gained `-bus` (Layout primitives: user guide, Wide buses), and
+both galleries' 1:8 pair takes `-bus 2`: each source and drain bus has two route tracks, filled
+between, with a via1 on each track under every stripe and a via2 on each track at the column.
+`signoff run signoff/prims_sg13g2.toml` at commit 8eeff98 ends SIGNOFF PASS, with
+nfet_pair_1_8_d2_err at 0.543287 % (tt), 0.444903 % (ss_hot) and 0.627197 % (ff_cold), absolute
+values. The other rows' figures at that run are those of the table above, to the printed digits.
 
 On the schematic the equal-VDS error is not numerical noise as on SKY130 but the gate current of
 the kit's models. The diode's ammeter carries the gates of all units, 1.1 pA per nfet unit and 4.3

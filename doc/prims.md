@@ -302,6 +302,19 @@ ring, across any other dummies on that side. The ring is tap of the `-ring` widt
 edge is the cell's edge. n units get a substrate (p tap) ring. p units sit in an n-well over the
 whole cell and get a well (n tap) ring. B is labelled on the metal1 of the ring's top side.
 
+### Wide buses
+
+A branch's source current leaves its units through their via1s, its bus, one via2 and its column.
+Where branches carry unequal currents, the drop along that path differs between them and shows as
+a ratio error. Magic's SG13G2 tech extracts 9 ohm for each via1 and via2, so at tens of uA a
+single via2 alone costs a few tenths of a mV. With `-bus N` each source and drain bus spans N
+route tracks, with metal2 filled between them, a via1 on each track under every stripe and a via2
+on each track at the column. Each such bus adds N - 1 route pitches to its row. Gate buses keep
+one track. Give `-bus 2` or more to a cell whose branches carry tens of uA or whose units are
+many: both galleries' 1:8 pair (40 uA in D2) meets its 1 % ratio row with `-bus 2` and missed it on
+SG13G2 without (Mirror and pair bench of the SKY130 gallery, sections Figures and Figures on
+SG13G2).
+
 ### Taps inside the ring
 
 Every diffusion must lie within `latchup_reach` of a tap contact of the right type (p diffusion
