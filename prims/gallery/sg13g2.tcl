@@ -47,6 +47,9 @@ lappend cells \
     guard_ring_reach_edge   {krab::guardring sg13g2 guard_ring_reach_edge -type p -box {0 0 39.8 39.8} -net VSS -device nmos -w 2 -l 1 -nf 3} \
     guard_ring_n_reach_edge {krab::guardring sg13g2 guard_ring_n_reach_edge -type n -box {0 0 39.8 39.8} -net VDD -device pmos -w 2 -l 1 -nf 3}
 
+# The widest bus, in two rows
+lappend cells nfet_mirror_1_2_bus4 {krab::mirror sg13g2 nfet_mirror_1_2_bus4 -device nmos -w 2 -l 1 -nf 2 -ratio 1:2 -units 2 -pattern centroid -rows 2 -bus 4}
+
 # Draw every cell, then write its GDS
 # Magic exits 0 after a script error, so an error is caught and exits 1.
 set gdsdir [file join $krab::build $kit gds]

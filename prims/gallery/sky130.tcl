@@ -63,6 +63,9 @@ lappend cells \
     draw_nfet_lvt_pair_row_stripes {krab::pair sky130 draw_nfet_lvt_pair_row_stripes -device nmos_lvt -w 22.45 -l 4 -nf 8 -units 2 -ratio 3 -pattern interdigitated -rows 1 -dummies 1 -share gate -ring 1.355} \
     pfet_mirror_row_stripes_rows2  {krab::mirror sky130 pfet_mirror_row_stripes_rows2 -device pmos -w 25 -l 4 -nf 8 -ratio 1:1 -units 2 -pattern centroid -rows 2}
 
+# The widest bus, in two rows
+lappend cells nfet_mirror_1_2_bus4 {krab::mirror sky130 nfet_mirror_1_2_bus4 -device nmos -w 2 -l 1 -nf 2 -ratio 1:2 -units 2 -pattern centroid -rows 2 -bus 4}
+
 # Draw every cell, then write its GDS
 # Magic exits 0 after a script error, so an error is caught and exits 1.
 set gdsdir [file join $krab::build $kit gds]
