@@ -53,12 +53,21 @@ tests:
 	  | tee build/tests.out && grep -Eq '$(summary_re)' build/tests.out \
 	  || { echo "tests: the runner failed or printed no summary line"; exit 1; })
 
-# Gallery, own tests, sign-off
-test: galleries tests signoff
+# Gallery, own tests, the kit's LVS, sign-off
+test: galleries tests lvs-kit-sg13g2 signoff
 
 # Sign off every configuration
 signoff:
 	@rc=0; for c in $(CONFIGS); do ( $(call timed,signoff $$c,signoff run signoff/$$c.toml) ) || rc=1; done; exit $$rc
+
+# Kit's KLayout LVS of a gallery
+# It serves sg13g2 only, and says so for another KIT.
+.PHONY: lvs-kit lvs-kit-sg13g2
+lvs-kit:
+	@$(call timed,lvs-kit $(KIT),python3 checks/lvs_kit.py $(KIT))
+
+lvs-kit-sg13g2:
+	@$(MAKE) --no-print-directory lvs-kit KIT=sg13g2
 
 # Crossing corners
 crossings_config = signoff/crossings/$(NAME).toml
