@@ -204,8 +204,11 @@ def read_report(cell, report):
     # mismatch, so they are read from the report's text.
     with open(report, errors="replace") as f:
         text = f.read()
-    for message in re.findall(r"M\(E B\('((?:[^'\\]|\\.)*)'\)\)", text):
-        problems.append(re.sub(r"\\(.)", r"\1", message)[:200])
+    messages = [re.sub(r"\\(.)", r"\1", m)[:200]
+                for m in re.findall(r"M\(E B\('((?:[^'\\]|\\.)*)'\)\)", text)]
+    problems.extend(messages[:3])
+    if len(messages) > 3:
+        problems.append(f"{len(messages) - 3} more error message(s) in {os.path.basename(report)}")
     return problems
 
 
