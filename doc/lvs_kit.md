@@ -110,8 +110,12 @@ nfet_pair_abba.spice, each against the gallery's GDS.
 ## How long it takes
 
 `make lvs-kit KIT=sg13g2` at commit e4113e3, on the 5 cells of the gallery with 4 jobs on a machine
-shared with other runs, took 11 s (ci-step 12 s), which is 0.2 minutes. Each cell took 5 s to 6 s. From those seconds, a
-gallery of about 15 cells would take about 25 s with 4 jobs. That figure is an estimate, not a run.
+shared with other runs, took 11 s (ci-step 12 s), which is 0.2 minutes. Each cell took 5 s to 6 s.
+
+The larger gallery of main at commit 8eeff98 has 25 SG13G2 cells. A copy of that commit was built
+with `make galleries`, and `python3 checks/lvs_kit.py sg13g2 --gds DIR --netlist DIR` at commit
+e3a06ea ran on its build/sg13g2 folders. It took 41 s, which is 0.7 minutes, and all 25 cells
+matched. Each cell took 5 s to 7 s.
 
 ## signoff's own LVS on SG13G2
 
