@@ -18,6 +18,7 @@ While you work, these targets run one part:
 | `make gallery KIT=sky130` | one kit's gallery, into build/sky130/ (`KIT=sg13g2` into build/sg13g2/) |
 | `make tests` | the project's own tests only |
 | `make signoff` | `signoff run` on every configuration |
+| `make lvs-kit KIT=sg13g2` | the kit's KLayout LVS on every SG13G2 gallery cell (also run by `make test`) |
 | `make crossings NAME=prims_sky130` | the gallery's benches at the crossings of its corners, outside CI |
 | `make draw SEED=N [COUNT=30] [PROFILE=small]` | a random draw of mirror and pair options, drawn and judged in DRC and LVS, outside CI |
 | `make clean` | removes build/ |
@@ -27,7 +28,7 @@ temporary HOME holding the .xschem folder that xschem needs), then prints signof
 
 ## Tools the project needs
 
-Magic, xschem, ngspice, netgen, KLayout and the process kits under `$PDK_ROOT` (sky130A, ihp-sg13g2),
+Magic, xschem, ngspice, netgen, KLayout with its Python module and the process kits under `$PDK_ROOT` (sky130A, ihp-sg13g2),
 and `signoff`, the sign-off command of this machine. `signoff run signoff/NAME.toml` runs DRC, LVS,
 extraction, the benches and the faults of one configuration. Only a run whose last line is
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`, `PARTIAL`, `FAIL` and `ERROR` are not.
@@ -37,6 +38,7 @@ extraction, the benches and the faults of one configuration. Only a run whose la
     prims/            the generators (one per file, kit first), kit adapters in prims/kit/, xschem writer
     prims/gallery/    one script per kit placing each primitive; `make gallery KIT=sky130|sg13g2`
     prims/draw/       the random draw of generator options; `make draw SEED=N`
+    checks/           the project's own layout checks (checks/lvs_kit.py); `make lvs-kit KIT=sg13g2`
     signoff/          one NAME.toml per configuration, locked NAME.limits.toml copies, pending
     tests/            the own tests (tests/run.tcl), inputs in tests/cases/, deliberate-bug patches in tests/faults/
     doc/              the user guide: generators, tests, review table, budget, bench notes, crossings, known misses
