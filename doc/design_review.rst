@@ -98,10 +98,17 @@ it and the pending-list key that holds it.
      - The first SG13G2 sign-off reads which LVS ran. If it is not the kit's, a 'tool:' pending row
        says so and ``make lvs-kit KIT=sg13g2`` runs the kit's LVS in deep mode on the same GDS and
        netlist in CI, also against the r2_segment_short fault.
-     - The SG13G2 adapter and gallery (step 2 of the order of work). Pending keys
-       ``krab:kit:sg13g2`` and ``prims_sg13g2:*``. The locked list has no key of its own for
-       ``make lvs-kit``.
-     - open (not built)
+     - The first SG13G2 sign-off ran netgen on Magic's extraction: each cell's
+       ``netgen.log.cmd`` in build/signoff/prims_sg13g2/cells/ reads ``netgen -batch lvs ...``, and
+       no KLayout LVS deck ran. The pending row ``krab:tool:lvs:sg13g2`` says so. ``make lvs-kit
+       KIT=sg13g2`` (checks/lvs_kit.py) runs the kit's run_lvs.py in deep mode on every SG13G2
+       gallery cell, reads its verdict from its log and its report, and fails on any mismatch;
+       ``make test`` runs it, so CI does. tests/test_lvs_kit.tcl applies
+       tests/cases/lvs_kit/device_size.patch to a copy of nfet_pair_abba's netlist (one device
+       4u wide made 4.5u) and expects a mismatch naming the cell, and expects the unpatched copy to
+       match. The r2_segment_short fault against the kit's deck waits for the resistor array
+       (pending ``krab:fault:sg13g2:r2_segment_short``).
+     - partly covered
    * - DR-8
      - The sizing recomputation of R1/R2 = 13/80 and N = 8 took VBE2 and its slope from those same
        values, so it reproduced its inputs whatever the equations said.
