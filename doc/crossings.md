@@ -197,6 +197,35 @@ D2's 40 uA cross S2's wiring and D1's 5 uA cross S1's, and the difference of the
 error. For this pair 1 % of current is 0.64 mV of VGS (the mirror and pair bench note, section
 "Limit"). On the schematic the row is numerical noise (the same note, section "Figures"), so the
 device is not the cause, and the bench's currents are those of its bias table (section "Bias").
-The mend lies in the pair generator's source wiring for ratio pairs and is not made here. Until it
-is, and until signoff can extract at a corner's resistance, the case stands on the pending list as
-krab:crossings:prims_sky130:nfet_pair_1_8_d2_err.
+The mend lies in the pair generator's source wiring for ratio pairs.
+
+### After the wide-bus mend
+
+The generators then gained `-bus` (Layout primitives: user guide, Wide buses), and the 1:8 pair
+takes `-bus 2`: its source and drain buses have two route tracks, with a via1 and a via2 on each.
+The two commands above, run again at commit 74e0ddd (`make crossings NAME=prims_sky130` in 49 s,
+its last line `crossings prims_sky130: 49 s, exit 0; signoff: SIGNOFF PARTIAL
+prims_sky130_crossings (not signed off): 1 passed; not run: lock, drc, lvs, pex, lef, rebuilt,
+goals, faults`, then `python3 signoff/crossings/wiring_corners.py` in 89 s, exit 0), give the 1:8
+pair's row below, copied unchanged from the two outputs. The other rows of both tables are those
+printed above to every digit, except nfet_pair_abba_baab_d2_err, about 7e-6 %, whose figures move
+in their fourth significant digit. The wiring script's nominal check printed the same line as before.
+
+| row | limit | ss_low_res_cold | ss_low_res_hot | ff_high_res_cold | ff_high_res_hot | ss_cold_low_vdd | ff_hot_low_vdd | status |
+|---|---|---|---|---|---|---|---|---|
+| nfet_pair_1_8_d2_err | at most 1 % | 0.344678 | 0.2761 | 0.35088 | 0.28118 | 0.344678 | 0.28118 | pass |
+
+| row | limit | nominal, ff_cold | high, ff_high_res_cold | high, ff_high_res_hot | high, ss_hot | low, ss_low_res_cold | low, ss_low_res_hot | low, ff_cold | status |
+|---|---|---|---|---|---|---|---|---|---|
+| nfet_pair_1_8_d2_err | at most 1 % | 0.35088 | 0.556847 | 0.446671 | 0.438635 | 0.201909 | 0.161616 | 0.205557 | pass |
+
+| nfet_pair_1_8 source wiring at ff_cold, nominal style | nfet_pair_1_8_d2_err_pct (%) |
+|---|---|
+| as drawn | -0.35088 |
+| resistors of S1 doubled | 0.217266 |
+| resistors of S2 doubled | -1.25173 |
+
+With the wiring at the high resistance style the row now reaches 0.556847 % at ff_high_res_cold,
+against 1.13378 % before, so it holds in every column. The case has left the pending list. The
+highest gated row of the wiring study is now nfet_pair_wide_dummies2_d2_err, 0.765631 % at
+ff_high_res_cold, which keeps one track per bus.
