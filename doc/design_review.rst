@@ -189,9 +189,9 @@ it and the pending-list key that holds it.
        row holds at every crossing (worst 0.73 % of 1 %, ``make crossings NAME=prims_sky130`` at
        commit 90cded6). The run cannot reach the wiring's resistance, which signoff extracts at the
        nominal style at every corner. At the kit's high-resistance style the 1:8 pair's row
-       measures 1.13 % (``python3 signoff/crossings/wiring_corners.py`` at commit cd85297), which
-       stands pending as
-       ``krab:crossings:prims_sky130:nfet_pair_1_8_d2_err``. The crossings of the other
+       measured 1.13 % (``python3 signoff/crossings/wiring_corners.py`` at commit cd85297). With
+       ``-bus 2`` it measures 0.557 % there, and 0.351 % at most at the crossings (both commands
+       at commit 74e0ddd), so that pending row is gone. The crossings of the other
        configurations are pending, keys ``krab:crossings:prims_sg13g2``,
        ``krab:crossings:bgr_sky130`` and ``krab:crossings:bgr_sg13g2``.
      - partly covered
