@@ -191,9 +191,10 @@ it and the pending-list key that holds it.
        nominal style at every corner. At the kit's high-resistance style the 1:8 pair's row
        measured 1.13 % (``python3 signoff/crossings/wiring_corners.py`` at commit cd85297). With
        ``-bus 2`` it measures 0.557 % there, and 0.351 % at most at the crossings (both commands
-       at commit 74e0ddd), so that pending row is gone. The crossings of the other
-       configurations are pending, keys ``krab:crossings:prims_sg13g2``,
-       ``krab:crossings:bgr_sky130`` and ``krab:crossings:bgr_sg13g2``.
+       at commit 74e0ddd), so that pending row is gone. ``make crossings NAME=prims_sg13g2`` holds
+       every row of the SG13G2 gallery at its crossings (worst 0.63 % of 1 %, at commit 36c152b).
+       The crossings of the references are pending, keys ``krab:crossings:bgr_sky130`` and
+       ``krab:crossings:bgr_sg13g2``.
      - partly covered
    * - DR-16
      - The specification asks that LU.b and the wide-line spacing rules of SG13G2 be measured by the

@@ -1,4 +1,4 @@
-# Crossing corners of the SKY130 gallery
+# Crossing corners of the galleries
 
 The signed-off corners of the gallery pair slow MOS with high resistors and capacitors (ss_hot) and
 fast MOS with low ones (ff_cold). The crossings are the other combinations that the gallery's ranges
@@ -229,3 +229,46 @@ With the wiring at the high resistance style the row now reaches 0.556847 % at f
 against 1.13378 % before, so it holds in every column. The case has left the pending list. The
 highest gated row of the wiring study is now nfet_pair_wide_dummies2_d2_err, 0.765631 % at
 ff_high_res_cold, which keeps one track per bus.
+
+## SG13G2
+
+The SG13G2 gallery's signed-off corners pair slow MOS with worst-case resistors, capacitors and
+bipolars (ss_hot, 1.08 V) and fast MOS with best-case ones (ff_cold, 1.32 V). Its crossings run
+slow MOS with best-case and fast MOS with worst-case models, each at -20 C and at 100 C, at the
+nominal 1.2 V, and slow MOS at -20 C and fast MOS at 100 C at 1.08 V, the lowest supply of the
+signed-off corners, with typical models. signoff/crossings/prims_sg13g2.toml holds them, and you
+run them with
+
+    make crossings NAME=prims_sg13g2
+
+The benches are the two SG13G2 ratio benches (the mirror and pair bench note, section "SG13G2").
+Made by that command at commit 36c152b, from an empty build/, in 19 s. Its last line was
+`crossings prims_sg13g2: 19 s, exit 0; signoff: SIGNOFF PARTIAL prims_sg13g2_crossings (not
+signed off): 1 passed; not run: lock, drc, lvs, pex, lef, rebuilt, goals, faults`. The tables are
+signoff/crossings/table.py's output, copied unchanged.
+
+| corner | process | res and cap | temperature (C) | supply (V) |
+|---|---|---|---|---|
+| ss_bcs_cold | ss | bcs | -20 | 1.2 |
+| ss_bcs_hot | ss | bcs | 100 | 1.2 |
+| ff_wcs_cold | ff | wcs | -20 | 1.2 |
+| ff_wcs_hot | ff | wcs | 100 | 1.2 |
+| ss_cold_low_vdd | ss | typical | -20 | 1.08 |
+| ff_hot_low_vdd | ff | typical | 100 | 1.08 |
+
+| row | limit | ss_bcs_cold | ss_bcs_hot | ff_wcs_cold | ff_wcs_hot | ss_cold_low_vdd | ff_hot_low_vdd | status |
+|---|---|---|---|---|---|---|---|---|
+| nfet_mirror_interdigitated_d1_err | at most 1 % | 0.0219604 | 0.0158985 | 0.0224116 | 0.016194 | 0.0219604 | 0.016194 | pass |
+| pfet_mirror_1_1_3_d1_err | at most 1 % | 0.00310547 | 0.00254697 | 0.00377517 | 0.00374829 | 0.00310547 | 0.00374831 | pass |
+| pfet_mirror_1_1_3_d2_err | at most 1 % | 0.00445087 | 0.00341697 | 0.00364107 | 0.00210409 | 0.00445087 | 0.00210406 | pass |
+| nfet_mirror_interdigitated_d1_halfvdd_err | none (stretch) | 13.6451 | 15.653 | 20.366 | 21.619 | 9.9936 | 18.4722 | measured |
+| pfet_mirror_1_1_3_d1_halfvdd_err | none (stretch) | 0.407467 | 0.623697 | 1.39775 | 1.51964 | -0.111881 | 1.11754 | measured |
+| pfet_mirror_1_1_3_d2_halfvdd_err | none (stretch) | 0.415168 | 0.629889 | 1.40571 | 1.52613 | -0.104365 | 1.12388 | measured |
+| nfet_pair_abba_d2_err | at most 1 % | 0.0109708 | 0.00796342 | 0.0112252 | 0.00817688 | 0.0109708 | 0.00817688 | pass |
+| nfet_pair_1_8_d2_err | at most 1 % | 0.612168 | 0.444903 | 0.627197 | 0.457318 | 0.612168 | 0.457318 | pass |
+
+Every gated row holds at every crossing. The worst is nfet_pair_1_8_d2_err, 0.627197 % at
+ff_wcs_cold, which is ff_cold's figure, as on SKY130 the res, cap and hbt models do not reach the
+wiring of these MOS cells. The wiring study of section "What the run does not reach" is written for
+SKY130's extraction styles and was not run on SG13G2.
+
