@@ -44,14 +44,17 @@ benches:
 galleries:
 	@for k in $(KITS); do $(MAKE) --no-print-directory gallery KIT=$$k || exit 1; done
 
-# Own tests in one Magic process
-# Magic may exit 0 on a script it could not run, so the summary line must be there too.
-summary_re := ^[0-9]+ passed, [0-9]+ failed$$
+# Own tests, one Magic process per kit
+# Each kit's run goes on when another fails, so that the log shows both. Magic may exit 0 on a
+# script it could not run, so each run's summary line must be there too.
+summary_re = ^$(1): [0-9]+ passed, [0-9]+ failed$$
 tests:
 	@mkdir -p build
-	@$(call timed,tests,set -o pipefail; $(MAGIC) -rcfile $(magicrc_sky130) tests/run.tcl </dev/null \
-	  | tee build/tests.out && grep -Eq '$(summary_re)' build/tests.out \
-	  || { echo "tests: the runner failed or printed no summary line"; exit 1; })
+	@rc=0; $(foreach k,$(KITS),( $(call timed,tests $(k),set -o pipefail; \
+	  KRAB_TEST_KIT=$(k) $(MAGIC) -rcfile $(magicrc_$(k)) tests/run.tcl </dev/null \
+	  | tee build/tests_$(k).out && grep -Eq '$(call summary_re,$(k))' build/tests_$(k).out \
+	  || { echo "tests $(k): the runner failed or printed no summary line"; exit 1; }) ) || rc=1;) \
+	  exit $$rc
 
 # Gallery, own tests, sign-off
 test: galleries tests signoff

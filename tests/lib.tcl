@@ -4,6 +4,34 @@ namespace eval krab::test {
     variable passed 0
     variable failed 0
     variable failures {}
+
+    # Kit of this run
+    # The first kit's run also runs the kit-independent files and cases.
+    variable kits {sky130 sg13g2}
+    variable kit sky130
+    if {[info exists ::env(KRAB_TEST_KIT)] && $::env(KRAB_TEST_KIT) ne ""} { set kit $::env(KRAB_TEST_KIT) }
+}
+
+# Case name in this run
+# A run other than the first kit's adds its kit, so that names stay unique across the runs.
+proc krab::test::name {name} {
+    variable kit
+    variable kits
+    if {$kit ne [lindex $kits 0]} { append name _$kit }
+    return $name
+}
+
+# Run a case in the runs of KITS only
+# A case that holds for one kit is not in the other kits' runs at all.
+proc krab::test::case_on {kits name body} {
+    variable kit
+    if {$kit in $kits} { krab::test::case $name $body }
+}
+
+# Run a case that needs no kit once, in the first kit's run
+proc krab::test::once {name body} {
+    variable kits
+    krab::test::case_on [lindex $kits 0] $name $body
 }
 
 # Run one case
@@ -11,6 +39,7 @@ proc krab::test::case {name body} {
     variable passed
     variable failed
     variable failures
+    set name [krab::test::name $name]
     if {[catch {uplevel #0 $body} msg]} {
         incr failed
         lappend failures $name

@@ -23,6 +23,26 @@ if {[info exists ::env(KRAB_TESTS)] && $::env(KRAB_TESTS) ne ""} {
 set files [lsort [glob -nocomplain -directory $krab::test::runner::here $glob]]
 if {![llength $files]} { puts stderr "no test files match $glob"; exit 2 }
 
+# Check the kit
+# The runner reads it from krab::test::kit, where a case's global variables do not move it.
+if {$krab::test::kit ni $krab::test::kits} {
+    puts stderr "KRAB_TEST_KIT is '$krab::test::kit', not one of: [join $krab::test::kits {, }]"
+    exit 2
+}
+puts "# kit $krab::test::kit"
+
+# Keep the files of this kit's run
+# test_prims.tcl draws and reads cells, so it runs on every kit. The other files are
+# kit-independent and run once, in the first kit's run.
+set krab::test::runner::every_kit {test_prims.tcl}
+if {$krab::test::kit ne [lindex $krab::test::kits 0]} {
+    set files [lmap f $files {expr {[file tail $f] in $krab::test::runner::every_kit ? $f : [continue]}}]
+    if {![llength $files]} {
+        puts stderr "no test file of the $krab::test::kit run matches $glob (the $krab::test::kit run has [join $krab::test::runner::every_kit {, }])"
+        exit 2
+    }
+}
+
 # Run each file
 foreach f $files {
     puts "# [file tail $f]"
@@ -48,10 +68,10 @@ foreach name $krab::test::failures {
     if {$name ni $misses} { lappend unlisted $name }
 }
 if {[llength $krab::test::failures]} {
-    puts "failed cases: [join $krab::test::failures {, }]"
-    if {[llength $unlisted]} { puts "not listed in doc/misses.md: [join $unlisted {, }]" }
+    puts "$krab::test::kit failed cases: [join $krab::test::failures {, }]"
+    if {[llength $unlisted]} { puts "$krab::test::kit not listed in doc/misses.md: [join $unlisted {, }]" }
 }
-puts "$krab::test::passed passed, $krab::test::failed failed"
+puts "$krab::test::kit: $krab::test::passed passed, $krab::test::failed failed"
 set code [expr {[llength $unlisted] ? 1 : 0}]
 } msg]} {
     puts stderr "tests/run.tcl: $msg"

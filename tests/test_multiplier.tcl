@@ -56,7 +56,8 @@ proc krab::test::multiplier::xline {where words} {
 }
 
 # Read a netlist as ngspice does
-# Returns a dict of subckts (the names it defines) and xlines (one dict per X line, see xline).
+# Returns a dict of subckts (the names it defines), xlines (one dict per X line, see xline) and
+# devices (the count of device lines of any kind).
 # ngspice drops comment lines before it joins continuation lines, so a comment between a line and
 # its '+' lines does not end it. Every line is read, the first too, so a title line that reads as
 # an X line is checked like one.
@@ -88,6 +89,7 @@ proc krab::test::multiplier::read_netlist {path} {
     set open {}
     set in_control 0
     set xlines {}
+    set devices 0
     foreach entry $logical {
         lassign $entry number text
         set where "$name:$number"
@@ -118,18 +120,19 @@ proc krab::test::multiplier::read_netlist {path} {
             continue
         }
         if {![string is alpha $first]} { error "$where: an unparsed line: $text" }
+        incr devices
         if {$first in {x X}} { lappend xlines [xline $where $words] }
     }
     if {[llength $open]} { error "$name: no .ends after .subckt [lindex $open end]" }
     if {$in_control} { error "$name: no .endc after .control" }
-    return [dict create subckts $subckts xlines $xlines]
+    return [dict create subckts $subckts xlines $xlines devices $devices]
 }
 
 # Check netlists for m= on own subcircuits
 # Own subcircuits are the .subckt names that FILES define and the names in OWN, compared without
 # case as ngspice does. Raises an error naming every X instance of an own subcircuit that has an
 # m=, and any file that can't be read. Returns a dict of files, xlines, own_instances, kit_m (X
-# lines of other subcircuits with m=) and per_file (X lines of each file).
+# lines of other subcircuits with m=), per_file (X lines of each file) and devices_per_file.
 proc krab::test::multiplier::check {files {own {}}} {
     if {![llength $files]} { error "no netlist to check" }
     set netlists {}
@@ -144,10 +147,11 @@ proc krab::test::multiplier::check {files {own {}}} {
 
     # Check each X line
     set faults {}
-    set stats [dict create files [llength $files] xlines 0 own_instances 0 kit_m 0 per_file {}]
+    set stats [dict create files [llength $files] xlines 0 own_instances 0 kit_m 0 per_file {} devices_per_file {}]
     foreach {path netlist} $netlists {
         set xlines [dict get $netlist xlines]
         dict set stats per_file $path [llength $xlines]
+        dict set stats devices_per_file $path [dict get $netlist devices]
         dict incr stats xlines [llength $xlines]
         foreach x $xlines {
             set m [dict get $x m]
@@ -170,7 +174,8 @@ proc krab::test::multiplier::check {files {own {}}} {
 # Check every netlist the project generates
 # For each kit with an adapter ROOT/prims/kit/KIT.tcl, BUILD/KIT/netlist/*.spice and
 # BUILD/KIT/bench/*.spice. Own subcircuits also include the cell names of the netlists. Fails when
-# there is no adapter, or a kit has no netlist or no X line.
+# there is no adapter, or a kit has no netlist or no device line. SG13G2's cells hold M lines of
+# the kit's MOS models and no X line, so a device line of any kind counts.
 proc krab::test::multiplier::generated {root build} {
     set adapters [lsort [glob -nocomplain -directory [file join $root prims kit] *.tcl]]
     if {![llength $adapters]} { error "no kit adapter in [shown [file join $root prims kit]]" }
@@ -198,8 +203,8 @@ proc krab::test::multiplier::generated {root build} {
     set stats [check $files $cells]
     dict for {kit paths} $kits {
         set count 0
-        foreach path $paths { incr count [dict get $stats per_file $path] }
-        if {$count == 0} { error "kit $kit: no X line in its [llength $paths] files" }
+        foreach path $paths { incr count [dict get $stats devices_per_file $path] }
+        if {$count == 0} { error "kit $kit: no device line in its [llength $paths] files" }
     }
     return $stats
 }
@@ -305,7 +310,7 @@ krab::test::case multiplier_kit_without_netlist_fails {
         "kit nokit has an adapter (*nokit.tcl) but no netlist in */build/nokit/netlist*"]
     puts "# nokit without netlists fails: $message"
 
-    # Check netlists with no X line
+    # Check netlists with no device line
     set netdir [file join $repository build nokit netlist]
     file delete [file join $repository build nokit bench tb_mirror.spice]
     set channel [open [file join $netdir guard_ring.spice] w]
@@ -313,8 +318,16 @@ krab::test::case multiplier_kit_without_netlist_fails {
     close $channel
     set message [krab::test::expect_error \
         [list krab::test::multiplier::generated $repository [file join $repository build]] \
-        "kit nokit: no X line in its 1 files"]
-    puts "# nokit with no X line fails: $message"
+        "kit nokit: no device line in its 1 files"]
+    puts "# nokit with no device line fails: $message"
+
+    # Check netlists with M lines only, as SG13G2's are
+    set channel [open [file join $netdir guard_ring.spice] w]
+    puts $channel ".subckt guard_ring D G S B\nMM1 D G S B sg13_lv_nmos w=2u l=1u ng=2 m=1\n.ends"
+    close $channel
+    set stats [krab::test::multiplier::generated $repository [file join $repository build]]
+    krab::test::check {[dict get $stats xlines] == 0} "read [dict get $stats xlines] X lines from M lines"
+    puts "# nokit with M lines only passes"
 
     # Check a generated cell with m= on an own cell
     file copy [krab::test::multiplier::input cell_instance_m2] [file join $netdir nfet_mirror_two.spice]
