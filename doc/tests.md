@@ -2,9 +2,14 @@
 
 The own tests check the layout generators, the xschem writer and netlister, the two ratio benches of
 the SKY130 gallery, the budget measurement and the random draw's sampler and report reader. The
-runner tests/run.tcl loads every test file in one Magic process, because the generators draw with
-Magic's commands. As it runs it prints `# FILE` before each file and one line per case, `pass NAME`
-or `FAIL NAME: message`, and it ends with the line `N passed, N failed`.
+runner tests/run.tcl loads the test files in one Magic process, because the generators draw with
+Magic's commands. Magic holds one tech per process, so `make tests` runs the runner once per kit,
+SKY130 first, then SG13G2, each in a Magic started with that kit's magicrc. The SKY130 run takes
+every test file. The SG13G2 run takes tests/test_prims.tcl only, as the other files need no kit
+(see "Cases on each kit" below). As a run goes it prints `# kit KIT`, then `# FILE` before each
+file and one line per case, `pass NAME` or `FAIL NAME: message`, and it ends with the line
+`KIT: N passed, N failed`. The SG13G2 run adds
+`_sg13g2` to every case name, so that a name is unique across the two runs.
 
 ## Running the tests
 
@@ -15,30 +20,37 @@ has none, run with an empty HOME of your own:
 
 | command | what it runs |
 |---|---|
-| `make test` | the SKY130 gallery build, the own tests, then `signoff run` on every configuration |
-| `make tests` | the own tests only, in Magic, with the output also kept in build/tests.out |
-| `KRAB_TESTS=test_xschem.tcl make tests` | only the test files in tests/ that match the glob |
+| `make test` | both galleries, the own tests of both kits, then `signoff run` on every configuration |
+| `make tests` | the own tests only, the SKY130 run and the SG13G2 run, with each run's output also kept in build/tests_KIT.out |
+| `make tests KITS=sg13g2` | one kit's run only, here SG13G2's (`KITS=sky130` for SKY130's) |
+| `KRAB_TESTS=test_prims.tcl make tests` | only the test files in tests/ that match the glob, in each kit's run |
+| `KRAB_TESTS=test_xschem.tcl make tests KITS=sky130` | a file that runs once, in the SKY130 run only |
 | `tclsh tests/run.tcl test_xschem.tcl` | one file under plain Tcl, where the first argument is the glob |
 
-`make tests` runs the runner as
+`make tests` runs the runner once per kit, as
 
-    magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc tests/run.tcl </dev/null
+    KRAB_TEST_KIT=sky130 magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc tests/run.tcl </dev/null
+    KRAB_TEST_KIT=sg13g2 magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc tests/run.tcl </dev/null
 
-Under Magic only `KRAB_TESTS` picks the files. Without it the runner takes every `test_*.tcl`.
+`KRAB_TEST_KIT` names the kit of the run, and without it the runner takes sky130. Under Magic only
+`KRAB_TESTS` picks the files. Without it the runner takes every `test_*.tcl` of the kit's run. The
+SG13G2 run goes on when the SKY130 run fails, so that the log shows both summary lines, and each
+run prints its time as a `ci-step tests KIT` line.
 
 | exit status | when |
 |---|---|
 | 0 | no case failed, or every failing case is a known miss |
 | 1 | a failing case is not listed as a known miss |
-| 2 | the runner itself failed: no test file matches, the known misses are missing, or it raised an error |
+| 2 | the runner itself failed: no test file matches, `KRAB_TEST_KIT` names no kit, no file of the glob runs on the kit, the known misses are missing, or it raised an error |
 
-Magic exits 0 on a script that fails, so `make tests` also fails when the summary line is missing.
+Magic exits 0 on a script that fails, so `make tests` fails unless each kit's run exits 0 and prints
+its summary line.
 
 ## Test files
 
 | file | what it checks | needs |
 |---|---|---|
-| tests/test_prims.tcl | krab::mirror, krab::pair and krab::guardring. Each bad option value (malformed, or one grid step of 0.005 um or one count past a limit, or -w and -l one step of 0.01 um, the device grid, past a limit or between two of its steps) fails naming the option and writes no file. The .mag reader takes its unit from the file's magscale line, in lambda or half lambda, and fails on a scale line it can't read. Units come out with gates of the w and l asked, from .mag files in both units. The random draw's sets with sizes off the device grid are refused naming -w or -l. The made-up kit nokit and the kit sg13g2 fail with a message that says so. A cell's ports agree in the returned dict, the .sym pins and the .mag port labels. Interdigitated and common-centroid mirrors of the same units have the same device count and width per branch, in the .mag and in the .sch. The branch centroids of a common-centroid cell, from the drawn unit instances, agree within 0.005 um. The centroid rows of krab::pattern_rows, without drawing, put every branch exactly on the centre (a check of the letter rows, itself tested on rows with one unit moved by one place). Each of the three centroid rules refuses its counts with its message, in the generators and in krab::pattern_rows, three odd branches in one row are drawn, and a search one step short of its need fails naming the bound. A sweep tries every list of 2 to 4 branches of 1 to 7 units (see below). The same arguments give the same bytes. Each guard ring is closed and in one piece, and a ring that encloses a device has that device in its schematic with its body on the ring's net. The smallest box for a device builds, one grid step less fails. The largest box that keeps a device within the ring's latch-up reach builds, one grid step more fails, for an nfet in a p ring and a pfet in an n ring. Short gates with several fingers, whose gate contacts the kit draws below the stripes, are refused by the mirror and the pair. A mirror and a pair whose row is exactly 1000 um long build, and one -l step of 0.01 um more is refused naming the row length and the bound, as is the random draw's pair of 6.2 mm. The longest of two unequal rows is judged, in both orders. Cell sizes and metal3 ports sit on the route grid. The kit's latch-up distance, less half a 0.17 um contact, is the grow of Magic's ntap_reach and ptap_reach in the sky130A tech. Every diffusion rectangle of the tall regression cells, of the cells one 0.01 um step of -w either side of the need for a stripe and for columns, of the cells one 0.01 um step of -l either side of the widest unit the columns reach, where stripes beside the row take over, and of the tallest nfet and pfet units the stripes beside a row reach, read from the .mag and its unit instances, lies within that grow of a tap contact of the other type, and each cell has the stripes and columns expected. The reach check is tested just inside and one grid step past the reach, in the corner of a square, with two contacts in both orders and with none, and the instance reader on moved, mirrored, garbled, untransformed and missing instances. The planner's cover test is tested on a gap of one grid step and two covers in both orders. Units one grid step too wide for the columns, with fingers too tall for the stripes beside a row, and units one 0.01 um step of -w too tall for those stripes are refused by the mirror and the pair, naming -w and the distance. Two pairs of the random draw with units too wide for the columns, whose stripes beside the row reach them, are refused for their row length and not for the latch-up distance. The unit of the first is drawn with counts that the row bound admits. One of them is expected to be drawn, which the row bound refuses (a known miss). | Magic with the sky130A tech |
+| tests/test_prims.tcl | krab::mirror, krab::pair and krab::guardring. Each bad option value (malformed, or one grid step of 0.005 um or one count past a limit, or -w and -l one step of 0.01 um, the device grid, past a limit or between two of its steps) fails naming the option and writes no file. The .mag reader takes its unit from the file's magscale line, in lambda or half lambda, and fails on a scale line it can't read. Units come out with gates of the w and l asked, from .mag files in both units. The random draw's sets with sizes off the device grid are refused naming -w or -l. The made-up kit nokit, a kit name in another case or with a character more, and the kit whose tech Magic has not loaded fail with a message that says so, and on SG13G2 a SKY130 role (pmos_lvt) is refused naming the roles nmos and pmos. A cell of the kit is in the kit's tech and uses the kit's symbol. Each role of the kit at its adapter's smallest w and l builds. A cell's ports agree in the returned dict, the .sym pins and the .mag port labels. Interdigitated and common-centroid mirrors of the same units have the same device count and width per branch, in the .mag and in the .sch. The branch centroids of a common-centroid cell, from the drawn unit instances, agree within 0.005 um. The centroid rows of krab::pattern_rows, without drawing, put every branch exactly on the centre (a check of the letter rows, itself tested on rows with one unit moved by one place). Each of the three centroid rules refuses its counts with its message, in the generators and in krab::pattern_rows, three odd branches in one row are drawn, and a search one step short of its need fails naming the bound. A sweep tries every list of 2 to 4 branches of 1 to 7 units (see below). The same arguments give the same bytes. Each guard ring is closed and in one piece, and a ring that encloses a device has that device in its schematic with its body on the ring's net. The smallest box for a device builds, one grid step less fails. The largest box that keeps a device within the ring's latch-up reach builds, one grid step more fails, for an nfet in a p ring and a pfet in an n ring. Short gates with several fingers, whose gate contacts the SKY130 kit draws below the stripes, are refused by the mirror and the pair, and on SG13G2, whose kit draws them on top, they build. A mirror and a pair whose row is exactly 1000 um long build, and one -l step of 0.01 um more is refused naming the row length and the bound, as is the random draw's pair of 6.2 mm. The longest of two unequal rows is judged, in both orders. Cell sizes and metal3 ports sit on the route grid. The kit's latch-up distance, less the distance from a tap's centre line to the edge of what Magic grows (half a 0.17 um contact on SKY130, half a ring_min tap on SG13G2), is the grow of Magic's ntap_reach and ptap_reach in the kit's tech, whose reader is itself tested on fixed lines with a repeat block, an unknown step and no grow. Every diffusion rectangle of the tall cells, of the cells one 0.01 um step of -w either side of the need for a stripe and for columns, of the cells one 0.01 um step of -l either side of the widest unit the columns reach, where stripes beside the row take over on SKY130, of the tallest nfet and pfet units the stripes beside a row reach (SKY130) or the ring alone reaches (SG13G2), read from the .mag and its unit instances, lies within that grow of a tap of the other type, and each cell has the stripes and columns expected. The reach check is tested just inside and one grid step past the reach, in the corner of a square, with two contacts in both orders and with none, and the instance reader on moved, mirrored, garbled, untransformed and missing instances. The planner's cover test is tested on a gap of one grid step and two covers in both orders. Units one grid step too wide for the columns, with fingers too tall for the stripes beside a row or for the ring, and units one 0.01 um step of -w too tall for those stripes (SKY130) or for the ring alone (SG13G2) are refused by the mirror and the pair, naming -w and the distance. Two pairs of the random draw with units too wide for the columns, whose stripes beside the row reach them, are refused for their row length and not for the latch-up distance. The unit of the first is drawn with counts that the row bound admits. | Magic with the kit's tech |
 | tests/test_xschem.tcl | prims/xschem.tcl, which writes the primitives' symbols and schematics, and prims/netlist.sh, which netlists them and the benches. A stand-in xschem reaches the checks of netlist.sh that the real xschem never trips. | xschem, the kits' symbols under `$PDK_ROOT` |
 | tests/test_mirror_bench.tcl | the wiring and the arithmetic of the mirror bench prims/bench/tb_mirror_ratio.sch, netlisted against device-less symbols and run on the ideal stand-ins of tests/cases/mirror_bench_fixture.spice | xschem, ngspice |
 | tests/test_pair_bench.tcl | the same for the pair bench prims/bench/tb_pair_ratio.sch, on the stand-ins of tests/cases/pair_bench_fixture.spice | xschem, ngspice |
@@ -52,6 +64,30 @@ Every file except tests/test_prims.tcl is plain Tcl and also runs under tclsh. U
 tests/test_prims.tcl fails its case prims_inside_magic and every case that draws. A missing tool
 fails the cases that need it, and no case is skipped. Fixed inputs (.mag files, stand-in decks, the
 budget's decks) are in tests/cases/.
+
+## Cases on each kit
+
+Each run draws its own cells, with calls and sizes that are legal on its kit (on SG13G2 the roles
+nmos and pmos, -w from 0.15 um and -l from 0.13 um on the 0.01 um grid, rings from 0.30 um). A case
+that checks a relation reads the kit's adapter, and a case that checks a value has each kit's
+value. A case that holds on one kit only is not in the other kit's run at all, and a case that
+needs no kit runs once, in the SKY130 run. The SG13G2 names carry the suffix `_sg13g2`.
+
+| cases | SKY130 run | SG13G2 run | why |
+|---|---|---|---|
+| the files other than tests/test_prims.tcl | yes | no | They need no kit. test_xschem.tcl and test_multiplier.tcl read both kits' symbols and netlists in the one run. |
+| prims_inside_magic, prims_kit_nokit_fails, prims_kit_name_exact, prims_kit_other_tech_refused, prims_kit_cell_builds, prims_min_size_builds | yes | yes | Magic's tech, the kit argument and the adapter's smallest sizes |
+| every `*_bad_*` case | yes | yes | Each option one step or count past its limit, the smallest sizes and the roles with each kit's values |
+| guardring_reach_edge, guardring_box_bound_builds, guardring_box_min, prims_guardring_closed_one_net, prims_guardring_n_and_min_closed, guardring_schematic_one_device | yes | yes | The largest box is twice the adapter's latch-up distance less the ring width, the smallest box has each kit's value |
+| `*_ports_*`, prims_ports_on_route_grid, `*_totals_*` | yes | yes | Ports against the .sym and the .mag, the route grid, and device counts and widths in the layout and the schematic, read with each kit's symbol attributes |
+| prims_centroid_known_mag, prims_centroid_garbled_mag_fails, the `*_centroid_*` cases of drawn cells and of refused calls | yes | yes | Each kit has its copy of the fixed .mag, in its tech |
+| prims_unit_drawn_as_asked, the `prims_row_length_*` cases but the draw's, the `prims_same_bytes_*` cases, prims_second_build_folder | yes | yes | Each kit's sizes, pitches and second Magic |
+| prims_latchup_rule_is_magics, prims_latchup_tall_cells_in_reach, prims_latchup_edge_of_need, prims_latchup_refused | yes | yes | Each kit's templayers, tap layers and cells |
+| the `pattern_*` cases, prims_on_pitch_cases, prims_magic_grow_cases, prims_latchup_reach_check_cases, prims_latchup_flat_rects_cases, prims_latchup_covered_cases, prims_mag_scale_both_units, prims_mag_scale_garbled_fails, guardring_sch_devices_cases, prims_closed_ring_check_cases | yes | no | They call no generator and read fixed inputs only, so they run once |
+| prims_short_gate_fingers_refused, prims_short_gate_edge_builds | yes | no | Only the SKY130 kit draws the gate contacts of short gates below the stripes |
+| the `draw_*` cases, prims_row_length_draw_refused | yes | no | The random draw and its regression sets are SKY130's |
+| prims_latchup_beside_refused | yes | no | The stripes beside a row contact li only, which SG13G2 has no layer for |
+| prims_kit_sky130_role_refused, prims_short_gate_fingers_build, prims_latchup_ring_only_refused | no | yes | SG13G2 lacks SKY130's other roles, draws short gates' contacts on top, and has no stripes beside a row, so the ring alone reaches units too wide for the columns |
 
 ## The centroid sweep
 
@@ -80,10 +116,11 @@ name in build/<kit>/netlist. Anything else is a kit device, where m= is fine.
 | the check fails when | example |
 |---|---|
 | an X instance of your own subcircuit carries any m=, m=1 too | `xn_eq d0 d1 0 0 nfet_mirror_interdigitated m=2` |
-| a kit with an adapter has no netlist, or its files hold no X line | build/sky130/netlist/ empty |
+| a kit with an adapter has no netlist, or its files hold no device line | build/sky130/netlist/ empty |
 | a file can't be read or is garbled | a quote or brace left open, a `+` line with nothing before it, unpaired `.subckt` and `.ends`, an X line with no subcircuit name, a parameter with no value |
 
-`mult=` is not m=, and `.include` files are not followed. Each failure names the file, the line,
+`mult=` is not m=, and `.include` files are not followed. SG13G2's cells hold M lines of the kit's MOS
+models and no X line, and an M line's m= is a kit device's. Each failure names the file, the line,
 the instance and the subcircuit.
 
 ## Magic's crash on long rows
@@ -161,11 +198,16 @@ after the file, for example `test_xschem.tcl (file error)`.
 ## Writing a case
 
 A test file is sourced by the runner after tests/lib.tcl, at global level. Put its procedures in
-a namespace of its own under `krab::test`, and remove its scratch folder at its end.
+a namespace of its own under `krab::test`, and remove its scratch folder at its end. The run's kit
+is `$krab::test::kit`. A file that draws or reads cells runs on every kit once you add it to the
+runner's list `every_kit` in tests/run.tcl.
 
 | procedure | what it does |
 |---|---|
-| `krab::test::case NAME BODY` | runs BODY at global level and passes when it returns without an error |
+| `krab::test::case NAME BODY` | runs BODY at global level and passes when it returns without an error, under the name `krab::test::name NAME` |
+| `krab::test::case_on KITS NAME BODY` | the same, in the runs of KITS only |
+| `krab::test::once NAME BODY` | the same, in the first kit's run only, for a case that needs no kit |
+| `krab::test::name NAME` | NAME in this run: as it is in the SKY130 run, with `_KIT` added in another kit's |
 | `krab::test::check COND MESSAGE` | fails the case with MESSAGE unless the expression COND is true |
 | `krab::test::expect_error SCRIPT PATTERN` | fails unless SCRIPT raises an error matching the glob PATTERN, and returns the message |
 | `krab::test::read_file PATH` | returns the file's bytes |
