@@ -37,7 +37,7 @@ namespace eval krab::test::prims {
             nfet_pair_abba             {krab::pair sg13g2 nfet_pair_abba -device nmos -w 2 -l 1 -nf 2 -units 2 -pattern ABBA}
             nfet_pair_1_8              {krab::pair sg13g2 nfet_pair_1_8 -device nmos -w 2 -l 1 -nf 2 -units 1 -ratio 8 -share gate}
             guard_ring                 {krab::guardring sg13g2 guard_ring -type p -box {0 0 10 6} -net VSS -device nmos -w 2 -l 1 -nf 3}
-            guard_ring_min             {krab::guardring sg13g2 guard_ring_min -type p -box {0 0 1.47 1.54} -width 0.3 -device nmos -w 0.33 -l 0.13 -nf 1}
+            guard_ring_min             {krab::guardring sg13g2 guard_ring_min -type p -box {0 0 1.53 1.45} -width 0.3 -device nmos -w 0.15 -l 0.13 -nf 1}
             guard_ring_n_vdd           {krab::guardring sg13g2 guard_ring_n_vdd -type n -box {0 0 2.49 2.24} -net VDD -device pmos -w 1 -l 0.13 -nf 3}
             guard_ring_alone           {krab::guardring sg13g2 guard_ring_alone -type p -box {0 0 10 6}}
             nfet_mirror_1_1_centroid   {krab::mirror sg13g2 nfet_mirror_1_1_centroid -device nmos -w 2 -l 1 -nf 2 -ratio 1:1 -units 2 -pattern centroid}
@@ -710,12 +710,11 @@ krab::test::case guardring_box_bound_builds {
 
 # Smallest box of the minimum ring
 # One grid step less on either side fails naming -box, before and after the device cell is in the
-# build. The SG13G2 device has -w 0.33, as the kit's device generator draws narrower fingers
-# without source and drain contacts.
+# build.
 krab::test::case guardring_box_min {
     lassign [dict get {
         sky130 {{krab::guardring sky130 bad_g_box -type p -width 0.41 -device nmos -w 0.42 -l 0.15 -nf 1} 1.27 1.53 {-0.41 -0.41 1.68 1.94}}
-        sg13g2 {{krab::guardring sg13g2 bad_g_box -type p -width 0.3 -device nmos -w 0.33 -l 0.13 -nf 1} 1.47 1.54 {-0.3 -0.3 1.77 1.84}}
+        sg13g2 {{krab::guardring sg13g2 bad_g_box -type p -width 0.3 -device nmos -w 0.15 -l 0.13 -nf 1} 1.53 1.45 {-0.3 -0.3 1.83 1.75}}
     } $krab::test::prims::kit] call x y bbox
     set step [krab::kit::rule grid]
     set before [krab::test::prims::listing]
@@ -1124,6 +1123,7 @@ krab::test::case prims_unit_drawn_as_asked {
             nmos     0.67 3.42  1 nmos
             pmos     0.45 7.53  7 pmos
             nmos     1.01 0.5   1 nmos
+            nmos     0.15 0.13  1 nmos
             nmos     2    1     2 nmos
         }
     } $kit] {
