@@ -1,7 +1,7 @@
 # The project's own tests
 
-The own tests check the layout generators, the xschem writer and netlister, the two ratio benches of
-the SKY130 gallery, the budget measurement and the random draw's sampler and report reader. The
+The own tests check the layout generators, the xschem writer and netlister, the ratio benches of
+both galleries, the budget measurement and the random draw's sampler and report reader. The
 runner tests/run.tcl loads the test files in one Magic process, because the generators draw with
 Magic's commands. Magic holds one tech per process, so `make tests` runs the runner once per kit,
 SKY130 first, then SG13G2, each in a Magic started with that kit's magicrc. The SKY130 run takes
@@ -54,6 +54,8 @@ its summary line.
 | tests/test_xschem.tcl | prims/xschem.tcl, which writes the primitives' symbols and schematics, and prims/netlist.sh, which netlists them and the benches. A stand-in xschem reaches the checks of netlist.sh that the real xschem never trips. | xschem, the kits' symbols under `$PDK_ROOT` |
 | tests/test_mirror_bench.tcl | the wiring and the arithmetic of the mirror bench prims/bench/tb_mirror_ratio.sch, netlisted against device-less symbols and run on the ideal stand-ins of tests/cases/mirror_bench_fixture.spice | xschem, ngspice |
 | tests/test_pair_bench.tcl | the same for the pair bench prims/bench/tb_pair_ratio.sch, on the stand-ins of tests/cases/pair_bench_fixture.spice | xschem, ngspice |
+| tests/test_mirror_bench_sg13g2.tcl | the same for the SG13G2 mirror bench prims/bench/tb_mirror_ratio_sg13g2.sch at 1.2 V, on the stand-ins of tests/cases/mirror_bench_sg13g2_fixture.spice | xschem, ngspice |
+| tests/test_pair_bench_sg13g2.tcl | the same for the SG13G2 pair bench prims/bench/tb_pair_ratio_sg13g2.sch, on the stand-ins of tests/cases/pair_bench_sg13g2_fixture.spice | xschem, ngspice |
 | tests/test_multiplier.tcl | that no netlist the project generates carries m= on an X instance of one of its own subcircuits (see below), and the check itself on the small netlists of tests/cases/multiplier/ | the gallery built first (`make gallery KIT=sky130`) |
 | tests/test_runner.tcl | that a case's global variables do not move the runner's own paths | nothing |
 | tests/test_crossings_table.tcl | signoff/crossings/table.py on the tiny configuration and run of tests/cases/crossings/, laid out in a scratch folder: the two tables from good input, and a failure with its message for each input the script refuses (a missing, wrong or garbled values.csv, report.json or configuration, a value that is not a finite number, a missing or extra row, no verdict on a gated row, no corner of its own, an include loop) | python3 |
