@@ -114,6 +114,7 @@ line. Branch i has k_i × units unit devices for a ratio k0:k1:k2...
 | -pattern | interdigitated, centroid, or explicit rows such as ABBA/BAAB | see Patterns | interdigitated |
 | -rows | rows of a centroid pattern | 1 or 2, see Patterns | 1 |
 | -dummies | dummy units at each row end | 0 to 2 | 1 |
+| -bus | route tracks of each source and drain bus, see Wide buses | 1 to 4 | 1 |
 | -diode | 1 ties the gate line to D0 | 0 or 1 | 1 |
 | -ring | guard ring tap width, um | the adapter's ring_min to 5 | the adapter's ring_width |
 
@@ -145,6 +146,7 @@ sources.
 | -pattern | centroid, interdigitated, or explicit rows such as ABBA/BAAB | see Patterns | centroid |
 | -rows | rows of a centroid pattern | 1 or 2, see Patterns | 1 |
 | -dummies | dummy units at each row end | 0 to 2 | 1 |
+| -bus | route tracks of each source and drain bus, see Wide buses | 1 to 4 | 1 |
 | -share | what the two devices share | source or gate | source |
 | -ring | guard ring tap width, um | the adapter's ring_min to 5 | the adapter's ring_width |
 
@@ -157,7 +159,7 @@ sources.
 | 5th | S, the common source | S2, source of device 2 | metal3 |
 | 6th | B, the ring | B, the ring | metal1 |
 
-    krab::pair sky130 nfet_pair_1_8 -device nmos -w 2 -l 1 -nf 2 -units 1 -ratio 8 -share gate
+    krab::pair sky130 nfet_pair_1_8 -device nmos -w 2 -l 1 -nf 2 -units 1 -ratio 8 -share gate -bus 2
 
 ## Guard ring
 
@@ -299,6 +301,19 @@ A dummy unit has its stripes and gate pads joined by metal1, and metal1 joins it
 ring, across any other dummies on that side. The ring is tap of the `-ring` width whose outer
 edge is the cell's edge. n units get a substrate (p tap) ring. p units sit in an n-well over the
 whole cell and get a well (n tap) ring. B is labelled on the metal1 of the ring's top side.
+
+### Wide buses
+
+A branch's source current leaves its units through their via1s, its bus, one via2 and its column.
+Where branches carry unequal currents, the drop along that path differs between them and shows as
+a ratio error. Magic's SG13G2 tech extracts 9 ohm for each via1 and via2, so at tens of uA a
+single via2 alone costs a few tenths of a mV. With `-bus N` each source and drain bus spans N
+route tracks, with metal2 filled between them, a via1 on each track under every stripe and a via2
+on each track at the column. Each such bus adds N - 1 route pitches to its row. Gate buses keep
+one track. Give `-bus 2` or more to a cell whose branches carry tens of uA or whose units are
+many: both galleries' 1:8 pair (40 uA in D2) meets its 1 % ratio row with `-bus 2` and missed it on
+SG13G2 without (Mirror and pair bench of the SKY130 gallery, sections Figures and Figures on
+SG13G2).
 
 ### Taps inside the ring
 
