@@ -4,7 +4,7 @@ namespace eval krab::test::bus {
     variable here [file dirname [file normalize [info script]]]
     variable root [file dirname $here]
     variable tmp [krab::test::scratch bus]
-    variable kit [expr {[info exists ::env(KRAB_KIT)] && $::env(KRAB_KIT) ne "" ? $::env(KRAB_KIT) : "sky130"}]
+    variable kit $krab::test::kit
     variable saved_build ""
 }
 
