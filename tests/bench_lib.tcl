@@ -66,3 +66,41 @@ proc krab::test::bench::run {dir title params fixture body {vdd 1.8}} {
     }
     return $figures
 }
+
+# Check one figure within 1e-6
+proc krab::test::bench::near {figures name want} {
+    if {![dict exists $figures $name]} { error "$name was not printed (printed: [dict keys $figures])" }
+    set got [dict get $figures $name]
+    if {abs($got - $want) > 1e-6 * max(1.0, abs($want))} { error "$name = $got, expected $want" }
+}
+
+# Factors of every pair PCT off its ratio
+proc krab::test::bench::pairs_at {pairs pct} {
+    set p {}
+    foreach {fig k nominal} $pairs { dict set p $k [expr {$nominal * (1 + $pct / 100.0)}] }
+    return $p
+}
+
+# Limit cases of a pair bench
+# NS holds the bench's run procedure and its pairs {figure factor ratio ...}; PREFIX names the cases.
+proc krab::test::bench::pair_limit_cases {prefix ns} {
+    # D2 1.1 % high, past the limit
+    krab::test::case ${prefix}_err_just_past_limit_high [list krab::test::bench::pair_limit_check $ns 1.1 1.1]
+    # D2 1.1 % low, past the limit
+    krab::test::case ${prefix}_err_just_past_limit_low [list krab::test::bench::pair_limit_check $ns -1.1 1.1]
+    # D2 0.9 % off, inside the limit
+    krab::test::case ${prefix}_err_inside_limit [list krab::test::bench::pair_limit_check $ns 0.9 0.9 -0.9]
+}
+
+# Run a pair bench at each PCT and check the signed and absolute errors
+proc krab::test::bench::pair_limit_check {ns pct abs_pct args} {
+    set pairs [set ${ns}::pairs]
+    foreach p [concat $pct $args] {
+        set f [${ns}::run [pairs_at $pairs $p]]
+        foreach {r k nominal} $pairs {
+            near $f ${r}_err_pct $p
+            near $f ${r}_err_abs_pct $abs_pct
+        }
+    }
+}
+

@@ -40,11 +40,7 @@ proc krab::test::mbench::run {params {fixture 1} {edit {}}} {
 }
 
 # Check one figure within 1e-6
-proc krab::test::mbench::near {figures name want} {
-    if {![dict exists $figures $name]} { error "$name was not printed (printed: [dict keys $figures])" }
-    set got [dict get $figures $name]
-    if {abs($got - $want) > 1e-6 * max(1.0, abs($want))} { error "$name = $got, expected $want" }
-}
+interp alias {} krab::test::mbench::near {} krab::test::bench::near
 
 # First mirrors' figures at equal VDS
 set krab::test::mbench::eq_figures {nmirror_d1_err pmirror_d1_err pmirror_d2_err}

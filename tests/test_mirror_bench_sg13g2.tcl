@@ -33,11 +33,7 @@ proc krab::test::sgmbench::run {params {fixture 1} {edit {}}} {
 }
 
 # Check one figure within 1e-6
-proc krab::test::sgmbench::near {figures name want} {
-    if {![dict exists $figures $name]} { error "$name was not printed (printed: [dict keys $figures])" }
-    set got [dict get $figures $name]
-    if {abs($got - $want) > 1e-6 * max(1.0, abs($want))} { error "$name = $got, expected $want" }
-}
+interp alias {} krab::test::sgmbench::near {} krab::test::bench::near
 
 # Figures at equal VDS
 set krab::test::sgmbench::eq_figures {

@@ -41,18 +41,12 @@ proc krab::test::sgpbench::run {params {fixture 1} {edit {}}} {
 }
 
 # Check one figure within 1e-6
-proc krab::test::sgpbench::near {figures name want} {
-    if {![dict exists $figures $name]} { error "$name was not printed (printed: [dict keys $figures])" }
-    set got [dict get $figures $name]
-    if {abs($got - $want) > 1e-6 * max(1.0, abs($want))} { error "$name = $got, expected $want" }
-}
+interp alias {} krab::test::sgpbench::near {} krab::test::bench::near
 
 # Every pair PCT off its ratio
 proc krab::test::sgpbench::all_at {pct} {
     variable pairs
-    set p {}
-    foreach {fig k nominal} $pairs { dict set p $k [expr {$nominal * (1 + $pct / 100.0)}] }
-    return $p
+    return [krab::test::bench::pairs_at $pairs $pct]
 }
 
 # Bench wiring
@@ -76,31 +70,8 @@ krab::test::case pair_bench_sg13g2_wiring {
     krab::test::check {![regexp -nocase {\n\.(lib|include)\s} $b]} "the bench carries its own models or cells"
 }
 
-# D2 1.1 % high, past the limit
-krab::test::case pair_bench_sg13g2_err_just_past_limit_high {
-    set f [krab::test::sgpbench::run [krab::test::sgpbench::all_at 1.1]]
-    foreach {r k nominal} $krab::test::sgpbench::pairs {
-        krab::test::sgpbench::near $f ${r}_err_pct 1.1
-        krab::test::sgpbench::near $f ${r}_err_abs_pct 1.1
-    }
-}
-
-# D2 1.1 % low, past the limit
-krab::test::case pair_bench_sg13g2_err_just_past_limit_low {
-    set f [krab::test::sgpbench::run [krab::test::sgpbench::all_at -1.1]]
-    foreach {r k nominal} $krab::test::sgpbench::pairs {
-        krab::test::sgpbench::near $f ${r}_err_pct -1.1
-        krab::test::sgpbench::near $f ${r}_err_abs_pct 1.1
-    }
-}
-
-# D2 0.9 % off, inside the limit
-krab::test::case pair_bench_sg13g2_err_inside_limit {
-    foreach pct {0.9 -0.9} {
-        set f [krab::test::sgpbench::run [krab::test::sgpbench::all_at $pct]]
-        foreach {r k nominal} $krab::test::sgpbench::pairs { krab::test::sgpbench::near $f ${r}_err_abs_pct 0.9 }
-    }
-}
+# Limit cases
+krab::test::bench::pair_limit_cases pair_bench_sg13g2 krab::test::sgpbench
 
 # Drawn ratios and bias
 # The stand-ins split the tail equally, put S 20 kOhm times I(D1) below vcm and the 1:8 diode at
