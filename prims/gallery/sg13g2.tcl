@@ -51,20 +51,5 @@ lappend cells \
 lappend cells nfet_mirror_1_2_bus4 {krab::mirror sg13g2 nfet_mirror_1_2_bus4 -device nmos -w 2 -l 1 -nf 2 -ratio 1:2 -units 2 -pattern centroid -rows 2 -bus 4}
 
 # Draw every cell, then write its GDS
-# Magic exits 0 after a script error, so an error is caught and exits 1.
-set gdsdir [file join $krab::build $kit gds]
-file mkdir $gdsdir
-if {[catch {
-    foreach {cell cmd} $cells {
-        set r [eval $cmd]
-        puts "gallery: $cell bbox [dict get $r bbox]"
-    }
-    foreach {cell cmd} $cells {
-        load $cell
-        gds write [file join $gdsdir $cell.gds]
-    }
-} msg]} {
-    puts stderr "gallery: $::errorInfo"
-    exit 1
-}
+krab::draw_gallery $kit $cells
 quit -noprompt
