@@ -546,7 +546,6 @@ proc krab::unit_array {unit_cell plan rows bulk type ring order} {
         }
     }
     set coly [dict create]
-    set bus_top [dict create]
     foreach key [lsort [dict keys $tracks]] {
         lassign $key net by
         set bx [dict get $tracks $key]
