@@ -24,9 +24,9 @@ MAGIC := magic -dnull -noconsole
 # The CI budget is read from the ci-step lines it prints.
 timed = t=$$(date +%s); ( $(2) ); rc=$$?; echo "ci-step $(1): $$(( $$(date +%s) - t )) s"; exit $$rc
 
-# Galleries, then sign-off
+# Galleries, the kit's LVS, then sign-off
 .PHONY: all gallery galleries benches tests test signoff clean
-all: galleries signoff
+all: galleries lvs-kit-sg13g2 signoff
 
 # Rebuild the gallery from nothing, so no file of an older run is signed off.
 gallery:

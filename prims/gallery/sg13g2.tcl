@@ -35,7 +35,7 @@ lappend cells \
 
 # Latch-up reach of tall cells
 # A tap stripe between two rows of tall units, tap columns beside units taller than the ring reaches,
-# and the widest unit that the columns keep in reach (39.34 um; 40.14 um is refused).
+# and a unit as wide as the columns reach, 39.34 um.
 lappend cells \
     nfet_mirror_tall_rows2     {krab::mirror sg13g2 nfet_mirror_tall_rows2 -device nmos -w 25 -l 4 -nf 2 -ratio 1:3 -units 2 -pattern centroid -rows 2} \
     pfet_mirror_tall_rows2     {krab::mirror sg13g2 pfet_mirror_tall_rows2 -device pmos -w 40 -l 2 -nf 2 -ratio 1:3 -units 2 -pattern centroid -rows 2} \

@@ -8,7 +8,7 @@ not met yet is listed in signoff/pending.
 
 ## The two commands
 
-    make         builds every gallery (layouts, GDS, schematics, netlists) and runs the sign-off
+    make         builds every gallery (layouts, GDS, schematics, netlists), runs the SG13G2 kit's LVS and the sign-off
     make test    runs the project's own tests, then the sign-off of every configuration
 
 While you work, these targets run one part:

@@ -194,7 +194,8 @@ The device's gate pads are joined on metal1, and its sources and drains on metal
 several of each. The ring keeps `tap_space` from everything the device and its wiring draw. A box
 smaller than that fails on `-box` with the size it needs. For the smallest nfet it is 1.27 um by
 1.53 um on SKY130 (`-w 0.42 -l 0.15 -nf 1`, test case guardring_box_min, `make tests`) and 1.53 um
-by 1.45 um on SG13G2 (`-w 0.15 -l 0.13 -nf 1`, gallery cell guard_ring_min). The generator measures
+by 1.45 um on SG13G2 (`-w 0.15 -l 0.13 -nf 1`, test case guardring_box_min_sg13g2, `make tests`
+at commit 2abf466). The generator measures
 the device before it draws, without writing the build. A stripe that is the only one of its net, as
 in a unit of one finger, is lengthened downwards to the kit's metal1 area rule (`m1_area`), which
 the short stripes of a narrow SG13G2 unit do not meet alone.
@@ -205,8 +206,8 @@ centres the device and fails on `-box` when any of its outline lies beyond that 
 happens in a box much larger than the device, or with a device more than about twice the distance
 wide. For the nfet and pfet of `-w 2 -l 1 -nf 3`, a square box of 29.5 um on SKY130 and of 39.8 um
 on SG13G2 is the largest that builds, and one grid step more fails (on SKY130 test case
-guardring_reach_edge, `make tests` at commit 8d50d17; on SG13G2 a scan of the box in steps of
-0.05 um at commit ea997de). Both kits' galleries sign off these rings (guard_ring_reach_edge,
+guardring_reach_edge, `make tests` at commit 8d50d17; on SG13G2 test case
+guardring_reach_edge_sg13g2, `make tests` at commit 2abf466). Both kits' galleries sign off these rings (guard_ring_reach_edge,
 guard_ring_n_reach_edge).
 
     krab::guardring sky130 guard_ring -type p -box {0 0 10 6} -net VSS -device nmos -w 2 -l 1 -nf 3
@@ -363,9 +364,10 @@ prims_latchup_beside_refused holds the limit of the stripes beside a row with un
 
 SG13G2 has no step 3, so there a unit that the ring does not reach from above and below must be at
 most as wide as the columns reach. A column's contact centre lies 0.48 um from the unit, so that is
-39.34 um. With `-w 40 -nf 8`, a unit is 39.34 um wide at `-l 4.5`, which is drawn with columns
-(gallery cell nfet_pair_tap_columns_reach_edge), and 40.14 um at `-l 4.6`, which is refused
-(a run of the pair generator at commit ea997de).
+39.34 um. With `-w 40 -nf 2`, a unit is 39.34 um wide at `-l 19.14`, which is drawn with columns,
+and 39.36 um at `-l 19.15`, which is refused (test case prims_latchup_refused_sg13g2, `make tests`
+at commit 2abf466). The gallery signs off a unit of that width with eight fingers, `-w 40 -l 4.5
+-nf 8` (cell nfet_pair_tap_columns_reach_edge).
 
 The generator lays the rows out before it removes the cell's files of an earlier run, so a refusal
 leaves them as they were.
