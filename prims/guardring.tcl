@@ -1,5 +1,11 @@
 # Guard ring
-source [file join [file dirname [file normalize [info script]]] lib.tcl]
+source [file join [file dirname [file normalize [info script]]] kit.tcl]
+source [file join [file dirname [file normalize [info script]]] options.tcl]
+source [file join [file dirname [file normalize [info script]]] geometry.tcl]
+source [file join [file dirname [file normalize [info script]]] magic.tcl]
+source [file join [file dirname [file normalize [info script]]] unit.tcl]
+source [file join [file dirname [file normalize [info script]]] ring.tcl]
+source [file join [file dirname [file normalize [info script]]] outputs.tcl]
 
 proc krab::guardring {kit cell args} {
     krab::kit::use $kit

@@ -1,5 +1,12 @@
 # Matched pair
-source [file join [file dirname [file normalize [info script]]] lib.tcl]
+source [file join [file dirname [file normalize [info script]]] kit.tcl]
+source [file join [file dirname [file normalize [info script]]] options.tcl]
+source [file join [file dirname [file normalize [info script]]] patterns.tcl]
+source [file join [file dirname [file normalize [info script]]] magic.tcl]
+source [file join [file dirname [file normalize [info script]]] unit.tcl]
+source [file join [file dirname [file normalize [info script]]] plan.tcl]
+source [file join [file dirname [file normalize [info script]]] array.tcl]
+source [file join [file dirname [file normalize [info script]]] outputs.tcl]
 
 proc krab::pair {kit cell args} {
     krab::kit::use $kit

@@ -334,7 +334,7 @@ krab::test::case draw_outcome_lines {
 krab::test::case draw_outcome_garbled_fails {
     krab::test::draw::fails {outcome {drawn 0 0 wide 5}} "the outcome holds a line that is not understood: 'drawn 0 0 wide 5'"
     krab::test::draw::fails {outcome {}} "the outcome holds a line that is not understood: ''"
-    krab::test::draw::fails {outcome {broken no lib.tcl}} "Magic could not load the generators: no lib.tcl"
+    krab::test::draw::fails {outcome {broken no kit.tcl}} "Magic could not load the generators: no kit.tcl"
 }
 
 # Remove the scratch folder

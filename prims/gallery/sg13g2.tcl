@@ -1,6 +1,6 @@
 # SG13G2 gallery
 set prims [file dirname [file dirname [file normalize [info script]]]]
-foreach g {guardring mirror pair} { source [file join $prims $g.tcl] }
+foreach g {guardring mirror pair gallery/draw_gallery} { source [file join $prims $g.tcl] }
 set kit sg13g2
 
 # One cell per primitive

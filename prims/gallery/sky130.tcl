@@ -1,6 +1,6 @@
 # SKY130 gallery
 set prims [file dirname [file dirname [file normalize [info script]]]]
-foreach g {guardring mirror pair} { source [file join $prims $g.tcl] }
+foreach g {guardring mirror pair gallery/draw_gallery} { source [file join $prims $g.tcl] }
 set kit sky130
 
 # One cell per primitive

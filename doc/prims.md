@@ -19,15 +19,16 @@ You run the generators inside Magic with the kit's tech loaded, with `PDK_ROOT` 
 
 One Magic holds one tech, so a script draws on one kit.
 
-In your script, source the generator files (each one sources prims/lib.tcl and prims/xschem.tcl)
-and call a generator with the kit first, then the cell name, then options:
+In your script, source the generator files (each one sources the library files it uses, listed in
+section "Inside the library") and call a generator with the kit first, then the cell name, then
+options:
 
     foreach g {guardring mirror pair} { source prims/$g.tcl }
     set krab::build build/scratch
     set r [krab::mirror sky130 my_mirror -device nmos -w 2 -l 1 -ratio 1:2]
 
 Setting `krab::build` is optional (the default is build/ in the repository). Set it after the
-last `source`, because sourcing prims/lib.tcl again resets it. Below, BUILD stands for it.
+last `source`, because sourcing prims/kit.tcl again resets it. Below, BUILD stands for it.
 
 The kit is `sky130` or `sg13g2`. Another name fails with a message that names both, and a kit
 fails when Magic has another tech loaded. The same call draws on either kit, with a device role,
@@ -431,6 +432,34 @@ These other patterns fail too, with a message on `-pattern` or `-rows`:
 
 Explicit rows are your own arrangement. The generator draws them as written, checks only their
 letters and counts, not their centroids, and ignores `-rows`.
+
+## Inside the library
+
+Each generator is one file, prims/NAME.tcl, that sources the library files it uses and defines
+`krab::NAME`. The library files are split by concern, and each sources the files it needs
+itself, so you can source any one of them alone. Sourcing a file twice defines the same
+procedures again and resets `krab::build` and the current kit, as a new generator source does.
+
+| file | what it holds | used by |
+|---|---|---|
+| prims/kit.tcl | the output root `krab::build`, the kit argument and the calls into the current adapter (`krab::kit::use`, `rule`, `mos`, `roles`, `layer`, `get`, `call`, `symdir`) | every other file |
+| prims/kit/sky130.tcl, prims/kit/sg13g2.tcl | the kit adapters (section "Kit adapter"), sourced by `krab::kit::use` | kit.tcl |
+| prims/geometry.tcl | numbers on the grid (`fmt`, `gsnap`, `ongrid`) and rectangles (`grow`, `pieces`, `covered`) | guardring, and the files below |
+| prims/options.tcl | option parsing and checking (`options`, `peek`), the cell name check | mirror, pair, guardring |
+| prims/magic.tcl | drawing in um (`i`, `paint`, `label`), a new edit cell, saving a .mag, reading a .mag's rectangles (`mag_rects`) | mirror, pair, guardring |
+| prims/unit.tcl | the unit device: drawing and reading it back (`mos_unit`, `measure_unit`), the gate contact and row length refusals, its schematic devices (`unit_devices`) | mirror, pair, guardring |
+| prims/ring.tcl | the closed tap ring (`ring`) and the reach of its contacts (`ring_reach`) | guardring, plan.tcl, array.tcl |
+| prims/plan.tcl | the array plan: units, buses, columns and taps in um before anything is drawn, and the latch-up reach test (`plan_taps`, `array_plan`, `plan_in_reach`) | mirror, pair |
+| prims/array.tcl | drawing and wiring the planned rows of units with their ring and taps (`unit_array`) | mirror, pair |
+| prims/patterns.tcl | the unit patterns: interdigitated, common-centroid rows and their search, explicit rows (`pattern_rows`) | mirror, pair |
+| prims/outputs.tcl | saving the cell, writing its symbol and schematic (`finish`), removing an earlier run's files | mirror, pair, guardring |
+| prims/xschem.tcl | the xschem symbol and schematic writer and reader | outputs.tcl, the tests |
+| prims/gallery/draw_gallery.tcl | drawing a gallery's cells and writing their GDS (`draw_gallery`) | the gallery scripts |
+
+When you add a generator, you write prims/NAME.tcl with the kit as its first argument, source the
+library files it calls, and add a procedure to the library file of its concern only when a second
+generator needs it too. A rule value or a layer of a kit goes into both adapters, never into a
+library file. No Tcl file under prims/ is over 500 lines.
 
 ## Symbol and schematic
 
