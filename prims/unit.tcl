@@ -36,7 +36,10 @@ proc krab::mos_unit {role w l nf magdir} {
         krab::save_cell $name $magdir
         load $here
     }
-    addpath $magdir
+
+    # Add the folder to Magic's search path once
+    # Magic appends a folder again on every addpath, so the path would grow by one entry a unit.
+    if {$magdir ni [path search]} { addpath $magdir }
 
     # Read its metal1 and outline
     set unit_layers [krab::kit::get unit_layers]
@@ -91,7 +94,12 @@ proc krab::measure_unit {kit role w l nf} {
         return [krab::mos_unit $role $w $l $nf $magdir]
     }
     set known [expr {[cellname list exists $name] ni {0 ""}}]
-    close [file tempfile scratch krab_unit]
+
+    # Measure in this process's own folder
+    # The folder is named by the process id, so two runs at once never share one, and a folder
+    # left by an ended process of the same id is cleared first.
+    set tmp [expr {[info exists ::env(TMPDIR)] && $::env(TMPDIR) ne "" ? $::env(TMPDIR) : "/tmp"}]
+    set scratch [file join $tmp krab_unit_[pid]]
     file delete -force $scratch
     file mkdir $scratch
     set rc [catch {krab::mos_unit $role $w $l $nf $scratch} u opts]
