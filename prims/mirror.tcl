@@ -51,7 +51,7 @@ proc krab::mirror {kit cell args} {
     }
 
     # Lay out the pattern
-    set letter_rows [krab::pattern_rows $pattern $counts $rows]
+    set letter_rows [krab::pattern_rows $pattern $counts $rows $units]
     set branches [llength $counts]
     set gate [expr {$diode ? "D0" : "G"}]
 

@@ -38,7 +38,7 @@ proc krab::pair {kit cell args} {
 
     # Lay out the pattern
     set counts [list $units [expr {$ratio * $units}]]
-    set letter_rows [krab::pattern_rows $pattern $counts $rows]
+    set letter_rows [krab::pattern_rows $pattern $counts $rows $units]
     set finger_space [krab::kit::rule unit_space]
 
     # Name the nets of devices A and B

@@ -1,4 +1,5 @@
 # Unit patterns
+namespace eval krab {}
 
 # Letter of branch i
 proc krab::letter {i} { return [format %c [expr {65 + $i}]] }
@@ -152,9 +153,36 @@ proc krab::centroid_row {counts steps} {
     return ""
 }
 
+# Remedy of a centroid refusal
+# Every refusal has an odd count, so -units is odd and at most 15, and the next -units up is
+# even and gives even counts, which always centre. One row is offered where its rules and the search allow,
+# and the interdigitated pattern last, as it is not common-centroid.
+proc krab::centroid_remedy {counts rows units steps} {
+    set remedies {}
+
+    # Try one row
+    if {$rows == 2 && ![catch {krab::pattern_rows centroid $counts 1 $units $steps}]} {
+        lappend remedies "-rows 1"
+    }
+
+    # Take the next even -units
+    set even_units [expr {$units + 1}]
+    set even_counts [lmap count $counts {expr {$count / $units * $even_units}}]
+    lappend remedies "-units $even_units (unit counts [join $even_counts {, }])"
+
+    # Fall back to interdigitated
+    if {$rows == 2} {
+        lappend remedies "-pattern interdigitated -rows 1 (not common-centroid)"
+    } else {
+        lappend remedies "-pattern interdigitated (not common-centroid)"
+    }
+    return "Each of these gives a pattern: [join $remedies {; }]."
+}
+
 # Rows of letters for a pattern
-# The search for a centroid row stops after the given steps.
-proc krab::pattern_rows {pattern counts rows {steps 200000}} {
+# UNITS is the -units that the counts were made with, which a refusal's remedy names. The search
+# for a centroid row stops after the given steps.
+proc krab::pattern_rows {pattern counts rows {units 1} {steps 200000}} {
     set n [llength $counts]
     switch -- $pattern {
         interdigitated {
@@ -179,7 +207,7 @@ proc krab::pattern_rows {pattern counts rows {steps 200000}} {
             # A branch centred between the rows has as many units in each, so its count is even.
             if {$rows == 2} {
                 if {[llength $odd]} {
-                    error "option -pattern: a common-centroid pattern in two rows (-rows 2) needs an even unit count in every branch, as a branch is centred between the rows only with as many units in each. No such pattern exists for $given, where [krab::branches $odd] [expr {[llength $odd] > 1 ? {are} : {is}}] odd."
+                    error "option -pattern: a common-centroid pattern in two rows (-rows 2) needs an even unit count in every branch, as a branch is centred between the rows only with as many units in each. No such pattern exists for $given, where [krab::branches $odd] [expr {[llength $odd] > 1 ? {are} : {is}}] odd. [krab::centroid_remedy $counts $rows $units $steps]"
                 }
                 set first_row [krab::interleave $half]
                 return [list $first_row [string reverse $first_row]]
@@ -188,10 +216,10 @@ proc krab::pattern_rows {pattern counts rows {steps 200000}} {
             # Check the one-row rules
             # A branch of odd count is centred only in a row of odd length, and a single unit only on the centre.
             if {[llength $odd] % 2 == 0 && [llength $odd]} {
-                error "option -pattern: a common-centroid row needs an odd number of branches of odd unit count, or none, as a branch of odd count is centred only in a row of odd length. No such row exists for $given, where [krab::branches $odd] are odd."
+                error "option -pattern: a common-centroid row needs an odd number of branches of odd unit count, or none, as a branch of odd count is centred only in a row of odd length. No such row exists for $given, where [krab::branches $odd] are odd. [krab::centroid_remedy $counts $rows $units $steps]"
             }
             if {[llength $single] > 1} {
-                error "option -pattern: a common-centroid row allows at most one branch of a single unit, as that unit must sit on the centre. No such row exists for $given, where [krab::branches $single] have one unit."
+                error "option -pattern: a common-centroid row allows at most one branch of a single unit, as that unit must sit on the centre. No such row exists for $given, where [krab::branches $single] have one unit. [krab::centroid_remedy $counts $rows $units $steps]"
             }
 
             # Make one palindrome row
@@ -204,7 +232,7 @@ proc krab::pattern_rows {pattern counts rows {steps 200000}} {
             # Search a centred row
             set row [krab::centroid_row $counts $steps]
             if {$row eq ""} {
-                error "option -pattern: no centred common-centroid row was found within the bound of $steps search steps for $given. Counts with at most one odd branch always give one, for example with -units 2."
+                error "option -pattern: no centred common-centroid row was found within the bound of $steps search steps for $given. [krab::centroid_remedy $counts $rows $units $steps]"
             }
             return [list $row]
         }
