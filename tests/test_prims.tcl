@@ -878,15 +878,70 @@ krab::test::case mirror_centroid_1_1_1_units3_one_row {
 # Centroid rule refusals of the generators
 krab::test::case pair_centroid_two_odd_refused {
     krab::test::prims::fails_clean bad_p [list krab::pair $krab::test::prims::kit bad_p -units 1 -ratio 3] \
-        "option -pattern: a common-centroid row needs an odd number of branches of odd unit count*unit counts 1, 3 (from -ratio and -units), where branches A and B are odd."
+        "option -pattern: a common-centroid row needs an odd number of branches of odd unit count*unit counts 1, 3 (from -ratio and -units), where branches A and B are odd. Each of these gives a pattern: -units 2 (unit counts 2, 6); -pattern interdigitated (not common-centroid)."
 }
 krab::test::case pair_centroid_rows2_odd_refused {
     krab::test::prims::fails_clean bad_p [list krab::pair $krab::test::prims::kit bad_p -units 1 -ratio 2 -rows 2] \
-        "option -pattern: a common-centroid pattern in two rows (-rows 2) needs an even unit count*unit counts 1, 2 (from -ratio and -units), where branch A is odd."
+        "option -pattern: a common-centroid pattern in two rows (-rows 2) needs an even unit count*unit counts 1, 2 (from -ratio and -units), where branch A is odd. Each of these gives a pattern: -rows 1; -units 2 (unit counts 2, 4); -pattern interdigitated -rows 1 (not common-centroid)."
 }
 krab::test::case mirror_centroid_two_single_refused {
     krab::test::prims::fails_clean bad_m [list krab::mirror $krab::test::prims::kit bad_m -ratio 1:1:3 -units 1 -pattern centroid] \
-        "option -pattern: a common-centroid row allows at most one branch of a single unit*where branches A and B have one unit."
+        "option -pattern: a common-centroid row allows at most one branch of a single unit*where branches A and B have one unit. Each of these gives a pattern: -units 2 (unit counts 2, 2, 6); -pattern interdigitated (not common-centroid)."
+}
+
+# Remedies of the centroid refusals
+# Each remedy is read from the refusal's message and drawn in place of the refused options.
+
+# Remedies named by a refusal
+# Returns a list of option lists. A message without the remedy sentence fails.
+proc krab::test::prims::remedies {message} {
+    if {![regexp {Each of these gives a pattern: (.*)\.$} $message -> text]} {
+        error "no remedy in the message: $message"
+    }
+    set out {}
+    foreach remedy [split $text ";"] {
+        regsub {\s*\([^)]*\)\s*$} [string trim $remedy] {} options
+        if {![regexp {^(-[a-z]+ \S+)( -[a-z]+ \S+)*$} $options]} { error "remedy '$remedy' is not a list of options" }
+        lappend out $options
+    }
+    return $out
+}
+
+# Call with options replaced
+proc krab::test::prims::with_options {call cell options} {
+    set head [list [lindex $call 0] [lindex $call 1] $cell]
+    set given [lrange $call 3 end]
+    foreach {option value} $options { dict set given $option $value }
+    return [concat $head $given]
+}
+
+krab::test::case prims_centroid_remedies_draw {
+    set kit $krab::test::prims::kit
+    set drawn 0
+    foreach call [list \
+        [list krab::pair $kit bad_p -units 1 -ratio 3] \
+        [list krab::pair $kit bad_p -units 1 -ratio 2 -rows 2] \
+        [list krab::mirror $kit bad_m -ratio 1:1:3 -units 1 -pattern centroid] \
+        [list krab::mirror $kit bad_m -ratio 1:2 -units 3 -pattern centroid -rows 2] \
+    ] {
+        set message [krab::test::prims::fails_clean [lindex $call 2] $call "option -pattern:*"]
+        set remedies [krab::test::prims::remedies $message]
+        krab::test::check {[llength $remedies] >= 2} "[lrange $call 3 end]: [llength $remedies] remedies in: $message"
+        set k 0
+        foreach options $remedies {
+            set cell remedy_[incr k]_[lindex $call 2]
+            set fixed [krab::test::prims::with_options $call $cell $options]
+            if {[catch {uplevel #0 $fixed} r]} { error "[lrange $call 3 end]: the remedy '$options' does not draw: $r" }
+            set mag [krab::test::prims::magfile $cell]
+            krab::test::check {[file exists $mag]} "[lrange $call 3 end]: the remedy '$options' wrote no $mag"
+            incr drawn
+        }
+    }
+    puts "# centroid remedies: $drawn drawn"
+}
+krab::test::once prims_centroid_remedies_garbled_fail {
+    krab::test::expect_error {krab::test::prims::remedies "option -pattern: no such row."} "no remedy in the message*"
+    krab::test::expect_error {krab::test::prims::remedies "option -pattern: x. Each of these gives a pattern: units 2."} "*is not a list of options"
 }
 
 # Branches off the centre of letter rows
@@ -975,26 +1030,26 @@ krab::test::once pattern_centroid_three_odd_drawn {
 }
 krab::test::once pattern_centroid_two_odd_refused {
     krab::test::expect_error {krab::pattern_rows centroid {1 3} 1} \
-        "option -pattern: a common-centroid row needs an odd number of branches of odd unit count, or none, as a branch of odd count is centred only in a row of odd length. No such row exists for unit counts 1, 3 (from -ratio and -units), where branches A and B are odd."
-    krab::test::expect_error {krab::pattern_rows centroid {3 2 5 3 3} 1} "*where branches A, C, D and E are odd."
+        "option -pattern: a common-centroid row needs an odd number of branches of odd unit count, or none, as a branch of odd count is centred only in a row of odd length. No such row exists for unit counts 1, 3 (from -ratio and -units), where branches A and B are odd. Each of these gives a pattern: -units 2 (unit counts 2, 6); -pattern interdigitated (not common-centroid)."
+    krab::test::expect_error {krab::pattern_rows centroid {3 2 5 3 3} 1} "*where branches A, C, D and E are odd. Each of these*"
 }
 krab::test::once pattern_centroid_two_single_refused {
     krab::test::expect_error {krab::pattern_rows centroid {1 3 1} 1} \
-        "option -pattern: a common-centroid row allows at most one branch of a single unit, as that unit must sit on the centre. No such row exists for unit counts 1, 3, 1 (from -ratio and -units), where branches A and C have one unit."
+        "option -pattern: a common-centroid row allows at most one branch of a single unit, as that unit must sit on the centre. No such row exists for unit counts 1, 3, 1 (from -ratio and -units), where branches A and C have one unit. Each of these gives a pattern: -units 2 (unit counts 2, 6, 2); -pattern interdigitated (not common-centroid)."
 }
 krab::test::once pattern_centroid_rows2_odd_refused {
     krab::test::expect_error {krab::pattern_rows centroid {2 3} 2} \
-        "option -pattern: a common-centroid pattern in two rows (-rows 2) needs an even unit count in every branch, as a branch is centred between the rows only with as many units in each. No such pattern exists for unit counts 2, 3 (from -ratio and -units), where branch B is odd."
-    krab::test::expect_error {krab::pattern_rows centroid {3 3 1} 2} "*where branches A, B and C are odd."
+        "option -pattern: a common-centroid pattern in two rows (-rows 2) needs an even unit count in every branch, as a branch is centred between the rows only with as many units in each. No such pattern exists for unit counts 2, 3 (from -ratio and -units), where branch B is odd. Each of these gives a pattern: -rows 1; -units 2 (unit counts 4, 6); -pattern interdigitated -rows 1 (not common-centroid)."
+    krab::test::expect_error {krab::pattern_rows centroid {3 3 1} 2} "*where branches A, B and C are odd. Each of these*"
 }
 
 # Search bound
 # Counts 3, 3, 1 take 32 steps, so 31 steps are one short.
 krab::test::once pattern_centroid_search_bound {
-    set have [krab::pattern_rows centroid {3 3 1} 1 32]
+    set have [krab::pattern_rows centroid {3 3 1} 1 1 32]
     krab::test::check {$have eq {ABBCAAB}} "counts 3, 3, 1 in 32 steps give [list $have]"
-    krab::test::expect_error {krab::pattern_rows centroid {3 3 1} 1 31} \
-        "option -pattern: no centred common-centroid row was found within the bound of 31 search steps for unit counts 3, 3, 1 (from -ratio and -units). Counts with at most one odd branch always give one, for example with -units 2."
+    krab::test::expect_error {krab::pattern_rows centroid {3 3 1} 1 1 31} \
+        "option -pattern: no centred common-centroid row was found within the bound of 31 search steps for unit counts 3, 3, 1 (from -ratio and -units). Each of these gives a pattern: -units 2 (unit counts 6, 6, 2); -pattern interdigitated (not common-centroid)."
 }
 
 # Every list of 2 to 4 branches of 1 to 7 units
@@ -1009,7 +1064,7 @@ proc krab::test::prims::count_lists {branches most} {
     return $out
 }
 krab::test::once pattern_centroid_sweep {
-    set tally [dict create drawn 0 searched 0 rule 0 bound 0]
+    set tally [dict create drawn 0 searched 0 rule 0 bound 0 remedies 0]
     set misses {}
     foreach branches {2 3 4} {
         foreach counts [krab::test::prims::count_lists $branches 7] {
@@ -1030,6 +1085,25 @@ krab::test::once pattern_centroid_sweep {
                     krab::test::check {$failed && [string match $rule $have]} \
                         "counts $counts in $rows rows: expected the refusal $rule, got [list $have]"
                     dict incr tally rule
+
+                    # Check the remedies give a pattern
+                    foreach options [krab::test::prims::remedies $have] {
+                        set remedy_counts $counts
+                        set remedy_rows $rows
+                        set remedy_pattern centroid
+                        foreach {option value} $options {
+                            switch -- $option {
+                                -units { set remedy_counts [lmap count $counts {expr {$count * $value}}] }
+                                -rows { set remedy_rows $value }
+                                -pattern { set remedy_pattern $value }
+                                default { error "counts $counts in $rows rows: unknown remedy option $option" }
+                            }
+                        }
+                        if {[catch {krab::pattern_rows $remedy_pattern $remedy_counts $remedy_rows} remedy_have]} {
+                            error "counts $counts in $rows rows: the remedy '$options' gives no pattern: $remedy_have"
+                        }
+                        dict incr tally remedies
+                    }
                 } elseif {$failed} {
                     krab::test::check {[string match "*no centred common-centroid row was found within the bound*" $have]} \
                         "counts $counts in $rows rows: refused with [list $have]"
@@ -1045,7 +1119,7 @@ krab::test::once pattern_centroid_sweep {
             }
         }
     }
-    puts "# centroid sweep: [dict get $tally drawn] drawn centred ([dict get $tally searched] of them searched rows), [dict get $tally rule] refused by a rule, [dict get $tally bound] not found within the bound"
+    puts "# centroid sweep: [dict get $tally drawn] drawn centred ([dict get $tally searched] of them searched rows), [dict get $tally rule] refused by a rule with [dict get $tally remedies] remedies that give a pattern, [dict get $tally bound] not found within the bound"
     krab::test::check {![llength $misses]} "not found within the bound: $misses"
 }
 
@@ -1330,6 +1404,68 @@ krab::test::case prims_same_bytes_second_process {
     puts "# same bytes in two runs: [join $compared {, }]"
 }
 
+# Unit measurement in two runs at once
+# Both runs measure the same units, new to their build folders, at the same time and with one
+# TMPDIR. Each must measure every unit, and neither may leave a file in TMPDIR or its build.
+krab::test::case prims_measure_unit_two_runs_at_once {
+    set magic [auto_execok magic]
+    krab::test::check {$magic ne ""} "magic is not on PATH: the two runs cannot be made"
+    set rc [file join $::env(PDK_ROOT) [krab::test::prims::adapter pdk] libs.tech magic [krab::test::prims::adapter tech].magicrc]
+    set base [file join $krab::test::prims::tmp two_runs]
+    file delete -force $base
+    set shared_tmp [file join $base tmp]
+    file mkdir $shared_tmp
+    set count 12
+
+    # Write one script per run
+    set pipes {}
+    foreach run {1 2} {
+        set build [file join $base build_$run]
+        set script [file join $base run_$run.tcl]
+        set f [open $script w]
+        puts $f "foreach g {guardring mirror pair} { source [list [file join $krab::test::prims::root prims]]/\$g.tcl }"
+        puts $f "set krab::build [list $build]"
+        puts $f "krab::kit::use $krab::test::prims::kit"
+        puts $f "if {\[catch {"
+        puts $f "    for {set k 0} {\$k < $count} {incr k} {"
+        puts $f "        set w \[krab::fmt \[expr {1 + 0.1 * \$k}\]\]"
+        puts $f "        set u \[krab::measure_unit $krab::test::prims::kit nmos \$w 1 2\]"
+        puts $f "        puts \"MEASURED \$w \[dict get \$u bbox\]\""
+        puts $f "    }"
+        puts $f "} msg\]} { puts \"RUN_ERROR \$msg\"; exit 1 }"
+        puts $f "puts RUN_DONE"
+        puts $f "quit -noprompt"
+        close $f
+        lappend pipes [open |[list env TMPDIR=$shared_tmp {*}$magic -dnull -noconsole -rcfile $rc $script < /dev/null 2>@1] r]
+    }
+
+    # Read both runs
+    set outputs {}
+    foreach pipe $pipes {
+        set out [read $pipe]
+        if {[catch {close $pipe} msg]} { append out "\n(exit: $msg)" }
+        lappend outputs $out
+    }
+    set run 0
+    foreach out $outputs {
+        incr run
+        krab::test::check {[string match *RUN_DONE* $out]} "run $run did not finish: [string range $out end-600 end]"
+        set measured [regexp -all -line {^MEASURED } $out]
+        krab::test::check {$measured == $count} "run $run measured $measured units, not $count"
+    }
+    set lines [lmap out $outputs {join [regexp -all -inline -line {^MEASURED .*$} $out] \n}]
+    krab::test::check {[lindex $lines 0] eq [lindex $lines 1]} "the two runs measured different units"
+
+    # Check nothing is left
+    set left [glob -nocomplain -directory $shared_tmp *]
+    krab::test::check {![llength $left]} "TMPDIR holds after the runs: $left"
+    foreach run {1 2} {
+        set files [krab::test::prims::listing [file join $base build_$run]]
+        krab::test::check {![llength $files]} "run $run wrote into its build: $files"
+    }
+    puts "# two runs at once: $count units each, the same figures, nothing left in TMPDIR or either build"
+}
+
 # Same call twice in one session
 # The second call rewrites guard_ring's files. It may fail, but never returns without its files.
 krab::test::case prims_same_bytes_same_session {
@@ -1386,7 +1522,8 @@ proc krab::test::prims::uncovered {ivs a b} {
 
 # Check one closed ring
 # A .mag gives a contact area a type of its own, so a tap is its diffusion and contact together.
-# With INNER, rectangles wholly inside it are left out and one across its edge is an error.
+# With INNER, metal1 rectangles wholly inside it are the device's wiring and are left out. A
+# rectangle of another layer wholly inside it, or one of any layer across its edge, is an error.
 proc krab::test::prims::closed_ring {file layers box width {inner {}}} {
     if {![file readable $file]} { error "closed_ring: no file $file" }
     set rects {}
@@ -1396,7 +1533,10 @@ proc krab::test::prims::closed_ring {file layers box width {inner {}}} {
             if {[llength $inner] == 4} {
                 lassign $inner ix1 iy1 ix2 iy2
                 lassign $r rx1 ry1 rx2 ry2
-                if {$rx1 >= $ix1 - 1e-9 && $ry1 >= $iy1 - 1e-9 && $rx2 <= $ix2 + 1e-9 && $ry2 <= $iy2 + 1e-9} continue
+                if {$rx1 >= $ix1 - 1e-9 && $ry1 >= $iy1 - 1e-9 && $rx2 <= $ix2 + 1e-9 && $ry2 <= $iy2 + 1e-9} {
+                    if {$l eq "metal1"} continue
+                    error "closed_ring: $l rectangle {$r} lies inside the box {$inner}, where only the device's metal1 wiring may be"
+                }
                 if {$rx1 < $ix2 - 1e-9 && $rx2 > $ix1 + 1e-9 && $ry1 < $iy2 - 1e-9 && $ry2 > $iy1 + 1e-9} {
                     error "closed_ring: $l rectangle {$r} crosses the edge of the box {$inner}"
                 }
@@ -1542,6 +1682,11 @@ krab::test::once prims_closed_ring_check_cases {
         "*metal1 is in 2 pieces*"
     krab::test::expect_error {krab::test::prims::closed_ring [file join $d ring_device_across.mag] metal1 $box 0.5 $inner} \
         "*crosses the edge of the box*"
+    # a tap piece inside the box is no wiring of the device, and fails
+    krab::test::expect_error {krab::test::prims::closed_ring [file join $d ring_inner_tap.mag] psubdiff $box 0.5} \
+        "*psubdiff is in 2 pieces*"
+    krab::test::expect_error {krab::test::prims::closed_ring [file join $d ring_inner_tap.mag] psubdiff $box 0.5 $inner} \
+        "*psubdiff rectangle * lies inside the box*"
 }
 
 # Route grid
