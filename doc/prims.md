@@ -403,6 +403,19 @@ So a pair with `-units 1 -ratio 3` (counts 1 and 3) is refused in one row and in
 with `-ratio 1:1:3 -units 1` is refused because A and B each have a single unit. With `-units 2`
 every count of a mirror or a pair is even, and both forms always draw it.
 
+Each refusal ends with the options that give a pattern for the same ratio, in this order:
+
+| remedy | named when | why it gives a pattern |
+|---|---|---|
+| `-rows 1` | the refusal is for two rows, and one row of the same counts passes the rules and the search | one row admits one odd branch |
+| `-units U+1`, with the counts it gives | always | a refusal needs an odd count, so `-units` U is odd, and U+1 is even (at most 16), which makes every count even |
+| `-pattern interdigitated` (with `-rows 1` after a two-row refusal) | always | it draws any counts, though it is not common-centroid |
+
+For example `krab::pair sky130 p -units 1 -ratio 2 -rows 2` ends with "Each of these gives a
+pattern: -rows 1; -units 2 (unit counts 2, 4); -pattern interdigitated -rows 1 (not
+common-centroid)." A remedy passes the pattern rules. The row length and latch-up checks still
+apply to the cell it gives, and they name their own remedies.
+
 | odd counts among the branches | one row | two rows |
 |---|---|---|
 | none | palindrome | mirrored rows |
@@ -419,7 +432,8 @@ the fewest pairs lent by the branches that centre it, preferring pairs from bran
 many. A depth-first search places the block's units so that each branch's offsets from the centre
 sum to zero, trying the interleaved letter first at each place. It counts its steps and stops
 after 200000, so the same counts give the same row on every machine. When it finds no row within
-that bound, the generator fails on `-pattern` with a message that says so. Every list of 2 to 4
+that bound, the generator fails on `-pattern` with a message that says so and names the same
+remedies. Every list of 2 to 4
 branches of 1 to 7 units that the rules admit is drawn centred, as the document "The project's own
 tests", section The centroid sweep, shows.
 

@@ -51,7 +51,7 @@ its summary line.
 
 | file | what it checks | needs |
 |---|---|---|
-| tests/test_prims.tcl | krab::mirror, krab::pair and krab::guardring. Each bad option value (malformed, or one grid step of 0.005 um or one count past a limit, or -w and -l one step of 0.01 um, the device grid, past a limit or between two of its steps) fails naming the option and writes no file. The .mag reader takes its unit from the file's magscale line, in lambda or half lambda, and fails on a scale line it can't read. Units come out with gates of the w and l asked, from .mag files in both units. The random draw's sets with sizes off the device grid are refused naming -w or -l. The made-up kit nokit, a kit name in another case or with a character more, and the kit whose tech Magic has not loaded fail with a message that says so, and on SG13G2 a SKY130 role (pmos_lvt) is refused naming the roles nmos and pmos. A cell of the kit is in the kit's tech and uses the kit's symbol. Each role of the kit at its adapter's smallest w and l builds. A cell's ports agree in the returned dict, the .sym pins and the .mag port labels. Interdigitated and common-centroid mirrors of the same units have the same device count and width per branch, in the .mag and in the .sch. The branch centroids of a common-centroid cell, from the drawn unit instances, agree within 0.005 um. The centroid rows of krab::pattern_rows, without drawing, put every branch exactly on the centre (a check of the letter rows, itself tested on rows with one unit moved by one place). Each of the three centroid rules refuses its counts with its message, in the generators and in krab::pattern_rows, three odd branches in one row are drawn, and a search one step short of its need fails naming the bound. A sweep tries every list of 2 to 4 branches of 1 to 7 units (see below). The same arguments give the same bytes. Each guard ring is closed and in one piece, and a ring that encloses a device has that device in its schematic with its body on the ring's net. The smallest box for a device builds, one grid step less fails. The largest box that keeps a device within the ring's latch-up reach builds, one grid step more fails, for an nfet in a p ring and a pfet in an n ring. Short gates with several fingers, whose gate contacts the SKY130 kit draws below the stripes, are refused by the mirror and the pair, and on SG13G2, whose kit draws them on top, they build. A mirror and a pair whose row is exactly 1000 um long build, and one -l step of 0.01 um more is refused naming the row length and the bound, as is the random draw's pair of 6.2 mm. The longest of two unequal rows is judged, in both orders. Cell sizes and metal3 ports sit on the route grid. The kit's latch-up distance, less the distance from a tap's centre line to the edge of what Magic grows (half a 0.17 um contact on SKY130, half a ring_min tap on SG13G2), is the grow of Magic's ntap_reach and ptap_reach in the kit's tech, whose reader is itself tested on fixed lines with a repeat block, an unknown step and no grow. Every diffusion rectangle of the tall cells, of the cells one 0.01 um step of -w either side of the need for a stripe and for columns, of the cells one 0.01 um step of -l either side of the widest unit the columns reach, where stripes beside the row take over on SKY130, of the tallest nfet and pfet units the stripes beside a row reach (SKY130) or the ring alone reaches (SG13G2), read from the .mag and its unit instances, lies within that grow of a tap of the other type, and each cell has the stripes and columns expected. The reach check is tested just inside and one grid step past the reach, in the corner of a square, with two contacts in both orders and with none, and the instance reader on moved, mirrored, garbled, untransformed and missing instances. The planner's cover test is tested on a gap of one grid step and two covers in both orders. Units one grid step too wide for the columns, with fingers too tall for the stripes beside a row or for the ring, and units one 0.01 um step of -w too tall for those stripes (SKY130) or for the ring alone (SG13G2) are refused by the mirror and the pair, naming -w and the distance. Two pairs of the random draw with units too wide for the columns, whose stripes beside the row reach them, are refused for their row length and not for the latch-up distance. The unit of the first is drawn with counts that the row bound admits. | Magic with the kit's tech |
+| tests/test_prims.tcl | krab::mirror, krab::pair and krab::guardring. Each bad option value (malformed, or one grid step of 0.005 um or one count past a limit, or -w and -l one step of 0.01 um, the device grid, past a limit or between two of its steps) fails naming the option and writes no file. The .mag reader takes its unit from the file's magscale line, in lambda or half lambda, and fails on a scale line it can't read. Units come out with gates of the w and l asked, from .mag files in both units. The random draw's sets with sizes off the device grid are refused naming -w or -l. The made-up kit nokit, a kit name in another case or with a character more, and the kit whose tech Magic has not loaded fail with a message that says so, and on SG13G2 a SKY130 role (pmos_lvt) is refused naming the roles nmos and pmos. A cell of the kit is in the kit's tech and uses the kit's symbol. Each role of the kit at its adapter's smallest w and l builds. A cell's ports agree in the returned dict, the .sym pins and the .mag port labels. Interdigitated and common-centroid mirrors of the same units have the same device count and width per branch, in the .mag and in the .sch. The branch centroids of a common-centroid cell, from the drawn unit instances, agree within 0.005 um. The centroid rows of krab::pattern_rows, without drawing, put every branch exactly on the centre (a check of the letter rows, itself tested on rows with one unit moved by one place). Each of the three centroid rules refuses its counts with its message, in the generators and in krab::pattern_rows, three odd branches in one row are drawn, and a search one step short of its need fails naming the bound. Every refusal names its remedies, and each remedy that four refused generator calls name is taken from the message and drawn on the kit (prims_centroid_remedies_draw), while a message without remedies or with a garbled one fails. A sweep tries every list of 2 to 4 branches of 1 to 7 units (see below). The same arguments give the same bytes. Two Magic runs at once with one TMPDIR measure the same twelve new units alike and leave no file in TMPDIR or their build folders (prims_measure_unit_two_runs_at_once). Each guard ring is closed and in one piece, with no piece of its tap, contact or li layers inside its box (a fixed ring with a tap piece inside fails), and a ring that encloses a device has that device in its schematic with its body on the ring's net. The smallest box for a device builds, one grid step less fails. The largest box that keeps a device within the ring's latch-up reach builds, one grid step more fails, for an nfet in a p ring and a pfet in an n ring. Short gates with several fingers, whose gate contacts the SKY130 kit draws below the stripes, are refused by the mirror and the pair, and on SG13G2, whose kit draws them on top, they build. A mirror and a pair whose row is exactly 1000 um long build, and one -l step of 0.01 um more is refused naming the row length and the bound, as is the random draw's pair of 6.2 mm. The longest of two unequal rows is judged, in both orders. Cell sizes and metal3 ports sit on the route grid. The kit's latch-up distance, less the distance from a tap's centre line to the edge of what Magic grows (half a 0.17 um contact on SKY130, half a ring_min tap on SG13G2), is the grow of Magic's ntap_reach and ptap_reach in the kit's tech, whose reader is itself tested on fixed lines with a repeat block, an unknown step and no grow. Every diffusion rectangle of the tall cells, of the cells one 0.01 um step of -w either side of the need for a stripe and for columns, of the cells one 0.01 um step of -l either side of the widest unit the columns reach, where stripes beside the row take over on SKY130, of the tallest nfet and pfet units the stripes beside a row reach (SKY130) or the ring alone reaches (SG13G2), read from the .mag and its unit instances, lies within that grow of a tap of the other type, and each cell has the stripes and columns expected. The reach check is tested just inside and one grid step past the reach, in the corner of a square, with two contacts in both orders and with none, and the instance reader on moved, mirrored, garbled, untransformed and missing instances. The planner's cover test is tested on a gap of one grid step and two covers in both orders. Units one grid step too wide for the columns, with fingers too tall for the stripes beside a row or for the ring, and units one 0.01 um step of -w too tall for those stripes (SKY130) or for the ring alone (SG13G2) are refused by the mirror and the pair, naming -w and the distance. Two pairs of the random draw with units too wide for the columns, whose stripes beside the row reach them, are refused for their row length and not for the latch-up distance. The unit of the first is drawn with counts that the row bound admits. | Magic with the kit's tech |
 | tests/test_bus.tcl | the mirror's and the pair's `-bus` option: each value past its range is refused naming -bus, one track gives the default's bytes, and each track adds a via2 at each source and drain column, a route pitch apart, and four route pitches to the cell | Magic with the kit's tech |
 | tests/test_lvs_kit.tcl | checks/lvs_kit.py, the kit's KLayout LVS of the SG13G2 gallery, on copies of the built gallery (see the document "The kit's KLayout LVS", section Tests) | python3, the kit's LVS, the SG13G2 gallery built first |
 | tests/test_xschem.tcl | prims/xschem.tcl, which writes the primitives' symbols and schematics, and prims/netlist.sh, which netlists them and the benches. A stand-in xschem reaches the checks of netlist.sh that the real xschem never trips. | xschem, the kits' symbols under `$PDK_ROOT` |
@@ -89,7 +89,8 @@ needs no kit runs once, in the SKY130 run. The SG13G2 names carry the suffix `_s
 | prims_centroid_known_mag, prims_centroid_garbled_mag_fails, the `*_centroid_*` cases of drawn cells and of refused calls | yes | yes | Each kit has its copy of the fixed .mag, in its tech |
 | prims_unit_drawn_as_asked, the `prims_row_length_*` cases but the draw's, the `prims_same_bytes_*` cases, prims_second_build_folder | yes | yes | Each kit's sizes, pitches and second Magic |
 | prims_latchup_rule_is_magics, prims_latchup_tall_cells_in_reach, prims_latchup_edge_of_need, prims_latchup_refused | yes | yes | Each kit's templayers, tap layers and cells |
-| the `pattern_*` cases, prims_on_pitch_cases, prims_magic_grow_cases, prims_latchup_reach_check_cases, prims_latchup_flat_rects_cases, prims_latchup_covered_cases, prims_mag_scale_both_units, prims_mag_scale_garbled_fails, guardring_sch_devices_cases, prims_closed_ring_check_cases | yes | no | They call no generator and read fixed inputs only, so they run once |
+| prims_centroid_remedies_draw, prims_measure_unit_two_runs_at_once | yes | yes | Each kit's generators draw the remedies, and each kit's Magic measures the units |
+| the `pattern_*` cases, prims_centroid_remedies_garbled_fail, prims_on_pitch_cases, prims_magic_grow_cases, prims_latchup_reach_check_cases, prims_latchup_flat_rects_cases, prims_latchup_covered_cases, prims_mag_scale_both_units, prims_mag_scale_garbled_fails, guardring_sch_devices_cases, prims_closed_ring_check_cases | yes | no | They call no generator and read fixed inputs only, so they run once |
 | prims_short_gate_fingers_refused, prims_short_gate_edge_builds | yes | no | Only the SKY130 kit draws the gate contacts of short gates below the stripes |
 | the `draw_*` cases, prims_row_length_draw_refused | yes | no | The random draw and its regression sets are SKY130's |
 | prims_latchup_beside_refused | yes | no | The stripes beside a row contact li only, which SG13G2 has no layer for |
@@ -102,12 +103,13 @@ The case pattern_centroid_sweep calls krab::pattern_rows with `-pattern centroid
 document "Layout primitives: user guide", section Patterns, which lists are refused. A refused list
 must fail with its rule's message. An admitted list must give rows that centre every branch
 exactly, or fail as not found within the search bound, which the case counts and then fails on.
+Each remedy that a refusal names must give a pattern for its counts.
 
-| count lists | calls, in one row and in two | drawn centred | of them searched rows | refused by a rule | not found within the bound |
-|---|---|---|---|---|---|
-| 2793 | 5586 | 1500 | 702 | 4086 | 0 |
+| count lists | calls, in one row and in two | drawn centred | of them searched rows | refused by a rule | remedies named, each giving a pattern | not found within the bound |
+|---|---|---|---|---|---|---|
+| 2793 | 5586 | 1500 | 702 | 4086 | 9438 | 0 |
 
-Made by `KRAB_TESTS=test_prims.tcl make tests` at commit 1becb5c.
+Made by `KRAB_TESTS=test_prims.tcl make tests` at commit 00c835b.
 
 ## The multiplier check
 
