@@ -35,7 +35,8 @@ extraction, the benches and the faults of one configuration. Only a run whose la
 
 ## Layout
 
-    prims/            the generators (one per file, kit first), kit adapters in prims/kit/, xschem writer
+    prims/            the generators (one per file, kit first), the library files they source, kit adapters
+                      in prims/kit/, xschem writer
     prims/gallery/    one script per kit placing each primitive; `make gallery KIT=sky130|sg13g2`
     prims/draw/       the random draw of generator options; `make draw SEED=N`
     checks/           the project's own layout checks (checks/lvs_kit.py); `make lvs-kit KIT=sg13g2`
