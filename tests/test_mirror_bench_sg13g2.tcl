@@ -66,6 +66,17 @@ krab::test::case mirror_bench_sg13g2_wiring {
     krab::test::check {![regexp -nocase {\n\.(lib|include)\s} $b]} "the bench carries its own models or cells"
 }
 
+# Tight solver between the operating point and the sweeps
+krab::test::case mirror_bench_sg13g2_sweeps_tight {
+    set b [krab::test::sgmbench::body]
+    set op [string first "\nop\n" $b]
+    set option [string first "\noption reltol=1e-6 abstol=1e-15 vntol=1e-9\n" $b]
+    set sweep [string first "\ndc " $b]
+    krab::test::check {$option >= 0} "the bench does not tighten the solver for its sweeps"
+    krab::test::check {$op >= 0 && $op < $option} "the bench tightens the solver before its operating point"
+    krab::test::check {$sweep > $option} "the bench sweeps before it tightens the solver"
+}
+
 # Outputs 1.1 % high, past the limit
 krab::test::case mirror_bench_sg13g2_err_just_past_limit_high {
     set f [krab::test::sgmbench::run {kn1 1.011 kp1 1.011 kp2 3.033}]

@@ -143,6 +143,12 @@ echo pfet_mirror_1_1_3_d1_halfvdd_err_abs_pct = $&ph_abs1
 echo pfet_mirror_1_1_3_d2_halfvdd_err_pct = $&ph_err2
 echo pfet_mirror_1_1_3_d2_halfvdd_err_abs_pct = $&ph_abs2
 
+* Tighten the solver for the sweeps
+* Each step moves v(D0) by 0.4 to 1.7 mV, the size of ngspice's default update tolerance (1e-3 of the
+* node voltage), which left the pfet's weak gm/Id 1.4 % off on the extracted cell. These settings hold
+* a point to about 1 uV.
+option reltol=1e-6 abstol=1e-15 vntol=1e-9
+
 * Diode gm/Id at the bench current
 * A DC sweep steps the reference 1 % either way, and gm/Id = (dI / I) / dVGS. The sweep points are
 * kept as variables, as each sweep makes a new plot without the operating point's vectors.
