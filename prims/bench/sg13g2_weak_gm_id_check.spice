@@ -33,6 +33,16 @@ let n_d1_na = 1e9*i(vn_d1)
 let p_d1_na = 1e9*i(vp_d1)
 echo nfet_d1_na = $&n_d1_na
 echo pfet_d1_na = $&p_d1_na
+
+* D1's channel and drain junction currents
+let n_channel_na = 2e9*@n.xn_d1a.nsg13_lv_nmos[ids]
+let n_junction_pa = 2e12*abs(@n.xn_d1a.nsg13_lv_nmos[ijd])
+let p_channel_na = 2e9*@n.xp_d1a.nsg13_lv_pmos[ids]
+let p_junction_pa = 2e12*abs(@n.xp_d1a.nsg13_lv_pmos[ijd])
+echo nfet_d1_channel_na = $&n_channel_na
+echo nfet_d1_drain_junction_pa = $&n_junction_pa
+echo pfet_d1_channel_na = $&p_channel_na
+echo pfet_d1_drain_junction_pa = $&p_junction_pa
 echo nfet_gm_id_weak_model_per_v = $&n_model
 echo pfet_gm_id_weak_model_per_v = $&p_model
 
