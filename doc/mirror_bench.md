@@ -291,7 +291,9 @@ imbalance (for example a known gate offset against -(gm/Id) dV).
 The SG13G2 gallery's two mirrors and two pairs have their own benches, with the method of
 section "Bench" unchanged. The cells have the sizes and patterns of the SKY130 gallery's first
 four, drawn with the kit's sg13_lv_nmos and sg13_lv_pmos, so every unit is W/L = 4/1 um in 2
-fingers of 2 um. guard_ring has no bench. The figures below were made at commit 543825d.
+fingers of 2 um. guard_ring has no bench. The figures below were made at commit 543825d, except
+those of sections "Bias on SG13G2" and "Checks on SG13G2" and the mirrors' gm/Id rows, which were
+made at commit 8884a10.
 
 | file | what |
 |---|---|
@@ -299,6 +301,8 @@ fingers of 2 um. guard_ring has no bench. The figures below were made at commit 
 | prims/bench/tb_pair_ratio_sg13g2.sch | the pairs' xschem testbench, which `make gallery KIT=sg13g2` netlists to build/sg13g2/bench/tb_pair_ratio_sg13g2.spice |
 | tests/test_mirror_bench_sg13g2.tcl, tests/cases/mirror_bench_sg13g2_fixture.spice | the mirror bench's own tests (ideal stand-in mirrors) |
 | tests/test_pair_bench_sg13g2.tcl, tests/cases/pair_bench_sg13g2_fixture.spice | the pair bench's own tests (ideal stand-in pairs) |
+| prims/bench/sg13g2_clm_check.spice | the second simulation of the vdd/2 figures (section "Checks on SG13G2") |
+| prims/bench/sg13g2_weak_gm_id_check.spice | the second simulation of the weak-inversion gm/Id (section "Checks on SG13G2") |
 
 You build both decks with `make gallery KIT=sg13g2`. `signoff run signoff/prims_sg13g2.toml` runs
 them on the extracted cells at the configuration's three corners, and `signoff sim
@@ -338,11 +342,15 @@ The SG13G2 benches differ from the SKY130 ones in three ways.
 
 - They print the bias that they set. After the operating point a DC sweep steps each diode's
   reference current 1 % either way, and gm/Id = (dI / I) / dVGS is printed as
-  `CELL_gm_id_per_v` (both mirrors' D0 and the 1:8 pair's D1). A second sweep takes the vdd/2
+  `CELL_gm_id_per_v` (both mirrors' D0 and the 1:8 pair's D1). As the diode's VDS moves with its
+  VGS, this figure is (gm + gds) / Id of the diode. A second sweep takes the vdd/2
   copy of each mirror to 2 nA (1 nA per D0 unit) and prints D1's gm/Id against v(D0) as
   `CELL_gm_id_weak_per_v`, with D1's current as `CELL_weak_d1_na`. The reference is D1 and not
   the diode, because the nfet diode at 1 nA has only about 30 mV across it, below saturation,
-  where its gm/Id reads high. D1 sits at vdd/2 and is saturated.
+  where its gm/Id reads high. D1 sits at vdd/2 and is saturated. The mirror bench runs these
+  sweeps with reltol = 1e-6, abstol = 1e-15 A and vntol = 1e-9 V, as ngspice's defaults left the
+  pfet's weak-inversion figure 1.4 % off (section "Checks on SG13G2"). The pair bench's sweep
+  still runs at the defaults.
 - The shared-source pair prints its ratio and error only when D1 carries more than 1 nA. Without
   a tail current the branch currents are the solver's residue, and on the stand-ins their ratio
   came out as the drawn one.
@@ -355,24 +363,34 @@ Each cell's current puts its units at the inversion level where the SKY130 bench
 counterpart's (section "Bias"), measured as gm/Id at the bench current over gm/Id in weak
 inversion, with IC from the same EKV form. The SKY130 nfet units sit at 0.56 (IC 1.4) and the
 SKY130 pfet lvt units of pfet_lvt_mirror_1_1_3 at 0.36 (IC 4.9). The nfet units take 5 uA, as on
-SKY130, and the pfet units 4 uA, because 5 uA puts the SG13G2 pfet unit at 0.33 (IC 6.2, gm/Id =
-10.54 /V from `signoff sim signoff/prims_sg13g2.toml tb_mirror_ratio_sg13g2 --corner tt --at
-i_pmirror=10u` at commit 543825d). The table's figures are from `signoff run
-signoff/prims_sg13g2.toml` at commit 543825d, extracted with "rc", tt, 1.2 V, 27 C.
+SKY130, and the pfet units 4 uA, because 5 uA puts the SG13G2 pfet unit at 0.33 (IC 5.9, gm/Id =
+10.551 /V against 31.513 /V in weak inversion, from `signoff sim signoff/prims_sg13g2.toml
+tb_mirror_ratio_sg13g2 --corner tt --at i_pmirror=10u` at commit 8884a10). The table's figures are
+from `signoff run signoff/prims_sg13g2.toml` at commit 8884a10, extracted with "rc", tt, 1.2 V,
+27 C.
 
 | cell | reference branch | branch current (uA) | per unit (uA) | uA/um | gm/Id (1/V) | weak-inversion gm/Id (1/V) | fraction | IC | VGS or VSG (V) | SKY130 counterpart, fraction and IC |
 |---|---|---|---|---|---|---|---|---|---|---|
-| nfet_mirror_interdigitated | D0, 2 units | 10 | 5 | 1.25 | 17.23 | 31.35 | 0.55 | 1.5 | 0.317 | 0.56, 1.4 |
-| pfet_mirror_1_1_3 | D0, 2 units | 8 | 4 | 1.0 | 11.54 | 31.96 | 0.36 | 4.9 | 0.491 | 0.36, 4.9 |
+| nfet_mirror_interdigitated | D0, 2 units | 10 | 5 | 1.25 | 17.26 | 31.40 | 0.55 | 1.5 | 0.317 | 0.56, 1.4 |
+| pfet_mirror_1_1_3 | D0, 2 units | 8 | 4 | 1.0 | 11.56 | 31.51 | 0.37 | 4.7 | 0.491 | 0.36, 4.9 |
 | nfet_pair_abba | D1 and D2, 2 units each | 10 each | 5 | 1.25 | same unit and current as the nfet mirror's D0 | | | | | 0.56, 1.4 |
-| nfet_pair_1_8 | D1, 1 unit (D2 40 uA) | 5 | 5 | 1.25 | 17.30 | 31.35 (the nfet mirror's) | 0.55 | 1.5 | 0.317 | 0.56, 1.4 |
+| nfet_pair_1_8 | D1, 1 unit (D2 40 uA) | 5 | 5 | 1.25 | 17.32 | 31.40 (the nfet mirror's) | 0.55 | 1.5 | 0.317 | 0.56, 1.4 |
 
 The shared-source pair's units have S 0.3 V above the bulk, which the mirror's diode does not. On
-the schematic the same figures are 17.34 and 11.60 /V at the bench current and 31.35 and 31.45 /V
-in weak inversion (fractions 0.55 and 0.37). The pfet's weak-inversion figure differs by 1.6 % between
-the schematic and the extracted cell at tt and by 2 % at ff_cold, which was not explained. At the
-other corners the fraction is 0.55 (nfet, ss_hot), 0.54 (nfet, ff_cold), 0.41 (pfet, ss_hot) and
-0.34 (pfet, ff_cold). The diodes leave at least 0.57 V of the 1.08 V supply at ss_hot.
+the schematic the same figures are 17.37 and 11.62 /V at the bench current and 31.40 and 31.51 /V
+in weak inversion (fractions 0.55 and 0.37). At the other corners the fraction is 0.55 (nfet,
+ss_hot), 0.54 (nfet, ff_cold), 0.41 (pfet, ss_hot) and 0.34 (pfet, ff_cold). The diodes leave at
+least 0.57 V of the 1.08 V supply at ss_hot.
+
+The fractions divide two of the bench's figures. The first is (gm + gds) / Id of the diode, as its
+sweep moves VDS with VGS, and the second is D1's gm/Id with Id its terminal current. The SKY130
+table took both from the model's gm/Id. Read from the model at tt (prims/bench/sg13g2_clm_check.spice
+and prims/bench/sg13g2_weak_gm_id_check.spice, section "Checks on SG13G2"), the nfet diode has
+gm/Id = 16.68 /V and gds/Id = 0.68 /V, a fraction of 0.53 (IC 1.7) of the model's 31.40 /V in weak
+inversion, and the pfet diode has 11.53 /V, a fraction of 0.37 (IC 4.7) of 31.53 /V. At ss_hot the
+pfet D1's terminal current holds 71 pA of drain junction leakage besides 2.08 nA of channel
+current, so the pfet's weak-inversion figure there (24.09 /V) is 3.3 % below the model's 24.91 /V,
+and its fraction 0.41 is 0.40 against the model.
 
 ### Limit on SG13G2
 
@@ -392,7 +410,10 @@ is the extra source wiring in that branch that reaches the limit.
 Made at commit 543825d, after `make gallery KIT=sg13g2`, by `signoff run
 signoff/prims_sg13g2.toml` (extracted, with "rc" on the four cells) and by `signoff sim
 signoff/prims_sg13g2.toml BENCH --corner C --schematic`. err in %, signed. The rows limit its
-absolute value to 1.
+absolute value to 1. The mirrors' gm/Id rows and weak-inversion currents were made again, the same
+way, at commit 8884a10, after the mirror bench's sweeps took tight solver tolerances. Section
+"Checks on SG13G2" lists the weak-inversion gm/Id of commit 543825d beside them. At commit 8884a10
+the mirrors' other figures are those of commit 543825d to the printed digits.
 
 | figure | tt, extracted | ss_hot, extracted | ff_cold, extracted | tt, schematic | ss_hot, schematic | ff_cold, schematic |
 |---|---|---|---|---|---|---|
@@ -410,13 +431,13 @@ absolute value to 1.
 | pfet_mirror_1_1_3_vsg0_v (V) | 0.490989 | 0.508925 | 0.454225 | 0.49055 | 0.50849 | 0.45379 |
 | nfet_pair_abba_vs_v (V) | 0.297684 | 0.290087 | 0.31738 | 0.29801 | 0.29042 | 0.31771 |
 | nfet_pair_1_8_vgs1_v (V) | 0.316667 | 0.322955 | 0.296389 | 0.31653 | 0.32282 | 0.29625 |
-| nfet_mirror_interdigitated_gm_id_per_v (1/V) | 17.2308 | 13.94 | 20.0434 | 17.338 | 14.011 | 20.188 |
-| pfet_mirror_1_1_3_gm_id_per_v (1/V) | 11.5417 | 9.93566 | 12.8814 | 11.6 | 9.9793 | 12.954 |
+| nfet_mirror_interdigitated_gm_id_per_v (1/V) | 17.2597 | 13.9634 | 20.077 | 17.368 | 14.035 | 20.223 |
+| pfet_mirror_1_1_3_gm_id_per_v (1/V) | 11.5587 | 9.95067 | 12.9001 | 11.617 | 9.9945 | 12.973 |
 | nfet_pair_1_8_gm_id_per_v (1/V) | 17.2974 | 13.9843 | 20.1341 | 17.338 | 14.011 | 20.188 |
-| nfet_mirror_interdigitated_gm_id_weak_per_v (1/V) | 31.3479 | 25.3977 | 36.9012 | 31.347 | 25.398 | 36.895 |
-| pfet_mirror_1_1_3_gm_id_weak_per_v (1/V) | 31.9576 | 24.0291 | 38.187 | 31.454 | 24.027 | 37.438 |
-| nfet_mirror_interdigitated_weak_d1_na (nA) | 5.03994 | 13.0396 | 4.14491 | 5.0404 | 13.04 | 4.1466 |
-| pfet_mirror_1_1_3_weak_d1_na (nA) | 2.0272 | 2.15485 | 2.03112 | 2.0285 | 2.1555 | 2.035 |
+| nfet_mirror_interdigitated_gm_id_weak_per_v (1/V) | 31.398 | 25.4117 | 36.9774 | 31.397 | 25.412 | 36.971 |
+| pfet_mirror_1_1_3_gm_id_weak_per_v (1/V) | 31.5126 | 24.0856 | 37.5167 | 31.505 | 24.084 | 37.491 |
+| nfet_mirror_interdigitated_weak_d1_na (nA) | 5.03994 | 13.0396 | 4.14492 | 5.0404 | 13.04 | 4.1466 |
+| pfet_mirror_1_1_3_weak_d1_na (nA) | 2.0272 | 2.15485 | 2.03112 | 2.0285 | 2.1555 | 2.0351 |
 
 The mirrors and the ABBA pair hold their rows at every corner, with 0.022 % at most. The 1:8 pair
 misses its row at tt (-1.089 %) and at ff_cold (-1.2555 %) and holds it at ss_hot (-0.893 %), so
@@ -445,9 +466,130 @@ the kit's models. The diode's ammeter carries the gates of all units, 1.1 pA per
 pA per pfet unit at the bench's VGS (a scratch deck, not kept), which gives 4.6e-5 % for the nfet
 mirror's 4 units at 10 uA and 5.4e-4 % for the pfet mirror's 10 units at 8 uA, as printed.
 
-The vdd/2 error of the nfet mirror is large, 12.5 to 24 %. Its output sits 0.28 V (tt) past the
-diode, and the bench's own weak-inversion copy shows the same drain dependence (D1 carries 5.0 nA
-against 2 nA in D0 at tt). It is a stretch row and was not checked by a second simulation.
+### Checks on SG13G2
+
+Two second simulations explain two figures of the table above, the nfet mirror's vdd/2 error and
+the pfet's weak-inversion gm/Id. Both decks instantiate the kit's devices directly, without the bench
+or the gallery's cells. You run them from the project's root with
+
+    mkdir -p build/sg13g2/check && cd build/sg13g2/check &&
+      cp $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit . &&
+      echo 'set num_threads=1' >> .spiceinit &&
+      PDK=ihp-sg13g2 ngspice -b ../../../prims/bench/sg13g2_clm_check.spice
+
+and the same for prims/bench/sg13g2_weak_gm_id_check.spice. The decks are at tt, 1.2 V, 27 C. For
+ss_hot and ff_cold you run a copy with the corner's model section, temperature and supply, in the
+same folder:
+
+    sed 's/ mos_tt$/ mos_ss/; s/^\.temp 27$/.temp 100/; s/vdd=1.2 /vdd=1.08 /' \
+        ../../../prims/bench/sg13g2_clm_check.spice > clm_ss_hot.spice &&
+      PDK=ihp-sg13g2 ngspice -b clm_ss_hot.spice
+
+and mos_ff, -20 and 1.32 for ff_cold. The corners' res, cap and hbt sections do not bear on these
+decks, which hold MOS devices only. The figures below were made at commit 8884a10, the bench's by
+`signoff run signoff/prims_sg13g2.toml` (extracted) and `signoff sim signoff/prims_sg13g2.toml
+tb_mirror_ratio_sg13g2 --corner C --schematic` at that commit.
+
+#### The nfet mirror's vdd/2 error
+
+The nfet mirror's vdd/2 error of 12.5 to 24 % is the output conductance of the kit's nfet at this
+bias. The bench and the layout do not add to it. prims/bench/sg13g2_clm_check.spice biases a diode
+of 2 units (W/L = 4/1 um in 2 fingers) at 10 uA, as the bench does, and mirrors it into three
+single units with their drains at v(D0), midway between v(D0) and vdd/2, and at vdd/2. It prints
+each unit's gds/Id from the model's operating point, and the error of the unit at vdd/2 against the
+unit at v(D0). gds/Id is the slope of ln Id against VDS, so the hand calculation integrates it over
+the step dV = vdd/2 - v(D0) by Simpson's rule,
+
+    err = 100 (exp(dV/6 (gds/Id at v(D0) + 4 gds/Id midway + gds/Id at vdd/2)) - 1)
+
+and to first order err = 100 (gds/Id at v(D0)) dV.
+
+| quantity | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| v(D0), the diode's VDS (V) | 0.3165 | 0.3228 | 0.2963 |
+| dV = vdd/2 - v(D0) (V) | 0.2835 | 0.2172 | 0.3637 |
+| gds/Id at v(D0) (1/V) | 0.684 | 0.622 | 0.738 |
+| gds/Id midway (1/V) | 0.570 | 0.540 | 0.583 |
+| gds/Id at vdd/2 (1/V) | 0.483 | 0.475 | 0.474 |
+| Early voltage at v(D0), from the model (V) | 1.46 | 1.61 | 1.36 |
+| err, first order (%) | 19.38 | 13.52 | 26.83 |
+| err, Simpson (%) | 17.68 | 12.52 | 23.96 |
+| err of the single unit, simulated (%) | 17.677 | 12.519 | 23.962 |
+| nfet_mirror_interdigitated_d1_halfvdd_err_pct, bench, extracted (%) | 17.6688 | 12.512 | 23.951 |
+| nfet_mirror_interdigitated_d1_halfvdd_err_pct, bench, schematic (%) | 17.677 | 12.519 | 23.962 |
+| err of the mirror at L = 2 um, simulated (%) | 16.40 | 12.14 | 21.62 |
+| err of the mirror at L = 4 um, simulated (%) | 14.70 | 11.29 | 18.90 |
+
+At tt the unit's own output conductance, gds/Id = 0.684 /V at VDS = v(D0) = 0.317 V, 0.570 /V
+midway and 0.483 /V at vdd/2, gives 17.68 % over the 0.283 V step. The bench prints 17.67 %
+(extracted) and 17.68 % (schematic). At every corner the hand calculation is within 0.06 % of the
+extracted bench's figure and has its sign, and the extracted and schematic figures are within
+0.06 % of each other. The first-order estimate is 8 to 12 % high, because gds/Id falls as VDS
+grows. The spread over the corners is mostly the step, as vdd/2 follows the supply while v(D0)
+stays within 0.03 V.
+
+The pfet mirror's unit has gds/Id = 0.092 /V at its diode's VSD of 0.491 V (tt), 7.5 times less than
+the nfet's, and its diode sits 0.109 V below vdd/2 against the nfet's 0.283 V. The same integral
+gives 0.893 % (tt), 0.231 % (ss_hot) and 1.879 % (ff_cold), against the bench's 0.886, 0.225 and
+1.871 % (extracted) and 0.893, 0.230 and 1.877 % (schematic) on D1.
+
+A longer gate helps the nfet mirror little. With W/L kept at 4 and the same 10 uA, gds/Id at vdd/2
+falls from 0.48 /V at L = 1 um to 0.40 /V at 2 um and 0.32 /V at 4 um (tt), while the diode's VDS
+falls and the step grows, so the error falls from 17.7 % to 16.4 % and 14.7 %. An nfet mirror on
+this kit that must hold its ratio over its output's swing needs its output held near v(D0), as a
+cascode does. The bench's weak-inversion copy shows a larger drain dependence (D1 carries 5.04 nA
+against 2 nA in D0 at tt, with D0 at about 30 mV, below saturation), which was not checked apart.
+
+#### The pfet's weak-inversion gm/Id
+
+At commit 543825d the pfet's weak-inversion gm/Id differed between the extracted cell and the
+schematic by 1.6 % at tt and 2.0 % at ff_cold (31.9576 against 31.454 /V, 38.187 against 37.438
+/V), while the nfet's agreed to 0.02 %. The difference was the bench's solver tolerance, not the
+extraction. The bench's sweep steps the reference from 1.98 to 2.02 nA, which moves the pfet's
+v(D0) by 0.633 mV and D1's current by 40.4 pA. ngspice ends its Newton iterations once every update
+is below reltol times the value plus vntol (voltages) or abstol (currents). With the default
+reltol of 1e-3 and vntol of 1 uV that is 1.05 mV at the pfet's D0 of 1.046 V, more than the step
+itself, so the defaults do not bound the difference of two sweep points below the step. A scratch
+copy of the tt run's
+deck (not kept) printed the sweep points at the default and at tight tolerances. The extracted
+bench's first point stood 10.4 uV low and its last 1.6 uV low, while D1's current step was the
+same to 0.003 %. The step then read 0.6229 mV for 0.6317 mV, 1.4 % short, and 31.51 /V times
+0.6317 / 0.6229 is 31.95 /V, the printed 31.9576. The schematic's points stood closer (31.454 /V,
+0.2 % low).
+
+The mirror bench now sets `option reltol=1e-6 abstol=1e-15 vntol=1e-9` after its operating point and
+before its sweeps (commit dd6c6f2). That holds a point to about 1 uV at 1.05 V, 0.17 % of the pfet's
+step for each point. The operating-point figures are unchanged to the printed digits, and the test
+case mirror_bench_sg13g2_sweeps_tight holds the line's place in the bench. The stand-ins of the
+bench's tests are linear, so no test sees the tolerance's effect itself.
+
+prims/bench/sg13g2_weak_gm_id_check.spice builds the bench's vdd/2 copies from the kit's devices
+(D0 and D1 of 2 units each, 2 nA, D1 at vdd/2), sweeps them as the bench does at the default and
+at the tight tolerances, and prints D1's gm/Id from the model's operating point.
+
+| gm/Id in weak inversion (1/V) | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| pfet, bench, extracted, default tolerances, commit 543825d | 31.9576 | 24.0291 | 38.187 |
+| pfet, bench, schematic, default tolerances, commit 543825d | 31.454 | 24.027 | 37.438 |
+| pfet, bench, extracted, tight tolerances | 31.5126 | 24.0856 | 37.5167 |
+| pfet, bench, schematic, tight tolerances | 31.505 | 24.084 | 37.491 |
+| pfet, check deck, default tolerances | 31.4439 | 24.0277 | 37.401 |
+| pfet, check deck, tight tolerances | 31.5053 | 24.0832 | 37.491 |
+| pfet, check deck, D1 from the model | 31.5267 | 24.9147 | 37.5599 |
+| nfet, bench, extracted and schematic, default tolerances, commit 543825d | 31.3479, 31.347 | 25.3977, 25.398 | 36.9012, 36.895 |
+| nfet, bench, extracted and schematic, tight tolerances | 31.398, 31.397 | 25.4117, 25.412 | 36.9774, 36.971 |
+| nfet, check deck, default and tight tolerances | 31.3467, 31.3968 | 25.3978, 25.4118 | 36.8951, 36.9711 |
+| nfet, check deck, D1 from the model | 31.401 | 25.4132 | 36.9899 |
+
+With tight tolerances the pfet's extracted and schematic figures agree to 0.02 % (tt), 0.01 %
+(ss_hot) and 0.07 % (ff_cold), and the nfet's to 0.02 % or better, so the extraction moves the
+figure by less than 0.1 %. The tight sweep differs from the model's gm/Id of D1 only by the currents
+at D1's drain besides its channel current, as the bench divides by D1's terminal current. The check
+deck prints D1's terminal, channel and drain junction currents. On the pfet the terminal current
+exceeds the channel current by 0.06 % at tt, 0.18 % at ff_cold and 3.4 % at ss_hot, where nearly all
+of it is the drain's junction leakage of 71 pA (section "Bias on SG13G2"). The tight sweeps also
+raised the gm/Id figures at the bench current by 0.15 to 0.17 % (17.2308 to 17.2597 /V for the
+extracted nfet at tt).
 
 ### Adding a cell to the SG13G2 benches
 
@@ -473,5 +615,5 @@ A pair is added to prims/bench/tb_pair_ratio_sg13g2.sch the same way, after the 
 source) or the 1:8 copy (one gate line).
 
 Mismatch, corners other than the three of the configuration, the SKY130 check's second
-simulations of the vdd/2 figures and of the drawn ratio counted in the extracted netlist, and the
-gallery cells added after commit 543825d were not run on SG13G2.
+simulation of the drawn ratio counted in the extracted netlist, and the gallery cells added after
+commit 543825d were not run on SG13G2.
