@@ -5,14 +5,7 @@ K {}
 V {}
 S {}
 E {}
-T {tb_mirror_ratio: DC ratio of the gallery's current mirrors ("Architecture: KRAB analog primitives and the sub-1V reference", sections 4 and 7).
-A reference current flows into D0 (nfet) or out of D0 (pfet); D0 is the diode (G tied to D0 where the cell has a separate G).
-Each output drain is held by an ideal source through a 0 V ammeter: at v(D0) by a VCVS (gain 1), so that the output sees
-the same VDS as the diode and the current ratio is the drawn one; in the two copies marked "halfvdd" (the first two mirrors
-only) at vdd/2, which adds the channel-length modulation of the output over VDS - VDS(D0).
-err_pct = 100 (I(Dk) / (k I(D0)) - 1) for output k, k the drawn ratio of Dk to D0 (1:1 -> 1, 1:2:3:4 -> 2, 3, 4, 2:1 -> 1/2).
-Left: nfet_mirror_interdigitated and pfet_lvt_mirror_1_1_3 at 10 uA per ratio step; right: the generators' other mirrors,
-each at its own current (CONTROL block). Only the mirrors are the block; every source, VCVS and ammeter here is a bench element.} -840 -720 0 0 0.3 0.3 {}
+T {tb_mirror_ratio: SKY130 mirror current ratio} -840 -720 0 0 0.4 0.4 {}
 C {devices/vsource.sym} -780 -300 0 0 {name=Vvdd value=\{vdd\} savecurrent=false}
 C {devices/lab_pin.sym} -780 -330 0 1 {name=l1 sig_type=std_logic lab=vdd}
 C {devices/gnd.sym} -780 -270 0 0 {name=l2 lab=0}

@@ -5,14 +5,7 @@ K {}
 V {}
 S {}
 E {}
-T {tb_pair_ratio: DC current ratio of the gallery's matched pairs ("Architecture: KRAB analog primitives and the sub-1V reference", sections 4 and 7).
-Top: the pairs with a shared source (ports D1 D2 G1 G2 S B). Both gates and both drains sit at vcm (VDS = VGS, as in a diode), an ideal
-tail sinks twice the branch current from S, and two 0 V ammeters carry the drain currents: with equal gate, drain and source voltages at
-the ports only the drawn layout can make I(D2) differ from I(D1).
-Bottom: the ratio pairs on one gate line (ports G D1 D2 S1 S2 B), S1, S2 and B at the rail. D1 is the diode (G tied to D1) fed by a
-reference current; D2 is held at v(D1) by a VCVS (gain 1) through a 0 V ammeter, as in tb_mirror_ratio.
-err_pct = 100 (I(D2) / (K I(D1)) - 1), K the drawn ratio (1, 8, 50). Only the pairs are the block; every source, VCVS and ammeter
-here is a bench element.} -840 -720 0 0 0.3 0.3 {}
+T {tb_pair_ratio: SKY130 pair current ratio} -840 -720 0 0 0.4 0.4 {}
 C {devices/vsource.sym} -780 -300 0 0 {name=Vvdd value=\{vdd\} savecurrent=false}
 C {devices/lab_pin.sym} -780 -330 0 1 {name=l1 sig_type=std_logic lab=vdd}
 C {devices/gnd.sym} -780 -270 0 0 {name=l2 lab=0}
