@@ -156,5 +156,40 @@ krab::test::case pair_bench_no_current_prints_no_error {
     }
 }
 
+# Dead pairs, no error
+# A tail and references of 1 pA leave each D1 at 1 pA or below, as a dead pair's residue, and
+# the stand-ins keep the drawn ratio.
+krab::test::case pair_bench_dead_pairs_print_no_error {
+    set f [krab::test::pbench::run {} 1 {{i_abba=10u i_baab=20u i_wide=50u i_r8=5u i_r50=0.5u}
+                                       {i_abba=1p i_baab=1p i_wide=1p i_r8=1p i_r50=1p}}]
+    krab::test::pbench::near $f nfet_pair_1_8_d1_ua 1e-6
+    foreach {r k nominal} $krab::test::pbench::pairs {
+        krab::test::check {![dict exists $f ${r}_err_abs_pct]} "${r}_err_abs_pct printed for a dead pair: $f"
+        krab::test::check {![dict exists $f ${r}_ratio]} "${r}_ratio printed for a dead pair: $f"
+    }
+}
+
+# Ratio and error just either side of 1 nA in D1
+# Each D2 is 2 % above its drawn ratio. A shared-source pair's tail 2 i splits 1 : 1.02, so D1
+# carries 0.98 nA, then 1.02 nA. A ratio pair's D1 carries its reference, 0.99 nA, then 1.01 nA.
+krab::test::case pair_bench_current_floor {
+    set high [krab::test::pbench::all_at 2.0]
+    set below {i_abba=0.99n i_baab=0.99n i_wide=0.99n i_r8=0.99n i_r50=0.99n}
+    set above {i_abba=1.03n i_baab=1.03n i_wide=1.03n i_r8=1.01n i_r50=1.01n}
+    set f [krab::test::pbench::run $high 1 [list {i_abba=10u i_baab=20u i_wide=50u i_r8=5u i_r50=0.5u} $below]]
+    krab::test::pbench::near $f nfet_pair_abba_d1_ua [expr {2 * 0.99e-3 / 2.02}]
+    krab::test::pbench::near $f pfet_lvt_pair_1_50_rows2_d1_ua 0.99e-3
+    foreach {r k nominal} $krab::test::pbench::pairs {
+        krab::test::check {![dict exists $f ${r}_err_abs_pct]} "${r}_err_abs_pct printed below 1 nA: $f"
+    }
+    set f [krab::test::pbench::run $high 1 [list {i_abba=10u i_baab=20u i_wide=50u i_r8=5u i_r50=0.5u} $above]]
+    krab::test::pbench::near $f nfet_pair_abba_d1_ua [expr {2 * 1.03e-3 / 2.02}]
+    krab::test::pbench::near $f pfet_lvt_pair_1_50_rows2_d1_ua 1.01e-3
+    foreach {r k nominal} $krab::test::pbench::pairs {
+        krab::test::pbench::near $f ${r}_err_pct 2.0
+        krab::test::pbench::near $f ${r}_err_abs_pct 2.0
+    }
+}
+
 # Remove the scratch folder
 file delete -force $krab::test::pbench::tmp

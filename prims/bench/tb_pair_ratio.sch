@@ -118,63 +118,80 @@ C {devices/code_shown.sym} -840 540 0 0 {name=CONTROL only_toplevel=false value=
 .param vcm=1.0 i_abba=10u i_baab=20u i_wide=50u i_r8=5u i_r50=0.5u
 .control
 op
+
 * ammeters: nfet, current into D1 and D2; pfet, current out of D1 and D2
 let abba_i1 = i(vabba_d1)
-let abba_ratio = i(vabba_d2)/abba_i1
-let abba_err = 100*(abba_ratio/1 - 1)
-let baab_i1 = i(vbaab_d1)
-let baab_ratio = i(vbaab_d2)/baab_i1
-let baab_err = 100*(baab_ratio/1 - 1)
-let wide_i1 = i(vwide_d1)
-let wide_ratio = i(vwide_d2)/wide_i1
-let wide_err = 100*(wide_ratio/1 - 1)
-let r8_i1 = i(vr8_d1)
-let r8_ratio = i(vr8_d2)/r8_i1
-let r8_err = 100*(r8_ratio/8 - 1)
-let r50_i1 = i(vr50_d1)
-let r50_ratio = i(vr50_d2)/r50_i1
-let r50_err = 100*(r50_ratio/50 - 1)
 let abba_i1_ua = 1e6*abba_i1
 let abba_vs = v(abba_s)
-let abba_abs = abs(abba_err)
+let baab_i1 = i(vbaab_d1)
 let baab_i1_ua = 1e6*baab_i1
 let baab_vs = v(baab_s)
-let baab_abs = abs(baab_err)
+let wide_i1 = i(vwide_d1)
 let wide_i1_ua = 1e6*wide_i1
 let wide_vs = v(wide_s)
-let wide_abs = abs(wide_err)
+let r8_i1 = i(vr8_d1)
 let r8_i1_ua = 1e6*r8_i1
 let r8_vgs1 = v(r8_d1)
-let r8_abs = abs(r8_err)
+let r50_i1 = i(vr50_d1)
 let r50_i1_ua = 1e6*r50_i1
 let r50_vsg1 = v(vdd) - v(r50_d1)
-let r50_abs = abs(r50_err)
 let vcm = v(cm)
+
+* Print the currents and voltages
 echo vcm_v = $&vcm
 echo nfet_pair_abba_d1_ua = $&abba_i1_ua
 echo nfet_pair_abba_vs_v = $&abba_vs
-echo nfet_pair_abba_d2_ratio = $&abba_ratio
-echo nfet_pair_abba_d2_err_pct = $&abba_err
-echo nfet_pair_abba_d2_err_abs_pct = $&abba_abs
 echo nfet_pair_abba_baab_d1_ua = $&baab_i1_ua
 echo nfet_pair_abba_baab_vs_v = $&baab_vs
-echo nfet_pair_abba_baab_d2_ratio = $&baab_ratio
-echo nfet_pair_abba_baab_d2_err_pct = $&baab_err
-echo nfet_pair_abba_baab_d2_err_abs_pct = $&baab_abs
 echo nfet_pair_wide_dummies2_d1_ua = $&wide_i1_ua
 echo nfet_pair_wide_dummies2_vs_v = $&wide_vs
-echo nfet_pair_wide_dummies2_d2_ratio = $&wide_ratio
-echo nfet_pair_wide_dummies2_d2_err_pct = $&wide_err
-echo nfet_pair_wide_dummies2_d2_err_abs_pct = $&wide_abs
 echo nfet_pair_1_8_d1_ua = $&r8_i1_ua
 echo nfet_pair_1_8_vgs1_v = $&r8_vgs1
-echo nfet_pair_1_8_d2_ratio = $&r8_ratio
-echo nfet_pair_1_8_d2_err_pct = $&r8_err
-echo nfet_pair_1_8_d2_err_abs_pct = $&r8_abs
 echo pfet_lvt_pair_1_50_rows2_d1_ua = $&r50_i1_ua
 echo pfet_lvt_pair_1_50_rows2_vsg1_v = $&r50_vsg1
-echo pfet_lvt_pair_1_50_rows2_d2_ratio = $&r50_ratio
-echo pfet_lvt_pair_1_50_rows2_d2_err_pct = $&r50_err
-echo pfet_lvt_pair_1_50_rows2_d2_err_abs_pct = $&r50_abs
+
+* Ratios and errors above 1 nA in D1
+* A dead pair's branch currents are the solver's residue, whose ratio can come out as the drawn one.
+let d1_floor = 1e-9
+if abba_i1 gt d1_floor
+  let abba_ratio = i(vabba_d2)/abba_i1
+  let abba_err = 100*(abba_ratio/1 - 1)
+  let abba_abs = abs(abba_err)
+  echo nfet_pair_abba_d2_ratio = $&abba_ratio
+  echo nfet_pair_abba_d2_err_pct = $&abba_err
+  echo nfet_pair_abba_d2_err_abs_pct = $&abba_abs
+end
+if baab_i1 gt d1_floor
+  let baab_ratio = i(vbaab_d2)/baab_i1
+  let baab_err = 100*(baab_ratio/1 - 1)
+  let baab_abs = abs(baab_err)
+  echo nfet_pair_abba_baab_d2_ratio = $&baab_ratio
+  echo nfet_pair_abba_baab_d2_err_pct = $&baab_err
+  echo nfet_pair_abba_baab_d2_err_abs_pct = $&baab_abs
+end
+if wide_i1 gt d1_floor
+  let wide_ratio = i(vwide_d2)/wide_i1
+  let wide_err = 100*(wide_ratio/1 - 1)
+  let wide_abs = abs(wide_err)
+  echo nfet_pair_wide_dummies2_d2_ratio = $&wide_ratio
+  echo nfet_pair_wide_dummies2_d2_err_pct = $&wide_err
+  echo nfet_pair_wide_dummies2_d2_err_abs_pct = $&wide_abs
+end
+if r8_i1 gt d1_floor
+  let r8_ratio = i(vr8_d2)/r8_i1
+  let r8_err = 100*(r8_ratio/8 - 1)
+  let r8_abs = abs(r8_err)
+  echo nfet_pair_1_8_d2_ratio = $&r8_ratio
+  echo nfet_pair_1_8_d2_err_pct = $&r8_err
+  echo nfet_pair_1_8_d2_err_abs_pct = $&r8_abs
+end
+if r50_i1 gt d1_floor
+  let r50_ratio = i(vr50_d2)/r50_i1
+  let r50_err = 100*(r50_ratio/50 - 1)
+  let r50_abs = abs(r50_err)
+  echo pfet_lvt_pair_1_50_rows2_d2_ratio = $&r50_ratio
+  echo pfet_lvt_pair_1_50_rows2_d2_err_pct = $&r50_err
+  echo pfet_lvt_pair_1_50_rows2_d2_err_abs_pct = $&r50_abs
+end
 .endc
 "}
