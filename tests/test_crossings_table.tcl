@@ -16,8 +16,8 @@ namespace eval krab::test::crossings {
 }
 
 # Lay out a working folder
-# EDITS is a list of {INPUT ACTION TEXT}, where ACTION is map (a string map list), append,
-# write or delete.
+# EDITS is a list of {INPUT ACTION TEXT}, where INPUT is a place or a path in the folder and
+# ACTION is map (a string map list), append, write or delete.
 proc krab::test::crossings::layout {name edits} {
     variable tmp
     variable cases
@@ -31,7 +31,11 @@ proc krab::test::crossings::layout {name edits} {
     }
     foreach edit $edits {
         lassign $edit input action text
-        set path [file join $dir [lindex [dict get $places $input] 1]]
+        if {[dict exists $places $input]} {
+            set path [file join $dir [lindex [dict get $places $input] 1]]
+        } else {
+            set path [file join $dir $input]
+        }
         switch -- $action {
             delete { file delete $path; continue }
             map    { set data [string map $text [krab::test::read_file $path]] }
@@ -152,6 +156,42 @@ krab::test::case crossings_table_self_include_fails {
     } "*include loop*"
 }
 
+krab::test::case crossings_table_included_twice_fails {
+    krab::test::crossings::fails included_twice {
+        {config map {{include = "signoff/tiny.toml"} {include = ["signoff/tiny.toml", "signoff/tiny.toml"]}}}
+    } "signoff/tiny.toml is included twice*"
+}
+
+krab::test::case crossings_table_included_twice_through_another_fails {
+    krab::test::crossings::fails included_twice_through_another {
+        {config map {{include = "signoff/tiny.toml"} {include = ["signoff/tiny.toml", "signoff/other.toml"]}}}
+        {signoff/other.toml write "# Another gallery\ninclude = \"signoff/tiny.toml\"\n"}
+    } "signoff/tiny.toml is included twice*"
+}
+
+krab::test::case crossings_table_row_twice_fails {
+    krab::test::crossings::fails row_twice {
+        {config append "\n\[\[spec\]\]\nname = \"pair_d2_err\"\nfigure = \"tb_ratio.pair_d2_err_abs_pct\"\nmax = 2\n"}
+    } "the configuration holds the row pair_d2_err twice"
+}
+
+krab::test::case crossings_table_corner_twice_fails {
+    krab::test::crossings::fails corner_twice {{config map {{name = "ss_low_res_cold"} {name = "tt"}}}} \
+        "the configuration holds the corner tt twice"
+}
+
+krab::test::case crossings_table_corner_without_key_fails {
+    krab::test::crossings::fails corner_without_temp {{config map {{temp = -20} {}}}} \
+        "signoff/crossings/tiny.toml: the corner ss_low_res_cold has no temp"
+    krab::test::crossings::fails corner_without_name {{config map {{name = "ff_hot_low_vdd"} {}}}} \
+        "signoff/crossings/tiny.toml: a corner with no name"
+}
+
+krab::test::case crossings_table_row_without_name_fails {
+    krab::test::crossings::fails row_without_name {{gallery map {{name = "pair_d1_ua"} {}}}} \
+        "signoff/tiny.toml: a \\\[\\\[spec\\\]\\\] row with no name"
+}
+
 krab::test::case crossings_table_no_corner_of_its_own_fails {
     krab::test::crossings::fails no_corner_of_its_own {
         {config write "# Crossings with no corner\ninclude = \"signoff/tiny.toml\"\nname = \"tiny_crossings\"\n"}
@@ -227,6 +267,22 @@ krab::test::case crossings_table_missing_value_at_crossing_fails {
     krab::test::crossings::fails missing_value_at_crossing {
         {values map {"pair_d1_ua,ff_hot_low_vdd,4.98,uA,layout\n" ""}}
     } "*values.csv: no value of pair_d1_ua at ff_hot_low_vdd"
+}
+
+krab::test::case crossings_table_value_without_row_fails {
+    krab::test::crossings::fails value_without_row {{values append ",ss_low_res_cold,0.7,%,layout\n"}} \
+        "*values.csv line 11: no row name"
+}
+
+krab::test::case crossings_table_value_without_corner_fails {
+    krab::test::crossings::fails value_without_corner {{values append "pair_d2_err,,0.7,%,layout\n"}} \
+        "*values.csv line 11: no corner"
+}
+
+krab::test::case crossings_table_corner_not_in_configuration_fails {
+    krab::test::crossings::fails corner_not_in_configuration {
+        {values append "pair_d2_err,ss_extra,0.7,%,layout\n"}
+    } "*values.csv line 11: corner ss_extra, which the configuration does not name"
 }
 
 krab::test::case crossings_table_row_not_in_configuration_fails {

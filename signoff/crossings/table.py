@@ -13,19 +13,49 @@ def fail(message):
     sys.exit(f"crossings table: {message}")
 
 
-def read_config(path, chain=()):
+# Read a configuration and its includes
+# Returns the configuration, and the corners and rows of it and its includes. SEEN holds every
+# file read, so that a file included twice fails.
+def read_config(path, chain=(), seen=None):
+    seen = set() if seen is None else seen
     chain = (*chain, path)
     if path.resolve() in [other.resolve() for other in chain[:-1]]:
         fail("an include loop: " + " includes ".join(map(str, chain)))
+    if path.resolve() in seen:
+        fail(f"{path} is included twice, the second time by {chain[-2]}")
+    seen.add(path.resolve())
     try:
         config = tomllib.loads(path.read_text())
     except (OSError, ValueError) as error:
         fail(f"{path}: {error}")
     included = config.get("include", [])
-    specs = []
+    corners, specs = [], []
     for other in [included] if isinstance(included, str) else included:
-        specs += read_config(Path(other), chain)[1]
-    return config, specs + config.get("spec", [])
+        _, more_corners, more_specs = read_config(Path(other), chain, seen)
+        corners += more_corners
+        specs += more_specs
+
+    # Check the keys that the tables read
+    for corner in config.get("corner", []):
+        if not isinstance(corner, dict) or "name" not in corner:
+            fail(f"{path}: a corner with no name")
+        for key in ("process", "temp", "vdd"):
+            if key not in corner:
+                fail(f"{path}: the corner {corner['name']} has no {key}")
+    for spec in config.get("spec", []):
+        if not isinstance(spec, dict) or "name" not in spec:
+            fail(f"{path}: a [[spec]] row with no name")
+    return config, corners + config.get("corner", []), specs + config.get("spec", [])
+
+
+# Name of the first item found twice, or None
+def repeated(names):
+    counted = set()
+    for name in names:
+        if name in counted:
+            return name
+        counted.add(name)
+    return None
 
 
 def escaped(text):
@@ -36,12 +66,17 @@ def main(arguments):
     if len(arguments) != 1:
         fail("give one crossings configuration, for example signoff/crossings/prims_sky130.toml")
     config_path = Path(arguments[0])
-    config, specs = read_config(config_path)
+    config, corners, specs = read_config(config_path)
     crossings = config.get("corner", [])
     if not crossings:
         fail(f"{config_path} adds no corner of its own")
     if not specs:
         fail(f"{config_path} and its includes hold no [[spec]] row")
+    for kind, items in (("row", specs), ("corner", corners)):
+        twice = repeated(item["name"] for item in items)
+        if twice is not None:
+            fail(f"the configuration holds the {kind} {twice} twice")
+    corner_names = {corner["name"] for corner in corners}
     name = config.get("name", config_path.stem)
     folder = Path("build/signoff") / name
 
@@ -60,6 +95,12 @@ def main(arguments):
         if len(fields) != 5:
             fail(f"{values_path} line {number}: {len(fields)} fields, not 5")
         row, where, value, unit, netlist = fields
+        if not row:
+            fail(f"{values_path} line {number}: no row name")
+        if not where.split():
+            fail(f"{values_path} line {number}: no corner")
+        if where.split()[0] not in corner_names:
+            fail(f"{values_path} line {number}: corner {where.split()[0]}, which the configuration does not name")
         try:
             figure = float(value)
         except ValueError:
