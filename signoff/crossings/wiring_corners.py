@@ -3,6 +3,7 @@
 
 import concurrent.futures
 import csv
+import math
 import os
 import re
 import shutil
@@ -60,6 +61,9 @@ def read_config(path, chain=()):
         more_corners, more_specs = read_config(Path(other), chain)
         corners += more_corners
         specs += more_specs
+    for corner in config.get("corner", []):
+        if not isinstance(corner, dict) or not corner.get("name"):
+            raise Failure(f"{path}: a corner with no name")
     return corners + config.get("corner", []), specs + config.get("spec", [])
 
 
@@ -67,8 +71,10 @@ def read_values():
     path = RUN / "spec/values.csv"
     try:
         lines = path.read_text().splitlines()
-    except (OSError, ValueError) as error:
+    except OSError as error:
         raise Failure(f"{path}: {error}; run make crossings NAME=prims_sky130 first")
+    except ValueError as error:
+        raise Failure(f"{path}: {error}")
     if not lines or lines[0] != "row,where,value,unit,netlist":
         raise Failure(f"{path}: the first line is not 'row,where,value,unit,netlist'")
     values = {}
@@ -76,9 +82,14 @@ def read_values():
         if len(fields) != 5 or fields[4] != "layout":
             raise Failure(f"{path} line {number}: not a value of the extracted layout: {fields}")
         try:
-            values[fields[0], fields[1]] = float(fields[2])
+            value = float(fields[2])
         except ValueError:
+            value = math.nan
+        if not math.isfinite(value):
             raise Failure(f"{path} line {number}: value {fields[2]!r} is not a number")
+        if (fields[0], fields[1]) in values:
+            raise Failure(f"{path} line {number}: a second value of {fields[0]} at {fields[1]}")
+        values[fields[0], fields[1]] = value
     return values
 
 
@@ -210,7 +221,10 @@ def simulate(folder, bench, corner, cell, text, figures, wiring):
         printed = re.findall(rf"^{re.escape(figure)} = (\S+)$", log, re.M)
         if len(printed) != 1:
             raise Failure(f"{folder}/run.log: {len(printed)} values of {figure}, not one")
-        found[figure] = float(printed[0])
+        try:
+            found[figure] = float(printed[0])
+        except ValueError:
+            raise Failure(f"{folder}/run.log: {figure} = {printed[0]} is not a number")
     say(f"ran {bench} at {corner} with {cell} at {wiring}")
     return found
 
@@ -237,6 +251,8 @@ def main():
         if not spec.get("cell") or spec.get("figure", "").count(".") != 1:
             raise Failure(f"{CONFIG}: row {spec.get('name')} names no cell and bench figure")
     cells = list(dict.fromkeys(spec["cell"] for spec in rows))
+    if SOURCE_CELL not in cells:
+        raise Failure(f"no row of {CONFIG} measures {SOURCE_CELL}, whose source wiring the study reruns")
     if not (RUN / "spice/.spiceinit").is_file():
         raise Failure(f"no {RUN}/spice/.spiceinit: run make crossings NAME=prims_sky130 first")
     shutil.rmtree(OUT, ignore_errors=True)
@@ -285,20 +301,22 @@ def main():
         return found[spec["cell"], bench, style, corner][name]
 
     # check the nominal style against signoff
-    worst, misses = (0, None), []
+    worst, misses = None, []
     for spec in rows:
         for corner in sorted({corner for _, corner in COLUMNS}):
             if (spec["name"], corner) not in values:
                 raise Failure(f"{RUN}/spec/values.csv: no value of {spec['name']} at {corner}")
             signoff = values[spec["name"], corner]
             difference = abs(figure(spec, "nominal", corner) - signoff)
-            worst = max(worst, (difference, f"{spec['name']} at {corner}"), key=lambda pair: pair[0])
+            # Keep the first of equal differences, in the row's unit
+            if worst is None or difference > worst[0]:
+                worst = (difference, f"{difference:.2g} {spec.get('unit', '')}".strip(), f"{spec['name']} at {corner}")
             if difference > TOLERANCE * max(1, abs(signoff)):
                 misses.append(f"{spec['name']} at {corner}: {figure(spec, 'nominal', corner):g} against signoff's {signoff:g}")
     if misses:
         raise Failure("the nominal style does not give signoff's figures: " + "; ".join(misses))
     say(f"nominal style: {len(rows)} rows at {len({corner for _, corner in COLUMNS})} corners agree with signoff's figures "
-        f"within {TOLERANCE:g} %, the largest difference {worst[0]:.2g} % ({worst[1]})")
+        f"within {TOLERANCE:g} %, the largest difference {worst[1]} ({worst[2]})")
 
     # print the tables
     say("")
@@ -324,5 +342,5 @@ def main():
 
 try:
     main()
-except (Failure, OSError, subprocess.TimeoutExpired) as error:
+except (Failure, OSError, UnicodeDecodeError, subprocess.TimeoutExpired) as error:
     sys.exit(f"wiring corners: {error}")
