@@ -28,8 +28,8 @@ proc krab::test::multiplier::words {line} {
 }
 
 # Read the words of an X line
-# Returns a dict of where, instance, subckt (the last word before the parameters) and m (the
-# values of its m= parameters, any case).
+# Returns a dict of where, instance, subckt (the last word before the parameters) and m (its m=
+# and mult= parameters, any case, each as key=value with the key in lower case).
 proc krab::test::multiplier::xline {where words} {
     set instance [lindex $words 0]
     set subckt ""
@@ -49,15 +49,50 @@ proc krab::test::multiplier::xline {where words} {
             error "$where: an unparsed parameter '$word' of $instance"
         }
         set in_params 1
-        if {[string equal -nocase $key m]} { lappend m $value }
+        if {[string tolower $key] in {m mult}} { lappend m [string tolower $key]=$value }
     }
     if {$subckt eq ""} { error "$where: the X instance $instance names no subcircuit" }
     return [dict create where $where instance $instance subckt $subckt m $m]
 }
 
+# Kit folder, normalized, or ""
+proc krab::test::multiplier::kit_root {} {
+    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} { return "" }
+    return [file normalize $::env(PDK_ROOT)]
+}
+
+# Resolve the file of an .include or .lib line
+# ngspice expands $NAME and ${NAME} from the environment, and looks for a relative file beside
+# the file that includes it, then in the signoff run's source path, the repository. Raises an
+# error for an unset variable or a file that does not exist.
+proc krab::test::multiplier::include_path {where from name} {
+    variable root
+    set name [string trim $name {"'}]
+    foreach {match braced bare} [regexp -all -inline {\$(?:\{(\w+)\}|(\w+))} $name] {
+        set variable [expr {$braced ne "" ? $braced : $bare}]
+        if {![info exists ::env($variable)]} { error "$where: the file $name names \$$variable, which is not set" }
+    }
+    set expanded [subst -nobackslashes -nocommands [regsub -all {\$\{?(\w+)\}?} $name {$::env(\1)}]]
+    if {[file pathtype $expanded] eq "absolute"} {
+        set places [list $expanded]
+    } else {
+        set places [list [file join [file dirname $from] $expanded] [file join $root $expanded]]
+    }
+    foreach place $places {
+        if {[file isfile $place]} { return [file normalize $place] }
+    }
+    error "$where: the file $name does not exist"
+}
+
+# Whether a file lies in the kit's folder
+proc krab::test::multiplier::in_kit {path} {
+    set kit [kit_root]
+    return [expr {$kit ne "" && [string first $kit/ [file normalize $path]] == 0}]
+}
+
 # Read a netlist as ngspice does
-# Returns a dict of subckts (the names it defines), xlines (one dict per X line, see xline) and
-# devices (the count of device lines of any kind).
+# Returns a dict of subckts (the names it defines), xlines (one dict per X line, see xline),
+# devices (the count of device lines of any kind) and includes (a {where path} per .include).
 # ngspice drops comment lines before it joins continuation lines, so a comment between a line and
 # its '+' lines does not end it. Every line is read, the first too, so a title line that reads as
 # an X line is checked like one.
@@ -74,7 +109,15 @@ proc krab::test::multiplier::read_netlist {path} {
         set text [string trimleft $physical " \t\f\v\r"]
         set first [string index $text 0]
         if {$first in {"" * # $}} continue
-        regsub {\s(\$|;|//).*$} $text {} text
+
+        # Strip an end-of-line comment
+        # On an .include or .lib line a $ starts a comment only before a space, as $NAME there
+        # names a variable of the environment.
+        if {[regexp -nocase {^\.(inc|lib)} $text]} {
+            regsub {\s(\$(\s|$)|;|//).*$} $text {} text
+        } else {
+            regsub {\s(\$|;|//).*$} $text {} text
+        }
         if {$first eq "+"} {
             if {![llength $logical]} { error "$name:$number: a continuation line with no line before it" }
             lset logical end 1 "[lindex $logical end 1] [string range $text 1 end]"
@@ -90,6 +133,7 @@ proc krab::test::multiplier::read_netlist {path} {
     set in_control 0
     set xlines {}
     set devices 0
+    set includes {}
     foreach entry $logical {
         lassign $entry number text
         set where "$name:$number"
@@ -107,7 +151,17 @@ proc krab::test::multiplier::read_netlist {path} {
         }
         set first [string index $text 0]
         if {$first eq "."} {
-            if {[regexp {^\.subckt\M} $lower]} {
+            if {[regexp {^\.inc(lude)?\M} $lower]} {
+                if {[llength $words] != 2} { error "$where: an .include line that names no file or more than one: $text" }
+                lappend includes [list $where [include_path $where $path [lindex $words 1]]]
+            } elseif {[regexp {^\.lib\M} $lower]} {
+                # A kit's library is the kit's, and the check reads no other library.
+                if {[llength $words] != 3} { error "$where: a .lib line that names no file and section: $text" }
+                set library [include_path $where $path [lindex $words 1]]
+                if {![in_kit $library]} {
+                    error "$where: a .lib of [shown $library], a file outside the kit that the check does not read"
+                }
+            } elseif {[regexp {^\.subckt\M} $lower]} {
                 if {[llength $words] < 2} { error "$where: a .subckt line with no name" }
                 lappend subckts [lindex $words 1]
                 lappend open [lindex $words 1]
@@ -125,18 +179,40 @@ proc krab::test::multiplier::read_netlist {path} {
     }
     if {[llength $open]} { error "$name: no .ends after .subckt [lindex $open end]" }
     if {$in_control} { error "$name: no .endc after .control" }
-    return [dict create subckts $subckts xlines $xlines devices $devices]
+    return [dict create subckts $subckts xlines $xlines devices $devices includes $includes]
+}
+
+# Read a netlist and the files it includes
+# Appends {path netlist} to the list NETLISTS names, once per file. A file in the kit's folder is
+# the kit's, and is not read. CHAIN holds the files that include this one.
+proc krab::test::multiplier::read_tree {path netlists_name seen_name {chain {}}} {
+    upvar $netlists_name netlists $seen_name seen
+    set key [file normalize $path]
+    if {$key in $chain} {
+        error "an .include loop: [join [lmap file [concat $chain [list $key]] {shown $file}] { includes }]"
+    }
+    if {[dict exists $seen $key]} return
+    dict set seen $key 1
+    set netlist [read_netlist $path]
+    lappend netlists $path $netlist
+    foreach include [dict get $netlist includes] {
+        set target [lindex $include 1]
+        if {[in_kit $target]} continue
+        read_tree $target netlists seen [concat $chain [list $key]]
+    }
 }
 
 # Check netlists for m= on own subcircuits
-# Own subcircuits are the .subckt names that FILES define and the names in OWN, compared without
-# case as ngspice does. Raises an error naming every X instance of an own subcircuit that has an
-# m=, and any file that can't be read. Returns a dict of files, xlines, own_instances, kit_m (X
-# lines of other subcircuits with m=), per_file (X lines of each file) and devices_per_file.
+# Own subcircuits are the .subckt names that FILES and the files they include define and the names
+# in OWN, compared without case as ngspice does. Raises an error naming every X instance of an own
+# subcircuit that has an m= or a mult=, and any file that can't be read. Returns a dict of files
+# (those read, includes too), xlines, own_instances, kit_m (X lines of other subcircuits with m= or
+# mult=), per_file (X lines of each file) and devices_per_file.
 proc krab::test::multiplier::check {files {own {}}} {
     if {![llength $files]} { error "no netlist to check" }
     set netlists {}
-    foreach path $files { lappend netlists $path [read_netlist $path] }
+    set seen {}
+    foreach path $files { read_tree $path netlists seen }
 
     # Collect the own names
     set names {}
@@ -147,7 +223,8 @@ proc krab::test::multiplier::check {files {own {}}} {
 
     # Check each X line
     set faults {}
-    set stats [dict create files [llength $files] xlines 0 own_instances 0 kit_m 0 per_file {} devices_per_file {}]
+    set stats [dict create files [expr {[llength $netlists] / 2}] xlines 0 own_instances 0 kit_m 0 per_file {} \
+        devices_per_file {}]
     foreach {path netlist} $netlists {
         set xlines [dict get $netlist xlines]
         dict set stats per_file $path [llength $xlines]
@@ -159,7 +236,7 @@ proc krab::test::multiplier::check {files {own {}}} {
                 dict incr stats own_instances
                 if {[llength $m]} {
                     lappend faults "[dict get $x where]: X instance [dict get $x instance] has\
-                        m=[join $m ,] on the project's own subcircuit [dict get $x subckt]\
+                        [join $m ,] on the project's own subcircuit [dict get $x subckt]\
                         (repeat the instance instead)"
                 }
             } elseif {[llength $m]} {
@@ -223,7 +300,7 @@ proc krab::test::multiplier::passes {files {own {}}} {
     set stats [check $files $own]
     puts "# [join [lmap path $files {file tail $path}] {, }] passes:\
         [dict get $stats xlines] X lines, [dict get $stats own_instances] of own subcircuits,\
-        [dict get $stats kit_m] kit devices with m="
+        [dict get $stats kit_m] kit devices with m= or mult="
     return $stats
 }
 
@@ -237,8 +314,8 @@ krab::test::case multiplier_generated_netlists {
     set repository $krab::test::multiplier::root
     set stats [krab::test::multiplier::generated $repository [file join $repository build]]
     puts "# read [dict get $stats files] files and [dict get $stats xlines] X lines:\
-        [dict get $stats own_instances] of own subcircuits, none with m=,\
-        [dict get $stats kit_m] kit devices with m="
+        [dict get $stats own_instances] of own subcircuits, none with m= or mult=,\
+        [dict get $stats kit_m] kit devices with m= or mult="
 }
 
 krab::test::case multiplier_own_subcircuit_fails {
@@ -377,11 +454,55 @@ krab::test::case multiplier_inline_comment_fails {
         "*inline_comment_m2.spice:2: X instance xn_eq has m=2 on the project's own subcircuit nfet_mirror_interdigitated*"
 }
 
-krab::test::case multiplier_mult_passes {
-    set stats [krab::test::multiplier::passes [krab::test::multiplier::input own_mult]]
-    # xn_mult and XMK1 have mult= only, the cell device XMD0_0_1 has m=1
-    krab::test::check {[dict get $stats own_instances] == 1 && [dict get $stats kit_m] == 1} \
-        "read [dict get $stats own_instances] own instances and [dict get $stats kit_m] kit m=, not 1 and 1"
+krab::test::case multiplier_mult_fails {
+    set message [krab::test::multiplier::fails [krab::test::multiplier::input own_mult] \
+        "*own_mult.spice:2: X instance xn_mult has mult=2 on the project's own subcircuit nfet_mirror_interdigitated*"]
+    krab::test::check {[string first XMK1 $message] < 0} "names the kit device XMK1: $message"
+    krab::test::check {[llength [split $message \n]] == 1} "names more than xn_mult: $message"
+}
+
+krab::test::case multiplier_kit_mult_passes {
+    set stats [krab::test::multiplier::passes [krab::test::multiplier::input kit_mult]]
+    # XMK1 has mult= only, XMK2 Mult= and m=, the cell device XMD0_0_1 m=1
+    krab::test::check {[dict get $stats own_instances] == 1 && [dict get $stats kit_m] == 3} \
+        "read [dict get $stats own_instances] own instances and [dict get $stats kit_m] kit m= or mult=, not 1 and 3"
+}
+
+krab::test::case multiplier_include_fails {
+    set message [krab::test::multiplier::fails [krab::test::multiplier::input include_own_m2] \
+        "*included_own_m2.spice:3: X instance xn_double has m=2 on the project's own subcircuit nfet_mirror_interdigitated*"]
+    krab::test::check {[string match "*include_own_m2.spice:3: X instance xunit_double has mult=2 on the project's own subcircuit nfet_unit*" $message]} \
+        "does not name xunit_double, an instance of a cell that the included file defines: $message"
+    krab::test::check {[string first xn_eq $message] < 0} "names the instance without m=: $message"
+}
+
+krab::test::case multiplier_include_kit_passes {
+    set stats [krab::test::multiplier::passes [krab::test::multiplier::input include_kit]]
+    # The kit's files are not read, so XMK1's subcircuit is a kit device and xn_eq's an own one.
+    krab::test::check {[dict get $stats files] == 2} "read [dict get $stats files] files, not the case and its include"
+    krab::test::check {[dict get $stats own_instances] == 2 && [dict get $stats kit_m] == 2} \
+        "read [dict get $stats own_instances] own instances and [dict get $stats kit_m] kit m= or mult=, not 2 and 2"
+}
+
+krab::test::case multiplier_include_missing_fails {
+    krab::test::multiplier::fails [krab::test::multiplier::input include_missing] \
+        "*include_missing.spice:2: the file included_absent.spice does not exist"
+    krab::test::multiplier::fails [krab::test::multiplier::input include_kit_missing] \
+        "*include_kit_missing.spice:2: the file \$PDK_ROOT/sky130A/libs.tech/combined/absent.spice does not exist"
+    krab::test::multiplier::fails [krab::test::multiplier::input include_unset_variable] \
+        "*include_unset_variable.spice:2: the file \$KRAB_UNSET_FOLDER/kit_m.spice names \$KRAB_UNSET_FOLDER, which is not set"
+    krab::test::multiplier::fails [krab::test::multiplier::input include_no_file] \
+        "*include_no_file.spice:2: an .include line that names no file or more than one: .include"
+}
+
+krab::test::case multiplier_include_loop_fails {
+    krab::test::multiplier::fails [krab::test::multiplier::input include_loop] \
+        "an .include loop: tests/cases/multiplier/include_loop.spice includes tests/cases/multiplier/include_loop.spice"
+}
+
+krab::test::case multiplier_own_library_fails {
+    krab::test::multiplier::fails [krab::test::multiplier::input lib_own] \
+        "*lib_own.spice:2: a .lib of tests/cases/multiplier/included_own_m2.spice, a file outside the kit that the check does not read"
 }
 
 krab::test::case multiplier_own_prefix_of_kit_fails {
