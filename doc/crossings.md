@@ -124,11 +124,14 @@ style and simulated at the six corners of the table below, and every one of thos
 agree with signoff's spec/values.csv within 2e-5 %, or that fraction of a figure above 1 %. The
 script also stops when the nominal extraction holds other elements than signoff's, when Magic did
 not take a style, when the total wire resistance is not highest at the high style and lowest at
-the low one, or when an ngspice log holds an error or a warning. It then prints the
-table of every row and the source wiring table of the 1:8 pair. A row past its limit is a finding
-and shows status fail, and the script still exits 0. Any step that fails exits 1 with its message.
-Its files are in build/crossings/wiring/CELL/STYLE/CORNER/. It is a study, not part of `make test`,
-and does not gate CI.
+the low one, or when an ngspice log holds an error or a warning. It stops as well when values.csv
+holds a value twice or one that is not a finite number, or when no row measures nfet_pair_1_8. It
+then prints the table of every row and the source wiring table of the 1:8 pair. A row past its
+limit is a finding and shows status fail, and the script still exits 0. Any step that fails exits
+1 with its message. Its files are in build/crossings/wiring/CELL/STYLE/CORNER/. It is a study, not
+part of `make test`, and does not gate CI. Its own tests, which `make tests` runs, run it on a
+small fixture run of one stand-in cell (the document "The project's own tests", section "Test
+files").
 
 Magic names a cell's nets label0x, label1x and so on. The script gives each its port from signoff's
 netlist of the run. In a pfet cell Magic also writes the substrate below the n-well as a node VSUBS

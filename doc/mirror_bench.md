@@ -63,6 +63,16 @@ Figures `CELL_d2_err_pct`, `CELL_d2_err_abs_pct` (the row), `CELL_d2_ratio` = I(
 absolute figures to 1 % at the three corners. Every MOS cell that a bench measures has
 `parasitics = "rc"` in the configuration, so the rows see the wiring's resistance.
 
+Each pair prints its ratio and error only when D1 carries more than 1 nA, so that the row of a
+dead pair has no value and fails. A dead pair's branch currents are the solver's residue, and their
+ratio can come out as the drawn one. Before the floor, nfet_pair_abba with no tail current carried
+7 pA in D1 and met its row at 0.00119 % (`signoff sim signoff/prims_sky130.toml tb_pair_ratio
+--corner tt --at i_abba=0` at commit 47217ec). At commit b452f73 the same command prints no error
+for it and its row is not measured, and with `--at i_r8=0` only the 1:8 pair's row is not measured,
+where before ngspice stopped on the division by zero and no row of the bench had a value. On the
+real cells every D1 carries 0.5 uA or more, and the floor changes no figure: `signoff sim
+signoff/prims_sky130.toml tb_pair_ratio --corner tt` printed the same 26 figures at both commits.
+
 ## Bias
 
 iref = 10 uA per ratio step (D0 is one step, 2 units of W = 4 um (2 fingers of 2 um), L = 1 um).
@@ -279,7 +289,8 @@ cases cover the other six mirrors (each at its drawn ratio, 1.1 % high and low, 
 different error on every output in one order and the reverse, one cell missing, no reference
 current), and tests/test_pair_bench.tcl does the same for the pair bench (D2 above and below D1 or
 K I(D1), each pair its own figure in both orders, the tail's split and the shared source's voltage,
-no cells, one cell missing, no tail or reference current).
+no cells, one cell missing, no tail or reference current, a dead pair, and D1 just either side of
+1 nA).
 
 Not run here: mismatch (`--samples`), other corners than the three of the configuration (the
 crossing corners are in the crossings document), the vdd/2
@@ -343,9 +354,9 @@ The SG13G2 benches differ from the SKY130 ones in three ways.
   `CELL_gm_id_weak_per_v`, with D1's current as `CELL_weak_d1_na`. The reference is D1 and not
   the diode, because the nfet diode at 1 nA has only about 30 mV across it, below saturation,
   where its gm/Id reads high. D1 sits at vdd/2 and is saturated.
-- The shared-source pair prints its ratio and error only when D1 carries more than 1 nA. Without
-  a tail current the branch currents are the solver's residue, and on the stand-ins their ratio
-  came out as the drawn one.
+- Only the shared-source pair has the 1 nA floor of section "Bench" on its ratio and error, where
+  the SKY130 bench has it on every pair. Without a tail current the branch currents are the
+  solver's residue, and on the stand-ins their ratio came out as the drawn one.
 - vcm is 0.65 V, which leaves the shared source 0.29 to 0.32 V above ground (printed as
   `nfet_pair_abba_vs_v`), as 1.0 V does on SKY130 at 1.8 V.
 

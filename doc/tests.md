@@ -56,12 +56,13 @@ its summary line.
 | tests/test_lvs_kit.tcl | checks/lvs_kit.py, the kit's KLayout LVS of the SG13G2 gallery, on copies of the built gallery (see the document "The kit's KLayout LVS", section Tests) | python3, the kit's LVS, the SG13G2 gallery built first |
 | tests/test_xschem.tcl | prims/xschem.tcl, which writes the primitives' symbols and schematics, and prims/netlist.sh, which netlists them and the benches. A stand-in xschem reaches the checks of netlist.sh that the real xschem never trips. | xschem, the kits' symbols under `$PDK_ROOT` |
 | tests/test_mirror_bench.tcl | the wiring and the arithmetic of the mirror bench prims/bench/tb_mirror_ratio.sch, netlisted against device-less symbols and run on the ideal stand-ins of tests/cases/mirror_bench_fixture.spice | xschem, ngspice |
-| tests/test_pair_bench.tcl | the same for the pair bench prims/bench/tb_pair_ratio.sch, on the stand-ins of tests/cases/pair_bench_fixture.spice | xschem, ngspice |
+| tests/test_pair_bench.tcl | the same for the pair bench prims/bench/tb_pair_ratio.sch, on the stand-ins of tests/cases/pair_bench_fixture.spice. A dead pair (every D1 at 1 pA or at 0) prints no ratio or error, and neither does a D1 just below 1 nA, while one just above prints its error. | xschem, ngspice |
 | tests/test_mirror_bench_sg13g2.tcl | the same for the SG13G2 mirror bench prims/bench/tb_mirror_ratio_sg13g2.sch at 1.2 V, on the stand-ins of tests/cases/mirror_bench_sg13g2_fixture.spice | xschem, ngspice |
 | tests/test_pair_bench_sg13g2.tcl | the same for the SG13G2 pair bench prims/bench/tb_pair_ratio_sg13g2.sch, on the stand-ins of tests/cases/pair_bench_sg13g2_fixture.spice | xschem, ngspice |
-| tests/test_multiplier.tcl | that no netlist the project generates carries m= on an X instance of one of its own subcircuits (see below), and the check itself on the small netlists of tests/cases/multiplier/ | the gallery built first (`make gallery KIT=sky130`) |
+| tests/test_multiplier.tcl | that no netlist the project generates carries m= or mult= on an X instance of one of its own subcircuits (see below), and the check itself on the small netlists of tests/cases/multiplier/ | both galleries built first (`make galleries`), `PDK_ROOT` |
 | tests/test_runner.tcl | that a case's global variables do not move the runner's own paths | nothing |
-| tests/test_crossings_table.tcl | signoff/crossings/table.py on the tiny configuration and run of tests/cases/crossings/, laid out in a scratch folder: the two tables from good input, and a failure with its message for each input the script refuses (a missing, wrong or garbled values.csv, report.json or configuration, a value that is not a finite number, a missing or extra row, no verdict on a gated row, no corner of its own, an include loop) | python3 |
+| tests/test_crossings_table.tcl | signoff/crossings/table.py on the tiny configuration and run of tests/cases/crossings/, laid out in a scratch folder: the two tables from good input, and a failure with its message for each input the script refuses (a missing, wrong or garbled values.csv, report.json or configuration, a value that is not a finite number, a value with no row or no corner, a value at a corner that the configuration does not name, a missing or extra row, no verdict on a gated row, no corner of its own, a corner or row with no name, a corner with no temp, a corner or row twice, an include loop, a file included twice) | python3 |
+| tests/test_wiring_corners.tcl | signoff/crossings/wiring_corners.py on the small fixture run of tests/cases/wiring/, laid out in a scratch folder: one cell, a stand-in for nfet_pair_1_8 of two nfets on wires, whose GDS Magic writes from flat.mag, and stand-in decks at the six corners that the script reruns. The tables from good input, with a row past its limit shown as fail, the nominal figures just either side of the tolerance below and above 1 %, the nominal elements just either side of 1e-4 of a value, the largest difference in both orders, and a failure with its message for each input the script refuses (a missing configuration, include, values.csv, start-up file, extraction script, netlist, deck or value, a missing corner or source cell, a garbled configuration, values.csv, extraction script, nominal netlist or deck, a corner with no name or the wrong res, a value that is not a finite number or from the schematic or given twice, a port with no label, an untied substrate on one side only, a deck without the cell, a figure printed twice or not as a number, and wire resistance out of order) | python3, Magic, ngspice, the SKY130 kit's tech |
 | tests/test_draw.tcl | prims/draw/draw.py without Magic or signoff. The sampler: the same seed gives the same sets, and a longer draw starts with a shorter one's; over 2000 sets every option is present, within its range and on its grid (0.01 um for -w and -l, 0.005 um for -ring), an interdigitated set has -rows 1, and each end of each count and each choice is drawn; over 30000 draws of -w and -l for each role and of -ring each end of the range is drawn. This holds for both profiles, table and small, and the table profile is the default. The ranges are the option tables', the small profile's and the adapter's, read by the test itself. Bad arguments, an unknown profile among them, fail. The report reader on tests/cases/draw/report.json: a clean cell, a DRC failure, an LVS failure, both, a signoff error item, and a check that signoff could not run in a report of one cell give their outcomes; a cell with no drc or no lvs item, a cell whose name is the start of another's, a missing or garbled file, no lvs check, a check that signoff could not run in a report of several cells, an unknown status and a DRC item without a count each fail with a message. The outcome line of a Magic run is counted as drawn, as refused when it names an option or the row length, or as an error, and a garbled line fails. | python3, tclsh |
 | tests/test_budget.tcl | the statistic, the failure paths and one real SG13G2 model-load run of tests/cases/budget/measure.sh. The full measurement is not run. | bash, ngspice, /usr/bin/time, the SG13G2 kit |
 
@@ -111,23 +112,32 @@ Made by `KRAB_TESTS=test_prims.tcl make tests` at commit 1becb5c.
 
 ## The multiplier check
 
-ngspice can silently drop an m= on a subcircuit instance, so parallel units of your own cells are
-repeated instances. The check reads, for each kit that has an adapter in prims/kit/,
-build/<kit>/netlist/*.spice and build/<kit>/bench/*.spice. It reads them as ngspice does. It joins
-`+` lines, skips comment lines and end-of-line comments (`$`, `;`, `//` after a space), ignores
+ngspice can silently drop an m= on a subcircuit instance, and it ignores a mult= there in some
+netlists and stops on it in others, so parallel units of your own cells are repeated instances.
+The check reads, for each kit that has an adapter in prims/kit/, build/<kit>/netlist/*.spice and
+build/<kit>/bench/*.spice, and every file that they include with `.include` or `.inc`. It reads
+them as ngspice does. It joins `+` lines, skips comment lines and end-of-line comments (`$`, `;`,
+`//` after a space, and on an `.include` or `.lib` line a `$` only before a space), ignores
 `.control` blocks, and matches names and parameters in any case, with or without spaces around
-`=`. A subcircuit is your own if one of those files defines it with `.subckt`, or if it is a cell
-name in build/<kit>/netlist. Anything else is a kit device, where m= is fine.
+`=`. An included file's name may hold `$NAME` or `${NAME}` from the environment, and a relative
+name is looked for beside the file that includes it, then in the repository. A file in the kit's
+folder under `$PDK_ROOT` is the kit's and is not read, and neither is a kit library named by
+`.lib FILE SECTION`. A subcircuit is your own if one of the files read defines it with `.subckt`,
+or if it is a cell name in build/<kit>/netlist. Anything else is a kit device, where m= and mult=
+are fine.
 
 | the check fails when | example |
 |---|---|
-| an X instance of your own subcircuit carries any m=, m=1 too | `xn_eq d0 d1 0 0 nfet_mirror_interdigitated m=2` |
+| an X instance of your own subcircuit carries any m= or mult=, m=1 too | `xn_eq d0 d1 0 0 nfet_mirror_interdigitated m=2` |
+| the same in an included file, or on a subcircuit that an included file defines | `.include cells.spice` |
+| an included file does not exist, or its name holds a variable that is not set | `.include absent.spice` |
+| a file includes itself, directly or through others | `.include deck.spice` in deck.spice |
+| a `.lib` names a file outside the kit's folder, which the check does not read | `.lib cells.spice tt` |
 | a kit with an adapter has no netlist, or its files hold no device line | build/sky130/netlist/ empty |
-| a file can't be read or is garbled | a quote or brace left open, a `+` line with nothing before it, unpaired `.subckt` and `.ends`, an X line with no subcircuit name, a parameter with no value |
+| a file can't be read or is garbled | a quote or brace left open, a `+` line with nothing before it, unpaired `.subckt` and `.ends`, an X line with no subcircuit name, a parameter with no value, an `.include` with no file |
 
-`mult=` is not m=, and `.include` files are not followed. SG13G2's cells hold M lines of the kit's MOS
-models and no X line, and an M line's m= is a kit device's. Each failure names the file, the line,
-the instance and the subcircuit.
+SG13G2's cells hold M lines of the kit's MOS models and no X line, and an M line's m= is a kit
+device's. Each failure names the file, the line, the instance and the subcircuit.
 
 ## Magic's crash on long rows
 
