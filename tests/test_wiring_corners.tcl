@@ -4,10 +4,12 @@ namespace eval krab::test::wiring {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable script [file join $root signoff crossings wiring_corners.py]
     variable cases [file join $root tests cases wiring]
+    variable fixtures [file join $root tests fixtures wiring]
     variable tmp [krab::test::scratch wiring]
     variable gds ""
 
     # Where each fixed input goes in a working folder
+    # extract.tcl is signoff's, in tests/fixtures/wiring/, and the others are in tests/cases/wiring/.
     variable run build/signoff/prims_sky130_crossings
     variable places [list \
         config  {prims_sky130_crossings.toml signoff/crossings/prims_sky130.toml} \
@@ -62,6 +64,7 @@ proc krab::test::wiring::gds {} {
 proc krab::test::wiring::layout {name edits} {
     variable tmp
     variable cases
+    variable fixtures
     variable places
     variable corners
     variable run
@@ -70,7 +73,9 @@ proc krab::test::wiring::layout {name edits} {
     dict for {input place} $places {
         lassign $place fixture path
         file mkdir [file dirname [file join $dir $path]]
-        file copy [file join $cases $fixture] [file join $dir $path]
+        set from [file join $cases $fixture]
+        if {$input eq "extract"} { set from [file join $fixtures $fixture] }
+        file copy $from [file join $dir $path]
     }
     file copy [gds] [file join $dir $run cells nfet_pair_1_8 rc flat.gds]
 

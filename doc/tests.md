@@ -62,14 +62,15 @@ its summary line.
 | tests/test_multiplier.tcl | that no netlist the project generates carries m= or mult= on an X instance of one of its own subcircuits (see below), and the check itself on the small netlists of tests/cases/multiplier/ | both galleries built first (`make galleries`), `PDK_ROOT` |
 | tests/test_runner.tcl | that a case's global variables do not move the runner's own paths | nothing |
 | tests/test_crossings_table.tcl | signoff/crossings/table.py on the tiny configuration and run of tests/cases/crossings/, laid out in a scratch folder: the two tables from good input, and a failure with its message for each input the script refuses (a missing, wrong or garbled values.csv, report.json or configuration, a value that is not a finite number, a value with no row or no corner, a value at a corner that the configuration does not name, a missing or extra row, no verdict on a gated row, no corner of its own, a corner or row with no name, a corner with no temp, a corner or row twice, an include loop, a file included twice) | python3 |
-| tests/test_wiring_corners.tcl | signoff/crossings/wiring_corners.py on the small fixture run of tests/cases/wiring/, laid out in a scratch folder: one cell, a stand-in for nfet_pair_1_8 of two nfets on wires, whose GDS Magic writes from flat.mag, and stand-in decks at the six corners that the script reruns. The tables from good input, with a row past its limit shown as fail, the nominal figures just either side of the tolerance below and above 1 %, the nominal elements just either side of 1e-4 of a value, the largest difference in both orders, and a failure with its message for each input the script refuses (a missing configuration, include, values.csv, start-up file, extraction script, netlist, deck or value, a missing corner or source cell, a garbled configuration, values.csv, extraction script, nominal netlist or deck, a corner with no name or the wrong res, a value that is not a finite number or from the schematic or given twice, a port with no label, an untied substrate on one side only, a deck without the cell, a figure printed twice or not as a number, and wire resistance out of order) | python3, Magic, ngspice, the SKY130 kit's tech |
+| tests/test_wiring_corners.tcl | signoff/crossings/wiring_corners.py on the small fixture run of tests/cases/wiring/, laid out in a scratch folder: one cell, a stand-in for nfet_pair_1_8 of two nfets on wires, whose GDS Magic writes from flat.mag, signoff's extraction script of tests/fixtures/wiring/, and stand-in decks at the six corners that the script reruns. The tables from good input, with a row past its limit shown as fail, the nominal figures just either side of the tolerance below and above 1 %, the nominal elements just either side of 1e-4 of a value, the largest difference in both orders, and a failure with its message for each input the script refuses (a missing configuration, include, values.csv, start-up file, extraction script, netlist, deck or value, a missing corner or source cell, a garbled configuration, values.csv, extraction script, nominal netlist or deck, a corner with no name or the wrong res, a value that is not a finite number or from the schematic or given twice, a port with no label, an untied substrate on one side only, a deck without the cell, a figure printed twice or not as a number, and wire resistance out of order) | python3, Magic, ngspice, the SKY130 kit's tech |
 | tests/test_draw.tcl | prims/draw/draw.py without Magic or signoff. The sampler: the same seed gives the same sets, and a longer draw starts with a shorter one's; over 2000 sets every option is present, within its range and on its grid (0.01 um for -w and -l, 0.005 um for -ring), an interdigitated set has -rows 1, and each end of each count and each choice is drawn; over 30000 draws of -w and -l for each role and of -ring each end of the range is drawn. This holds for both profiles, table and small, and the table profile is the default. The ranges are the option tables', the small profile's and the adapter's, read by the test itself. Bad arguments, an unknown profile among them, fail. The report reader on tests/cases/draw/report.json: a clean cell, a DRC failure, an LVS failure, both, a signoff error item, and a check that signoff could not run in a report of one cell give their outcomes; a cell with no drc or no lvs item, a cell whose name is the start of another's, a missing or garbled file, no lvs check, a check that signoff could not run in a report of several cells, an unknown status and a DRC item without a count each fail with a message. The outcome line of a Magic run is counted as drawn, as refused when it names an option or the row length, or as an error, and a garbled line fails. | python3, tclsh |
 | tests/test_budget.tcl | the statistic, the failure paths and one real SG13G2 model-load run of tests/cases/budget/measure.sh. The full measurement is not run. | bash, ngspice, /usr/bin/time, the SG13G2 kit |
 
 Every file except tests/test_prims.tcl is plain Tcl and also runs under tclsh. Under tclsh,
 tests/test_prims.tcl fails its case prims_inside_magic and every case that draws. A missing tool
 fails the cases that need it, and no case is skipped. Fixed inputs (.mag files, stand-in decks, the
-budget's decks) are in tests/cases/.
+budget's decks) are in tests/cases/, and files taken from elsewhere (signoff's extraction script) in
+tests/fixtures/.
 
 ## Cases on each kit
 
