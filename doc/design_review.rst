@@ -175,8 +175,11 @@ it and the pending-list key that holds it.
      - medium
      - Parallel units are repeated instances. m= stays only on a kit device.
      - ``multiplier_generated_netlists`` reads every netlist the project builds, the cells' netlists
-       and the bench decks. ``multiplier_own_subcircuit_fails``, ``multiplier_kit_device_passes``
-       and ``multiplier_missing_netlist_fails`` hold the check itself.
+       and the bench decks, with the files they include. ``multiplier_own_subcircuit_fails``,
+       ``multiplier_kit_device_passes`` and ``multiplier_missing_netlist_fails`` hold the check
+       itself, ``multiplier_mult_fails`` and ``multiplier_include_fails`` hold mult= and an own
+       subcircuit with m= in an included file, and ``multiplier_include_missing_fails`` an include
+       that names no file.
      - covered
    * - DR-15
      - The locked corners pair slow MOS with high resistors and fast MOS with low ones, so slow MOS
