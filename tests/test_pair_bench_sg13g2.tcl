@@ -70,6 +70,37 @@ krab::test::case pair_bench_sg13g2_wiring {
     krab::test::check {![regexp -nocase {\n\.(lib|include)\s} $b]} "the bench carries its own models or cells"
 }
 
+# Tight solver between the operating point and the sweep
+krab::test::case pair_bench_sg13g2_sweep_tight {
+    set b [krab::test::sgpbench::body]
+    set op [string first "\nop\n" $b]
+    set option [string first "\noption reltol=1e-6 abstol=1e-15 vntol=1e-9\n" $b]
+    set sweep [expr {[regexp -indices {\n\s*dc\s} $b where] ? [lindex $where 0] : -1}]
+    krab::test::check {$option >= 0} "the bench does not tighten the solver for its sweep"
+    krab::test::check {$op >= 0 && $op < $option} "the bench tightens the solver before its operating point"
+    krab::test::check {$sweep > $option} "the bench sweeps before it tightens the solver"
+    krab::test::check {[string first "\nop\n" $b [expr {$op + 1}]] < 0} "the bench runs a second operating point"
+}
+
+# gm/Id of an exponential diode
+# A diode of emission coefficient 2.236 and IS = 20 nA at 5 uA sits at 0.32 V with gm/Id = 17.36 /V,
+# as the kit's D1 does. Its sweep points give (0.02) / (n Vt ln((1.01 I + IS) / (0.99 I + IS)))
+# exactly, and the figure must be within 0.1 % of that. At ngspice's default tolerances it reads
+# 0.25 % low.
+krab::test::case pair_bench_sg13g2_gm_id_exponential_diode {
+    set dir [file join $krab::test::sgpbench::tmp diode]
+    set fx [file join $krab::test::sgpbench::root tests cases pair_bench_sg13g2_diode_fixture.spice]
+    set p {kabba 1}
+    set f [krab::test::bench::run $dir "SG13G2 pair bench on a diode stand-in" $p $fx [krab::test::sgpbench::body] 1.2]
+    set vt [expr {8.617333262e-5 * 300.15}]
+    set i 5e-6
+    set is 2e-8
+    set want [expr {0.02 / (2.236 * $vt * log((1.01 * $i + $is) / (0.99 * $i + $is)))}]
+    krab::test::check {[dict exists $f nfet_pair_1_8_gm_id_per_v]} "gm/Id was not printed: $f"
+    set got [dict get $f nfet_pair_1_8_gm_id_per_v]
+    krab::test::check {abs($got / $want - 1) < 1e-3} "gm/Id = $got /V, expected $want /V within 0.1 %"
+}
+
 # Limit cases
 krab::test::bench::pair_limit_cases pair_bench_sg13g2 krab::test::sgpbench
 
@@ -114,14 +145,42 @@ krab::test::case pair_bench_sg13g2_tail_split {
     krab::test::sgpbench::near $f nfet_pair_abba_vs_v [expr {0.65 - 20e3 * 20e-6 / 2.02}]
 }
 
-# Shared-source ratio just either side of 1 nA
-# The tail's 2 i_abba splits 1 : 1.02, so D1 carries 0.98 nA, then 1.02 nA.
-krab::test::case pair_bench_sg13g2_abba_current_floor {
-    set f [krab::test::sgpbench::run {kabba 1.02} 1 {{i_abba=10u} {i_abba=0.99n}}]
-    krab::test::check {[dict exists $f nfet_pair_abba_d1_ua]} "the bench did not run: $f"
-    krab::test::check {![dict exists $f nfet_pair_abba_d2_err_abs_pct]} "the error was printed below 1 nA: $f"
-    set f [krab::test::sgpbench::run {kabba 1.02} 1 {{i_abba=10u} {i_abba=1.03n}}]
-    krab::test::sgpbench::near $f nfet_pair_abba_d2_err_pct 2.0
+# Dead pairs, no error
+# A tail and a reference of 1 pA leave each D1 at 1 pA or below, as a dead pair's residue, and the
+# stand-ins keep the drawn ratio.
+krab::test::case pair_bench_sg13g2_dead_pairs_print_no_error {
+    set f [krab::test::sgpbench::run {} 1 {{i_abba=10u i_r8=5u} {i_abba=1p i_r8=1p}}]
+    krab::test::sgpbench::near $f nfet_pair_1_8_d1_ua 1e-6
+    krab::test::sgpbench::near $f nfet_pair_abba_d1_ua 1e-6
+    foreach {r k nominal} $krab::test::sgpbench::pairs {
+        krab::test::check {![dict exists $f ${r}_err_abs_pct]} "${r}_err_abs_pct printed for a dead pair: $f"
+        krab::test::check {![dict exists $f ${r}_ratio]} "${r}_ratio printed for a dead pair: $f"
+    }
+    krab::test::check {![dict exists $f nfet_pair_1_8_gm_id_per_v]} "gm/Id printed for a dead pair: $f"
+}
+
+# Ratio and error just either side of 1 nA in D1
+# Each D2 is 2 % above its drawn ratio. The shared-source pair's tail 2 i splits 1 : 1.02, so D1
+# carries 0.98 nA, then 1.02 nA. The 1:8 pair's D1 carries its reference, 0.99 nA, then 1.01 nA,
+# where the stand-in diode's gm/Id is 1 / (50 kOhm 1.01 nA).
+krab::test::case pair_bench_sg13g2_current_floor {
+    set high [krab::test::sgpbench::all_at 2.0]
+    set f [krab::test::sgpbench::run $high 1 {{i_abba=10u i_r8=5u} {i_abba=0.99n i_r8=0.99n}}]
+    krab::test::sgpbench::near $f nfet_pair_abba_d1_ua [expr {2 * 0.99e-3 / 2.02}]
+    krab::test::sgpbench::near $f nfet_pair_1_8_d1_ua 0.99e-3
+    foreach {r k nominal} $krab::test::sgpbench::pairs {
+        krab::test::check {![dict exists $f ${r}_err_abs_pct]} "${r}_err_abs_pct printed below 1 nA: $f"
+        krab::test::check {![dict exists $f ${r}_ratio]} "${r}_ratio printed below 1 nA: $f"
+    }
+    krab::test::check {![dict exists $f nfet_pair_1_8_gm_id_per_v]} "gm/Id printed below 1 nA: $f"
+    set f [krab::test::sgpbench::run $high 1 {{i_abba=10u i_r8=5u} {i_abba=1.03n i_r8=1.01n}}]
+    krab::test::sgpbench::near $f nfet_pair_abba_d1_ua [expr {2 * 1.03e-3 / 2.02}]
+    krab::test::sgpbench::near $f nfet_pair_1_8_d1_ua 1.01e-3
+    foreach {r k nominal} $krab::test::sgpbench::pairs {
+        krab::test::sgpbench::near $f ${r}_err_pct 2.0
+        krab::test::sgpbench::near $f ${r}_err_abs_pct 2.0
+    }
+    krab::test::sgpbench::near $f nfet_pair_1_8_gm_id_per_v [expr {1 / (50e3 * 1.01e-9)}]
 }
 
 # No cells, no figures

@@ -61,26 +61,21 @@ let abba_i1 = i(vabba_d1)
 let abba_i1_ua = 1e6*abba_i1
 let abba_vs = v(abba_s)
 let r8_i1 = i(vr8_d1)
-let r8_ratio = i(vr8_d2)/r8_i1
-let r8_err = 100*(r8_ratio/8 - 1)
-let r8_abs = abs(r8_err)
 let r8_i1_ua = 1e6*r8_i1
 let r8_vgs1 = v(r8_d1)
 let vcm = v(cm)
 
-* Print the figures
+* Print the currents and voltages
 echo vcm_v = $&vcm
 echo nfet_pair_abba_d1_ua = $&abba_i1_ua
 echo nfet_pair_abba_vs_v = $&abba_vs
 echo nfet_pair_1_8_d1_ua = $&r8_i1_ua
 echo nfet_pair_1_8_vgs1_v = $&r8_vgs1
-echo nfet_pair_1_8_d2_ratio = $&r8_ratio
-echo nfet_pair_1_8_d2_err_pct = $&r8_err
-echo nfet_pair_1_8_d2_err_abs_pct = $&r8_abs
 
-* Shared-source ratio above 1 nA in D1
-* Without a tail current the branch currents are the solver's residue, and their ratio can come out exact.
-if abba_i1 gt 1e-9
+* Ratios and errors above 1 nA in D1
+* A dead pair's branch currents are the solver's residue, whose ratio can come out as the drawn one.
+let d1_floor = 1e-9
+if abba_i1 gt d1_floor
   let abba_ratio = i(vabba_d2)/abba_i1
   let abba_err = 100*(abba_ratio/1 - 1)
   let abba_abs = abs(abba_err)
@@ -88,10 +83,24 @@ if abba_i1 gt 1e-9
   echo nfet_pair_abba_d2_err_pct = $&abba_err
   echo nfet_pair_abba_d2_err_abs_pct = $&abba_abs
 end
+if r8_i1 gt d1_floor
+  let r8_ratio = i(vr8_d2)/r8_i1
+  let r8_err = 100*(r8_ratio/8 - 1)
+  let r8_abs = abs(r8_err)
+  echo nfet_pair_1_8_d2_ratio = $&r8_ratio
+  echo nfet_pair_1_8_d2_err_pct = $&r8_err
+  echo nfet_pair_1_8_d2_err_abs_pct = $&r8_abs
+end
+
+* Tighten the solver for the sweep
+* Each step moves v(D1) by 0.5 to 0.7 mV, and ngspice's default update tolerance (1e-3 of the node
+* voltage) is 0.3 mV there, which left the diode's gm/Id 0.17 % low. These settings hold a point
+* to about 0.3 uV.
+option reltol=1e-6 abstol=1e-15 vntol=1e-9
 
 * Diode gm/Id of the 1:8 pair's D1 at the bench current
 * A DC sweep steps the reference 1 % either way, and gm/Id = (dI / I) / dVGS.
-let r8_on = r8_i1 gt 0
+let r8_on = r8_i1 gt d1_floor
 let r8_lo = 0.99*r8_i1
 let r8_step = 0.01*r8_i1
 let r8_hi = 1.01*r8_i1
