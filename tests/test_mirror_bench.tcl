@@ -227,5 +227,59 @@ krab::test::case mirror_bench_others_no_reference_prints_no_error {
     }
 }
 
+# Every reference at one current
+proc krab::test::mbench::references_at {current} {
+    return [list {.param iref=10u} ".param iref=$current" \
+                {.param i_nmin=2u i_n12=10u i_nlvt=5u i_phvt=4u i_prows=4u i_pmin=0.5u} \
+                ".param i_nmin=$current i_n12=$current i_nlvt=$current i_phvt=$current i_prows=$current i_pmin=$current"]
+}
+
+# Dead mirrors, no error
+# References of 1 pA leave each D0 at 1 pA, as a dead mirror's residue, and the stand-ins keep the
+# drawn ratio.
+krab::test::case mirror_bench_dead_mirrors_print_no_error {
+    set f [krab::test::mbench::run {} 1 [krab::test::mbench::references_at 1p]]
+    krab::test::mbench::near $f nmirror_iref_ua 1e-6
+    krab::test::mbench::near $f pfet_lvt_mirror_1_3_min_iref_ua 1e-6
+    foreach r {nmirror_d1 pmirror_d1 pmirror_d2} {
+        foreach fig [list ${r}_err_abs_pct ${r}_ratio ${r}_halfvdd_err_abs_pct] {
+            krab::test::check {![dict exists $f $fig]} "$fig printed for a dead mirror: $f"
+        }
+    }
+    foreach {r k nominal} $krab::test::mbench::others {
+        krab::test::check {![dict exists $f ${r}_err_abs_pct]} "${r}_err_abs_pct printed for a dead mirror: $f"
+        krab::test::check {![dict exists $f ${r}_ratio]} "${r}_ratio printed for a dead mirror: $f"
+    }
+}
+
+# Ratio and error just either side of 1 nA in D0
+# Every output is 2 % above its drawn ratio, and each D0 carries its reference, 0.99 nA, then 1.01 nA.
+krab::test::case mirror_bench_current_floor {
+    set high [dict merge {kn1 1.02 kp1 1.02 kp2 3.06} [krab::test::mbench::others_at 2.0]]
+    set f [krab::test::mbench::run $high 1 [krab::test::mbench::references_at 0.99n]]
+    krab::test::mbench::near $f nmirror_iref_ua 0.99e-3
+    krab::test::mbench::near $f pfet_lvt_mirror_1_3_min_iref_ua 0.99e-3
+    foreach r {nmirror_d1 pmirror_d1 pmirror_d2} {
+        foreach fig [list ${r}_err_abs_pct ${r}_halfvdd_err_abs_pct] {
+            krab::test::check {![dict exists $f $fig]} "$fig printed below 1 nA: $f"
+        }
+    }
+    foreach {r k nominal} $krab::test::mbench::others {
+        krab::test::check {![dict exists $f ${r}_err_abs_pct]} "${r}_err_abs_pct printed below 1 nA: $f"
+    }
+    set f [krab::test::mbench::run $high 1 [krab::test::mbench::references_at 1.01n]]
+    krab::test::mbench::near $f nmirror_iref_ua 1.01e-3
+    krab::test::mbench::near $f pfet_lvt_mirror_1_3_min_iref_ua 1.01e-3
+    foreach r {nmirror_d1 pmirror_d1 pmirror_d2} {
+        krab::test::mbench::near $f ${r}_err_pct 2.0
+        krab::test::mbench::near $f ${r}_err_abs_pct 2.0
+        krab::test::mbench::near $f ${r}_halfvdd_err_pct 2.0
+    }
+    foreach {r k nominal} $krab::test::mbench::others {
+        krab::test::mbench::near $f ${r}_err_pct 2.0
+        krab::test::mbench::near $f ${r}_err_abs_pct 2.0
+    }
+}
+
 # Remove the scratch folder
 file delete -force $krab::test::mbench::tmp

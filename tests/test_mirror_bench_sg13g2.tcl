@@ -71,10 +71,11 @@ krab::test::case mirror_bench_sg13g2_sweeps_tight {
     set b [krab::test::sgmbench::body]
     set op [string first "\nop\n" $b]
     set option [string first "\noption reltol=1e-6 abstol=1e-15 vntol=1e-9\n" $b]
-    set sweep [string first "\ndc " $b]
+    set sweep [expr {[regexp -indices {\n\s*dc\s} $b where] ? [lindex $where 0] : -1}]
     krab::test::check {$option >= 0} "the bench does not tighten the solver for its sweeps"
     krab::test::check {$op >= 0 && $op < $option} "the bench tightens the solver before its operating point"
     krab::test::check {$sweep > $option} "the bench sweeps before it tightens the solver"
+    krab::test::check {[string first "\nop\n" $b [expr {$op + 1}]] < 0} "the bench runs a second operating point"
 }
 
 # Outputs 1.1 % high, past the limit
@@ -215,6 +216,50 @@ krab::test::case mirror_bench_sg13g2_no_reference_prints_no_error {
     }
     foreach cell {nfet_mirror_interdigitated pfet_mirror_1_1_3} {
         krab::test::check {![dict exists $f ${cell}_gm_id_per_v]} "${cell}_gm_id_per_v printed with no reference current: $f"
+    }
+}
+
+# Dead mirrors, no error
+# References of 1 pA leave each D0 at 1 pA, as a dead mirror's residue, and the stand-ins keep the
+# drawn ratio.
+krab::test::case mirror_bench_sg13g2_dead_mirrors_print_no_error {
+    set f [krab::test::sgmbench::run {} 1 {{.param i_nmirror=10u i_pmirror=8u} {.param i_nmirror=1p i_pmirror=1p}}]
+    krab::test::sgmbench::near $f nfet_mirror_interdigitated_iref_ua 1e-6
+    krab::test::sgmbench::near $f pfet_mirror_1_1_3_iref_ua 1e-6
+    foreach r {nfet_mirror_interdigitated_d1 pfet_mirror_1_1_3_d1 pfet_mirror_1_1_3_d2} {
+        foreach fig [list ${r}_err_abs_pct ${r}_ratio ${r}_halfvdd_err_abs_pct] {
+            krab::test::check {![dict exists $f $fig]} "$fig printed for a dead mirror: $f"
+        }
+    }
+    foreach cell {nfet_mirror_interdigitated pfet_mirror_1_1_3} {
+        krab::test::check {![dict exists $f ${cell}_gm_id_per_v]} "${cell}_gm_id_per_v printed for a dead mirror: $f"
+    }
+}
+
+# Ratio and error just either side of 1 nA in D0
+# Every output is 2 % above its drawn ratio, and each D0 carries its reference, 0.99 nA, then
+# 1.01 nA, where a stand-in diode's gm/Id is 1 / (25 kOhm 1.01 nA).
+krab::test::case mirror_bench_sg13g2_current_floor {
+    set high {kn1 1.02 kp1 1.02 kp2 3.06}
+    set f [krab::test::sgmbench::run $high 1 {{.param i_nmirror=10u i_pmirror=8u} {.param i_nmirror=0.99n i_pmirror=0.99n}}]
+    krab::test::sgmbench::near $f nfet_mirror_interdigitated_iref_ua 0.99e-3
+    krab::test::sgmbench::near $f pfet_mirror_1_1_3_iref_ua 0.99e-3
+    foreach r {nfet_mirror_interdigitated_d1 pfet_mirror_1_1_3_d1 pfet_mirror_1_1_3_d2} {
+        foreach fig [list ${r}_err_abs_pct ${r}_halfvdd_err_abs_pct] {
+            krab::test::check {![dict exists $f $fig]} "$fig printed below 1 nA: $f"
+        }
+    }
+    foreach cell {nfet_mirror_interdigitated pfet_mirror_1_1_3} {
+        krab::test::check {![dict exists $f ${cell}_gm_id_per_v]} "${cell}_gm_id_per_v printed below 1 nA: $f"
+    }
+    set f [krab::test::sgmbench::run $high 1 {{.param i_nmirror=10u i_pmirror=8u} {.param i_nmirror=1.01n i_pmirror=1.01n}}]
+    foreach r {nfet_mirror_interdigitated_d1 pfet_mirror_1_1_3_d1 pfet_mirror_1_1_3_d2} {
+        krab::test::sgmbench::near $f ${r}_err_pct 2.0
+        krab::test::sgmbench::near $f ${r}_err_abs_pct 2.0
+        krab::test::sgmbench::near $f ${r}_halfvdd_err_pct 2.0
+    }
+    foreach cell {nfet_mirror_interdigitated pfet_mirror_1_1_3} {
+        krab::test::sgmbench::near $f ${cell}_gm_id_per_v [expr {1 / (25e3 * 1.01e-9)}]
     }
 }
 

@@ -219,145 +219,165 @@ C {devices/gnd.sym} 2660 400 0 0 {name=l147 lab=0}
 C {devices/ammeter.sym} 2820 380 0 0 {name=Vpmin_d1 savecurrent=false}
 C {devices/lab_pin.sym} 2820 350 0 1 {name=l148 sig_type=std_logic lab=pmin_d1}
 C {devices/lab_pin.sym} 2820 410 0 1 {name=l149 sig_type=std_logic lab=pmin_copy}
-C {devices/code_shown.sym} -840 540 0 0 {name=CONTROL only_toplevel=false value="* iref: 10 uA per ratio step (2 units, W/L = 8 um / 1 um): at tt, 27 C the nfet runs at
-* gm/Id of about 15 /V and the pfet lvt at about 8 /V (moderate inversion), VGS near 0.65 V, so
-* the diode keeps more than 0.9 V of headroom at 1.62 V and 10 uA stays far above the drains'
-* leakage at 100 C (the mirror and pair bench note, section 'Bias').
+C {devices/code_shown.sym} -840 540 0 0 {name=CONTROL only_toplevel=false value="* Reference current, 10 uA per ratio step
+* It puts the diodes in moderate inversion at tt, 27 C, gm/Id about 15 /V (nfet) and 8 /V (pfet lvt).
 .param iref=10u
-* The other mirrors, current into or out of D0. Each puts the diode's units at about 0.55 of
-* their weak-inversion gm/Id at tt, 27 C (moderate inversion; same note and section):
-*   nfet_mirror_1_1_min           D0 1 unit, W/L = 0.42/0.15       2 uA
-*   nfet_mirror_1_2_dummies2      D0 1 unit, W/L = 3/0.5           10 uA (D1 20 uA)
-*   nfet_lvt_mirror_1_2_3_4_gate  D0 1 unit, W/L = 12/2            5 uA (D1..D3 10, 15, 20 uA)
-*   pfet_hvt_mirror_2_1_centroid  D0 4 units, W/L = 2/0.5 each     4 uA (D1 2 uA)
-*   pfet_mirror_rows2_ring_min    D0 2 units, W/L = 4/1 each       4 uA
-*   pfet_lvt_mirror_1_3_min       D0 2 units, W/L = 0.42/0.35 each 0.5 uA (D1 1.5 uA)
+* Other mirrors' reference currents
+* Each puts the diode's units at about 0.55 of their weak-inversion gm/Id at tt, 27 C.
 .param i_nmin=2u i_n12=10u i_nlvt=5u i_phvt=4u i_prows=4u i_pmin=0.5u
 .control
 op
+
 * ammeters: nfet, current into D0 and Dk; pfet, current out of D0 and Dk
 let n_i0 = i(vn_d0)
-let n_err1 = 100*(i(vn_d1)/n_i0 - 1)
-let nh_i0 = i(vnh_d0)
-let nh_err1 = 100*(i(vnh_d1)/nh_i0 - 1)
-let p_i0 = i(vp_d0)
-let p_err1 = 100*(i(vp_d1)/p_i0 - 1)
-let p_err2 = 100*(i(vp_d2)/(3*p_i0) - 1)
-let ph_i0 = i(vph_d0)
-let ph_err1 = 100*(i(vph_d1)/ph_i0 - 1)
-let ph_err2 = 100*(i(vph_d2)/(3*ph_i0) - 1)
 let n_iref_ua = 1e6*n_i0
 let n_vd0 = v(n_d0)
-let n_ratio1 = i(vn_d1)/n_i0
-let n_abs1 = abs(n_err1)
-let nh_abs1 = abs(nh_err1)
+let nh_i0 = i(vnh_d0)
+let p_i0 = i(vp_d0)
 let p_iref_ua = 1e6*p_i0
 let p_vsg0 = v(vdd) - v(p_d0)
-let p_ratio1 = i(vp_d1)/p_i0
-let p_ratio2 = i(vp_d2)/p_i0
-let p_abs1 = abs(p_err1)
-let p_abs2 = abs(p_err2)
-let ph_abs1 = abs(ph_err1)
-let ph_abs2 = abs(ph_err2)
+let ph_i0 = i(vph_d0)
 let halfvdd = v(halfvdd)
-echo nmirror_iref_ua = $&n_iref_ua
-echo nmirror_vgs0_v = $&n_vd0
-echo nmirror_d1_ratio = $&n_ratio1
-echo nmirror_d1_err_pct = $&n_err1
-echo nmirror_d1_err_abs_pct = $&n_abs1
-echo halfvdd_v = $&halfvdd
-echo nmirror_d1_halfvdd_err_pct = $&nh_err1
-echo nmirror_d1_halfvdd_err_abs_pct = $&nh_abs1
-echo pmirror_iref_ua = $&p_iref_ua
-echo pmirror_vsg0_v = $&p_vsg0
-echo pmirror_d1_ratio = $&p_ratio1
-echo pmirror_d2_ratio = $&p_ratio2
-echo pmirror_d1_err_pct = $&p_err1
-echo pmirror_d1_err_abs_pct = $&p_abs1
-echo pmirror_d2_err_pct = $&p_err2
-echo pmirror_d2_err_abs_pct = $&p_abs2
-echo pmirror_d1_halfvdd_err_pct = $&ph_err1
-echo pmirror_d1_halfvdd_err_abs_pct = $&ph_abs1
-echo pmirror_d2_halfvdd_err_pct = $&ph_err2
-echo pmirror_d2_halfvdd_err_abs_pct = $&ph_abs2
-* the other mirrors: Dk against k I(D0), k the drawn ratio
 let nmin_i0 = i(vnmin_d0)
-let nmin_ratio1 = i(vnmin_d1)/nmin_i0
-let nmin_err1 = 100*(nmin_ratio1/1 - 1)
-let n12_i0 = i(vn12_d0)
-let n12_ratio1 = i(vn12_d1)/n12_i0
-let n12_err1 = 100*(n12_ratio1/2 - 1)
-let nlvt_i0 = i(vnlvt_d0)
-let nlvt_ratio1 = i(vnlvt_d1)/nlvt_i0
-let nlvt_ratio2 = i(vnlvt_d2)/nlvt_i0
-let nlvt_ratio3 = i(vnlvt_d3)/nlvt_i0
-let nlvt_err1 = 100*(nlvt_ratio1/2 - 1)
-let nlvt_err2 = 100*(nlvt_ratio2/3 - 1)
-let nlvt_err3 = 100*(nlvt_ratio3/4 - 1)
-let phvt_i0 = i(vphvt_d0)
-let phvt_ratio1 = i(vphvt_d1)/phvt_i0
-let phvt_err1 = 100*(phvt_ratio1/0.5 - 1)
-let prows_i0 = i(vprows_d0)
-let prows_ratio1 = i(vprows_d1)/prows_i0
-let prows_err1 = 100*(prows_ratio1/1 - 1)
-let pmin_i0 = i(vpmin_d0)
-let pmin_ratio1 = i(vpmin_d1)/pmin_i0
-let pmin_err1 = 100*(pmin_ratio1/3 - 1)
 let nmin_iref_ua = 1e6*nmin_i0
 let nmin_vgs0 = v(nmin_d0)
-let nmin_abs1 = abs(nmin_err1)
+let n12_i0 = i(vn12_d0)
 let n12_iref_ua = 1e6*n12_i0
 let n12_vgs0 = v(n12_d0)
-let n12_abs1 = abs(n12_err1)
+let nlvt_i0 = i(vnlvt_d0)
 let nlvt_iref_ua = 1e6*nlvt_i0
 let nlvt_vgs0 = v(nlvt_d0)
-let nlvt_abs1 = abs(nlvt_err1)
-let nlvt_abs2 = abs(nlvt_err2)
-let nlvt_abs3 = abs(nlvt_err3)
+let phvt_i0 = i(vphvt_d0)
 let phvt_iref_ua = 1e6*phvt_i0
 let phvt_vsg0 = v(vdd) - v(phvt_d0)
-let phvt_abs1 = abs(phvt_err1)
+let prows_i0 = i(vprows_d0)
 let prows_iref_ua = 1e6*prows_i0
 let prows_vsg0 = v(vdd) - v(prows_d0)
-let prows_abs1 = abs(prows_err1)
+let pmin_i0 = i(vpmin_d0)
 let pmin_iref_ua = 1e6*pmin_i0
 let pmin_vsg0 = v(vdd) - v(pmin_d0)
-let pmin_abs1 = abs(pmin_err1)
+
+* Print the currents and voltages
+echo nmirror_iref_ua = $&n_iref_ua
+echo nmirror_vgs0_v = $&n_vd0
+echo halfvdd_v = $&halfvdd
+echo pmirror_iref_ua = $&p_iref_ua
+echo pmirror_vsg0_v = $&p_vsg0
 echo nfet_mirror_1_1_min_iref_ua = $&nmin_iref_ua
 echo nfet_mirror_1_1_min_vgs0_v = $&nmin_vgs0
-echo nfet_mirror_1_1_min_d1_ratio = $&nmin_ratio1
-echo nfet_mirror_1_1_min_d1_err_pct = $&nmin_err1
-echo nfet_mirror_1_1_min_d1_err_abs_pct = $&nmin_abs1
 echo nfet_mirror_1_2_dummies2_iref_ua = $&n12_iref_ua
 echo nfet_mirror_1_2_dummies2_vgs0_v = $&n12_vgs0
-echo nfet_mirror_1_2_dummies2_d1_ratio = $&n12_ratio1
-echo nfet_mirror_1_2_dummies2_d1_err_pct = $&n12_err1
-echo nfet_mirror_1_2_dummies2_d1_err_abs_pct = $&n12_abs1
 echo nfet_lvt_mirror_1_2_3_4_gate_iref_ua = $&nlvt_iref_ua
 echo nfet_lvt_mirror_1_2_3_4_gate_vgs0_v = $&nlvt_vgs0
-echo nfet_lvt_mirror_1_2_3_4_gate_d1_ratio = $&nlvt_ratio1
-echo nfet_lvt_mirror_1_2_3_4_gate_d2_ratio = $&nlvt_ratio2
-echo nfet_lvt_mirror_1_2_3_4_gate_d3_ratio = $&nlvt_ratio3
-echo nfet_lvt_mirror_1_2_3_4_gate_d1_err_pct = $&nlvt_err1
-echo nfet_lvt_mirror_1_2_3_4_gate_d1_err_abs_pct = $&nlvt_abs1
-echo nfet_lvt_mirror_1_2_3_4_gate_d2_err_pct = $&nlvt_err2
-echo nfet_lvt_mirror_1_2_3_4_gate_d2_err_abs_pct = $&nlvt_abs2
-echo nfet_lvt_mirror_1_2_3_4_gate_d3_err_pct = $&nlvt_err3
-echo nfet_lvt_mirror_1_2_3_4_gate_d3_err_abs_pct = $&nlvt_abs3
 echo pfet_hvt_mirror_2_1_centroid_iref_ua = $&phvt_iref_ua
 echo pfet_hvt_mirror_2_1_centroid_vsg0_v = $&phvt_vsg0
-echo pfet_hvt_mirror_2_1_centroid_d1_ratio = $&phvt_ratio1
-echo pfet_hvt_mirror_2_1_centroid_d1_err_pct = $&phvt_err1
-echo pfet_hvt_mirror_2_1_centroid_d1_err_abs_pct = $&phvt_abs1
 echo pfet_mirror_rows2_ring_min_iref_ua = $&prows_iref_ua
 echo pfet_mirror_rows2_ring_min_vsg0_v = $&prows_vsg0
-echo pfet_mirror_rows2_ring_min_d1_ratio = $&prows_ratio1
-echo pfet_mirror_rows2_ring_min_d1_err_pct = $&prows_err1
-echo pfet_mirror_rows2_ring_min_d1_err_abs_pct = $&prows_abs1
 echo pfet_lvt_mirror_1_3_min_iref_ua = $&pmin_iref_ua
 echo pfet_lvt_mirror_1_3_min_vsg0_v = $&pmin_vsg0
-echo pfet_lvt_mirror_1_3_min_d1_ratio = $&pmin_ratio1
-echo pfet_lvt_mirror_1_3_min_d1_err_pct = $&pmin_err1
-echo pfet_lvt_mirror_1_3_min_d1_err_abs_pct = $&pmin_abs1
+
+* Ratios and errors above 1 nA in D0
+* A dead mirror's branch currents are the solver's residue, whose ratio can come out as the drawn one.
+let d0_floor = 1e-9
+if n_i0 gt d0_floor
+  let n_ratio1 = i(vn_d1)/n_i0
+  let n_err1 = 100*(i(vn_d1)/n_i0 - 1)
+  let n_abs1 = abs(n_err1)
+  echo nmirror_d1_ratio = $&n_ratio1
+  echo nmirror_d1_err_pct = $&n_err1
+  echo nmirror_d1_err_abs_pct = $&n_abs1
+end
+if nh_i0 gt d0_floor
+  let nh_err1 = 100*(i(vnh_d1)/nh_i0 - 1)
+  let nh_abs1 = abs(nh_err1)
+  echo nmirror_d1_halfvdd_err_pct = $&nh_err1
+  echo nmirror_d1_halfvdd_err_abs_pct = $&nh_abs1
+end
+if p_i0 gt d0_floor
+  let p_ratio1 = i(vp_d1)/p_i0
+  let p_ratio2 = i(vp_d2)/p_i0
+  let p_err1 = 100*(i(vp_d1)/p_i0 - 1)
+  let p_err2 = 100*(i(vp_d2)/(3*p_i0) - 1)
+  let p_abs1 = abs(p_err1)
+  let p_abs2 = abs(p_err2)
+  echo pmirror_d1_ratio = $&p_ratio1
+  echo pmirror_d2_ratio = $&p_ratio2
+  echo pmirror_d1_err_pct = $&p_err1
+  echo pmirror_d1_err_abs_pct = $&p_abs1
+  echo pmirror_d2_err_pct = $&p_err2
+  echo pmirror_d2_err_abs_pct = $&p_abs2
+end
+if ph_i0 gt d0_floor
+  let ph_err1 = 100*(i(vph_d1)/ph_i0 - 1)
+  let ph_err2 = 100*(i(vph_d2)/(3*ph_i0) - 1)
+  let ph_abs1 = abs(ph_err1)
+  let ph_abs2 = abs(ph_err2)
+  echo pmirror_d1_halfvdd_err_pct = $&ph_err1
+  echo pmirror_d1_halfvdd_err_abs_pct = $&ph_abs1
+  echo pmirror_d2_halfvdd_err_pct = $&ph_err2
+  echo pmirror_d2_halfvdd_err_abs_pct = $&ph_abs2
+end
+
+* The other mirrors, Dk against k I(D0) with k the drawn ratio
+if nmin_i0 gt d0_floor
+  let nmin_ratio1 = i(vnmin_d1)/nmin_i0
+  let nmin_err1 = 100*(nmin_ratio1/1 - 1)
+  let nmin_abs1 = abs(nmin_err1)
+  echo nfet_mirror_1_1_min_d1_ratio = $&nmin_ratio1
+  echo nfet_mirror_1_1_min_d1_err_pct = $&nmin_err1
+  echo nfet_mirror_1_1_min_d1_err_abs_pct = $&nmin_abs1
+end
+if n12_i0 gt d0_floor
+  let n12_ratio1 = i(vn12_d1)/n12_i0
+  let n12_err1 = 100*(n12_ratio1/2 - 1)
+  let n12_abs1 = abs(n12_err1)
+  echo nfet_mirror_1_2_dummies2_d1_ratio = $&n12_ratio1
+  echo nfet_mirror_1_2_dummies2_d1_err_pct = $&n12_err1
+  echo nfet_mirror_1_2_dummies2_d1_err_abs_pct = $&n12_abs1
+end
+if nlvt_i0 gt d0_floor
+  let nlvt_ratio1 = i(vnlvt_d1)/nlvt_i0
+  let nlvt_ratio2 = i(vnlvt_d2)/nlvt_i0
+  let nlvt_ratio3 = i(vnlvt_d3)/nlvt_i0
+  let nlvt_err1 = 100*(nlvt_ratio1/2 - 1)
+  let nlvt_err2 = 100*(nlvt_ratio2/3 - 1)
+  let nlvt_err3 = 100*(nlvt_ratio3/4 - 1)
+  let nlvt_abs1 = abs(nlvt_err1)
+  let nlvt_abs2 = abs(nlvt_err2)
+  let nlvt_abs3 = abs(nlvt_err3)
+  echo nfet_lvt_mirror_1_2_3_4_gate_d1_ratio = $&nlvt_ratio1
+  echo nfet_lvt_mirror_1_2_3_4_gate_d2_ratio = $&nlvt_ratio2
+  echo nfet_lvt_mirror_1_2_3_4_gate_d3_ratio = $&nlvt_ratio3
+  echo nfet_lvt_mirror_1_2_3_4_gate_d1_err_pct = $&nlvt_err1
+  echo nfet_lvt_mirror_1_2_3_4_gate_d1_err_abs_pct = $&nlvt_abs1
+  echo nfet_lvt_mirror_1_2_3_4_gate_d2_err_pct = $&nlvt_err2
+  echo nfet_lvt_mirror_1_2_3_4_gate_d2_err_abs_pct = $&nlvt_abs2
+  echo nfet_lvt_mirror_1_2_3_4_gate_d3_err_pct = $&nlvt_err3
+  echo nfet_lvt_mirror_1_2_3_4_gate_d3_err_abs_pct = $&nlvt_abs3
+end
+if phvt_i0 gt d0_floor
+  let phvt_ratio1 = i(vphvt_d1)/phvt_i0
+  let phvt_err1 = 100*(phvt_ratio1/0.5 - 1)
+  let phvt_abs1 = abs(phvt_err1)
+  echo pfet_hvt_mirror_2_1_centroid_d1_ratio = $&phvt_ratio1
+  echo pfet_hvt_mirror_2_1_centroid_d1_err_pct = $&phvt_err1
+  echo pfet_hvt_mirror_2_1_centroid_d1_err_abs_pct = $&phvt_abs1
+end
+if prows_i0 gt d0_floor
+  let prows_ratio1 = i(vprows_d1)/prows_i0
+  let prows_err1 = 100*(prows_ratio1/1 - 1)
+  let prows_abs1 = abs(prows_err1)
+  echo pfet_mirror_rows2_ring_min_d1_ratio = $&prows_ratio1
+  echo pfet_mirror_rows2_ring_min_d1_err_pct = $&prows_err1
+  echo pfet_mirror_rows2_ring_min_d1_err_abs_pct = $&prows_abs1
+end
+if pmin_i0 gt d0_floor
+  let pmin_ratio1 = i(vpmin_d1)/pmin_i0
+  let pmin_err1 = 100*(pmin_ratio1/3 - 1)
+  let pmin_abs1 = abs(pmin_err1)
+  echo pfet_lvt_mirror_1_3_min_d1_ratio = $&pmin_ratio1
+  echo pfet_lvt_mirror_1_3_min_d1_err_pct = $&pmin_err1
+  echo pfet_lvt_mirror_1_3_min_d1_err_abs_pct = $&pmin_abs1
+end
 .endc
 "}

@@ -97,51 +97,63 @@ op
 
 * ammeters: nfet, current into D0 and Dk; pfet, current out of D0 and Dk
 let n_i0 = i(vn_d0)
-let n_ratio1 = i(vn_d1)/n_i0
-let n_err1 = 100*(n_ratio1/1 - 1)
-let n_abs1 = abs(n_err1)
 let n_iref_ua = 1e6*n_i0
 let n_vgs0 = v(n_d0)
+let nh_i0 = i(vnh_d0)
 let p_i0 = i(vp_d0)
-let p_ratio1 = i(vp_d1)/p_i0
-let p_ratio2 = i(vp_d2)/p_i0
-let p_err1 = 100*(p_ratio1/1 - 1)
-let p_err2 = 100*(p_ratio2/3 - 1)
-let p_abs1 = abs(p_err1)
-let p_abs2 = abs(p_err2)
 let p_iref_ua = 1e6*p_i0
 let p_vsg0 = v(vdd) - v(p_d0)
-
-* Errors with the outputs at vdd/2
+let ph_i0 = i(vph_d0)
 let halfvdd = v(halfvdd)
-let nh_err1 = 100*(i(vnh_d1)/i(vnh_d0) - 1)
-let nh_abs1 = abs(nh_err1)
-let ph_err1 = 100*(i(vph_d1)/i(vph_d0) - 1)
-let ph_err2 = 100*(i(vph_d2)/(3*i(vph_d0)) - 1)
-let ph_abs1 = abs(ph_err1)
-let ph_abs2 = abs(ph_err2)
 
-* Print the figures
+* Print the currents and voltages
 echo nfet_mirror_interdigitated_iref_ua = $&n_iref_ua
 echo nfet_mirror_interdigitated_vgs0_v = $&n_vgs0
-echo nfet_mirror_interdigitated_d1_ratio = $&n_ratio1
-echo nfet_mirror_interdigitated_d1_err_pct = $&n_err1
-echo nfet_mirror_interdigitated_d1_err_abs_pct = $&n_abs1
 echo halfvdd_v = $&halfvdd
-echo nfet_mirror_interdigitated_d1_halfvdd_err_pct = $&nh_err1
-echo nfet_mirror_interdigitated_d1_halfvdd_err_abs_pct = $&nh_abs1
 echo pfet_mirror_1_1_3_iref_ua = $&p_iref_ua
 echo pfet_mirror_1_1_3_vsg0_v = $&p_vsg0
-echo pfet_mirror_1_1_3_d1_ratio = $&p_ratio1
-echo pfet_mirror_1_1_3_d2_ratio = $&p_ratio2
-echo pfet_mirror_1_1_3_d1_err_pct = $&p_err1
-echo pfet_mirror_1_1_3_d1_err_abs_pct = $&p_abs1
-echo pfet_mirror_1_1_3_d2_err_pct = $&p_err2
-echo pfet_mirror_1_1_3_d2_err_abs_pct = $&p_abs2
-echo pfet_mirror_1_1_3_d1_halfvdd_err_pct = $&ph_err1
-echo pfet_mirror_1_1_3_d1_halfvdd_err_abs_pct = $&ph_abs1
-echo pfet_mirror_1_1_3_d2_halfvdd_err_pct = $&ph_err2
-echo pfet_mirror_1_1_3_d2_halfvdd_err_abs_pct = $&ph_abs2
+
+* Ratios and errors above 1 nA in D0
+* A dead mirror's branch currents are the solver's residue, whose ratio can come out as the drawn one.
+let d0_floor = 1e-9
+if n_i0 gt d0_floor
+  let n_ratio1 = i(vn_d1)/n_i0
+  let n_err1 = 100*(n_ratio1/1 - 1)
+  let n_abs1 = abs(n_err1)
+  echo nfet_mirror_interdigitated_d1_ratio = $&n_ratio1
+  echo nfet_mirror_interdigitated_d1_err_pct = $&n_err1
+  echo nfet_mirror_interdigitated_d1_err_abs_pct = $&n_abs1
+end
+if nh_i0 gt d0_floor
+  let nh_err1 = 100*(i(vnh_d1)/nh_i0 - 1)
+  let nh_abs1 = abs(nh_err1)
+  echo nfet_mirror_interdigitated_d1_halfvdd_err_pct = $&nh_err1
+  echo nfet_mirror_interdigitated_d1_halfvdd_err_abs_pct = $&nh_abs1
+end
+if p_i0 gt d0_floor
+  let p_ratio1 = i(vp_d1)/p_i0
+  let p_ratio2 = i(vp_d2)/p_i0
+  let p_err1 = 100*(p_ratio1/1 - 1)
+  let p_err2 = 100*(p_ratio2/3 - 1)
+  let p_abs1 = abs(p_err1)
+  let p_abs2 = abs(p_err2)
+  echo pfet_mirror_1_1_3_d1_ratio = $&p_ratio1
+  echo pfet_mirror_1_1_3_d2_ratio = $&p_ratio2
+  echo pfet_mirror_1_1_3_d1_err_pct = $&p_err1
+  echo pfet_mirror_1_1_3_d1_err_abs_pct = $&p_abs1
+  echo pfet_mirror_1_1_3_d2_err_pct = $&p_err2
+  echo pfet_mirror_1_1_3_d2_err_abs_pct = $&p_abs2
+end
+if ph_i0 gt d0_floor
+  let ph_err1 = 100*(i(vph_d1)/ph_i0 - 1)
+  let ph_err2 = 100*(i(vph_d2)/(3*ph_i0) - 1)
+  let ph_abs1 = abs(ph_err1)
+  let ph_abs2 = abs(ph_err2)
+  echo pfet_mirror_1_1_3_d1_halfvdd_err_pct = $&ph_err1
+  echo pfet_mirror_1_1_3_d1_halfvdd_err_abs_pct = $&ph_abs1
+  echo pfet_mirror_1_1_3_d2_halfvdd_err_pct = $&ph_err2
+  echo pfet_mirror_1_1_3_d2_halfvdd_err_abs_pct = $&ph_abs2
+end
 
 * Tighten the solver for the sweeps
 * Each step moves v(D0) by 0.4 to 1.7 mV, the size of ngspice's default update tolerance (1e-3 of the
@@ -152,11 +164,11 @@ option reltol=1e-6 abstol=1e-15 vntol=1e-9
 * Diode gm/Id at the bench current
 * A DC sweep steps the reference 1 % either way, and gm/Id = (dI / I) / dVGS. The sweep points are
 * kept as variables, as each sweep makes a new plot without the operating point's vectors.
-let n_on = n_i0 gt 0
+let n_on = n_i0 gt d0_floor
 let n_lo = 0.99*n_i0
 let n_step = 0.01*n_i0
 let n_hi = 1.01*n_i0
-let p_on = p_i0 gt 0
+let p_on = p_i0 gt d0_floor
 let p_lo = 0.99*p_i0
 let p_step = 0.01*p_i0
 let p_hi = 1.01*p_i0
