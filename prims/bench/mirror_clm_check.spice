@@ -1,13 +1,4 @@
-* mirror_clm_check: first-order prediction of tb_mirror_ratio's halfvdd figures, tt, 1.8 V, 27 C
-* A second simulation for the mirror and pair bench note (section "Check"): the diode branch of each mirror
-* (two W = 4 um, nf = 2, L = 1 um units) takes iref = 10 uA; one output unit sits at VDS = VDS(D0)
-* through a VCVS and its gds/Id is read from the model's operating point. Channel-length
-* modulation to first order: I(VDS) = I(VDS0) (1 + (gds/Id) (VDS - VDS0)), so the bench's
-* err(vdd/2) ~ 100 (gds/Id) (VDS - VDS0) with VDS = vdd/2 (nfet) and VSD = vdd/2 (pfet).
-* It also prints gm/Id of the diode units, the bias that the bench's iref sets.
-* Needs the kit's ngspice setup (spinit as .spiceinit in the working folder), e.g. from the root:
-*   (cd build/sky130/bench && cp $PDK_ROOT/sky130A/libs.tech/ngspice/spinit .spiceinit &&
-*    ngspice -b ../../../prims/bench/mirror_clm_check.spice)
+* mirror_clm_check: SKY130 mirror units' gds/Id and gm/Id
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .temp 27
 .param vdd=1.8 iref=10u

@@ -1,14 +1,4 @@
-* ratio_bias_check: the inversion level of each unit at the current of tb_mirror_ratio and tb_pair_ratio
-* A second simulation for the mirror and pair bench note (section "Bias"), tt, 1.8 V, 27 C: one unit
-* of each measured cell's reference branch, diode-connected with source and bulk at its rail, takes the
-* bench's current per unit; gm/Id is read from the model's operating point, then again at 1 nA per
-* unit (weak inversion). Moderate inversion: gm/Id between about 0.3 and 0.9 of the weak-inversion
-* value (inversion coefficient 10 down to 0.1 in the EKV form gm/Id = (gm/Id)wi 2 / (1 + sqrt(1 + 4 IC))).
-* Not the bench: its units sit at VDS = VGS and S at the bulk (the shared-source pairs' S is about
-* 0.3 V above it in the bench).
-* Needs the kit's ngspice setup (spinit as .spiceinit in the working folder), e.g. from the root:
-*   (cd build/sky130/bench && cp $PDK_ROOT/sky130A/libs.tech/ngspice/spinit .spiceinit &&
-*    ngspice -b ../../../prims/bench/ratio_bias_check.spice)
+* ratio_bias_check: SKY130 units' gm/Id at the bench currents and at 1 nA
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .temp 27
 vdd vdd 0 1.8

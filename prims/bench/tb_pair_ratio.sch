@@ -107,14 +107,9 @@ C {devices/gnd.sym} 520 400 0 0 {name=l70 lab=0}
 C {devices/ammeter.sym} 680 380 0 0 {name=Vr50_d2 savecurrent=false}
 C {devices/lab_pin.sym} 680 350 0 1 {name=l71 sig_type=std_logic lab=r50_d2}
 C {devices/lab_pin.sym} 680 410 0 1 {name=l72 sig_type=std_logic lab=r50_copy}
-C {devices/code_shown.sym} -840 540 0 0 {name=CONTROL only_toplevel=false value="* Branch currents (the mirror and pair bench note, section 'Bias'): each puts the units at
-* about 0.55 of their weak-inversion gm/Id at tt, 27 C (moderate inversion):
-*   nfet_pair_abba            2 units a side, W/L = 4/1 each (2 fingers)      10 uA a side
-*   nfet_pair_abba_baab       4 units a side, W/L = 4/1 each                  20 uA a side
-*   nfet_pair_wide_dummies2   2 units a side, W/L = 80/4 each (8 fingers)     50 uA a side
-*   nfet_pair_1_8             D1 1 unit, W/L = 4/1 (D2 8 units)               5 uA into D1
-*   pfet_lvt_pair_1_50_rows2  D1 2 units, W/L = 1/1 each (D2 100 units)       0.5 uA out of D1
-* vcm = 1.0 V leaves the shared source near 0.3 V above ground at every corner (printed).
+C {devices/code_shown.sym} -840 540 0 0 {name=CONTROL only_toplevel=false value="* Branch currents
+* Each puts the units at about 0.55 of their weak-inversion gm/Id at tt, 27 C.
+* vcm = 1.0 V leaves the shared source about 0.3 V above ground at every corner.
 .param vcm=1.0 i_abba=10u i_baab=20u i_wide=50u i_r8=5u i_r50=0.5u
 .control
 op

@@ -8,7 +8,8 @@ each at -20 C and at 100 C, at the nominal 1.8 V. Slow MOS at -20 C and fast MOS
 are both low or both high. Before you count a block's corners as closed, you run its shortest bench
 once at its crossings. For the gallery these are the two ratio benches, tb_mirror_ratio and
 tb_pair_ratio, with every row of the gallery's specification on the extracted netlists, as signoff
-runs them in CI (the mirror and pair bench note, sections "Bench" and "Limit").
+runs them in CI (the document "Mirror and pair bench of the SKY130 gallery", sections "Bench" and
+"Limit").
 
 ## Running them
 
@@ -197,9 +198,10 @@ extraction of nfet_pair_1_8 and the resistors of one source net doubled.
 | resistors of S2 doubled | -2.04348 |
 
 D2's 40 uA cross S2's wiring and D1's 5 uA cross S1's, and the difference of the two drops sets the
-error. For this pair 1 % of current is 0.64 mV of VGS (the mirror and pair bench note, section
-"Limit"). On the schematic the row is numerical noise (the same note, section "Figures"), so the
-device is not the cause, and the bench's currents are those of its bias table (section "Bias").
+error. For this pair 1 % of current is 0.64 mV of VGS (the document "Mirror and pair bench of the
+SKY130 gallery", section "Limit"). On the schematic the row is numerical noise (the same document,
+section "Figures"), so the device is not the cause, and the bench's currents are those of its bias
+table (section "Bias").
 The mend lies in the pair generator's source wiring for ratio pairs.
 
 ### After the wide-bus mend
@@ -244,7 +246,8 @@ run them with
 
     make crossings NAME=prims_sg13g2
 
-The benches are the two SG13G2 ratio benches (the mirror and pair bench note, section "SG13G2").
+The benches are the two SG13G2 ratio benches (the document "Mirror and pair bench of the SKY130
+gallery", section "SG13G2").
 Made by that command at commit 36c152b, from an empty build/, in 19 s. Its last line was
 `crossings prims_sg13g2: 19 s, exit 0; signoff: SIGNOFF PARTIAL prims_sg13g2_crossings (not
 signed off): 1 passed; not run: lock, drc, lvs, pex, lef, rebuilt, goals, faults`. The tables are
