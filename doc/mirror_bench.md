@@ -73,6 +73,25 @@ where before ngspice stopped on the division by zero and no row of the bench had
 real cells every D1 carries 0.5 uA or more, and the floor changes no figure: `signoff sim
 signoff/prims_sky130.toml tb_pair_ratio --corner tt` printed the same 26 figures at both commits.
 
+Each mirror prints its ratios and errors, at equal VDS and at vdd/2, only when its reference branch
+D0 carries more than 1 nA, for the same reason. Before this floor, with every reference of the
+bench at 1 pA, every mirror met its rows, at 2.9e-5 % (nfet_lvt_mirror_1_2_3_4_gate, D2) to
+0.147 % (pfet_mirror_rows2_ring_min), and at 5 pA at 1.5e-5 % to 0.031 %. With one reference at 0
+ngspice stopped on the division by zero and no row of the bench had a value. These are the commands
+below at commit c03c4b4, and the second with `iref=0` changed to `i_nmin=0` or `i_pmin=0`.
+
+    signoff sim signoff/prims_sky130.toml tb_mirror_ratio --corner tt --at iref=1p --at i_nmin=1p \
+        --at i_n12=1p --at i_nlvt=1p --at i_phvt=1p --at i_prows=1p --at i_pmin=1p
+    signoff sim signoff/prims_sky130.toml tb_mirror_ratio --corner tt --at iref=0
+
+At commit 3af7f00 the first command leaves all 14 rows of the bench not measured. The second leaves
+the six rows of the first two mirrors not measured, and the other mirrors' rows keep their figures,
+as `--at i_pmin=0` does for pfet_lvt_mirror_1_3_min's row. The smallest reference on the real cells
+is 0.5 uA, and the floor changes no figure. `signoff sim signoff/prims_sky130.toml tb_mirror_ratio
+--corner C`, with and without `--schematic`, printed the same 56 figures at each of the three
+corners at commits c03c4b4 and 3af7f00, and `signoff run signoff/prims_sky130.toml` gave the same
+246 extracted values of both benches at the two commits.
+
 ## Bias
 
 iref = 10 uA per ratio step (D0 is one step, 2 units of W = 4 um (2 fingers of 2 um), L = 1 um).
@@ -121,8 +140,8 @@ model's junction currents).
 
 1 % on |err| at equal VDS. At this bias 1 % is 0.6 mV (nfet) to 1.2 mV (pfet) of VGS, i.e. 40 to
 120 ohm of extra source wiring in one branch at 10 to 30 uA: a layout fault. A unit left out gives
-17 % (pfet D2) to 50 % (a 2-unit branch). Random mismatch is not in this row. It is left to the
-Monte Carlo mirror bench (step 11 of the order of work).
+17 % (pfet D2) to 50 % (a 2-unit branch). Random mismatch is not in this row, and no bench of the
+gallery measures it.
 
 The same limit on the other 11 cells. 1 % of current takes a VGS difference of 0.01 / (gm/Id),
 i.e. 10 mV divided by gm/Id in 1/V; divided by the largest branch current it is the extra source
@@ -239,9 +258,11 @@ other cells above are unchanged by it, as `-bus` is 1 for them.
 ## Check
 
 Run at tt, 1.8 V, 27 C, at commit 48caf9c after `make gallery`, by `(cd build/sky130/bench && cp $PDK_ROOT/sky130A/libs.tech/ngspice/spinit
-.spiceinit && ngspice -b ../../../prims/bench/mirror_clm_check.spice)`, which is not the bench: one
-output unit at VDS = VDS(D0), its gds/Id from the model's operating point, and the first-order
-channel-length modulation err ~ 100 (gds/Id) (VDS - VDS(D0)).
+.spiceinit && ngspice -b ../../../prims/bench/mirror_clm_check.spice)`, which is not the bench. The
+deck biases each mirror's diode of two units at iref = 10 uA and holds one output unit at VDS =
+VDS(D0) through a VCVS. It prints that unit's gds/Id and the diode units' gm/Id from the model's
+operating point, and the first-order channel-length modulation err ~ 100 (gds/Id) (VDS - VDS(D0))
+at VDS = vdd/2 (VSD for the pfet lvt).
 
 | quantity | hand / second simulation | bench (extracted, rc) | ratio |
 |---|---|---|---|
@@ -287,10 +308,11 @@ positive both ways), 0.9 % (inside), unequal D1 and D2 errors in both orders, +3
 known output conductance, and no figure without the cells or without a reference current. The same
 cases cover the other six mirrors (each at its drawn ratio, 1.1 % high and low, 0.9 % both ways, a
 different error on every output in one order and the reverse, one cell missing, no reference
-current), and tests/test_pair_bench.tcl does the same for the pair bench (D2 above and below D1 or
-K I(D1), each pair its own figure in both orders, the tail's split and the shared source's voltage,
-no cells, one cell missing, no tail or reference current, a dead pair, and D1 just either side of
-1 nA).
+current). Every mirror prints no ratio or error when every reference is 1 pA (a dead mirror) or
+0.99 nA, and prints its error when every reference is 1.01 nA. tests/test_pair_bench.tcl does the
+same for the pair bench (D2 above and below D1 or K I(D1), each pair its own figure in both orders,
+the tail's split and the shared source's voltage, no cells, one cell missing, no tail or reference
+current, a dead pair, and D1 just either side of 1 nA).
 
 Not run here: mismatch (`--samples`), other corners than the three of the configuration (the
 crossing corners are in the crossings document), the vdd/2
@@ -302,9 +324,7 @@ imbalance (for example a known gate offset against -(gm/Id) dV).
 The SG13G2 gallery's two mirrors and two pairs have their own benches, with the method of
 section "Bench" unchanged. The cells have the sizes and patterns of the SKY130 gallery's first
 four, drawn with the kit's sg13_lv_nmos and sg13_lv_pmos, so every unit is W/L = 4/1 um in 2
-fingers of 2 um. guard_ring has no bench. The figures below were made at commit 543825d, except
-those of sections "Bias on SG13G2" and "Checks on SG13G2" and the mirrors' gm/Id rows, which were
-made at commit 8884a10.
+fingers of 2 um. guard_ring has no bench. Each figure below names the commit that made it.
 
 | file | what |
 |---|---|
@@ -312,6 +332,7 @@ made at commit 8884a10.
 | prims/bench/tb_pair_ratio_sg13g2.sch | the pairs' xschem testbench, which `make gallery KIT=sg13g2` netlists to build/sg13g2/bench/tb_pair_ratio_sg13g2.spice |
 | tests/test_mirror_bench_sg13g2.tcl, tests/cases/mirror_bench_sg13g2_fixture.spice | the mirror bench's own tests (ideal stand-in mirrors) |
 | tests/test_pair_bench_sg13g2.tcl, tests/cases/pair_bench_sg13g2_fixture.spice | the pair bench's own tests (ideal stand-in pairs) |
+| tests/cases/pair_bench_sg13g2_diode_fixture.spice | a stand-in 1:8 pair whose D1 is an exponential diode, for the test of the gm/Id sweep's tolerance |
 | prims/bench/sg13g2_clm_check.spice | the second simulation of the vdd/2 figures (section "Checks on SG13G2") |
 | prims/bench/sg13g2_weak_gm_id_check.spice | the second simulation of the weak-inversion gm/Id (section "Checks on SG13G2") |
 
@@ -349,7 +370,7 @@ by cell, as the SKY130 bench names its other mirrors.
 | `nfet_pair_abba_vs_v`, `vcm_v`, `halfvdd_v` | the shared source, the pair's gate and drain voltage, the vdd/2 source (V) |
 | `CELL_gm_id_per_v`, `CELL_gm_id_weak_per_v`, `CELL_weak_d1_na` | the bias, below (1/V, nA) |
 
-The SG13G2 benches differ from the SKY130 ones in three ways.
+The SG13G2 benches differ from the SKY130 ones in two ways.
 
 - They print the bias that they set. After the operating point a DC sweep steps each diode's
   reference current 1 % either way, and gm/Id = (dI / I) / dVGS is printed as
@@ -358,15 +379,35 @@ The SG13G2 benches differ from the SKY130 ones in three ways.
   copy of each mirror to 2 nA (1 nA per D0 unit) and prints D1's gm/Id against v(D0) as
   `CELL_gm_id_weak_per_v`, with D1's current as `CELL_weak_d1_na`. The reference is D1 and not
   the diode, because the nfet diode at 1 nA has only about 30 mV across it, below saturation,
-  where its gm/Id reads high. D1 sits at vdd/2 and is saturated. The mirror bench runs these
-  sweeps with reltol = 1e-6, abstol = 1e-15 A and vntol = 1e-9 V, as ngspice's defaults left the
-  pfet's weak-inversion figure 1.4 % off (section "Checks on SG13G2"). The pair bench's sweep
-  still runs at the defaults.
-- Only the shared-source pair has the 1 nA floor of section "Bench" on its ratio and error, where
-  the SKY130 bench has it on every pair. Without a tail current the branch currents are the
-  solver's residue, and on the stand-ins their ratio came out as the drawn one.
+  where its gm/Id reads high. D1 sits at vdd/2 and is saturated. Both benches run their sweeps
+  with reltol = 1e-6, abstol = 1e-15 A and vntol = 1e-9 V after the operating point, as ngspice's
+  defaults left the pfet's weak-inversion figure 1.4 % off and the 1:8 pair's gm/Id 0.17 % low
+  (section "Checks on SG13G2").
 - vcm is 0.65 V, which leaves the shared source 0.29 to 0.32 V above ground (printed as
   `nfet_pair_abba_vs_v`), as 1.0 V does on SKY130 at 1.8 V.
+
+Every pair and every mirror prints its ratios and errors only above the 1 nA floor of section
+"Bench", in D1 for a pair and in D0 for a mirror, and each copy at vdd/2 only above 1 nA in its
+own D0. The gm/Id sweeps at the bench current run only above it too. Until commit b5256b0 only the
+shared-source pair had the floor. At commit c03c4b4, before the floors, dead cells printed figures,
+and the nfet ones met their rows.
+
+| command at commit c03c4b4 (`signoff sim signoff/prims_sg13g2.toml BENCH --corner tt ...`) | printed |
+|---|---|
+| tb_pair_ratio_sg13g2 `--at i_r8=1p` | the 1:8 pair's row met at 0.00139 % |
+| tb_pair_ratio_sg13g2 `--at i_r8=0` | ngspice stopped on the division by zero, and neither pair's row had a value |
+| tb_mirror_ratio_sg13g2 `--at i_nmirror=1p --at i_pmirror=1p` | the nfet mirror's row met at 0.000253 %, the pfet mirror's rows missed at 1.23 and 1.22 % |
+| tb_mirror_ratio_sg13g2 `--at i_nmirror=5p --at i_pmirror=5p` | the nfet mirror's row met at 0.000253 %, the pfet mirror's rows missed at 1.33 and 1.34 % |
+| tb_mirror_ratio_sg13g2 `--at i_nmirror=0` or `--at i_pmirror=0` | ngspice stopped on the division by zero, and no row of the bench had a value |
+
+At commit 3af7f00 each of these commands leaves the rows of each dead cell not measured, with a
+mirror's vdd/2 rows, and the rows of a cell with its reference keep their figures. On the real
+cells every reference is 5 uA or more, and the floors change no figure. `signoff sim
+signoff/prims_sg13g2.toml BENCH --corner C`, with and without `--schematic`, printed the same
+figures at each of the three corners at commits c03c4b4 and 3af7f00 (26 of the mirror bench, 12 of
+the pair bench), except nfet_pair_1_8_gm_id_per_v, which the tight sweep moves (section "Checks on
+SG13G2"). `signoff run signoff/prims_sg13g2.toml` gave the same extracted values at the two
+commits, with the same exception.
 
 ### Bias on SG13G2
 
@@ -378,14 +419,15 @@ SKY130, and the pfet units 4 uA, because 5 uA puts the SG13G2 pfet unit at 0.33 
 10.551 /V against 31.513 /V in weak inversion, from `signoff sim signoff/prims_sg13g2.toml
 tb_mirror_ratio_sg13g2 --corner tt --at i_pmirror=10u` at commit 8884a10). The table's figures are
 from `signoff run signoff/prims_sg13g2.toml` at commit 8884a10, extracted with "rc", tt, 1.2 V,
-27 C.
+27 C, except the 1:8 pair's gm/Id, which is from the same run at commit 3af7f00, after its sweep
+took tight solver tolerances.
 
 | cell | reference branch | branch current (uA) | per unit (uA) | uA/um | gm/Id (1/V) | weak-inversion gm/Id (1/V) | fraction | IC | VGS or VSG (V) | SKY130 counterpart, fraction and IC |
 |---|---|---|---|---|---|---|---|---|---|---|
 | nfet_mirror_interdigitated | D0, 2 units | 10 | 5 | 1.25 | 17.26 | 31.40 | 0.55 | 1.5 | 0.317 | 0.56, 1.4 |
 | pfet_mirror_1_1_3 | D0, 2 units | 8 | 4 | 1.0 | 11.56 | 31.51 | 0.37 | 4.7 | 0.491 | 0.36, 4.9 |
 | nfet_pair_abba | D1 and D2, 2 units each | 10 each | 5 | 1.25 | same unit and current as the nfet mirror's D0 | | | | | 0.56, 1.4 |
-| nfet_pair_1_8 | D1, 1 unit (D2 40 uA) | 5 | 5 | 1.25 | 17.32 | 31.40 (the nfet mirror's) | 0.55 | 1.5 | 0.317 | 0.56, 1.4 |
+| nfet_pair_1_8 | D1, 1 unit (D2 40 uA) | 5 | 5 | 1.25 | 17.35 | 31.40 (the nfet mirror's) | 0.55 | 1.5 | 0.317 | 0.56, 1.4 |
 
 The shared-source pair's units have S 0.3 V above the bulk, which the mirror's diode does not. On
 the schematic the same figures are 17.37 and 11.62 /V at the bench current and 31.40 and 31.51 /V
@@ -418,37 +460,40 @@ is the extra source wiring in that branch that reaches the limit.
 
 ### Figures on SG13G2
 
-Made at commit 543825d, after `make gallery KIT=sg13g2`, by `signoff run
-signoff/prims_sg13g2.toml` (extracted, with "rc" on the four cells) and by `signoff sim
-signoff/prims_sg13g2.toml BENCH --corner C --schematic`. err in %, signed. The rows limit its
-absolute value to 1. The mirrors' gm/Id rows and weak-inversion currents were made again, the same
-way, at commit 8884a10, after the mirror bench's sweeps took tight solver tolerances. Section
-"Checks on SG13G2" lists the weak-inversion gm/Id of commit 543825d beside them. At commit 8884a10
-the mirrors' other figures are those of commit 543825d to the printed digits.
+Made after `make gallery KIT=sg13g2` by `signoff run signoff/prims_sg13g2.toml` (extracted, with
+"rc" on the four cells) and by `signoff sim signoff/prims_sg13g2.toml BENCH --corner C
+--schematic`, at the commit that each line names. err in %, signed. The rows limit its absolute
+value to 1. At commit 543825d the mirror bench's sweeps ran at ngspice's default tolerances, and at
+commit 8884a10 at tight ones, which moved only the gm/Id figures of the sweeps (section "Checks on
+SG13G2"). At commit 3af7f00 the pair bench's sweep took the tight tolerances too, and the 1:8
+pair's lines of that commit replace those of commit 543825d, which came before `-bus 2`. At commit
+3af7f00 every other figure of the table is that of its line to the printed digits, except
+nfet_pair_1_8_d2_err_pct, which has its own line for each commit.
 
-| figure | tt, extracted | ss_hot, extracted | ff_cold, extracted | tt, schematic | ss_hot, schematic | ff_cold, schematic |
-|---|---|---|---|---|---|---|
-| nfet_mirror_interdigitated_d1_err_pct | 0.0194271 | 0.0158985 | 0.0224116 | -4.5955e-05 | -1.9873e-05 | -9.6844e-05 |
-| pfet_mirror_1_1_3_d1_err_pct | -0.00314568 | -0.00254697 | -0.00377516 | -0.00053632 | -0.00025769 | -0.00094184 |
-| pfet_mirror_1_1_3_d2_err_pct | 0.00365947 | 0.00341698 | 0.00364108 | -0.00053632 | -0.00025769 | -0.00094184 |
-| nfet_pair_abba_d2_err_pct | -0.00972076 | -0.00796342 | -0.0112252 | 0 | 0 | 0 |
-| nfet_pair_1_8_d2_err_pct | **-1.089** | -0.893067 | **-1.2555** | -0.00020681 | -8.9432e-05 | -0.0004358 |
-| nfet_mirror_interdigitated_d1_halfvdd_err_pct | 17.6688 | 12.512 | 23.951 | 17.677 | 12.519 | 23.962 |
-| pfet_mirror_1_1_3_d1_halfvdd_err_pct | 0.88647 | 0.22493 | 1.87056 | 0.89256 | 0.23039 | 1.8774 |
-| pfet_mirror_1_1_3_d2_halfvdd_err_pct | 0.893603 | 0.23098 | 1.87868 | 0.89256 | 0.23039 | 1.8774 |
-| pfet_mirror_1_1_3_d2_ratio | 3.00011 | 3.0001 | 3.00011 | 3 | 3 | 3 |
-| nfet_pair_1_8_d2_ratio | 7.91288 | 7.92855 | 7.89956 | 8 | 8 | 8 |
-| nfet_mirror_interdigitated_vgs0_v (V) | 0.316891 | 0.323181 | 0.296611 | 0.31653 | 0.32282 | 0.29625 |
-| pfet_mirror_1_1_3_vsg0_v (V) | 0.490989 | 0.508925 | 0.454225 | 0.49055 | 0.50849 | 0.45379 |
-| nfet_pair_abba_vs_v (V) | 0.297684 | 0.290087 | 0.31738 | 0.29801 | 0.29042 | 0.31771 |
-| nfet_pair_1_8_vgs1_v (V) | 0.316667 | 0.322955 | 0.296389 | 0.31653 | 0.32282 | 0.29625 |
-| nfet_mirror_interdigitated_gm_id_per_v (1/V) | 17.2597 | 13.9634 | 20.077 | 17.368 | 14.035 | 20.223 |
-| pfet_mirror_1_1_3_gm_id_per_v (1/V) | 11.5587 | 9.95067 | 12.9001 | 11.617 | 9.9945 | 12.973 |
-| nfet_pair_1_8_gm_id_per_v (1/V) | 17.2974 | 13.9843 | 20.1341 | 17.338 | 14.011 | 20.188 |
-| nfet_mirror_interdigitated_gm_id_weak_per_v (1/V) | 31.398 | 25.4117 | 36.9774 | 31.397 | 25.412 | 36.971 |
-| pfet_mirror_1_1_3_gm_id_weak_per_v (1/V) | 31.5126 | 24.0856 | 37.5167 | 31.505 | 24.084 | 37.491 |
-| nfet_mirror_interdigitated_weak_d1_na (nA) | 5.03994 | 13.0396 | 4.14492 | 5.0404 | 13.04 | 4.1466 |
-| pfet_mirror_1_1_3_weak_d1_na (nA) | 2.0272 | 2.15485 | 2.03112 | 2.0285 | 2.1555 | 2.0351 |
+| figure | tt, extracted | ss_hot, extracted | ff_cold, extracted | tt, schematic | ss_hot, schematic | ff_cold, schematic | commit |
+|---|---|---|---|---|---|---|---|
+| nfet_mirror_interdigitated_d1_err_pct | 0.0194271 | 0.0158985 | 0.0224116 | -4.5955e-05 | -1.9873e-05 | -9.6844e-05 | 543825d |
+| pfet_mirror_1_1_3_d1_err_pct | -0.00314568 | -0.00254697 | -0.00377516 | -0.00053632 | -0.00025769 | -0.00094184 | 543825d |
+| pfet_mirror_1_1_3_d2_err_pct | 0.00365947 | 0.00341698 | 0.00364108 | -0.00053632 | -0.00025769 | -0.00094184 | 543825d |
+| nfet_pair_abba_d2_err_pct | -0.00972076 | -0.00796342 | -0.0112252 | 0 | 0 | 0 | 543825d |
+| nfet_pair_1_8_d2_err_pct, before `-bus 2` | **-1.089** | -0.893067 | **-1.2555** | -0.00020681 | -8.9432e-05 | -0.0004358 | 543825d |
+| nfet_pair_1_8_d2_err_pct, `-bus 2` | -0.543287 | -0.444903 | -0.627197 | -0.000206805 | -8.94317e-05 | -0.000435798 | 3af7f00 |
+| nfet_mirror_interdigitated_d1_halfvdd_err_pct | 17.6688 | 12.512 | 23.951 | 17.677 | 12.519 | 23.962 | 543825d |
+| pfet_mirror_1_1_3_d1_halfvdd_err_pct | 0.88647 | 0.22493 | 1.87056 | 0.89256 | 0.23039 | 1.8774 | 543825d |
+| pfet_mirror_1_1_3_d2_halfvdd_err_pct | 0.893603 | 0.23098 | 1.87868 | 0.89256 | 0.23039 | 1.8774 | 543825d |
+| pfet_mirror_1_1_3_d2_ratio | 3.00011 | 3.0001 | 3.00011 | 3 | 3 | 3 | 543825d |
+| nfet_pair_1_8_d2_ratio | 7.95654 | 7.96441 | 7.94982 | 7.99998 | 7.99999 | 7.99997 | 3af7f00 |
+| nfet_mirror_interdigitated_vgs0_v (V) | 0.316891 | 0.323181 | 0.296611 | 0.31653 | 0.32282 | 0.29625 | 543825d |
+| pfet_mirror_1_1_3_vsg0_v (V) | 0.490989 | 0.508925 | 0.454225 | 0.49055 | 0.50849 | 0.45379 | 543825d |
+| nfet_pair_abba_vs_v (V) | 0.297684 | 0.290087 | 0.31738 | 0.29801 | 0.29042 | 0.31771 | 543825d |
+| nfet_pair_1_8_vgs1_v (V) | 0.316605 | 0.322892 | 0.296327 | 0.31653 | 0.322816 | 0.296253 | 3af7f00 |
+| nfet_mirror_interdigitated_gm_id_per_v (1/V) | 17.2597 | 13.9634 | 20.077 | 17.368 | 14.035 | 20.223 | 8884a10 |
+| pfet_mirror_1_1_3_gm_id_per_v (1/V) | 11.5587 | 9.95067 | 12.9001 | 11.617 | 9.9945 | 12.973 | 8884a10 |
+| nfet_pair_1_8_gm_id_per_v (1/V) | 17.3452 | 14.0197 | 20.1921 | 17.3677 | 14.0346 | 20.2225 | 3af7f00 |
+| nfet_mirror_interdigitated_gm_id_weak_per_v (1/V) | 31.398 | 25.4117 | 36.9774 | 31.397 | 25.412 | 36.971 | 8884a10 |
+| pfet_mirror_1_1_3_gm_id_weak_per_v (1/V) | 31.5126 | 24.0856 | 37.5167 | 31.505 | 24.084 | 37.491 | 8884a10 |
+| nfet_mirror_interdigitated_weak_d1_na (nA) | 5.03994 | 13.0396 | 4.14492 | 5.0404 | 13.04 | 4.1466 | 8884a10 |
+| pfet_mirror_1_1_3_weak_d1_na (nA) | 2.0272 | 2.15485 | 2.03112 | 2.0285 | 2.1555 | 2.0351 | 8884a10 |
 
 The mirrors and the ABBA pair hold their rows at every corner, with 0.022 % at most. The 1:8 pair
 misses its row at tt (-1.089 %) and at ff_cold (-1.2555 %) and holds it at ss_hot (-0.893 %), so
@@ -471,6 +516,7 @@ between, with a via1 on each track under every stripe and a via2 on each track a
 `signoff run signoff/prims_sg13g2.toml` at commit 8eeff98 ends SIGNOFF PASS, with
 nfet_pair_1_8_d2_err at 0.543287 % (tt), 0.444903 % (ss_hot) and 0.627197 % (ff_cold), absolute
 values. The other rows' figures at that run are those of the table above, to the printed digits.
+The same run at commit 3af7f00 ends SIGNOFF PASS with the same figures.
 
 On the schematic the equal-VDS error is not numerical noise as on SKY130 but the gate current of
 the kit's models. The diode's ammeter carries the gates of all units, 1.1 pA per nfet unit and 4.3
@@ -480,7 +526,8 @@ mirror's 4 units at 10 uA and 5.4e-4 % for the pfet mirror's 10 units at 8 uA, a
 ### Checks on SG13G2
 
 Two second simulations explain two figures of the table above, the nfet mirror's vdd/2 error and
-the pfet's weak-inversion gm/Id. Both decks instantiate the kit's devices directly, without the bench
+the pfet's weak-inversion gm/Id, and a last subsection gives the 1:8 pair's gm/Id at both solver
+tolerances. Both decks instantiate the kit's devices directly, without the bench
 or the gallery's cells. You run them from the project's root with
 
     mkdir -p build/sg13g2/check && cd build/sg13g2/check &&
@@ -497,9 +544,9 @@ same folder:
       PDK=ihp-sg13g2 ngspice -b clm_ss_hot.spice
 
 and mos_ff, -20 and 1.32 for ff_cold. The corners' res, cap and hbt sections do not bear on these
-decks, which hold MOS devices only. The figures below were made at commit 8884a10, the bench's by
-`signoff run signoff/prims_sg13g2.toml` (extracted) and `signoff sim signoff/prims_sg13g2.toml
-tb_mirror_ratio_sg13g2 --corner C --schematic` at that commit.
+decks, which hold MOS devices only. The figures of the first two subsections below were made at
+commit 8884a10, the bench's by `signoff run signoff/prims_sg13g2.toml` (extracted) and `signoff sim
+signoff/prims_sg13g2.toml tb_mirror_ratio_sg13g2 --corner C --schematic` at that commit.
 
 #### The nfet mirror's vdd/2 error
 
@@ -571,8 +618,9 @@ same to 0.003 %. The step then read 0.6229 mV for 0.6317 mV, 1.4 % short, and 31
 The mirror bench now sets `option reltol=1e-6 abstol=1e-15 vntol=1e-9` after its operating point and
 before its sweeps (commit dd6c6f2). That holds a point to about 1 uV at 1.05 V, 0.17 % of the pfet's
 step for each point. The operating-point figures are unchanged to the printed digits, and the test
-case mirror_bench_sg13g2_sweeps_tight holds the line's place in the bench. The stand-ins of the
-bench's tests are linear, so no test sees the tolerance's effect itself.
+case mirror_bench_sg13g2_sweeps_tight holds the line's place in the bench, after the operating point
+and before the first sweep, with no operating point after it. The stand-ins of the mirror bench's
+tests are linear, so none of its tests sees the tolerance's effect itself.
 
 prims/bench/sg13g2_weak_gm_id_check.spice builds the bench's vdd/2 copies from the kit's devices
 (D0 and D1 of 2 units each, 2 nA, D1 at vdd/2), sweeps them as the bench does at the default and
@@ -602,6 +650,36 @@ of it is the drain's junction leakage of 71 pA (section "Bias on SG13G2"). The t
 raised the gm/Id figures at the bench current by 0.15 to 0.17 % (17.2308 to 17.2597 /V for the
 extracted nfet at tt).
 
+#### The 1:8 pair's gm/Id
+
+The pair bench's sweep steps the 1:8 pair's reference from 4.95 to 5.05 uA in two steps of
+0.05 uA, each of which moves v(D1) by 0.50 mV (ff_cold) to 0.71 mV (ss_hot). ngspice's default
+update tolerance at D1's 0.30 to 0.32 V is 0.30 to 0.32 mV, about half a step. Since commit
+b5256b0 the pair bench sets the same `option reltol=1e-6 abstol=1e-15 vntol=1e-9` after its
+operating point and before its sweep, which holds a point to about 0.3 uV. The tight sweep raised
+nfet_pair_1_8_gm_id_per_v by 0.17 % at every corner, extracted and on the schematic, and changed no
+other figure of the bench. The table gives `signoff sim signoff/prims_sg13g2.toml
+tb_pair_ratio_sg13g2 --corner C` (extracted) and the same with `--schematic`, at commit c03c4b4
+(default tolerances) and at commit 3af7f00 (tight).
+
+| nfet_pair_1_8_gm_id_per_v (1/V) | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| extracted, default tolerances, c03c4b4 | 17.316 | 13.9965 | 20.1584 |
+| extracted, tight tolerances, 3af7f00 | 17.3452 | 14.0197 | 20.1921 |
+| schematic, default tolerances, c03c4b4 | 17.3385 | 14.0113 | 20.1884 |
+| schematic, tight tolerances, 3af7f00 | 17.3677 | 14.0346 | 20.2225 |
+
+The extracted figure stays 0.11 to 0.15 % below the schematic's, with either tolerance. On the
+schematic the pair's D1 (one unit at 5 uA) now reads the same 17.3677 /V at tt as the nfet
+mirror's diode (two units at 10 uA), the same unit at the same current. The test case
+pair_bench_sg13g2_sweep_tight holds the option's place in the pair bench as the mirror bench's case
+does. The case pair_bench_sg13g2_gm_id_exponential_diode runs the bench on the stand-in of
+tests/cases/pair_bench_sg13g2_diode_fixture.spice, whose D1 is a diode of emission coefficient
+2.236 and IS = 20 nA, 0.32 V and 17.36 /V at 5 uA like the kit's D1. Its sweep points give 0.02 /
+(n Vt ln((1.01 I + IS) / (0.99 I + IS))) = 17.3595 /V at 27 C, and the case requires the printed
+figure within 0.1 % of that. The bench at commit 3af7f00 prints 17.3595 /V, and the bench of
+commit c03c4b4, at the default tolerances, prints 17.3171 /V, 0.24 % low, which fails the case.
+
 ### Adding a cell to the SG13G2 benches
 
 A new SG13G2 mirror is measured once it is in the gallery and in the configuration's cells list.
@@ -612,18 +690,20 @@ A new SG13G2 mirror is measured once it is in the gallery and in the configurati
    pfet), the VCVS `E<tag>_d0` copies v(D0) to `<tag>_copy`, and one ammeter `V<tag>_dK` runs
    from `<tag>_copy` to each output. A cell without a diode has G tied to D0.
 2. You add `i_<tag>` to the `.param` line, chosen as in section "Bias on SG13G2", and in the
-   control block the ratio I(Dk)/I(D0), err against the drawn ratio k and its absolute value,
-   echoed as `CELL_dK_ratio`, `CELL_dK_err_pct` and `CELL_dK_err_abs_pct`, with `CELL_iref_ua`.
+   control block `CELL_iref_ua`, then inside `if <tag>_i0 gt d0_floor` the ratio I(Dk)/I(D0), err
+   against the drawn ratio k and its absolute value, echoed as `CELL_dK_ratio`, `CELL_dK_err_pct`
+   and `CELL_dK_err_abs_pct`, so that a dead mirror prints no error.
 3. In signoff/prims_sg13g2.toml you add one [[spec]] row per output, with figure
    `tb_mirror_ratio_sg13g2.CELL_dK_err_abs_pct`, max 1, unit "%" and cell CELL, and a [[cell]]
    entry with parasitics "rc".
 4. In tests/test_mirror_bench_sg13g2.tcl you add the cell's ports to the netlisted cells, a
    stand-in with its own factor to tests/cases/mirror_bench_sg13g2_fixture.spice, and for it the
    cases that the two mirrors have, which are 1.1 % high and low, 0.9 %, the drawn ratio, unequal
-   errors in both orders against the other cells, and no reference current.
+   errors in both orders against the other cells, no reference current, a dead mirror (1 pA) and
+   the reference just either side of 1 nA (0.99 and 1.01 nA).
 
 A pair is added to prims/bench/tb_pair_ratio_sg13g2.sch the same way, after the ABBA copy (shared
-source) or the 1:8 copy (one gate line).
+source) or the 1:8 copy (one gate line), with its ratio and error inside `if <tag>_i1 gt d1_floor`.
 
 Mismatch, corners other than the three of the configuration, the SKY130 check's second
 simulation of the drawn ratio counted in the extracted netlist, and the gallery cells added after

@@ -55,10 +55,10 @@ its summary line.
 | tests/test_bus.tcl | the mirror's and the pair's `-bus` option: each value past its range is refused naming -bus, one track gives the default's bytes, and each track adds a via2 at each source and drain column, a route pitch apart, and four route pitches to the cell | Magic with the kit's tech |
 | tests/test_lvs_kit.tcl | checks/lvs_kit.py, the kit's KLayout LVS of the SG13G2 gallery, on copies of the built gallery (see the document "The kit's KLayout LVS", section Tests) | python3, the kit's LVS, the SG13G2 gallery built first |
 | tests/test_xschem.tcl | prims/xschem.tcl, which writes the primitives' symbols and schematics, and prims/netlist.sh, which netlists them and the benches. A stand-in xschem reaches the checks of netlist.sh that the real xschem never trips. | xschem, the kits' symbols under `$PDK_ROOT` |
-| tests/test_mirror_bench.tcl | the wiring and the arithmetic of the mirror bench prims/bench/tb_mirror_ratio.sch, netlisted against device-less symbols and run on the ideal stand-ins of tests/cases/mirror_bench_fixture.spice | xschem, ngspice |
+| tests/test_mirror_bench.tcl | the wiring and the arithmetic of the mirror bench prims/bench/tb_mirror_ratio.sch, netlisted against device-less symbols and run on the ideal stand-ins of tests/cases/mirror_bench_fixture.spice. A dead mirror (every reference at 1 pA) prints no ratio or error, and neither does a reference of 0.99 nA, while one of 1.01 nA prints its error, at equal VDS and at vdd/2. | xschem, ngspice |
 | tests/test_pair_bench.tcl | the same for the pair bench prims/bench/tb_pair_ratio.sch, on the stand-ins of tests/cases/pair_bench_fixture.spice. A dead pair (every D1 at 1 pA or at 0) prints no ratio or error, and neither does a D1 just below 1 nA, while one just above prints its error. | xschem, ngspice |
-| tests/test_mirror_bench_sg13g2.tcl | the same for the SG13G2 mirror bench prims/bench/tb_mirror_ratio_sg13g2.sch at 1.2 V, on the stand-ins of tests/cases/mirror_bench_sg13g2_fixture.spice | xschem, ngspice |
-| tests/test_pair_bench_sg13g2.tcl | the same for the SG13G2 pair bench prims/bench/tb_pair_ratio_sg13g2.sch, on the stand-ins of tests/cases/pair_bench_sg13g2_fixture.spice | xschem, ngspice |
+| tests/test_mirror_bench_sg13g2.tcl | the same for the SG13G2 mirror bench prims/bench/tb_mirror_ratio_sg13g2.sch at 1.2 V, on the stand-ins of tests/cases/mirror_bench_sg13g2_fixture.spice, with the dead mirrors and the references either side of 1 nA of the SKY130 mirror bench's tests. The tight solver option stands after the operating point and before the first sweep, with no operating point after it. | xschem, ngspice |
+| tests/test_pair_bench_sg13g2.tcl | the same for the SG13G2 pair bench prims/bench/tb_pair_ratio_sg13g2.sch, on the stand-ins of tests/cases/pair_bench_sg13g2_fixture.spice, with the dead pairs and D1 either side of 1 nA of the SKY130 pair bench's tests, and the tight solver option placed as in the mirror bench. On the diode stand-in of tests/cases/pair_bench_sg13g2_diode_fixture.spice the 1:8 pair's gm/Id is within 0.1 % of its exact value, which the bench at ngspice's default tolerances misses by 0.24 %. | xschem, ngspice |
 | tests/test_multiplier.tcl | that no netlist the project generates carries m= or mult= on an X instance of one of its own subcircuits (see below), and the check itself on the small netlists of tests/cases/multiplier/ | both galleries built first (`make galleries`), `PDK_ROOT` |
 | tests/test_runner.tcl | that a case's global variables do not move the runner's own paths | nothing |
 | tests/test_crossings_table.tcl | signoff/crossings/table.py on the tiny configuration and run of tests/cases/crossings/, laid out in a scratch folder: the two tables from good input, and a failure with its message for each input the script refuses (a missing, wrong or garbled values.csv, report.json or configuration, a value that is not a finite number, a value with no row or no corner, a value at a corner that the configuration does not name, a missing or extra row, no verdict on a gated row, no corner of its own, a corner or row with no name, a corner with no temp, a corner or row twice, an include loop, a file included twice) | python3 |
