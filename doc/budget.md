@@ -78,8 +78,8 @@ Per bgr configuration (bgr_sky130 and bgr_sg13g2 alike):
 Galleries (prims_sky130, prims_sg13g2). prims_sky130 has the DC ratio benches of the mirrors and
 of the pairs (tb_mirror_ratio and tb_pair_ratio, described in "Mirror and pair bench of the SKY130
 gallery"), one deck each at each of the gallery's 3 corners, 6 runs in all. It also runs DRC,
-extraction and LVS of each cell, and the mirror_finger_spacing fault (drc). The mismatch mirror bench
-(step 11 of the order of work) is assumed to add 40 mismatch samples at tt, which makes 46 runs per
+extraction and LVS of each cell, and the mirror_finger_spacing fault (drc). The mismatch mirror bench,
+not built yet, is assumed to add 40 mismatch samples at tt, which makes 46 runs per
 gallery (prims_sg13g2 assumed the same). The CSA has its own line and no count, because its limits
 are locked when its step starts.
 
