@@ -94,7 +94,11 @@ proc krab::kit::sg13g2::tap {type x1 y1 x2 y2} {
     if {$width < 0.30 - 1e-9} { error "tap stripe narrower than 0.30 um" }
 
     # Centre a contact stripe along the long side
+    # On a stripe of an odd number of 5 nm grid steps, the contact is one step wider, so that its
+    # edges stay on the grid. krab::paint rounds a half-step edge either way, and a contact of
+    # 0.155 um gets no cut. The narrowest such stripe, 0.305 um, keeps 0.07 um of tap each side.
     set contact_width 0.16
+    if {round($width / 0.005) % 2} { set contact_width 0.165 }
     if {$x2 - $x1 >= $y2 - $y1} {
         set centre_y [expr {($y1 + $y2) / 2.0}]
         set contact_rect [list [expr {$x1 + 0.07}] [expr {$centre_y - $contact_width/2}] [expr {$x2 - 0.07}] [expr {$centre_y + $contact_width/2}]]

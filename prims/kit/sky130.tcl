@@ -107,7 +107,11 @@ proc krab::kit::sky130::tap_local {type x1 y1 x2 y2} {
     if {$width < 0.41 - 1e-9} { error "tap stripe narrower than 0.41 um" }
 
     # Centre a licon.1 contact stripe along the long side
+    # On a stripe of an odd number of 5 nm grid steps, the contact is one step wider, so that its
+    # edges stay on the grid. krab::paint rounds a half-step edge either way, and a contact of
+    # 0.165 um gets no cut. The narrowest such stripe, 0.415 um, keeps 0.12 um of tap each side.
     set contact_width 0.17
+    if {round($width / 0.005) % 2} { set contact_width 0.175 }
     if {$x2 - $x1 >= $y2 - $y1} {
         set centre_y [expr {($y1 + $y2) / 2.0}]
         set contact_rect [list [expr {$x1 + 0.12}] [expr {$centre_y - $contact_width/2}] [expr {$x2 - 0.12}] [expr {$centre_y + $contact_width/2}]]
