@@ -16,9 +16,8 @@ KITS = {
 
 # Limits along a side, in um
 # Magic draws the cuts of a tap stripe 0.34 um apart on both kits. Where two stripes meet, it
-# leaves up to 0.59 um between cuts and 0.545 um from the last cut to the side's end, in guard
-# rings and small mirrors of every ring width from ring_min to 5 um. One missing cut in a stripe
-# leaves 0.68 um.
+# leaves less than 0.6 um between cuts and from the last cut to the side's end. One missing cut
+# in a stripe leaves 0.68 um.
 END_MAX = 0.6
 GAP_MAX = 0.65
 
@@ -139,39 +138,54 @@ def side_positions(outer, inner, cuts):
     return positions
 
 
+# Measures of one side, in um
+# Returns the distances from the side's start to its first cut and from its last cut to its end,
+# and the largest gap between neighbouring cuts, or None for a side without cuts.
+def measures(along, length, dbu):
+    if not along:
+        return None
+    gaps = [(b - a) * dbu for a, b in zip(along, along[1:])]
+    return along[0] * dbu, (length - along[-1]) * dbu, max(gaps, default=0.0)
+
+
 # Judge one side
 # Returns "" when the side carries cuts along its length, or what is wrong, in um.
 def judge_side(along, length, dbu):
-    if not along:
+    measured = measures(along, length, dbu)
+    if measured is None:
         return "no cut"
-    first, last = along[0] * dbu, (length - along[-1]) * dbu
+    first, last, gap = measured
     if first > END_MAX + 1e-9:
         return f"the first cut is {first:.3f} um from the side's start (at most {END_MAX:g} um)"
     if last > END_MAX + 1e-9:
         return f"the last cut is {last:.3f} um from the side's end (at most {END_MAX:g} um)"
-    gaps = [(b - a) * dbu for a, b in zip(along, along[1:])]
-    if gaps and max(gaps) > GAP_MAX + 1e-9:
-        worst = gaps.index(max(gaps))
-        return (f"a gap of {max(gaps):.3f} um between cuts {along[worst] * dbu:.3f} um and "
+    if gap > GAP_MAX + 1e-9:
+        worst = next(k for k in range(len(along) - 1) if (along[k + 1] - along[k]) * dbu == gap)
+        return (f"a gap of {gap:.3f} um between cuts {along[worst] * dbu:.3f} um and "
                 f"{along[worst + 1] * dbu:.3f} um from the side's start (at most {GAP_MAX:g} um)")
     return ""
 
 
 # Judge one cell
-# Returns the counts per side and the failures, each naming the side.
+# Returns the counts per side, the failures, each naming the side, and the largest end distance
+# and gap of the sides with cuts.
 def check_cell(layout, cell, layers):
     found = find_ring(layout, cell, layers["tap"])
     if found is None:
-        return None, ["no closed ring of tap"]
+        return None, ["no closed ring of tap"], (0.0, 0.0)
     outer, inner = found
     positions = side_positions(outer, inner, boxes(layout, cell, layers["cut"]))
     failures = []
+    end, gap = 0.0, 0.0
     for side in SIDES:
         length = outer.height() if side in ("left", "right") else outer.width()
         problem = judge_side(positions[side], length, layout.dbu)
         if problem:
             failures.append(f"side {side}: {problem}")
-    return {side: len(positions[side]) for side in SIDES}, failures
+        measured = measures(positions[side], length, layout.dbu)
+        if measured is not None:
+            end, gap = max(end, measured[0], measured[1]), max(gap, measured[2])
+    return {side: len(positions[side]) for side in SIDES}, failures, (end, gap)
 
 
 def main():
@@ -201,9 +215,10 @@ def main():
           f"cuts {layers['cut'][0]}/{layers['cut'][1]}, each side's cuts at most {END_MAX:g} um from its ends "
           f"and {GAP_MAX:g} um apart", flush=True)
     bad = 0
+    largest = [0.0, 0.0]
     for cell in cells:
         try:
-            counts, failures = check_cell(layout, cell, layers)
+            counts, failures, (end, gap) = check_cell(layout, cell, layers)
         except Exception as error:
             print(f"{ME}: {cell.name}: the check itself raised {type(error).__name__}: {error}", flush=True)
             return 2
@@ -212,6 +227,9 @@ def main():
         for failure in failures:
             print(f"{ME}: {cell.name}: {failure}", flush=True)
         bad += bool(failures)
+        largest = [max(largest[0], end), max(largest[1], gap)]
+    print(f"{ME} {options.kit}: over every side with cuts, the largest distance between a side's end and "
+          f"its nearest cut is {largest[0]:.3f} um, the largest gap between cuts {largest[1]:.3f} um", flush=True)
     print(f"{ME} {options.kit}: {len(cells)} cells, {len(cells) - bad} good, {bad} bad", flush=True)
     return 0 if not bad else 1
 

@@ -115,6 +115,16 @@ krab::test::case ring_contacts_case_all_top_cells {
         {{*: 20 cells, 5 good, 15 bad}}
 }
 
+# Largest end distance and gap over two cells, in both orders
+foreach {name cells} {
+    ring_contacts_largest_gap_first {gap_at_limit end_start_at_limit}
+    ring_contacts_largest_end_first {end_start_at_limit gap_at_limit}
+} {
+    krab::test::case $name [list krab::test::ring_contacts::expect \
+        [list $krab::test::ring_contacts::kit $krab::test::ring_contacts::cases_gds {*}$cells] 0 \
+        {{*nearest cut is 0.600 um, the largest gap between cuts 0.650 um*}}]
+}
+
 # Inputs the check can't read
 krab::test::case ring_contacts_missing_gds_fails {
     krab::test::ring_contacts::expect [list $krab::test::ring_contacts::kit [file join $krab::test::ring_contacts::tmp missing.gds]] 2 \
@@ -205,6 +215,7 @@ krab::test::case ring_contacts_sweep_every_side {
     set output [krab::test::ring_contacts::expect [list $krab::test::ring_contacts::kit $krab::test::ring_contacts::sweep_gds {*}$cells] 0 \
         [list "*: $n cells, $n good, 0 bad"]]
     puts "  checked in [expr {([::tcl::clock::milliseconds] - $start) / 1000.0}] s"
+    puts "  [lsearch -inline [split $output \n] {*largest*}]"
 }
 
 # A built ring with one side's cuts removed

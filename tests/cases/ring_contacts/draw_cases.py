@@ -6,7 +6,9 @@ import sys
 
 import klayout.db as db
 
+# Import the check without writing its bytecode into checks/
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__)))))
+sys.dont_write_bytecode = True
 sys.path.insert(0, os.path.join(ROOT, "checks"))
 import ring_contacts  # noqa: E402
 
