@@ -38,7 +38,7 @@ extraction, the benches and the faults of one configuration. Only a run whose la
     prims/            the generators (one per file, kit first), kit adapters in prims/kit/, xschem writer
     prims/gallery/    one script per kit placing each primitive; `make gallery KIT=sky130|sg13g2`
     prims/draw/       the random draw of generator options; `make draw SEED=N`
-    checks/           the project's own layout checks (checks/lvs_kit.py); `make lvs-kit KIT=sg13g2`
+    checks/           the project's own layout checks: checks/lvs_kit.py (`make lvs-kit KIT=sg13g2`), checks/ring_contacts.py
     signoff/          one NAME.toml per configuration, locked NAME.limits.toml copies, pending
     tests/            the own tests (tests/run.tcl), inputs in tests/cases/, deliberate-bug patches in tests/faults/
     doc/              the user guide: generators, tests, review table, budget, bench notes, crossings, known misses

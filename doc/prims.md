@@ -212,6 +212,104 @@ guard_ring_n_reach_edge).
 
     krab::guardring sky130 guard_ring -type p -box {0 0 10 6} -net VSS -device nmos -w 2 -l 1 -nf 3
 
+## Ring widths
+
+A ring, of a guard ring, a mirror or a pair, is four tap stripes. Each stripe carries one stripe of
+contact on its centre line, which Magic fills with the kit's contact cuts when it writes the GDS.
+Any width on the 5 nm grid from ring_min to 5 um draws cuts along every side.
+
+A width of an odd number of grid steps, such as 0.415 um, puts the centre line half a grid step off
+the grid. The adapter then draws the contact stripe one grid step wider, so that it stays centred
+and both its edges are on the grid. The tap beside it still meets the kit's enclosure rule.
+
+| kit | contact stripe, even number of steps | odd number of steps | tap each side at the narrowest odd width |
+|---|---|---|---|
+| sky130 | 0.17 um | 0.175 um | 0.12 um at 0.415 um (licon.5a) |
+| sg13g2 | 0.16 um | 0.165 um | 0.07 um at 0.305 um (Cnt.c) |
+
+A ring of an even number of steps is drawn as before, byte for byte: every cell of both galleries
+with such rings has the same .mag and GDS from `make gallery` at commits 47217ec and 61ccfcf (the
+GDS compared without the time of writing that Magic puts in its header). The wider contact of
+SKY130 reaches 2.5 nm further in Magic's latch-up check, which is on the safe side.
+
+Up to commit 6a57062 the contact stripe kept the cut's width on every ring. krab::paint rounded
+its two half-step edges, each up or down, and where both went inwards the stripe was 5 nm
+narrower than a cut and Magic drew no cut on that side. SG13G2's DRC reports such a side as LU.d1
+and its LVS as an untied substrate. On SKY130 no rule of the deck catches it. In the SKY130 gallery
+of commit 47217ec, checks/ring_contacts.py finds no cut on the right side of
+draw_nfet_mirror_narrow_centroid (-ring 4.915) and none on the left and bottom sides of
+draw_pfet_hvt_mirror_device_grid (-ring 3.465).
+
+The test case ring_contacts_sweep_every_side draws a guard ring around the kit's smallest nfet and
+the smallest mirror at every width from ring_min to 3 um, and checks every side of each.
+
+| kit | cells | bad sides with the adapters of commit 47217ec | bad sides with the mend |
+|---|---|---|---|
+| sky130 | 1038 | in 121 cells | none |
+| sg13g2 | 1082 | in 82 cells | none |
+
+Made by `KRAB_TESTS=test_ring_contacts.tcl make tests` at commit 61ccfcf, once with the adapters
+of commit 47217ec put back. Widths above 3 um are not in the test, to keep CI short. A one-off sweep
+of every width from 3.005 um to 5 um, a guard ring around an empty 3 um box and the smallest mirror
+at each, found every side good on both kits at commit b41ab3c, which draws rings as commit 61ccfcf
+does. Its script is not kept.
+
+### The ring contact check
+
+checks/ring_contacts.py counts the contact cuts on each side of a ring in a GDS. You run it with
+a Python that has the klayout module and with `PDK_ROOT` set:
+
+    python3 checks/ring_contacts.py KIT GDS [CELL ...]
+
+KIT is sky130 or sg13g2. Without CELL it checks every top cell of the GDS. It takes the layer
+numbers from the kit's KLayout layer properties.
+
+| kit | tap | cuts | layer properties |
+|---|---|---|---|
+| sky130 | tap.drawing, 65/44 | licon1.drawing, 66/44 | `$PDK_ROOT/sky130A/libs.tech/klayout/tech/sky130A.lyp` |
+| sg13g2 | Activ.drawing, 1/0 | Cont.drawing, 6/0 | `$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp` |
+
+The ring is the largest piece of tap in the cell and its subcells that closes around a hole. Tap
+stripes and columns that meet it are part of it. A side is the strip from the ring's outer edge to
+its inner edge over the ring's whole length, so a corner belongs to both sides that meet there. A
+cut belongs to a side when its centre lies in the strip. A side is good when its cuts run along
+its length:
+
+| measure, between cut centres along the side | limit |
+|---|---|
+| from the side's start, at the ring's outer corner, to the first cut | at most 0.6 um |
+| from the last cut to the side's end | at most 0.6 um |
+| between two neighbouring cuts | at most 0.65 um |
+
+Magic draws the cuts of a stripe 0.34 um apart on both kits. Where two stripes meet it leaves more.
+
+| kit | largest distance from a side's end to its nearest cut | largest gap between cuts |
+|---|---|---|
+| sky130 | 0.545 um | 0.585 um |
+| sg13g2 | 0.49 um | 0.555 um |
+
+These are the largest over the sweep of ring_contacts_sweep_every_side, which the check prints
+(`KRAB_TESTS=test_ring_contacts.tcl make tests` at commit 61ccfcf). One missing cut in a stripe
+leaves 0.68 um.
+
+The check prints the limits, then each cell with its cut counts, then the largest distance from a
+side's end to its nearest cut and the largest gap over the cells, then a count of good and bad
+cells. For the SKY130 gallery's guard ring it prints
+`ring-contacts: guard_ring: cuts left 20, right 20, bottom 31, top 31: good`. A bad cell is marked
+BAD, with a line for each bad side that names the side and the measure past its limit.
+
+To check a gallery, run it on each GDS:
+
+    for f in build/sky130/gds/*.gds; do python3 checks/ring_contacts.py sky130 $f; done
+
+| exit status | when |
+|---|---|
+| 0 | every side of every cell checked is good |
+| 1 | a cell has a bad side, or has no closed ring of tap |
+| 2 | the check could not run: an unknown kit (the message names sky130 and sg13g2), `PDK_ROOT` not set, the layer properties missing or without the layer, the GDS missing or unreadable, a named cell not in the GDS, a GDS without cells, or an error in the check itself |
+
+It judges the largest ring only, so a second ring inside it is not checked.
+
 ## Kit adapter
 
 prims/kit/KIT.tcl holds what the generators ask of a kit. It names Magic's tech, the kit folder
