@@ -8,8 +8,8 @@ namespace eval krab::test::ring_contacts {
     variable tmp [krab::test::scratch ring_contacts]
     variable kit $krab::test::kit
     variable saved_build ""
-    variable python python3
-    if {[info exists ::env(PYTHON_EXE)] && $::env(PYTHON_EXE) ne ""} { set python $::env(PYTHON_EXE) }
+    variable python_exe python3
+    if {[info exists ::env(PYTHON_EXE)] && $::env(PYTHON_EXE) ne ""} { set python_exe $::env(PYTHON_EXE) }
     variable sweep_gds [file join $tmp sweep.gds]
     variable sweep_cells {}
 }
@@ -25,12 +25,12 @@ set krab::build [file join $krab::test::ring_contacts::tmp build]
 # Returns {exit output}, with stderr in the output. Only a run of Python that exits counts, so a
 # missing Python raises an error.
 proc krab::test::ring_contacts::python {arguments} {
-    variable python
-    set rc [catch {exec $python {*}$arguments 2>@1} output status]
+    variable python_exe
+    set rc [catch {exec $python_exe {*}$arguments 2>@1} output status]
     set code 0
     if {$rc} {
         set error [dict get $status -errorcode]
-        if {[lindex $error 0] ne "CHILDSTATUS"} { error "$python did not run: $output" }
+        if {[lindex $error 0] ne "CHILDSTATUS"} { error "$python_exe did not run: $output" }
         set code [lindex $error 2]
         regsub {\nchild process exited abnormally$} $output {} output
     }
@@ -167,15 +167,23 @@ proc krab::test::ring_contacts::sweep {} {
     set first [expr {round([krab::kit::rule ring_min] / 0.005)}]
     set sweep_cells {}
 
-    # Draw the rings
+    # Draw the rings without Magic's file locks
+    # Magic keeps the file of each cell it saved open as the cell's lock. With the sweep's thousand
+    # files open, every xschem that a later test started from this Magic aborted.
     set start [::tcl::clock::milliseconds]
-    for {set k $first} {$k <= 600} {incr k} {
-        set width [krab::fmt [expr {$k * 0.005}]]
-        set nm [expr {$k * 5}]
-        krab::guardring $kit sweep_guard_ring_$nm -width $width -box {0 0 2 2} -device nmos -w $w -l $l -nf 1
-        krab::mirror $kit sweep_mirror_$nm -device nmos -w $w -l $l -nf 1 -ratio 1:1 -units 1 -dummies 0 -ring $width
-        lappend sweep_cells sweep_guard_ring_$nm sweep_mirror_$nm
-    }
+    set locking [locking]
+    locking disable
+    set failed [catch {
+        for {set k $first} {$k <= 600} {incr k} {
+            set width [krab::fmt [expr {$k * 0.005}]]
+            set nm [expr {$k * 5}]
+            krab::guardring $kit sweep_guard_ring_$nm -width $width -box {0 0 2 2} -device nmos -w $w -l $l -nf 1
+            krab::mirror $kit sweep_mirror_$nm -device nmos -w $w -l $l -nf 1 -ratio 1:1 -units 1 -dummies 0 -ring $width
+            lappend sweep_cells sweep_guard_ring_$nm sweep_mirror_$nm
+        }
+    } message]
+    locking [expr {$locking eq "enabled" ? "enable" : "disable"}]
+    if {$failed} { error $message }
     set drawn [::tcl::clock::milliseconds]
     puts "  drew [llength $sweep_cells] cells, ring widths [krab::fmt [expr {$first * 0.005}]] to 3 um, in [expr {($drawn - $start) / 1000.0}] s"
 
