@@ -212,6 +212,12 @@ a namespace of its own under `krab::test`, and remove its scratch folder at its 
 is `$krab::test::kit`. A file that draws or reads cells runs on every kit once you add it to the
 runner's list `every_kit` in tests/run.tcl.
 
+Magic keeps the file of every cell it saved open as the cell's lock, and all the test files share
+one Magic. A file that draws many cells draws them after `locking disable` and restores the
+setting after, as tests/test_ring_contacts.tcl does. Its sweep of about a thousand cells, drawn
+with locking enabled, made every xschem that tests/test_xschem.tcl started later abort (`make
+tests` at commit 580aa69).
+
 | procedure | what it does |
 |---|---|
 | `krab::test::case NAME BODY` | runs BODY at global level and passes when it returns without an error, under the name `krab::test::name NAME` |
