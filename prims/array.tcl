@@ -160,7 +160,10 @@ proc krab::unit_array {unit_cell plan rows bulk type ring order} {
     if {$type eq "p"} {
         krab::kit::call nwell {*}[krab::grow $box [krab::kit::rule nwell_over]]
     }
-    set bulk_rect [list $ring [expr {$height - $ring / 2.0 - 0.1}] [expr {$ring + 1.0}] [expr {$height - $ring / 2.0 + 0.1}]]
+    # Centre the bulk label on the grid
+    # A ring an odd number of grid steps wide has its centre line half a step off the grid.
+    set bulk_y [krab::gsnap [expr {$height - $ring / 2.0}]]
+    set bulk_rect [list $ring [expr {$bulk_y - 0.1}] [expr {$ring + 1.0}] [expr {$bulk_y + 0.1}]]
     krab::label $bulk $L1 {*}$bulk_rect
     dict set ports $bulk [list layer $L1 rect $bulk_rect]
     return [dict create bbox [list 0 0 $width $top] ports $ports units $units]

@@ -138,8 +138,11 @@ proc krab::guardring {kit cell args} {
     }
 
     # Label the ring's port on the top side
+    # The label is centred on the grid, as a ring an odd number of grid steps wide has its centre
+    # line half a step off it.
     lassign $outer ox1 oy1 ox2 oy2
-    set label_rect [list [expr {$ox1 + $width}] [expr {$oy2 - $width / 2.0 - 0.1}] [expr {$ox1 + $width + 1.0}] [expr {$oy2 - $width / 2.0 + 0.1}]]
+    set label_y [krab::gsnap [expr {$oy2 - $width / 2.0}]]
+    set label_rect [list [expr {$ox1 + $width}] [expr {$label_y - 0.1}] [expr {$ox1 + $width + 1.0}] [expr {$label_y + 0.1}]]
     krab::label $net $L1 {*}$label_rect
     dict set ports $net [list layer $L1 rect $label_rect]
 

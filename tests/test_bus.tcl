@@ -109,5 +109,6 @@ krab::test::case bus_tracks_per_net {
     }
 }
 
-# Restore the build folder
+# Restore the build folder and remove the scratch folder
 set krab::build $krab::test::bus::saved_build
+file delete -force $krab::test::bus::tmp

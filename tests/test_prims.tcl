@@ -30,6 +30,8 @@ namespace eval krab::test::prims {
             pfet_mirror_tall_tap_columns_rows2 {krab::mirror sky130 pfet_mirror_tall_tap_columns_rows2 -device pmos -w 30 -l 2 -nf 2 -ratio 1:3 -units 2 -pattern centroid -rows 2}
             draw_nfet_lvt_pair_row_stripes {krab::pair sky130 draw_nfet_lvt_pair_row_stripes -device nmos_lvt -w 22.45 -l 4 -nf 8 -units 2 -ratio 3 -pattern interdigitated -rows 1 -dummies 1 -share gate -ring 1.355}
             pfet_mirror_row_stripes_rows2 {krab::mirror sky130 pfet_mirror_row_stripes_rows2 -device pmos -w 25 -l 4 -nf 8 -ratio 1:1 -units 2 -pattern centroid -rows 2}
+            nfet_mirror_ring_odd       {krab::mirror sky130 nfet_mirror_ring_odd -device nmos -w 2 -l 1 -nf 2 -ratio 1:1 -units 2 -ring 1.355}
+            guard_ring_width_odd       {krab::guardring sky130 guard_ring_width_odd -type p -box {0 0 3 2.5} -width 0.415 -net VSS -device nmos -w 1 -l 0.5 -nf 1}
         }
         sg13g2 {
             nfet_mirror_interdigitated {krab::mirror sg13g2 nfet_mirror_interdigitated -device nmos -w 2 -l 1 -nf 2 -ratio 1:1 -units 2 -pattern interdigitated}
@@ -48,6 +50,8 @@ namespace eval krab::test::prims {
             pfet_pair_tall_rows2       {krab::pair sg13g2 pfet_pair_tall_rows2 -device pmos -w 16 -l 9.23 -nf 2 -units 2 -ratio 3 -pattern centroid -rows 2 -dummies 2 -share source -ring 1.4}
             nfet_pair_tall_tap_columns {krab::pair sg13g2 nfet_pair_tall_tap_columns -device nmos -w 40 -l 2 -nf 2 -units 4 -ratio 1 -pattern centroid}
             pfet_mirror_tall_tap_columns_rows2 {krab::mirror sg13g2 pfet_mirror_tall_tap_columns_rows2 -device pmos -w 40 -l 2 -nf 2 -ratio 1:3 -units 4 -pattern centroid -rows 2}
+            nfet_mirror_ring_odd       {krab::mirror sg13g2 nfet_mirror_ring_odd -device nmos -w 2 -l 1 -nf 2 -ratio 1:1 -units 2 -ring 1.355}
+            guard_ring_width_odd       {krab::guardring sg13g2 guard_ring_width_odd -type p -box {0 0 3 2.5} -width 0.305 -net VSS -device nmos -w 1 -l 0.5 -nf 1}
         }
     } $kit]
 
@@ -769,6 +773,15 @@ krab::test::case guardring_ports {
 }
 krab::test::case guardring_ports_no_device {
     krab::test::prims::ports_case guard_ring_alone {B}
+}
+
+# Ports of rings an odd number of grid steps wide
+# The ring's port label is centred on the ring, which such a width puts half a step off the grid.
+krab::test::case mirror_ports_ring_odd {
+    krab::test::prims::ports_case nfet_mirror_ring_odd {D0 D1 S B}
+}
+krab::test::case guardring_ports_width_odd {
+    krab::test::prims::ports_case guard_ring_width_odd {D G S VSS}
 }
 
 # Device totals, layout and schematic

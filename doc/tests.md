@@ -67,10 +67,11 @@ its summary line.
 | tests/test_draw.tcl | prims/draw/draw.py without Magic or signoff. The sampler: the same seed gives the same sets, and a longer draw starts with a shorter one's; over 2000 sets every option is present, within its range and on its grid (0.01 um for -w and -l, 0.005 um for -ring), an interdigitated set has -rows 1, and each end of each count and each choice is drawn; over 30000 draws of -w and -l for each role and of -ring each end of the range is drawn. This holds for both profiles, table and small, and the table profile is the default. The ranges are the option tables', the small profile's and the adapter's, read by the test itself. Bad arguments, an unknown profile among them, fail. The report reader on tests/cases/draw/report.json: a clean cell, a DRC failure, an LVS failure, both, a signoff error item, and a check that signoff could not run in a report of one cell give their outcomes; a cell with no drc or no lvs item, a cell whose name is the start of another's, a missing or garbled file, no lvs check, a check that signoff could not run in a report of several cells, an unknown status and a DRC item without a count each fail with a message. The outcome line of a Magic run is counted as drawn, as refused when it names an option or the row length, or as an error, and a garbled line fails. | python3, tclsh |
 | tests/test_budget.tcl | the statistic, the failure paths and one real SG13G2 model-load run of tests/cases/budget/measure.sh. The full measurement is not run. | bash, ngspice, /usr/bin/time, the SG13G2 kit |
 
-Every file except tests/test_prims.tcl is plain Tcl and also runs under tclsh. Under tclsh,
-tests/test_prims.tcl fails its case prims_inside_magic and every case that draws, and
-tests/test_ring_contacts.tcl fails ring_contacts_sweep_built and the cases that read its GDS. A missing tool
-fails the cases that need it, and no case is skipped. Fixed inputs (.mag files, stand-in decks, the
+Every file except tests/test_prims.tcl, tests/test_bus.tcl and tests/test_ring_contacts.tcl is
+plain Tcl and also runs under tclsh. Those three draw with Magic. Under tclsh, tests/test_prims.tcl
+fails its case prims_inside_magic and every case that draws, tests/test_bus.tcl the two cases that draw, and
+tests/test_ring_contacts.tcl fails ring_contacts_sweep_built and the cases that read its GDS. A
+missing tool fails the cases that need it, and no case is skipped. Fixed inputs (.mag files, stand-in decks, the
 budget's decks) are in tests/cases/, and files taken from elsewhere (signoff's extraction script) in
 tests/fixtures/.
 
