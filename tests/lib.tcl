@@ -66,6 +66,14 @@ proc krab::test::expect_error {script pattern} {
     return $msg
 }
 
+# Fail unless the output holds each line
+proc krab::test::has_lines {output lines} {
+    set printed [split $output \n]
+    foreach line $lines {
+        krab::test::check {$line in $printed} "no line '$line' in:\n$output"
+    }
+}
+
 # Read a whole file
 proc krab::test::read_file {path} {
     set f [open $path rb]

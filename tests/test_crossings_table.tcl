@@ -88,17 +88,9 @@ proc krab::test::crossings::fails {name edits pattern {arguments signoff/crossin
     krab::test::check {[string first "| row |" $output] < 0} "table.py printed a table: $output"
 }
 
-# Expect these lines in the output
-proc krab::test::crossings::has_lines {output lines} {
-    set printed [split $output \n]
-    foreach line $lines {
-        krab::test::check {$line in $printed} "no line '$line' in:\n$output"
-    }
-}
-
 # Good input
 krab::test::case crossings_table_good_input {
-    krab::test::crossings::has_lines [krab::test::crossings::passes good_input {}] {
+    krab::test::has_lines [krab::test::crossings::passes good_input {}] {
         "| corner | process | res and cap | temperature (C) | supply (V) |"
         "| ss_low_res_cold | ss | low | -20 | 1.8 |"
         "| ff_hot_low_vdd | ff | typical | 100 | 1.62 |"
@@ -117,7 +109,7 @@ krab::test::case crossings_table_leaves_out_included_corners {
 }
 
 krab::test::case crossings_table_res_and_cap_apart {
-    krab::test::crossings::has_lines [krab::test::crossings::passes res_cap_apart {
+    krab::test::has_lines [krab::test::crossings::passes res_cap_apart {
         {config map {{cap = "low"} {cap = "high"}}}
     }] {
         "| ss_low_res_cold | ss | res low, cap high | -20 | 1.8 |"

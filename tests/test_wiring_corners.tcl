@@ -154,18 +154,10 @@ proc krab::test::wiring::fails {name edits pattern} {
     krab::test::check {[string first "| row |" $output] < 0} "wiring_corners.py printed a table: $output"
 }
 
-# Expect these lines in the output
-proc krab::test::wiring::has_lines {output lines} {
-    set printed [split $output \n]
-    foreach line $lines {
-        krab::test::check {$line in $printed} "no line '$line' in:\n$output"
-    }
-}
-
 # Good run
 # A row past its limit shows status fail, and the script exits 0.
 krab::test::case wiring_corners_good_run {
-    krab::test::wiring::has_lines [krab::test::wiring::passes good_run {}] {
+    krab::test::has_lines [krab::test::wiring::passes good_run {}] {
         "wiring corners of build/signoff/prims_sky130_crossings at commit unknown"
         "nominal style: 3 rows at 6 corners agree with signoff's figures within 2e-05 %, the largest difference 0 % (nfet_pair_1_8_d2_err at ff_cold)"
         "| row | limit | nominal, ff_cold | high, ff_high_res_cold | high, ff_high_res_hot | high, ss_hot | low, ss_low_res_cold | low, ss_low_res_hot | low, ff_cold | status |"
@@ -182,7 +174,7 @@ krab::test::case wiring_corners_good_run {
 # Nominal figures against signoff's, just either side of the tolerance
 # Below 1 % the tolerance is 2e-5 % of the figure, above 1 % it is 2e-5 of the figure.
 krab::test::case wiring_corners_nominal_tolerance_edges {
-    krab::test::wiring::has_lines [krab::test::wiring::passes tolerance_inside {
+    krab::test::has_lines [krab::test::wiring::passes tolerance_inside {
         {values map {nfet_pair_1_8_d2_err,ff_cold,0.957352 nfet_pair_1_8_d2_err,ff_cold,0.957371
                      nfet_pair_1_8_d1_ua,ss_hot,5, nfet_pair_1_8_d1_ua,ss_hot,5.00009,}}
     }] {
@@ -200,7 +192,7 @@ krab::test::case wiring_corners_nominal_tolerance_edges {
 krab::test::case wiring_corners_largest_difference_both_orders {
     foreach {first second worst} {0.957367 0.630879 "1.5e-05 % (nfet_pair_1_8_d2_err at ff_cold)"
                                   0.957362 0.630884 "1.5e-05 % (nfet_pair_1_8_d2_err at ss_hot)"} {
-        krab::test::wiring::has_lines [krab::test::wiring::passes largest_difference [list \
+        krab::test::has_lines [krab::test::wiring::passes largest_difference [list \
             [list values map [list nfet_pair_1_8_d2_err,ff_cold,0.957352 nfet_pair_1_8_d2_err,ff_cold,$first \
                                    nfet_pair_1_8_d2_err,ss_hot,0.630869 nfet_pair_1_8_d2_err,ss_hot,$second]]]] \
             [list "nominal style: 3 rows at 6 corners agree with signoff's figures within 2e-05 %, the largest difference $worst"]

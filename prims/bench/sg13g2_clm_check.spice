@@ -59,7 +59,7 @@ let n_vearly_eq = @n.xn_eq.nsg13_lv_nmos[vearly]
 let n_gm_id = @n.xn_d0a.nsg13_lv_nmos[gm]/@n.xn_d0a.nsg13_lv_nmos[ids]
 let n_gm_gds_id = (@n.xn_d0a.nsg13_lv_nmos[gm] + @n.xn_d0a.nsg13_lv_nmos[gds])/@n.xn_d0a.nsg13_lv_nmos[ids]
 
-* nfet error, simulated and by hand
+* nfet error, simulated and from gds/Id
 * Simpson's rule over the three units integrates gds/Id, i.e. ln I, from v(D0) to vdd/2.
 let n_err = 100*(n_ids_half/n_ids_eq - 1)
 let n_err_first = 100*n_gds_id_eq*n_dvds
