@@ -119,26 +119,27 @@ Assumptions, stated plainly:
 ## 3. CI steps (minutes)
 
 From the `ci-step` lines that `.ci/run` and the Makefile print (whole seconds), one run of `.ci/run`
-in a clean clone of commit 24844f6, with an empty temporary HOME, on this machine (8 cores; signoff
+in a clean clone of commit cf4127b, with an empty temporary HOME, on this machine (8 cores; signoff
 runs its checks side by side). The galleries hold 33 cells on SKY130 and 26 on SG13G2. Nothing was
 missing, so no package was installed. Other jobs on the machine were not stopped for it.
 
 | step | seconds | minutes |
 |---|---|---|
 | apt installs (checks only) | 1 | 0.02 |
-| make gallery KIT=sky130 (33 layouts, GDS, schematics, netlists, 2 bench decks) | 8 | 0.13 |
-| make gallery KIT=sg13g2 (26 layouts, GDS, schematics, netlists, 2 bench decks) | 5 | 0.08 |
-| own tests on SKY130 (tests/run.tcl in Magic, 334 cases, of which the kit's LVS tests take about 45 s) | 73 | 1.22 |
-| own tests on SG13G2 (tests/run.tcl in Magic, 146 cases) | 5 | 0.08 |
-| make lvs-kit KIT=sg13g2 (the kit's KLayout LVS on 26 cells, 4 jobs) | 39 | 0.65 |
-| signoff run signoff/prims_sky130.toml (DRC, LVS, extraction of 33 cells, 6 bench runs, 1 fault) | 138 | 2.30 |
-| signoff run signoff/prims_sg13g2.toml (DRC, LVS, extraction of 26 cells, 6 bench runs, 1 fault) | 31 | 0.52 |
-| **.ci/run in all** | **300** | **5.00** |
+| make gallery KIT=sky130 (33 layouts, GDS, schematics, netlists, 2 bench decks) | 5 | 0.08 |
+| make gallery KIT=sg13g2 (26 layouts, GDS, schematics, netlists, 2 bench decks) | 3 | 0.05 |
+| own tests on SKY130 (tests/run.tcl in Magic, 430 cases, among them the kit's LVS tests and a sweep of 1038 rings) | 88 | 1.47 |
+| own tests on SG13G2 (tests/run.tcl in Magic, 183 cases, among them a sweep of 1082 rings) | 28 | 0.47 |
+| make lvs-kit KIT=sg13g2 (the kit's KLayout LVS on 26 cells, 4 jobs) | 23 | 0.38 |
+| signoff run signoff/prims_sky130.toml (DRC, LVS, extraction of 33 cells, 6 bench runs, 1 fault) | 99 | 1.65 |
+| signoff run signoff/prims_sg13g2.toml (DRC, LVS, extraction of 26 cells, 6 bench runs, 1 fault) | 19 | 0.32 |
+| **.ci/run in all** | **266** | **4.43** |
 
-The SG13G2 gallery costs 80 s of the 300 s: 5 s to build, 39 s of the kit's LVS and 31 s of
-sign-off, and 5 s of own tests. In the SKY130 sign-off the drc check took 68 s and the faults
-check, which repeats the DRC on a rebuilt copy, 69 s; in the SG13G2 one 12 s and 18 s.
+The ring sweep file tests/test_ring_contacts.tcl took 19 to 26 s a kit (drawing, GDS and the
+check) in `KRAB_TESTS=test_ring_contacts.tcl make tests` runs at commits b41ab3c to 580aa69. In the SKY130 sign-off the drc check took 48 s and the faults check, which repeats the DRC
+on a rebuilt copy, 49 s; in the SG13G2 one 8 s and 11 s.
 
+The run before it took 300 s at commit 24844f6 (334 and 146 cases, the same galleries).
 Earlier runs took 187 s at commit 25854aa (SKY130 only, 32 cells, 272 cases), 27 s at commit bbe085f
 (17 cells, 204 cases), 21 s at commit db1e62f (16 cells, 137 cases) and 11 s at commit 48caf9c (5
 cells, 3 bench runs, 122 cases). Outside CI, `make crossings NAME=prims_sky130` took 49 s at commit
