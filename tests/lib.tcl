@@ -74,6 +74,45 @@ proc krab::test::has_lines {output lines} {
     }
 }
 
+# Run a command, keeping its exit status
+# Returns {exit output}, with stderr in the output. Only a program that runs and exits counts, so a
+# missing program raises an error.
+proc krab::test::exit_output {command} {
+    set rc [catch {exec {*}$command 2>@1} output options]
+    set code 0
+    if {$rc} {
+        set status [dict get $options -errorcode]
+        if {[lindex $status 0] ne "CHILDSTATUS"} { error "[lindex $command 0] did not run: $output" }
+        set code [lindex $status 2]
+        regsub {\nchild process exited abnormally$} $output {} output
+    }
+    return [list $code $output]
+}
+
+# Edit the inputs of a working folder
+# EDITS is a list of {INPUT ACTION TEXT}, where INPUT is a place of PLACES (its path is the second
+# word) or a path in the folder, and ACTION is map (a string map list), append, write or delete.
+proc krab::test::edit_inputs {dir places edits} {
+    foreach edit $edits {
+        lassign $edit input action text
+        if {[dict exists $places $input]} {
+            set path [file join $dir [lindex [dict get $places $input] 1]]
+        } else {
+            set path [file join $dir $input]
+        }
+        switch -- $action {
+            delete { file delete $path; continue }
+            map    { set data [string map $text [krab::test::read_file $path]] }
+            append { set data "[krab::test::read_file $path]$text" }
+            write  { set data $text }
+            default { error "unknown edit $action" }
+        }
+        set f [open $path wb]
+        puts -nonewline $f $data
+        close $f
+    }
+}
+
 # Read a whole file
 proc krab::test::read_file {path} {
     set f [open $path rb]

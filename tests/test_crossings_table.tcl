@@ -29,24 +29,7 @@ proc krab::test::crossings::layout {name edits} {
         file mkdir [file dirname [file join $dir $path]]
         file copy [file join $cases $fixture] [file join $dir $path]
     }
-    foreach edit $edits {
-        lassign $edit input action text
-        if {[dict exists $places $input]} {
-            set path [file join $dir [lindex [dict get $places $input] 1]]
-        } else {
-            set path [file join $dir $input]
-        }
-        switch -- $action {
-            delete { file delete $path; continue }
-            map    { set data [string map $text [krab::test::read_file $path]] }
-            append { set data "[krab::test::read_file $path]$text" }
-            write  { set data $text }
-            default { error "unknown edit $action" }
-        }
-        set f [open $path wb]
-        puts -nonewline $f $data
-        close $f
-    }
+    krab::test::edit_inputs $dir $places $edits
     return $dir
 }
 
@@ -57,15 +40,10 @@ proc krab::test::crossings::run {dir arguments} {
     variable script
     set here [pwd]
     cd $dir
-    set rc [catch {exec python3 $script {*}$arguments 2>@1} output options]
+    set rc [catch {krab::test::exit_output [list python3 $script {*}$arguments]} result]
     cd $here
-    set code 0
-    if {$rc} {
-        set status [dict get $options -errorcode]
-        if {[lindex $status 0] ne "CHILDSTATUS"} { error "python3 did not run: $output" }
-        set code [lindex $status 2]
-        regsub {\nchild process exited abnormally$} $output {} output
-    }
+    if {$rc} { error $result }
+    lassign $result code output
     puts "  table.py [join $arguments] in [file tail $dir]: exit $code, [lindex [split $output \n] 0]"
     return [list $code $output]
 }

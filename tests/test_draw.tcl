@@ -36,14 +36,7 @@ namespace eval krab::test::draw {
 # missing python3 raises an error.
 proc krab::test::draw::run {arguments} {
     variable script
-    set rc [catch {exec python3 $script {*}$arguments 2>@1} output options]
-    set code 0
-    if {$rc} {
-        set status [dict get $options -errorcode]
-        if {[lindex $status 0] ne "CHILDSTATUS"} { error "python3 did not run: $output" }
-        set code [lindex $status 2]
-        regsub {\nchild process exited abnormally$} $output {} output
-    }
+    lassign [krab::test::exit_output [list python3 $script {*}$arguments]] code output
     set lines [split $output \n]
     puts "  draw.py [join [lrange $arguments 0 3]]: exit $code, [llength $lines] lines, [string range [lindex $lines 0] 0 99]"
     return [list $code $output]

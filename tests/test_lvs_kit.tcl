@@ -45,15 +45,10 @@ proc krab::test::lvs_kit::run {dir arguments {stub_mode ""}} {
     variable script
     set options [list --gds [file join $dir gds] --netlist [file join $dir netlist] --out [file join $dir out]]
     if {$stub_mode ne ""} { set ::env(LVS_KIT_STUB_MODE) $stub_mode }
-    set rc [catch {exec python3 $script {*}$arguments {*}$options 2>@1} output status]
+    set rc [catch {krab::test::exit_output [list python3 $script {*}$arguments {*}$options]} result]
     unset -nocomplain ::env(LVS_KIT_STUB_MODE)
-    set code 0
-    if {$rc} {
-        set error [dict get $status -errorcode]
-        if {[lindex $error 0] ne "CHILDSTATUS"} { error "python3 did not run: $output" }
-        set code [lindex $error 2]
-        regsub {\nchild process exited abnormally$} $output {} output
-    }
+    if {$rc} { error $result }
+    lassign $result code output
     puts "  lvs_kit.py [join $arguments] in [file tail $dir]: exit $code, [lindex [split $output \n] end]"
     return [list $code $output]
 }

@@ -26,15 +26,7 @@ set krab::build [file join $krab::test::ring_contacts::tmp build]
 # missing Python raises an error.
 proc krab::test::ring_contacts::python {arguments} {
     variable python_exe
-    set rc [catch {exec $python_exe {*}$arguments 2>@1} output status]
-    set code 0
-    if {$rc} {
-        set error [dict get $status -errorcode]
-        if {[lindex $error 0] ne "CHILDSTATUS"} { error "$python_exe did not run: $output" }
-        set code [lindex $error 2]
-        regsub {\nchild process exited abnormally$} $output {} output
-    }
-    return [list $code $output]
+    return [krab::test::exit_output [list $python_exe {*}$arguments]]
 }
 
 # Run the check
