@@ -67,6 +67,18 @@ proc krab::test::bench::run {dir title params fixture body {vdd 1.8}} {
     return $figures
 }
 
+# Check a deck tightens the solver after its operating point
+# The option must stand between the one op and the first sweep, indented or not.
+proc krab::test::bench::sweeps_tight {body} {
+    set op [string first "\nop\n" $body]
+    set option [string first "\noption reltol=1e-6 abstol=1e-15 vntol=1e-9\n" $body]
+    set sweep [expr {[regexp -indices {\n\s*dc\s} $body where] ? [lindex $where 0] : -1}]
+    krab::test::check {$option >= 0} "the bench does not tighten the solver for its sweeps"
+    krab::test::check {$op >= 0 && $op < $option} "the bench tightens the solver before its operating point"
+    krab::test::check {$sweep > $option} "the bench sweeps before it tightens the solver"
+    krab::test::check {[string first "\nop\n" $body [expr {$op + 1}]] < 0} "the bench runs a second operating point"
+}
+
 # Check one figure within 1e-6
 proc krab::test::bench::near {figures name want} {
     if {![dict exists $figures $name]} { error "$name was not printed (printed: [dict keys $figures])" }

@@ -68,14 +68,7 @@ krab::test::case mirror_bench_sg13g2_wiring {
 
 # Tight solver between the operating point and the sweeps
 krab::test::case mirror_bench_sg13g2_sweeps_tight {
-    set b [krab::test::sgmbench::body]
-    set op [string first "\nop\n" $b]
-    set option [string first "\noption reltol=1e-6 abstol=1e-15 vntol=1e-9\n" $b]
-    set sweep [expr {[regexp -indices {\n\s*dc\s} $b where] ? [lindex $where 0] : -1}]
-    krab::test::check {$option >= 0} "the bench does not tighten the solver for its sweeps"
-    krab::test::check {$op >= 0 && $op < $option} "the bench tightens the solver before its operating point"
-    krab::test::check {$sweep > $option} "the bench sweeps before it tightens the solver"
-    krab::test::check {[string first "\nop\n" $b [expr {$op + 1}]] < 0} "the bench runs a second operating point"
+    krab::test::bench::sweeps_tight [krab::test::sgmbench::body]
 }
 
 # Outputs 1.1 % high, past the limit
