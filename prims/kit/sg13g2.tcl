@@ -138,3 +138,43 @@ proc krab::kit::sg13g2::via2 {x y} {
 proc krab::kit::sg13g2::nwell {x1 y1 x2 y2} {
     krab::paint nwell $x1 $y1 $x2 $y2
 }
+
+# ---------------------------------------------------------------------------------------------
+# Unit resistor of krab::resarray
+
+# rhigh resistor
+# The unit is the kit's KLayout PCell, written to GDS by sg13g2_pcell.py and read into Magic after
+# `gds readonly true`, so that Magic writes its GDS unchanged. Magic's own rhigh generator writes
+# no nSD (7/0) and no EXTBlock (111/0), and without nSD Magic's GDS reader and the kit's deck both
+# read the body as rppd. Units stand res_space apart, so that their pSD, nSD, EXTBlock and
+# SalBlock, which reach 0.18 um to 0.2 um beyond the poly, merge between them.
+namespace eval ::krab::kit::sg13g2 {
+    variable resistor {
+        source  pcell
+        wmin    0.5
+        wmax    20
+        lmin    0.96
+        layers  {m1 {metal1 polycont} outline {poly polycont xpolyres metal1}}
+    }
+    variable rules
+    dict set rules res_space 0.3
+}
+
+# PCell call of one unit
+proc krab::kit::sg13g2::res_cell {w l} {
+    set name rhigh_w[string map {. p} [krab::fmt $w]]_l[string map {. p} [krab::fmt $l]]
+    return [list source pcell script [file join $krab::prims kit sg13g2_pcell.py] device rhigh cell $name \
+                params [list w [krab::fmt $w]u l [krab::fmt $l]u b 0]]
+}
+
+# xschem instance of one unit
+# The symbol has no body pin; its body is a property. Its value is set here, by the symbol's own
+# formula for no bends, because this xschem writes the symbol's expr_eng() unevaluated into the LVS
+# netlist, which the kit's deck can't read.
+proc krab::kit::sg13g2::res_symbol {w l body} {
+    set ohms [expr {1.6e-4 / ($w * 1e-6) + 1360.0 * $l / ($w - 0.04)}]
+    return [list symbol sg13g2_pr/rhigh.sym \
+                pins {P p M m} \
+                params [list w [krab::fmt $w]e-6 l [krab::fmt $l]e-6 model rhigh body $body spiceprefix X b 0 m 1 \
+                            value [krab::fmt $ohms]]]
+}

@@ -146,3 +146,41 @@ proc krab::kit::sky130::via2 {x y} {
 proc krab::kit::sky130::nwell {x1 y1 x2 y2} {
     krab::paint nwell $x1 $y1 $x2 $y2
 }
+
+# ---------------------------------------------------------------------------------------------
+# Unit resistor of krab::resarray
+
+# xhigh_po resistor
+# Each of the kit's five widths is its own device and model, drawn by Magic's device generator.
+# Units stand res_space apart, the spacing of the generator's own arrays of them. lmin is 0.51 um,
+# not the generator's 0.5 um: it draws the body 0.16 um shorter than l, and Magic's P+ poly.1a
+# refuses a body under 0.35 um in either direction.
+namespace eval ::krab::kit::sky130 {
+    variable resistor {
+        source  gencell
+        widths  {0.35 0p35 0.69 0p69 1.41 1p41 2.85 2p85 5.73 5p73}
+        lmin    0.51
+        layers  {m1 {metal1 viali} outline {xpolycontact xpolyres metal1 viali}}
+    }
+    variable rules
+    dict set rules res_space 0.48
+}
+
+# Device generator call of one unit
+# The unit has no guard ring of its own, as the array's ring ties the substrate.
+proc krab::kit::sky130::res_cell {w l} {
+    variable resistor
+    set suffix [dict get $resistor widths $w]
+    return [list source gencell library sky130 gencell sky130_fd_pr__res_xhigh_po_$suffix \
+                params [list w $w l $l m 1 nx 1 guard 0]]
+}
+
+# xschem instance of one unit
+# The symbol's width is in its model's name.
+proc krab::kit::sky130::res_symbol {w l body} {
+    variable resistor
+    set suffix [dict get $resistor widths $w]
+    return [list symbol sky130_fd_pr/res_xhigh_po_$suffix.sym \
+                pins {P p M m B b} \
+                params [list L [krab::fmt $l] model res_xhigh_po_$suffix spiceprefix X mult 1]]
+}
