@@ -1,6 +1,6 @@
 # SKY130 gallery
 set prims [file dirname [file dirname [file normalize [info script]]]]
-foreach g {guardring mirror pair gallery/draw_gallery} { source [file join $prims $g.tcl] }
+foreach g {guardring mirror pair resarray gallery/draw_gallery} { source [file join $prims $g.tcl] }
 set kit sky130
 
 # One cell per primitive
@@ -65,6 +65,14 @@ lappend cells \
 
 # The widest bus, in two rows
 lappend cells nfet_mirror_1_2_bus4 {krab::mirror sky130 nfet_mirror_1_2_bus4 -device nmos -w 2 -l 1 -nf 2 -ratio 1:2 -units 2 -pattern centroid -rows 2 -bus 4}
+
+# Unit-resistor arrays
+# R1 and R2 of 4:18 units with RS of 6, common-centroid; a series and a parallel branch; the
+# smallest width and length.
+lappend cells \
+    res_array_r1_r2_rs {krab::resarray sky130 res_array_r1_r2_rs -w 1.41 -l 10 -ratio 4:18:6 -pattern centroid -dummies 1} \
+    res_array_series_parallel {krab::resarray sky130 res_array_series_parallel -w 1.41 -l 10 -ratio 3:3 -connect {series parallel} -pattern interdigitated -dummies 2} \
+    res_array_min {krab::resarray sky130 res_array_min -w 0.35 -l 0.51 -ratio 2:2 -pattern ABBA -dummies 1}
 
 # Draw every cell, then write its GDS
 krab::draw_gallery $kit $cells
