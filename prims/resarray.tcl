@@ -63,6 +63,7 @@ proc krab::resarray {kit cell args} {
     }
     if {[catch {krab::pattern_rows $pattern $counts 1} letter_rows]} {
         if {[regexp {^(.*?)Each of these gives a pattern:} $letter_rows -> reason]} {
+            set reason [string map {"(from -ratio and -units)" "(from -ratio)"} $reason]
             set doubled [join [lmap count $counts {expr {2 * $count}}] :]
             error "${reason}Each of these gives a pattern: -ratio $doubled (every branch doubled); -pattern interdigitated (not common-centroid)."
         }
