@@ -1,9 +1,9 @@
 # Layout primitives: user guide
 
 The primitive library draws analog cells in Magic from a few options. krab::mirror draws a
-current mirror, krab::pair a matched pair, krab::guardring a tap ring. A mirror or a pair is
-built from equal unit devices of the kit, placed in rows by a pattern, with dummy units at the
-row ends, wired to one metal3 column per net and closed by a guard ring on the bulk net. Each
+current mirror, krab::pair a matched pair, krab::guardring a tap ring, krab::resarray an array
+of unit resistors. A mirror or a pair is built from equal unit devices of the kit, placed in rows
+by a pattern, with dummy units at the row ends, wired to one metal3 column per net and closed by a guard ring on the bulk net. Each
 generator also writes the cell's xschem symbol and schematic, and prims/netlist.sh turns the
 schematic into the netlist that LVS reads. Everything a kit knows is in its adapter, so the
 generators name no device, layer or rule of a kit.
@@ -213,6 +213,157 @@ guard_ring_n_reach_edge).
 
     krab::guardring sky130 guard_ring -type p -box {0 0 10 6} -net VSS -device nmos -w 2 -l 1 -nf 3
 
+## Resistor array
+
+`krab::resarray KIT CELL ?options?` draws unit resistors of one width and one length side by side
+in one row, inside a closed p+ substrate ring. Branch A, B, C, ... has k0, k1, k2, ... units for
+`-ratio k0:k1:k2`, and each branch is its units in series or in parallel. The pattern interleaves
+the branches' units, and dummy units stand at both ends of the row.
+
+| option | meaning | range | default |
+|---|---|---|---|
+| -w | unit width, um | SKY130 one of 0.35, 0.69, 1.41, 2.85 and 5.73, SG13G2 0.5 to 20 | the kit's smallest |
+| -l | unit length, um, between the contacts | SKY130 0.51 to 100, SG13G2 0.96 to 100 | 10 |
+| -ratio | units per branch, numbers joined by colons | 1 to 8 branches, each 1 to 100 | 1:1 |
+| -pattern | interdigitated, centroid, or one row of letters such as ABABBA | see below | interdigitated |
+| -connect | series or parallel, one word for every branch or a list of one word per branch | series, parallel | series |
+| -dummies | dummy units at each end of the row | 0 to 4 | 1 |
+| -ring | ring tap width, um | the adapter's ring_min to 5 | the adapter's ring_width |
+
+| port | what it is | layer |
+|---|---|---|
+| P0, N0 | the two ends of branch A | metal3 |
+| P1, N1, ... | the two ends of branches B, C, ... | metal3 |
+| B | the ring, the body of every unit, and both ends of every dummy | metal1 |
+
+The ports come in that order, P and N of each branch, then B.
+
+    krab::resarray sky130 r1_r2_array -w 1.41 -l 10 -ratio 4:18 -pattern centroid -dummies 1
+    krab::resarray sg13g2 bias_array -w 1 -l 10 -ratio 3:3 -connect {series parallel}
+
+### Units and widths
+
+Each unit is one device of the kit, with no ring of its own.
+
+| kit | device | drawn by | xschem symbol | res_space, um |
+|---|---|---|---|---|
+| sky130 | sky130_fd_pr__res_xhigh_po_0p35 ... _5p73, one device per width | Magic's sky130 device generator | sky130_fd_pr/res_xhigh_po_0p35.sym ... _5p73.sym | 0.48 |
+| sg13g2 | rhigh | the kit's KLayout PCell, read into Magic read-only | sg13g2_pr/rhigh.sym | 0.30 |
+
+Units stand res_space apart, between their outlines. On SKY130 that is the spacing of the device
+generator's own arrays of these resistors. On SG13G2 it makes the pSD, nSD, EXTBlock and
+SalBlock of neighbouring units, which reach 0.18 um to 0.2 um beyond the poly, merge into one.
+
+On SKY130 each width is its own device, so -w takes only the five widths. The least -l is
+0.51 um and not the device generator's 0.5 um. The generator draws the resistor body 0.16 um
+shorter than l, and Magic's rule P+ poly.1a refuses a body under 0.35 um in either direction, so
+at -l 0.5 each body of 0.35 um by 0.34 um fails it.
+
+On SG13G2 the unit is the kit's own rhigh PCell. sg13g2_pcell.py in prims/kit/ writes it with the
+klayout Python module to BUILD/sg13g2/mag/rhigh_wW_lL.gds, without time stamps, and the generator
+reads that GDS into Magic after `gds readonly true`. Magic then writes the PCell's GDS unchanged
+into the cell's GDS. Magic's own rhigh generator writes no nSD (7/0) and no EXTBlock (111/0), and
+without nSD the kit's deck and Magic's own GDS reader take the body for rppd. The least -l is the
+PCell's least, 0.96 um, and the least -w is the kit's 0.5 um (Rhi.a). The unit's .mag names its
+GDS by its full path, so a build folder that you move must be built again.
+
+The generator needs `python3` with the klayout module on SG13G2, or the Python that
+`PYTHON_EXE` names.
+
+### How the array is drawn and wired
+
+From left to right the cell holds the ring, a margin, the row of units, a margin, one metal3
+column per port in port order, a margin and the ring. From the bottom it holds the ring, the
+straps below the row, the units, the straps above the row, and the ring. The width and height are
+on the route grid, and the columns end one route pitch above the ring, where each is labelled with
+its port's name, as in the mirror.
+
+Each unit has two metal1 heads, at the bottom and at the top of its body. A head rises on metal1
+along the unit's centre line to its strap, a metal2 track below or above the row, with a via1 on
+that track only. The risers cross the other straps on metal1, so straps of different branches may
+cross one another.
+
+| connection | the branch's units, left to right |
+|---|---|
+| series | P at the bottom head of the first unit, then the units joined at their top heads, then at their bottom heads, and so on, and N at the free head of the last unit, at the top for an odd count and at the bottom for an even one |
+| parallel | every bottom head on P and every top head on N |
+
+Every port has its own strap out to its column, with a via2 there. A join of two units has a strap
+from one head to the other. Joins share a track where their straps keep the metal2 spacing
+between them, taken from the left in a fixed order, so the same call gives the same tracks.
+
+A dummy has both heads joined by metal1 to the ring on its side, across the other dummies there.
+In the schematic a unit is RA_0, RA_1, ... for branch A, in the order of the row, and a dummy is
+RDUM_n, n its place in the row, with both ends and the body on B. A unit's P pin faces its
+branch's P end.
+
+| kit | schematic attributes of a unit |
+|---|---|
+| sky130 | L, model res_xhigh_po_0pXX of the width, mult=1, and the body pin B on B |
+| sg13g2 | w and l in metres, b=0, m=1, body=B, and value, the symbol's own formula for no bends |
+
+The xschem of this machine writes the rhigh symbol's value formula unevaluated into the LVS
+netlist, which the kit's KLayout LVS can't read, so the generator writes the value as a number.
+
+### Patterns of the resistor array
+
+The pattern words are those of the mirror (section Patterns), in one row. `interdigitated` spreads
+each branch over the row, `centroid` makes a palindrome, or the searched row for three or more
+odd branches. A row of letters is drawn as written: A is branch 0, B branch 1, and so on. A
+pattern fails on `-pattern` when its letter counts differ from -ratio, when it has a letter of no
+branch, or rows split by /. A centroid refusal names `-ratio` with every branch doubled as its
+remedy, for example `-ratio 2:2` for `-ratio 1:1`, and `-pattern interdigitated`.
+
+### Row length of the resistor array
+
+A row fails when it is longer than 1000 um, the bound of the mirror's rows (section Row length).
+Its length is its units and dummies times the pitch, -w plus res_space. The message begins
+`row length:` and names -ratio, -dummies and -w. At the widest unit a row holds 161 units on
+SKY130 (5.73 um, pitch 6.21 um) and 49 units on SG13G2 (20 um, pitch 20.3 um), and one unit more
+is refused (test case resarray_row_length, `make tests` at commit 481bd1c).
+
+### Gallery cells
+
+| cell | call | why |
+|---|---|---|
+| res_array_r1_r2_rs | `-w W -l 10 -ratio 4:18:6 -pattern centroid -dummies 1` | R1 and R2 of 4:18 units with RS of 6, common-centroid |
+| res_array_series_parallel | `-w W -l 10 -ratio 3:3 -connect {series parallel} -pattern interdigitated -dummies 2` | a series and a parallel branch |
+| res_array_min | `-w 0.35 -l 0.51` on SKY130 and `-w 0.5 -l 0.96` on SG13G2, `-ratio 2:2 -pattern ABBA -dummies 1` | the smallest unit |
+
+W is 1.41 um on SKY130 and 1 um on SG13G2. Both units are about 14 kohm by the kits' sheet
+resistances of 2000 and 1360 ohm per square. RS has 6 units, an even count, so that all three
+branches centre in one palindrome row with R1 and R2 interleaved. The sizing of the reference sets
+the real counts.
+
+In one Magic session, Magic 8.3.629 writes a cell's layers made by `bloat-all` only the first time
+it writes that cell's GDS. A unit shared by two gallery cells lost SKY130's URPM (79/20) over its
+xhigh_po body in the second cell's GDS, and signoff's LVS then read the units as res_generic_po.
+The gallery script therefore reads every unit cell again from its .mag before it writes each
+cell's GDS. Both galleries were built at commit 481bd1c with and without that step and compared
+cell by cell and layer by layer with the klayout module. The only difference is URPM in the unit
+of res_array_series_parallel, which it shares with res_array_r1_r2_rs and which lacks URPM
+without the step. The comparison's script is not kept.
+
+### Resistance of the branches
+
+The test case resarray_branch_resistance extracts three arrays and an array of one unit with
+Magic, flat, and runs ngspice on each with the kit's models, one thread and 10 mV across each
+branch. A series branch of n units must have n times the unit's resistance, and a parallel branch
+1/n of it, within 1 %. A unit shorted in a copy of the netlist moves its branch by 33 %, which
+resarray_branch_resistance_catches_a_unit holds. Units of -w 0.35 -l 5 on SKY130 and -w 0.5 -l 5
+on SG13G2, at 27 C:
+
+| cell, branch | units | SKY130, ohm | SG13G2, ohm | largest error |
+|---|---|---|---|---|
+| one_unit | 1 | 36666.5 | 16510.5 | |
+| mixed A | 3 in series | 109999.8 | 49531.4 | 0.0002 % |
+| mixed B | 2 in parallel | 18333.3 | 8255.2 | 0.0000 % |
+| r1_r2_rs B | 18 in series | 659999.2 | 297188.6 | 0.0003 % |
+| parallel_4 A | 4 in parallel | 9166.6 | 4127.6 | 0.0000 % |
+
+Made by `KRAB_TESTS=test_resarray.tcl make tests` at commit 481bd1c. Magic's extraction gives the
+metal no resistance, so the branches hold their ratios to the model's rounding.
+
 ## Ring widths
 
 A ring, of a guard ring, a mirror or a pair, is four tap stripes. Each stripe carries one stripe of
@@ -341,6 +492,11 @@ The MOS roles of SG13G2, whose devices have one threshold each:
 A role that the kit lacks, such as pmos_lvt on SG13G2, fails on `-device` with the kit's roles.
 The unit is drawn without the kit generator's own via1 and metal2 on its stripes and gates, and
 without its port labels, so that the array's metal2 can cross it.
+
+For the resistor array the adapter has the variable `resistor` (how the unit is drawn, its widths
+or its least and greatest width, its least length and the layers of its .mag), the rule
+res_space, and two procedures: res_cell gives the device generator's or the PCell's call of one
+unit, and res_symbol its xschem instance (section "Resistor array").
 
 The rule values that set a cell's geometry, in um, with the kit rules they come from:
 
@@ -556,15 +712,16 @@ procedures again and resets `krab::build` and the current kit, as a new generato
 |---|---|---|
 | prims/kit.tcl | the output root `krab::build`, the kit argument and the calls into the current adapter (`krab::kit::use`, `rule`, `mos`, `roles`, `layer`, `get`, `call`, `symdir`) | every other file |
 | prims/kit/sky130.tcl, prims/kit/sg13g2.tcl | the kit adapters (section "Kit adapter"), sourced by `krab::kit::use` | kit.tcl |
-| prims/geometry.tcl | numbers on the grid (`fmt`, `gsnap`, `ongrid`) and rectangles (`grow`, `pieces`, `covered`) | guardring, and the files below |
-| prims/options.tcl | option parsing and checking (`options`, `peek`), the cell name check | mirror, pair, guardring |
-| prims/magic.tcl | drawing in um (`i`, `paint`, `label`), a new edit cell, saving a .mag, reading a .mag's rectangles (`mag_rects`) | mirror, pair, guardring |
+| prims/kit/sg13g2_pcell.py | writing one of the SG13G2 kit's KLayout PCells to GDS, for the rhigh unit (section "Resistor array") | resarray, through the sg13g2 adapter |
+| prims/geometry.tcl | numbers on the grid (`fmt`, `gsnap`, `ongrid`) and rectangles (`grow`, `pieces`, `covered`) | guardring, resarray, and the files below |
+| prims/options.tcl | option parsing and checking (`options`, `peek`), the cell name check | mirror, pair, guardring, resarray |
+| prims/magic.tcl | drawing in um (`i`, `paint`, `label`), a new edit cell, saving a .mag, reading a .mag's rectangles (`mag_rects`) | mirror, pair, guardring, resarray |
 | prims/unit.tcl | the unit device: drawing and reading it back (`mos_unit`, `measure_unit`), the gate contact and row length refusals, its schematic devices (`unit_devices`) | mirror, pair, guardring |
-| prims/ring.tcl | the closed tap ring (`ring`) and the reach of its contacts (`ring_reach`) | guardring, plan.tcl, array.tcl |
+| prims/ring.tcl | the closed tap ring (`ring`) and the reach of its contacts (`ring_reach`) | guardring, resarray, plan.tcl, array.tcl |
 | prims/plan.tcl | the array plan: units, buses, columns and taps in um before anything is drawn, and the latch-up reach test (`plan_taps`, `array_plan`, `plan_in_reach`) | mirror, pair |
 | prims/array.tcl | drawing and wiring the planned rows of units with their ring and taps (`unit_array`) | mirror, pair |
-| prims/patterns.tcl | the unit patterns: interdigitated, common-centroid rows and their search, explicit rows (`pattern_rows`) | mirror, pair |
-| prims/outputs.tcl | saving the cell, writing its symbol and schematic (`finish`), removing an earlier run's files | mirror, pair, guardring |
+| prims/patterns.tcl | the unit patterns: interdigitated, common-centroid rows and their search, explicit rows (`pattern_rows`) | mirror, pair, resarray |
+| prims/outputs.tcl | saving the cell, writing its symbol and schematic (`finish`), removing an earlier run's files | mirror, pair, guardring, resarray |
 | prims/xschem.tcl | the xschem symbol and schematic writer and reader | outputs.tcl, the tests |
 | prims/gallery/draw_gallery.tcl | drawing a gallery's cells and writing their GDS (`draw_gallery`) | the gallery scripts |
 
