@@ -72,6 +72,11 @@ lvs-kit:
 lvs-kit-sg13g2:
 	@$(MAKE) --no-print-directory lvs-kit KIT=sg13g2
 
+# Guard ring around each npn array of a gallery
+.PHONY: check-guard
+check-guard:
+	@$(call timed,check-guard $(KIT),$${PYTHON_EXE:-python3} checks/guard_ring.py $(KIT) build/$(KIT)/gds/*.gds)
+
 # Crossing corners
 crossings_config = signoff/crossings/$(NAME).toml
 crossings_out = build/crossings/$(NAME)
