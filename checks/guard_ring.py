@@ -151,16 +151,24 @@ def find_arrays(region_shapes, dbu):
     return sorted(arrays, key=lambda a: (a.bbox().left, a.bbox().bottom))
 
 
+# Region of a top cell: every shape of the kit's region layers, merged
+def region_of(layout, cell, layers, kit):
+    import klayout.db as db
+    found = db.Region()
+    for name in KITS[kit]["region"]:
+        found += region(layout, cell, layers[name])
+    return found.merged()
+
+
 # Ring material of a top cell, one region per step
 # Returns a list of (what a loop of the step is, region), each step's region inside the last.
-def ring_steps(layout, cell, kit, layers):
+def ring_steps(layout, cell, kit, layers, region_shapes):
     facts = KITS[kit]
     dbu = layout.dbu
-    region_shapes = region_of(layout, cell, layers, kit)
     tap = region(layout, cell, layers[facts["tap"]]) & region(layout, cell, layers[facts["implant"]])
     steps = [(f"p+ tap ({shown(layers, facts['tap'])} and {shown(layers, facts['implant'])})", tap)]
 
-    # Keep the tap outside every well, the region and the device's own ring
+    # Keep the tap outside every well, the region and the devices' own rings
     outside = tap - region_shapes.sized(round(facts["own_ring"] / dbu))
     for well in facts["wells"]:
         outside -= region(layout, cell, layers[well])
@@ -178,15 +186,6 @@ def ring_steps(layout, cell, kit, layers):
             material = material & shapes
             steps.append((shown(layers, name), material))
     return steps
-
-
-# Region of a top cell: every shape of the kit's region layers, merged
-def region_of(layout, cell, layers, kit):
-    import klayout.db as db
-    found = db.Region()
-    for name in KITS[kit]["region"]:
-        found += region(layout, cell, layers[name])
-    return found.merged()
 
 
 # Loops of a region around an array
@@ -248,11 +247,12 @@ def check_gds(path, kit, layers):
     facts = KITS[kit]
     count, bad = 0, 0
     for cell in sorted(layout.top_cells(), key=lambda c: c.name):
-        arrays = find_arrays(region_of(layout, cell, layers, kit), dbu)
+        region_shapes = region_of(layout, cell, layers, kit)
+        arrays = find_arrays(region_shapes, dbu)
         if not arrays:
             continue
         print(f"{ME}: {path}: {cell.name}: {len(arrays)} npn array(s)", flush=True)
-        steps = ring_steps(layout, cell, kit, layers)
+        steps = ring_steps(layout, cell, kit, layers, region_shapes)
         metal = region(layout, cell, layers[facts["stack"][-1][1]])
         labels = [label for name in facts["labels"] for label in texts(layout, cell, layers[name])]
         tap_pieces = steps[1][1].merged()
@@ -292,8 +292,9 @@ def main():
     conductors = " and ".join(shown(layers, name) for kind, name in facts["stack"] if kind == "conductor")
     print(f"{ME} {options.kit}: {len(options.gds)} GDS file(s), an npn array is the {regions} shapes at most "
           f"{ARRAY_SPACE:g} um apart", flush=True)
-    print(f"{ME} {options.kit}: its ring is p+ tap ({shown(layers, facts['tap'])} and {shown(layers, facts['implant'])}) "
-          f"outside {wells(layers, options.kit)}, with {cuts} cuts at most {GAP_MAX:g} um apart and {conductors} "
+    tap = f"{shown(layers, facts['tap'])} and {shown(layers, facts['implant'])}"
+    print(f"{ME} {options.kit}: its ring is p+ tap ({tap}) outside {wells(layers, options.kit)}, with {cuts} "
+          f"cuts at most {GAP_MAX:g} um apart and {conductors} "
           f"all round, labelled {NET}", flush=True)
     arrays, bad, empty = 0, 0, 0
     for path in options.gds:

@@ -85,7 +85,8 @@ class Cases:
         pitch = region.width() + gap
         origins = [(x + k * pitch - region.left, y - region.bottom) for k in range(count)]
         cell = self.device.dbbox()
-        box = (origins[0][0] + cell.left, origins[0][1] + cell.bottom, origins[-1][0] + cell.right, origins[-1][1] + cell.top)
+        first, last = origins[0], origins[-1]
+        box = (first[0] + cell.left, first[1] + cell.bottom, last[0] + cell.right, last[1] + cell.top)
         return origins, box
 
     # Place a row of devices
