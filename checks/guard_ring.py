@@ -18,7 +18,8 @@ NET = "VSS"
 # An array's region is its bipolar marker, on SKY130 with the deep n-well. The ring is p+ tap
 # outside every well and region, with each contact and conductor of the tap's stack in turn.
 # own_ring is how far out from the region the kit's device cell draws a p+ ring of its own: the
-# npn13G2 cells of SG13G2 draw one 0.2 um to 0.7 um outside TRANS, without contacts.
+# npn13G2 cells of SG13G2 draw one 0.2 um to 0.7 um outside TRANS, without contacts. Magic
+# writes a port's text on the first of the label layers.
 KITS = {
     "sky130": {
         "region": ("dnwell.drawing", "npn.drawing"),
