@@ -56,6 +56,7 @@ its summary line.
 | tests/test_bus.tcl | the mirror's and the pair's `-bus` option: each value past its range is refused naming -bus, one track gives the default's bytes, and each track adds a via2 at each source and drain column, a route pitch apart, and four route pitches to the cell | Magic with the kit's tech |
 | tests/test_resarray.tcl | krab::resarray. Each option one step or count past its limit, or malformed (-w off the kit's list or under its least, -l under its least, over 100 um or off the 0.01 um grid, a branch of 0 or 101 units, nine branches, a garbled ratio, a pattern whose letter counts differ from the ratio, with a letter of no branch, with rows, an unknown word, a centroid refusal, a -connect word that is not series or parallel or a list of the wrong length, -dummies 5 and -1, -ring one grid step under ring_min, over 5 um or off the grid, an unknown option), and the made-up kit nokit, fail naming it and write no file. A centroid refusal names `-ratio` doubled and not `-units`, and that remedy builds. A row of the widest unit one unit over 1000 um is refused naming the row length, and one unit fewer builds. The ports of the returned dict equal the .sym pins and the .mag labels, with the same layers and rectangles, and the stubs sit on the route grid. The drawn unit instances and the schematic devices per branch equal the ratio, and the dummies twice -dummies. The branches of a centroid cell share one centre. The same call gives the same bytes twice in one session and in a second Magic. Magic's extraction run in ngspice with the kit's models gives each series branch n times, and each parallel branch 1/n of, one unit's resistance within 1 %, and a copy of the netlist with one unit shorted misses it by 33 %. | Magic with the kit's tech, ngspice, on SG13G2 a Python with the klayout module |
 | tests/test_ring_contacts.tcl | checks/ring_contacts.py, the check of the contact cuts on each side of a ring (see the document "Layout primitives: user guide", section Ring widths), and the rings of both generators. The check's own cases are drawn at test time by tests/cases/ring_contacts/draw_cases.py in the kit's layers: a good ring, one in a moved and mirrored subcell, each side's cuts removed with the corners kept, a ring without cuts, the first and the last cut of a side at 0.6 um from its end and one grid step past, a gap between cuts of 0.65 um and one grid step more near a side's start and near its end, two unequal gaps in both orders, two nested rings whose outer one lacks a side's cuts drawn in both orders, the largest end distance and gap over two cells in both orders, and no closed ring (a bar of tap, a ring open on one side). The made-up kit nokit, a missing, a garbled and a truncated GDS, a named cell that the GDS lacks and missing layer properties fail with exit 2. The sweep draws a guard ring around the kit's smallest nfet in a 2 um box and the smallest mirror (one unit per branch, no dummies) at every ring width on the 5 nm grid from ring_min to 3 um, writes them to one GDS, and every side of every ring must be good. The narrowest ring of the sweep and the next, cut by draw_cases.py to lose its left side's cuts, fail naming that side. | Magic with the kit's tech, a Python with the klayout module (`$PYTHON_EXE`, or python3) |
+| tests/test_guard_ring.tcl | checks/guard_ring.py, the check of the ring around each npn array (see the document "The guard-ring check"), on both kits. The cases are drawn at test time by tests/cases/guard_ring/draw_cases.py around two of the kit's own npn cells, each case in its own GDS. A good ring passes. A gap of one grid step in the tap, and one in metal1, fails. Cuts 0.65 um apart between centres pass and one grid step more fails, for each cut layer alone. No ring fails, and so do only the devices' own rings with contacts, metal1 and a VSS label added, a ring beside the array, a ring with no label, one labelled VDD, one labelled VSS and VDD, a tap in an n-well all round and on one side, and an n+ ring. Two arrays, one ringed, fail naming the other, in both orders. Two devices 10 um apart are one array, and one grid step more two. A ring that krab::guardring draws around the kit's devices passes labelled VSS and fails labelled VDD. The made-up kit nokit (in the SKY130 run only), no GDS, a missing, an empty, a garbled and a truncated GDS, a GDS with no npn array, missing layer properties and layer properties without the region's layer fail with exit 2. The gallery's npn_array_3x3 passes (guard_ring_gallery_array_passes). Under tclsh the two cases guard_ring_magic_ring_vss and guard_ring_magic_ring_vdd fail, as they draw with Magic. | Magic with the kit's tech, a Python with the klayout module, the kit's GDS of its npn cells, the gallery built first for guard_ring_gallery_array_passes |
 | tests/test_lvs_kit.tcl | checks/lvs_kit.py, the kit's KLayout LVS of the SG13G2 gallery, on copies of the built gallery (see the document "The kit's KLayout LVS", section Tests) | python3, the kit's LVS, the SG13G2 gallery built first |
 | tests/test_xschem.tcl | prims/xschem.tcl, which writes the primitives' symbols and schematics, and prims/netlist.sh, which netlists them and the benches. A stand-in xschem reaches the checks of netlist.sh that the real xschem never trips. | xschem, the kits' symbols under `$PDK_ROOT` |
 | tests/test_mirror_bench.tcl | the wiring and the arithmetic of the mirror bench prims/bench/tb_mirror_ratio.sch, netlisted against device-less symbols and run on the ideal stand-ins of tests/cases/mirror_bench_fixture.spice. A dead mirror (every reference at 1 pA) prints no ratio or error, and neither does a reference of 0.99 nA, while one of 1.01 nA prints its error, at equal VDS and at vdd/2. | xschem, ngspice |
