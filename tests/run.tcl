@@ -32,11 +32,8 @@ if {$krab::test::kit ni $krab::test::kits} {
 puts "# kit $krab::test::kit"
 
 # Keep the files of this kit's run
-# test_prims.tcl, test_bus.tcl, test_resarray.tcl and test_ring_contacts.tcl draw and read cells, so they run on
-# every kit. The other files are kit-independent and run once, in the first kit's run.
-# test_prims.tcl, test_bus.tcl, test_resarray.tcl, test_guard_ring.tcl and test_ring_contacts.tcl
-# draw or read cells of the kit, so they run on every kit. The other files are kit-independent and
-# run once, in the first kit's run.
+# The files of every_kit draw or read cells of the kit, so they run on every kit. The other files
+# are kit-independent and run once, in the first kit's run.
 set krab::test::runner::every_kit {test_bus.tcl test_guard_ring.tcl test_prims.tcl test_resarray.tcl test_ring_contacts.tcl}
 if {$krab::test::kit ne [lindex $krab::test::kits 0]} {
     set files [lmap f $files {expr {[file tail $f] in $krab::test::runner::every_kit ? $f : [continue]}}]
