@@ -146,3 +146,131 @@ proc krab::kit::sky130::via2 {x y} {
 proc krab::kit::sky130::nwell {x1 y1 x2 y2} {
     krab::paint nwell $x1 $y1 $x2 $y2
 }
+
+# ---------------------------------------------------------------------------------------------
+# NPN array
+
+namespace eval ::krab::kit::sky130 {
+    # NPN units
+    # Each is the kit's fixed-layout npn, which Magic's device generator places as the kit cell
+    # (kitcell) at the origin of a cell of its own. size is the kit cell's. pins are the via1
+    # places on the kit cell's metal1: the top side of the collector ring, the top side of the
+    # base ring and the emitter's centre. Each unit is checked against the kit cell's metal1 when
+    # it is drawn.
+    variable npn {
+        sky130_fd_pr__npn_05v5_W1p00L1p00 {
+            gencell sky130_fd_pr__npn_05v5_W1p00L1p00 kitcell sky130_fd_pr__rf_npn_05v5_W1p00L1p00
+            model npn_05v5_W1p00L1p00 size {8.62 8.62} pins {c {4.31 7.825} b {4.31 5.815} e {4.31 4.31}}
+        }
+        sky130_fd_pr__npn_05v5_W1p00L2p00 {
+            gencell sky130_fd_pr__npn_05v5_W1p00L2p00 kitcell sky130_fd_pr__rf_npn_05v5_W1p00L2p00
+            model npn_05v5_W1p00L2p00 size {8.62 9.62} pins {c {4.31 8.825} b {4.31 6.815} e {4.31 4.81}}
+        }
+    }
+
+    # NPN rule values in um
+    # dnwell_space is dnwell.3, between deep n-wells of different nets. dnwell_inset is how far
+    # the kit cell's deep n-well lies inside its edge, and its n-well ring reaches from its edge
+    # to 1.4 um inside the deep n-well (nwell.5a asks 0.4 um outside and 1.03 um inside).
+    dict set rules dnwell_space 6.3
+    dict set rules dnwell_inset 0.4
+}
+
+# Geometry of an NPN unit, without drawing
+# Q1's units abut and share one deep n-well. Q2 keeps its own, dnwell_space from Q1's, so it stands
+# q2_space from its neighbours. Each pin reaches a metal2 track at its own height with a via1,
+# and tracks gives the point where it lands.
+# A dummy's base and emitter are tied to its collector ring, the shared well, by a metal1 strip.
+proc krab::kit::sky130::npn_geometry {role} {
+    variable npn
+    variable rules
+    set unit [dict get $npn $role]
+    lassign [dict get $unit size] width height
+    set inset [dict get $rules dnwell_inset]
+    set q2_space [expr {[dict get $rules dnwell_space] - 2 * $inset}]
+    set connect [dict create]
+    set tracks [dict create]
+    dict for {pin xy} [dict get $unit pins] {
+        dict set connect $pin [list [list via1 {*}$xy]]
+        dict set tracks $pin $xy
+    }
+    lassign [dict get $unit pins e] ex ey
+    set cy [lindex [dict get $unit pins c] 1]
+    set half [expr {0.29 / 2.0}]
+    set tie [list [list metal1 [expr {$ex - $half}] [expr {$ey - $half}] [expr {$ex + $half}] [expr {$cy + $half}]]]
+    return [dict create bbox [list 0 0 $width $height] space 0 q2_space $q2_space \
+                tracks $tracks track_w [dict get $rules bus_w] connect $connect tie $tie tie_net c]
+}
+
+# Draw an NPN unit once and save it
+# It returns the unit's cell name.
+proc krab::kit::sky130::npn_draw {role magdir} {
+    variable npn
+    set unit [dict get $npn $role]
+    set gencell [dict get $unit gencell]
+    set params [sky130::${gencell}_check [sky130::${gencell}_defaults]]
+    set name ${gencell}_[magic::get_gencell_hash $params]
+
+    # Draw it as magic::gencell_create does, without placing it
+    if {[cellname list exists $name] in {0 ""}} {
+        cellname create $name
+        pushstack $name
+        box values 0 0 0 0
+        sky130::${gencell}_draw $params
+        property library sky130
+        property gencell $gencell
+        property parameters $params
+        popstack
+        select clear
+    }
+
+    # Save it in this build folder
+    # This loads the unit, so the generator calls it before it starts its own cell.
+    if {![file exists [file join $magdir $name.mag]]} {
+        cellname timestamp $name 1
+        load $name
+        krab::save_cell $name $magdir
+    }
+    if {$magdir ni [path search]} { addpath $magdir }
+
+    # Check the via places on the kit cell's metal1
+    # Magic gives the kit cell's file without its extension.
+    set kitfile [cellname list filepath [dict get $unit kitcell]].mag
+    # A .mag stores a contact's area as the contact's type, so viali counts as metal1.
+    set rects [krab::mag_rects $kitfile {metal1 viali}]
+    set metal1 [concat [dict get $rects metal1] [dict get $rects viali]]
+    dict for {pin xy} [dict get $unit pins] {
+        lassign $xy x y
+        if {![krab::covered [list [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]] $metal1]} {
+            error "npn_draw: pin $pin of [dict get $unit kitcell] at $x $y is not on its metal1"
+        }
+    }
+    return $name
+}
+
+# Deep n-well and n-well between the units
+# Q1's deep n-well fills its whole box but for a hole around Q2, and n-well fills the gaps
+# between units up to the hole, so that n-well encloses every edge of Q1's deep n-well.
+proc krab::kit::sky130::npn_wells {q1_box q2_box gaps} {
+    variable rules
+    set inset [dict get $rules dnwell_inset]
+    set hole [expr {[dict get $rules dnwell_space] - $inset}]
+    krab::paint dnwell {*}[krab::grow $q1_box -$inset]
+    Erase dnwell [krab::grow $q2_box $hole]
+    foreach gap $gaps { krab::paint nwell {*}$gap }
+    Erase nwell [krab::grow $q2_box [expr {$hole - $inset}]]
+}
+
+# Erase a layer in a rectangle
+proc krab::kit::sky130::Erase {layer rect} {
+    lassign $rect x1 y1 x2 y2
+    ::magic::box values [krab::i $x1]i [krab::i $y1]i [krab::i $x2]i [krab::i $y2]i
+    ::magic::erase $layer
+}
+
+# xschem instance of one NPN unit
+proc krab::kit::sky130::npn_symbol {role} {
+    variable npn
+    return [list symbol sky130_fd_pr/npn_05v5.sym pins {c c b b e e s s} \
+                params [list model [dict get $npn $role model] m 1 spiceprefix X]]
+}
