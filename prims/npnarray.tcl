@@ -200,12 +200,50 @@ proc krab::npnarray_plan {geo rows cols active ring} {
     set q2_y [lindex $bottoms $centre_row]
     set q2_box [list $q2_x $q2_y [expr {$q2_x + $unit_w}] [expr {$q2_y + $unit_h}]]
 
-    # Metal2 tracks, one per pin and row
-    # The centre row's tracks stop either side of Q2, whose pins have tracks of their own to
-    # their columns.
+    # Metal3 columns
+    # Q1's columns run from the lowest row up through the ring left of Q2, and short ones
+    # right of Q2 join the centre row's right tracks to the row above. Q2's run up from Q2, each
+    # from a track of its own to its pin.
     set q1_nets {c C1 b B1 e E1}
     set q2_nets {c C2 b B2 e E2}
+    set top [expr {$height + $route_pitch}]
+    set offsets [dict create c [expr {2 * $col_pitch}] b $col_pitch e [expr {-$col_pitch}]]
+    set centre_y [expr {[lindex $bottoms $centre_row] - $uy1}]
+    set above_y [expr {[lindex $bottoms [expr {$centre_row + 1}]] - $uy1}]
+    set columns {}
     set tracks {}
+    set ends [dict create]
+    foreach {column nets reach} [list [expr {$centre_col - 1}] $q1_nets all $centre_col $q2_nets q2 \
+                                      [expr {$centre_col + 1}] $q1_nets jump] {
+        set unit_x [expr {[lindex $lefts $column] - $ux1}]
+        set base [expr {round(($unit_x + $ux1 + $unit_w / 2.0) / $route_pitch) * $route_pitch}]
+        dict for {pin net} $nets {
+            set x [krab::gsnap [expr {$base + [dict get $offsets $pin]}]]
+            lassign [dict get $geo tracks $pin] land_x track_y
+            set land [expr {$unit_x + $land_x}]
+            switch -- $reach {
+                all {
+                    set vias [lmap b $bottoms {expr {$b - $uy1 + $track_y}}]
+                    lappend columns [list $net $x $vias $top 1]
+                    dict set ends left $pin [expr {max($land, $x)}]
+                }
+                q2 {
+                    set y [expr {$centre_y + $track_y}]
+                    lappend tracks [list $net [expr {min($land, $x)}] [expr {max($land, $x)}] $y]
+                    lappend columns [list $net $x [list $y] $top 1]
+                }
+                jump {
+                    set y [expr {$centre_y + $track_y}]
+                    set y_above [expr {$above_y + $track_y}]
+                    lappend columns [list $net $x [list $y $y_above] [expr {$y_above + [krab::kit::rule bus_w] / 2.0}] 0]
+                    dict set ends right $pin [expr {min($land, $x)}]
+                }
+            }
+        }
+    }
+
+    # Metal2 tracks, one per pin and row
+    # The centre row's tracks stop at the columns either side of Q2, clear of Q2's own tracks.
     for {set r 0} {$r < $rows} {incr r} {
         set y0 [expr {[lindex $bottoms $r] - $uy1}]
         dict for {pin at} [dict get $geo tracks] {
@@ -214,41 +252,8 @@ proc krab::npnarray_plan {geo rows cols active ring} {
             if {$r != $centre_row} {
                 lappend tracks [list $net $x1 $right $y]
             } else {
-                lappend tracks [list $net $x1 [expr {[lindex $lefts [expr {$centre_col - 1}]] + $unit_w}] $y]
-                lappend tracks [list $net [lindex $lefts [expr {$centre_col + 1}]] $right $y]
-            }
-        }
-    }
-
-    # Metal3 columns
-    # Q1's columns run from the lowest row up through the ring left of Q2, and short ones
-    # right of Q2 join the centre row's right tracks to the row above. Q2's run up from Q2.
-    set top [expr {$height + $route_pitch}]
-    set offsets [dict create c [expr {2 * $col_pitch}] b $col_pitch e [expr {-$col_pitch}]]
-    set columns {}
-    foreach {column nets reach} [list [expr {$centre_col - 1}] $q1_nets all $centre_col $q2_nets q2 \
-                                      [expr {$centre_col + 1}] $q1_nets jump] {
-        set base [expr {round(([lindex $lefts $column] + $unit_w / 2.0) / $route_pitch) * $route_pitch}]
-        dict for {pin net} $nets {
-            set x [krab::gsnap [expr {$base + [dict get $offsets $pin]}]]
-            set track_y [lindex [dict get $geo tracks $pin] 1]
-            set land_x [lindex [dict get $geo tracks $pin] 0]
-            switch -- $reach {
-                all {
-                    set vias [lmap b $bottoms {expr {$b - $uy1 + $track_y}}]
-                    lappend columns [list $net $x $vias $top 1]
-                }
-                q2 {
-                    set y [expr {$q2_y - $uy1 + $track_y}]
-                    set land [expr {$q2_x - $ux1 + $land_x}]
-                    lappend tracks [list $net [expr {min($land, $x)}] [expr {max($land, $x)}] $y]
-                    lappend columns [list $net $x [list $y] $top 1]
-                }
-                jump {
-                    set y [expr {[lindex $bottoms $centre_row] - $uy1 + $track_y}]
-                    set y_above [expr {[lindex $bottoms [expr {$centre_row + 1}]] - $uy1 + $track_y}]
-                    lappend columns [list $net $x [list $y $y_above] [expr {$y_above + [krab::kit::rule bus_w] / 2.0}] 0]
-                }
+                lappend tracks [list $net $x1 [dict get $ends left $pin] $y]
+                lappend tracks [list $net [dict get $ends right $pin] $right $y]
             }
         }
     }

@@ -138,3 +138,89 @@ proc krab::kit::sg13g2::via2 {x y} {
 proc krab::kit::sg13g2::nwell {x1 y1 x2 y2} {
     krab::paint nwell $x1 $y1 $x2 $y2
 }
+
+# ---------------------------------------------------------------------------------------------
+# NPN array
+
+namespace eval ::krab::kit::sg13g2 {
+    # NPN units
+    # Each is the kit's cell from sg13g2_pr.gds, read read-only so that Magic writes the kit's own
+    # bytes to GDS: the kit's npn generator in Magic draws GDS that the kit's DRC deck refuses. The
+    # cell's origin is the emitter's centre. bbox is its p+ (pSD) edge. Its p+ ring, 0.5 um wide
+    # and 0.2 um inside that edge, has no contacts and ties the substrate only through the
+    # p-well. Units overlap by space, so that the rings of neighbours fall on one another and
+    # every unit stands in a hole of p+ tap, where the kit's LVS deck finds an npn. pins are the
+    # collector's metal1 bar, the base's metal1 bar and the emitter's metal2 pad.
+    variable npn {
+        npn13G2 {
+            gds sg13g2_pr/gds/sg13g2_pr.gds cell npn13G2 model npn13G2
+            bbox {-3.35 -3.33 3.35 3.78} space -0.9
+            pins {c {-0.915 1.01 0.925 1.25} b {-0.965 -1.26 0.975 -1.02} e {-0.745 -0.78 0.745 0.77}}
+        }
+    }
+}
+
+# Geometry of an NPN unit, without drawing
+# Each unit has its own collector, so every pin reaches a metal2 track of its row: the collector
+# and the base by metal1 past their bars and a via1, the emitter by a via2 on its pad and a
+# metal3 stub down past the base's track. The tracks keep clear of the emitter's metal2. A
+# dummy's base, emitter and collector bars are tied on metal1 through the emitter's metal1.
+proc krab::kit::sg13g2::npn_geometry {role} {
+    variable npn
+    variable rules
+    set unit [dict get $npn $role]
+    set c_y 2.0
+    set b_y -2.0
+    set e_y -2.7
+    set half 0.15
+    set c_bar [dict get $unit pins c]
+    set b_bar [dict get $unit pins b]
+    set connect [dict create \
+        c [list [list metal1 -$half [lindex $c_bar 1] $half [expr {$c_y + $half}]] [list via1 0 $c_y]] \
+        b [list [list metal1 -$half [expr {$b_y - $half}] $half [lindex $b_bar 3]] [list via1 0 $b_y]] \
+        e [list [list via2 0 0] [list metal3 -$half [expr {$e_y - $half}] $half $half] [list via2 0 $e_y]]]
+    set tie [list [list metal1 -$half [lindex $b_bar 1] $half [lindex $c_bar 3]]]
+    return [dict create bbox [dict get $unit bbox] space [dict get $unit space] q2_space [dict get $unit space] \
+                tracks [dict create c [list 0 $c_y] b [list 0 $b_y] e [list 0 $e_y]] \
+                track_w [dict get $rules bus_w] connect $connect tie $tie tie_net c]
+}
+
+# Read the kit's NPN cell once and save it
+# It returns the unit's cell name. Reading the library leaves another cell loaded, so the
+# generator calls it before it starts its own cell.
+proc krab::kit::sg13g2::npn_draw {role magdir} {
+    variable npn
+    variable pdk
+    set unit [dict get $npn $role]
+    set name [dict get $unit cell]
+    if {[cellname list exists $name] in {0 ""}} {
+        set readonly [gds readonly]
+        gds readonly true
+        set rc [catch {gds read [file join $::env(PDK_ROOT) $pdk libs.ref [dict get $unit gds]]} msg]
+        gds readonly $readonly
+        if {$rc} { error "npn_draw: reading [dict get $unit gds]: $msg" }
+        if {[cellname list exists $name] in {0 ""}} { error "npn_draw: [dict get $unit gds] has no cell $name" }
+    }
+
+    # Save it and its child in this build folder
+    foreach cell [concat [list $name] [cellname list children $name]] {
+        if {![file exists [file join $magdir $cell.mag]]} {
+            cellname timestamp $cell 1
+            load $cell
+            krab::save_cell $cell $magdir
+        }
+    }
+    if {$magdir ni [path search]} { addpath $magdir }
+    return $name
+}
+
+# Wells between the units
+# Each npn13G2 brings its own collector, so there are none to draw.
+proc krab::kit::sg13g2::npn_wells {q1_box q2_box gaps} {}
+
+# xschem instance of one NPN unit
+proc krab::kit::sg13g2::npn_symbol {role} {
+    variable npn
+    return [list symbol sg13g2_pr/npn13G2.sym pins {C c B b E e S s} \
+                params [list model [dict get $npn $role model] Nx 1 spiceprefix X]]
+}
