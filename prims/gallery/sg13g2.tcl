@@ -50,6 +50,13 @@ lappend cells \
 # The widest bus, in two rows
 lappend cells nfet_mirror_1_2_bus4 {krab::mirror sg13g2 nfet_mirror_1_2_bus4 -device nmos -w 2 -l 1 -nf 2 -ratio 1:2 -units 2 -pattern centroid -rows 2 -bus 4}
 
+# 1:N bipolar arrays: all of Q1 active, dummies around an even active count, one active unit
+source [file join $prims npnarray.tcl]
+lappend cells \
+    npn_array_3x3         {krab::npnarray sg13g2 npn_array_3x3 -npn npn13G2 -rows 3 -cols 3} \
+    npn_array_11x11       {krab::npnarray sg13g2 npn_array_11x11 -npn npn13G2 -rows 11 -cols 11 -active 100} \
+    npn_array_3x3_active1 {krab::npnarray sg13g2 npn_array_3x3_active1 -npn npn13G2 -rows 3 -cols 3 -active 1}
+
 # Draw every cell, then write its GDS
 krab::draw_gallery $kit $cells
 quit -noprompt

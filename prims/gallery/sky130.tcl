@@ -66,6 +66,13 @@ lappend cells \
 # The widest bus, in two rows
 lappend cells nfet_mirror_1_2_bus4 {krab::mirror sky130 nfet_mirror_1_2_bus4 -device nmos -w 2 -l 1 -nf 2 -ratio 1:2 -units 2 -pattern centroid -rows 2 -bus 4}
 
+# 1:N bipolar arrays: all of Q1 active, dummies around an even active count, one active unit
+source [file join $prims npnarray.tcl]
+lappend cells \
+    npn_array_3x3         {krab::npnarray sky130 npn_array_3x3 -npn sky130_fd_pr__npn_05v5_W1p00L1p00 -rows 3 -cols 3} \
+    npn_array_11x11       {krab::npnarray sky130 npn_array_11x11 -npn sky130_fd_pr__npn_05v5_W1p00L1p00 -rows 11 -cols 11 -active 100} \
+    npn_array_3x3_active1 {krab::npnarray sky130 npn_array_3x3_active1 -npn sky130_fd_pr__npn_05v5_W1p00L1p00 -rows 3 -cols 3 -active 1}
+
 # Draw every cell, then write its GDS
 krab::draw_gallery $kit $cells
 quit -noprompt
