@@ -32,9 +32,10 @@ if {$krab::test::kit ni $krab::test::kits} {
 puts "# kit $krab::test::kit"
 
 # Keep the files of this kit's run
-# test_prims.tcl, test_bus.tcl and test_ring_contacts.tcl draw and read cells, so they run on
-# every kit. The other files are kit-independent and run once, in the first kit's run.
-set krab::test::runner::every_kit {test_bus.tcl test_prims.tcl test_ring_contacts.tcl}
+# test_prims.tcl, test_bus.tcl, test_npnarray.tcl and test_ring_contacts.tcl draw and read cells,
+# so they run on every kit. The other files are kit-independent and run once, in the first kit's
+# run.
+set krab::test::runner::every_kit {test_bus.tcl test_npnarray.tcl test_prims.tcl test_ring_contacts.tcl}
 if {$krab::test::kit ne [lindex $krab::test::kits 0]} {
     set files [lmap f $files {expr {[file tail $f] in $krab::test::runner::every_kit ? $f : [continue]}}]
     if {![llength $files]} {
