@@ -44,7 +44,7 @@ proc krab::npnarray {kit cell args} {
     file mkdir $magdir
     set unit_cell [krab::kit::call npn_draw $npn $magdir]
     krab::new_cell $cell
-    set tie_pin [dict get $geo tie_net]
+    set tie_pin [dict get $geo tie_pin]
 
     # Place the units
     foreach unit [dict get $plan units] {

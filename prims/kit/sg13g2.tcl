@@ -182,7 +182,7 @@ proc krab::kit::sg13g2::npn_geometry {role} {
     set tie [list [list metal1 -$half [lindex $b_bar 1] $half [lindex $c_bar 3]]]
     return [dict create bbox [dict get $unit bbox] space [dict get $unit space] q2_space [dict get $unit space] \
                 tracks [dict create c [list 0 $c_y] b [list 0 $b_y] e [list 0 $e_y]] \
-                track_w [dict get $rules bus_w] connect $connect tie $tie tie_net c]
+                track_w [dict get $rules bus_w] connect $connect tie $tie tie_pin c]
 }
 
 # Read the kit's NPN cell once and save it

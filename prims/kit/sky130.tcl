@@ -199,7 +199,7 @@ proc krab::kit::sky130::npn_geometry {role} {
     set half [expr {0.29 / 2.0}]
     set tie [list [list metal1 [expr {$ex - $half}] [expr {$ey - $half}] [expr {$ex + $half}] [expr {$cy + $half}]]]
     return [dict create bbox [list 0 0 $width $height] space 0 q2_space $q2_space \
-                tracks $tracks track_w [dict get $rules bus_w] connect $connect tie $tie tie_net c]
+                tracks $tracks track_w [dict get $rules bus_w] connect $connect tie $tie tie_pin c]
 }
 
 # Draw an NPN unit once and save it

@@ -148,3 +148,23 @@ two ratio benches, both galleries built first).
 
 Not measured: the same on a 2-core machine (the faults and DRC run side by side under signoff, so
 expect up to about twice as long), and any step of the reference, which is not built.
+
+## 4. Area of the NPN array
+
+The reference's whole layout may take 30000 um2 (the document "Architecture: KRAB analog
+primitives and the sub-1V reference", section 6). Its largest part is Q1 and Q2. The gallery's
+11 × 11 array with `-active 100` (N = 120) takes, as its bounding box with the ring and the port
+stubs:
+
+| kit | cell | width, um | height, um | area, um2 | share of 30000 um2 |
+|---|---|---|---|---|---|
+| sky130 | npn_array_11x11 | 108.08 | 108.64 | 11742 | 39 % |
+| sg13g2 | npn_array_11x11 | 67.2 | 72.24 | 4855 | 16 % |
+
+Made by `make gallery KIT=sky130` and `make gallery KIT=sg13g2` at commit 4e172db, from the lines
+`gallery: npn_array_11x11 bbox 0 0 108.08 108.64` and `gallery: npn_array_11x11 bbox 0 0 67.2
+72.24`. signoff's figure npn_array_11x11.area_um2 of the same runs of `signoff run
+signoff/prims_sky130.toml` and `signoff run signoff/prims_sg13g2.toml` is 11783 and 4860.9,
+which is the extent of the cell's GDS. It also counts the p+ implant that Magic writes beyond
+the ring's outer edge on three sides, 0.125 um on SKY130 and 0.03 um on SG13G2 (read from the GDS
+with KLayout).

@@ -1,9 +1,10 @@
 # Layout primitives: user guide
 
 The primitive library draws analog cells in Magic from a few options. krab::mirror draws a
-current mirror, krab::pair a matched pair, krab::guardring a tap ring. A mirror or a pair is
-built from equal unit devices of the kit, placed in rows by a pattern, with dummy units at the
-row ends, wired to one metal3 column per net and closed by a guard ring on the bulk net. Each
+current mirror, krab::pair a matched pair, krab::guardring a tap ring and krab::npnarray a 1:N
+bipolar array. A mirror or a pair is built from equal unit devices of the kit, placed in rows by
+a pattern, with dummy units at the row ends, wired to one metal3 column per net and closed by a
+guard ring on the bulk net. Each
 generator also writes the cell's xschem symbol and schematic, and prims/netlist.sh turns the
 schematic into the netlist that LVS reads. Everything a kit knows is in its adapter, so the
 generators name no device, layer or rule of a kit.
@@ -43,7 +44,7 @@ none of them. It writes
 | file | what |
 |---|---|
 | BUILD/<kit>/mag/CELL.mag | the layout |
-| BUILD/<kit>/mag/DEVICE_HASH.mag | the kit's unit device cell, shared by every cell with the same unit |
+| BUILD/<kit>/mag/DEVICE_HASH.mag | the kit's unit device cell, shared by every cell with the same unit (for the SG13G2 npn array, the kit's npn13G2.mag and its child instead) |
 | BUILD/<kit>/xschem/CELL.sym | the symbol, pins in port order |
 | BUILD/<kit>/xschem/CELL.sch | the schematic with the kit's devices |
 
@@ -213,6 +214,86 @@ guard_ring_n_reach_edge).
 
     krab::guardring sky130 guard_ring -type p -box {0 0 10 6} -net VSS -device nmos -w 2 -l 1 -nf 3
 
+## NPN array
+
+`krab::npnarray KIT CELL ?options?` draws the bipolar pair of a bandgap core as one array of
+rows × cols equal NPN units of the kit. Q2 is the centre unit alone. Q1 is the other
+N = rows × cols − 1 units in parallel, so a 3 × 3 array gives N = 8 and an 11 × 11 array N = 120.
+Of Q1 only the first `-active` units are wired. The others are dummies whose collector, base and
+emitter are all on C1. A closed p+ substrate ring on VSS surrounds the array and is the only
+substrate tap of the units.
+
+| option | meaning | range | default |
+|---|---|---|---|
+| -npn | the kit's NPN unit | SKY130 sky130_fd_pr__npn_05v5_W1p00L1p00 (1 × 1 um emitter) or sky130_fd_pr__npn_05v5_W1p00L2p00 (1 × 2 um), SG13G2 npn13G2 | the first of the kit |
+| -rows | rows of units | odd, 3 to 13 | 3 |
+| -cols | columns of units | odd, 3 to 13 | 3 |
+| -active | Q1 units that are wired | 1 to N | N |
+| -ring | ring tap width, um | the adapter's ring_min to 5 | the adapter's ring_width |
+
+| port | what it is | layer |
+|---|---|---|
+| C1 | Q1's collector, and every terminal of the dummies but their substrate | metal3 |
+| B1 | Q1's base | metal3 |
+| E1 | Q1's emitter | metal3 |
+| C2 | Q2's collector | metal3 |
+| B2 | Q2's base | metal3 |
+| E2 | Q2's emitter | metal3 |
+| VSS | the ring, the substrate terminal of every unit | metal1 |
+
+Q1's base is a port of its own, so that you can put a resistor between Q1's collector and its
+bases, as the SKY130 reference does with R3.
+
+    krab::npnarray sky130 q1_q2_array -npn sky130_fd_pr__npn_05v5_W1p00L1p00 -rows 11 -cols 11 -active 100
+
+An even size, a size under 3 or over 13, and an active count of 0 or over N fail on their
+option, and nothing is written. Another kit's unit fails on `-npn` with the kit's units.
+
+### Which units are active
+
+The generator orders Q1's units by their distance from Q2's centre, nearest first, in pairs that
+lie point-symmetric about that centre. The first unit of each pair lies above Q2, or level with
+it on the right. The first `-active` units of that order are wired. So every even count puts
+Q1's active centroid on Q2's centre, and an odd count leaves it off by the last unit's distance
+from Q2 divided by the count. With `-active 1` the one active unit is the nearest: the one above
+Q2 on SKY130, whose units are square, and the one right of Q2 on SG13G2, whose columns are closer
+than its rows. The dummies keep the surroundings of the active units alike, and a smaller
+`-active` lets you change N without redrawing the array.
+
+### How the array is drawn
+
+Each unit is the kit's own cell. Each row has three metal2 tracks, one for the collectors, one
+for the bases and one for the emitters, and every active unit and Q2 joins them with a via1 (on
+SG13G2 the emitter with a via2 and a metal3 stub). A dummy joins only the collector track, and
+metal1 ties its base and emitter to its collector. Metal3 columns in the column left of Q2
+carry C1, B1 and E1 from every row up through the ring to their port stubs, and metal3 columns in
+the centre column carry Q2's C2, B2 and E2 up from Q2. The centre row's tracks stop on either
+side of Q2, and short metal3 columns right of Q2 join the right part to the row above. The port
+stubs are the last route pitch above the ring, centred on the route grid, as a mirror's are.
+
+| kit | unit | pitch, um | wells |
+|---|---|---|---|
+| sky130 | the kit's fixed-layout npn, which Magic's device generator places as the kit cell sky130_fd_pr__rf_npn_05v5_W1p00L1p00 (8.62 × 8.62 um) or _W1p00L2p00 (8.62 × 9.62 um) | the unit's size, with 5.5 um more either side of the centre column and row | Q1's units share one deep n-well, Q2 has its own |
+| sg13g2 | the kit's cell npn13G2 of sg13g2_pr.gds (6.70 × 7.11 um), read with `gds readonly true` | 5.80 × 6.21 um | none, each npn13G2 has its own collector |
+
+On SKY130 all of Q1 is one collector net, so its units abut and the generator fills the deep
+n-well between them, and n-well in the gaps around the centre column and row, so that n-well
+encloses every edge of Q1's deep n-well (nwell.5a). Q2's deep n-well lies 6.3 um from Q1's
+(dnwell.3), which the 5.5 um gaps around Q2 give with the 0.4 um by which the kit cell's deep
+n-well lies inside its edge. One deep n-well per unit would need those 6.3 um between all units.
+
+On SG13G2 the generator places the kit's cell, as `signoff help drawn` advises, because the npn
+that Magic's own generator draws fails the kit's DRC deck. The cell brings a p+ ring without
+contacts, 0.2 um inside its edge. The units overlap by 0.9 um, so that the rings of neighbours
+fall on one another and each unit stands in a hole of p+, where the kit's LVS deck finds an npn.
+Reading the kit's library loads its 57 cells into your Magic session once. Magic may report
+`parent and child disagree on CIF` for pSD where the units overlap when it writes the GDS. The
+GDS passes both kits' DRC in the gallery.
+
+The ring keeps `margin` from the units. No n-well or deep n-well reaches it, so it is p+
+substrate tap outside every well, with contacts and metal1 along its whole length, and VSS is
+labelled on its metal1 near the top left corner.
+
 ## Ring widths
 
 A ring, of a guard ring, a mirror or a pair, is four tap stripes. Each stripe carries one stripe of
@@ -320,6 +401,14 @@ and the rule values. It has the procedures that give a unit's device parameters 
 instance, and that paint a tap stripe with its contacts to metal1, a tap stripe with contacts to
 li only, a via1, a via2 and an n-well. `local_taps` says whether the kit has the li-only stripe:
 SKY130 has, SG13G2 has no layer below metal1 to make one.
+
+A block at the end of each adapter serves krab::npnarray. It lists the kit's NPN units (`npn`)
+and has the procedures that give a unit's geometry without drawing it (`npn_geometry`: its
+outline, the space between units and around Q2, the height of each pin's metal2 track and the
+shapes that join a pin to it or tie a dummy), draw or read the unit (`npn_draw`), fill the wells
+between the units (`npn_wells`) and give the unit's xschem instance (`npn_symbol`). The SKY130
+block adds two rule values, dnwell_space (6.3 um, dnwell.3) and dnwell_inset (0.4 um, how far the
+kit cell's deep n-well lies inside its edge).
 
 The MOS roles of SKY130:
 
@@ -556,15 +645,15 @@ procedures again and resets `krab::build` and the current kit, as a new generato
 |---|---|---|
 | prims/kit.tcl | the output root `krab::build`, the kit argument and the calls into the current adapter (`krab::kit::use`, `rule`, `mos`, `roles`, `layer`, `get`, `call`, `symdir`) | every other file |
 | prims/kit/sky130.tcl, prims/kit/sg13g2.tcl | the kit adapters (section "Kit adapter"), sourced by `krab::kit::use` | kit.tcl |
-| prims/geometry.tcl | numbers on the grid (`fmt`, `gsnap`, `ongrid`) and rectangles (`grow`, `pieces`, `covered`) | guardring, and the files below |
-| prims/options.tcl | option parsing and checking (`options`, `peek`), the cell name check | mirror, pair, guardring |
-| prims/magic.tcl | drawing in um (`i`, `paint`, `label`), a new edit cell, saving a .mag, reading a .mag's rectangles (`mag_rects`) | mirror, pair, guardring |
+| prims/geometry.tcl | numbers on the grid (`fmt`, `gsnap`, `ongrid`) and rectangles (`grow`, `pieces`, `covered`) | guardring, npnarray, and the files below |
+| prims/options.tcl | option parsing and checking (`options`, `peek`), the cell name check | mirror, pair, guardring, npnarray |
+| prims/magic.tcl | drawing in um (`i`, `paint`, `label`), a new edit cell, saving a .mag, reading a .mag's rectangles (`mag_rects`) | mirror, pair, guardring, npnarray |
 | prims/unit.tcl | the unit device: drawing and reading it back (`mos_unit`, `measure_unit`), the gate contact and row length refusals, its schematic devices (`unit_devices`) | mirror, pair, guardring |
-| prims/ring.tcl | the closed tap ring (`ring`) and the reach of its contacts (`ring_reach`) | guardring, plan.tcl, array.tcl |
+| prims/ring.tcl | the closed tap ring (`ring`) and the reach of its contacts (`ring_reach`) | guardring, npnarray, plan.tcl, array.tcl |
 | prims/plan.tcl | the array plan: units, buses, columns and taps in um before anything is drawn, and the latch-up reach test (`plan_taps`, `array_plan`, `plan_in_reach`) | mirror, pair |
 | prims/array.tcl | drawing and wiring the planned rows of units with their ring and taps (`unit_array`) | mirror, pair |
 | prims/patterns.tcl | the unit patterns: interdigitated, common-centroid rows and their search, explicit rows (`pattern_rows`) | mirror, pair |
-| prims/outputs.tcl | saving the cell, writing its symbol and schematic (`finish`), removing an earlier run's files | mirror, pair, guardring |
+| prims/outputs.tcl | saving the cell, writing its symbol and schematic (`finish`), removing an earlier run's files | mirror, pair, guardring, npnarray |
 | prims/xschem.tcl | the xschem symbol and schematic writer and reader | outputs.tcl, the tests |
 | prims/gallery/draw_gallery.tcl | drawing a gallery's cells and writing their GDS (`draw_gallery`) | the gallery scripts |
 
