@@ -41,11 +41,12 @@ it and the pending-list key that holds it.
      - high
      - The npn array takes the number of active Q1 units and draws the others as dummies with their
        terminals tied. The fault sets it to 1 in schematic and layout.
-     - A test that builds an array with one active Q1 unit and passes LVS, with the npn array (step
-       3). The fault in both reference configurations (steps 9 and 10). Pending keys
-       ``krab:prim:npnarray``, ``krab:fault:sky130:q1_one_emitter`` and
+     - The case npnarray_active1_builds of tests/test_npnarray.tcl builds an array with one active
+       Q1 unit on both kits, and the galleries' cell npn_array_3x3_active1 passes signoff's LVS on
+       both kits and the kit's KLayout LVS on SG13G2. The fault in both reference configurations
+       (steps 9 and 10). Pending keys ``krab:fault:sky130:q1_one_emitter`` and
        ``krab:fault:sg13g2:q1_one_emitter``.
-     - open (not built)
+     - partly covered
    * - DR-3
      - The settling measure passed a VREF with a 100 us tail that was still 1.47 % off at 100 us. On
        the 1 ms ramp it gave a negative time when VREF settled before VDD reached vmin.
@@ -155,9 +156,11 @@ it and the pending-list key that holds it.
      - high
      - All Q1 units share one deep n-well on one collector net, and Q2 keeps its own at the centre.
        That gives about 11,500 um^2 for 11 x 11.
-     - The npn array generator (step 3) and the area row of the SKY130 layout (step 8). Pending keys
-       ``krab:prim:npnarray`` and ``bgr_sky130:spec:area``.
-     - open (not built)
+     - The npn array generator, whose case npnarray_dnwell_shared_and_spaced finds Q1's deep n-well
+       in one piece and Q2's 6.3 um from it, and whose 11 x 11 array takes 11742 um^2 on SKY130 (the
+       document "CI budget: ngspice invocations times measured seconds", section 4). The area row
+       of the SKY130 layout (step 8). Pending key ``bgr_sky130:spec:area``.
+     - partly covered
    * - DR-13
      - signoff's LVS fails a cell whose schematic holds no device, so the gallery's three ring cells
        could not be signed off and stood behind a 'tool:' pending row.
