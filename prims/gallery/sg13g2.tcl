@@ -1,6 +1,6 @@
 # SG13G2 gallery
 set prims [file dirname [file dirname [file normalize [info script]]]]
-foreach g {guardring mirror pair resarray gallery/draw_gallery} { source [file join $prims $g.tcl] }
+foreach g {guardring mirror pair resarray npnarray gallery/draw_gallery} { source [file join $prims $g.tcl] }
 set kit sg13g2
 
 # One cell per primitive
@@ -57,6 +57,12 @@ lappend cells \
     res_array_r1_r2_rs {krab::resarray sg13g2 res_array_r1_r2_rs -w 1 -l 10 -ratio 4:18:6 -pattern centroid -dummies 1} \
     res_array_series_parallel {krab::resarray sg13g2 res_array_series_parallel -w 1 -l 10 -ratio 3:3 -connect {series parallel} -pattern interdigitated -dummies 2} \
     res_array_min {krab::resarray sg13g2 res_array_min -w 0.5 -l 0.96 -ratio 2:2 -pattern ABBA -dummies 1}
+
+# 1:N bipolar arrays: all of Q1 active, dummies around an even active count, one active unit
+lappend cells \
+    npn_array_3x3         {krab::npnarray sg13g2 npn_array_3x3 -npn npn13G2 -rows 3 -cols 3} \
+    npn_array_11x11       {krab::npnarray sg13g2 npn_array_11x11 -npn npn13G2 -rows 11 -cols 11 -active 100} \
+    npn_array_3x3_active1 {krab::npnarray sg13g2 npn_array_3x3_active1 -npn npn13G2 -rows 3 -cols 3 -active 1}
 
 # Draw every cell, then write its GDS
 krab::draw_gallery $kit $cells

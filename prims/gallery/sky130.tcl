@@ -1,6 +1,6 @@
 # SKY130 gallery
 set prims [file dirname [file dirname [file normalize [info script]]]]
-foreach g {guardring mirror pair resarray gallery/draw_gallery} { source [file join $prims $g.tcl] }
+foreach g {guardring mirror pair resarray npnarray gallery/draw_gallery} { source [file join $prims $g.tcl] }
 set kit sky130
 
 # One cell per primitive
@@ -73,6 +73,12 @@ lappend cells \
     res_array_r1_r2_rs {krab::resarray sky130 res_array_r1_r2_rs -w 1.41 -l 10 -ratio 4:18:6 -pattern centroid -dummies 1} \
     res_array_series_parallel {krab::resarray sky130 res_array_series_parallel -w 1.41 -l 10 -ratio 3:3 -connect {series parallel} -pattern interdigitated -dummies 2} \
     res_array_min {krab::resarray sky130 res_array_min -w 0.35 -l 0.51 -ratio 2:2 -pattern ABBA -dummies 1}
+
+# 1:N bipolar arrays: all of Q1 active, dummies around an even active count, one active unit
+lappend cells \
+    npn_array_3x3         {krab::npnarray sky130 npn_array_3x3 -npn sky130_fd_pr__npn_05v5_W1p00L1p00 -rows 3 -cols 3} \
+    npn_array_11x11       {krab::npnarray sky130 npn_array_11x11 -npn sky130_fd_pr__npn_05v5_W1p00L1p00 -rows 11 -cols 11 -active 100} \
+    npn_array_3x3_active1 {krab::npnarray sky130 npn_array_3x3_active1 -npn sky130_fd_pr__npn_05v5_W1p00L1p00 -rows 3 -cols 3 -active 1}
 
 # Draw every cell, then write its GDS
 krab::draw_gallery $kit $cells
