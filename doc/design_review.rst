@@ -76,11 +76,15 @@ it and the pending-list key that holds it.
      - The region is the NPN marker or deep n-well extent. The ring must be a closed p+ substrate
        tap on VSS outside every n-well and deep n-well (p+ Activ outside NWell on SG13G2), with
        contacts and metal1 all round.
-     - The guard-ring check and its tests, among them a layout that holds only the device's own
-       rings and must fail (step 3). The guard_ring_removed fault (steps 9 and 10). Pending keys
-       ``krab:check:guard_ring``, ``krab:fault:sky130:guard_ring_removed`` and
+     - checks/guard_ring.py, run by ``make check-guard KIT=...``, with tests/test_guard_ring.tcl on
+       both kits: the case guard_ring_own_rings (the kit npn's own rings with contacts, metal1 and
+       a VSS label added, no outer ring) fails, and so do a gap, no ring, a ring beside the array
+       and a ring in an n-well, while guard_ring_gallery_array_passes passes on the gallery's
+       npn_array_3x3. The fault guard_ring_removed in both gallery configurations, whose patch
+       leaves the ring out of the npn array generator. The fault in both reference configurations
+       (steps 9 and 10). Pending keys ``krab:fault:sky130:guard_ring_removed`` and
        ``krab:fault:sg13g2:guard_ring_removed``.
-     - open (not built)
+     - partly covered
    * - DR-6
      - A diode-connected pfet_01v8 needs 1.13 V of VSG at -20 C, above the 1.0 V vmin. The plan's
        headroom sum also added two diodes that sit in different branches.
