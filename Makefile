@@ -24,9 +24,9 @@ MAGIC := magic -dnull -noconsole
 # The CI budget is read from the ci-step lines it prints.
 timed = t=$$(date +%s); ( $(2) ); rc=$$?; echo "ci-step $(1): $$(( $$(date +%s) - t )) s"; exit $$rc
 
-# Galleries, the kit's LVS, then sign-off
+# Galleries, the kit's LVS, the guard rings, then sign-off
 .PHONY: all gallery galleries benches tests test signoff clean
-all: galleries lvs-kit-sg13g2 signoff
+all: galleries lvs-kit-sg13g2 check-guards signoff
 
 # Rebuild the gallery from nothing, so no file of an older run is signed off.
 gallery:
@@ -56,8 +56,8 @@ tests:
 	  || { echo "tests $(k): the runner failed or printed no summary line"; exit 1; }) ) || rc=1;) \
 	  exit $$rc
 
-# Gallery, own tests, the kit's LVS, sign-off
-test: galleries tests lvs-kit-sg13g2 signoff
+# Gallery, own tests, the kit's LVS, the guard rings, sign-off
+test: galleries tests lvs-kit-sg13g2 check-guards signoff
 
 # Sign off every configuration
 signoff:
@@ -73,9 +73,14 @@ lvs-kit-sg13g2:
 	@$(MAKE) --no-print-directory lvs-kit KIT=sg13g2
 
 # Guard ring around each npn array of a gallery
-.PHONY: check-guard
+.PHONY: check-guard check-guards
 check-guard:
 	@$(call timed,check-guard $(KIT),$${PYTHON_EXE:-python3} checks/guard_ring.py $(KIT) build/$(KIT)/gds/*.gds)
+
+# Every kit's guard rings
+# Each kit's check runs when another fails, so that the log shows both.
+check-guards:
+	@rc=0; for k in $(KITS); do $(MAKE) --no-print-directory check-guard KIT=$$k || rc=1; done; exit $$rc
 
 # Crossing corners
 crossings_config = signoff/crossings/$(NAME).toml

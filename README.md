@@ -8,7 +8,8 @@ not met yet is listed in signoff/pending.
 
 ## The two commands
 
-    make         builds every gallery (layouts, GDS, schematics, netlists), runs the SG13G2 kit's LVS and the sign-off
+    make         builds every gallery (layouts, GDS, schematics, netlists), runs the SG13G2 kit's LVS, the guard-ring
+                 check and the sign-off
     make test    runs the project's own tests, then the sign-off of every configuration
 
 While you work, these targets run one part:
@@ -19,6 +20,7 @@ While you work, these targets run one part:
 | `make tests` | the project's own tests only |
 | `make signoff` | `signoff run` on every configuration |
 | `make lvs-kit KIT=sg13g2` | the kit's KLayout LVS on every SG13G2 gallery cell (also run by `make test`) |
+| `make check-guard KIT=sky130` | the guard-ring check on every npn array of one kit's gallery (`make check-guards` on both, also run by `make test`) |
 | `make crossings NAME=prims_sky130` | the gallery's benches at the crossings of its corners, outside CI |
 | `make draw SEED=N [COUNT=30] [PROFILE=small]` | a random draw of mirror and pair options, drawn and judged in DRC and LVS, outside CI |
 | `make clean` | removes build/ |
@@ -39,7 +41,8 @@ extraction, the benches and the faults of one configuration. Only a run whose la
                       in prims/kit/, xschem writer
     prims/gallery/    one script per kit placing each primitive; `make gallery KIT=sky130|sg13g2`
     prims/draw/       the random draw of generator options; `make draw SEED=N`
-    checks/           the project's own layout checks: checks/lvs_kit.py (`make lvs-kit KIT=sg13g2`), checks/ring_contacts.py
+    checks/           the project's own layout checks: checks/lvs_kit.py (`make lvs-kit KIT=sg13g2`), checks/guard_ring.py
+                      (`make check-guard KIT=...`), checks/ring_contacts.py
     signoff/          one NAME.toml per configuration, locked NAME.limits.toml copies, pending
     tests/            the own tests (tests/run.tcl), inputs in tests/cases/, deliberate-bug patches in tests/faults/
     doc/              the user guide: generators, tests, review table, budget, bench notes, crossings, known misses
