@@ -43,8 +43,11 @@ You build the gallery first, then run the check on its GDS files, with `PDK_ROOT
     make check-guard KIT=sky130
 
 The target runs the check on build/KIT/gds/*.gds with `$PYTHON_EXE`, or python3 when that is not
-set, and prints a `ci-step check-guard KIT` line with its time. You can run the check yourself on
-any GDS files:
+set, and prints a `ci-step check-guard KIT` line with its time. `make check-guards` runs it on
+both kits' galleries, and `make test` and `make` run that after the galleries are built. The
+gallery configurations hold the fault guard_ring_removed, whose patch leaves the ring out of the
+npn array generator and which this check must catch. You can run the check yourself on any GDS
+files:
 
     python3 checks/guard_ring.py KIT GDS [GDS ...]
 
