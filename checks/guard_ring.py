@@ -2,14 +2,12 @@
 
 import argparse
 import os
-import re
 import sys
-import xml.etree.ElementTree as ElementTree
 
 # Import the ring contact check without writing its bytecode into checks/
 sys.dont_write_bytecode = True
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from ring_contacts import GAP_MAX, KITS as LAYER_PROPERTIES, Stop, read_layout  # noqa: E402
+from ring_contacts import GAP_MAX, Stop, layer_sources as kit_layer_sources, read_layout  # noqa: E402
 
 ME = "guard_ring"
 NET = "VSS"
@@ -55,35 +53,11 @@ def arguments():
     return parser.parse_args()
 
 
-# Layer and datatype of every named layer in the kit's layer properties
-# sky130A.lyp names a layer 'tap.drawing - 65/44', sg13g2.lyp 'Activ.drawing'.
-def layer_sources(kit):
-    if kit not in KITS:
-        raise Stop(f"unknown kit '{kit}'; the kit is one of: {', '.join(KITS)}")
-    pdk_root = os.environ.get("PDK_ROOT", "")
-    if not pdk_root:
-        raise Stop("PDK_ROOT is not set, so the kit's layer properties cannot be found")
-    path = os.path.join(pdk_root, LAYER_PROPERTIES[kit]["lyp"])
-    if not os.path.isfile(path):
-        raise Stop(f"the kit's layer properties {path} do not exist")
-    try:
-        tree = ElementTree.parse(path)
-    except ElementTree.ParseError as error:
-        raise Stop(f"the kit's layer properties {path} cannot be read: {error}")
-    sources = {}
-    for properties in tree.iter("properties"):
-        name, source = properties.findtext("name"), properties.findtext("source")
-        if name is None or source is None:
-            continue
-        found = re.match(r"^(\d+)/(\d+)", source.strip())
-        if found:
-            sources.setdefault(name.split(" - ")[0].strip(), (int(found.group(1)), int(found.group(2))))
-    return path, sources
-
-
 # Layers of the kit, each name with its layer and datatype
 def kit_layers(kit):
-    path, sources = layer_sources(kit)
+    if kit not in KITS:
+        raise Stop(f"unknown kit '{kit}'; the kit is one of: {', '.join(KITS)}")
+    path, sources = kit_layer_sources(kit)
     facts = KITS[kit]
     names = (*facts["region"], facts["tap"], facts["implant"], *facts["wells"],
              *(name for _, name in facts["stack"]), *facts["labels"])

@@ -37,9 +37,9 @@ def arguments():
     return parser.parse_args()
 
 
-# Layer and datatype of a named layer in the kit's layer properties
+# Layer and datatype of every named layer in the kit's layer properties
 # sky130A.lyp names a layer 'tap.drawing - 65/44', sg13g2.lyp 'Activ.drawing'.
-def kit_layers(kit):
+def layer_sources(kit):
     if kit not in KITS:
         raise Stop(f"unknown kit '{kit}'; the kit is one of: {', '.join(KITS)}")
     pdk_root = os.environ.get("PDK_ROOT", "")
@@ -61,6 +61,12 @@ def kit_layers(kit):
         found = re.match(r"^(\d+)/(\d+)", source.strip())
         if found:
             sources.setdefault(name.split(" - ")[0].strip(), (int(found.group(1)), int(found.group(2))))
+    return path, sources
+
+
+# Layer and datatype of the tap and cut layers
+def kit_layers(kit):
+    path, sources = layer_sources(kit)
     layers = {}
     for role in ("tap", "cut"):
         name = KITS[kit][role]

@@ -45,7 +45,7 @@ class Cases:
     def __init__(self, kit):
         self.kit = kit
         self.facts = guard_ring.KITS[kit]
-        _, self.sources = guard_ring.layer_sources(kit)
+        _, self.sources = guard_ring.kit_layer_sources(kit)
         self.layout = db.Layout()
         self.layout.dbu = 0.001
         self.device = self.read_device()
