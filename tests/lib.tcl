@@ -107,10 +107,39 @@ proc krab::test::edit_inputs {dir places edits} {
             write  { set data $text }
             default { error "unknown edit $action" }
         }
-        set f [open $path wb]
-        puts -nonewline $f $data
-        close $f
+        krab::test::write_file $path $data
     }
+}
+
+# Make a case cell once
+# CALLS and RESULTS name a test file's dict of generator calls by cell and its dict of their
+# outcomes. A call that failed is not made again, and every case that needs its cell fails with its
+# message.
+proc krab::test::need {calls results cell} {
+    upvar #0 $calls call_of $results result_of
+    if {![dict exists $result_of $cell]} {
+        if {[catch {uplevel #0 [dict get $call_of $cell]} r]} {
+            dict set result_of $cell [list error $r]
+        } else {
+            dict set result_of $cell [list ok $r]
+        }
+    }
+    lassign [dict get $result_of $cell] how r
+    if {$how eq "error"} { error "generator call for $cell failed: $r" }
+    return $r
+}
+
+# Expect a failure that writes no file
+# SCRIPT runs at global level and must raise an error matching PATTERN, leaving the files below DIR
+# as they were. Returns the message.
+proc krab::test::fails_clean {dir script pattern} {
+    set before [krab::test::listing $dir]
+    set msg [krab::test::expect_error [list uplevel #0 $script] $pattern]
+    set after [krab::test::listing $dir]
+    set new {}
+    foreach f $after { if {$f ni $before} { lappend new $f } }
+    krab::test::check {$before eq $after} "the failing call changed the build folder (new files: $new)"
+    return $msg
 }
 
 # Read a whole file
@@ -119,6 +148,79 @@ proc krab::test::read_file {path} {
     set data [read $f]
     close $f
     return $data
+}
+
+# Write a whole file
+proc krab::test::write_file {path bytes} {
+    set f [open $path wb]
+    puts -nonewline $f $bytes
+    close $f
+}
+
+# Lines of a file
+proc krab::test::lines {file} {
+    if {![file readable $file]} { error "no file $file" }
+    return [split [krab::test::read_file $file] \n]
+}
+
+# Every file below a folder, sorted
+proc krab::test::listing {dir} {
+    set out {}
+    foreach p [glob -nocomplain -directory $dir *] {
+        if {[file isdirectory $p]} { lappend out {*}[krab::test::listing $p] } else { lappend out $p }
+    }
+    return [lsort $out]
+}
+
+# um per unit of a .mag
+# Magic writes a .mag in lambda, 0.01 um on both kits, when all its geometry is on that grid, and
+# in half lambda with "magscale 1 2" otherwise.
+proc krab::test::mag_unit {file lines} {
+    set scale [lsearch -inline -glob $lines magscale*]
+    if {$scale eq ""} { return [krab::lambda_um] }
+    if {![regexp {^magscale ([1-9]\d*) ([1-9]\d*)$} $scale -> numerator denominator]} {
+        error "$file: unreadable scale line '$scale'"
+    }
+    return [expr {[krab::lambda_um] * $numerator / double($denominator)}]
+}
+
+# Port labels of a .mag in port order: name, layer, rectangle in um
+proc krab::test::mag_ports {file} {
+    set lines [krab::test::lines $file]
+    set um [krab::test::mag_unit $file $lines]
+    set ports {}
+    set pending ""
+    foreach line $lines {
+        if {[regexp {^rlabel (\S+) (-?\d+) (-?\d+) (-?\d+) (-?\d+) \d+ (\S+)$} $line -> layer a b c d name]} {
+            set pending [list $name $layer [lmap v [list $a $b $c $d] {expr {$v * $um}}]]
+        } elseif {[regexp {^port (\d+) } $line -> n]} {
+            if {$pending eq ""} { error "$file: a port line without its label: $line" }
+            lappend ports [list $n {*}$pending]
+            set pending ""
+        } else {
+            set pending ""
+        }
+    }
+    return [lmap p [lsort -integer -index 0 $ports] {lrange $p 1 end}]
+}
+
+# Fail unless a cell's ports agree
+# RESULT is the generator's dict, WANT the documented ports in order, SYM the .sym's pins and MAG
+# the .mag's port labels from krab::test::mag_ports. Each port's layer and rectangle must match.
+proc krab::test::ports_agree {cell result want sym mag} {
+    set keys [dict keys [dict get $result ports]]
+    set magnames [lmap p $mag {lindex $p 0}]
+    krab::test::check {$keys eq $want} "$cell: the dict's ports are {$keys}, the documented ports {$want}"
+    krab::test::check {$sym eq $keys} "$cell: the .sym's pins are {$sym}, the dict's ports {$keys}"
+    krab::test::check {$magnames eq $keys} "$cell: the .mag's port labels are {$magnames}, the dict's ports {$keys}"
+    foreach p $mag {
+        lassign $p name layer rect
+        set port [dict get $result ports $name]
+        krab::test::check {[dict get $port layer] eq $layer} "$cell: port $name is on [dict get $port layer] in the dict, on $layer in the .mag"
+        foreach a [dict get $port rect] b $rect {
+            krab::test::check {abs($a - $b) < 1e-6} "$cell: port $name is at {[dict get $port rect]} in the dict, at {$rect} in the .mag"
+        }
+    }
 }
 
 # Make an empty scratch folder

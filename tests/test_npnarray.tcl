@@ -33,11 +33,7 @@ proc krab::test::npnarray::path {cell kind} {
 # Every file under the build folder
 proc krab::test::npnarray::listing {{dir ""}} {
     if {$dir eq ""} { set dir $krab::build }
-    set out {}
-    foreach p [glob -nocomplain -directory $dir *] {
-        if {[file isdirectory $p]} { lappend out {*}[listing $p] } else { lappend out $p }
-    }
-    return [lsort $out]
+    return [krab::test::listing $dir]
 }
 
 # Expect a refusal naming an option, with no file written
@@ -48,21 +44,10 @@ proc krab::test::npnarray::refused {option args} {
     krab::test::check {$before eq $after} "the refused call changed the build folder"
 }
 
-# Lines of a file
-proc krab::test::npnarray::lines {file} {
-    if {![file readable $file]} { error "no file $file" }
-    return [split [krab::test::read_file $file] \n]
-}
-
-# um per unit of a .mag, from its magscale line
-proc krab::test::npnarray::mag_unit {file lines} {
-    set scale [lsearch -inline -glob $lines magscale*]
-    if {$scale eq ""} { return [krab::lambda_um] }
-    if {![regexp {^magscale ([1-9]\d*) ([1-9]\d*)$} $scale -> numerator denominator]} {
-        error "$file: unreadable scale line '$scale'"
-    }
-    return [expr {[krab::lambda_um] * $numerator / double($denominator)}]
-}
+# Readers of the shared test library
+interp alias {} krab::test::npnarray::lines {} krab::test::lines
+interp alias {} krab::test::npnarray::mag_unit {} krab::test::mag_unit
+interp alias {} krab::test::npnarray::mag_ports {} krab::test::mag_ports
 
 # Instances of a .mag: name, cell, path, transform, box
 proc krab::test::npnarray::uses {file} {
@@ -121,26 +106,6 @@ proc krab::test::npnarray::centroid_offset {file} {
     foreach p $q1 { set sx [expr {$sx + [lindex $p 0]}]; set sy [expr {$sy + [lindex $p 1]}] }
     lassign [lindex [dict get $units Q2] 0] qx qy
     return [list [expr {$sx / [llength $q1] - $qx}] [expr {$sy / [llength $q1] - $qy}]]
-}
-
-# Port labels of a .mag in port order: name, layer, rectangle in um
-proc krab::test::npnarray::mag_ports {file} {
-    set lines [lines $file]
-    set um [mag_unit $file $lines]
-    set ports {}
-    set pending ""
-    foreach line $lines {
-        if {[regexp {^rlabel (\S+) (-?\d+) (-?\d+) (-?\d+) (-?\d+) \d+ (\S+)$} $line -> layer a b c d name]} {
-            set pending [list $name $layer [lmap v [list $a $b $c $d] {expr {$v * $um}}]]
-        } elseif {[regexp {^port (\d+) } $line -> n]} {
-            if {$pending eq ""} { error "$file: a port line without its label: $line" }
-            lappend ports [list $n {*}$pending]
-            set pending ""
-        } else {
-            set pending ""
-        }
-    }
-    return [lmap p [lsort -integer -index 0 $ports] {lrange $p 1 end}]
 }
 
 # Devices of a schematic: name and the label on each pin
@@ -303,21 +268,8 @@ foreach {rows cols active} {3 3 8 5 5 12 3 5 6 5 3 14} {
 # Ports in the dict, the .sym and the .mag
 krab::test::case npnarray_ports {
     set r [krab::test::npnarray::build npn_ports -rows 3 -cols 5 -active 4]
-    set want $krab::test::npnarray::ports
-    set keys [dict keys [dict get $r ports]]
-    set sym [krab::xschem::sym_ports [krab::test::npnarray::path npn_ports sym]]
-    set mag [krab::test::npnarray::mag_ports [krab::test::npnarray::path npn_ports mag]]
-    krab::test::check {$keys eq $want} "the dict's ports are {$keys}, not {$want}"
-    krab::test::check {$sym eq $keys} "the .sym's pins are {$sym}, the dict's ports {$keys}"
-    krab::test::check {[lmap p $mag {lindex $p 0}] eq $keys} "the .mag's port labels are {[lmap p $mag {lindex $p 0}]}"
-    foreach p $mag {
-        lassign $p name layer rect
-        set port [dict get $r ports $name]
-        krab::test::check {[dict get $port layer] eq $layer} "port $name is on [dict get $port layer] in the dict, on $layer in the .mag"
-        foreach a [dict get $port rect] b $rect {
-            krab::test::check {abs($a - $b) < 1e-6} "port $name is at {[dict get $port rect]} in the dict, at {$rect} in the .mag"
-        }
-    }
+    krab::test::ports_agree npn_ports $r $krab::test::npnarray::ports [krab::xschem::sym_ports [krab::test::npnarray::path npn_ports sym]] \
+        [krab::test::mag_ports [krab::test::npnarray::path npn_ports mag]]
 }
 
 # Cell size and metal3 ports on the route grid

@@ -76,18 +76,7 @@ set krab::build $krab::test::prims::build
 
 # Make a shared cell once
 proc krab::test::prims::need {cell} {
-    variable calls
-    variable results
-    if {![dict exists $results $cell]} {
-        if {[catch {uplevel #0 [dict get $calls $cell]} r]} {
-            dict set results $cell [list error $r]
-        } else {
-            dict set results $cell [list ok $r]
-        }
-    }
-    lassign [dict get $results $cell] how r
-    if {$how eq "error"} { error "generator call for $cell failed: $r" }
-    return $r
+    return [krab::test::need krab::test::prims::calls krab::test::prims::results $cell]
 }
 
 # Value of the kit's adapter
@@ -120,17 +109,6 @@ proc krab::test::prims::schfile {cell} {
     return [file join $build $kit xschem $cell.sch]
 }
 
-# List the build folder
-proc krab::test::prims::listing {{dir ""}} {
-    variable build
-    if {$dir eq ""} { set dir $build }
-    set out {}
-    foreach p [glob -nocomplain -directory $dir *] {
-        if {[file isdirectory $p]} { lappend out {*}[listing $p] } else { lappend out $p }
-    }
-    return [lsort $out]
-}
-
 # Files of a cell, any kit
 proc krab::test::prims::files_of {cell} {
     variable build
@@ -146,14 +124,10 @@ proc krab::test::prims::files_of {cell} {
 
 # Expect a failure that writes no file
 proc krab::test::prims::fails_clean {cell script pattern} {
-    set before [listing]
-    set msg [krab::test::expect_error [list uplevel #0 $script] $pattern]
+    variable build
+    set msg [krab::test::fails_clean $build $script $pattern]
     set have [files_of $cell]
     krab::test::check {![llength $have]} "the failing call wrote: $have"
-    set after [listing]
-    set new {}
-    foreach f $after { if {$f ni $before} { lappend new $f } }
-    krab::test::check {$before eq $after} "the failing call changed the build folder (new files: $new)"
     return $msg
 }
 
@@ -162,16 +136,10 @@ proc krab::test::prims::bad {name opt call} {
     krab::test::case $name [list krab::test::prims::fails_clean [lindex $call 2] $call "option -$opt:*"]
 }
 
-# Read a file's lines
-proc krab::test::prims::lines {file} {
-    if {![file readable $file]} { error "no file $file" }
-    return [split [krab::test::read_file $file] \n]
-}
-
 # Pin boxes of an xschem symbol
 proc krab::test::prims::sym_boxes {file} {
     set out {}
-    foreach line [lines $file] {
+    foreach line [krab::test::lines $file] {
         if {![string match "B 5 *" $line]} continue
         if {![regexp {^B 5 (\S+) (\S+) (\S+) (\S+) \{([^{}]*)\}\s*$} $line -> x1 y1 x2 y2 attrs]} {
             error "$file: unparsed pin line: $line"
@@ -200,45 +168,13 @@ proc krab::test::prims::sym_pins {file} {
     return [lmap b [lsort -integer -index 1 $boxes] {lindex $b 0}]
 }
 
-# um per unit of a .mag
-# Magic writes a .mag in lambda, 0.01 um on both kits, when all its geometry is on that grid, and
-# in half lambda with "magscale 1 2" otherwise.
-proc krab::test::prims::mag_unit {file lines} {
-    set scale [lsearch -inline -glob $lines magscale*]
-    if {$scale eq ""} { return [krab::lambda_um] }
-    if {![regexp {^magscale ([1-9]\d*) ([1-9]\d*)$} $scale -> numerator denominator]} {
-        error "$file: unreadable scale line '$scale'"
-    }
-    return [expr {[krab::lambda_um] * $numerator / double($denominator)}]
-}
-
-# Port labels of a .mag
-proc krab::test::prims::mag_ports {file} {
-    set ports {}
-    set pending ""
-    set lines [lines $file]
-    set um [mag_unit $file $lines]
-    foreach line $lines {
-        if {[regexp {^rlabel (\S+) (-?\d+) (-?\d+) (-?\d+) (-?\d+) \d+ (\S+)$} $line -> layer a b c d name]} {
-            set pending [list $name $layer [lmap v [list $a $b $c $d] {expr {$v * $um}}]]
-        } elseif {[regexp {^port (\d+) } $line -> n]} {
-            if {$pending eq ""} { error "$file: a port line without its label: $line" }
-            lappend ports [list $n {*}$pending]
-            set pending ""
-        } else {
-            set pending ""
-        }
-    }
-    return [lmap p [lsort -integer -index 0 $ports] {lrange $p 1 end}]
-}
-
 # Unit instance centres of a .mag
 # Each centre is the child's box centre moved by its transform, not read from the pattern.
 proc krab::test::prims::mag_uses {file} {
-    set lines [lines $file]
+    set lines [krab::test::lines $file]
     set tech [adapter tech]
     if {[lsearch -exact $lines "tech $tech"] < 0} { error "$file: not a $tech .mag" }
-    set um [mag_unit $file $lines]
+    set um [krab::test::mag_unit $file $lines]
     set out {}
     set cur ""
     foreach line [concat $lines [list "<< end >>"]] {
@@ -323,8 +259,8 @@ proc krab::test::prims::spread {cent nets} {
 proc krab::test::prims::gates {cell} {
     set layer ""
     set out {}
-    set lines [lines [magfile $cell]]
-    set um [mag_unit [magfile $cell] $lines]
+    set lines [krab::test::lines [magfile $cell]]
+    set um [krab::test::mag_unit [magfile $cell] $lines]
     foreach line $lines {
         if {[regexp {^<< (\S+) >>} $line -> layer]} continue
         if {[regexp {^[np]mos} $layer] && [regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)$} $line -> a b c d]} {
@@ -431,7 +367,7 @@ proc krab::test::prims::sch_branches {cell bulk l} {
 proc krab::test::prims::sch_devices {file} {
     set labels [dict create]
     set devs {}
-    foreach line [lines $file] {
+    foreach line [krab::test::lines $file] {
         if {![string match "C *" $line]} continue
         if {![regexp {^C \{([^{}]+)\} (\S+) (\S+) (\S+) (\S+) \{(.*)\}$} $line -> sym x y rot flip a]} {
             error "$file: unparsed instance line: $line"
@@ -520,7 +456,7 @@ krab::test::case prims_kit_cell_builds {
     krab::test::prims::need nfet_mirror_interdigitated
     set tech [krab::test::prims::adapter tech]
     set symbol [dict get [krab::kit::mos nmos] symbol]
-    set lines [krab::test::prims::lines [krab::test::prims::magfile nfet_mirror_interdigitated]]
+    set lines [krab::test::lines [krab::test::prims::magfile nfet_mirror_interdigitated]]
     krab::test::check {[lsearch -exact $lines "tech $tech"] >= 0} "nfet_mirror_interdigitated.mag is not in the $tech tech"
     set symbols [lsort -unique [lmap d [krab::test::prims::sch_devices [krab::test::prims::schfile nfet_mirror_interdigitated]] {lindex $d 1}]]
     krab::test::check {$symbols eq [list $symbol]} "nfet_mirror_interdigitated.sch uses {$symbols}, not {$symbol}"
@@ -721,7 +657,7 @@ krab::test::case guardring_box_min {
         sg13g2 {{krab::guardring sg13g2 bad_g_box -type p -width 0.3 -device nmos -w 0.15 -l 0.13 -nf 1} 1.53 1.45 {-0.3 -0.3 1.83 1.75}}
     } $krab::test::prims::kit] call x y bbox
     set step [krab::kit::rule grid]
-    set before [krab::test::prims::listing]
+    set before [krab::test::listing $krab::test::prims::build]
     foreach box [list [list 0 0 [krab::fmt [expr {$x - $step}]] $y] [list 0 0 $x [krab::fmt [expr {$y - $step}]]]] {
         krab::test::prims::fails_clean bad_g_box [concat $call [list -box $box]] \
             "option -box:*needs at least $x x $y um*"
@@ -738,22 +674,7 @@ krab::test::case guardring_box_min {
 
 # Ports in the dict, .sym and .mag
 proc krab::test::prims::ports_case {cell want} {
-    set r [need $cell]
-    set keys [dict keys [dict get $r ports]]
-    set sym [sym_pins [symfile $cell]]
-    set mag [mag_ports [magfile $cell]]
-    set magnames [lmap p $mag {lindex $p 0}]
-    krab::test::check {$keys eq $want} "$cell: the dict's ports are {$keys}, the documented ports {$want}"
-    krab::test::check {$sym eq $keys} "$cell: the .sym's pins are {$sym}, the dict's ports {$keys}"
-    krab::test::check {$magnames eq $keys} "$cell: the .mag's port labels are {$magnames}, the dict's ports {$keys}"
-    foreach p $mag {
-        lassign $p name layer rect
-        set d [dict get $r ports $name]
-        krab::test::check {[dict get $d layer] eq $layer} "$cell: port $name is on [dict get $d layer] in the dict, on $layer in the .mag"
-        foreach a [dict get $d rect] b $rect {
-            krab::test::check {abs($a - $b) < 1e-6} "$cell: port $name is at {[dict get $d rect]} in the dict, at {$rect} in the .mag"
-        }
-    }
+    krab::test::ports_agree $cell [need $cell] $want [sym_pins [symfile $cell]] [krab::test::mag_ports [magfile $cell]]
 }
 
 krab::test::case mirror_ports_interdigitated {
@@ -1187,7 +1108,7 @@ krab::test::once prims_mag_scale_garbled_fails {
         krab::mag_rects [file join $krab::test::prims::here cases unit_scale_garbled.mag] metal1
     } "*unreadable scale line 'magscale 1 two'*"
     krab::test::expect_error {
-        krab::test::prims::mag_ports [file join $krab::test::prims::here cases unit_scale_garbled.mag]
+        krab::test::mag_ports [file join $krab::test::prims::here cases unit_scale_garbled.mag]
     } "*unreadable scale line 'magscale 1 two'*"
 }
 
@@ -1473,7 +1394,7 @@ krab::test::case prims_measure_unit_two_runs_at_once {
     set left [glob -nocomplain -directory $shared_tmp *]
     krab::test::check {![llength $left]} "TMPDIR holds after the runs: $left"
     foreach run {1 2} {
-        set files [krab::test::prims::listing [file join $base build_$run]]
+        set files [krab::test::listing [file join $base build_$run]]
         krab::test::check {![llength $files]} "run $run wrote into its build: $files"
     }
     puts "# two runs at once: $count units each, the same figures, nothing left in TMPDIR or either build"
@@ -1772,7 +1693,7 @@ proc krab::test::prims::tech_lines {{file ""}} {
         set file [file join $::env(PDK_ROOT) [adapter pdk] libs.tech magic [adapter tech].tech]
     }
     set out {}
-    foreach line [lines $file] {
+    foreach line [krab::test::lines $file] {
         if {[regexp {^\s*include\s+(\S+)\s*$} $line -> name]} {
             lappend out {*}[tech_lines [file join [file dirname $file] $name.tech]]
         } else {
@@ -1819,7 +1740,7 @@ proc krab::test::prims::flat_rects {file layers} {
     set out [krab::mag_rects $file $layers]
     set unit [krab::lambda_um]
     set uses {}
-    foreach line [lines $file] {
+    foreach line [krab::test::lines $file] {
         if {[regexp {^magscale (\d+) (\d+)$} $line -> numerator denominator]} {
             set unit [expr {[krab::lambda_um] * $numerator / double($denominator)}]
         } elseif {[regexp {^use (\S+)} $line -> cell]} {
@@ -1838,7 +1759,7 @@ proc krab::test::prims::flat_rects {file layers} {
         lassign $transform a b c d e f
         set child [file join [file dirname $file] $cell.mag]
         if {![file readable $child]} { error "flat_rects: no file $child" }
-        if {[lsearch -glob [lines $child] "use *"] >= 0} { error "$child: instances of its own are not read" }
+        if {[lsearch -glob [krab::test::lines $child] "use *"] >= 0} { error "$child: instances of its own are not read" }
         dict for {layer rects} [krab::mag_rects $child $layers] {
             foreach r $rects {
                 lassign $r x1 y1 x2 y2

@@ -47,18 +47,7 @@ namespace eval krab::test::resarray {
 
 # Make a case cell once
 proc krab::test::resarray::need {cell} {
-    variable calls
-    variable results
-    if {![dict exists $results $cell]} {
-        if {[catch {uplevel #0 [dict get $calls $cell]} r]} {
-            dict set results $cell [list error $r]
-        } else {
-            dict set results $cell [list ok $r]
-        }
-    }
-    lassign [dict get $results $cell] how r
-    if {$how eq "error"} { error "generator call for $cell failed: $r" }
-    return $r
+    return [krab::test::need krab::test::resarray::calls krab::test::resarray::results $cell]
 }
 
 # Paths of a cell's files
@@ -68,62 +57,16 @@ proc krab::test::resarray::file_of {cell kind {folder ""}} {
     return [file join $folder $kit [dict get {mag mag sym xschem sch xschem} $kind] $cell.$kind]
 }
 
-# Every file of a folder
-proc krab::test::resarray::listing {{dir ""}} {
-    variable build
-    if {$dir eq ""} { set dir $build }
-    set out {}
-    foreach p [glob -nocomplain -directory $dir *] {
-        if {[file isdirectory $p]} { lappend out {*}[listing $p] } else { lappend out $p }
-    }
-    return [lsort $out]
-}
-
 # Expect a failure that writes no file
 proc krab::test::resarray::fails_clean {call pattern} {
-    set before [listing]
-    set msg [krab::test::expect_error [list uplevel #0 $call] $pattern]
-    set after [listing]
-    set new {}
-    foreach f $after { if {$f ni $before} { lappend new $f } }
-    krab::test::check {$before eq $after} "the failing call changed the build folder (new files: $new)"
-    return $msg
-}
-
-# Port labels of a .mag, in port order
-proc krab::test::resarray::mag_ports {file} {
-    set lines [split [krab::test::read_file $file] \n]
-    set um [krab::lambda_um]
-    set scale [lsearch -inline -glob $lines magscale*]
-    if {$scale ne ""} {
-        if {![regexp {^magscale (\d+) (\d+)$} $scale -> numerator denominator]} { error "$file: unreadable scale line '$scale'" }
-        set um [expr {$um * $numerator / double($denominator)}]
-    }
-    set ports {}
-    set pending ""
-    foreach line $lines {
-        if {[regexp {^rlabel (\S+) (-?\d+) (-?\d+) (-?\d+) (-?\d+) \d+ (\S+)$} $line -> layer a b c d name]} {
-            set pending [list $name $layer [lmap v [list $a $b $c $d] {expr {$v * $um}}]]
-        } elseif {[regexp {^port (\d+) } $line -> n]} {
-            if {$pending eq ""} { error "$file: a port line without its label: $line" }
-            lappend ports [list $n {*}$pending]
-            set pending ""
-        } else {
-            set pending ""
-        }
-    }
-    return [lmap p [lsort -integer -index 0 $ports] {lrange $p 1 end}]
+    variable build
+    return [krab::test::fails_clean $build $call $pattern]
 }
 
 # Unit instances of a .mag: name, cell and x of the box centre
 proc krab::test::resarray::mag_units {file} {
-    set lines [split [krab::test::read_file $file] \n]
-    set um [krab::lambda_um]
-    set scale [lsearch -inline -glob $lines magscale*]
-    if {$scale ne ""} {
-        regexp {^magscale (\d+) (\d+)$} $scale -> numerator denominator
-        set um [expr {$um * $numerator / double($denominator)}]
-    }
+    set lines [krab::test::lines $file]
+    set um [krab::test::mag_unit $file $lines]
     set out {}
     set current ""
     foreach line $lines {
@@ -295,20 +238,8 @@ krab::test::case resarray_row_length {
 krab::test::case resarray_ports {
     foreach {cell want} {mixed {P0 N0 P1 N1 P2 N2 B} one_unit {P0 N0 B}} {
         set r [krab::test::resarray::need $cell]
-        set keys [dict keys [dict get $r ports]]
-        set sym [krab::xschem::sym_ports [krab::test::resarray::file_of $cell sym]]
-        set mag [krab::test::resarray::mag_ports [krab::test::resarray::file_of $cell mag]]
-        krab::test::check {$keys eq $want} "$cell: the dict's ports are {$keys}, not {$want}"
-        krab::test::check {$sym eq $keys} "$cell: the .sym's pins are {$sym}, the dict's ports {$keys}"
-        krab::test::check {[lmap p $mag {lindex $p 0}] eq $keys} "$cell: the .mag's labels are {[lmap p $mag {lindex $p 0}]}, the dict's ports {$keys}"
-        foreach p $mag {
-            lassign $p name layer rect
-            set d [dict get $r ports $name]
-            krab::test::check {[dict get $d layer] eq $layer} "$cell: port $name on [dict get $d layer] in the dict, $layer in the .mag"
-            foreach a [dict get $d rect] b $rect {
-                krab::test::check {abs($a - $b) < 1e-6} "$cell: port $name at {[dict get $d rect]} in the dict, {$rect} in the .mag"
-            }
-        }
+        krab::test::ports_agree $cell $r $want [krab::xschem::sym_ports [krab::test::resarray::file_of $cell sym]] \
+            [krab::test::mag_ports [krab::test::resarray::file_of $cell mag]]
 
         # Stubs on the route grid
         set pitch [krab::kit::rule route_pitch]
