@@ -142,6 +142,22 @@ proc krab::test::fails_clean {dir script pattern} {
     return $msg
 }
 
+# Run a script in a Magic of its own, with the kit's tech
+# SCRIPT runs inside a catch, because Magic exits 0 on a script that raises an error. The run passes
+# only when it exits 0 after its last line. WHAT names the run in the messages. Returns the output.
+proc krab::test::magic_run {kit path script what} {
+    set magic [auto_execok magic]
+    krab::test::check {$magic ne ""} "magic is not on PATH: $what cannot be made"
+    krab::kit::use $kit
+    set rc [file join $::env(PDK_ROOT) [krab::kit::get pdk] libs.tech magic [krab::kit::get tech].magicrc]
+    set text "if {\[catch {\n$script\n} msg\]} { puts \"RUN_ERROR \$msg\"; exit 1 }\n"
+    append text "puts RUN_DONE\nquit -noprompt\n"
+    krab::test::write_file $path $text
+    set failed [catch {exec {*}$magic -dnull -noconsole -rcfile $rc $path < /dev/null 2>@1} out]
+    krab::test::check {!$failed && [string match *RUN_DONE* $out]} "$what failed: [string range $out end-600 end]"
+    return $out
+}
+
 # Read a whole file
 proc krab::test::read_file {path} {
     set f [open $path rb]

@@ -98,31 +98,13 @@ proc krab::test::resarray::sch_devices {file} {
 # Extract cells in a Magic of their own, flat, with the kit's tech
 proc krab::test::resarray::extract {cells dir} {
     variable build; variable kit
-    set magic [auto_execok magic]
-    krab::test::check {$magic ne ""} "magic is not on PATH: the cells cannot be extracted"
-    krab::kit::use $kit
-    set rc [file join $::env(PDK_ROOT) [krab::kit::get pdk] libs.tech magic [krab::kit::get tech].magicrc]
     file mkdir $dir
-    set script [file join $dir extract.tcl]
-    set f [open $script w]
-    puts $f "addpath [list [file join $build $kit mag]]"
-    puts $f "cd [list $dir]"
-    puts $f "if {\[catch {"
+    set script "addpath [list [file join $build $kit mag]]\ncd [list $dir]\n"
     foreach cell $cells {
-        puts $f "    load $cell"
-        puts $f "    extract no all"
-        puts $f "    extract all"
-        puts $f "    ext2spice lvs"
-        puts $f "    ext2spice hierarchy off"
-        puts $f "    ext2spice subcircuit top on"
-        puts $f "    ext2spice -o [list [file join $dir $cell.spice]]"
+        append script "load $cell\nextract no all\nextract all\next2spice lvs\next2spice hierarchy off\n"
+        append script "ext2spice subcircuit top on\next2spice -o [list [file join $dir $cell.spice]]\n"
     }
-    puts $f "} msg\]} { puts \"EXTRACT_ERROR \$msg\"; exit 1 }"
-    puts $f "puts EXTRACT_DONE"
-    puts $f "quit -noprompt"
-    close $f
-    set failed [catch {exec {*}$magic -dnull -noconsole -rcfile $rc $script < /dev/null 2>@1} out]
-    krab::test::check {!$failed && [string match *EXTRACT_DONE* $out]} "the extraction failed: [string range $out end-600 end]"
+    krab::test::magic_run $kit [file join $dir extract.tcl] $script "the extraction"
     foreach cell $cells {
         krab::test::check {[file exists [file join $dir $cell.spice]]} "no extracted netlist of $cell"
     }
@@ -317,22 +299,11 @@ krab::test::case resarray_same_bytes {
     }
 
     # Call in a second Magic
-    set magic [auto_execok magic]
-    krab::test::check {$magic ne ""} "magic is not on PATH"
-    krab::kit::use $kit
-    set rc [file join $::env(PDK_ROOT) [krab::kit::get pdk] libs.tech magic [krab::kit::get tech].magicrc]
     set second [file join $krab::test::resarray::tmp build_second]
     file delete -force $second
-    set script [file join $krab::test::resarray::tmp second.tcl]
-    set f [open $script w]
-    puts $f "source [list [file join $krab::test::resarray::root prims resarray.tcl]]"
-    puts $f "set krab::build [list $second]"
-    puts $f "if {\[catch {[dict get $krab::test::resarray::calls $cell]} msg\]} { puts \"SECOND_ERROR \$msg\"; exit 1 }"
-    puts $f "puts SECOND_DONE"
-    puts $f "quit -noprompt"
-    close $f
-    set failed [catch {exec {*}$magic -dnull -noconsole -rcfile $rc $script < /dev/null 2>@1} out]
-    krab::test::check {!$failed && [string match *SECOND_DONE* $out]} "the second Magic failed: [string range $out end-600 end]"
+    set script "source [list [file join $krab::test::resarray::root prims resarray.tcl]]\n"
+    append script "set krab::build [list $second]\n[dict get $krab::test::resarray::calls $cell]"
+    krab::test::magic_run $kit [file join $krab::test::resarray::tmp second.tcl] $script "the second Magic"
     foreach {rel data} $first {
         set other [krab::test::read_file [file join $second $kit $rel]]
         set other [string map [list $second $build] $other]
