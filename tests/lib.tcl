@@ -89,6 +89,36 @@ proc krab::test::exit_output {command} {
     return [list $code $output]
 }
 
+# Run a Python script
+# Returns {exit output} as krab::test::exit_output does. PYTHON_EXE names the Python when it is set,
+# python3 otherwise.
+proc krab::test::python {arguments} {
+    set python_exe python3
+    if {[info exists ::env(PYTHON_EXE)] && $::env(PYTHON_EXE) ne ""} { set python_exe $::env(PYTHON_EXE) }
+    return [krab::test::exit_output [list $python_exe {*}$arguments]]
+}
+
+# Run a Python script that must exit 0
+# It prints the script's output. NAME names the script in the message of a failure.
+proc krab::test::python_ok {name arguments} {
+    lassign [krab::test::python $arguments] code output
+    puts "  $output"
+    krab::test::check {$code == 0} "$name exited $code: $output"
+    return $output
+}
+
+# Run BODY with an environment variable set
+# The variable is put back as it was, or unset, after an error too. Returns the body's result.
+proc krab::test::with_env {name value body} {
+    set had [info exists ::env($name)]
+    if {$had} { set saved $::env($name) }
+    set ::env($name) $value
+    set failed [catch {uplevel 1 $body} result]
+    if {$had} { set ::env($name) $saved } else { unset ::env($name) }
+    if {$failed} { error $result }
+    return $result
+}
+
 # Edit the inputs of a working folder
 # EDITS is a list of {INPUT ACTION TEXT}, where INPUT is a place of PLACES (its path is the second
 # word) or a path in the folder, and ACTION is map (a string map list), append, write or delete.
@@ -171,6 +201,21 @@ proc krab::test::write_file {path bytes} {
     set f [open $path wb]
     puts -nonewline $f $bytes
     close $f
+}
+
+# Write a GDS file a check can't read
+# KIND is empty (no bytes), garbled (text that is no GDS stream) or truncated (the first 300 bytes
+# of the readable GDS file GOOD). The file is DIR/KIND.gds, and its path is returned.
+proc krab::test::bad_gds {kind dir {good ""}} {
+    switch -- $kind {
+        empty     { set bytes "" }
+        garbled   { set bytes "not a GDS stream\n" }
+        truncated { set bytes [string range [krab::test::read_file $good] 0 299] }
+        default   { error "no unreadable GDS of kind '$kind': empty, garbled or truncated" }
+    }
+    set path [file join $dir $kind.gds]
+    krab::test::write_file $path $bytes
+    return $path
 }
 
 # Lines of a file

@@ -9,8 +9,6 @@ namespace eval krab::test::guard_ring {
     variable cases [file join $tmp cases]
     variable kit $krab::test::kit
     variable saved_build ""
-    variable python_exe python3
-    if {[info exists ::env(PYTHON_EXE)] && $::env(PYTHON_EXE) ne ""} { set python_exe $::env(PYTHON_EXE) }
 
     # Each kit's names in the check's messages
     variable names [dict create \
@@ -27,18 +25,10 @@ source [file join $krab::test::guard_ring::root prims guardring.tcl]
 set krab::test::guard_ring::saved_build $krab::build
 set krab::build [file join $krab::test::guard_ring::tmp build]
 
-# Run a Python script
-# Returns {exit output}, with stderr in the output. Only a run of Python that exits counts, so a
-# missing Python raises an error.
-proc krab::test::guard_ring::python {arguments} {
-    variable python_exe
-    return [krab::test::exit_output [list $python_exe {*}$arguments]]
-}
-
 # Run the check
 proc krab::test::guard_ring::check {arguments} {
     variable script
-    lassign [python [list $script {*}$arguments]] code output
+    lassign [krab::test::python [list $script {*}$arguments]] code output
     switch [llength $arguments] {
         1 { set shown [list [lindex $arguments 0] "(no file)"] }
         2 { set shown [list [lindex $arguments 0] [file tail [lindex $arguments 1]]] }
@@ -64,13 +54,6 @@ proc krab::test::guard_ring::case_gds {name} {
     return [file join $cases $name.gds]
 }
 
-# Write a file
-proc krab::test::guard_ring::write {path bytes} {
-    set f [open $path wb]
-    puts -nonewline $f $bytes
-    close $f
-}
-
 # Wrong kit name
 krab::test::once guard_ring_nokit_fails {
     krab::test::guard_ring::expect [list nokit [file join $krab::test::guard_ring::tmp none.gds]] 2 \
@@ -80,10 +63,8 @@ krab::test::once guard_ring_nokit_fails {
 # Drawn cases
 krab::test::case guard_ring_cases_drawn {
     file mkdir $krab::test::guard_ring::cases
-    lassign [krab::test::guard_ring::python [list $krab::test::guard_ring::draw_cases \
-        $krab::test::guard_ring::kit $krab::test::guard_ring::cases]] code output
-    puts "  $output"
-    krab::test::check {$code == 0} "draw_cases.py exited $code: $output"
+    krab::test::python_ok draw_cases.py [list $krab::test::guard_ring::draw_cases \
+        $krab::test::guard_ring::kit $krab::test::guard_ring::cases]
 }
 
 # Each drawn case alone
@@ -156,32 +137,16 @@ krab::test::case guard_ring_missing_gds_fails {
     krab::test::guard_ring::expect [list $krab::test::guard_ring::kit [krab::test::guard_ring::case_gds good] \
         [file join $krab::test::guard_ring::tmp missing.gds]] 2 {{*missing.gds does not exist*}}
 }
-krab::test::case guard_ring_empty_gds_fails {
-    set path [file join $krab::test::guard_ring::tmp empty.gds]
-    krab::test::guard_ring::write $path ""
-    krab::test::guard_ring::expect [list $krab::test::guard_ring::kit $path] 2 {{*empty.gds cannot be read*}}
-}
-krab::test::case guard_ring_garbled_gds_fails {
-    set path [file join $krab::test::guard_ring::tmp garbled.gds]
-    krab::test::guard_ring::write $path "not a GDS stream\n"
-    krab::test::guard_ring::expect [list $krab::test::guard_ring::kit $path] 2 {{*garbled.gds cannot be read*}}
-}
-krab::test::case guard_ring_truncated_gds_fails {
-    set path [file join $krab::test::guard_ring::tmp truncated.gds]
-    krab::test::guard_ring::write $path [string range [krab::test::read_file [krab::test::guard_ring::case_gds good]] 0 299]
-    krab::test::guard_ring::expect [list $krab::test::guard_ring::kit $path] 2 {{*truncated.gds cannot be read*}}
+foreach kind {empty garbled truncated} {
+    krab::test::case guard_ring_${kind}_gds_fails [string map [list KIND $kind] {
+        set path [krab::test::bad_gds KIND $krab::test::guard_ring::tmp [krab::test::guard_ring::case_gds good]]
+        krab::test::guard_ring::expect [list $krab::test::guard_ring::kit $path] 2 {{*KIND.gds cannot be read*}}
+    }]
 }
 
 # Layer properties missing, and without the region's layer
-proc krab::test::guard_ring::with_pdk_root {pdk_root body} {
-    set saved $::env(PDK_ROOT)
-    set ::env(PDK_ROOT) $pdk_root
-    set result [catch {uplevel 1 $body} message]
-    set ::env(PDK_ROOT) $saved
-    if {$result} { error $message }
-}
 krab::test::case guard_ring_missing_layer_properties_fails {
-    krab::test::guard_ring::with_pdk_root [file join $krab::test::guard_ring::tmp no_kits] {
+    krab::test::with_env PDK_ROOT [file join $krab::test::guard_ring::tmp no_kits] {
         krab::test::guard_ring::expect [list $krab::test::guard_ring::kit [krab::test::guard_ring::case_gds good]] 2 \
             {{*the kit's layer properties * do not exist*}}
     }
@@ -194,9 +159,9 @@ krab::test::case guard_ring_missing_layer_fails {
     file mkdir [file dirname $copy]
     set text [krab::test::read_file [file join $::env(PDK_ROOT) $lyp]]
     krab::test::check {[string first "<name>$region</name>" $text] >= 0} "no layer $region in the kit's $lyp"
-    krab::test::guard_ring::write $copy [string map [list "<name>$region</name>" "<name>removed</name>"] $text]
+    krab::test::write_file $copy [string map [list "<name>$region</name>" "<name>removed</name>"] $text]
     set name [lindex [split $region] 0]
-    krab::test::guard_ring::with_pdk_root [file join $krab::test::guard_ring::tmp kits_without_region] {
+    krab::test::with_env PDK_ROOT [file join $krab::test::guard_ring::tmp kits_without_region] {
         krab::test::guard_ring::expect [list $krab::test::guard_ring::kit [krab::test::guard_ring::case_gds good]] 2 \
             [list "*the kit's layer properties * have no layer $name*"]
     }
@@ -214,9 +179,7 @@ proc krab::test::guard_ring::magic_ring {net want patterns} {
     set ring [file join $tmp $cell.gds]
     gds write $ring
     set path [file join $tmp ${cell}_devices.gds]
-    lassign [python [list $draw_cases place $kit $ring $path]] code output
-    puts "  $output"
-    krab::test::check {$code == 0} "draw_cases.py place exited $code: $output"
+    krab::test::python_ok "draw_cases.py place" [list $draw_cases place $kit $ring $path]
     expect [list $kit $path] $want $patterns
 }
 krab::test::case guard_ring_magic_ring_vss {

@@ -8,8 +8,6 @@ namespace eval krab::test::ring_contacts {
     variable tmp [krab::test::scratch ring_contacts]
     variable kit $krab::test::kit
     variable saved_build ""
-    variable python_exe python3
-    if {[info exists ::env(PYTHON_EXE)] && $::env(PYTHON_EXE) ne ""} { set python_exe $::env(PYTHON_EXE) }
     variable sweep_gds [file join $tmp sweep.gds]
     variable sweep_cells {}
 }
@@ -21,18 +19,10 @@ foreach g {guardring mirror} {
 set krab::test::ring_contacts::saved_build $krab::build
 set krab::build [file join $krab::test::ring_contacts::tmp build]
 
-# Run a Python script
-# Returns {exit output}, with stderr in the output. Only a run of Python that exits counts, so a
-# missing Python raises an error.
-proc krab::test::ring_contacts::python {arguments} {
-    variable python_exe
-    return [krab::test::exit_output [list $python_exe {*}$arguments]]
-}
-
 # Run the check
 proc krab::test::ring_contacts::check {arguments} {
     variable script
-    lassign [python [list $script {*}$arguments]] code output
+    lassign [krab::test::python [list $script {*}$arguments]] code output
     set shown [lrange $arguments 0 1]
     if {[llength $arguments] > 2} { lappend shown "([expr {[llength $arguments] - 2}] cells)" }
     puts "  ring_contacts.py [join $shown]: exit $code, [lindex [split $output \n] end]"
@@ -51,13 +41,6 @@ proc krab::test::ring_contacts::expect {arguments want patterns} {
     return $output
 }
 
-# Write a file
-proc krab::test::ring_contacts::write {path bytes} {
-    set f [open $path wb]
-    puts -nonewline $f $bytes
-    close $f
-}
-
 # Wrong kit name
 krab::test::once ring_contacts_nokit_fails {
     krab::test::ring_contacts::expect [list nokit [file join $krab::test::ring_contacts::tmp none.gds]] 2 \
@@ -67,10 +50,8 @@ krab::test::once ring_contacts_nokit_fails {
 # Drawn cases
 set krab::test::ring_contacts::cases_gds [file join $krab::test::ring_contacts::tmp cases.gds]
 krab::test::case ring_contacts_cases_drawn {
-    lassign [krab::test::ring_contacts::python [list $krab::test::ring_contacts::draw_cases \
-        $krab::test::ring_contacts::kit $krab::test::ring_contacts::cases_gds]] code output
-    puts "  $output"
-    krab::test::check {$code == 0} "draw_cases.py exited $code: $output"
+    krab::test::python_ok draw_cases.py [list $krab::test::ring_contacts::draw_cases \
+        $krab::test::ring_contacts::kit $krab::test::ring_contacts::cases_gds]
 }
 
 # Each drawn case alone
@@ -122,27 +103,21 @@ krab::test::case ring_contacts_missing_gds_fails {
     krab::test::ring_contacts::expect [list $krab::test::ring_contacts::kit [file join $krab::test::ring_contacts::tmp missing.gds]] 2 \
         {{*missing.gds does not exist*}}
 }
-krab::test::case ring_contacts_garbled_gds_fails {
-    set path [file join $krab::test::ring_contacts::tmp garbled.gds]
-    krab::test::ring_contacts::write $path "not a GDS stream\n"
-    krab::test::ring_contacts::expect [list $krab::test::ring_contacts::kit $path] 2 {{*garbled.gds cannot be read*}}
-}
-krab::test::case ring_contacts_truncated_gds_fails {
-    set path [file join $krab::test::ring_contacts::tmp truncated.gds]
-    krab::test::ring_contacts::write $path [string range [krab::test::read_file $krab::test::ring_contacts::cases_gds] 0 299]
-    krab::test::ring_contacts::expect [list $krab::test::ring_contacts::kit $path] 2 {{*truncated.gds cannot be read*}}
+foreach kind {garbled truncated} {
+    krab::test::case ring_contacts_${kind}_gds_fails [string map [list KIND $kind] {
+        set path [krab::test::bad_gds KIND $krab::test::ring_contacts::tmp $krab::test::ring_contacts::cases_gds]
+        krab::test::ring_contacts::expect [list $krab::test::ring_contacts::kit $path] 2 {{*KIND.gds cannot be read*}}
+    }]
 }
 krab::test::case ring_contacts_missing_cell_fails {
     krab::test::ring_contacts::expect [list $krab::test::ring_contacts::kit $krab::test::ring_contacts::cases_gds good no_such_cell] 2 \
         {{*has no cell no_such_cell*}}
 }
 krab::test::case ring_contacts_missing_layer_properties_fails {
-    set saved $::env(PDK_ROOT)
-    set ::env(PDK_ROOT) [file join $krab::test::ring_contacts::tmp no_kits]
-    set result [catch {krab::test::ring_contacts::expect [list $krab::test::ring_contacts::kit $krab::test::ring_contacts::cases_gds] 2 \
-        {{*the kit's layer properties * do not exist*}}} message]
-    set ::env(PDK_ROOT) $saved
-    if {$result} { error $message }
+    krab::test::with_env PDK_ROOT [file join $krab::test::ring_contacts::tmp no_kits] {
+        krab::test::ring_contacts::expect [list $krab::test::ring_contacts::kit $krab::test::ring_contacts::cases_gds] 2 \
+            {{*the kit's layer properties * do not exist*}}
+    }
 }
 
 # Sweep of ring widths
@@ -232,9 +207,7 @@ proc krab::test::ring_contacts::side_cut {step} {
 
     # Remove the left side's cuts, the corners kept
     set cut [file join $tmp cut_$step.gds]
-    lassign [python [list $draw_cases cut $kit $sweep_gds $cell left [krab::fmt [expr {$k * 0.005}]] $cut]] code output
-    puts "  $output"
-    krab::test::check {$code == 0} "draw_cases.py cut exited $code: $output"
+    krab::test::python_ok "draw_cases.py cut" [list $draw_cases cut $kit $sweep_gds $cell left [krab::fmt [expr {$k * 0.005}]] $cut]
     expect [list $kit $cut $cell] 1 [list "*$cell: side left: *"]
 }
 foreach step {0 1} {
