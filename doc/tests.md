@@ -1,8 +1,8 @@
 # The project's own tests
 
 The own tests check the layout generators, the ring contact check, the guard-ring check, the xschem writer and
-netlister, the ratio benches of both galleries, the budget measurement and the random draw's
-sampler and report reader. The runner tests/run.tcl loads the test files in one Magic process,
+netlister, the ratio benches of both galleries, the budget measurement, the random draw's
+sampler and report reader, and the procedures that the test files share. The runner tests/run.tcl loads the test files in one Magic process,
 because the generators draw with Magic's commands. Magic holds one tech per process, so `make tests`
 runs the runner once per kit, SKY130 first, then SG13G2, each in a Magic started with that kit's
 magicrc. The SKY130 run takes every test file. The SG13G2 run takes tests/test_prims.tcl,
@@ -67,6 +67,7 @@ its summary line.
 | tests/test_pair_bench_sg13g2.tcl | the same for the SG13G2 pair bench prims/bench/tb_pair_ratio_sg13g2.sch, on the stand-ins of tests/cases/pair_bench_sg13g2_fixture.spice, with the dead pairs and D1 either side of 1 nA of the SKY130 pair bench's tests, and the tight solver option placed as in the mirror bench. On the diode stand-in of tests/cases/pair_bench_sg13g2_diode_fixture.spice the 1:8 pair's gm/Id is within 0.1 % of its exact value, which the bench at ngspice's default tolerances misses by 0.24 %. | xschem, ngspice |
 | tests/test_multiplier.tcl | that no netlist the project generates carries m= or mult= on an X instance of one of its own subcircuits (see below), and the check itself on the small netlists of tests/cases/multiplier/ | both galleries built first (`make galleries`), `PDK_ROOT` |
 | tests/test_runner.tcl | that a case's global variables do not move the runner's own paths | nothing |
+| tests/test_lib.tcl | the shared procedures of tests/lib.tcl that have a branch of their own (see "Writing a case"): each kind of port mismatch that krab::test::ports_agree reports, the .mag port reader in lambda and half lambda and on a port without its label, a zero scale and a missing file, a generator call made once and a failed one kept, a failing call that writes a file and a call that does not fail, each kind of unreadable GDS and a kind that is none, Python from PYTHON_EXE or python3 and a script that exits 2, an environment variable put back after a failed body, and a Magic run whose script raises | Magic for lib_mag_ports, python3, magic and the SKY130 tech for lib_magic_run |
 | tests/test_crossings_table.tcl | signoff/crossings/table.py on the tiny configuration and run of tests/cases/crossings/, laid out in a scratch folder: the two tables from good input, and a failure with its message for each input the script refuses (a missing, wrong or garbled values.csv, report.json or configuration, a value that is not a finite number, a value with no row or no corner, a value at a corner that the configuration does not name, a missing or extra row, no verdict on a gated row, no corner of its own, a corner or row with no name, a corner with no temp, a corner or row twice, an include loop, a file included twice) | python3 |
 | tests/test_wiring_corners.tcl | signoff/crossings/wiring_corners.py on the small fixture run of tests/cases/wiring/, laid out in a scratch folder: one cell, a stand-in for nfet_pair_1_8 of two nfets on wires, whose GDS Magic writes from flat.mag, signoff's extraction script of tests/fixtures/wiring/, and stand-in decks at the six corners that the script reruns. The tables from good input, with a row past its limit shown as fail, the nominal figures just either side of the tolerance below and above 1 %, the nominal elements just either side of 1e-4 of a value, the largest difference in both orders, and a failure with its message for each input the script refuses (a missing configuration, include, values.csv, start-up file, extraction script, netlist, deck or value, a missing corner or source cell, a garbled configuration, values.csv, extraction script, nominal netlist or deck, a corner with no name or the wrong res, a value that is not a finite number or from the schematic or given twice, a port with no label, an untied substrate on one side only, a deck without the cell, a figure printed twice or not as a number, and wire resistance out of order) | python3, Magic, ngspice, the SKY130 kit's tech |
 | tests/test_draw.tcl | prims/draw/draw.py without Magic or signoff. The sampler: the same seed gives the same sets, and a longer draw starts with a shorter one's; over 2000 sets every option is present, within its range and on its grid (0.01 um for -w and -l, 0.005 um for -ring), an interdigitated set has -rows 1, and each end of each count and each choice is drawn; over 30000 draws of -w and -l for each role and of -ring each end of the range is drawn. This holds for both profiles, table and small, and the table profile is the default. The ranges are the option tables', the small profile's and the adapter's, read by the test itself. Bad arguments, an unknown profile among them, fail. The report reader on tests/cases/draw/report.json: a clean cell, a DRC failure, an LVS failure, both, a signoff error item, and a check that signoff could not run in a report of one cell give their outcomes; a cell with no drc or no lvs item, a cell whose name is the start of another's, a missing or garbled file, no lvs check, a check that signoff could not run in a report of several cells, an unknown status and a DRC item without a count each fail with a message. The outcome line of a Magic run is counted as drawn, as refused when it names an option or the row length, or as an error, and a garbled line fails. | python3, tclsh |
@@ -79,7 +80,8 @@ or read the kit's layers. Under tclsh, tests/test_prims.tcl fails its case prims
 every case that draws, tests/test_bus.tcl the two cases that draw, tests/test_resarray.tcl the
 eight cases that draw or extract, tests/test_npnarray.tcl every case that draws,
 tests/test_guard_ring.tcl the two cases that draw with Magic, and tests/test_ring_contacts.tcl
-fails ring_contacts_sweep_built and the cases that read its GDS. A
+fails ring_contacts_sweep_built and the cases that read its GDS. Of the plain Tcl files,
+tests/test_lib.tcl fails lib_mag_ports under tclsh, because a .mag's unit is Magic's lambda. A
 missing tool fails the cases that need it, and no case is skipped. Fixed inputs (.mag files, stand-in decks, the
 budget's decks) are in tests/cases/, and files taken from elsewhere (signoff's extraction script) in
 tests/fixtures/.
@@ -254,8 +256,24 @@ tests` at commit 580aa69).
 | `krab::test::name NAME` | NAME in this run: as it is in the SKY130 run, with `_KIT` added in another kit's |
 | `krab::test::check COND MESSAGE` | fails the case with MESSAGE unless the expression COND is true |
 | `krab::test::expect_error SCRIPT PATTERN` | fails unless SCRIPT raises an error matching the glob PATTERN, and returns the message |
+| `krab::test::has_lines OUTPUT LINES` | fails unless OUTPUT holds each of LINES as a whole line |
+| `krab::test::exit_output COMMAND` | runs COMMAND and returns its exit status and its output with stderr, and raises an error when the program does not run |
+| `krab::test::edit_inputs DIR PLACES EDITS` | edits the files of a working folder, each by a string map, an appended text, a new text or a deletion |
 | `krab::test::read_file PATH` | returns the file's bytes |
+| `krab::test::write_file PATH BYTES` | writes BYTES to the file |
+| `krab::test::lines PATH` | returns the file's lines, and fails naming a file that is not there |
+| `krab::test::listing DIR` | returns every file below DIR, sorted |
 | `krab::test::scratch NAME` | returns a new, empty folder under TMPDIR (or /tmp), one per test file and process |
+| `krab::test::need CALLS RESULTS CELL` | makes a case cell once from the file's dict CALLS of generator calls, keeps the outcome in the dict RESULTS and returns the generator's dict. A failed call is not made again, and every case that needs the cell fails with its message. |
+| `krab::test::fails_clean DIR SCRIPT PATTERN` | fails unless SCRIPT raises an error matching PATTERN and leaves the files below DIR as they were, and returns the message |
+| `krab::test::mag_unit PATH LINES` | returns the um per unit of a .mag from its magscale line, and fails on a scale line it can't read |
+| `krab::test::mag_ports PATH` | returns the port labels of a .mag in port order, each as name, layer and rectangle in um |
+| `krab::test::ports_agree CELL RESULT WANT SYM MAG` | fails unless the ports of the generator's dict RESULT are WANT in order, the .sym's pins SYM and the .mag's port labels MAG (from `krab::test::mag_ports`) have the same names, and each port's layer and rectangle agree within 1e-6 um |
+| `krab::test::magic_run KIT PATH SCRIPT WHAT` | writes SCRIPT to PATH and runs it in a Magic of its own with the kit's tech, fails naming WHAT unless the whole script ran, and returns the output |
+| `krab::test::python ARGUMENTS` | runs Python (`$PYTHON_EXE`, or python3 when it is not set) as `krab::test::exit_output` runs a command |
+| `krab::test::python_ok NAME ARGUMENTS` | runs Python, prints its output and fails naming NAME unless it exits 0 |
+| `krab::test::bad_gds KIND DIR GOOD` | writes DIR/KIND.gds, a GDS file a check can't read: empty, garbled (text) or truncated (the first 300 bytes of the file GOOD), and returns its path |
+| `krab::test::with_env NAME VALUE BODY` | runs BODY with the environment variable NAME set to VALUE and puts it back after, also after an error |
 | `krab::test::bench::netlist TB CELLS TMP` | netlists prims/bench/TB.sch with `prims/netlist.sh --bench` against device-less symbols of CELLS (a dict of cell and ports) in TMP, and returns the deck without its title line and the cells' .subckt copies |
 | `krab::test::bench::run DIR TITLE PARAMS FIXTURE BODY` | writes DIR/deck.spice (TITLE, `.param vdd=1.8` and PARAMS, `.include FIXTURE` unless FIXTURE is "", BODY), runs ngspice on it and returns a dict of every printed `name = number` |
 
