@@ -89,7 +89,7 @@ proc krab::npnarray {kit cell args} {
     }
 
     # Substrate ring on VSS
-    # It is the only substrate tap of the devices, outside every well of the array.
+    # It is the substrate tap around the array, outside every well of the array.
     set outer [list 0 0 [dict get $plan width] [dict get $plan height]]
     krab::ring p $outer $ring
 
@@ -99,6 +99,9 @@ proc krab::npnarray {kit cell args} {
     set label_rect [list $ring [expr {$label_y - 0.1}] [expr {$ring + 1.0}] [expr {$label_y + 0.1}]]
     krab::label VSS $L1 {*}$label_rect
     dict set ports VSS [list layer $L1 rect $label_rect]
+
+    # Tie the units' own rings to the ring
+    krab::kit::call npn_ties $npn [dict get $plan units] $outer $ring
 
     # Write the cell
     set order {C1 B1 E1 C2 B2 E2 VSS}

@@ -190,11 +190,12 @@ namespace eval ::krab::kit::sg13g2 {
     # and 0.2 um inside that edge, has no contacts and ties the substrate only through the
     # p-well. Units overlap by space, so that the rings of neighbours fall on one another and
     # every unit stands in a hole of p+ tap, where the kit's LVS deck finds an npn. pins are the
-    # collector's metal1 bar, the base's metal1 bar and the emitter's metal2 pad.
+    # collector's metal1 bar, the base's metal1 bar and the emitter's metal2 pad. ring is the
+    # outer edge of the p+ ring's Activ, ring_w its width.
     variable npn {
         npn13G2 {
             gds sg13g2_pr/gds/sg13g2_pr.gds cell npn13G2 model npn13G2
-            bbox {-3.35 -3.33 3.35 3.78} space -0.9
+            bbox {-3.35 -3.33 3.35 3.78} space -0.9 ring {-3.15 -3.13 3.15 3.58} ring_w 0.5
             pins {c {-0.915 1.01 0.925 1.25} b {-0.965 -1.26 0.975 -1.02} e {-0.745 -0.78 0.745 0.77}}
         }
     }
@@ -257,6 +258,59 @@ proc krab::kit::sg13g2::npn_draw {role magdir} {
 # Wells between the units
 # Each npn13G2 brings its own collector, so there are none to draw.
 proc krab::kit::sg13g2::npn_wells {q1_box q2_box gaps} {}
+
+# Contacts on the units' shared rings
+# Each lane where the rings of neighbours coincide gets a contact stripe on its centre line and
+# metal1 over it out to the centre line of the outer ring, so that every unit's own ring is a
+# substrate tie on VSS. Uncontacted, the inner collectors of an 11 x 11 array lie over 20 um
+# (LU.b) from a tie. Every other lane would keep them within 3.8 um, but every lane is
+# contacted, so that each unit has the same tie on all four sides as its neighbours.
+proc krab::kit::sg13g2::npn_ties {role units outer ring_width} {
+    variable npn
+    set unit [dict get $npn $role]
+    lassign [dict get $unit ring] rx1 ry1 rx2 ry2
+    set half [expr {[dict get $unit ring_w] / 2.0}]
+
+    # Find the lanes and the rings' outer edge
+    set lanes_x [dict create]
+    set lanes_y [dict create]
+    set columns [dict create]
+    set rows [dict create]
+    set edge ""
+    foreach u $units {
+        lassign $u name kind r c x y
+        dict set columns $c 1
+        dict set rows $r 1
+        foreach lane [list [expr {$x + $rx1 + $half}] [expr {$x + $rx2 - $half}]] { dict set lanes_x [krab::fmt $lane] 1 }
+        foreach lane [list [expr {$y + $ry1 + $half}] [expr {$y + $ry2 - $half}]] { dict set lanes_y [krab::fmt $lane] 1 }
+        set box [list [expr {$x + $rx1}] [expr {$y + $ry1}] [expr {$x + $rx2}] [expr {$y + $ry2}]]
+        if {$edge eq ""} { set edge $box }
+        set edge [list [expr {min([lindex $edge 0], [lindex $box 0])}] [expr {min([lindex $edge 1], [lindex $box 1])}] \
+                       [expr {max([lindex $edge 2], [lindex $box 2])}] [expr {max([lindex $edge 3], [lindex $box 3])}]]
+    }
+
+    # Check that neighbours share their rings
+    if {[dict size $lanes_x] != [dict size $columns] + 1 || [dict size $lanes_y] != [dict size $rows] + 1} {
+        error "npn_ties: the units' rings do not coincide, so there are no shared lanes to contact"
+    }
+
+    # Contact each lane and join it to the outer ring
+    # The contact stripe keeps 0.07 um of tap at the lane's ends (Cnt.c) and metal1 covers it by
+    # 0.05 um (M1.c1).
+    lassign $edge ex1 ey1 ex2 ey2
+    lassign $outer ox1 oy1 ox2 oy2
+    set ring_half [expr {$ring_width / 2.0}]
+    set contact_half 0.08
+    set metal_half 0.13
+    foreach x [lsort -real [dict keys $lanes_x]] {
+        krab::paint psc [expr {$x - $contact_half}] [expr {$ey1 + 0.07}] [expr {$x + $contact_half}] [expr {$ey2 - 0.07}]
+        krab::paint metal1 [expr {$x - $metal_half}] [expr {$oy1 + $ring_half}] [expr {$x + $metal_half}] [expr {$oy2 - $ring_half}]
+    }
+    foreach y [lsort -real [dict keys $lanes_y]] {
+        krab::paint psc [expr {$ex1 + 0.07}] [expr {$y - $contact_half}] [expr {$ex2 - 0.07}] [expr {$y + $contact_half}]
+        krab::paint metal1 [expr {$ox1 + $ring_half}] [expr {$y - $metal_half}] [expr {$ox2 - $ring_half}] [expr {$y + $metal_half}]
+    }
+}
 
 # xschem instance of one NPN unit
 proc krab::kit::sg13g2::npn_symbol {role} {

@@ -299,6 +299,10 @@ proc krab::kit::sky130::npn_wells {q1_box q2_box gaps} {
     Erase nwell [krab::grow $q2_box [expr {$hole - $inset}]]
 }
 
+# Contacts on the units' rings
+# The units sit in deep n-well with contacted taps of their own, so there are none to draw.
+proc krab::kit::sky130::npn_ties {role units outer ring_width} {}
+
 # Erase a layer in a rectangle
 proc krab::kit::sky130::Erase {layer rect} {
     lassign $rect x1 y1 x2 y2
