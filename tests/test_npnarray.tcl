@@ -8,6 +8,10 @@ namespace eval krab::test::npnarray {
     variable grid 0.005
     variable ports {C1 B1 E1 C2 B2 E2 VSS}
     variable saved_build ""
+    variable measure [file join $root tests cases npnarray tie_distance.py]
+    variable draw_cases [file join $root tests cases npnarray draw_tie_cases.py]
+    variable python_exe python3
+    if {[info exists ::env(PYTHON_EXE)] && $::env(PYTHON_EXE) ne ""} { set python_exe $::env(PYTHON_EXE) }
 }
 
 # Load the generator
@@ -438,6 +442,101 @@ krab::test::once npnarray_dnwell_check_cases {
     krab::test::expect_error {krab::test::npnarray::dnwell_check {{20 0 40 10} {16.295 0 30 10}} $q2 6.3} "*6.295 um*"
     krab::test::expect_error {krab::test::npnarray::dnwell_check {{16.3 0 30 10} {40 0 50 10}} $q2 6.3} "*2 pieces*"
     krab::test::expect_error {krab::test::npnarray::dnwell_check {} $q2 6.3} "no deep n-well*"
+}
+
+# Measure the distance from N+ Activ to contacted ties
+# Returns {exit output} of tie_distance.py on a GDS with a limit in um.
+proc krab::test::npnarray::tie_distance {gds limit} {
+    variable measure
+    variable python_exe
+    lassign [krab::test::exit_output [list $python_exe $measure $gds $limit]] code output
+    puts "  tie_distance.py [file tail $gds] $limit: exit $code, [lindex [split $output \n] end]"
+    return [list $code $output]
+}
+
+# Expect an exit code and output that matches every pattern
+proc krab::test::npnarray::expect_ties {gds limit want patterns} {
+    lassign [tie_distance $gds $limit] code output
+    krab::test::check {$code == $want} "tie_distance.py exited $code, not $want: [string range $output 0 900]"
+    foreach pattern $patterns {
+        krab::test::check {[string match $pattern $output]} "no '$pattern' in: [string range $output 0 900]"
+    }
+    return $output
+}
+
+# Worst distance in the measure's output
+proc krab::test::npnarray::worst {output} {
+    if {![regexp {worst (\d+\.\d+) um} $output -> distance]} { error "no worst distance in: $output" }
+    return $distance
+}
+
+# Build an 11 x 11 array and write its GDS
+proc krab::test::npnarray::array_gds {cell} {
+    variable tmp
+    build $cell -rows 11 -cols 11 -active 100
+    load $cell
+    set path [file join $tmp $cell.gds]
+    gds write $path
+    return $path
+}
+
+# Every collector within LU.b's 20 um of a contacted tie
+# The measure must pass at the worst distance it finds and fail one grid step under it.
+krab::test::case_on sg13g2 npnarray_ties_within_latchup {
+    set gds [krab::test::npnarray::array_gds npn_ties_11x11]
+    set output [krab::test::npnarray::expect_ties $gds 20 0 {{*: 121 N+ Activ part(s) outside NWell*} {*pass npn_ties_11x11*}}]
+    set worst [krab::test::npnarray::worst $output]
+    puts "  npnarray ties: 11 x 11, worst collector [krab::fmt $worst] um from a contacted tie"
+    krab::test::npnarray::expect_ties $gds $worst 0 {{*pass npn_ties_11x11*}}
+    krab::test::npnarray::expect_ties $gds [krab::fmt [expr {$worst - 0.005}]] 1 {{*FAIL npn_ties_11x11: * part(s) farther than*}}
+}
+
+# The units' own rings uncontacted
+# Without the lane contacts the inner 5 x 5 collectors lie over 20 um from the outer ring's cuts.
+krab::test::case_on sg13g2 npnarray_ties_uncontacted_fail {
+    rename krab::kit::sg13g2::npn_ties krab::kit::sg13g2::npn_ties_saved
+    proc krab::kit::sg13g2::npn_ties {args} {}
+    set rc [catch {krab::test::npnarray::array_gds npn_ties_none} gds options]
+    rename krab::kit::sg13g2::npn_ties ""
+    rename krab::kit::sg13g2::npn_ties_saved krab::kit::sg13g2::npn_ties
+    if {$rc} { return -options $options $gds }
+    krab::test::npnarray::expect_ties $gds 20 1 {{*FAIL npn_ties_none: 25 of 121 part(s) farther than 20 um*}}
+}
+
+# The measure on fixed cases
+# draw_tie_cases.py draws them in the kit's layers. Each limit case passes at 20 um and its
+# _past case, one grid step farther, fails. The worst of two parts and the nearest of two ties
+# are taken in both orders.
+krab::test::case_on sg13g2 npnarray_tie_distance_cases {
+    set folder [file join $krab::test::npnarray::tmp tie_cases]
+    lassign [krab::test::exit_output [list $krab::test::npnarray::python_exe $krab::test::npnarray::draw_cases $folder]] code output
+    puts "  $output"
+    krab::test::check {$code == 0} "draw_tie_cases.py exited $code: $output"
+    foreach {name limit want patterns} {
+        at_limit       20 0 {{*worst 20.000 um*} {*pass at_limit*}}
+        past_limit     20 1 {{*worst 20.005 um*} {*FAIL past_limit: 1 of 1 part(s)*}}
+        off_axis       20 0 {{*worst 20.000 um, from (12.160, 16.160)*} {*pass off_axis*}}
+        off_axis_past  20 1 {{*worst 20.003 um*} {*FAIL off_axis_past*}}
+        far_left       12 1 {{*FAIL part (-15.000, 0.000)-(-14.000, 0.160)*} {*worst 15.000 um*} {*1 of 2 part(s)*}}
+        far_right      12 1 {{*FAIL part (14.160, 0.000)-(15.160, 0.160)*} {*worst 15.000 um*} {*1 of 2 part(s)*}}
+        near_tie_left  20 0 {{*worst 5.160 um*}}
+        near_tie_right 20 0 {{*worst 5.160 um*}}
+        no_cont        20 1 {{*0 contacted tie cut(s)*} {*FAIL no_cont: no contacted p+ tie*}}
+        no_metal1      20 1 {{*0 contacted tie cut(s)*} {*FAIL no_metal1: no contacted p+ tie*}}
+        tie_in_nwell   20 1 {{*0 contacted tie cut(s)*} {*FAIL tie_in_nwell: no contacted p+ tie*}}
+        no_nplus       20 2 {{*no_nplus has no N+ Activ outside NWell*}}
+    } {
+        krab::test::npnarray::expect_ties [file join $folder $name.gds] $limit $want $patterns
+    }
+}
+
+# The measure on a missing and a garbled GDS
+krab::test::case_on sg13g2 npnarray_tie_distance_bad_gds {
+    set missing [file join $krab::test::npnarray::tmp missing.gds]
+    krab::test::npnarray::expect_ties $missing 20 2 {{*missing.gds does not exist*}}
+    set garbled [file join $krab::test::npnarray::tmp garbled.gds]
+    set f [open $garbled w]; puts $f "not a GDS"; close $f
+    krab::test::npnarray::expect_ties $garbled 20 2 {{*garbled.gds cannot be read*}}
 }
 
 # Restore the build folder

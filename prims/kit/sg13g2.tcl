@@ -263,7 +263,7 @@ proc krab::kit::sg13g2::npn_wells {q1_box q2_box gaps} {}
 # Each lane where the rings of neighbours coincide gets a contact stripe on its centre line and
 # metal1 over it out to the centre line of the outer ring, so that every unit's own ring is a
 # substrate tie on VSS. Uncontacted, the inner collectors of an 11 x 11 array lie over 20 um
-# (LU.b) from a tie. Every other lane would keep them within 3.8 um, but every lane is
+# (LU.b) from a tie. Every other lane would keep them within 3.75 um, but every lane is
 # contacted, so that each unit has the same tie on all four sides as its neighbours.
 proc krab::kit::sg13g2::npn_ties {role units outer ring_width} {
     variable npn
