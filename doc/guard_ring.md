@@ -33,7 +33,9 @@ On SKY130 the kit's npn_05v5 cell holds closed n+ collector and p+ base rings wi
 metal1 inside its deep n-well. The deep n-well is region, so these rings never close around it. On
 SG13G2 the kit's npn13G2 cells draw a p+ Activ ring of their own from 0.2 um to 0.7 um outside TRANS,
 without contacts. The check drops every tap within 0.7 um of TRANS, so that ring does not count
-either, even where you add contacts and metal1 to it.
+either, even where you add contacts and metal1 to it. krab::npnarray does add them, so that the
+units' rings are substrate ties ("Layout primitives: user guide", section "Substrate ties on
+SG13G2"), and the outer ring must still close around the array on its own.
 
 ## Running it
 

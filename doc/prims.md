@@ -371,8 +371,9 @@ metal no resistance, so the branches hold their ratios to the model's rounding.
 rows × cols equal NPN units of the kit. Q2 is the centre unit alone. Q1 is the other
 N = rows × cols − 1 units in parallel, so a 3 × 3 array gives N = 8 and an 11 × 11 array N = 120.
 Of Q1 only the first `-active` units are wired. The others are dummies whose collector, base and
-emitter are all on C1. A closed p+ substrate ring on VSS surrounds the array and is the only
-substrate tap of the units.
+emitter are all on C1. A closed p+ substrate ring on VSS surrounds the array. On SKY130 it is the
+only substrate tap of the units. On SG13G2 the units' own p+ rings are contacted and joined to it
+on metal1 as well (see "Substrate ties on SG13G2" below).
 
 | option | meaning | range | default |
 |---|---|---|---|
@@ -444,6 +445,50 @@ GDS passes both kits' DRC in the gallery.
 The ring keeps `margin` from the units. No n-well or deep n-well reaches it, so it is p+
 substrate tap outside every well, with contacts and metal1 along its whole length, and VSS is
 labelled on its metal1 near the top left corner.
+
+### Substrate ties on SG13G2
+
+Each npn13G2 cell has a p+ ring of its own, 0.5 um wide and 0.2 um inside its edge, but the kit
+draws it without contacts or metal. At the pitch of 5.80 × 6.21 um the rings of neighbours fall on
+one another, so the array holds a grid of shared p+ lanes, one between each pair of columns and
+rows and one along each outer edge. An uncontacted p+ ring is no substrate tie. Without more, the
+only tie of an 11 × 11 array is the outer ring, and the collectors of its inner 5 × 5 units lie
+more than 20 um from it, past the latch-up distance LU.b. The kit's DRC deck does not flag them,
+because it counts any p+ Activ outside NWell as a tie, with contacts or without.
+
+So the generator contacts every lane. A contact stripe 0.16 um wide runs along the lane's centre
+line and stops 0.07 um inside the lane's ends, and metal1 0.26 um wide covers it and runs on to
+the centre line of the outer ring, where it joins the ring's metal1. Every unit's own ring is then
+a substrate tie on VSS on all four sides. The lanes lie at least 1.49 um from the units' own metal1
+bars and 0.6 um from the metal1 that joins a pin to its via1, and metal1 does not meet the metal2
+tracks or the metal3 columns. Contacts on every other lane would keep every collector within
+3.75 um of a tie. The generator contacts every lane, so that each unit has the same ties around
+it as its neighbours, which is what the dummies are there for.
+
+The worst distance from a collector's N+ Activ to a contact cut on p+ Activ outside NWell under
+metal1, measured on the gallery's GDS:
+
+| array | lanes contacted | worst distance, um | collectors over 20 um | commit |
+|---|---|---|---|---|
+| 11 × 11 | none | 33.27 | 25 of 121 | 072874a |
+| 3 × 3 | none | 9.89 | 0 of 9 | 072874a |
+| 11 × 11 | every other, in a copy changed for the trial | 3.75 | 0 of 121 | 44e3fc1 |
+| 11 × 11 | every lane | 2.27 | 0 of 121 | 44e3fc1 |
+| 3 × 3 | every lane | 2.27 | 0 of 9 | 44e3fc1 |
+
+Made by `make gallery KIT=sg13g2`, then
+`python3 tests/cases/npnarray/tie_distance.py build/sg13g2/gds/npn_array_11x11.gds 20` (and the
+same for npn_array_3x3.gds). The measure samples each N+ part on the 5 nm grid, so a worst
+distance may be short by up to 0.004 um. On the same commit 44e3fc1 `signoff run
+signoff/prims_sg13g2.toml` passes, `make lvs-kit KIT=sg13g2` matches 32 of 32 cells, and
+`make check-guard KIT=sg13g2` passes all three arrays.
+
+Magic reports `parent and child disagree on CIF` for pSD when it writes the GDS of an array, now
+also along the contacted lanes: 80 times for a 3 × 3 and 1088 times for an 11 × 11 array, against
+24 and 440 without the contacts. The GDS passes the kit's DRC deck.
+
+The guard-ring check ("The guard-ring check", section "What it judges") still does not count
+these lanes, as they lie within 0.7 um of TRANS. The outer ring alone must close around the array.
 
 ## Ring widths
 
