@@ -503,6 +503,18 @@ krab::test::case_on sg13g2 npnarray_ties_uncontacted_fail {
     krab::test::npnarray::expect_ties $gds 20 1 {{*FAIL npn_ties_none: 25 of 121 part(s) farther than 20 um*}}
 }
 
+# Lanes only where the rings coincide
+# Two units at the pitch of 5.80 um share a lane, and one grid step more leaves none to contact.
+krab::test::case_on sg13g2 npnarray_ties_need_shared_rings {
+    krab::new_cell npn_ties_lanes
+    set outer {-4.5 -4.5 10.5 5.0}
+    krab::kit::sg13g2::npn_ties npn13G2 {{Q1_0_0 Q1 0 0 0 0} {Q1_0_1 Q1 0 1 5.8 0}} $outer 0.5
+    krab::test::expect_error {krab::kit::sg13g2::npn_ties npn13G2 {{Q1_0_0 Q1 0 0 0 0} {Q1_0_1 Q1 0 1 5.805 0}} $outer 0.5} \
+        "npn_ties: the units' rings do not coincide*"
+    krab::test::expect_error {krab::kit::sg13g2::npn_ties npn13G2 {{Q1_0_0 Q1 0 0 0 0} {Q1_1_0 Q1 1 0 0 6.205}} $outer 0.5} \
+        "npn_ties: the units' rings do not coincide*"
+}
+
 # The measure on fixed cases
 # draw_tie_cases.py draws them in the kit's layers. Each limit case passes at 20 um and its
 # _past case, one grid step farther, fails. The worst of two parts and the nearest of two ties
