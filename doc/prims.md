@@ -483,9 +483,10 @@ distance may be short by up to 0.004 um. On the same commit 44e3fc1 `signoff run
 signoff/prims_sg13g2.toml` passes, `make lvs-kit KIT=sg13g2` matches 32 of 32 cells, and
 `make check-guard KIT=sg13g2` passes all three arrays.
 
-Magic reports `parent and child disagree on CIF` for pSD when it writes the GDS of an array, now
+Magic reports `parent and child disagree on CIF` for pSD when it writes the GDS of an array,
 also along the contacted lanes: 80 times for a 3 × 3 and 1088 times for an 11 × 11 array, against
-24 and 440 without the contacts. The GDS passes the kit's DRC deck.
+24 and 440 without the contacts (`make gallery KIT=sg13g2` at commits 44e3fc1 and 072874a). The GDS
+passes the kit's DRC deck.
 
 The guard-ring check ("The guard-ring check", section "What it judges") still does not count
 these lanes, as they lie within 0.7 um of TRANS. The outer ring alone must close around the array.
