@@ -30,7 +30,7 @@ temporary HOME holding the .xschem folder that xschem needs), then prints signof
 
 ## Tools the project needs
 
-Magic, xschem, ngspice, netgen, KLayout with its Python module and the process kits under `$PDK_ROOT` (sky130A, ihp-sg13g2),
+Magic, xschem, ngspice, netgen, KLayout with its Python module, numpy and the process kits under `$PDK_ROOT` (sky130A, ihp-sg13g2),
 and `signoff`, the sign-off command of this machine. `signoff run signoff/NAME.toml` runs DRC, LVS,
 extraction, the benches and the faults of one configuration. Only a run whose last line is
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`, `PARTIAL`, `FAIL` and `ERROR` are not.
