@@ -119,32 +119,38 @@ Assumptions, stated plainly:
 ## 3. CI steps (minutes)
 
 From the `ci-step` lines that `.ci/run` and the Makefile print (whole seconds), one run of `.ci/run`
-in a clean clone of commit cf4127b, with an empty temporary HOME, on this machine (8 cores; signoff
-runs its checks side by side). The galleries hold 33 cells on SKY130 and 26 on SG13G2. Nothing was
-missing, so no package was installed. Other jobs on the machine were not stopped for it.
+in a clean clone of commit dfdaef3, with an empty temporary HOME, on this machine (8 cores; signoff
+runs its checks side by side). The galleries hold 39 cells on SKY130 and 32 on SG13G2, among them
+three resistor arrays and three npn arrays on each kit. Nothing was missing, so no package was
+installed. Other jobs on the machine were not stopped for it.
 
 | step | seconds | minutes |
 |---|---|---|
-| apt installs (checks only) | 1 | 0.02 |
-| make gallery KIT=sky130 (33 layouts, GDS, schematics, netlists, 2 bench decks) | 5 | 0.08 |
-| make gallery KIT=sg13g2 (26 layouts, GDS, schematics, netlists, 2 bench decks) | 3 | 0.05 |
-| own tests on SKY130 (tests/run.tcl in Magic, 430 cases, among them the kit's LVS tests and a sweep of 1038 rings) | 88 | 1.47 |
-| own tests on SG13G2 (tests/run.tcl in Magic, 183 cases, among them a sweep of 1082 rings) | 28 | 0.47 |
-| make lvs-kit KIT=sg13g2 (the kit's KLayout LVS on 26 cells, 4 jobs) | 23 | 0.38 |
-| signoff run signoff/prims_sky130.toml (DRC, LVS, extraction of 33 cells, 6 bench runs, 1 fault) | 99 | 1.65 |
-| signoff run signoff/prims_sg13g2.toml (DRC, LVS, extraction of 26 cells, 6 bench runs, 1 fault) | 19 | 0.32 |
-| **.ci/run in all** | **266** | **4.43** |
+| apt and pip installs (checks only) | 0 | 0 |
+| make gallery KIT=sky130 (39 layouts, GDS, schematics, netlists, 2 bench decks) | 7 | 0.12 |
+| make gallery KIT=sg13g2 (32 layouts, GDS, schematics, netlists, 2 bench decks) | 5 | 0.08 |
+| own tests on SKY130 (tests/run.tcl in Magic, 535 cases, among them the kit's LVS tests, a sweep of 1038 rings, the resistor arrays' extraction in ngspice and the guard-ring check's cases) | 118 | 1.97 |
+| own tests on SG13G2 (tests/run.tcl in Magic, 279 cases, among them a sweep of 1082 rings) | 60 | 1.00 |
+| make lvs-kit KIT=sg13g2 (the kit's KLayout LVS on 32 cells, 4 jobs) | 29 | 0.48 |
+| make check-guards (the guard-ring check on each kit's gallery GDS) | 1 | 0.02 |
+| signoff run signoff/prims_sky130.toml (DRC, LVS, extraction of 39 cells, 6 bench runs, 2 faults) | 142 | 2.37 |
+| signoff run signoff/prims_sg13g2.toml (DRC, LVS, extraction of 32 cells, 6 bench runs, 2 faults) | 22 | 0.37 |
+| **.ci/run in all** | **384** | **6.40** |
 
-The ring sweep file tests/test_ring_contacts.tcl took 19 to 26 s a kit (drawing, GDS and the
-check) in `KRAB_TESTS=test_ring_contacts.tcl make tests` runs at commits b41ab3c to 580aa69. In the SKY130 sign-off the drc check took 48 s and the faults check, which repeats the DRC
-on a rebuilt copy, 49 s; in the SG13G2 one 8 s and 11 s.
+In the SKY130 sign-off the drc check took 70 s and the faults check, which repeats the DRC on a
+rebuilt copy for mirror_finger_spacing and runs the guard-ring check on another for
+guard_ring_removed, 72 s; in the SG13G2 one 8 s and 13 s.
 
-The run before it took 300 s at commit 24844f6 (334 and 146 cases, the same galleries).
-Earlier runs took 187 s at commit 25854aa (SKY130 only, 32 cells, 272 cases), 27 s at commit bbe085f
-(17 cells, 204 cases), 21 s at commit db1e62f (16 cells, 137 cases) and 11 s at commit 48caf9c (5
-cells, 3 bench runs, 122 cases). Outside CI, `make crossings NAME=prims_sky130` took 49 s at commit
-74e0ddd and `make crossings NAME=prims_sg13g2` 19 s at commit 36c152b (9 corners of each gallery's
-two ratio benches, both galleries built first).
+The run before, at commit cf4127b (33 and 26 cells, 430 and 183 cases, one fault a gallery), took
+266 s, with the drc check at 48 s and the faults check at 49 s on SKY130 and 8 s and 11 s on
+SG13G2. There the ring sweep file tests/test_ring_contacts.tcl took 19 to 26 s a kit (drawing, GDS
+and the check) in `KRAB_TESTS=test_ring_contacts.tcl make tests` runs at commits b41ab3c to
+580aa69. Earlier runs took 300 s at commit 24844f6 (334 and 146 cases), 187 s at commit 25854aa
+(SKY130 only, 32 cells, 272 cases), 27 s at commit bbe085f (17 cells, 204 cases), 21 s at commit
+db1e62f (16 cells, 137 cases) and 11 s at commit 48caf9c (5 cells, 3 bench runs, 122 cases).
+Outside CI, `make crossings NAME=prims_sky130` took 49 s at commit 74e0ddd and `make crossings
+NAME=prims_sg13g2` 19 s at commit 36c152b (9 corners of each gallery's two ratio benches, both
+galleries built first).
 
 Not measured: the same on a 2-core machine (the faults and DRC run side by side under signoff, so
 expect up to about twice as long), and any step of the reference, which is not built.
