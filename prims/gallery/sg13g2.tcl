@@ -64,6 +64,13 @@ lappend cells \
     npn_array_11x11       {krab::npnarray sg13g2 npn_array_11x11 -npn npn13G2 -rows 11 -cols 11 -active 100} \
     npn_array_3x3_active1 {krab::npnarray sg13g2 npn_array_3x3_active1 -npn npn13G2 -rows 3 -cols 3 -active 1}
 
+# The ends of the arrays' ranges: the widest and longest resistor unit, the largest npn array, and
+# an array of rows and columns of unequal count
+lappend cells \
+    res_array_widest {krab::resarray sg13g2 res_array_widest -w 20 -l 100 -ratio 2:1 -pattern interdigitated -dummies 1} \
+    npn_array_13x13  {krab::npnarray sg13g2 npn_array_13x13 -npn npn13G2 -rows 13 -cols 13} \
+    npn_array_5x3    {krab::npnarray sg13g2 npn_array_5x3 -npn npn13G2 -rows 5 -cols 3 -active 10}
+
 # Draw every cell, then write its GDS
 krab::draw_gallery $kit $cells
 quit -noprompt

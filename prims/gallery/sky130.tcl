@@ -80,6 +80,13 @@ lappend cells \
     npn_array_11x11       {krab::npnarray sky130 npn_array_11x11 -npn sky130_fd_pr__npn_05v5_W1p00L1p00 -rows 11 -cols 11 -active 100} \
     npn_array_3x3_active1 {krab::npnarray sky130 npn_array_3x3_active1 -npn sky130_fd_pr__npn_05v5_W1p00L1p00 -rows 3 -cols 3 -active 1}
 
+# The ends of the arrays' ranges: the widest and longest resistor unit, the largest npn array, an
+# array of rows and columns of unequal count, and the npn of the 1 x 2 um emitter
+lappend cells \
+    res_array_widest         {krab::resarray sky130 res_array_widest -w 5.73 -l 100 -ratio 2:1 -pattern interdigitated -dummies 1} \
+    npn_array_13x13          {krab::npnarray sky130 npn_array_13x13 -npn sky130_fd_pr__npn_05v5_W1p00L1p00 -rows 13 -cols 13} \
+    npn_array_5x3_emitter_l2 {krab::npnarray sky130 npn_array_5x3_emitter_l2 -npn sky130_fd_pr__npn_05v5_W1p00L2p00 -rows 5 -cols 3 -active 10}
+
 # Draw every cell, then write its GDS
 krab::draw_gallery $kit $cells
 quit -noprompt

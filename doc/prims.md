@@ -330,6 +330,7 @@ is refused (test case resarray_row_length, `make tests` at commit 481bd1c).
 | res_array_r1_r2_rs | `-w W -l 10 -ratio 4:18:6 -pattern centroid -dummies 1` | R1 and R2 of 4:18 units with RS of 6, common-centroid |
 | res_array_series_parallel | `-w W -l 10 -ratio 3:3 -connect {series parallel} -pattern interdigitated -dummies 2` | a series and a parallel branch |
 | res_array_min | `-w 0.35 -l 0.51` on SKY130 and `-w 0.5 -l 0.96` on SG13G2, `-ratio 2:2 -pattern ABBA -dummies 1` | the smallest unit |
+| res_array_widest | `-w 5.73 -l 100` on SKY130 and `-w 20 -l 100` on SG13G2, `-ratio 2:1 -pattern interdigitated -dummies 1` | the widest and longest unit |
 
 W is 1.41 um on SKY130 and 1 um on SG13G2. Both units are about 14 kohm by the kits' sheet
 resistances of 2000 and 1360 ohm per square. RS has 6 units, an even count, so that all three
@@ -490,6 +491,20 @@ passes the kit's DRC deck.
 
 The guard-ring check ("The guard-ring check", section "What it judges") still does not count
 these lanes, as they lie within 0.7 um of TRANS. The outer ring alone must close around the array.
+
+
+### Gallery cells of the npn array
+
+| cell | call | why |
+|---|---|---|
+| npn_array_3x3 | `-rows 3 -cols 3` | N = 8, all of Q1 active |
+| npn_array_11x11 | `-rows 11 -cols 11 -active 100` | an even active count, with 20 dummies around it |
+| npn_array_3x3_active1 | `-rows 3 -cols 3 -active 1` | one active Q1 unit, which a fault of the reference sets |
+| npn_array_13x13 | `-rows 13 -cols 13` | the largest array, N = 168 |
+| npn_array_5x3_emitter_l2 (SKY130), npn_array_5x3 (SG13G2) | `-rows 5 -cols 3 -active 10`, on SKY130 with `-npn sky130_fd_pr__npn_05v5_W1p00L2p00` | rows and columns of unequal count, and on SKY130 the unit of the 1 × 2 um emitter |
+
+Each cell uses the kit's first unit unless the table names another. All of them pass both kits'
+sign-off and, on SG13G2, the kit's KLayout LVS (`make test`).
 
 ## Ring widths
 
