@@ -413,6 +413,12 @@ Q2 on SKY130, whose units are square, and the one right of Q2 on SG13G2, whose c
 than its rows. The dummies keep the surroundings of the active units alike, and a smaller
 `-active` lets you change N without redrawing the array.
 
+A dummy is not free. Its collector, base and emitter sit on C1, so its collector-substrate
+junction loads C1 as an active unit's does. On SKY130 that can't be helped, as all of Q1 shares one
+deep n-well, whose junction to the substrate the model puts at about 31 fF a unit (the document
+"Architecture: KRAB analog primitives and the sub-1V reference", section 5). In the reference C1 is
+V1, which M5's current charges at start-up, so an array much larger than N costs start-up time.
+
 ### How the array is drawn
 
 Each unit is the kit's own cell. Each row has three metal2 tracks, one for the collectors, one
