@@ -119,27 +119,29 @@ Assumptions, stated plainly:
 ## 3. CI steps (minutes)
 
 From the `ci-step` lines that `.ci/run` and the Makefile print (whole seconds), one run of `.ci/run`
-in a clean clone of commit dfdaef3, with an empty temporary HOME, on this machine (8 cores; signoff
-runs its checks side by side). The galleries hold 39 cells on SKY130 and 32 on SG13G2, among them
-three resistor arrays and three npn arrays on each kit. Nothing was missing, so no package was
+in a clean clone of commit 91f85df, with an empty temporary HOME, on this machine (8 cores; signoff
+runs its checks side by side). The galleries hold 42 cells on SKY130 and 35 on SG13G2, among them
+four resistor arrays and five npn arrays on each kit. Nothing was missing, so no package was
 installed. Other jobs on the machine were not stopped for it.
 
 | step | seconds | minutes |
 |---|---|---|
 | apt and pip installs (checks only) | 0 | 0 |
-| make gallery KIT=sky130 (39 layouts, GDS, schematics, netlists, 2 bench decks) | 7 | 0.12 |
-| make gallery KIT=sg13g2 (32 layouts, GDS, schematics, netlists, 2 bench decks) | 5 | 0.08 |
-| own tests on SKY130 (tests/run.tcl in Magic, 535 cases, among them the kit's LVS tests, a sweep of 1038 rings, the resistor arrays' extraction in ngspice and the guard-ring check's cases) | 118 | 1.97 |
-| own tests on SG13G2 (tests/run.tcl in Magic, 279 cases, among them a sweep of 1082 rings) | 60 | 1.00 |
-| make lvs-kit KIT=sg13g2 (the kit's KLayout LVS on 32 cells, 4 jobs) | 29 | 0.48 |
-| make check-guards (the guard-ring check on each kit's gallery GDS) | 1 | 0.02 |
-| signoff run signoff/prims_sky130.toml (DRC, LVS, extraction of 39 cells, 6 bench runs, 2 faults) | 142 | 2.37 |
-| signoff run signoff/prims_sg13g2.toml (DRC, LVS, extraction of 32 cells, 6 bench runs, 2 faults) | 22 | 0.37 |
-| **.ci/run in all** | **384** | **6.40** |
+| make gallery KIT=sky130 (42 layouts, GDS, schematics, netlists, 2 bench decks) | 7 | 0.12 |
+| make gallery KIT=sg13g2 (35 layouts, GDS, schematics, netlists, 2 bench decks) | 6 | 0.10 |
+| own tests on SKY130 (tests/run.tcl in Magic, 535 cases, among them the kit's LVS tests, a sweep of 1038 rings, the resistor arrays' extraction in ngspice and the guard-ring check's cases) | 123 | 2.05 |
+| own tests on SG13G2 (tests/run.tcl in Magic, 279 cases, among them a sweep of 1082 rings) | 58 | 0.97 |
+| make lvs-kit KIT=sg13g2 (the kit's KLayout LVS on 35 cells, 4 jobs) | 33 | 0.55 |
+| make check-guards (the guard-ring check on each kit's gallery GDS) | 0 | 0 |
+| signoff run signoff/prims_sky130.toml (DRC, LVS, extraction of 42 cells, 6 bench runs, 2 faults) | 196 | 3.27 |
+| signoff run signoff/prims_sg13g2.toml (DRC, LVS, extraction of 35 cells, 6 bench runs, 2 faults) | 34 | 0.57 |
+| **.ci/run in all** | **457** | **7.62** |
 
-In the SKY130 sign-off the drc check took 70 s and the faults check, which repeats the DRC on a
+In the SKY130 sign-off the drc check took 99 s and the faults check, which repeats the DRC on a
 rebuilt copy for mirror_finger_spacing and runs the guard-ring check on another for
-guard_ring_removed, 72 s; in the SG13G2 one 8 s and 13 s.
+guard_ring_removed, 97 s; in the SG13G2 one 13 s and 21 s. A run at commit dfdaef3, before the
+largest arrays and the widest resistor joined the galleries (39 and 32 cells), took 384 s, with
+142 s for the SKY130 sign-off.
 
 The run before, at commit cf4127b (33 and 26 cells, 430 and 183 cases, one fault a gallery), took
 266 s, with the drc check at 48 s and the faults check at 49 s on SKY130 and 8 s and 11 s on
