@@ -4,10 +4,11 @@ import argparse
 import os
 import sys
 
-# Import the ring contact check's readers without writing its bytecode into checks/
+# Import the layout checks' readers without writing their bytecode into checks/
 sys.dont_write_bytecode = True
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__)))))
 sys.path.insert(0, os.path.join(ROOT, "checks"))
+from guard_ring import region  # noqa: E402
 from ring_contacts import Stop, layer_sources, read_layout  # noqa: E402
 
 ME = "tie_distance"
@@ -26,16 +27,6 @@ def arguments():
     parser.add_argument("gds")
     parser.add_argument("limit", type=float)
     return parser.parse_args()
-
-
-# Shapes of one layer in the top cell and its subcells
-def region(layout, cell, layer):
-    import klayout.db as db
-    found = db.Region()
-    index = layout.find_layer(db.LayerInfo(*layer))
-    if index is not None:
-        found.insert(cell.begin_shapes_rec(index))
-    return found
 
 
 # N+ parts and tie cuts of the only top cell
