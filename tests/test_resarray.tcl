@@ -373,6 +373,31 @@ krab::test::case resarray_branch_resistance_catches_a_unit {
     krab::test::check {abs($before / (3 * $unit) - 1) < 0.01} "the unedited branch A is not within 1 %"
 }
 
+# Six writes of the kit's rhigh PCell at once
+# The kit's PCell library writes its preprocessed modules under fixed names in the temporary
+# folder on loading, so runs at once broke each other until each got a folder of its own. Each
+# write must exit 0 and give the bytes of the first.
+krab::test::case_on sg13g2 resarray_pcell_writes_at_once {
+    set dir [file join $krab::test::resarray::tmp pcell_at_once]
+    file mkdir $dir
+    set python_exe python3
+    if {[info exists ::env(PYTHON_EXE)] && $::env(PYTHON_EXE) ne ""} { set python_exe $::env(PYTHON_EXE) }
+    set script [file join $krab::test::resarray::root prims kit sg13g2_pcell.py]
+    set runs {}
+    for {set k 1} {$k <= 6} {incr k} {
+        lappend runs "'$python_exe' '$script' rhigh rhigh_w1_l10 '$dir/run$k.gds' w=1u l=10u b=0 > '$dir/run$k.out' 2>&1; echo \$? > '$dir/run$k.rc'"
+    }
+    lassign [krab::test::exit_output [list sh -c "[join [lmap run $runs {string cat "($run) &"}] { }] wait"]] code output
+    krab::test::check {$code == 0} "the six writes did not run: $output"
+    set first [krab::test::read_file [file join $dir run1.gds]]
+    for {set k 1} {$k <= 6} {incr k} {
+        set rc [string trim [krab::test::read_file [file join $dir run$k.rc]]]
+        puts "  write $k: exit $rc"
+        krab::test::check {$rc eq "0"} "write $k exited $rc: [krab::test::read_file [file join $dir run$k.out]]"
+        krab::test::check {[krab::test::read_file [file join $dir run$k.gds]] eq $first} "write $k gave other bytes than write 1"
+    }
+}
+
 # Restore the build folder
 set krab::build $krab::test::resarray::saved_build
 file delete -force $krab::test::resarray::tmp

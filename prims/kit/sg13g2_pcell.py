@@ -1,7 +1,9 @@
 # Kit PCell to GDS
 
 import os
+import shutil
 import sys
+import tempfile
 
 USAGE = "usage: sg13g2_pcell.py DEVICE CELL GDS NAME=VALUE..."
 
@@ -30,7 +32,18 @@ def main(argv):
     library_path = os.path.join(pdk_root, "ihp-sg13g2", "libs.tech", "klayout", "python")
     sys.path[:0] = [library_path, os.path.join(library_path, "pycell4klayout-api", "source", "python")]
     import klayout.db as db
-    import sg13g2_pycell_lib  # noqa: F401
+
+    # Give the kit's library a temporary folder of its own
+    # On loading it writes its preprocessed modules under fixed names in the temporary folder and
+    # removes them, so that two runs at once, as in a fault build beside a gallery build, break
+    # each other.
+    private = tempfile.mkdtemp(prefix="krab_pcell_")
+    tempfile.tempdir = private
+    try:
+        import sg13g2_pycell_lib  # noqa: F401
+    finally:
+        tempfile.tempdir = None
+        shutil.rmtree(private, ignore_errors=True)
     if db.Library.library_by_name("SG13_dev") is None:
         raise SystemExit("sg13g2_pcell.py: the kit's PCell library SG13_dev did not load")
 

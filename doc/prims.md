@@ -269,7 +269,10 @@ PCell's least, 0.96 um, and the least -w is the kit's 0.5 um (Rhi.a). The unit's
 GDS by its full path, so a build folder that you move must be built again.
 
 The generator needs `python3` with the klayout module on SG13G2, or the Python that
-`PYTHON_EXE` names.
+`PYTHON_EXE` names. The kit's PCell library writes preprocessed modules under fixed names into the
+temporary folder when it loads, and removes them, so two writes at once broke each other. A
+signoff run hit that when it built two fault copies of the SG13G2 gallery side by side. sg13g2_pcell.py
+therefore gives the library a temporary folder of its own.
 
 ### How the array is drawn and wired
 

@@ -56,7 +56,7 @@ its summary line.
 | tests/test_prims.tcl | krab::mirror, krab::pair and krab::guardring. Each bad option value (malformed, or one grid step of 0.005 um or one count past a limit, or -w and -l one step of 0.01 um, the device grid, past a limit or between two of its steps) fails naming the option and writes no file. The .mag reader takes its unit from the file's magscale line, in lambda or half lambda, and fails on a scale line it can't read. Units come out with gates of the w and l asked, from .mag files in both units. The random draw's sets with sizes off the device grid are refused naming -w or -l. The made-up kit nokit, a kit name in another case or with a character more, and the kit whose tech Magic has not loaded fail with a message that says so, and on SG13G2 a SKY130 role (pmos_lvt) is refused naming the roles nmos and pmos. A cell of the kit is in the kit's tech and uses the kit's symbol. Each role of the kit at its adapter's smallest w and l builds. A cell's ports agree in the returned dict, the .sym pins and the .mag port labels. Interdigitated and common-centroid mirrors of the same units have the same device count and width per branch, in the .mag and in the .sch. The branch centroids of a common-centroid cell, from the drawn unit instances, agree within 0.005 um. The centroid rows of krab::pattern_rows, without drawing, put every branch exactly on the centre (a check of the letter rows, itself tested on rows with one unit moved by one place). Each of the three centroid rules refuses its counts with its message, in the generators and in krab::pattern_rows, three odd branches in one row are drawn, and a search one step short of its need fails naming the bound. Every refusal names its remedies, and each remedy that four refused generator calls name is taken from the message and drawn on the kit (prims_centroid_remedies_draw), while a message without remedies or with a garbled one fails. A sweep tries every list of 2 to 4 branches of 1 to 7 units (see below). The same arguments give the same bytes. Two Magic runs at once with one TMPDIR measure the same twelve new units alike and leave no file in TMPDIR or their build folders (prims_measure_unit_two_runs_at_once). Each guard ring is closed and in one piece, with no piece of its tap, contact or li layers inside its box (a fixed ring with a tap piece inside fails), and a ring that encloses a device has that device in its schematic with its body on the ring's net. The smallest box for a device builds, one grid step less fails. The largest box that keeps a device within the ring's latch-up reach builds, one grid step more fails, for an nfet in a p ring and a pfet in an n ring. Short gates with several fingers, whose gate contacts the SKY130 kit draws below the stripes, are refused by the mirror and the pair, and on SG13G2, whose kit draws them on top, they build. A mirror and a pair whose row is exactly 1000 um long build, and one -l step of 0.01 um more is refused naming the row length and the bound, as is the random draw's pair of 6.2 mm. The longest of two unequal rows is judged, in both orders. Cell sizes and metal3 ports sit on the route grid. The kit's latch-up distance, less the distance from a tap's centre line to the edge of what Magic grows (half a 0.17 um contact on SKY130, half a ring_min tap on SG13G2), is the grow of Magic's ntap_reach and ptap_reach in the kit's tech, whose reader is itself tested on fixed lines with a repeat block, an unknown step and no grow. Every diffusion rectangle of the tall cells, of the cells one 0.01 um step of -w either side of the need for a stripe and for columns, of the cells one 0.01 um step of -l either side of the widest unit the columns reach, where stripes beside the row take over on SKY130, of the tallest nfet and pfet units the stripes beside a row reach (SKY130) or the ring alone reaches (SG13G2), read from the .mag and its unit instances, lies within that grow of a tap of the other type, and each cell has the stripes and columns expected. The reach check is tested just inside and one grid step past the reach, in the corner of a square, with two contacts in both orders and with none, and the instance reader on moved, mirrored, garbled, untransformed and missing instances. The planner's cover test is tested on a gap of one grid step and two covers in both orders. Units one grid step too wide for the columns, with fingers too tall for the stripes beside a row or for the ring, and units one 0.01 um step of -w too tall for those stripes (SKY130) or for the ring alone (SG13G2) are refused by the mirror and the pair, naming -w and the distance. Two pairs of the random draw with units too wide for the columns, whose stripes beside the row reach them, are refused for their row length and not for the latch-up distance. The unit of the first is drawn with counts that the row bound admits. | Magic with the kit's tech |
 | tests/test_npnarray.tcl | krab::npnarray. An even size, a size one count past each limit (2 and 14, and 15), a garbled size, an active count of 0 and of N + 1 (on a 3 × 3 and a 3 × 5 array), a garbled active count, an unknown unit, a ring under ring_min, an unknown option and an option without a value fail naming the option and write no file, and the made-up kit nokit fails naming the two kits. A 13 × 3 array and an array with `-active 1` build. The unit instances in the .mag number rows × cols, and their kinds (active Q1, Q2, dummy) and the schematic's devices (Q1 wired to C1 B1 E1, Q2 to C2 B2 E2, dummies with collector, base and emitter on C1, all with their substrate on VSS) both give N and the active count, on 3 × 3, 5 × 5, 3 × 5 and 5 × 3 arrays. The ports agree in the dict, the .sym pins and the .mag labels, the cell size and the metal3 ports sit on the route grid, and the same arguments give the same bytes. For every even active count from 2 to N of a 3 × 3, a 5 × 5, a 7 × 7, a 5 × 3 and a 3 × 7 array, Q1's active centroid from the drawn instances is within 0.005 um of Q2's centre. The centroid reader passes a Q1 unit moved two grid steps of two active ones and fails one moved three. On SKY130 Q1's deep n-well, flattened from the cell and the kit's cells, is one piece and Q2's lies at least 6.3 um from it, in a 3 × 3, a 5 × 7 and a 3 × 5 array of the 1 × 2 um unit. The deep n-well check itself passes rectangles at 6.3 um and fails them at 6.295 um, with the nearer rectangle first and last, Q1 in two pieces, and no rectangle. On SG13G2 the collector N+ Activ of every unit of an 11 × 11 array, in the GDS that Magic writes, lies within 20 um of a contact cut on p+ Activ outside NWell under Metal1, measured by tests/cases/npnarray/tie_distance.py, which passes at the worst distance it finds and fails one grid step under it. The same array drawn without the lane contacts fails with 25 of its 121 collectors over 20 um. The adapter contacts lanes only where the rings of neighbours coincide: two units at the pitch of 5.80 um get their lanes, and units one grid step off the pitch in x or in y are refused. The measure's own cases, drawn by tests/cases/npnarray/draw_tie_cases.py, pass a collector exactly 20 um from a tie, in line and off the axis, and fail each one grid step farther. They take the farther of two parts and the nearer of two ties, each in both orders, and fail a tie without Cont, one without Metal1 and one in NWell. A layout with no N+ Activ, a missing GDS and a garbled GDS fail with exit 2. | Magic with the kit's tech, the kits' symbols under `$PDK_ROOT`, on SG13G2 a Python with the klayout and numpy modules |
 | tests/test_bus.tcl | the mirror's and the pair's `-bus` option: each value past its range is refused naming -bus, one track gives the default's bytes, and each track adds a via2 at each source and drain column, a route pitch apart, and four route pitches to the cell | Magic with the kit's tech |
-| tests/test_resarray.tcl | krab::resarray. Each option one step or count past its limit, or malformed (-w off the kit's list or under its least, -l under its least, over 100 um or off the 0.01 um grid, a branch of 0 or 101 units, nine branches, a garbled ratio, a pattern whose letter counts differ from the ratio, with a letter of no branch, with rows, an unknown word, a centroid refusal, a -connect word that is not series or parallel or a list of the wrong length, -dummies 5 and -1, -ring one grid step under ring_min, over 5 um or off the grid, an unknown option), and the made-up kit nokit, fail naming it and write no file. A centroid refusal names `-ratio` doubled and not `-units`, and that remedy builds. A row of the widest unit one unit over 1000 um is refused naming the row length, and one unit fewer builds. The ports of the returned dict equal the .sym pins and the .mag labels, with the same layers and rectangles, and the stubs sit on the route grid. The drawn unit instances and the schematic devices per branch equal the ratio, and the dummies twice -dummies. The branches of a centroid cell share one centre. The same call gives the same bytes twice in one session and in a second Magic. Magic's extraction run in ngspice with the kit's models gives each series branch n times, and each parallel branch 1/n of, one unit's resistance within 1 %, and a copy of the netlist with one unit shorted misses it by 33 %. | Magic with the kit's tech, ngspice, on SG13G2 a Python with the klayout module |
+| tests/test_resarray.tcl | krab::resarray. Each option one step or count past its limit, or malformed (-w off the kit's list or under its least, -l under its least, over 100 um or off the 0.01 um grid, a branch of 0 or 101 units, nine branches, a garbled ratio, a pattern whose letter counts differ from the ratio, with a letter of no branch, with rows, an unknown word, a centroid refusal, a -connect word that is not series or parallel or a list of the wrong length, -dummies 5 and -1, -ring one grid step under ring_min, over 5 um or off the grid, an unknown option), and the made-up kit nokit, fail naming it and write no file. A centroid refusal names `-ratio` doubled and not `-units`, and that remedy builds. A row of the widest unit one unit over 1000 um is refused naming the row length, and one unit fewer builds. The ports of the returned dict equal the .sym pins and the .mag labels, with the same layers and rectangles, and the stubs sit on the route grid. The drawn unit instances and the schematic devices per branch equal the ratio, and the dummies twice -dummies. The branches of a centroid cell share one centre. The same call gives the same bytes twice in one session and in a second Magic. Magic's extraction run in ngspice with the kit's models gives each series branch n times, and each parallel branch 1/n of, one unit's resistance within 1 %, and a copy of the netlist with one unit shorted misses it by 33 %. On SG13G2 six writes of the kit's rhigh PCell at once all exit 0 and give the same bytes (resarray_pcell_writes_at_once). | Magic with the kit's tech, ngspice, on SG13G2 a Python with the klayout module |
 | tests/test_ring_contacts.tcl | checks/ring_contacts.py, the check of the contact cuts on each side of a ring (see the document "Layout primitives: user guide", section Ring widths), and the rings of both generators. The check's own cases are drawn at test time by tests/cases/ring_contacts/draw_cases.py in the kit's layers: a good ring, one in a moved and mirrored subcell, each side's cuts removed with the corners kept, a ring without cuts, the first and the last cut of a side at 0.6 um from its end and one grid step past, a gap between cuts of 0.65 um and one grid step more near a side's start and near its end, two unequal gaps in both orders, two nested rings whose outer one lacks a side's cuts drawn in both orders, the largest end distance and gap over two cells in both orders, and no closed ring (a bar of tap, a ring open on one side). The made-up kit nokit, a missing, a garbled and a truncated GDS, a named cell that the GDS lacks and missing layer properties fail with exit 2. The sweep draws a guard ring around the kit's smallest nfet in a 2 um box and the smallest mirror (one unit per branch, no dummies) at every ring width on the 5 nm grid from ring_min to 3 um, writes them to one GDS, and every side of every ring must be good. The narrowest ring of the sweep and the next, cut by draw_cases.py to lose its left side's cuts, fail naming that side. | Magic with the kit's tech, a Python with the klayout module (`$PYTHON_EXE`, or python3) |
 | tests/test_guard_ring.tcl | checks/guard_ring.py, the check of the ring around each npn array (see the document "The guard-ring check"), on both kits. The cases are drawn at test time by tests/cases/guard_ring/draw_cases.py around two of the kit's own npn cells, each case in its own GDS. A good ring passes. A gap of one grid step in the tap, and one in metal1, fails. Cuts 0.65 um apart between centres pass and one grid step more fails, for each cut layer alone. No ring fails, and so do only the devices' own rings with contacts, metal1 and a VSS label added, a ring beside the array, a ring with no label, one labelled VDD, one labelled VSS and VDD, a tap in an n-well all round and on one side, and an n+ ring. Two arrays, one ringed, fail naming the other, in both orders. Two devices 10 um apart are one array, and one grid step more two. A ring that krab::guardring draws around the kit's devices passes labelled VSS and fails labelled VDD. The made-up kit nokit (in the SKY130 run only), no GDS, a missing, an empty, a garbled and a truncated GDS, a GDS with no npn array, missing layer properties and layer properties without the region's layer fail with exit 2. The gallery's npn_array_3x3 passes (guard_ring_gallery_array_passes). Under tclsh the two cases guard_ring_magic_ring_vss and guard_ring_magic_ring_vdd fail, as they draw with Magic. | Magic with the kit's tech, a Python with the klayout module, the kit's GDS of its npn cells, the gallery built first for guard_ring_gallery_array_passes |
 | tests/test_lvs_kit.tcl | checks/lvs_kit.py, the kit's KLayout LVS of the SG13G2 gallery, on copies of the built gallery (see the document "The kit's KLayout LVS", section Tests) | python3, the kit's LVS, the SG13G2 gallery built first |
