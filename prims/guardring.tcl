@@ -110,14 +110,7 @@ proc krab::guardring {kit cell args} {
         identify M1
 
         # Draw its wiring
-        foreach s $shapes {
-            if {[lindex $s 0] eq "via1"} {
-                krab::kit::call via1 [expr {$origin_x + [lindex $s 1]}] [expr {$origin_y + [lindex $s 2]}]
-            } else {
-                lassign $s layer a b c d
-                krab::paint $layer [expr {$origin_x + $a}] [expr {$origin_y + $b}] [expr {$origin_x + $c}] [expr {$origin_y + $d}]
-            }
-        }
+        krab::paint_shapes $shapes $origin_x $origin_y
 
         # Port labels on the device's stripes and gate pad. Signoff reads labels on metal of
         # the top cell only, so that metal is painted again here.

@@ -23,6 +23,20 @@ proc krab::label {text layer x1 y1 x2 y2} {
     ::magic::port make
 }
 
+# Paint shapes at an origin
+# A shape is {via1 x y}, {via2 x y} or {LAYER x1 y1 x2 y2}. Vias are the current kit adapter's.
+proc krab::paint_shapes {shapes x y} {
+    foreach shape $shapes {
+        set kind [lindex $shape 0]
+        if {$kind in {via1 via2}} {
+            krab::kit::call $kind [expr {$x + [lindex $shape 1]}] [expr {$y + [lindex $shape 2]}]
+        } else {
+            lassign $shape layer a b c d
+            krab::paint $layer [expr {$x + $a}] [expr {$y + $b}] [expr {$x + $c}] [expr {$y + $d}]
+        }
+    }
+}
+
 # Start an empty edit cell
 # A cell of the same name from earlier in the session is deleted first, so that a second call
 # draws the same cell as a fresh Magic would.

@@ -55,10 +55,10 @@ proc krab::npnarray {kit cell args} {
 
         # Join its pins, or tie a dummy
         if {$kind eq "dummy"} {
-            krab::npnarray_shapes [dict get $geo connect $tie_pin] $x $y
-            krab::npnarray_shapes [dict get $geo tie] $x $y
+            krab::paint_shapes [dict get $geo connect $tie_pin] $x $y
+            krab::paint_shapes [dict get $geo tie] $x $y
         } else {
-            foreach pin {c b e} { krab::npnarray_shapes [dict get $geo connect $pin] $x $y }
+            foreach pin {c b e} { krab::paint_shapes [dict get $geo connect $pin] $x $y }
         }
     }
 
@@ -263,20 +263,6 @@ proc krab::npnarray_plan {geo rows cols active ring} {
 
     return [dict create units $units q1_box [list $x1 $y1 $right $top_edge] q2_box $q2_box gaps $gaps \
                 tracks $tracks columns $columns width $width height $height top $top]
-}
-
-# Paint a unit's shapes at its origin
-# A shape is {via1 x y}, {via2 x y} or {LAYER x1 y1 x2 y2}.
-proc krab::npnarray_shapes {shapes x y} {
-    foreach shape $shapes {
-        set kind [lindex $shape 0]
-        if {$kind in {via1 via2}} {
-            krab::kit::call $kind [expr {$x + [lindex $shape 1]}] [expr {$y + [lindex $shape 2]}]
-        } else {
-            lassign $shape layer a b c d
-            krab::paint $layer [expr {$x + $a}] [expr {$y + $b}] [expr {$x + $c}] [expr {$y + $d}]
-        }
-    }
 }
 
 # Schematic devices of the units

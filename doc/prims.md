@@ -874,7 +874,7 @@ procedures again and resets `krab::build` and the current kit, as a new generato
 | prims/kit/sg13g2_pcell.py | writing one of the SG13G2 kit's KLayout PCells to GDS, for the rhigh unit (section "Resistor array") | resarray, through the sg13g2 adapter |
 | prims/geometry.tcl | numbers on the grid (`fmt`, `gsnap`, `ongrid`) and rectangles (`grow`, `pieces`, `covered`) | guardring, resarray, npnarray and the files below |
 | prims/options.tcl | option parsing and checking (`options`, `peek`), the cell name check | mirror, pair, guardring, resarray, npnarray |
-| prims/magic.tcl | drawing in um (`i`, `paint`, `label`), a new edit cell, saving a .mag, reading a .mag's rectangles (`mag_rects`) | mirror, pair, guardring, resarray, npnarray |
+| prims/magic.tcl | drawing in um (`i`, `paint`, `label`, `paint_shapes`), a new edit cell, saving a .mag, reading a .mag's rectangles (`mag_rects`) | mirror, pair, guardring, resarray, npnarray |
 | prims/unit.tcl | the unit device: drawing and reading it back (`mos_unit`, `measure_unit`), the gate contact and row length refusals, its schematic devices (`unit_devices`) | mirror, pair, guardring |
 | prims/ring.tcl | the closed tap ring (`ring`) and the reach of its contacts (`ring_reach`) | guardring, resarray, npnarray, plan.tcl, array.tcl |
 | prims/plan.tcl | the array plan: units, buses, columns and taps in um before anything is drawn, and the latch-up reach test (`plan_taps`, `array_plan`, `plan_in_reach`) | mirror, pair |
